@@ -1,0 +1,25 @@
+# Two commands from a clean checkout: `make cells` and `make test` (each runs `make setup` first).
+PY      := .venv/bin/python
+STAMP   := .venv/.ucfg-installed
+
+.PHONY: setup cells test lib clean
+
+setup: $(STAMP)
+
+# The stamp makes a second `make setup` a no-op; it is redone when the package metadata changes.
+$(STAMP): pyproject.toml
+	test -x $(PY) || python3 -m venv .venv
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $(STAMP)
+
+cells: setup
+	.venv/bin/ucfg build --all
+
+test: setup
+	$(PY) -m pytest -q tests
+
+lib: setup
+	.venv/bin/ucfg lib --corner tt,ss,ff
+
+clean:
+	rm -rf build .pytest_cache

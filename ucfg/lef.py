@@ -1,0 +1,102 @@
+"""LEF macro from the cell GDS, in the style of the kit's sg13g2_stdcell.lef.
+
+PIN ports are the merged Metal1 polygons touched by each Metal1.text label; every other Metal1
+shape (and any Metal2/Via1) goes to OBS so the router never lands on internal nets.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit, paths
+from .util import write_atomic
+
+USE = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+def _rects(region: db.Region, dbu: float) -> list[tuple[float, ...]]:
+    # LEF RECTs: split (Manhattan) polygons into rectangles
+    out = []
+    for poly in region.decompose_trapezoids_to_region().each():
+        b = poly.bbox()
+        if poly.area() != b.area():
+            raise kit.KitError(f"non-Manhattan Metal1 shape {poly} cannot be written as RECT")
+        out.append(tuple(round(v * dbu, 4) for v in (b.left, b.bottom, b.right, b.top)))
+    return sorted(out)
+
+
+def _fmt(v: float) -> str:
+    return f"{v:.4f}".rstrip("0").rstrip(".") if v else "0"
+
+
+def _rect_lines(rects, indent="        ") -> list[str]:
+    return [f"{indent}RECT {' '.join(_fmt(v) for v in r)} ;" for r in rects]
+
+
+def macro(gds: Path, top: str, directions: dict[str, str]) -> str:
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise kit.KitError(f"{gds} has no top cell {top}")
+    dbu = ly.dbu
+
+    def region(name):
+        li = ly.find_layer(*kit.layer(name))
+        return db.Region(cell.begin_shapes_rec(li)) if li is not None else db.Region()
+
+    bnd = region("prBoundary").bbox()
+    if bnd.empty():
+        raise kit.KitError(f"{top}: no prBoundary {kit.layer('prBoundary')}")
+    w, h = bnd.width() * dbu, bnd.height() * dbu
+    m1 = region("Metal1").merged()
+
+    # labels on Metal1.text -> pin name, location
+    labels: dict[str, list[db.Point]] = {}
+    li = ly.find_layer(*kit.layer("Metal1.text"))
+    if li is not None:
+        it = cell.begin_shapes_rec(li)
+        while not it.at_end():
+            s = it.shape()
+            if s.is_text():
+                t = s.text.transformed(it.trans())
+                labels.setdefault(t.string, []).append(t.position())
+            it.next()
+    missing = set(directions) - set(labels)
+    if missing:
+        raise kit.KitError(f"{top}: pins {sorted(missing)} have no Metal1 label")
+
+    lines = [f"MACRO {top}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {top} 0 0 ;",
+             f"  SIZE {_fmt(w)} BY {_fmt(h)} ;", "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
+    pin_m1 = db.Region()
+    for name in sorted(labels):
+        # a 1-dbu box at the label catches the polygon it sits on (interacting includes touching)
+        probe = db.Region([db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1) for p in labels[name]])
+        port = m1.interacting(probe)
+        if port.is_empty():
+            raise kit.KitError(f"{top}: label {name} is not on Metal1")
+        pin_m1 += port
+        lines += [f"  PIN {name}", f"    DIRECTION {directions.get(name, 'INOUT')} ;",
+                  f"    USE {USE.get(name, 'SIGNAL')} ;"]
+        if name in USE:
+            lines.append("    SHAPE ABUTMENT ;")
+        lines += ["    PORT", "      LAYER Metal1 ;", *_rect_lines(_rects(port, dbu)), "    END",
+                  f"  END {name}"]
+    obs = {"Metal1": m1 - pin_m1,
+           "Metal2": region("Metal2").merged(),
+           "Via1": region("Via1").merged()}
+    obs_lines = []
+    for lay, reg in obs.items():
+        if not reg.is_empty():
+            obs_lines += [f"    LAYER {lay} ;", *_rect_lines(_rects(reg, dbu))]
+    if obs_lines:
+        lines += ["  OBS", *obs_lines, "  END"]
+    lines.append(f"END {top}")
+    return "\n".join(lines) + "\n"
+
+
+def write(gds: Path, top: str, directions: dict[str, str], out: Path | None = None) -> Path:
+    out = Path(out) if out else paths.VIEWS / "lef" / f"{top}.lef"
+    head = 'VERSION 5.7 ;\nBUSBITCHARS "<>" ;\nDIVIDERCHAR "/" ;\n\n'
+    return write_atomic(out, head + macro(gds, top, directions) + "\nEND LIBRARY\n")
