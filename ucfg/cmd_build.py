@@ -1,0 +1,28 @@
+"""Build cells: GDS, kit DRC and LVS, Magic PEX, LEF and report."""
+from __future__ import annotations
+
+import argparse
+
+
+def add_arguments(p: argparse.ArgumentParser) -> None:
+    p.add_argument("cells", nargs="*", metavar="CELL", help="cell names (see cells/)")
+    p.add_argument("--all", action="store_true", help="every cell in cells/")
+    p.add_argument("--corner", default="tt", help="comma-separated corners, e.g. tt,ss (default tt)")
+
+
+def run(args: argparse.Namespace) -> int:
+    from . import flow, paths
+    from .cli import corners_arg
+    from .kit import KitError
+
+    if bool(args.cells) == bool(args.all):
+        raise KitError("give cell names or --all (not both)")
+    cells = paths.cell_names() if args.all else args.cells
+    # validate every input before the first build writes anything
+    for c in cells:
+        paths.check_cell(c)
+    corners = corners_arg(args.corner)
+    flow.check_environment()
+    for c in cells:
+        flow.build(c, corners=corners)
+    return 0

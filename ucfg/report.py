@@ -1,0 +1,77 @@
+"""reports/CELL.md: size, device count and sign-off verdicts of one cell build."""
+from __future__ import annotations
+
+import re
+import shlex
+import sys
+from datetime import datetime, timezone
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit, paths
+from .util import write_atomic
+
+REF_CELL, REF_WIDTH = "sg13g2_dfrbp_1", 13.92   # kit D flip-flop (with reset) prBoundary width
+
+
+def cdl_devices(cdl: Path, top: str) -> dict[str, int]:
+    """Device model -> count for the M-lines of subckt `top` (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", Path(cdl).read_text())
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(top)}\b.*?^\.ENDS", text, re.M | re.S | re.I)
+    if not m:
+        raise kit.KitError(f"{cdl}: no .SUBCKT {top}")
+    counts: dict[str, int] = {}
+    for line in m.group(0).splitlines():
+        f = line.split()
+        if f and f[0][0] in "Mm" and len(f) >= 6:
+            counts[f[5]] = counts.get(f[5], 0) + 1
+    return counts
+
+
+def boundary(gds: Path, top: str) -> tuple[float, float]:
+    ly = db.Layout()
+    ly.read(str(gds))
+    li = ly.find_layer(*kit.layer("prBoundary"))
+    if li is None or ly.cell(top) is None:
+        raise kit.KitError(f"{gds}: no prBoundary in {top}")
+    b = db.Region(ly.cell(top).begin_shapes_rec(li)).bbox()
+    return b.width() * ly.dbu, b.height() * ly.dbu
+
+
+def _rel(p) -> str:
+    if not p:
+        return "-"
+    p = Path(p).resolve()
+    return str(p.relative_to(paths.REPO)) if p.is_relative_to(paths.REPO) else str(p)
+
+
+def write(top: str, gds: Path, cdl: Path, drc, lvs, pex: Path | None, lef: Path | None,
+          out: Path | None = None) -> Path:
+    out = Path(out) if out else paths.REPORTS / f"{top}.md"
+    w, h = boundary(gds, top)
+    devs = cdl_devices(cdl, top)
+    cmd = " ".join(shlex.quote(a) for a in [Path(sys.argv[0]).name, *sys.argv[1:]])
+    ratio = w / REF_WIDTH
+    lines = [
+        f"# {top}",
+        "",
+        f"Produced by `{cmd}` on {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC.",
+        "",
+        "| item | value |",
+        "|---|---|",
+        f"| width | {w:.2f} um ({round(w / kit.SITE_W)} sites of {kit.SITE_W}) |",
+        f"| height | {h:.2f} um |",
+        f"| area | {w * h:.2f} um^2 |",
+        f"| devices (CDL) | {sum(devs.values())} ("
+        + ", ".join(f"{n} {k}" for k, n in sorted(devs.items())) + ") |",
+        f"| DRC (kit run_drc.py --no_density, extra rules on) | {drc.summary()} |",
+        f"| LVS (kit run_lvs.py deep vs {_rel(cdl)}) | {lvs.summary() if lvs else 'not run'} |",
+        f"| width vs {REF_CELL} ({REF_WIDTH} um) | {ratio:.2f}x "
+        f"({'not wider' if w <= REF_WIDTH + 1e-9 else 'WIDER'}; {REF_CELL} also has a reset) |",
+        f"| GDS | {_rel(gds)} |",
+        f"| PEX netlist (Magic, C) | {_rel(pex)} |",
+        f"| LEF | {_rel(lef)} |",
+        "",
+    ]
+    return write_atomic(out, "\n".join(lines))
