@@ -28,3 +28,5 @@ def test_drc_wrapper_reports_violations(tmp_path):
     r = drc.run(gds, "bad", tmp_path / "drc")
     assert not r.clean
     assert {"M1.a", "M1.b", "M1.d"} <= set(r.counts)
+    # the tests' own lyrdb reader must see them too, or the clean tests above prove nothing
+    assert {"M1.a", "M1.b", "M1.d"} <= set(lyrdb_violations(sorted((tmp_path / "drc").glob("*.lyrdb"))))
