@@ -1,0 +1,79 @@
+"""The whole flow on a stand-in: the kit's sg13g2_inv_1 (GDS and CDL read from the kit at run time)
+in a temporary repository tree. The LEF pin shapes are checked against the kit's own LEF."""
+import os
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ucfg import flow, kit, paths
+
+STAND_IN = "sg13g2_inv_1"
+DIRS = {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+
+
+def kit_lef_pins(cell):
+    lef = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef"
+    if not lef.is_file():
+        pytest.skip(f"no kit LEF at {lef}")
+    body = re.search(rf"^MACRO {cell}\n(.*?)^END {cell}", lef.read_text(), re.M | re.S).group(1)
+    return _pins(body)
+
+
+def _pins(body):
+    pins = {}
+    for name, txt in re.findall(r"PIN (\w+)\n(.*?)END \1", body, re.S):
+        rects = [tuple(float(v) for v in r) for r in re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", txt)]
+        # compare covered area, not the rectangle split, which is a writer's choice
+        pins[name] = db.Region([db.Box(*(round(v * 1000) for v in r)) for r in rects]).merged()
+        pins[name + ".dir"] = re.search(r"DIRECTION (\w+)", txt).group(1)
+        pins[name + ".use"] = re.search(r"USE (\w+)", txt).group(1)
+    return pins
+
+
+@pytest.fixture
+def tree(tmp_path, monkeypatch):
+    for a in ("CELLS", "BUILD", "VIEWS", "REPORTS"):
+        monkeypatch.setattr(paths, a, tmp_path / a.lower())
+    text = (kit.pdk_root() / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl").read_text()
+    sub = re.search(rf"^\.SUBCKT {STAND_IN} .*?^\.ENDS", text, re.M | re.S).group(0)
+    (paths.CELLS / STAND_IN).mkdir(parents=True)
+    paths.cdl(STAND_IN).write_text(sub + "\n")
+    return tmp_path
+
+
+def kit_gds(cell):
+    ly = db.Layout()
+    ly.read(str(kit.stdcell_gds()))
+    out = db.Layout()
+    out.dbu = ly.dbu
+    out.create_cell(cell).copy_tree(ly.cell(cell))
+    p = paths.build_dir(cell) / f"{cell}.gds"
+    out.write(str(p))
+    return p
+
+
+def test_flow_on_kit_inverter(tree):
+    r = flow.build(STAND_IN, corners=["tt"], build_gds=kit_gds, pin_directions=lambda c: DIRS)
+    assert r.clean
+    assert ".subckt sg13g2_inv_1" in r.pex.read_text()
+    assert "**FLOATING" not in r.pex.read_text()
+    lef = r.lef.read_text()
+    assert "SIZE 1.44 BY 3.78 ;" in lef and "SITE CoreSite ;" in lef and "CLASS CORE ;" in lef
+    ours = _pins(lef)
+    ref = kit_lef_pins(STAND_IN)
+    for pin in DIRS:
+        assert ours[pin + ".dir"] == ref[pin + ".dir"]
+        assert ours[pin + ".use"] == ref[pin + ".use"]
+        # the kit clips rails to the cell (x 0..W) as our GDS does: same Metal1 area
+        assert (ours[pin] ^ ref[pin]).is_empty(), pin
+    rep = r.report.read_text()
+    assert "| DRC" in rep and "clean" in rep and "match" in rep
+
+
+def test_flow_raises_on_lvs_mismatch(tree):
+    paths.cdl(STAND_IN).write_text(paths.cdl(STAND_IN).read_text().replace("w=740.00n", "w=700.00n"))
+    with pytest.raises(kit.KitError, match="LVS"):
+        flow.build(STAND_IN, build_gds=kit_gds, pin_directions=lambda c: DIRS)
+    assert not (paths.VIEWS / "lef" / f"{STAND_IN}.lef").exists()
