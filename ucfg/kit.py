@@ -100,7 +100,8 @@ RAIL_W = 0.44             # Metal1 rails centred on y = 0 and y = ROW_H
 TAP_H = 0.30              # rail tap Activ height (VSS tap p+, VDD tap n+)
 TAP_PSD = 0.18            # pSD half height over the VSS tap
 NWELL_Y0 = 1.75           # NWell lower edge at both cell edges
-NWELL_EXT = 0.24          # NWell beyond the cell edges (and above VDD rail: to 4.17)
+NWELL_EXT = 0.24          # NWell beyond the cell edges
+NWELL_Y1 = 4.17           # NWell top, over the VDD tap
 PSD_Y0, PSD_Y1 = 1.76, 3.60   # PMOS pSD band
 PSD_EXT = 0.07            # pSD beyond the cell edges
 CONT_PITCH = 0.48         # rail contacts at x = 0.24 + k*0.48

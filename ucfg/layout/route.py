@@ -1,0 +1,293 @@
+"""A small maze router on the cell grid: GatPoly, Metal1 and Metal2 (Metal2 costs most).
+
+Every node and edge is first checked once against the fixed geometry (generator devices, rails,
+taps) by the kit's spacing values; while routing, nets only need the x-neighbour halo on Metal1
+and GatPoly (see grid.py). Nets are routed one by one as Steiner trees grown by Dijkstra; when a
+net fails, the order is reshuffled and everything is routed again.
+"""
+from __future__ import annotations
+
+import heapq
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .. import kit
+from . import grid as g
+from .place import Shape
+
+LAYERS = ("PO", "M1", "M2")
+KIT = {"PO": "GatPoly", "M1": "Metal1", "M2": "Metal2"}
+COST = {"PO": 3, "M1": 1, "M2": 4}
+CONT_COST, VIA_COST = 300, 500
+HALO = {"PO", "M1"}
+BLOCKED = "#"
+EMPTY = frozenset()
+
+
+def _box(cx, cy, w, h) -> db.Box:
+    return db.Box(cx - w // 2, cy - h // 2, cx + w - w // 2, cy + h - h // 2)
+
+
+def node_box(L, i, j) -> db.Box:
+    x, y = g.slot_x(i), g.ROWS[j]
+    if L == "M1":
+        return _box(x, y, g.M1_W, g.M1_PAD)
+    if L == "PO":
+        return _box(x, y, g.PO_W, g.PO_W)
+    return _box(x, y, g.M2_PAD, g.M2_W)
+
+
+def wire_width(L):
+    return {"PO": g.PO_W, "M1": g.M1_W, "M2": g.M2_W}[L]
+
+
+def edge_box(L, a, b) -> db.Box:
+    (i1, j1), (i2, j2) = sorted([a, b])
+    w = wire_width(L)
+    x1, x2, y1, y2 = g.slot_x(i1), g.slot_x(i2), g.ROWS[j1], g.ROWS[j2]
+    return db.Box(x1 - w // 2, y1 - w // 2, x2 + w - w // 2, y2 + w - w // 2)
+
+
+def cont_shapes(i, j):
+    x, y = g.slot_x(i), g.ROWS[j]
+    return [("GatPoly", _box(x, y, g.PO_HEAD, g.PO_HEAD)), ("Cont", _box(x, y, g.CONT, g.CONT)),
+            ("Metal1", _box(x, y, g.M1_W, g.M1_PAD))]
+
+
+def via_shapes(i, j):
+    x, y = g.slot_x(i), g.ROWS[j]
+    return [("Via1", _box(x, y, g.VIA, g.VIA)), ("Metal1", _box(x, y, g.M1_W, g.M1_PAD)),
+            ("Metal2", _box(x, y, g.M2_PAD, g.M2_W))]
+
+
+class Fixed:
+    """Static legality of shapes against the fixed geometry."""
+
+    def __init__(self, shapes: list[Shape]):
+        self.sp = g.spacing()
+        self.by_layer: dict[str, dict[str | None, db.Region]] = {}
+        for s in shapes:
+            self.by_layer.setdefault(s.layer, {}).setdefault(s.net, db.Region()).insert(s.box)
+        self.activ = db.Region()
+        for r in self.by_layer.get("Activ", {}).values():
+            self.activ += r
+        self.activ.merge()
+        self.gates = self.by_layer.get("GatPoly", {})
+        self.cache: dict = {}
+
+    def owner(self, layer: str, box: db.Box) -> str | None:
+        """Net whose fixed shape this box overlaps on layer, '#' if two nets or a clash."""
+        own = None
+        reg = db.Region(box)
+        near = reg.sized(self.sp[layer] - 1)
+        for net, r in self.by_layer.get(layer, {}).items():
+            if not (near & r).is_empty():
+                if net is None or (own is not None and own != net):
+                    return BLOCKED
+                own = net
+        return own
+
+    def legal(self, layer: str, box: db.Box, net: str) -> bool:
+        key = (layer, box.left, box.bottom, box.right, box.top, net)
+        if key not in self.cache:
+            self.cache[key] = self._legal(layer, box, net)
+        return self.cache[key]
+
+    def _legal(self, layer, box, net) -> bool:
+        own = self.owner(layer, box)
+        if own == BLOCKED or (own is not None and own != net):
+            return False
+        if layer == "GatPoly":
+            rest = db.Region(box) - self.gates.get(net, db.Region())
+            if not (rest.sized(self.sp["GatPoly-Activ"] - 1) & self.activ).is_empty():
+                return False
+        return True
+
+
+@dataclass
+class Route:
+    nodes: set = field(default_factory=set)      # (L, i, j)
+    edges: set = field(default_factory=set)      # (L, (i,j), (i,j))
+    conts: set = field(default_factory=set)      # (i, j)
+    vias: set = field(default_factory=set)
+
+
+class Router:
+    """PathFinder-style negotiated routing: nets may overlap while costs rise, until none do."""
+
+    def __init__(self, n_slots: int, fixed: Fixed, terminals: dict[str, list[set]],
+                 pin_nets: set[str], seed: int = 1):
+        self.nx, self.ny = n_slots + 1, len(g.ROWS)
+        self.fixed = fixed
+        self.terminals = terminals
+        self.pin_nets = pin_nets
+        self.reserved = {node: n for n, grs in terminals.items() for gr in grs for node in gr}
+        self.use: dict = {}        # node -> set of nets routed over it
+        self.hist: dict = {}
+        self.pres = 1.0
+
+    # -------------------------------------------------------------- legality and cost
+    def node_ok(self, node, net) -> bool:
+        L, i, j = node
+        if not (0 <= i < self.nx and 0 <= j < self.ny):
+            return False
+        if L == "M2" and i % 2:
+            return False
+        o = self.reserved.get(node)
+        if o is not None and o != net:
+            return False
+        if L in HALO:
+            for di in (-1, 1):
+                o = self.reserved.get((L, i + di, j))
+                if o is not None and o != net:
+                    return False
+        return self.fixed.legal(KIT[L], node_box(L, i, j), net)
+
+    def conflicts(self, node, net) -> int:
+        L, i, j = node
+        near = [node] + ([(L, i - 1, j), (L, i + 1, j)] if L in HALO else [])
+        return sum(len(self.use.get(n, EMPTY) - {net}) for n in near)
+
+    def node_cost(self, node, net) -> float:
+        c = self.conflicts(node, net)
+        return (1 + self.hist.get(node, 0)) * (1 + self.pres * c)
+
+    def moves(self, node, net):
+        L, i, j = node
+        if L == "M1":
+            steps = [("M1", i + 1, j), ("M1", i - 1, j), ("M1", i, j + 1), ("M1", i, j - 1),
+                     ("PO", i, j) if g.is_gate_slot(i) else ("M2", i, j)]
+        elif L == "PO":
+            steps = [("PO", i + 1, j), ("PO", i - 1, j)]
+            if g.is_gate_slot(i):
+                steps += [("M1", i, j), ("PO", i, j + 1), ("PO", i, j - 1)]
+        else:
+            steps = [("M2", i + 2, j), ("M2", i - 2, j), ("M1", i, j)]
+        for nb in steps:
+            if not self.node_ok(nb, net):
+                continue
+            if nb[0] != L:              # Cont or Via1
+                contact = "PO" in (L, nb[0])
+                shapes = cont_shapes(i, j) if contact else via_shapes(i, j)
+                if not all(self.fixed.legal(ly, b, net) for ly, b in shapes):
+                    continue
+                yield nb, (CONT_COST if contact else VIA_COST) * self.node_cost(nb, net)
+            else:
+                eb = edge_box(L, (i, j), nb[1:])
+                if not self.fixed.legal(KIT[L], eb, net):
+                    continue
+                length = abs(g.slot_x(nb[1]) - g.slot_x(i)) + abs(g.ROWS[nb[2]] - g.ROWS[j])
+                yield nb, COST[L] * length * self.node_cost(nb, net)
+
+    # -------------------------------------------------------------- search
+    def connect(self, net, tree: set, targets: set):
+        dist, prev = {}, {}
+        heap = []
+        for n in tree:
+            dist[n] = 0
+            heapq.heappush(heap, (0, n))
+        while heap:
+            d, n = heapq.heappop(heap)
+            if d > dist.get(n, 1 << 60):
+                continue
+            if n in targets:
+                path = [n]
+                while path[-1] in prev:
+                    path.append(prev[path[-1]])
+                return path[::-1]
+            for nb, c in self.moves(n, net):
+                nd = d + c
+                if nd < dist.get(nb, 1 << 60):
+                    dist[nb], prev[nb] = nd, n
+                    heapq.heappush(heap, (nd, nb))
+        return None
+
+    def route_net(self, net) -> Route | None:
+        groups = [set(gr) for gr in self.terminals[net]]
+        r = Route()
+        tree = set(groups[0])
+        r.nodes |= tree
+        rest = groups[1:]
+        while rest:
+            path = self.connect(net, tree, set().union(*rest))
+            if path is None:
+                return None
+            self._commit(net, r, path)
+            tree |= set(path)
+            for gr in [gr for gr in rest if gr & set(path)]:
+                tree |= gr
+                r.nodes |= gr
+                rest.remove(gr)
+        if net in self.pin_nets and not any(n[0] == "M1" for n in r.nodes):
+            if not self._pin_pad(net, r):
+                return None
+        for n in r.nodes:
+            self.use.setdefault(n, set()).add(net)
+        return r
+
+    def _commit(self, net, r: Route, path):
+        r.nodes |= set(path)
+        for a, b in zip(path, path[1:]):
+            if a[0] == b[0]:
+                r.edges.add((a[0],) + tuple(sorted([a[1:], b[1:]])))
+            elif "PO" in (a[0], b[0]):
+                r.conts.add(a[1:])
+            else:
+                r.vias.add(a[1:])
+
+    def _pin_pad(self, net, r: Route) -> bool:
+        """A gate-only pin net gets a contacted Metal1 pad long enough for Metal1 min area."""
+        best = None
+        for (L, i, j) in sorted(r.nodes):
+            if L != "PO" or not g.is_gate_slot(i):
+                continue
+            if not all(self.fixed.legal(ly, bx, net) for ly, bx in cont_shapes(i, j)):
+                continue
+            for dj in (1, -1):
+                a, b = ("M1", i, j), ("M1", i, j + dj)
+                if not (self.node_ok(a, net) and self.node_ok(b, net)):
+                    continue
+                if not self.fixed.legal("Metal1", edge_box("M1", (i, j), (i, j + dj)), net):
+                    continue
+                cost = self.conflicts(a, net) + self.conflicts(b, net)
+                if best is None or cost < best[0]:
+                    best = (cost, [("PO", i, j), a, b])
+        if best is None:
+            return False
+        self._commit(net, r, best[1])
+        return True
+
+    def overused(self) -> set:
+        bad = set()
+        for node, nets in self.use.items():
+            L, i, j = node
+            if len(nets) > 1:
+                bad.add(node)
+            if L in HALO:
+                for di in (-1, 1):
+                    if len(self.use.get((L, i + di, j), EMPTY) | nets) > 1:
+                        bad.add(node)
+        return bad
+
+    def run(self, iterations: int = 150) -> dict[str, Route]:
+        nets = [n for n, t in self.terminals.items() if len(t) > 1 or n in self.pin_nets]
+        span = {n: max(i for gr in self.terminals[n] for (_, i, _) in gr)
+                - min(i for gr in self.terminals[n] for (_, i, _) in gr) for n in nets}
+        order = sorted(nets, key=lambda n: -span[n])
+        bad = set()
+        for it in range(iterations):
+            self.use, self.routes = {}, {}
+            for n in order:
+                r = self.route_net(n)
+                if r is None:
+                    raise kit.KitError(f"router: net {n} has no legal path at all")
+                self.routes[n] = r
+            bad = self.overused()
+            if not bad:
+                return self.routes
+            for node in bad:
+                self.hist[node] = self.hist.get(node, 0) + 1
+            self.pres *= 1.15
+        raise kit.KitError(f"router: {len(bad)} grid nodes still shared after {iterations} iterations "
+                           f"(nets {sorted({n for b in bad for n in self.use.get(b, ())})})")
