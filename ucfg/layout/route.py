@@ -126,6 +126,7 @@ class Router:
         self.use: dict = {}        # node -> set of nets routed over it
         self.hist: dict = {}
         self.pres = 1.0
+        self.hard = False          # polish pass: other nets are walls, no negotiation
 
     # -------------------------------------------------------------- legality and cost
     def node_ok(self, node, net) -> bool:
@@ -151,6 +152,8 @@ class Router:
 
     def node_cost(self, node, net) -> float:
         c = self.conflicts(node, net)
+        if self.hard:
+            return float("inf") if c else 1.0
         return (1 + self.hist.get(node, 0)) * (1 + self.pres * c)
 
     def moves(self, node, net):
@@ -166,6 +169,8 @@ class Router:
             steps = [("M2", i + 2, j), ("M2", i - 2, j), ("M1", i, j)]
         for nb in steps:
             if not self.node_ok(nb, net):
+                continue
+            if self.hard and self.conflicts(nb, net):
                 continue
             if nb[0] != L:              # Cont or Via1
                 contact = "PO" in (L, nb[0])
@@ -270,6 +275,22 @@ class Router:
                         bad.add(node)
         return bad
 
+    def polish(self, order) -> dict[str, Route]:
+        """Negotiation leaves detours; re-route each net alone against the others' final wires."""
+        self.hard = True
+        for n in order:
+            old = self.routes[n]
+            for node in old.nodes:
+                self.use[node].discard(n)
+            new = self.route_net(n)
+            if new is None:        # cannot happen while the old route is legal; keep it anyway
+                for node in old.nodes:
+                    self.use[node].add(n)
+                continue
+            self.routes[n] = new
+        self.hard = False
+        return self.routes
+
     def run(self, iterations: int = 150) -> dict[str, Route]:
         nets = [n for n, t in self.terminals.items() if len(t) > 1 or n in self.pin_nets]
         span = {n: max(i for gr in self.terminals[n] for (_, i, _) in gr)
@@ -285,7 +306,7 @@ class Router:
                 self.routes[n] = r
             bad = self.overused()
             if not bad:
-                return self.routes
+                return self.polish(order)
             for node in bad:
                 self.hist[node] = self.hist.get(node, 0) + 1
             self.pres *= 1.15
