@@ -6,7 +6,7 @@ equal width; otherwise the engine breaks the diffusion (four slots: Act.b betwee
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import klayout.db as db
 
@@ -50,20 +50,35 @@ def _sd(m: Mos) -> tuple[str, str]:
     return m.d, m.s
 
 
+def _expand(spec: str, sub: Subckt) -> list:
+    """Tokens to devices; 'M22*2' draws M22 as two parallel fingers of half its width."""
+    out = []
+    for tok in spec.split():
+        if tok in "|.":
+            out.append(tok)
+            continue
+        name, _, k = tok.partition("*")
+        m = sub.device(name)
+        k = int(k or 1)
+        out += [replace(m, w=round(m.w / k, 3)) for _ in range(k)]
+    return out
+
+
 def place_row(spec: str, sub: Subckt) -> tuple[list[Placed], int]:
     out: list[Placed] = []
     slot = 1                 # next free gate slot
     prev: Placed | None = None
     force_break = False
     gap = 0
-    for tok in spec.split():
-        if tok in "|.":
+    toks = _expand(spec, sub)
+    for k, tok in enumerate(toks):
+        if isinstance(tok, str):
             if prev is not None:
                 slot = prev.gate_slot + 4
             gap += 2 if tok == "." else 0
             force_break, prev = True, None
             continue
-        m = sub.device(tok)
+        m = tok
         a, b = _sd(m)
         shared = None
         if prev is not None and not force_break and abs(prev.mos.w - m.w) < 1e-9 \
@@ -77,7 +92,7 @@ def place_row(spec: str, sub: Subckt) -> tuple[list[Placed], int]:
             gap = 0
             left, right = a, b
             # orient a chain's first device so that what it shares with the next one faces right
-            nxt = _next_device(spec, tok, sub)
+            nxt = toks[k + 1] if k + 1 < len(toks) and not isinstance(toks[k + 1], str) else None
             if nxt is not None and a in _sd(nxt) and b not in _sd(nxt):
                 left, right = b, a
         p = Placed(m, gs, left, right)
@@ -88,16 +103,8 @@ def place_row(spec: str, sub: Subckt) -> tuple[list[Placed], int]:
     return out, last + 1
 
 
-def _next_device(spec: str, tok: str, sub: Subckt) -> Mos | None:
-    toks = spec.split()
-    i = toks.index(tok)
-    if i + 1 < len(toks) and toks[i + 1] not in "|.":
-        return sub.device(toks[i + 1])
-    return None
-
-
 def place(nrow: str, prow: str, sub: Subckt) -> Placement:
-    used = nrow.split() + prow.split()
+    used = [t.partition("*")[0] for t in nrow.split() + prow.split()]
     names = [m.name.upper() for m in sub.devices]
     missing = set(names) - {t.upper() for t in used}
     if missing:
