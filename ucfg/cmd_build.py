@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import sys
 
 
 def add_arguments(p: argparse.ArgumentParser) -> None:
@@ -23,6 +24,17 @@ def run(args: argparse.Namespace) -> int:
         paths.check_cell(c)
     corners = corners_arg(args.corner)
     flow.check_environment()
+    if len(cells) == 1:
+        flow.build(cells[0], corners=corners)
+        return 0
+    # several cells: one failure must not hide the state of the others
+    failed = []
     for c in cells:
-        flow.build(c, corners=corners)
+        try:
+            flow.build(c, corners=corners)
+        except KitError as e:
+            print(f"ucfg build: {c}: {e}", file=sys.stderr)
+            failed.append(c)
+    if failed:
+        raise KitError(f"{len(failed)} of {len(cells)} cells failed: {', '.join(failed)}")
     return 0

@@ -4,7 +4,6 @@ from __future__ import annotations
 import re
 import shlex
 import sys
-from datetime import datetime, timezone
 from pathlib import Path
 
 import klayout.db as db
@@ -56,7 +55,7 @@ def write(top: str, gds: Path, cdl: Path, drc, lvs, pex: Path | None, lef: Path 
     lines = [
         f"# {top}",
         "",
-        f"Produced by `{cmd}` on {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC.",
+        f"Produced by `{cmd}`.",
         "",
         "| item | value |",
         "|---|---|",
