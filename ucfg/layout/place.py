@@ -51,14 +51,18 @@ def _sd(m: Mos) -> tuple[str, str]:
 
 
 def _expand(spec: str, sub: Subckt) -> list:
-    """Tokens to devices; 'M22*2' draws M22 as two parallel fingers of half its width."""
+    """Tokens to devices; 'M22*2' draws M22 as two parallel fingers of half its width, and 'M22!'
+    turns a chain's first device around (source on the left)."""
     out = []
     for tok in spec.split():
         if tok in "|.":
             out.append(tok)
             continue
-        name, _, k = tok.partition("*")
+        flip = tok.endswith("!")
+        name, _, k = tok.rstrip("!").partition("*")
         m = sub.device(name)
+        if flip:
+            m = replace(m, d=m.s, s=m.d)
         k = int(k or 1)
         out += [replace(m, w=round(m.w / k, 3)) for _ in range(k)]
     return out
@@ -93,7 +97,7 @@ def place_row(spec: str, sub: Subckt) -> tuple[list[Placed], int]:
             left, right = a, b
             # orient a chain's first device so that what it shares with the next one faces right
             nxt = toks[k + 1] if k + 1 < len(toks) and not isinstance(toks[k + 1], str) else None
-            if nxt is not None and a in _sd(nxt) and b not in _sd(nxt):
+            if nxt is not None and abs(nxt.w - m.w) < 1e-9 and a in _sd(nxt) and b not in _sd(nxt):
                 left, right = b, a
         p = Placed(m, gs, left, right)
         out.append(p)
@@ -104,7 +108,7 @@ def place_row(spec: str, sub: Subckt) -> tuple[list[Placed], int]:
 
 
 def place(nrow: str, prow: str, sub: Subckt) -> Placement:
-    used = [t.partition("*")[0] for t in nrow.split() + prow.split()]
+    used = [t.rstrip("!").partition("*")[0] for t in nrow.split() + prow.split()]
     names = [m.name.upper() for m in sub.devices]
     missing = set(names) - {t.upper() for t in used}
     if missing:

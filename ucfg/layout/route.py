@@ -249,11 +249,11 @@ class Router:
                 continue
             if not all(self.fixed.legal(ly, bx, net) for ly, bx in cont_shapes(i, j)):
                 continue
-            for dj in (1, -1):
-                a, b = ("M1", i, j), ("M1", i, j + dj)
+            for di, dj in ((0, 1), (0, -1), (1, 0), (-1, 0)):
+                a, b = ("M1", i, j), ("M1", i + di, j + dj)
                 if not (self.node_ok(a, net) and self.node_ok(b, net)):
                     continue
-                if not self.fixed.legal("Metal1", edge_box("M1", (i, j), (i, j + dj)), net):
+                if not self.fixed.legal("Metal1", edge_box("M1", (i, j), (i + di, j + dj)), net):
                     continue
                 cost = self.conflicts(a, net) + self.conflicts(b, net)
                 if best is None or cost < best[0]:
