@@ -16,6 +16,7 @@ TCL = """\
 gds read {gds}
 load {top}
 select top cell
+port makeall
 extract all
 ext2spice subcircuit top on
 ext2spice cthresh 0
@@ -38,6 +39,18 @@ def run(gds: Path, top: str, out: Path | None = None, work: Path | None = None) 
     rc = run_tool(cmd, cwd=work, log=log)
     if rc != 0 or not raw.is_file() or f".subckt {top}" not in raw.read_text():
         raise kit.KitError(f"Magic extraction of {top} failed (exit {rc}), see {log}")
+    # every CDL pin must be a port of the subckt: without 'port makeall' Magic made ports of only
+    # some labels ('D VDD' of ucf_s2cff_1), and such a netlist cannot be simulated
+    joined = re.sub(r"\n\+", " ", raw.read_text())
+    m = re.search(rf"^\.subckt {re.escape(top)}\b([^\n]*)$", joined, re.M)
+    ports = set(m.group(1).split()) if m else set()
+    cdl = paths.cdl(top)
+    if cdl.is_file():
+        c = re.search(rf"^\.SUBCKT\s+{re.escape(top)}\b([^\n]*)$", re.sub(r"\n\+", " ", cdl.read_text()),
+                      re.M | re.I)
+        missing = sorted(set(c.group(1).split()) - ports) if c else []
+        if missing:
+            raise kit.KitError(f"Magic extraction of {top}: pins {missing} are not ports (see {raw})")
     # Magic tags some C lines ' **FLOATING'; ngspice reads the '*' as a parameter and aborts
     text = re.sub(r" \*\*FLOATING$", "", raw.read_text(), flags=re.M)
     return write_atomic(out, text)
