@@ -1,0 +1,218 @@
+"""Verilog models of the ucfg cells: views/verilog/ucfg_cells.v, generated from the table CELLS.
+
+One module per cell, port order as in the cell's CDL (power pins left out, as in the kit's
+sg13g2_stdcell.v). Each module is a functional model (flops edge-triggered, the latch a level
+latch, muxes and the LUT as X-pessimism-reducing mux trees) with a `specify` block: a path delay
+per timing arc and `$setuphold` / `$width` checks with a notifier that turns the state to X. Delays
+are placeholders (0), overwritten by SDF. Yosys (which cannot parse the checks) skips them
+through `ifndef YOSYS. The model is behavioural (no UDPs) so that Yosys reads
+it with `read_verilog -lib`; Icarus ignores timing checks (it warns with -gspecify) and connects
+the delayed_* signals to their originals, so the model also simulates without annotation.
+
+CELLS is also what the datasheets print as pin list and function.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import paths
+from .kit import KitError
+from .util import write_atomic
+
+OUT = paths.VIEWS / "verilog" / "ucfg_cells.v"
+
+
+@dataclass(frozen=True)
+class CellModel:
+    name: str
+    kind: str                 # 'ff', 'scanff', 'chain', 'latch', 'buf', 'mux', 'lut'
+    inputs: tuple
+    outputs: tuple
+    function: str             # one line, for humans (datasheets)
+    pins: dict = field(default_factory=dict)   # pin -> description
+
+
+def _mux(n: int) -> CellModel:
+    k = n.bit_length() - 1
+    a = tuple(f"A{i}" for i in range(n))
+    s = tuple(f"S{i}" for i in range(k))
+    sel = "{" + ",".join(reversed(s)) + "}" if k > 1 else "S"
+    if n == 2:
+        s = ("S",)
+        sel = "S"
+    return CellModel(f"ucf_rmux{n}_1", "mux", a + s, ("X",), f"X = A[{sel}]",
+                     {**{p: "data input" for p in a},
+                      **{p: "select (static configuration bit)" for p in s},
+                      "X": "restoring output"})
+
+
+CELLS: dict[str, CellModel] = {m.name: m for m in [
+    CellModel("ucf_s2cff_1", "ff", ("D", "CLK"), ("Q",), "Q <= D on rising CLK",
+              {"D": "data", "CLK": "clock, rising edge", "Q": "output"}),
+    CellModel("ucf_s2cff_2", "ff", ("D", "CLK"), ("Q",), "Q <= D on rising CLK (drive 2)",
+              {"D": "data", "CLK": "clock, rising edge", "Q": "output, drive 2"}),
+    CellModel("ucf_cfgff_1", "scanff", ("D", "SI", "SE", "CLK"), ("Q",),
+              "Q <= SE ? SI : D on rising CLK",
+              {"D": "data", "SI": "scan in (previous bit's Q)", "SE": "scan enable, 1 selects SI",
+               "CLK": "clock, rising edge", "Q": "output"}),
+    CellModel("ucf_cfglat_1", "latch", ("D", "EN"), ("Q",), "Q = D while EN = 1, held while EN = 0",
+              {"D": "data", "EN": "load enable, high = transparent", "Q": "output"}),
+    CellModel("ucf_cfgchain_8", "chain", ("CLK", "SE", "SI"), ("SO",) + tuple(f"Q{i}" for i in range(8)),
+              "rising CLK: SE = 1 shifts (Q0 <= SI, Qk <= Qk-1), SE = 0 holds; SO = Q7",
+              {"CLK": "clock, rising edge", "SE": "shift enable", "SI": "scan in",
+               "SO": "scan out (= Q7)", **{f"Q{i}": f"configuration bit {i}" for i in range(8)}}),
+    CellModel("ucf_rbuf_1", "buf", ("A",), ("X",), "X = A", {"A": "input", "X": "output, drive 1"}),
+    CellModel("ucf_rbuf_4", "buf", ("A",), ("X",), "X = A", {"A": "input", "X": "output, drive 4"}),
+    _mux(2), _mux(4), _mux(8),
+    CellModel("ucf_lut4_1", "lut", tuple(f"C{i}" for i in range(16)) + ("I0", "I1", "I2", "I3"),
+              ("X",), "X = C[{I3,I2,I1,I0}]",
+              {**{f"C{i}": "configuration bit" for i in range(16)},
+               **{f"I{i}": "logic input" for i in range(4)}, "X": "restoring output"}),
+]}
+
+
+def model(cell: str) -> CellModel:
+    try:
+        return CELLS[cell]
+    except KeyError:
+        raise KitError(f"no Verilog model for cell '{cell}' (add it to ucfg/verilog.py)") from None
+
+
+def cdl_pins(cell: str) -> tuple:
+    """Signal pins of the cell's CDL .SUBCKT line, in order (VDD/VSS left out)."""
+    text = re.sub(r"\n\+", " ", paths.cdl(cell).read_text())
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+([^\n]*)$", text, re.I | re.M)
+    if not m:
+        raise KitError(f"{paths.cdl(cell)}: no .SUBCKT {cell}")
+    return tuple(p for p in m.group(1).split() if "=" not in p and p not in ("VDD", "VSS"))
+
+
+def port_order(m: CellModel) -> tuple:
+    """The CDL's order when the CDL exists, else inputs then outputs."""
+    pins = set(m.inputs) | set(m.outputs)
+    if paths.cdl(m.name).is_file():
+        cdl = cdl_pins(m.name)
+        if set(cdl) != pins:
+            raise KitError(f"{m.name}: CDL pins {sorted(cdl)} differ from the model's {sorted(pins)}")
+        return cdl
+    return m.inputs + m.outputs
+
+
+# ---------------------------------------------------------------- text
+HEADER = """\
+// ucfg-cellport: functional Verilog models of the ucfg cells for IHP SG13G2.
+// Generated by ucfg/verilog.py (`python -m ucfg.verilog`); do not edit by hand.
+// Delays in the specify blocks are placeholders (0) to be overwritten by SDF. Timing-check
+// violations toggle the cell's notifier, which sets the stored state to X.
+
+`timescale 1ns/10ps
+
+"""
+
+# shared X-reducing 2:1 mux: a select at X gives the data when both data inputs agree
+FUNC = """\
+	function automatic ucf_m2 (input a0, input a1, input s);
+		ucf_m2 = (s === 1'b0) ? a0 : (s === 1'b1) ? a1 : (a0 === a1) ? a0 : 1'bx;
+	endfunction
+"""
+
+
+def _paths_comb(m: CellModel) -> list[str]:
+    return [f"\t\t({i} => {o}) = (0, 0);" for o in m.outputs for i in m.inputs]
+
+
+def _tree(leaves: list[str], sels: list[str]) -> str:
+    """Expression of a binary mux tree; sels[0] is the LSB (first level)."""
+    level = leaves
+    for s in sels:
+        level = [f"ucf_m2({level[2 * j]}, {level[2 * j + 1]}, {s})" for j in range(len(level) // 2)]
+    return level[0]
+
+
+def module(m: CellModel) -> str:
+    ports = port_order(m)
+    L = [f"// {m.name}: {m.function}", "`celldefine", f"module {m.name} ({', '.join(ports)});",
+         f"\tinput {', '.join(m.inputs)};", f"\toutput {', '.join(m.outputs)};"]
+    spec: list[str] = []
+    if m.kind in ("buf", "mux", "lut"):
+        if m.kind == "buf":
+            L.append("\tbuf (X, A);")
+        else:
+            if m.kind == "mux":
+                data = [p for p in m.inputs if p.startswith("A")]
+                sels = [p for p in m.inputs if p.startswith("S")]
+            else:
+                data = [f"C{i}" for i in range(16)]
+                sels = ["I0", "I1", "I2", "I3"]
+            L += [FUNC.rstrip("\n"), f"\tassign X = {_tree(data, sels)};"]
+        spec = _paths_comb(m)
+    elif m.kind in ("ff", "scanff", "chain"):
+        data = [p for p in m.inputs if p != "CLK"]
+        L += ["\treg notifier;", "\twire delayed_CLK, " + ", ".join(f"delayed_{p}" for p in data) + ";"]
+        if m.kind == "ff":
+            L += ["\treg q;", "\talways @(posedge delayed_CLK) q <= delayed_D;",
+                  "\talways @(notifier) q <= 1'bx;", "\tbuf (Q, q);"]
+        elif m.kind == "scanff":
+            L += [FUNC.rstrip("\n"), "\treg q;",
+                  "\talways @(posedge delayed_CLK) q <= ucf_m2(delayed_D, delayed_SI, delayed_SE);",
+                  "\talways @(notifier) q <= 1'bx;", "\tbuf (Q, q);"]
+        else:
+            L += [FUNC.rstrip("\n"), "\treg [7:0] q;", "\tinteger k;",
+                  "\talways @(posedge delayed_CLK) begin",
+                  "\t\tq[0] <= ucf_m2(q[0], delayed_SI, delayed_SE);",
+                  "\t\tfor (k = 1; k < 8; k = k + 1) q[k] <= ucf_m2(q[k], q[k-1], delayed_SE);",
+                  "\tend", "\talways @(notifier) q <= 8'bx;",
+                  *[f"\tbuf (Q{i}, q[{i}]);" for i in range(8)], "\tbuf (SO, q[7]);"]
+        for o in m.outputs:
+            src = "SI" if m.kind == "chain" else "D"
+            spec.append(f"\t\t(posedge CLK => ({o} : {src})) = (0, 0);")
+        for p in data:
+            for e in ("posedge", "negedge"):
+                spec.append(f"\t\t$setuphold (posedge CLK, {e} {p}, 0.0, 0.0, notifier,,, delayed_CLK, delayed_{p});")
+        spec += ["\t\t$width (posedge CLK, 0.0, 0, notifier);", "\t\t$width (negedge CLK, 0.0, 0, notifier);"]
+    elif m.kind == "latch":
+        L += ["\treg notifier;", "\twire delayed_D, delayed_EN;", "\treg q;",
+              "\talways @(delayed_D or delayed_EN)",
+              "\t\tif (delayed_EN === 1'b1) q <= delayed_D;",
+              "\t\telse if (delayed_EN !== 1'b0 && q !== delayed_D) q <= 1'bx;",
+              "\talways @(notifier) q <= 1'bx;", "\tbuf (Q, q);"]
+        spec = ["\t\t(D => Q) = (0, 0);", "\t\t(posedge EN => (Q : D)) = (0, 0);",
+                "\t\t$setuphold (negedge EN, posedge D, 0.0, 0.0, notifier,,, delayed_EN, delayed_D);",
+                "\t\t$setuphold (negedge EN, negedge D, 0.0, 0.0, notifier,,, delayed_EN, delayed_D);",
+                "\t\t$width (posedge EN, 0.0, 0, notifier);"]
+    else:
+        raise KitError(f"{m.name}: unknown model kind {m.kind}")
+    paths_ = [x for x in spec if not x.lstrip().startswith("$")]
+    checks = [x for x in spec if x.lstrip().startswith("$")]
+    if checks:
+        # Yosys's parser takes neither $setuphold with notifier and delayed signals nor $width
+        # (it predefines YOSYS); it reads this file as a blackbox library, ports and paths only
+        checks = ["`ifndef YOSYS", *checks, "`endif"]
+    L += ["", "\tspecify", *paths_, *checks, "\tendspecify", "endmodule", "`endcelldefine", ""]
+    return "\n".join(L) + "\n"
+
+
+def text(cells=None) -> str:
+    return HEADER + "".join(module(CELLS[c]) for c in (cells or CELLS))
+
+
+def missing_models() -> list[str]:
+    """Cells in cells/ that have no model here."""
+    return [c for c in paths.cell_names() if c not in CELLS]
+
+
+def write(out: Path | None = None) -> Path:
+    miss = missing_models()
+    if miss:
+        raise KitError(f"cells without a Verilog model: {', '.join(miss)} (add them to ucfg/verilog.py)")
+    out = Path(out) if out else OUT
+    new = text()
+    if out.is_file() and out.read_text() == new:
+        return out
+    return write_atomic(out, new)
+
+
+if __name__ == "__main__":
+    print(write())
