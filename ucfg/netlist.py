@@ -44,8 +44,8 @@ def _um(v: str) -> float:
     return float(v) * 1e6
 
 
-def read(path: Path, name: str | None = None) -> Subckt:
-    lines, cur = [], None
+def _lines(path: Path) -> list[str]:
+    lines: list[str] = []
     for raw in Path(path).read_text().splitlines():
         s = raw.split("$")[0].strip()
         if not s or s.startswith("*"):
@@ -54,14 +54,48 @@ def read(path: Path, name: str | None = None) -> Subckt:
             lines[-1] += " " + s[1:]
         else:
             lines.append(s)
-    for s in lines:
+    return lines
+
+
+def read_all(path: Path) -> dict[str, tuple[list[str], list[list[str]]]]:
+    """Every subcircuit in the file: name -> (pins, element lines as token lists)."""
+    out, cur = {}, None
+    for s in _lines(path):
         tok = s.split()
-        if tok[0].upper() == ".SUBCKT" and (name is None or tok[1] == name):
-            cur = Subckt(tok[1], [t for t in tok[2:] if "=" not in t], [])
-        elif cur and tok[0].upper() == ".ENDS":
-            return cur
-        elif cur and tok[0][0] in "Mm":
-            params = dict(t.lower().split("=", 1) for t in tok[6:] if "=" in t)
-            cur.devices.append(Mos(tok[0], tok[1], tok[2], tok[3], tok[4], tok[5],
-                                   _um(params["w"]), _um(params["l"])))
-    raise ValueError(f"{path}: no subcircuit {name or ''}")
+        if tok[0].upper() == ".SUBCKT":
+            cur = tok[1]
+            out[cur] = ([t for t in tok[2:] if "=" not in t], [])
+        elif tok[0].upper() == ".ENDS":
+            cur = None
+        elif cur:
+            out[cur][1].append(tok)
+    return out
+
+
+def read(path: Path, name: str | None = None) -> Subckt:
+    """One subcircuit, flattened: an instance X1 of a subcircuit in the same file contributes
+    devices X1.M... and internal nets X1.net (hierarchy keeps repeated bits readable in the CDL)."""
+    subs = read_all(path)
+    if name is None:
+        name = next(iter(subs), None)
+    if name not in subs:
+        raise ValueError(f"{path}: no subcircuit {name or ''}")
+
+    def flat(sub: str, prefix: str, conn: dict[str, str]) -> list[Mos]:
+        pins, elems = subs[sub]
+        net = lambda n: conn.get(n, f"{prefix}{n}" if prefix else n)  # noqa: E731
+        out = []
+        for tok in elems:
+            if tok[0][0] in "Mm":
+                params = dict(t.lower().split("=", 1) for t in tok[6:] if "=" in t)
+                out.append(Mos(prefix + tok[0], net(tok[1]), net(tok[2]), net(tok[3]), net(tok[4]),
+                               tok[5], _um(params["w"]), _um(params["l"])))
+            elif tok[0][0] in "Xx":
+                args = [t for t in tok[1:] if "=" not in t]
+                child = args[-1]
+                cpins = subs[child][0]
+                out += flat(child, f"{prefix}{tok[0]}.", {p: net(a) for p, a in zip(cpins, args[:-1])})
+        return out
+
+    pins = subs[name][0]
+    return Subckt(name, pins, flat(name, "", {p: p for p in pins}))

@@ -166,7 +166,7 @@ class Router:
             if g.is_gate_slot(i):
                 steps += [("M1", i, j), ("PO", i, j + 1), ("PO", i, j - 1)]
         else:
-            steps = [("M2", i + 2, j), ("M2", i - 2, j), ("M1", i, j)]
+            steps = [("M2", i + 2, j), ("M2", i - 2, j), ("M2", i, j + 1), ("M2", i, j - 1), ("M1", i, j)]
         for nb in steps:
             if not self.node_ok(nb, net):
                 continue
