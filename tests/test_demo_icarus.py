@@ -1,0 +1,73 @@
+"""Demonstrator tile (issue 6): every bitstream in tests/cases shifted into the tile's
+configuration chain in Icarus on the cells' gate-level models (views/verilog/ucfg_cells.v), then
+the tile's outputs checked against the configuration's reference model. The kit-cell variant of
+the tile (sg13g2_dfrbp_1 / sg13g2_dlhq_1 configuration bits) takes the same bitstreams.
+The routed netlist is checked the same way by `make demo` (demo/flow.py)."""
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ucfg import bitstream as bs, kit, paths, tilebench as tb
+
+CASES = sorted((paths.REPO / "tests" / "cases").glob("*.json"))
+MODELS = paths.VIEWS / "verilog" / "ucfg_cells.v"
+TILE = paths.REPO / "demo" / "tile"
+WORK = paths.BUILD / "test" / "demo_icarus"
+
+pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="no iverilog")
+
+
+def kit_verilog() -> list[Path]:
+    d = kit.pdk_root() / "libs.ref/sg13g2_stdcell/verilog"
+    return [d / "sg13g2_udp.v", d / "sg13g2_stdcell.v"]
+
+
+def test_cases_exist_and_bits_are_current():
+    assert len(CASES) >= 3
+    for c in CASES:
+        bits = c.with_suffix(".bits")
+        assert bits.is_file(), f"{bits} missing: run ucfg bitstream {c}"
+        assert bs.read_bits(bits) == bs.TileConfig.load(c).shift_order(), f"{bits} is stale"
+
+
+@pytest.mark.parametrize("case", CASES, ids=[c.stem for c in CASES])
+def test_tile_bitstream(case):
+    s = tb.Schedule(bs.TileConfig.load(case))
+    checks, errors, log = tb.run_icarus(s, [MODELS, TILE / "ucfg_tile.v"], WORK)
+    assert errors == 0, log
+    assert checks >= 40
+
+
+@pytest.mark.parametrize("case", CASES, ids=[c.stem for c in CASES])
+def test_kit_tile_bitstream(case):
+    s = tb.Schedule(bs.TileConfig.load(case))
+    checks, errors, log = tb.run_icarus(s, [MODELS, *kit_verilog(), TILE / "ucfg_tile_kit.v"],
+                                        WORK, top="ucfg_tile_kit")
+    assert errors == 0, log
+    assert checks >= 40
+
+
+def test_wrong_bitstream_is_caught():
+    # the bench must fail when the tile holds another configuration than the one checked
+    cfg = bs.TileConfig.load(CASES[0])
+    s = tb.Schedule(cfg)
+    good = tb.icarus_tb(s)
+    wrong = bs.TileConfig(cfg.name + "_wrong", cfg.truth ^ 0xFFFF, cfg.route, cfg.out)
+    # shift the wrong bits, check against the right expectations
+    bad_bits = "\n".join(f"    CSI = {b}; #{s.period};" for b in wrong.shift_order())
+    good_bits = "\n".join(f"    CSI = {b}; #{s.period};" for b in s.bits)
+    assert good_bits in good
+    WORK.mkdir(parents=True, exist_ok=True)
+    s2 = tb.Schedule(cfg)
+    s2.cfg = bs.TileConfig(cfg.name + "_wrong", cfg.truth, cfg.route, cfg.out)
+    text = good.replace(good_bits, bad_bits)
+    orig = tb.icarus_tb
+    try:
+        tb.icarus_tb = lambda *_a, **_k: text
+        _, errors, _ = tb.run_icarus(s2, [MODELS, TILE / "ucfg_tile.v"], WORK)
+    finally:
+        tb.icarus_tb = orig
+    assert errors > 0
