@@ -15,6 +15,7 @@ from .kit import KitError
 
 SUBCOMMANDS: dict[str, str] = {
     "build": "ucfg.cmd_build",
+    "datasheet": "ucfg.cmd_datasheet",
     "bitstream": "ucfg.cmd_bitstream",
     # "char": "ucfg.char.cmd_char",  <- the characterization modules register here
 }

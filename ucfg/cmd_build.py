@@ -24,17 +24,13 @@ def run(args: argparse.Namespace) -> int:
         paths.check_cell(c)
     corners = corners_arg(args.corner)
     flow.check_environment()
-    if len(cells) == 1:
+    if len(cells) == 1 and not args.all:
         flow.build(cells[0], corners=corners)
         return 0
-    # several cells: one failure must not hide the state of the others
-    failed = []
-    for c in cells:
-        try:
-            flow.build(c, corners=corners)
-        except KitError as e:
-            print(f"ucfg build: {c}: {e}", file=sys.stderr)
-            failed.append(c)
+    # several cells: progress per cell and step, summary table; one failure does not stop the rest
+    from . import library
+    failed = library.build_all(cells, corners)
     if failed:
-        raise KitError(f"{len(failed)} of {len(cells)} cells failed: {', '.join(failed)}")
+        print(f"ucfg build: {failed} of {len(cells)} cells failed", file=sys.stderr)
+        return 1
     return 0

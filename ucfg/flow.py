@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from . import drc, kit, lef, lvs, paths, pex, report
+from . import drc, kit, lef, leflib, lvs, paths, pex, report
 
 
 @dataclass
@@ -39,9 +39,24 @@ def check_environment() -> None:
 def _layout():
     try:
         from . import layout
-        return layout.build_gds, layout.pin_directions
+        return layout.build_gds, _directions(layout.pin_directions)
     except (ImportError, AttributeError) as e:
         raise kit.KitError(f"layout generator ucfg.layout is not available ({e})") from None
+
+
+def _directions(from_layout: Callable[[str], dict]) -> Callable[[str], dict]:
+    """Pin directions for the LEF: the cell's Verilog model says which pins are inputs and which
+    outputs (the layout's guess from the CDL calls a transmission gate's data input an OUTPUT,
+    because a device source/drain touches it); pins the model does not know keep the guess."""
+    def get(cell: str) -> dict:
+        from . import verilog
+        d = dict(from_layout(cell))
+        m = verilog.CELLS.get(cell)
+        if m:
+            d.update({p: "INPUT" for p in m.inputs})
+            d.update({p: "OUTPUT" for p in m.outputs})
+        return d
+    return get
 
 
 def _step(cell: str, name: str, t0: float, msg: str) -> None:
@@ -86,7 +101,8 @@ def build(cell: str, corners: list[str] | None = None,
     _step(cell, "pex", t, str(res.pex))
     t = time.monotonic()
     res.lef = lef.write(gds, cell, pin_directions(cell))
-    _step(cell, "lef", t, str(res.lef))
+    lib = leflib.write()
+    _step(cell, "lef", t, f"{res.lef} (library {lib.name}: {len(leflib.macros(lib))} cells)")
     res.report = report.write(cell, gds, paths.cdl(cell), d, v, res.pex, res.lef)
     _step(cell, "report", t, str(res.report))
     return res
