@@ -12,8 +12,10 @@ $(STAMP): pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $(STAMP)
 
+# every cell with all views (sign-off, LEF library, Verilog, datasheets), characterized at CORNERS
+CORNERS ?= tt
 cells: setup
-	.venv/bin/ucfg build --all
+	.venv/bin/ucfg build --all --corner $(CORNERS)
 
 test: setup
 	$(PY) -m pytest -q tests

@@ -36,7 +36,21 @@ ucfg.build("ucf_s2cff_1")
 | `views/lef/CELL.lef` | LEF macro (CLASS CORE, SITE CoreSite) |
 | `reports/CELL.md` | width, area, device count, DRC/LVS verdicts |
 
-It exits with code 2 and one line on stderr on bad input (unknown cell or corner, no `PDK_ROOT`,
+`ucfg build --all --corner tt,ss` (or several cell names) does that for every cell, then
+characterizes clock-to-Q and energy at each corner (cells the characterizer has a bench for),
+gathers `views/lef/ucfg_cells.lef`, regenerates `views/verilog/ucfg_cells.v` and writes the
+datasheets; one line per cell and step, a summary table at the end (cell, width, DRC, LVS,
+clk->Q, energy). A cell whose inputs (its CDL and layout data, the generator and flow code, the
+kit's DRC/LVS scripts) are unchanged since its last clean build is not signed off again
+(`build/CELL/signoff.json`). A failing cell is reported and the rest still build; the exit code
+is 1 if any failed.
+
+`ucfg datasheet CELL` writes `build/CELL/CELL_datasheet.pdf` (layout, pins, function, area,
+tt/ss/ff tables from `views/lib/*.lib`, kit neighbour, waveform from the extracted netlist) and
+`views/datasheet/CELL.md` (the same tables). `python -m ucfg.verilog` regenerates the Verilog
+models from the table in `ucfg/verilog.py`.
+
+A single-cell `ucfg build CELL` exits with code 2 and one line on stderr on bad input (unknown cell or corner, no `PDK_ROOT`,
 missing tool) or when DRC or LVS fails. Nothing under `build/` is tracked by git.
 
 ## Layout of the repository
