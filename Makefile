@@ -2,7 +2,7 @@
 PY      := .venv/bin/python
 STAMP   := .venv/.ucfg-installed
 
-.PHONY: setup cells test lib clean
+.PHONY: setup cells test lib demo clean
 
 setup: $(STAMP)
 
@@ -22,6 +22,12 @@ test: setup
 
 lib: setup
 	.venv/bin/ucfg lib --corner tt,ss,ff
+
+# The demonstrator tile (issue 6): ORFS place and route of demo/tile/ucfg_tile.v and its kit-cell
+# variant, kit DRC/LVS, Magic extraction, Icarus and ngspice bitstream runs, reports/demo.md.
+# Outputs in build/demo/; about 15 minutes on 8 cores (see reports/demo.md for the last run).
+demo: setup
+	$(PY) demo/flow.py
 
 clean:
 	rm -rf build .pytest_cache

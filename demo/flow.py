@@ -1,0 +1,545 @@
+"""`make demo`: the eFPGA tile from Verilog to a signed-off, extracted and simulated block.
+
+    .venv/bin/python demo/flow.py [STEP ...]      (default: all)
+
+Steps, each writing under build/demo/:
+  views   cell views for the flow: per-cell LEF (views/lef) and GDS (build/CELL, `ucfg build` is
+          run for a cell that has none), Liberty (views/lib/ucfg_typ_1p20V_25C.lib when it has
+          every cell, else a function-only stand-in in build/demo/views/ and a warning)
+  orfs    OpenROAD-flow-scripts (demo/orfs/config.mk) for ucfg_tile and ucfg_tile_kit;
+          build/demo/ucfg_tile.gds, build/demo/ucfg_tile.v (and _kit)
+  drc     kit run_drc.py on the routed GDS, density rules included (metal fill is inserted)
+  lvs     kit run_lvs.py --run_mode=deep against a CDL written from the flow's netlist
+  icarus  the bitstream benches on the routed netlist (kit + ucfg gate-level models)
+  pex     Magic extraction of the routed tiles (parasitic C)
+  spice   ngspice bitstream run of every tests/cases configuration on the extracted ucfg_tile
+  energy  ngspice: config-chain clock energy per bit per cycle, ucfg_tile vs ucfg_tile_kit
+  report  reports/demo.md
+Each step prints its wall time; timings go to build/demo/timings.json.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))
+
+from ucfg import bitstream as bs, kit, paths, tilebench as tb  # noqa: E402
+
+DEMO = REPO / "demo"
+OUT = paths.BUILD / "demo"
+VIEWS = OUT / "views"
+TOPS = ("ucfg_tile", "ucfg_tile_kit")
+CELLS = ["ucf_s2cff_1", "ucf_s2cff_2", "ucf_cfgff_1", "ucf_cfglat_1", "ucf_cfgchain_8",
+         "ucf_rbuf_1", "ucf_rbuf_4", "ucf_rmux2_1", "ucf_rmux4_1", "ucf_rmux8_1", "ucf_lut4_1"]
+TILE_DIR = DEMO / "tile"
+# development only: run the plumbing on another tile (DEMO_TOPS, DEMO_CELLS, DEMO_TILE_DIR)
+if os.environ.get("DEMO_TOPS"):
+    TOPS = tuple(os.environ["DEMO_TOPS"].split())
+    CELLS = os.environ["DEMO_CELLS"].split()
+    TILE_DIR = Path(os.environ["DEMO_TILE_DIR"])
+CASES = sorted((REPO / "tests" / "cases").glob("*.json"))
+NCORES = os.cpu_count() or 2
+TIMINGS = OUT / "timings.json"
+
+
+def log(msg: str) -> None:
+    print(f"[demo] {msg}", flush=True)
+
+
+def sh(cmd, cwd: Path, logf: Path, env=None, check=True) -> int:
+    cwd.mkdir(parents=True, exist_ok=True)
+    with open(logf, "w") as fh:
+        rc = subprocess.run(cmd, cwd=cwd, env=env or kit.kit_env(), stdout=fh,
+                            stderr=subprocess.STDOUT).returncode
+    if check and rc:
+        tail = "".join(open(logf, errors="replace").readlines()[-30:])
+        raise kit.KitError(f"{cmd[0]} failed (exit {rc}), see {logf}\n{tail}")
+    return rc
+
+
+# ==================================================================== views
+def cell_lef(c: str) -> Path:
+    return paths.VIEWS / "lef" / f"{c}.lef"
+
+
+def views() -> dict:
+    VIEWS.mkdir(parents=True, exist_ok=True)
+    missing = [c for c in CELLS if not (cell_lef(c).is_file() and paths.gds(c).is_file())]
+    for c in missing:
+        if c not in paths.cell_names():
+            raise kit.KitError(f"{c} has no cells/{c}/{c}.cdl yet: the tile needs every cell")
+        log(f"ucfg build {c}")
+        sh([str(REPO / ".venv/bin/ucfg"), "build", c], REPO, VIEWS / f"build_{c}.log")
+    lib = paths.VIEWS / "lib" / "ucfg_typ_1p20V_25C.lib"
+    real = lib.is_file() and all(re.search(rf"cell\s*\(\s*\"?{c}\"?\s*\)", lib.read_text())
+                                 for c in CELLS)
+    if not real:
+        lib = VIEWS / "ucfg_cells_standin.lib"
+        lib.write_text(standin_liberty())
+        log(f"WARNING: views/lib has no complete Liberty yet; using the stand-in {lib}")
+    lefs = [str(fixed_lef(c)) for c in CELLS]
+    v = {"lefs": lefs, "gds": [str(paths.gds(c)) for c in CELLS],
+         "lib": str(lib), "lib_is_standin": not real,
+         "models": str(paths.VIEWS / "verilog" / "ucfg_cells.v")}
+    (VIEWS / "views.json").write_text(json.dumps(v, indent=1))
+    return v
+
+
+OUTPUTS = {"X", "Q", "SO"} | {f"Q{i}" for i in range(8)}
+
+
+def fixed_lef(c: str) -> Path:
+    """views/lef/CELL.lef, with any signal pin DIRECTION that contradicts the cell's function
+    corrected in a copy under build/demo/views/lef (geometry untouched). ucfg.layout's
+    pin_directions marks every pin on a source/drain as OUTPUT, so the inputs of the
+    transmission-gate muxes come out as OUTPUT; the copy is a no-op once that is fixed."""
+    text = cell_lef(c).read_text()
+    fixes = []
+
+    def fix(m):
+        pin, d = m.group(1), m.group(2)
+        if pin in ("VDD", "VSS"):
+            return m.group(0)
+        want = "OUTPUT" if pin in OUTPUTS else "INPUT"
+        if d != want:
+            fixes.append(f"{pin} {d}->{want}")
+        return m.group(0).replace(f"DIRECTION {d}", f"DIRECTION {want}")
+    text = re.sub(r"PIN\s+(\S+)\s+DIRECTION\s+(\w+)", fix, text)
+    if fixes:
+        log(f"WARNING: views/lef/{c}.lef pin directions corrected in the demo copy: {', '.join(fixes)}")
+    out = VIEWS / "lef" / f"{c}.lef"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+def lef_macro(c: str) -> tuple[float, float, dict[str, str]]:
+    text = fixed_lef(c).read_text()
+    w, h = map(float, re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text).groups())
+    pins = dict(re.findall(r"PIN\s+(\S+)\s+DIRECTION\s+(\w+)", text))
+    return w, h, pins
+
+
+# functions for the stand-in Liberty (no timing arcs: it only lets the flow place and route)
+_FUNC = {
+    "ucf_rbuf_1": {"X": "A"}, "ucf_rbuf_4": {"X": "A"},
+    "ucf_rmux2_1": {"X": "(!S&A0)|(S&A1)"},
+    "ucf_rmux4_1": {"X": "(!S1&!S0&A0)|(!S1&S0&A1)|(S1&!S0&A2)|(S1&S0&A3)"},
+    "ucf_rmux8_1": {"X": "|".join(
+        f"({'&'.join(('' if (k >> j) & 1 else '!') + f'S{j}' for j in range(3))}&A{k})"
+        for k in range(8))},
+    "ucf_lut4_1": {"X": "|".join(
+        f"({'&'.join(('' if (k >> j) & 1 else '!') + f'I{j}' for j in range(4))}&C{k})"
+        for k in range(16))},
+}
+_SEQ = {
+    "ucf_s2cff_1": ("ff", "D"), "ucf_s2cff_2": ("ff", "D"),
+    "ucf_cfgff_1": ("ff", "(SE&SI)|(!SE&D)"), "ucf_cfglat_1": ("latch", "D"),
+}
+
+
+def standin_liberty() -> str:
+    out = ["/* STAND-IN written by demo/flow.py until views/lib has every cell: areas and pins",
+           "   from views/lef, functions from the cell specs, NO timing or power data. */",
+           "library (ucfg_demo_standin) {",
+           "  delay_model : table_lookup; time_unit : \"1ns\"; voltage_unit : \"1V\";",
+           "  current_unit : \"1uA\"; leakage_power_unit : \"1pW\";",
+           "  capacitive_load_unit (1,pf); pulling_resistance_unit : \"1kohm\";",
+           "  nom_process : 1; nom_temperature : 25; nom_voltage : 1.2;",
+           "  default_input_pin_cap : 0.003; default_max_transition : 2.5;"]
+    for c in CELLS:
+        w, h, pins = lef_macro(c)
+        out.append(f"  cell ({c}) {{ area : {w * h:.4f};")
+        out.append("    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }")
+        out.append("    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }")
+        seq = _SEQ.get(c)
+        if seq and seq[0] == "ff":
+            out.append(f"    ff (IQ, IQN) {{ clocked_on : \"CLK\"; next_state : \"{seq[1]}\"; }}")
+        elif seq:
+            out.append(f"    latch (IQ, IQN) {{ enable : \"EN\"; data_in : \"{seq[1]}\"; }}")
+        for p, d in pins.items():
+            if p in ("VDD", "VSS"):
+                continue
+            if d == "INPUT":
+                clk = " clock : true;" if p == "CLK" else ""
+                out.append(f"    pin ({p}) {{ direction : input; capacitance : 0.003;{clk} }}")
+            else:
+                f = _FUNC.get(c, {}).get(p) or ("IQ" if seq else None)
+                fn = f' function : "{f}";' if f else ""
+                out.append(f"    pin ({p}) {{ direction : output;{fn} }}")
+        out.append("  }")
+    out.append("}")
+    return "\n".join(out) + "\n"
+
+
+# ==================================================================== ORFS
+def orfs_dir(top: str) -> Path:
+    return OUT / "orfs" / top
+
+
+def orfs_results(top: str) -> Path:
+    return orfs_dir(top) / "results" / "ihp-sg13g2" / top / "base"
+
+
+def orfs_env(top: str, v: dict) -> dict:
+    env = dict(os.environ)
+    env.update({
+        "DEMO_TOP": top, "DEMO_SRC": str(DEMO), "DEMO_TILE_DIR": str(TILE_DIR),
+        "DEMO_LEFS": " ".join(v["lefs"]), "DEMO_GDS": " ".join(v["gds"]),
+        "DEMO_LIB": v["lib"], "NUM_CORES": str(NCORES), "TMPDIR": "/tmp",
+        "WORK_HOME": str(orfs_dir(top)), "PDK": "ihp-sg13g2",
+    })
+    return env
+
+
+def orfs(top: str) -> None:
+    v = json.loads((VIEWS / "views.json").read_text())
+    d = orfs_dir(top)
+    shutil.rmtree(d, ignore_errors=True)
+    d.mkdir(parents=True)
+    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    cmd = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={DEMO / 'orfs/config.mk'}"]
+    sh(cmd, d, d / "flow.log", env=orfs_env(top, v))
+    r = orfs_results(top)
+    shutil.copy(r / "6_final.gds", OUT / f"{top}.gds")
+    shutil.copy(r / "6_final.v", OUT / f"{top}.v")
+    log(f"{top}: {OUT / (top + '.gds')}")
+
+
+# ==================================================================== DRC
+def drc(top: str) -> dict:
+    from ucfg.drc import parse_lyrdb
+    d = OUT / "drc" / top
+    shutil.rmtree(d, ignore_errors=True)
+    d.mkdir(parents=True)
+    gds = OUT / f"{top}.gds"
+    # every rule, density included (the flow inserts metal fill); extra rules on
+    cmd = [kit.kit_python(), str(kit.drc_script()), f"--path={gds}", f"--topcell={top}",
+           f"--run_dir={d}", f"--mp={NCORES}"]
+    rc = sh(cmd, d, d / "run_drc.out", check=False)
+    dbs = sorted(d.glob("*.lyrdb"))
+    if not dbs:
+        raise kit.KitError(f"DRC of {top} wrote no .lyrdb (exit {rc}), see {d / 'run_drc.out'}")
+    counts = parse_lyrdb(dbs)
+    res = {"top": top, "rc": rc, "violations": counts, "clean": rc == 0 and not counts,
+           "cmd": " ".join(cmd)}
+    (d / "result.json").write_text(json.dumps(res, indent=1))
+    log(f"DRC {top}: {'clean' if res['clean'] else counts}")
+    return res
+
+
+# ==================================================================== LVS
+def subckt_ports(files: list[Path]) -> dict[str, list[str]]:
+    ports: dict[str, list[str]] = {}
+    for f in files:
+        text = re.sub(r"\n\+", " ", f.read_text(errors="replace"))
+        for m in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)", text, re.I | re.M):
+            ports[m.group(1)] = [p for p in m.group(2).split() if "=" not in p]
+    return ports
+
+
+def parse_netlist(v: Path) -> tuple[str, list[str], list[tuple[str, str, dict[str, str]]], list]:
+    """Flat structural Verilog (the flow's 6_final.v) -> (top, ports, instances, assigns)."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", v.read_text(), flags=re.S)
+    m = re.search(r"module\s+(\w+)\s*\((.*?)\);(.*?)endmodule", text, re.S)
+    top, body = m.group(1), m.group(3)
+    ports = []
+    for kind, rng, names in re.findall(r"\b(input|output|inout)\s*(\[\d+:\d+\])?\s*([^;]+);", body):
+        for n in names.split(","):
+            n = n.strip()
+            if rng:
+                hi, lo = map(int, rng[1:-1].split(":"))
+                ports += [f"{n}[{i}]" for i in range(lo, hi + 1)]
+            else:
+                ports.append(n)
+    insts = []
+    for cell, name, conns in re.findall(r"\b(\w+)\s+(\\?\S+)\s*\(\s*(\.[^;]*?)\)\s*;", body):
+        if cell in ("module", "input", "output", "wire", "inout", "assign"):
+            continue
+        pins = {p: n.strip() for p, n in re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", conns)}
+        insts.append((cell, name, pins))
+    assigns = re.findall(r"assign\s+(\S+)\s*=\s*(\S+)\s*;", body)
+    return top, ports, insts, assigns
+
+
+def net(n: str) -> str:
+    n = n.strip().lstrip("\\").strip()
+    return n.replace(" ", "")
+
+
+def write_cdl(top: str) -> Path:
+    """CDL of the routed netlist: the kit's sg13g2_stdcell.cdl and our hand CDLs are included."""
+    kit_cdl = kit.pdk_root() / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+    ours = [paths.cdl(c) for c in CELLS]
+    ports = subckt_ports([kit_cdl, *ours])
+    t, tports, insts, assigns = parse_netlist(OUT / f"{top}.v")
+    alias = {}
+    for a, b in assigns:
+        alias[net(a)] = net(b)
+    lines = [f"* {top}: written by demo/flow.py from build/demo/{top}.v", ""]
+    lines.append(f".SUBCKT {top} {' '.join(tports)} VDD VSS")
+    for cell, name, pins in insts:
+        if cell not in ports:
+            raise kit.KitError(f"{top}: cell {cell} has no subcircuit in the kit CDL or ours")
+        conn = []
+        for p in ports[cell]:
+            if p in ("VDD", "VSS"):
+                conn.append(p)
+            elif p in pins and pins[p]:
+                conn.append(net(pins[p]))
+            else:
+                conn.append(f"nc_{net(name)}_{p}")
+        lines.append(f"X{net(name)} {' '.join(conn)} {cell}")
+    lines.append(".ENDS")
+    out = OUT / "lvs" / f"{top}.cdl"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    body = "\n".join(lines) + "\n"
+    if assigns:
+        raise kit.KitError(f"{top}.v has assign statements {assigns[:3]}: not handled")
+    incl = "".join(f.read_text() + "\n" for f in [kit_cdl, *ours])
+    out.write_text(incl + "\n" + body)
+    return out
+
+
+def lvs(top: str) -> dict:
+    from ucfg import lvs as ulvs
+    cdl = write_cdl(top)
+    d = OUT / "lvs" / top
+    r = ulvs.run(OUT / f"{top}.gds", cdl, top, run_dir=d)
+    res = {"top": top, "match": r.match, "reason": r.reason, "log": str(r.log),
+           "cmd": f"{kit.kit_python()} {kit.lvs_script()} --layout={OUT / (top + '.gds')} "
+                  f"--netlist={cdl} --topcell={top} --run_mode=deep --run_dir={d}"}
+    (d / "result.json").write_text(json.dumps(res, indent=1))
+    log(f"LVS {top}: {'match' if r.match else 'MISMATCH ' + r.reason}")
+    return res
+
+
+# ==================================================================== Icarus on the routed netlist
+def icarus_routed() -> dict:
+    kv = kit.pdk_root() / "libs.ref/sg13g2_stdcell/verilog"
+    models = [paths.VIEWS / "verilog" / "ucfg_cells.v", kv / "sg13g2_udp.v", kv / "sg13g2_stdcell.v"]
+    res = {}
+    for top in TOPS:
+        for c in CASES:
+            s = tb.Schedule(bs.TileConfig.load(c))
+            n, e, lg = tb.run_icarus(s, [*models, OUT / f"{top}.v"], OUT / "icarus", top=top,
+                                     defines=("FUNCTIONAL",))
+            res[f"{top}/{c.stem}"] = {"checks": n, "errors": e}
+            log(f"Icarus routed {top} {c.stem}: {n} checks, {e} errors")
+    (OUT / "icarus" / "result.json").write_text(json.dumps(res, indent=1))
+    return res
+
+
+# ==================================================================== PEX
+def pex(top: str) -> Path:
+    from ucfg import pex as upex
+    p = upex.run(OUT / f"{top}.gds", top, out=OUT / "pex" / f"{top}.pex.spice",
+                 work=OUT / "pex" / f"work_{top}")
+    log(f"PEX {top}: {p}")
+    return p
+
+
+# ==================================================================== ngspice
+def _ports(top: str) -> list[str]:
+    text = (OUT / "pex" / f"{top}.pex.spice").read_text()
+    m = re.search(rf"^\.subckt\s+{top}\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.M | re.I)
+    return m.group(1).replace("\n+", " ").split()
+
+
+def _spice_node(port: str) -> str:
+    return port
+
+
+def deck(top: str, srcs: dict[str, str], tstop: float, meas: list[str], name: str,
+         drv_buf: bool = True) -> Path:
+    """ngspice deck around the extracted tile. Inputs are driven by kit sg13g2_buf_1 cells on
+    their own supply VDRV (so pin energy is counted in the driver, not hidden by an ideal source)."""
+    d = OUT / "spice"
+    d.mkdir(parents=True, exist_ok=True)
+    ports = _ports(top)
+    corner = kit.corner("tt")
+    lines = [f"* {name}: {top} extracted (Magic), tt 1.2 V 25 C",
+             f".lib cornerMOSlv.lib {corner.lib}",
+             f".include {kit.stdcell_spice()}",
+             f".include {OUT / 'pex' / (top + '.pex.spice')}",
+             f".temp {corner.temp}",
+             f"VDD VDD 0 {corner.vdd}", "VSS VSS 0 0", f"VDRV VDRV 0 {corner.vdd}",
+             f"VCLKDRV VCLKDRV 0 {corner.vdd}"]
+    conn = []
+    for p in ports:
+        key = p
+        m = re.match(r"IN\[(\d+)\]$", p) or re.match(r"IN_(\d+)_?$", p)
+        if m:
+            key = f"IN[{m.group(1)}]"
+        if p in ("VDD", "VSS"):
+            conn.append(p)
+        elif key in srcs:
+            n = re.sub(r"\W", "_", key)
+            drv_sup = "VCLKDRV" if key == "CCLK" else "VDRV"
+            lines.append(f"Vs_{n} s_{n} 0 {srcs[key]}")
+            lines.append(f"Xd_{n} s_{n} {p} {drv_sup} VSS sg13g2_buf_1")
+            conn.append(p)
+        else:
+            conn.append(p)          # outputs: loaded below
+            lines.append(f"Cl_{re.sub(r'[^A-Za-z0-9]', '_', p)} {p} 0 5f")
+    lines.append(f"Xdut {' '.join(conn)} {top}")
+    lines += [".option method=gear reltol=1e-3", ".control", "set num_threads=2",
+              f"tran 20p {tstop}n", *meas, "quit", ".endc", ".end"]
+    f = d / f"{name}.sp"
+    f.write_text("\n".join(lines) + "\n")
+    return f
+
+
+def run_ngspice(f: Path) -> str:
+    d = f.parent
+    shutil.copy(kit.spiceinit(), d / ".spiceinit")
+    lg = f.with_suffix(".log")
+    sh(["ngspice", "-b", f.name], d, lg, check=False)
+    return lg.read_text(errors="replace")
+
+
+def _buf_ports() -> list[str]:
+    return subckt_ports([kit.stdcell_spice()])["sg13g2_buf_1"]
+
+
+def spice_case(case: Path) -> dict:
+    cfg = bs.TileConfig.load(case)
+    s = tb.Schedule(cfg, period=10.0)
+    srcs = tb.spice_sources(s)
+    meas = []
+    ports = _ports("ucfg_tile")
+    for k, (t, sig, exp) in enumerate(s.samples()):
+        meas.append(f"meas tran m{k}_{sig} FIND v({sig}) AT={t}n")
+    f = deck("ucfg_tile", srcs, s.t_end, meas, f"bits_{cfg.name}")
+    text = run_ngspice(f)
+    got = dict(re.findall(r"^m(\d+)_\w+\s*=\s*([-\d.eE+]+)", text, re.M))
+    errors, checks = [], 0
+    for k, (t, sig, exp) in enumerate(s.samples()):
+        v = got.get(str(k))
+        checks += 1
+        if v is None:
+            errors.append(f"{sig}@{t}ns: no measurement")
+            continue
+        bit = 1 if float(v) > 0.9 else 0 if float(v) < 0.3 else None
+        if bit != exp:
+            errors.append(f"{sig}@{t:.1f}ns = {float(v):.3f} V, expected {exp}")
+    res = {"case": cfg.name, "checks": checks, "errors": errors, "deck": str(f)}
+    log(f"ngspice {cfg.name}: {checks} checks, {len(errors)} errors")
+    return res
+
+
+def spice() -> dict:
+    # one ngspice process keeps two cores busy
+    with ThreadPoolExecutor(max(1, NCORES // 2)) as ex:
+        res = list(ex.map(spice_case, CASES))
+    (OUT / "spice" / "bits_result.json").write_text(json.dumps(res, indent=1))
+    return {r["case"]: r for r in res}
+
+
+# ==================================================================== energy
+E_CYCLES = 10
+E_PERIOD = 10.0   # ns, 100 MHz configuration clock
+
+
+def energy_run(top: str, clocked: bool) -> dict:
+    """Chain holding (CSE = 0), every other input static at 0 except the clock."""
+    T = E_PERIOD
+    t0 = 2 * T                       # settle, then measure E_CYCLES full cycles
+    tstop = t0 + E_CYCLES * T
+    edges = []
+    if clocked:
+        for k in range(int(tstop / T) + 1):
+            edges += [(k * T + T / 4, 1), (k * T + 3 * T / 4, 0)]
+    srcs = {k: "DC 0" for k in ["CSE", "CSI", "CLOAD", "UCLK"] + [f"IN[{i}]" for i in range(8)]}
+    srcs["CCLK"] = tb._wave(edges, 1.2, 0.1) if edges else "DC 0"
+    meas = [f"meas tran e_vdd INTEG par('-i(VDD)*1.2') FROM={t0}n TO={tstop}n",
+            f"meas tran e_clk INTEG par('-i(VCLKDRV)*1.2') FROM={t0}n TO={tstop}n"]
+    name = f"energy_{top}_{'clk' if clocked else 'static'}"
+    f = deck(top, srcs, tstop, meas, name)
+    text = run_ngspice(f)
+    vals = dict(re.findall(r"^(e_\w+)\s*=\s*([-\d.eE+]+)", text, re.M))
+    if set(vals) != {"e_vdd", "e_clk"}:
+        raise kit.KitError(f"energy bench {name} (tt): missing measurement, see {f.with_suffix('.log')}")
+    return {k: float(v) for k, v in vals.items()}
+
+
+def energy() -> dict:
+    jobs = [(t, c) for t in TOPS for c in (True, False)]
+    with ThreadPoolExecutor(max(1, NCORES // 2)) as ex:
+        out = list(ex.map(lambda j: energy_run(*j), jobs))
+    r = {}
+    for (t, c), v in zip(jobs, out):
+        r.setdefault(t, {})["clk" if c else "static"] = v
+    res = {}
+    for t in TOPS:
+        clk, st = r[t]["clk"], r[t]["static"]
+        tile = (clk["e_vdd"] - st["e_vdd"]) / E_CYCLES
+        drv = (clk["e_clk"] - st["e_clk"]) / E_CYCLES
+        res[t] = {"raw": r[t], "tile_per_cycle_J": tile, "clkpin_per_cycle_J": drv,
+                  "total_per_cycle_J": tile + drv, "per_bit_per_cycle_J": (tile + drv) / bs.N_BITS,
+                  "static_power_W": st["e_vdd"] / (E_CYCLES * E_PERIOD * 1e-9)}
+        log(f"energy {t}: {res[t]['per_bit_per_cycle_J'] * 1e15:.2f} fJ per bit per cycle")
+    (OUT / "spice" / "energy_result.json").write_text(json.dumps(res, indent=1))
+    return res
+
+
+# ==================================================================== main
+STEPS = ["views", "orfs", "drc", "lvs", "icarus", "pex", "spice", "energy", "report"]
+
+
+def run_step(step: str):
+    if step == "views":
+        return views()
+    if step == "orfs":
+        return [orfs(t) for t in TOPS]
+    if step == "drc":
+        return [drc(t) for t in TOPS]
+    if step == "lvs":
+        return [lvs(t) for t in TOPS]
+    if step == "icarus":
+        return icarus_routed()
+    if step == "pex":
+        return [pex(t) for t in TOPS]
+    if step == "spice":
+        return spice()
+    if step == "energy":
+        return energy()
+    if step == "report":
+        from demo_report import write
+        return write(OUT, REPO / "reports" / "demo.md")
+    raise kit.KitError(f"unknown step {step} (known: {', '.join(STEPS)})")
+
+
+def main(argv: list[str]) -> int:
+    steps = argv or STEPS
+    for s in steps:
+        if s not in STEPS:
+            print(f"demo: unknown step {s} (known: {', '.join(STEPS)})", file=sys.stderr)
+            return 2
+    OUT.mkdir(parents=True, exist_ok=True)
+    times = json.loads(TIMINGS.read_text()) if TIMINGS.is_file() else {}
+    sys.path.insert(0, str(DEMO))
+    for s in steps:
+        t = time.monotonic()
+        try:
+            run_step(s)
+        except kit.KitError as e:
+            print(f"demo: {s}: error: {e}", file=sys.stderr)
+            return 2
+        times[s] = round(time.monotonic() - t, 1)
+        TIMINGS.write_text(json.dumps(times, indent=1))
+        log(f"step {s}: {times[s]} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
