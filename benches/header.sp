@@ -1,0 +1,7 @@
+* ${title}
+* generated from benches/header.sp: cell ${cell} (${kind} netlist ${digest}), corner ${corner}
+.lib cornerMOSlv.lib ${lib}
+.temp ${temp}
+.option method=gear reltol=1e-4
+${dut}
+${extra}

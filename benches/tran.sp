@@ -1,0 +1,4 @@
+.tran ${tstep} ${tstop} 0 ${tmax}
+${meas}
+${control}
+.end

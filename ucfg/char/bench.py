@@ -1,0 +1,112 @@
+"""Deck assembly from the SPICE templates in benches/.
+
+A deck holds many independent copies of the cell (one per table point or bisection probe), each
+with its own ideal sources and its own VDD source, so one ngspice session covers a whole table.
+Copies share no node, so each copy's result is what a lone bench would give (checked by the test
+that compares a Liberty table point with a fresh one-copy run).
+"""
+from __future__ import annotations
+
+from string import Template
+
+from .. import paths
+from ..kit import KitError
+from ..sim import Netlist
+from .spec import CellSpec, Cond
+
+RAMP = 1 / 0.6      # a linear ramp whose 20-80 % time is the slew runs 0-100 % in slew/0.6
+
+
+def template(name: str) -> Template:
+    return Template((paths.BENCHES / name).read_text())
+
+
+def f(t: float) -> str:
+    return f"{t:.6g}"
+
+
+class Wave:
+    """Piecewise-linear input: start level, then edges given by their 50 % time and 20-80 % slew."""
+
+    def __init__(self, v0: float):
+        self.pts = [(0.0, v0)]
+
+    def edge(self, t50: float, v: float, slew: float) -> "Wave":
+        r = slew * RAMP
+        t0 = t50 - r / 2
+        last_t, last_v = self.pts[-1]
+        if t0 <= last_t:
+            raise KitError(f"bench stimulus edges overlap at {t50:.4g} s (slew {slew:.4g} s)")
+        self.pts += [(t0, last_v), (t0 + r, v)]
+        return self
+
+    def pwl(self) -> str:
+        return " ".join(f"{f(t)} {f(v)}" for t, v in self.pts)
+
+
+def nodes(spec: CellSpec, i: int) -> dict:
+    n = {spec.clock: f"clk{i}", spec.data: f"d{i}", spec.out: f"q{i}",
+         spec.power: f"vdd{i}", spec.ground: "0"}
+    if spec.outn:
+        n[spec.outn] = f"qn{i}"
+    for pin, to in spec.ties.items():
+        n[pin] = f"vdd{i}" if to == "vdd" else "0"
+    return n
+
+
+def dut_line(net: Netlist, spec: CellSpec, i: int, name: str) -> str:
+    n = {k.upper(): v for k, v in nodes(spec, i).items()}
+    ports = {p.upper() for p in net.ports}
+    lack = [p for p in n if p not in ports]
+    if lack:
+        raise KitError(f"{net.cell} ({net.kind} netlist): ports {' '.join(net.ports)} lack "
+                       f"{', '.join(lack)} (is the extraction's pin labelling complete?)")
+    try:
+        pins = " ".join(n[p.upper()] for p in net.ports)
+    except KeyError as e:
+        raise KitError(f"{net.cell}: port {e} of the netlist is not in its bench description") from None
+    return f"X{name} {pins} {net.subckt}"
+
+
+def ff_copy(i: int, net: Netlist, spec: CellSpec, cnd: Cond, clk: Wave, d: Wave, load: float,
+            note: str = "") -> str:
+    n = nodes(spec, i)
+    return template("ff_copy.sp").substitute(
+        i=i, note=note, vdd=cnd.vdd, clk=n[spec.clock], d=n[spec.data], q=n[spec.out],
+        clk_pwl=clk.pwl(), d_pwl=d.pwl(), dut_line=dut_line(net, spec, i, str(i)), load=f(load))
+
+
+def deck(title: str, net: Netlist, cnd: Cond, body: list[str], meas: list[str], tstop: float,
+         tstep: float = 2e-12, extra: str = "", control: str = "", tmax: float = 20e-12) -> str:
+    # a bounded step (tmax) keeps the kit's PSP models from a 'timestep too small' at the end of
+    # long quiet stretches, and made decks faster, not slower
+    head = template("header.sp").substitute(
+        title=title, cell=net.cell, kind=net.kind, digest=net.digest, corner=cnd.corner,
+        lib=cnd.lib, temp=cnd.temp, dut=net.text, extra=extra)
+    tail = template("tran.sp").substitute(tstep=f(tstep), tstop=f(tstop), tmax=f(tmax), meas="\n".join(meas),
+                                          control=control)
+    return head + "\n".join(body) + "\n" + tail
+
+
+# ---------------------------------------------------------------- .meas lines
+def m_delay(name, a, adir, b, bdir, td, va, vb=None):
+    vb = va if vb is None else vb
+    return (f".meas tran {name} TRIG v({a}) VAL={f(va)} TD={f(td)} {adir}=1 "
+            f"TARG v({b}) VAL={f(vb)} TD={f(td)} {bdir}=1")
+
+
+def m_find(name, node, at):
+    return f".meas tran {name} FIND v({node}) AT={f(at)}"
+
+
+def m_ext(name, kind, node, t0, t1):
+    return f".meas tran {name} {kind} v({node}) FROM={f(t0)} TO={f(t1)}"
+
+
+def m_integ(name, src, t0, t1):
+    """Charge through a voltage source (negative when the source delivers)."""
+    return f".meas tran {name} INTEG i({src}) FROM={f(t0)} TO={f(t1)}"
+
+
+def m_avg(name, src, t0, t1):
+    return f".meas tran {name} AVG i({src}) FROM={f(t0)} TO={f(t1)}"

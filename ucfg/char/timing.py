@@ -1,0 +1,235 @@
+"""Clock-to-Q tables and constraints (setup, hold, min pulse width) by bisection.
+
+All times in seconds, caps in farads here; the Liberty writer converts. Delays are 50 %-50 %,
+transitions 20-80 % (the kit Liberty's thresholds). Constraint criterion (what a library uses):
+the tested edge must switch Q to the right value, clock-to-Q no more than 10 % over its settled
+value, and no glitch beyond 10 % of VDD on Q after it switched.
+"""
+from __future__ import annotations
+
+from .. import sim
+from ..kit import KitError
+from . import bench as B
+from .spec import CellSpec, Cond
+
+PUSHOUT = 1.10
+GLITCH = 0.10
+RES = 1e-12          # bisection resolution
+CLOAD = 1e-15        # load on Q in constraint benches (the kit's smallest load index)
+
+
+def progress(cell, cnd, arc, point):
+    print(f"[char] {cell} {cnd.corner} {arc} {point}", flush=True)
+
+
+# ---------------------------------------------------------------- clock to Q
+def clk_q(net, spec: CellSpec, cnd: Cond, points, dslew=18.6e-12, tag="") -> list[dict]:
+    """points: [(clock slew, load)]. Per point: delay/transition rise/fall, internal energy rise/fall.
+    One deck per clock slew: a slow-ramp copy would stretch every fast copy's simulation."""
+    slews = sorted({s for s, _ in points})
+    res = sim.pmap(lambda s: _clk_q_deck(net, spec, cnd, [p for p in points if p[0] == s], dslew, tag),
+                   slews)
+    by = {(r["slew"], r["load"]): r for group in res for r in group}
+    return [by[p] for p in points]
+
+
+def _clk_q_deck(net, spec, cnd, points, dslew, tag):
+    v = cnd.vdd
+    rmax = max(s for s, _ in points) * B.RAMP
+    lmax = max(c for _, c in points)
+    half = rmax + 0.6e-9 + lmax * 10e3        # long enough for Q to settle at the largest load
+    T = 2 * half
+    e0 = 0.1e-9 + rmax
+    body, meas = [], []
+    for i, (s, c) in enumerate(points):
+        r = s * B.RAMP
+        clk = B.Wave(0)
+        for k in range(3):         # no fall after the last rise: ngspice chokes on a breakpoint at tstop
+            clk.edge(e0 + k * T, v, s)
+            if k < 2:
+                clk.edge(e0 + k * T + half, 0, s)
+        d = B.Wave(0).edge(e0 + half, v, dslew).edge(e0 + T + half, 0, dslew)
+        body.append(B.ff_copy(i, net, spec, cnd, clk, d, c, f"clk slew {s:.4g} load {c:.4g}"))
+        for k, dirn in ((1, "RISE"), (2, "FALL")):
+            e = e0 + k * T
+            td = e - r
+            nm = dirn.lower()
+            meas.append(B.m_delay(f"dl_{nm}{i}", f"clk{i}", "RISE", f"q{i}", dirn, td, v / 2))
+            lo, hi = (0.2 * v, 0.8 * v) if dirn == "RISE" else (0.8 * v, 0.2 * v)
+            meas.append(B.m_delay(f"tr_{nm}{i}", f"q{i}", dirn, f"q{i}", dirn, td, lo, hi))
+            meas.append(B.m_integ(f"q_{nm}{i}", f"V{i}dd", e - r / 2 - 1e-12, e + half - r / 2 - 20e-12))
+    tstop = e0 + 2 * T + half - rmax
+    deck = B.deck(f"clk->Q {net.cell}", net, cnd, body, meas, tstop)
+    want = [m.split()[2] for m in meas]
+    progress(net.cell, cnd, "clk_q", f"slew {points[0][0] * 1e9:.4g} ns, {len(points)} loads")
+    m = sim.cached_run(net.cell, cnd.corner, net, "clk_q", deck, want, tag)
+    out = []
+    for i, (s, c) in enumerate(points):
+        out.append({"slew": s, "load": c,
+                    "rise": m[f"dl_rise{i}"], "fall": m[f"dl_fall{i}"],
+                    "tr_rise": abs(m[f"tr_rise{i}"]), "tr_fall": abs(m[f"tr_fall{i}"]),
+                    # internal = supply energy minus what charging the load costs (C V^2 on rise)
+                    "e_rise": -v * m[f"q_rise{i}"] - c * v * v, "e_fall": -v * m[f"q_fall{i}"]})
+    return out
+
+
+# ---------------------------------------------------------------- constraints
+# kind -> (value the tested edge must capture, constraint). Liberty naming: setup/hold 'rise' is
+# the constraint for D rising (setup: D rises before the edge; hold: D rises after it).
+KINDS = {"setup_rise": (1, "setup"), "setup_fall": (0, "setup"),
+         "hold_rise": (0, "hold"), "hold_fall": (1, "hold")}
+
+
+def _constraint_copy(i, net, spec, cnd, kind, dslew, cslew, x, ref):
+    """One probe. Q always switches on the tested edge e1 (the edge e0 stores the opposite value).
+    Setup: D reaches `want` at e1 - x.  Hold: D = want before e1 and leaves it at e1 + x."""
+    v = cnd.vdd
+    want, what = KINDS[kind]
+    r, rd = cslew * B.RAMP, dslew * B.RAMP
+    half = r + rd + 2.5e-9
+    e0 = 0.1e-9 + r
+    e1 = e0 + 2 * half
+    clk = B.Wave(0).edge(e0, v, cslew).edge(e0 + half, 0, cslew).edge(e1, v, cslew)
+    d = B.Wave((1 - want) * v)
+    if what == "setup":
+        d.edge(e1 - x, want * v, dslew)
+    else:
+        d.edge(e0 + half, want * v, dslew).edge(e1 + x, (1 - want) * v, dslew)
+    body = B.ff_copy(i, net, spec, cnd, clk, d, CLOAD, f"{kind} dslew {dslew:.3g} cslew {cslew:.3g} x {x:.4g}")
+    qdir = "RISE" if want == 1 else "FALL"
+    tend = e1 + half - 0.05e-9
+    tg = e1 + (PUSHOUT * ref + 0.3e-9 if ref else half / 2)
+    meas = [B.m_delay(f"dl{i}", f"clk{i}", "RISE", f"q{i}", qdir, e1 - r, v / 2),
+            B.m_find(f"qe{i}", f"q{i}", tend),
+            B.m_ext(f"qg{i}", "MIN" if want == 1 else "MAX", f"q{i}", min(tg, tend - 1e-12), tend)]
+    return body, meas, want, tend
+
+
+def _judge(m, i, want, v, ref):
+    dl, qe, qg = m.get(f"dl{i}"), m.get(f"qe{i}"), m.get(f"qg{i}")
+    if dl is None or qe is None:
+        return False
+    if abs(qe - want * v) > 0.5 * v:
+        return False
+    if ref is not None and dl > PUSHOUT * ref:
+        return False
+    return qg is not None and abs(qg - want * v) <= GLITCH * v
+
+
+def _bracket(kind, dslew, cslew):
+    r, rd = cslew * B.RAMP, dslew * B.RAMP
+    if kind.startswith("setup"):
+        return -r / 2 - 0.5e-9, rd + 1.0e-9
+    return -rd - 1.0e-9, r / 2 + 0.8e-9
+
+
+def constraints(net, spec, cnd, kinds, slews, tag="") -> dict:
+    """{kind: {(dslew, cslew): value}} by parallel bisection: every table point's probe shares a deck."""
+    pts = [(k, ds, cs) for k in kinds for ds in slews for cs in slews]
+    lo = {p: _bracket(*p)[0] for p in pts}
+    hi = {p: _bracket(*p)[1] for p in pts}
+    ref = {}
+
+    def run(probes, it):
+        body, meas, info = [], [], []
+        tend = 0
+        for i, (p, x) in enumerate(probes):
+            b, ms, want, te = _constraint_copy(i, net, spec, cnd, p[0], p[1], p[2], x, ref.get(p))
+            body.append(b)
+            meas += ms
+            info.append(want)
+            tend = max(tend, te)
+        deck = B.deck(f"constraints {net.cell} iteration {it}", net, cnd, body, meas, tend + 0.06e-9)
+        progress(net.cell, cnd, "setup/hold", f"iteration {it}, {len(probes)} probes")
+        m = sim.cached_run(net.cell, cnd.corner, net, "constraint", deck, (), tag)
+        return m, info
+
+    # first deck: the far-passing end gives the settled clock-to-Q, the far-failing end must fail
+    probes = [(p, hi[p]) for p in pts] + [(p, lo[p]) for p in pts]
+    m, info = run(probes, 0)
+    n = len(pts)
+    for i, p in enumerate(pts):
+        if m.get(f"dl{i}") is None or not _judge(m, i, info[i], cnd.vdd, None):
+            raise KitError(f"bench {p[0]} corner {cnd.corner}: {net.cell} fails even at margin "
+                           f"{hi[p] * 1e12:.0f} ps (slews {p[1]:.3g}/{p[2]:.3g} s)")
+        ref[p] = m[f"dl{i}"]
+    for i, p in enumerate(pts):
+        if _judge(m, n + i, info[n + i], cnd.vdd, ref[p]):
+            hi[p] = lo[p]          # passes across the whole bracket: report its edge
+    it = 1
+    while any(hi[p] - lo[p] > RES for p in pts):
+        act = [p for p in pts if hi[p] - lo[p] > RES]
+        mids = [(p, (lo[p] + hi[p]) / 2) for p in act]
+        m, info = run(mids, it)
+        for i, (p, x) in enumerate(mids):
+            if _judge(m, i, info[i], cnd.vdd, ref[p]):
+                hi[p] = x
+            else:
+                lo[p] = x
+        it += 1
+    out = {k: {} for k in kinds}
+    for p in pts:
+        out[p[0]][(p[1], p[2])] = hi[p]
+    return out
+
+
+# ---------------------------------------------------------------- minimum pulse width
+def min_pulse(net, spec, cnd, slews, tag="") -> dict:
+    """{'high'|'low': {slew: width}}: narrowest 50-50 clock pulse after which Q still captures
+    (both data values; a pulse is never narrower than its own full ramp, as in the kit's tables)."""
+    v = cnd.vdd
+    pts = [(ph, s, val) for ph in ("high", "low") for s in slews for val in (0, 1)]
+    lo = {p: p[1] * B.RAMP + 1e-13 for p in pts}
+    hi = {p: p[1] * B.RAMP + 1.5e-9 for p in pts}
+
+    def copy(i, p, x):
+        ph, s, val = p
+        r = s * B.RAMP
+        half = r + 2.5e-9
+        e0 = 0.1e-9 + r
+        e1 = e0 + 2 * half
+        d = B.Wave((1 - val) * v).edge(e0 + half, val * v, 18.6e-12)
+        clk = B.Wave(0).edge(e0, v, s)
+        if ph == "high":       # the tested edge's high phase is x wide
+            clk.edge(e0 + half, 0, s).edge(e1, v, s).edge(e1 + x, 0, s)
+        else:                  # the low phase before the tested edge is x wide
+            clk.edge(e1 - x, 0, s).edge(e1, v, s)
+        tend = e1 + half + r
+        b = B.ff_copy(i, net, spec, cnd, clk, d, CLOAD, f"mpw {ph} slew {s:.3g} x {x:.4g}")
+        return b, [B.m_find(f"qe{i}", f"q{i}", tend)], tend
+
+    def run(probes, it):
+        body, meas, tend = [], [], 0
+        for i, (p, x) in enumerate(probes):
+            b, ms, te = copy(i, p, x)
+            body.append(b)
+            meas += ms
+            tend = max(tend, te)
+        deck = B.deck(f"min pulse width {net.cell} iteration {it}", net, cnd, body, meas, tend + 1e-11)
+        progress(net.cell, cnd, "min_pulse_width", f"iteration {it}, {len(probes)} probes")
+        return sim.cached_run(net.cell, cnd.corner, net, "mpw", deck,
+                              [f"qe{i}" for i in range(len(probes))], tag)
+
+    ok = lambda m, i, p: abs(m[f"qe{i}"] - p[2] * v) < 0.5 * v
+    probes = [(p, hi[p]) for p in pts] + [(p, lo[p]) for p in pts]
+    m = run(probes, 0)
+    n = len(pts)
+    for i, p in enumerate(pts):
+        if not ok(m, i, p):
+            raise KitError(f"bench mpw corner {cnd.corner}: {net.cell} fails with a {hi[p]*1e12:.0f} ps pulse")
+        if ok(m, n + i, p):
+            hi[p] = lo[p]
+    it = 1
+    while any(hi[p] - lo[p] > RES for p in pts):
+        mids = [(p, (lo[p] + hi[p]) / 2) for p in pts if hi[p] - lo[p] > RES]
+        m = run(mids, it)
+        for i, (p, x) in enumerate(mids):
+            if ok(m, i, p):
+                hi[p] = x
+            else:
+                lo[p] = x
+        it += 1
+    out = {"high": {}, "low": {}}
+    for (ph, s, val) in pts:
+        out[ph][s] = max(out[ph].get(s, 0), hi[(ph, s, val)])
+    return out
