@@ -2,7 +2,7 @@
 
 Per cell: sign-off build (GDS, DRC, LVS, PEX, LEF, report; ucfg.flow), then at each corner the
 characterizer's clock-to-Q and energy benches (ucfg.char, where the cell has a bench description),
-then the library views (gathered LEF, Verilog, Liberty if the characterizer's writer exists) and
+then the library views (gathered LEF, Verilog, Liberty by the characterizer's writer) and
 the datasheet. One progress line per cell and step; a summary table at the end.
 
 Cache: the sign-off build is skipped when the hash of its inputs (the cell's CDL and layout data,
@@ -145,16 +145,21 @@ def characterize(cell: str, corners: list[str], st: CellStatus) -> None:
             flow._step(cell, f"char {c}", t, f"FAILED: {e}")
 
 
-def liberty(corners: list[str]) -> str:
-    """The characterizer's Liberty writer, if it exists yet (ucfg.char.liberty.write_all)."""
+def liberty(cells: list[str], corners: list[str]) -> tuple[str, bool]:
+    """The characterizer's Liberty writer (ucfg.char.liberty.write(corner, cells)) for the cells
+    that built and have a bench description; (message, ok)."""
     try:
         from .char import liberty as L
-    except ImportError:
-        return "not written: the characterizer's Liberty writer (ucfg.char.liberty) does not exist yet"
-    fn = getattr(L, "write_all", None)
-    if fn is None:
-        return "not written: ucfg.char.liberty has no write_all(cells, corners)"
-    return str(fn(None, corners))
+        from .char.spec import SPECS
+    except ImportError as e:
+        return f"not written: no Liberty writer yet ({e})", True
+    todo = [c for c in cells if c in SPECS and paths.pex(c).is_file()]
+    if not todo:
+        return "not written: no built cell has a bench description", True
+    try:
+        return ", ".join(L.write(c, todo) for c in corners) + f" ({', '.join(todo)})", True
+    except (KitError, RuntimeError) as e:
+        return f"FAILED: {e}", False
 
 
 def _ps(x):
@@ -200,7 +205,10 @@ def build_all(cells: list[str], corners: list[str]) -> int:
         flow._step("library", "verilog", t, f"FAILED: {e}")
         rows.append(CellStatus("library verilog", failed=["verilog"], notes=[str(e)]))
     t = time.monotonic()
-    flow._step("library", "lib", t, liberty(corners))
+    msg, ok = liberty([r.cell for r in rows if not r.failed], corners)
+    flow._step("library", "lib", t, msg)
+    if not ok:
+        rows.append(CellStatus("library liberty", failed=["liberty"], notes=[msg]))
     for st in rows:
         if st.failed or st.cell not in cells:
             continue
