@@ -32,7 +32,9 @@ def spec(cell: str):
 
 def pin_directions(cell: str) -> dict[str, str]:
     sub = netlist.read(paths.cdl(cell), cell)
-    driven = {m.d for m in sub.devices} | {m.s for m in sub.devices}
+    # an output is a source/drain node with a path to a rail through one device; a transmission
+    # gate's data terminal sees only other signal nodes
+    driven = {x for m in sub.devices for x, y in ((m.d, m.s), (m.s, m.d)) if y in SUPPLIES}
     return {p: "INOUT" if p in SUPPLIES else ("OUTPUT" if p in driven else "INPUT") for p in sub.pins}
 
 

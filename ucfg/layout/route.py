@@ -21,6 +21,7 @@ KIT = {"PO": "GatPoly", "M1": "Metal1", "M2": "Metal2"}
 COST = {"PO": 3, "M1": 1, "M2": 4}
 CONT_COST, VIA_COST = 300, 500
 HALO = {"PO", "M1"}
+WINDOW = 8         # slots beyond a net's terminals that a path may use
 BLOCKED = "#"
 EMPTY = frozenset()
 
@@ -187,6 +188,9 @@ class Router:
 
     # -------------------------------------------------------------- search
     def connect(self, net, tree: set, targets: set):
+        # search only a window around the net: far detours are never worth it and cost time
+        xs = [n[1] for n in tree | targets]
+        lo, hi = min(xs) - WINDOW, max(xs) + WINDOW
         dist, prev = {}, {}
         heap = []
         for n in tree:
@@ -202,6 +206,8 @@ class Router:
                     path.append(prev[path[-1]])
                 return path[::-1]
             for nb, c in self.moves(n, net):
+                if not lo <= nb[1] <= hi:
+                    continue
                 nd = d + c
                 if nd < dist.get(nb, 1 << 60):
                     dist[nb], prev[nb] = nd, n
