@@ -11,6 +11,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -94,8 +95,9 @@ def run_deck(deck: str, rundir: Path, bench: str, corner: str, want=(), timeout=
     env = kit.kit_env()
     env.setdefault("OMP_NUM_THREADS", "1")
     try:
-        p = subprocess.run([kit.tool("ngspice"), "-b", "deck.sp"], cwd=rundir, env=env,
-                           capture_output=True, text=True, timeout=timeout)
+        with _slot():
+            p = subprocess.run([kit.tool("ngspice"), "-b", "deck.sp"], cwd=rundir, env=env,
+                               capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise KitError(f"bench {bench} corner {corner}: ngspice timed out ({rundir})") from None
     log = p.stdout + p.stderr
@@ -134,11 +136,22 @@ def max_parallel() -> int:
     return max(1, min(n, int(os.environ.get("UCFG_JOBS", n))))
 
 
+_SEM = None
+
+
+def _slot():
+    global _SEM
+    if _SEM is None:
+        _SEM = threading.BoundedSemaphore(max_parallel())
+    return _SEM
+
+
 def pmap(fn, items):
-    """fn over items with at most max_parallel() ngspice sessions at once (threads wait on them)."""
+    """fn over items in threads; run_deck's semaphore keeps ngspice sessions <= max_parallel(),
+    so nested pmaps (corners > cells > benches) never oversubscribe the cores."""
     from concurrent.futures import ThreadPoolExecutor
     items = list(items)
     if len(items) <= 1 or max_parallel() == 1:
         return [fn(x) for x in items]
-    with ThreadPoolExecutor(max_parallel()) as ex:
+    with ThreadPoolExecutor(len(items)) as ex:
         return list(ex.map(fn, items))

@@ -86,7 +86,7 @@ def _constraint_copy(i, net, spec, cnd, kind, dslew, cslew, x, ref):
     v = cnd.vdd
     want, what = KINDS[kind]
     r, rd = cslew * B.RAMP, dslew * B.RAMP
-    half = r + rd + 2.5e-9
+    half = r + 2 * rd + 2.5e-9       # room for the hold probe's early D edge after the mid-cycle one
     e0 = 0.1e-9 + r
     e1 = e0 + 2 * half
     clk = B.Wave(0).edge(e0, v, cslew).edge(e0 + half, 0, cslew).edge(e1, v, cslew)

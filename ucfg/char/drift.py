@@ -1,0 +1,190 @@
+"""`ucfg setup-drift`: the thesis method (seed 000, section 4.2).
+
+D changes every other cycle on an exact 1/fclk time base; the clock period is 1/fclk + step
+(setup) or 1/fclk - step (hold), so the clock edge moves one step per cycle against the data edges.
+Each data edge is a test at its own margin. Same-direction tests are four cycles (4 steps) apart, so
+four copies offset by one step each run side by side: the result has one-step resolution per
+direction. Copies start a little before the failure region (from a bisection at the same slew) so a
+run stays short. Q is read from the waveform (wrdata in build/), not from .meas.
+"""
+from __future__ import annotations
+
+from .. import paths, sim
+from ..kit import KitError
+from . import bench as B
+from . import timing as TM
+from .spec import cond, spec
+
+SLEW = 18.6e-12
+
+
+def _copies(net, sp, cnd, mode, fclk, step, starts, nedges):
+    """starts: {direction: first margin}; returns (body, plan) with plan[i] = (dir, [(margin, tclk, new D)])."""
+    v, Td = cnd.vdd, 1 / fclk
+    Tc = Td + step if mode == "setup" else Td - step
+    body, plan = [], []
+    i = 0
+    for dirn, m0 in starts.items():
+        for n in range(4):
+            m = m0 + n * step
+            off_d = 3 * Td            # D edge j at off_d + 2 j Td; clock edge 2j+2 tests it
+            # setup: tclk - tD = m + 2 j step;  hold: tD - tclk = m + 2 j step
+            off_c = Td + m - 2 * step if mode == "setup" else Td + 2 * step - m
+            clk, d = B.Wave(0), B.Wave(0)
+            tests, val = [], 0
+            for k in range(2 * nedges + 3):
+                tc = off_c + k * Tc
+                clk.edge(tc, v, SLEW).edge(tc + Tc / 2, 0, SLEW)
+            for j in range(nedges):
+                val = 1 - val
+                d.edge(off_d + 2 * j * Td, val * v, SLEW)
+                tests.append((m + 2 * j * step, off_c + (2 * j + 2) * Tc, val, 2 * j + 2))
+            body.append(B.ff_copy(i, net, sp, cnd, clk, d, TM.CLOAD,
+                                  f"{mode} drift {dirn} start {m * 1e12:.2f} ps"))
+            plan.append((dirn, tests, Tc))
+            i += 1
+    return body, plan
+
+
+def _read(path, n):
+    t, q = [], [[] for _ in range(n)]
+    for line in open(path):
+        p = line.split()
+        if not p or not p[0][0].isdigit() and p[0][0] != "-":
+            continue
+        t.append(float(p[0]))
+        for k in range(n):
+            q[k].append(float(p[1 + k]))
+    return t, q
+
+
+def _at(t, y, x):
+    import bisect
+    k = min(max(bisect.bisect_left(t, x), 1), len(t) - 1)
+    t0, t1 = t[k - 1], t[k]
+    return y[k - 1] + (y[k] - y[k - 1]) * (x - t0) / (t1 - t0 or 1)
+
+
+def _cross(t, y, lvl, t0, t1):
+    import bisect
+    k = bisect.bisect_left(t, t0)
+    while k < len(t) and t[k] <= t1:
+        if k and (y[k - 1] - lvl) * (y[k] - lvl) <= 0 and y[k] != y[k - 1]:
+            return t[k - 1] + (lvl - y[k - 1]) * (t[k] - t[k - 1]) / (y[k] - y[k - 1])
+        k += 1
+    return None
+
+
+def drift(cell, fclk=100e6, step=0.5e-12, corner="tt", vdd=None, kind=None, span=150e-12) -> dict:
+    if step <= 0 or step >= 1 / fclk:
+        raise KitError(f"bench setup-drift corner {corner}: step {step:g} s must be > 0 and below the period")
+    net, sp, cnd = sim.dut_netlist(cell, kind), spec(cell), cond(corner, vdd)
+    v = cnd.vdd
+    # where to start: the library-criterion bisection at the same slew (cached)
+    lib = TM.constraints(net, sp, cnd, list(TM.KINDS), [SLEW])
+    lib = {k: lib[k][(SLEW, SLEW)] for k in lib}
+    nedges = int(span / (2 * step)) + 2
+    out = {"cell": cell, "corner": cnd.corner, "fclk": fclk, "step": step, "netlist": net.kind,
+           "library": lib}
+    for mode in ("setup", "hold"):
+        # start below the library-criterion value: the capture boundary lies under it
+        starts = {d: lib[f"{mode}_{d}"] - (span - 25e-12) for d in ("rise", "fall")}
+        body, plan = _copies(net, sp, cnd, mode, fclk, step, starts, nedges)
+        tstop = max(tc for _, tests, _ in plan for _, tc, _, _ in tests) + 0.8 / fclk
+        ctl = ".control\nset wr_singlescale\nrun\nwrdata q.txt " + " ".join(
+            f"v(q{i})" for i in range(len(plan))) + "\n.endc"
+        deck = B.deck(f"{mode} drift {cell}", net, cnd, body, [], tstop, control=ctl)
+        print(f"[char] {cell} {cnd.corner} {mode}-drift {len(plan)} copies x {nedges} data edges", flush=True)
+        rundir = paths.BUILD / cell / "sim" / cnd.corner / f"drift-{mode}-{net.digest}"
+        sim.run_deck(deck, rundir, f"{mode}-drift", cnd.corner)
+        t, q = _read(rundir / "q.txt", len(plan))
+        res = {}
+        for d in ("rise", "fall"):
+            rows = []
+            for i, (dirn, tests, Tc) in enumerate(plan):
+                if dirn != d:
+                    continue
+                for mm, tc, val, k in tests:
+                    newv = val if (val == 1) == (d == "rise") else None
+                    if newv is None:
+                        continue       # other direction's test in this copy
+                    want = newv if mode == "setup" else 1 - newv
+                    qe = _at(t, q[i], tc + 0.9 * Tc)
+                    ok = abs(qe - want * v) < 0.5 * v
+                    tq = _cross(t, q[i], v / 2, tc, tc + 0.9 * Tc)
+                    seg = [y for x, y in zip(t, q[i]) if tc <= x <= tc + 0.9 * Tc]
+                    glitch = max(abs(y - want * v) for y in seg) if seg else v
+                    rows.append((mm, ok, (tq - tc) if (tq and mode == "setup") else None, glitch))
+            rows.sort()
+            res[d] = _summarize(rows, mode, v, step)
+        out[mode] = res
+    return out
+
+
+def _summarize(rows, mode, v, step):
+    """Smallest margin from which every larger margin passes, per criterion."""
+    def boundary(ok):
+        b = None
+        for mm, *rest in reversed(rows):
+            if not ok(mm, *rest):
+                break
+            b = mm
+        return b
+    r = {"capture": boundary(lambda mm, ok, dl, g: ok), "first_margin": rows[0][0] if rows else None,
+         "tests": len(rows)}
+    if rows and r["capture"] == rows[0][0]:
+        r["note"] = "no failure in the run: boundary is below its start"
+    if mode == "setup":
+        settled = rows[-1][2]
+        r["clkq_settled"] = settled
+        r["pushout10"] = boundary(lambda mm, ok, dl, g: ok and dl is not None and dl <= 1.1 * settled)
+    else:
+        r["glitch10"] = boundary(lambda mm, ok, dl, g: ok and g <= 0.1 * v)
+    return r
+
+
+def table(r) -> str:
+    ps = lambda x: "   n/a" if x is None else f"{x * 1e12:7.1f}"
+    L = [f"{r['cell']} ({r['netlist']}) corner {r['corner']}: thesis drift, fclk {r['fclk'] / 1e6:g} MHz, "
+         f"step {r['step'] * 1e12:g} ps (resolution one step), D slew {SLEW * 1e12:g} ps",
+         f"{'':<34}{'D rise':>8}{'D fall':>8}"]
+    s, h, lib = r["setup"], r["hold"], r["library"]
+    L.append(f"{'setup, Q eventually correct':<34}{ps(s['rise']['capture'])} {ps(s['fall']['capture'])}")
+    L.append(f"{'setup, clk->Q +10 %':<34}{ps(s['rise']['pushout10'])} {ps(s['fall']['pushout10'])}")
+    L.append(f"{'  settled clk->Q':<34}{ps(s['rise']['clkq_settled'])} {ps(s['fall']['clkq_settled'])}")
+    L.append(f"{'hold, Q eventually correct':<34}{ps(h['rise']['capture'])} {ps(h['fall']['capture'])}")
+    L.append(f"{'hold, Q glitch <= 10 % VDD':<34}{ps(h['rise']['glitch10'])} {ps(h['fall']['glitch10'])}")
+    L.append(f"{'Liberty setup (bisection, +10 %)':<34}{ps(lib['setup_rise'])} {ps(lib['setup_fall'])}")
+    L.append(f"{'Liberty hold (bisection, Q switches)':<34}{ps(lib['hold_rise'])} {ps(lib['hold_fall'])}")
+    L.append("The Liberty gets the bisection numbers (Q switches on the tested edge; clk->Q +10 %, "
+             "glitch 10 % VDD). 'Eventually correct' finds one capture boundary from both sides.")
+    for mode in ("setup", "hold"):
+        for d in ("rise", "fall"):
+            if r[mode][d].get("note"):
+                L.append(f"note: {mode} D {d}: {r[mode][d]['note']}")
+    return "\n".join(L)
+
+
+def add_arguments(p):
+    p.add_argument("cell")
+    p.add_argument("--fclk", type=float, default=100e6)
+    p.add_argument("--step", default="0.5p", help="clock period offset per cycle, e.g. 0.5p")
+    p.add_argument("--span", type=float, default=150e-12, help="margin range swept (s)")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--vdd", type=float, default=None)
+    p.add_argument("--netlist", choices=("pex", "sch"), default=None)
+
+
+def parse_time(s) -> float:
+    s = str(s).strip().lower().rstrip("s")
+    mult = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    try:
+        return float(s[:-1]) * mult[s[-1]] if s and s[-1] in mult else float(s)
+    except ValueError:
+        raise KitError(f"bad time '{s}'") from None
+
+
+def run(args):
+    r = drift(args.cell, args.fclk, parse_time(args.step), args.corner, args.vdd, args.netlist, args.span)
+    print(table(r))
+    return 0

@@ -1,0 +1,43 @@
+"""`ucfg energy CELL --alpha 0.1,1 --idle`: energy per cycle, clock-only energy, leakage per bit."""
+from __future__ import annotations
+
+from .. import sim
+from . import energy as E
+from .spec import cond, spec
+
+
+def energy(cell, alphas=(0.1, 1.0), corner="tt", vdd=None, fclk=100e6, kind=None, ncyc=20) -> dict:
+    net, sp, cnd = sim.dut_netlist(cell, kind), spec(cell), cond(corner, vdd)
+    r = E.energy(net, sp, cnd, fclk=fclk, alphas=tuple(alphas), ncyc=ncyc)
+    r.update(cell=cell, corner=cnd.corner, vdd=cnd.vdd, fclk=fclk, netlist=net.kind)
+    return r
+
+
+def table(r, idle=True) -> str:
+    fj = lambda x: f"{x * 1e15:9.2f}"
+    L = [f"{r['cell']} ({r['netlist']}) corner {r['corner']} VDD {r['vdd']:g} V, fclk {r['fclk'] / 1e6:g} MHz; "
+         "CLK and D through sg13g2_buf_1 on own supplies, buffer alone subtracted (fJ per cycle)",
+         f"{'case':<12}{'cell VDD':>9}{'CLK pin':>9}{'sum':>9}{'D pin':>9}"]
+    for k, v in r.items():
+        if isinstance(v, dict) and "cell" in v and (idle or not k.startswith("idle")):
+            name = {"idle0": "clock D=0", "idle1": "clock D=1"}.get(k, "alpha " + k[1:])
+            L.append(f"{name:<12}{fj(v['cell'])}{fj(v['clk'])}{fj(v['total'])}{fj(v['d'])}")
+    L.append(f"hold leakage per bit (CLK low, D = Q): {r['leak_hold_per_bit'] * 1e12:.1f} pW")
+    return "\n".join(L)
+
+
+def add_arguments(p):
+    p.add_argument("cell")
+    p.add_argument("--alpha", default="0.1,1")
+    p.add_argument("--idle", action="store_true", help="also clock-only energy with D held 0 and 1")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--vdd", type=float, default=None)
+    p.add_argument("--fclk", type=float, default=100e6)
+    p.add_argument("--netlist", choices=("pex", "sch"), default=None)
+
+
+def run(args):
+    r = energy(args.cell, [float(a) for a in args.alpha.split(",")], args.corner, args.vdd,
+               args.fclk, args.netlist)
+    print(table(r, args.idle))
+    return 0
