@@ -1,0 +1,135 @@
+"""Short tt checks of each characterization command on ucf_s2cff_1 (extracted netlist when built).
+
+Assertions are on waveforms ngspice produced in this test, or on physical ordering, never on a
+number the characterizer wrote into a file.
+"""
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from ucfg import kit, paths, sim
+from ucfg.char import bench as B
+from ucfg.char import drift, energy as E, liberty, timing as TM
+from ucfg.char.report import energy
+from ucfg.char.spec import cond, spec
+from ucfg.char.timing_cmd import char
+
+CELL = "ucf_s2cff_1"
+SLEW, LOAD = 18.6e-12, 1e-15
+
+
+def _wave_run(tmp_path, name, clk, d, t_stop):
+    """One copy, ideal sources, waveform written by ngspice; returns (t, clk, d, q)."""
+    net, sp, cnd = sim.dut_netlist(CELL), spec(CELL), cond("tt")
+    body = [B.ff_copy(0, net, sp, cnd, clk, d, LOAD, name)]
+    ctl = ".control\nset wr_singlescale\nrun\nwrdata w.txt v(clk0) v(d0) v(q0)\n.endc"
+    sim.run_deck(B.deck(name, net, cnd, body, [], t_stop, control=ctl), tmp_path / name, name, "tt")
+    cols = [list(map(float, l.split())) for l in open(tmp_path / name / "w.txt") if l.strip()[:1].isdigit()]
+    return [list(c) for c in zip(*cols)]
+
+
+def _cross(t, y, lvl, t0, rising):
+    for k in range(1, len(t)):
+        if t[k] > t0 and ((y[k - 1] < lvl <= y[k]) if rising else (y[k - 1] > lvl >= y[k])):
+            return t[k - 1] + (lvl - y[k - 1]) * (t[k] - t[k - 1]) / (y[k] - y[k - 1])
+    return None
+
+
+def test_netlist_is_extraction_when_built():
+    net = sim.dut_netlist(CELL)
+    assert net.kind == ("pex" if paths.pex(CELL).is_file() else "sch")
+    assert {"D", "CLK", "Q", "VDD", "VSS"} <= {p.upper() for p in net.ports}
+
+
+def test_function_and_clk_q_from_waveform(tmp_path):
+    v = 1.2
+    clk = B.Wave(0)
+    for k in range(3):
+        clk.edge(1e-9 + 2e-9 * k, v, SLEW).edge(2e-9 + 2e-9 * k, 0, SLEW)
+    # D: 1 captured at 3 ns, toggles while CLK high (3.3-3.6 ns) and low (4.05-4.25 ns), 0 captured
+    # at 5 ns with D settled 750 ps before (far outside the setup window)
+    d = (B.Wave(0).edge(2.5e-9, v, SLEW).edge(3.3e-9, 0, SLEW).edge(3.6e-9, v, SLEW)
+         .edge(4.05e-9, 0, SLEW).edge(4.15e-9, v, SLEW).edge(4.25e-9, 0, SLEW))
+    t, c, dd, q = _wave_run(tmp_path, "func", clk, d, 6.5e-9)
+    at = lambda x: q[min(range(len(t)), key=lambda k: abs(t[k] - x))]
+    assert at(2.9e-9) < 0.1 * v                           # first edge captured 0
+    assert min(y for x, y in zip(t, q) if 3.4e-9 < x < 4.95e-9) > 0.9 * v   # holds 1 through toggles
+    assert at(6.4e-9) < 0.1 * v                           # captured 0
+    rise = _cross(t, q, v / 2, 3e-9, True) - _cross(t, c, v / 2, 2.9e-9, True)
+    fall = _cross(t, q, v / 2, 5e-9, False) - _cross(t, c, v / 2, 4.9e-9, True)
+    r = char(CELL, ["clk_q"], slew=SLEW, load=LOAD)["clk_q"]
+    assert abs(r["rise"] - rise) < 1e-12 and abs(r["fall"] - fall) < 1e-12
+    assert 20e-12 < rise < 400e-12 and 20e-12 < fall < 400e-12
+
+
+def test_setup_from_waveform(tmp_path):
+    s = char(CELL, ["setup"], slew=SLEW, load=LOAD)
+    v = 1.2
+    for name, margin, ok in (("pass", s["setup_rise"] + 3e-12, True), ("fail", s["setup_rise"] - 40e-12, False)):
+        clk = B.Wave(0).edge(0.5e-9, v, SLEW).edge(2e-9, 0, SLEW).edge(3.5e-9, v, SLEW)
+        d = B.Wave(0).edge(3.5e-9 - margin, v, SLEW)
+        t, c, dd, q = _wave_run(tmp_path, "setup" + name, clk, d, 4.5e-9)
+        tq = _cross(t, q, v / 2, 3.4e-9, True)
+        if ok:   # Q switches, at most 10 % slower than with D early
+            assert tq is not None and q[-1] > 0.9 * v
+        else:
+            ref = char(CELL, ["clk_q"], slew=SLEW, load=LOAD)["clk_q"]["rise"]
+            assert tq is None or q[-1] < 0.5 * v or tq - 3.5e-9 > 1.1 * ref
+
+
+def test_energy_ordering():
+    r = energy(CELL, ncyc=10)
+    assert r["a1"]["cell"] > r["a0.1"]["cell"] > 0
+    assert r["idle0"]["clk"] > 0 and r["idle1"]["clk"] > 0      # the CLK pin costs the driver
+    assert 0 < r["leak_hold_per_bit"] < 1e-8
+
+
+def test_setup_drift_short():
+    r = drift.drift(CELL, fclk=500e6, step=2e-12, span=150e-12)
+    for d in ("rise", "fall"):
+        s = r["setup"][d]
+        assert s["capture"] is not None and s["pushout10"] is not None
+        assert s["capture"] <= s["pushout10"] + 2e-12   # Q correct before it is also fast
+        assert r["hold"][d]["capture"] is not None
+
+
+def test_bad_input():
+    with pytest.raises(kit.KitError, match="outside"):
+        cond("tt", 2.0)
+    with pytest.raises(kit.KitError, match="unknown arc"):
+        char(CELL, ["clk_z"])
+    with pytest.raises(kit.KitError, match="unknown corner"):
+        cond("xx")
+    with pytest.raises(kit.KitError, match="step"):
+        drift.drift(CELL, fclk=1e9, step=2e-9)
+
+
+@pytest.fixture(scope="module")
+def quick_lib(tmp_path_factory):
+    out = tmp_path_factory.mktemp("lib")
+    return liberty.write("tt", [CELL], out, quick=True)
+
+
+def test_liberty_point_matches_fresh_run(quick_lib):
+    text = open(quick_lib).read()
+    cellblk = text[text.index(f"cell ({CELL})"):]
+    m = re.search(r"cell_rise \(\w+\) \{.*?values \( \\\s*\"([^\"]+)\"", cellblk, re.S)
+    lib_first = float(m.group(1).split(",")[0]) * 1e-9       # (slew 0.0186 ns, load 0.001 pF)
+    # a fresh one-copy deck (different text, so not a cache hit)
+    net, sp, cnd = sim.dut_netlist(CELL), spec(CELL), cond("tt")
+    fresh = TM._clk_q_deck(net, sp, cnd, [(SLEW, LOAD)], 18.6e-12, "-fresh")[0]["rise"]
+    assert abs(lib_first - fresh) < 0.5e-12
+
+
+def test_sta_reads_liberty_with_kit(quick_lib, tmp_path):
+    if not shutil.which("sta"):
+        pytest.fail("OpenSTA 'sta' is not on PATH")
+    tcl = tmp_path / "r.tcl"
+    tcl.write_text(f"read_liberty {kit.stdcell_lib('tt')}\nread_liberty {quick_lib}\n"
+                   f"report_lib_cell {kit.CORNERS['tt'].liberty}/{CELL}\nexit\n")
+    p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    assert p.returncode == 0 and "Warning" not in log and "Error" not in log, log
+    assert "setup" in log and "hold" in log and "width" in log
