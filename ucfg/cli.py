@@ -17,7 +17,11 @@ SUBCOMMANDS: dict[str, str] = {
     "build": "ucfg.cmd_build",
     "datasheet": "ucfg.cmd_datasheet",
     "bitstream": "ucfg.cmd_bitstream",
-    # "char": "ucfg.char.cmd_char",  <- the characterization modules register here
+    "char": "ucfg.char.timing_cmd",
+    "setup-drift": "ucfg.char.drift",
+    "energy": "ucfg.char.report",
+    "compare": "ucfg.char.compare",
+    "lib": "ucfg.char.liberty",
 }
 
 
