@@ -187,15 +187,14 @@ class Router:
                 yield nb, COST[L] * length * self.node_cost(nb, net)
 
     # -------------------------------------------------------------- search
-    def connect(self, net, tree: set, targets: set):
-        # search only a window around the net: far detours are never worth it and cost time
-        xs = [n[1] for n in tree | targets]
-        lo, hi = min(xs) - WINDOW, max(xs) + WINDOW
+    def connect(self, net, tree: set, targets: set, lo: int, hi: int):
+        """Cheapest path from the tree to any target, inside slots lo..hi."""
         dist, prev = {}, {}
         heap = []
         for n in tree:
-            dist[n] = 0
-            heapq.heappush(heap, (0, n))
+            if lo <= n[1] <= hi:
+                dist[n] = 0
+                heapq.heappush(heap, (0, n))
         while heap:
             d, n = heapq.heappop(heap)
             if d > dist.get(n, 1 << 60):
@@ -221,7 +220,20 @@ class Router:
         r.nodes |= tree
         rest = groups[1:]
         while rest:
-            path = self.connect(net, tree, set().union(*rest))
+            # grow towards the nearest terminal, searching a window around it and the tree's
+            # closest node: long nets (CLK across a chain) stay a series of local searches
+            txs = sorted(n[1] for n in tree)
+            def gap(gr):
+                xs = [n[1] for n in gr]
+                return min(abs(x - t) for x in xs for t in (txs[0], txs[-1])) \
+                    if not txs[0] <= min(xs) <= txs[-1] else 0
+            gr = min(rest, key=gap)
+            xs = [n[1] for n in gr]
+            near = min(txs, key=lambda t: min(abs(t - x) for x in xs))
+            lo, hi = min(xs + [near]) - WINDOW, max(xs + [near]) + WINDOW
+            path = self.connect(net, tree, gr, lo, hi)
+            if path is None:
+                path = self.connect(net, tree, set().union(*rest), -WINDOW, self.nx + WINDOW)
             if path is None:
                 return None
             self._commit(net, r, path)
@@ -303,9 +315,15 @@ class Router:
                 - min(i for gr in self.terminals[n] for (_, i, _) in gr) for n in nets}
         order = sorted(nets, key=lambda n: -span[n])
         bad = set()
+        self.use, self.routes = {}, {}
+        redo = list(order)
         for it in range(iterations):
-            self.use, self.routes = {}, {}
-            for n in order:
+            # after the first pass only the nets that take part in a conflict are ripped up
+            for n in redo:
+                if n in self.routes:
+                    for node in self.routes.pop(n).nodes:
+                        self.use[node].discard(n)
+            for n in redo:
                 r = self.route_net(n)
                 if r is None:
                     raise kit.KitError(f"router: net {n} has no legal path at all")
@@ -316,5 +334,10 @@ class Router:
             for node in bad:
                 self.hist[node] = self.hist.get(node, 0) + 1
             self.pres *= 1.15
+            touched = set()
+            for (L, i, j) in bad:
+                for di in (-1, 0, 1):
+                    touched |= self.use.get((L, i + di, j), EMPTY)
+            redo = [n for n in order if n in touched]
         raise kit.KitError(f"router: {len(bad)} grid nodes still shared after {iterations} iterations "
                            f"(nets {sorted({n for b in bad for n in self.use.get(b, ())})})")
