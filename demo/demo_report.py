@@ -139,8 +139,8 @@ def write(out: Path, dest: Path) -> Path:
     L += ["## Configuration-chain clock energy", "",
           f"Extracted tile (Magic, parasitic C) in ngspice at tt; the chain holds (CSE = 0), every "
           f"input but CCLK is static at 0, CCLK runs at {1e3 / flow.E_PERIOD:.0f} MHz for "
-          f"{flow.E_CYCLES} measured cycles. CCLK is driven by a kit sg13g2_buf_1 on its own supply "
-          "(VCLKDRV), the other inputs by sg13g2_buf_1 on VDRV. Energy per cycle = (supply energy "
+          f"{flow.E_CYCLES} measured cycles. CCLK is driven by a bench driver (two inverters of "
+          "sg13g2_buf_1's sizes) on its own supply VCLKDRV, the other inputs by the same driver on VDRV. Energy per cycle = (supply energy "
           "with CCLK running - the same with CCLK stopped) / cycles, so leakage is taken out; the "
           "tile's own supply includes the clock tree the flow built (CTS buffers). Per bit = / 26 "
           "chain bits.", "",

@@ -8,6 +8,7 @@ Steps, each writing under build/demo/:
           every cell, else a function-only stand-in in build/demo/views/ and a warning)
   orfs    OpenROAD-flow-scripts (demo/orfs/config.mk) for ucfg_tile and ucfg_tile_kit;
           build/demo/ucfg_tile.gds, build/demo/ucfg_tile.v (and _kit)
+  fill    the kit's filler.py (Activ/GatPoly/metal fill) -> build/demo/TOP.gds
   drc     kit run_drc.py on the routed GDS, density rules included (metal fill is inserted)
   lvs     kit run_lvs.py --run_mode=deep against a CDL written from the flow's netlist
   icarus  the bitstream benches on the routed netlist (kit + ucfg gate-level models)
@@ -210,9 +211,44 @@ def orfs(top: str) -> None:
     cmd = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={DEMO / 'orfs/config.mk'}"]
     sh(cmd, d, d / "flow.log", env=orfs_env(top, v))
     r = orfs_results(top)
-    shutil.copy(r / "6_final.gds", OUT / f"{top}.gds")
+    shutil.copy(r / "6_final.gds", OUT / f"{top}_nofill.gds")
     shutil.copy(r / "6_final.v", OUT / f"{top}.v")
-    log(f"{top}: {OUT / (top + '.gds')}")
+    log(f"{top}: {OUT / (top + '_nofill.gds')}")
+
+
+def fill(top: str) -> None:
+    """The kit's filler macros (Activ/GatPoly, Metal1-5, TopMetal1-2) on the routed GDS: the flow's
+    metal fill alone leaves the block under the kit's global density minimums. The kit's macros
+    fill inside the seal ring (EdgeSeal.holes), which a block has not; here the one change is that
+    the fill region is the block's extent. Every spacing and pattern is the kit's."""
+    mdir = kit.pdk_root() / "libs.tech/klayout/tech/macros"
+    d = OUT / "fill"
+    d.mkdir(parents=True, exist_ok=True)
+    macros = []
+    for area in ("ActGatP", "Metal", "TopMetal"):
+        text = (mdir / f"sg13g2_filler_{area}.lym").read_text()
+        if "EdgeSeal.holes" not in text:
+            raise kit.KitError(f"kit filler macro {area} no longer fills EdgeSeal.holes")
+        text = re.sub(r'(EdgeSeal = source\.input\("39/0"\))', r"\1\n\tBLOCK_EXTENT = extent", text, 1)
+        text = text.replace("EdgeSeal.holes", "BLOCK_EXTENT")
+        m = d / f"block_filler_{area}.lym"
+        m.write_text(text)
+        macros.append(m)
+    src, dst = OUT / f"{top}_nofill.gds", OUT / f"{top}.gds"
+    drv = d / "run_fill.py"
+    drv.write_text(
+        "import pya\n"
+        f"for m in {[str(m) for m in macros]!r}:\n"
+        "    pya.Macro(m).run()\n"
+        "pya.CellView.active().layout().write(output_file)\n")
+    dst.unlink(missing_ok=True)
+    env = kit.kit_env()
+    env["KLAYOUT_PATH"] = str(kit.pdk_root() / "libs.tech/klayout")
+    sh([kit.tool("klayout"), "-n", "sg13g2", "-zz", "-r", str(drv),
+        "-rd", f"output_file={dst}", str(src)], d, d / f"{top}.log", env=env)
+    if not dst.is_file():
+        raise kit.KitError(f"block fill wrote no {dst}, see {d / (top + '.log')}")
+    log(f"{top}: filled {dst}")
 
 
 # ==================================================================== DRC
@@ -361,15 +397,21 @@ def _spice_node(port: str) -> str:
 
 def deck(top: str, srcs: dict[str, str], tstop: float, meas: list[str], name: str,
          drv_buf: bool = True) -> Path:
-    """ngspice deck around the extracted tile. Inputs are driven by kit sg13g2_buf_1 cells on
-    their own supply VDRV (so pin energy is counted in the driver, not hidden by an ideal source)."""
+    """ngspice deck around the extracted tile. Inputs are driven by a two-inverter bench driver on
+    its own supply (VCLKDRV for CCLK, VDRV for the rest), so pin energy is counted in the driver
+    rather than hidden by an ideal source."""
     d = OUT / "spice"
     d.mkdir(parents=True, exist_ok=True)
     ports = _ports(top)
     corner = kit.corner("tt")
     lines = [f"* {name}: {top} extracted (Magic), tt 1.2 V 25 C",
              f".lib cornerMOSlv.lib {corner.lib}",
-             f".include {kit.stdcell_spice()}",
+             # bench input driver (two inverters, about sg13g2_buf_1's sizes); the extracted
+             # tile already defines the kit cells it uses, so the kit netlist is not included
+             ".subckt benchdrv A X VP VN",
+             "Xp1 Y A VP VP sg13_lv_pmos w=1.12u l=0.13u", "Xn1 Y A VN VN sg13_lv_nmos w=0.74u l=0.13u",
+             "Xp2 X Y VP VP sg13_lv_pmos w=1.12u l=0.13u", "Xn2 X Y VN VN sg13_lv_nmos w=0.74u l=0.13u",
+             ".ends",
              f".include {OUT / 'pex' / (top + '.pex.spice')}",
              f".temp {corner.temp}",
              f"VDD VDD 0 {corner.vdd}", "VSS VSS 0 0", f"VDRV VDRV 0 {corner.vdd}",
@@ -386,13 +428,13 @@ def deck(top: str, srcs: dict[str, str], tstop: float, meas: list[str], name: st
             n = re.sub(r"\W", "_", key)
             drv_sup = "VCLKDRV" if key == "CCLK" else "VDRV"
             lines.append(f"Vs_{n} s_{n} 0 {srcs[key]}")
-            lines.append(f"Xd_{n} s_{n} {p} {drv_sup} VSS sg13g2_buf_1")
+            lines.append(f"Xd_{n} s_{n} {p} {drv_sup} VSS benchdrv")
             conn.append(p)
         else:
             conn.append(p)          # outputs: loaded below
             lines.append(f"Cl_{re.sub(r'[^A-Za-z0-9]', '_', p)} {p} 0 5f")
     lines.append(f"Xdut {' '.join(conn)} {top}")
-    lines += [".option method=gear reltol=1e-3", ".control", "set num_threads=2",
+    lines += [".option method=gear reltol=1e-3 rshunt=1e12", ".control", "set num_threads=2",
               f"tran 20p {tstop}n", *meas, "quit", ".endc", ".end"]
     f = d / f"{name}.sp"
     f.write_text("\n".join(lines) + "\n")
@@ -405,10 +447,6 @@ def run_ngspice(f: Path) -> str:
     lg = f.with_suffix(".log")
     sh(["ngspice", "-b", f.name], d, lg, check=False)
     return lg.read_text(errors="replace")
-
-
-def _buf_ports() -> list[str]:
-    return subckt_ports([kit.stdcell_spice()])["sg13g2_buf_1"]
 
 
 def spice_case(case: Path) -> dict:
@@ -493,7 +531,7 @@ def energy() -> dict:
 
 
 # ==================================================================== main
-STEPS = ["views", "orfs", "drc", "lvs", "icarus", "pex", "spice", "energy", "report"]
+STEPS = ["views", "orfs", "fill", "drc", "lvs", "icarus", "pex", "spice", "energy", "report"]
 
 
 def run_step(step: str):
@@ -501,6 +539,8 @@ def run_step(step: str):
         return views()
     if step == "orfs":
         return [orfs(t) for t in TOPS]
+    if step == "fill":
+        return [fill(t) for t in TOPS]
     if step == "drc":
         return [drc(t) for t in TOPS]
     if step == "lvs":

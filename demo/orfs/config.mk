@@ -30,7 +30,7 @@ export PLACE_DENSITY = 0.60
 
 # fill cells only: the decap cells break rule M1.b in the kit DRC
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-# metal fill, so the kit's density rules hold on the routed block
+# flow metal fill, then the kit's filler macros on the block (demo/flow.py fill)
 export USE_FILL = 1
 
 export TNS_END_PERCENT = 100
