@@ -1,5 +1,7 @@
 # Two commands from a clean checkout: `make cells` and `make test` (each runs `make setup` first).
 PY      := .venv/bin/python
+# ngspice sessions at a time (each keeps two cores busy; the machine is shared): see ucfg/sim.py
+export UCFG_JOBS ?= 2
 STAMP   := .venv/.ucfg-installed
 
 .PHONY: setup cells test lib demo clean

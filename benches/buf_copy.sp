@@ -8,3 +8,4 @@ X${i}bc ${clk} ck${i}_in vbc${i} 0 ${buf}
 X${i}bd ${d} d${i}_in vbd${i} 0 ${buf}
 ${dut_line}
 C${i}q ${q} 0 ${load}
+${extra}

@@ -73,4 +73,9 @@ def write(top: str, gds: Path, cdl: Path, drc, lvs, pex: Path | None, lef: Path 
         f"| LEF | {_rel(lef)} |",
         "",
     ]
+    # the characterizer's sections (ucfg.char.report.write_section) live below its marker: keep them
+    mark = "<!-- ucfg char:"
+    if out.is_file() and mark in out.read_text():
+        old = out.read_text()
+        lines.append(old[old.index(mark):])
     return write_atomic(out, "\n".join(lines))

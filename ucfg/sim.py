@@ -52,11 +52,37 @@ def _kit_subckt(name: str) -> str:
 
 
 def is_kit_cell(cell: str) -> bool:
-    return cell.startswith("sg13g2_")
+    return cell.startswith(("sg13g2_", "kit_"))
+
+
+# kit composites for comparisons: (wrapper text, kit cells used). Instances are the kit port order
+# (X A0 A1 A2 A3 S0 S1 VDD VSS for mux4, X A0 A1 S VDD VSS for mux2).
+def _composite(cell: str) -> tuple[str, list[str]]:
+    if cell == "kit_mux8":
+        return (".subckt kit_mux8 A0 A1 A2 A3 A4 A5 A6 A7 S0 S1 S2 X VDD VSS\n"
+                "XL m0 A0 A1 A2 A3 S0 S1 VDD VSS sg13g2_mux4_1\n"
+                "XH m1 A4 A5 A6 A7 S0 S1 VDD VSS sg13g2_mux4_1\n"
+                "XO X m0 m1 S2 VDD VSS sg13g2_mux2_1\n.ends kit_mux8\n",
+                ["sg13g2_mux4_1", "sg13g2_mux2_1"])
+    if cell == "kit_lut4":
+        c = [f"C{k}" for k in range(16)]
+        lines = [".subckt kit_lut4 " + " ".join(c) + " I0 I1 I2 I3 X VDD VSS"]
+        for j in range(4):
+            lines.append(f"XM{j} m{j} " + " ".join(c[4 * j:4 * j + 4]) + " I0 I1 VDD VSS sg13g2_mux4_1")
+        lines.append("XT X m0 m1 m2 m3 I2 I3 VDD VSS sg13g2_mux4_1")
+        return "\n".join(lines) + "\n.ends kit_lut4\n", ["sg13g2_mux4_1"]
+    raise KitError(f"unknown kit cell or composite '{cell}'")
+
+
+COMPOSITE_CELLS = {"kit_mux8": ["sg13g2_mux4_1"] * 2 + ["sg13g2_mux2_1"], "kit_lut4": ["sg13g2_mux4_1"] * 5}
 
 
 def dut_netlist(cell: str, kind: str | None = None) -> Netlist:
     """kind None: 'pex' when the extraction exists, else 'sch'; kit cells always 'kit'."""
+    if cell.startswith("kit_"):
+        wrap, used = _composite(cell)
+        text = "".join(_kit_subckt(u) for u in used) + wrap
+        return Netlist(cell, "kit", cell, _subckt_ports(text, cell), text)
     if is_kit_cell(cell):
         text = _kit_subckt(cell)
         return Netlist(cell, "kit", cell, _subckt_ports(text, cell), text)
@@ -94,12 +120,18 @@ def run_deck(deck: str, rundir: Path, bench: str, corner: str, want=(), timeout=
     (rundir / "deck.sp").write_text(deck)
     env = kit.kit_env()
     env.setdefault("OMP_NUM_THREADS", "1")
+    import time
     try:
         with _slot():
+            t0 = time.monotonic()
             p = subprocess.run([kit.tool("ngspice"), "-b", "deck.sp"], cwd=rundir, env=env,
                                capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise KitError(f"bench {bench} corner {corner}: ngspice timed out ({rundir})") from None
+            dt = time.monotonic() - t0
+    with _LOCK:
+        key = (rundir.parents[2].name if len(rundir.parents) > 2 else "?", corner)
+        SPICE_SECONDS[key] = SPICE_SECONDS.get(key, 0.0) + dt
     log = p.stdout + p.stderr
     (rundir / "ngspice.log").write_text(log)
     bad = re.search(r"(timestep too small|simulation\(s\) aborted|doAnalyses: [^\n]*"
@@ -137,6 +169,8 @@ def max_parallel() -> int:
 
 
 _SEM = None
+_LOCK = threading.Lock()
+SPICE_SECONDS: dict = {}     # (cell, corner) -> ngspice wall seconds (decks run, cache hits excluded)
 
 
 def _slot():

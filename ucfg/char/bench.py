@@ -7,6 +7,7 @@ that compares a Liberty table point with a fresh one-copy run).
 """
 from __future__ import annotations
 
+from dataclasses import replace
 from string import Template
 
 from .. import paths
@@ -45,13 +46,35 @@ class Wave:
 
 
 def nodes(spec: CellSpec, i: int) -> dict:
-    n = {spec.clock: f"clk{i}", spec.data: f"d{i}", spec.out: f"q{i}",
-         spec.power: f"vdd{i}", spec.ground: "0"}
+    n = {spec.data: f"d{i}", spec.out: f"q{i}", spec.power: f"vdd{i}", spec.ground: "0"}
+    if spec.kind != "comb":
+        n[spec.clock] = f"clk{i}"
     if spec.outn:
         n[spec.outn] = f"qn{i}"
+    for k, o in enumerate(spec.outs):
+        n[o] = f"q{i}_{k + 1}"
     for pin, to in spec.ties.items():
-        n[pin] = f"vdd{i}" if to == "vdd" else "0"
+        n[pin] = {"vdd": f"vdd{i}", "vss": "0"}.get(to, f"{to}{i}")   # else: a named node
     return n
+
+
+def out_nodes(spec: CellSpec, i: int) -> list:
+    """(pin, node) of every loaded output: `out` first, then `outs`."""
+    n = nodes(spec, i)
+    return [(spec.out, n[spec.out])] + [(o, n[o]) for o in spec.outs]
+
+
+def loads(spec: CellSpec, i: int, load: float) -> str:
+    """Load capacitors on the further outputs (`out` has its own line in the templates)."""
+    return "\n".join(f"C{i}o{k} {nd} 0 {f(load)}" for k, (_, nd) in enumerate(out_nodes(spec, i)[1:]))
+
+
+def with_arc(spec: CellSpec, pin: str, state) -> CellSpec:
+    """The spec seen by a bench that toggles `pin` with the other inputs held at `state`."""
+    ties = dict(spec.ties)
+    ties.update({p: "vdd" if lvl else "vss" for p, lvl in state})
+    ties.pop(pin, None)
+    return replace(spec, data=pin, ties=ties)
 
 
 def dut_line(net: Netlist, spec: CellSpec, i: int, name: str) -> str:
@@ -69,11 +92,20 @@ def dut_line(net: Netlist, spec: CellSpec, i: int, name: str) -> str:
 
 
 def ff_copy(i: int, net: Netlist, spec: CellSpec, cnd: Cond, clk: Wave, d: Wave, load: float,
-            note: str = "") -> str:
+            note: str = "", extra: str = "") -> str:
     n = nodes(spec, i)
     return template("ff_copy.sp").substitute(
         i=i, note=note, vdd=cnd.vdd, clk=n[spec.clock], d=n[spec.data], q=n[spec.out],
-        clk_pwl=clk.pwl(), d_pwl=d.pwl(), dut_line=dut_line(net, spec, i, str(i)), load=f(load))
+        clk_pwl=clk.pwl(), d_pwl=d.pwl(), dut_line=dut_line(net, spec, i, str(i)), load=f(load),
+        extra="\n".join(x for x in (loads(spec, i, load), extra) if x))
+
+
+def comb_copy(i: int, net: Netlist, spec: CellSpec, cnd: Cond, a: Wave, load: float, note: str = "") -> str:
+    """A combinational cell: the arc's input from an ideal source, every other input tied."""
+    n = nodes(spec, i)
+    return template("comb_copy.sp").substitute(
+        i=i, note=note, vdd=cnd.vdd, a=n[spec.data], q=n[spec.out], a_pwl=a.pwl(),
+        dut_line=dut_line(net, spec, i, str(i)), load=f(load))
 
 
 def deck(title: str, net: Netlist, cnd: Cond, body: list[str], meas: list[str], tstop: float,

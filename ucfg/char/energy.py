@@ -7,6 +7,8 @@ same buffers with no cell behind them run beside it in the same deck, and their 
 """
 from __future__ import annotations
 
+from dataclasses import replace
+
 from .. import sim
 from ..sim import Netlist
 from . import bench as B
@@ -16,15 +18,16 @@ BUF = "sg13g2_buf_1"
 WARM = 2          # cycles before the measured window (state settles)
 
 
-def _d_pattern(alpha: float | None, ncyc: int, idle_val: int) -> list[int]:
-    """D value in each cycle: alpha=None -> held at idle_val; else changes in round(alpha*n) cycles."""
+def _d_pattern(alpha: float | None, ncyc: int, idle_val: int, warm: int = WARM) -> list[int]:
+    """D value in each cycle: alpha=None -> held at idle_val; else changes in round(alpha*n) cycles
+    of the measured window (D is 0 through the warm cycles)."""
     if alpha is None:
-        return [idle_val] * (ncyc + WARM + 1)
+        return [idle_val] * (ncyc + warm + 1)
     nchg = max(1, round(alpha * ncyc))
     every = ncyc / nchg
     vals, v = [], 0
-    chg = {WARM + round(k * every) for k in range(nchg)}
-    for k in range(ncyc + WARM + 1):
+    chg = {warm + round(k * every) for k in range(nchg)}
+    for k in range(ncyc + warm + 1):
         if k in chg:
             v = 1 - v
         vals.append(v)
@@ -41,12 +44,28 @@ def _waves(vals, T, v, slew):
     return clk, d
 
 
-def _buf_copy(i, net, spec, cnd, clk, d, load, with_dut, note):
+def _buf_copy(i, net, spec, cnd, clk, d, load, with_dut, note, extra=""):
     n = B.nodes(spec, i)
     line = B.dut_line(net, spec, i, str(i)) if with_dut else f"* (buffers alone)\nR{i}q q{i} 0 1e9"
+    more = "\n".join(x for x in ((B.loads(spec, i, load), extra) if with_dut else ()) if x)
     return B.template("buf_copy.sp").substitute(
         i=i, note=note, vdd=cnd.vdd, clk=n[spec.clock], d=n[spec.data], q=n[spec.out],
-        clk_pwl=clk.pwl(), d_pwl=d.pwl(), buf=BUF, dut_line=line, load=B.f(load))
+        clk_pwl=clk.pwl(), d_pwl=d.pwl(), buf=BUF, dut_line=line, load=B.f(load), extra=more)
+
+
+def _idle_spec(spec, i, v, T, warm):
+    """Idle cases of a cell with idle_ties (the chain: SE=1 through the warm cycles flushes the
+    idle value into every bit, then SE=0 holds): those pins become PWL sources."""
+    if not spec.idle_ties:
+        return spec, ""
+    ties, src = dict(spec.ties), []
+    for k, (pin, lvl) in enumerate(spec.idle_ties.items()):
+        v0 = v if spec.ties.get(pin) == "vdd" else 0.0
+        v1 = v if lvl == "vdd" else 0.0
+        ties[pin] = f"ti{k}_"
+        w = B.Wave(v0).edge(warm * T, v1, 50e-12)
+        src.append(f"V{i}ti{k} ti{k}_{i} 0 PWL({w.pwl()})")
+    return replace(spec, ties=ties), "\n".join(src)
 
 
 def energy(net: Netlist, spec: CellSpec, cnd: Cond, fclk=100e6, alphas=(0.1, 1.0), ncyc=20,
@@ -54,35 +73,46 @@ def energy(net: Netlist, spec: CellSpec, cnd: Cond, fclk=100e6, alphas=(0.1, 1.0
     """{case: {'cell','clk','d','total'}} in J per cycle; cases 'a0.1', 'a1', 'idle0', 'idle1';
     plus 'leak': {state: W} and 'leak_hold_per_bit' (W)."""
     v, T = cnd.vdd, 1 / fclk
+    warm = spec.warm
     cases = [(f"a{a:g}", a, 0) for a in alphas] + [("idle0", None, 0), ("idle1", None, 1)]
     body, meas, idx = [], [], {}
-    t0, t1 = WARM * T + T / 8, (WARM + ncyc) * T + T / 8
+    t0, t1 = warm * T + T / 8, (warm + ncyc) * T + T / 8
     i = 0
     for name, a, iv in cases:
-        vals = _d_pattern(a, ncyc, iv)
+        vals = _d_pattern(a, ncyc, iv, warm)
         for with_dut in (True, False):
             clk, d = _waves(vals, T, v, slew)
-            body.append(_buf_copy(i, net, spec, cnd, clk, d, load, with_dut, f"{name} dut={with_dut}"))
+            sp, extra = _idle_spec(spec, i, v, T, warm) if a is None else (spec, "")
+            body.append(_buf_copy(i, net, sp, cnd, clk, d, load, with_dut, f"{name} dut={with_dut}", extra))
             for s in ("dd", "bc", "bd"):
                 meas.append(B.m_integ(f"q{s}{i}", f"V{i}{s}", t0, t1))
             idx[(name, with_dut)] = i
             i += 1
-    # leakage: ideal sources, state (CLK, D, Q) held after a capturing edge
+    # leakage: ideal sources, state (CLK, D, Q) held after capturing edges (a chain: one per stage,
+    # so every bit holds q; then SE=0 as in its life)
     leak_idx = {}
     tl = t1 + T / 8
+    pre = max(spec.stages or (0,))
     for ck in (0, 1):
         for dv in (0, 1):
             for q in (0, 1):
+                if spec.kind == "latch" and ck and dv != q:
+                    continue          # a transparent latch has Q = D
                 # capture q, then park CLK (a high CLK re-captures the same q) and move D
-                clk = B.Wave(0).edge(T / 4, v, slew).edge(3 * T / 4, 0, slew)
+                clk = B.Wave(0)
+                for k in range(pre + 1):
+                    clk.edge(k * T + T / 4, v, slew).edge(k * T + 3 * T / 4, 0, slew)
+                tp = (pre + 1) * T
                 if ck:
-                    clk.edge(T, v, slew)
+                    clk.edge(tp + T / 4, v, slew)
                 d = B.Wave(q * v)
                 if dv != q:
-                    d.edge(1.25 * T, dv * v, slew)
-                body.append(B.ff_copy(i, net, spec, cnd, clk, d, load, f"leak CLK={ck} D={dv} Q={q}"))
+                    d.edge(tp + T / 2, dv * v, slew)
+                sp, extra = _idle_spec(spec, i, v, T, pre + 1)
+                body.append(B.ff_copy(i, net, sp, cnd, clk, d, load, f"leak CLK={ck} D={dv} Q={q}", extra))
                 meas.append(B.m_avg(f"il{i}", f"V{i}dd", tl - 5e-9, tl))
-                meas.append(B.m_find(f"ql{i}", f"q{i}", tl))
+                for j, (_, nd) in enumerate(B.out_nodes(spec, i)):
+                    meas.append(B.m_find(f"ql{i}_{j}", nd, tl))
                 leak_idx[(ck, dv, q)] = i
                 i += 1
     deck = B.deck(f"energy {net.cell} fclk {fclk:g}", net, cnd, body, meas, tl, tstep=10e-12,
@@ -95,10 +125,12 @@ def energy(net: Netlist, spec: CellSpec, cnd: Cond, fclk=100e6, alphas=(0.1, 1.0
         e = {s: -v * (m[f"q{s}{a}"] - (m[f"q{s}{b}"] if s != "dd" else 0)) / ncyc
              for s in ("dd", "bc", "bd")}
         out[name] = {"cell": e["dd"], "clk": e["bc"], "d": e["bd"], "total": e["dd"] + e["bc"]}
+        out[name + "_bit"] = {k: x / spec.bits for k, x in out[name].items()}
     leak = {}
     for (ck, dv, q), j in leak_idx.items():
-        if abs(m[f"ql{j}"] - q * v) > 0.5 * v:
-            raise RuntimeError(f"leakage bench lost state CLK={ck} D={dv} Q={q}")
+        for k in range(1 + len(spec.outs)):
+            if abs(m[f"ql{j}_{k}"] - q * v) > 0.5 * v:
+                raise RuntimeError(f"{net.cell}: leakage bench lost state CLK={ck} D={dv} Q={q} (output {k})")
         leak[(ck, dv, q)] = -v * m[f"il{j}"]
     out["leak"] = leak
     hold = [leak[(0, q, q)] for q in (0, 1)]     # configuration hold: CLK parked low, D = Q
@@ -134,3 +166,41 @@ def passive(net: Netlist, spec: CellSpec, cnd: Cond, slews, tag="") -> dict:
             r["c_" + nm] = abs(m[f"c{nm}{i}"]) / v
         out[s] = r
     return out
+
+
+# ---------------------------------------------------------------- combinational cells
+def comb_static(net: Netlist, spec: CellSpec, cnd: Cond, slew=18.6e-12, tag="") -> dict:
+    """Leakage per state (each arc's sensitizing state with its input at 0 and at 1) and the
+    capacitance of every static (configuration) pin: it toggles with arc 0's state held, ideal
+    ramp, charge from its source / VDD. {'leak': {state tuple: W}, 'caps': {pin: F}, 'e_static': {pin: J}}."""
+    v = cnd.vdd
+    P = 2e-9 + slew * B.RAMP
+    body, meas, i = [], [], 0
+    leak_idx, cap_idx = {}, {}
+    tl = 6 * P
+    for arc in spec.arcs:
+        for lvl in (0, 1):
+            sp = B.with_arc(spec, arc.pin, arc.state)
+            body.append(B.comb_copy(i, net, sp, cnd, B.Wave(lvl * v), 1e-15, f"leak {arc.pin}={lvl}"))
+            meas.append(B.m_avg(f"il{i}", f"V{i}dd", tl - 2e-9, tl))
+            state = tuple(sorted(dict(arc.state, **{arc.pin: lvl}).items()))
+            leak_idx[state] = i
+            i += 1
+    a0 = spec.arcs[0]
+    for pin in spec.static:
+        st = [(p, l) for p, l in a0.state if p != pin] + [(a0.pin, 0)]
+        sp = B.with_arc(spec, pin, st)
+        w = B.Wave(0).edge(P, v, slew).edge(3 * P, 0, slew)
+        body.append(B.comb_copy(i, net, sp, cnd, w, 1e-15, f"static pin {pin}"))
+        for nm, t in (("rise", P), ("fall", 3 * P)):
+            meas.append(B.m_integ(f"c{nm}{i}", f"V{i}a", t - P / 2, t + 1.5 * P))
+            meas.append(B.m_integ(f"e{nm}{i}", f"V{i}dd", t - P / 2, t + 1.5 * P))
+        cap_idx[pin] = i
+        i += 1
+    deck = B.deck(f"static {net.cell}", net, cnd, body, meas, tl, tstep=5e-12)
+    print(f"[char] {net.cell} {cnd.corner} leakage/static pins {i} copies", flush=True)
+    m = sim.cached_run(net.cell, cnd.corner, net, "static", deck, [x.split()[2] for x in meas], tag)
+    leak = {st: -v * m[f"il{j}"] for st, j in leak_idx.items()}
+    caps = {p: (abs(m[f"crise{j}"]) + abs(m[f"cfall{j}"])) / 2 / v for p, j in cap_idx.items()}
+    est = {p: (-v * m[f"erise{j}"] - v * m[f"efall{j}"]) / 2 for p, j in cap_idx.items()}
+    return {"leak": leak, "caps": caps, "e_static": est}

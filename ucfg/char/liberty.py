@@ -9,12 +9,13 @@ from __future__ import annotations
 import os
 import re
 import time
+from dataclasses import replace
 
 from .. import kit, paths, sim
 from ..kit import KitError
 from . import energy as E
 from . import timing as TM
-from .spec import cond, grid, spec
+from .spec import Arc, cond, grid, spec
 
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
 
@@ -31,13 +32,29 @@ def characterize(cell: str, corner: str, quick=False, kind=None, vdd=None) -> di
     net = sim.dut_netlist(cell, kind)
     sp, cnd, g = spec(cell), cond(corner, vdd), grid(corner, quick)
     pts = [(s, c) for s in g["slew"] for c in g["load"]]
-    jobs = {
-        "clkq": lambda: TM.clk_q(net, sp, cnd, pts),
-        "cons": lambda: TM.constraints(net, sp, cnd, list(TM.KINDS), g["cslew"]),
-        "mpw": lambda: TM.min_pulse(net, sp, cnd, g["cslew"]),
-        "passive": lambda: E.passive(net, sp, cnd, g["slew"]),
-        "energy": lambda: E.energy(net, sp, cnd, ncyc=10),
-    }
+    if sp.kind == "comb":
+        jobs = {"arcs": lambda: TM.comb(net, sp, cnd, pts),
+                "static": lambda: E.comb_static(net, sp, cnd, g["slew"][0])}
+    else:
+        jobs = {
+            "clkq": lambda: TM.clk_q(net, sp, cnd, pts),
+            "cons": lambda: TM.constraints(net, sp, cnd, list(TM.KINDS), g["cslew"]),
+            "mpw": lambda: TM.min_pulse(net, sp, cnd, g["cslew"]),
+            "passive": lambda: E.passive(net, sp, cnd, g["slew"]),
+            "energy": lambda: E.energy(net, sp, cnd, ncyc=10),
+        }
+        for pin, st in sp.alt:      # further constrained data pins (scan-in)
+            alt = replace(sp, data=pin, ties={**sp.ties, **st})
+            alt.ties.pop(pin, None)
+            jobs[f"cons_{pin}"] = (lambda a: lambda: TM.constraints(net, a, cnd, list(TM.KINDS), g["cslew"]))(alt)
+            jobs[f"passive_{pin}"] = (lambda a: lambda: E.passive(net, a, cnd, g["slew"]))(alt)
+        for pin in sp.static:       # static pins: capacitance with CLK low, data held 0
+            st = replace(sp, data=pin, ties={**{k: "vss" for k in sp.ties}, sp.data: "vss"})
+            st.ties.pop(pin, None)
+            jobs[f"passive_{pin}"] = (lambda a: lambda: E.passive(net, a, cnd, [g["slew"][0]]))(st)
+        if sp.kind == "latch":      # D -> Q while transparent
+            dq = replace(sp, kind="comb", ties={**sp.ties, sp.clock: "vdd"}, arcs=(Arc(sp.data),))
+            jobs["dq"] = lambda: TM.comb(net, dq, cnd, pts)[sp.data]
     res = dict(zip(jobs, sim.pmap(lambda f: f(), jobs.values())))
     return {"cell": cell, "spec": sp, "cond": cnd, "grid": g, "net": net, **res}
 
@@ -60,73 +77,153 @@ def _table(name, tmpl, idx1, idx2, rows, scale, ind):
 
 def _when(spec, ck, dv, q):
     t = lambda n, b: n if b else "!" + n
-    return f"{t(spec.clock, ck)}&{t(spec.data, dv)}&{t(spec.out, q)}"
+    outs = [spec.out, *spec.outs]
+    return "&".join([t(spec.clock, ck), t(spec.data, dv)] + [t(o, q) for o in outs])
+
+
+def _templates(g):
+    s_, cs = g["slew"], g["cslew"]
+    return ("TIMING_DELAY_7x7ds1" if len(s_) == 7 else "TIMING_DELAY_q",
+            "POWER_7x7ds1" if len(s_) == 7 else "POWER_q",
+            "CONSTRAINT_4x4" if len(cs) == 4 else "CONSTRAINT_q",
+            "mpw_CONSTRAINT_4x4" if len(cs) == 4 else "mpw_CONSTRAINT_q",
+            "passive_POWER_7x1ds1" if len(s_) == 7 else "passive_POWER_q")
+
+
+def _delay_tables(pts, g, q7, ind, keys=("rise", "fall", "tr_rise", "tr_fall")):
+    by = {(p["slew"], p["load"]): p for p in pts}
+    grid2 = lambda key: [[by[(s, c)][key] for c in g["load"]] for s in g["slew"]]
+    L = []
+    for name, key in zip(("cell_rise", "cell_fall", "rise_transition", "fall_transition"), keys):
+        L += _table(name, q7, g["slew"], g["load"], grid2(key), NS, ind)
+    return L
+
+
+def _power_tables(pts, g, p7, ind, rise="e_rise", fall="e_fall"):
+    by = {(p["slew"], p["load"]): p for p in pts}
+    grid2 = lambda key: [[by[(s, c)][key] for c in g["load"]] for s in g["slew"]]
+    return _table("rise_power", p7, g["slew"], g["load"], grid2(rise), PJ, ind) + \
+        _table("fall_power", p7, g["slew"], g["load"], grid2(fall), PJ, ind)
+
+
+def _out_head(pin, fn, g):
+    return [f"    pin ({pin}) {{", '      direction : "output";', f'      function : "{fn}";',
+            f"      min_capacitance : {g['load'][0] * PF:.6g};", f"      max_capacitance : {g['load'][-1] * PF:.6g};"]
+
+
+def _in_head(pin, g, c_rise, c_fall, clock=False):
+    return [f"    pin ({pin}) {{"] + (["      clock : true;"] if clock else []) + \
+        ['      direction : "input";', f"      max_transition : {g['slew'][-1] * NS:.6g};",
+         f"      capacitance : {(c_rise + c_fall) / 2 * PF:.6g};",
+         f"      rise_capacitance : {c_rise * PF:.6g};", f"      fall_capacitance : {c_fall * PF:.6g};"]
+
+
+def comb_text(r: dict) -> str:
+    sp, g = r["spec"], r["grid"]
+    q7, p7, *_ = _templates(g)
+    st = r["static"]
+    leak = st["leak"]
+    L = [f"  cell ({r['cell']}) {{", f"    area : {area(r['cell'])};",
+         f"    cell_leakage_power : {sum(leak.values()) / len(leak) * PW:.6g};"]
+    for state, w in sorted(leak.items()):
+        L += ["    leakage_power () {", f"      value : {w * PW:.6g};",
+              '      when : "' + "&".join(p if lv else "!" + p for p, lv in state) + '";', "    }"]
+    L += _out_head(sp.out, sp.function, g)
+    for a in sp.arcs:
+        L += ["      timing () {", f'        related_pin : "{a.pin}";', f"        timing_sense : {a.sense};",
+              "        timing_type : combinational;"]
+        L += _delay_tables(r["arcs"][a.pin], g, q7, 8) + ["      }"]
+    for a in sp.arcs:
+        L += ["      internal_power () {", f'        related_pin : "{a.pin}";']
+        L += _power_tables(r["arcs"][a.pin], g, p7, 8) + ["      }"]
+    L += ["    }"]
+    for a in sp.arcs:
+        pts = r["arcs"][a.pin]
+        cr = sum(p["c_in_rise"] for p in pts) / len(pts)
+        cf = sum(p["c_in_fall"] for p in pts) / len(pts)
+        L += _in_head(a.pin, g, cr, cf) + ["    }"]
+    for pin in sp.static:       # configuration: capacitance only, no timing arc (static in operation)
+        c = st["caps"][pin]
+        L += _in_head(pin, g, c, c) + ["    }"]
+    return "\n".join(L + ["  }"]) + "\n"
 
 
 def cell_text(r: dict) -> str:
     sp, g = r["spec"], r["grid"]
+    if sp.kind == "comb":
+        return comb_text(r)
+    latch = sp.kind == "latch"
     s_, l_, cs = g["slew"], g["load"], g["cslew"]
-    by = {(p["slew"], p["load"]): p for p in r["clkq"]}
-    grid2 = lambda key, sc=1: [[by[(s, c)][key] * sc for c in l_] for s in s_]
-    q7 = "TIMING_DELAY_7x7ds1" if len(s_) == 7 else "TIMING_DELAY_q"
-    p7 = "POWER_7x7ds1" if len(s_) == 7 else "POWER_q"
-    c4 = "CONSTRAINT_4x4" if len(cs) == 4 else "CONSTRAINT_q"
-    m4 = "mpw_CONSTRAINT_4x4" if len(cs) == 4 else "mpw_CONSTRAINT_q"
-    ps = "passive_POWER_7x1ds1" if len(s_) == 7 else "passive_POWER_q"
+    q7, p7, c4, m4, ps = _templates(g)
     leak = r["energy"]["leak"]
     L = [f"  cell ({r['cell']}) {{", f"    area : {area(r['cell'])};",
          f"    cell_leakage_power : {sum(leak.values()) / len(leak) * PW:.6g};"]
     for (ck, dv, q), w in sorted(leak.items()):
         L += ["    leakage_power () {", f"      value : {w * PW:.6g};",
               f'      when : "{_when(sp, ck, dv, q)}";', "    }"]
-    # output pin
-    L += [f"    pin ({sp.out}) {{", '      direction : "output";', '      function : "IQ";',
-          f"      min_capacitance : {l_[0] * PF:.6g};", f"      max_capacitance : {l_[-1] * PF:.6g};",
-          "      timing () {", f'        related_pin : "{sp.clock}";', "        timing_sense : non_unate;",
-          "        timing_type : rising_edge;"]
-    for name, key in (("cell_rise", "rise"), ("rise_transition", "tr_rise"),
-                      ("cell_fall", "fall"), ("fall_transition", "tr_fall")):
-        L += _table(name, q7, s_, l_, grid2(key), NS, 8)
-    L += ["      }", "      internal_power () {", f'        related_pin : "{sp.clock}";']
-    L += _table("rise_power", p7, s_, l_, grid2("e_rise"), PJ, 8)
-    L += _table("fall_power", p7, s_, l_, grid2("e_fall"), PJ, 8)
-    L += ["      }", "    }"]
-    # clock pin
+    # outputs: Q (and a chain's Q1..Q7, SO): clock (enable) -> output; a latch also D -> Q
+    outs = [sp.out, *sp.outs]
+    nbits = len(outs) if sp.outs else 1
+    for j, o in enumerate(outs):
+        state = "IQ" if not sp.outs else f"IQ{min(j, nbits - 2)}"
+        pts = [{**p, **{k: p["outs"][o][d] for k, d in (("rise", "dl_rise"), ("fall", "dl_fall"),
+                                                           ("tr_rise", "tr_rise"), ("tr_fall", "tr_fall"))}}
+               for p in r["clkq"]]
+        L += _out_head(o, state, g)
+        if latch:
+            L += ["      timing () {", f'        related_pin : "{sp.data}";', "        timing_sense : positive_unate;",
+                  "        timing_type : combinational;"] + _delay_tables(r["dq"], g, q7, 8) + ["      }"]
+        L += ["      timing () {", f'        related_pin : "{sp.clock}";', "        timing_sense : non_unate;",
+              "        timing_type : rising_edge;"] + _delay_tables(pts, g, q7, 8) + ["      }"]
+        L += ["      internal_power () {", f'        related_pin : "{sp.clock}";'] + _power_tables(pts, g, p7, 8) + ["      }"]
+        if latch:
+            L += ["      internal_power () {", f'        related_pin : "{sp.data}";'] + \
+                _power_tables(r["dq"], g, p7, 8) + ["      }"]
+        L += ["    }"]
+    # clock / enable pin
     pas = r["passive"]
-    cap = lambda key: sum(pas[s][key] for s in s_) / len(s_)
+    cap = lambda key, d=pas: sum(d[s][key] for s in d) / len(d)
     mpw = r["mpw"]
-    L += [f"    pin ({sp.clock}) {{", "      clock : true;", '      direction : "input";',
-          f"      max_transition : {s_[-1] * NS:.6g};",
-          f"      capacitance : {(cap('c_clk_rise') + cap('c_clk_fall')) / 2 * PF:.6g};",
-          f"      rise_capacitance : {cap('c_clk_rise') * PF:.6g};",
-          f"      fall_capacitance : {cap('c_clk_fall') * PF:.6g};",
-          "      timing () {", f'        related_pin : "{sp.clock}";', "        timing_type : min_pulse_width;"]
+    L += _in_head(sp.clock, g, cap("c_clk_rise"), cap("c_clk_fall"), clock=True)
+    L += ["      timing () {", f'        related_pin : "{sp.clock}";', "        timing_type : min_pulse_width;"]
     L += _table("rise_constraint", m4, cs, None, [[mpw["high"][s] for s in cs]], NS, 8)
-    L += _table("fall_constraint", m4, cs, None, [[mpw["low"][s] for s in cs]], NS, 8)
+    if "low" in mpw:
+        L += _table("fall_constraint", m4, cs, None, [[mpw["low"][s] for s in cs]], NS, 8)
     L += ["      }", "      internal_power () {"]
     L += _table("rise_power", ps, s_, None, [[pas[s]["clk_rise"] for s in s_]], PJ, 8)
     L += _table("fall_power", ps, s_, None, [[pas[s]["clk_fall"] for s in s_]], PJ, 8)
     L += ["      }", "    }"]
-    # data pin
-    cons = r["cons"]
-    L += [f"    pin ({sp.data}) {{", '      direction : "input";', '      nextstate_type : "data";',
-          f"      max_transition : {s_[-1] * NS:.6g};",
-          f"      capacitance : {(cap('c_d_rise') + cap('c_d_fall')) / 2 * PF:.6g};",
-          f"      rise_capacitance : {cap('c_d_rise') * PF:.6g};",
-          f"      fall_capacitance : {cap('c_d_fall') * PF:.6g};"]
-    for what in ("hold", "setup"):
-        L += ["      timing () {", f'        related_pin : "{sp.clock}";', f"        timing_type : {what}_rising;"]
-        for edge in ("rise", "fall"):
-            t = cons[f"{what}_{edge}"]
-            L += _table(f"{edge}_constraint", c4, cs, cs, [[t[(ds, ck)] for ck in cs] for ds in cs], NS, 8)
-        L += ["      }"]
-    L += ["      internal_power () {"]
-    L += _table("rise_power", ps, s_, None, [[pas[s]["d_rise"] for s in s_]], PJ, 8)
-    L += _table("fall_power", ps, s_, None, [[pas[s]["d_fall"] for s in s_]], PJ, 8)
-    L += ["      }", "    }",
-          "    ff (IQ,IQN) {", f'      clocked_on : "{sp.clock}";', f'      next_state : "{sp.data}";', "    }",
-          "  }"]
-    return "\n".join(L) + "\n"
+    # constrained data pins: D (or SI) and the alternates (scan-in)
+    edge = "falling" if latch else "rising"
+    for pin, cons, pz in [(sp.data, r["cons"], pas)] + [(p, r[f"cons_{p}"], r[f"passive_{p}"]) for p, _ in sp.alt]:
+        L += _in_head(pin, g, cap("c_d_rise", pz), cap("c_d_fall", pz))
+        if not latch:
+            L.insert(len(L) - 4, '      nextstate_type : "data";')
+        for what in ("hold", "setup"):
+            L += ["      timing () {", f'        related_pin : "{sp.clock}";', f"        timing_type : {what}_{edge};"]
+            for e in ("rise", "fall"):
+                t = cons[f"{what}_{e}"]
+                L += _table(f"{e}_constraint", c4, cs, cs, [[t[(ds, ck)] for ck in cs] for ds in cs], NS, 8)
+            L += ["      }"]
+        L += ["      internal_power () {"]
+        L += _table("rise_power", ps, s_, None, [[pz[s]["d_rise"] for s in s_]], PJ, 8)
+        L += _table("fall_power", ps, s_, None, [[pz[s]["d_fall"] for s in s_]], PJ, 8)
+        L += ["      }", "    }"]
+    for pin in sp.static:
+        pz = r[f"passive_{pin}"]
+        L += _in_head(pin, g, cap("c_d_rise", pz), cap("c_d_fall", pz)) + ["    }"]
+    if latch:
+        L += ["    latch (IQ,IQN) {", f'      enable : "{sp.clock}";', f'      data_in : "{sp.data}";', "    }"]
+    elif sp.outs:
+        sel = sp.static[0]
+        for k in range(nbits - 1):
+            src = sp.data if k == 0 else f"IQ{k - 1}"
+            L += [f"    ff (IQ{k},IQN{k}) {{", f'      clocked_on : "{sp.clock}";',
+                  f'      next_state : "({sel}&{src})|(!{sel}&IQ{k})";', "    }"]
+    else:
+        L += ["    ff (IQ,IQN) {", f'      clocked_on : "{sp.clock}";',
+              f'      next_state : "{sp.next_state or sp.data}";', "    }"]
+    return "\n".join(L + ["  }"]) + "\n"
 
 
 def header(corner: str, cnd, g: dict, quick: bool) -> str:
@@ -157,9 +254,19 @@ def header(corner: str, cnd, g: dict, quick: bool) -> str:
     return head
 
 
+WALL: dict = {}       # (cell, corner) -> wall seconds of characterize()
+
+
+def _timed(c, corner, quick, kind, vdd):
+    t = time.time()
+    r = characterize(c, corner, quick, kind, vdd)
+    WALL[(c, corner)] = time.time() - t
+    return r
+
+
 def write(corner: str, cells: list[str], out_dir=None, quick=False, kind=None, vdd=None) -> str:
     t0 = time.time()
-    res = sim.pmap(lambda c: characterize(c, corner, quick, kind, vdd), cells)
+    res = sim.pmap(lambda c: _timed(c, corner, quick, kind, vdd), cells)
     walls = time.time() - t0
     cnd, g = res[0]["cond"], res[0]["grid"]
     text = header(corner, cnd, g, quick) + "".join(cell_text(r) for r in res) + "}\n"
@@ -191,9 +298,29 @@ def run(args):
     for c in cells:
         spec(c)
     out = Path(args.out) if args.out else None
-    # corners in parallel; the ngspice limit (one per two cores) is enforced in sim.run_deck
+    # corners in parallel; the ngspice limit (one per two cores, UCFG_JOBS) is enforced in sim.run_deck
+    t0 = time.time()
     sim.pmap(lambda k: write(k, cells, out, args.quick, args.netlist), corners)
+    if not args.quick and out is None:
+        _timing_report(cells, corners, time.time() - t0)
     return 0
+
+
+def _timing_report(cells, corners, total):
+    L = ["# `make lib` wall time", "",
+         f"Command: `ucfg lib --corner {','.join(corners)}` ({len(cells)} cells, full kit grids), "
+         f"{sim.max_parallel()} ngspice sessions at a time (UCFG_JOBS), {os.cpu_count()} cores, shared machine. "
+         f"Total wall time {total:.0f} s. Cached decks (same cell, corner, netlist hash and deck) are not rerun; "
+         "a fully cached run takes seconds.", "",
+         "Per cell and corner: wall time of its characterization (it shares the ngspice slots with the other "
+         "cells and corners, so these overlap) and the ngspice seconds of the decks it ran.", "",
+         "| cell | " + " | ".join(f"{c} wall s | {c} ngspice s" for c in corners) + " |",
+         "|---|" + "---:|---:|" * len(corners)]
+    for cell in cells:
+        L.append(f"| {cell} | " + " | ".join(f"{WALL.get((cell, c), 0):.0f} | {sim.SPICE_SECONDS.get((cell, c), 0):.0f}"
+                                             for c in corners) + " |")
+    from ..util import write_atomic
+    write_atomic(paths.REPORTS / "lib_timing.md", "\n".join(L) + "\n")
 
 
 def _specs():

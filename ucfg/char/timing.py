@@ -33,43 +33,71 @@ def clk_q(net, spec: CellSpec, cnd: Cond, points, dslew=18.6e-12, tag="") -> lis
     return [by[p] for p in points]
 
 
+def _outs(spec):
+    """[(pin, stage)]: `out` is stage 0; a chain's further outputs see D `stage` edges later."""
+    return [(spec.out, 0)] + list(zip(spec.outs, spec.stages or [0] * len(spec.outs)))
+
+
 def _clk_q_deck(net, spec, cnd, points, dslew, tag):
+    """D is captured 0, 1, 0 on edges 0, 1, 2 (edges 1 and 2 are measured). A chain gets as many
+    alternating edges before edge 0 as it has stages, so every output switches on edges 1 and 2.
+    D changes a quarter period after the falling clock edge (a latch is then closed)."""
     v = cnd.vdd
     rmax = max(s for s, _ in points) * B.RAMP
     lmax = max(c for _, c in points)
     half = rmax + 0.6e-9 + lmax * 10e3        # long enough for Q to settle at the largest load
     T = 2 * half
-    e0 = 0.1e-9 + rmax
+    pre = max([st for _, st in _outs(spec)])
+    e0 = 0.1e-9 + rmax + pre * T
+    outs = _outs(spec)
     body, meas = [], []
     for i, (s, c) in enumerate(points):
         r = s * B.RAMP
         clk = B.Wave(0)
-        for k in range(3):         # no fall after the last rise: ngspice chokes on a breakpoint at tstop
+        for k in range(-pre, 3):   # no fall after the last rise: ngspice chokes on a breakpoint at tstop
             clk.edge(e0 + k * T, v, s)
             if k < 2:
                 clk.edge(e0 + k * T + half, 0, s)
-        d = B.Wave(0).edge(e0 + half, v, dslew).edge(e0 + T + half, 0, dslew)
+        d = B.Wave(pre % 2 * v)           # D captured on edge m is m mod 2
+        for k in range(-pre, 2):
+            d.edge(e0 + k * T + 1.5 * half, (k + 1) % 2 * v, dslew)
         body.append(B.ff_copy(i, net, spec, cnd, clk, d, c, f"clk slew {s:.4g} load {c:.4g}"))
-        for k, dirn in ((1, "RISE"), (2, "FALL")):
+        nodes = B.nodes(spec, i)
+        for j, (pin, st) in enumerate(outs):
+            q = nodes[pin]
+            sfx = f"{i}" if j == 0 else f"{i}_{j}"
+            for k in (1, 2):
+                e = e0 + k * T
+                td = e - r
+                dirn = "RISE" if (k - st) % 2 else "FALL"
+                nm = dirn.lower()
+                meas.append(B.m_delay(f"dl_{nm}{sfx}", f"clk{i}", "RISE", q, dirn, td, v / 2))
+                lo, hi = (0.2 * v, 0.8 * v) if dirn == "RISE" else (0.8 * v, 0.2 * v)
+                meas.append(B.m_delay(f"tr_{nm}{sfx}", q, dirn, q, dirn, td, lo, hi))
+        for k in (1, 2):
             e = e0 + k * T
-            td = e - r
-            nm = dirn.lower()
-            meas.append(B.m_delay(f"dl_{nm}{i}", f"clk{i}", "RISE", f"q{i}", dirn, td, v / 2))
-            lo, hi = (0.2 * v, 0.8 * v) if dirn == "RISE" else (0.8 * v, 0.2 * v)
-            meas.append(B.m_delay(f"tr_{nm}{i}", f"q{i}", dirn, f"q{i}", dirn, td, lo, hi))
-            meas.append(B.m_integ(f"q_{nm}{i}", f"V{i}dd", e - r / 2 - 1e-12, e + half - r / 2 - 20e-12))
+            meas.append(B.m_integ(f"q_{k}_{i}", f"V{i}dd", e - r / 2 - 1e-12, e + half - r / 2 - 20e-12))
     tstop = e0 + 2 * T + half - rmax
     deck = B.deck(f"clk->Q {net.cell}", net, cnd, body, meas, tstop)
     want = [m.split()[2] for m in meas]
     progress(net.cell, cnd, "clk_q", f"slew {points[0][0] * 1e9:.4g} ns, {len(points)} loads")
     m = sim.cached_run(net.cell, cnd.corner, net, "clk_q", deck, want, tag)
     out = []
+    n = len(outs)
     for i, (s, c) in enumerate(points):
-        out.append({"slew": s, "load": c,
-                    "rise": m[f"dl_rise{i}"], "fall": m[f"dl_fall{i}"],
-                    "tr_rise": abs(m[f"tr_rise{i}"]), "tr_fall": abs(m[f"tr_fall{i}"]),
-                    # internal = supply energy minus what charging the load costs (C V^2 on rise)
-                    "e_rise": -v * m[f"q_rise{i}"] - c * v * v, "e_fall": -v * m[f"q_fall{i}"]})
+        r = {"slew": s, "load": c, "outs": {}}
+        for j, (pin, st) in enumerate(outs):
+            sfx = f"{i}" if j == 0 else f"{i}_{j}"
+            r["outs"][pin] = {k: m[f"{k}{sfx}"] if k.startswith("dl") else abs(m[f"{k}{sfx}"])
+                              for k in ("dl_rise", "dl_fall", "tr_rise", "tr_fall")}
+        r.update(rise=r["outs"][spec.out]["dl_rise"], fall=r["outs"][spec.out]["dl_fall"],
+                 tr_rise=r["outs"][spec.out]["tr_rise"], tr_fall=r["outs"][spec.out]["tr_fall"])
+        # internal energy = supply energy minus C V^2 per rising output; edge 1 raises `out`, so
+        # it is `out`'s rise event (a chain: the edge's whole energy, shared by its n outputs)
+        rising = {k: sum(1 for _, st in outs if (k - st) % 2) for k in (1, 2)}
+        ek = {k: (-v * m[f"q_{k}_{i}"] - rising[k] * c * v * v) / n for k in (1, 2)}
+        r.update(e_rise=ek[1], e_fall=ek[2])
+        out.append(r)
     return out
 
 
@@ -78,6 +106,32 @@ def _clk_q_deck(net, spec, cnd, points, dslew, tag):
 # the constraint for D rising (setup: D rises before the edge; hold: D rises after it).
 KINDS = {"setup_rise": (1, "setup"), "setup_fall": (0, "setup"),
          "hold_rise": (0, "hold"), "hold_fall": (1, "hold")}
+
+
+def _latch_copy(i, net, spec, cnd, kind, dslew, cslew, x, ref):
+    """One latch probe against the closing (falling) EN edge e1; EN is high from t = 0, so the
+    latch follows D from the start. Setup: D reaches `want` at e1 - x; Q must end at `want`, D->Q no
+    more than 10 % over its settled value. Hold: D = want from the start, leaves it at e1 + x; Q
+    must stay within 10 % of VDD of `want`."""
+    v = cnd.vdd
+    want, what = KINDS[kind]
+    r, rd = cslew * B.RAMP, dslew * B.RAMP
+    e1 = r + 2 * rd + 1.6e-9
+    en = B.Wave(v).edge(e1, 0, cslew)
+    if what == "setup":
+        d = B.Wave((1 - want) * v).edge(e1 - x, want * v, dslew)
+    else:
+        d = B.Wave(want * v).edge(e1 + x, (1 - want) * v, dslew)
+    body = B.ff_copy(i, net, spec, cnd, en, d, CLOAD, f"latch {kind} dslew {dslew:.3g} cslew {cslew:.3g} x {x:.4g}")
+    tend = e1 + 2.0e-9
+    dirn = "RISE" if want == 1 else "FALL"
+    meas = [B.m_find(f"qe{i}", f"q{i}", tend),
+            B.m_ext(f"qg{i}", "MIN" if want == 1 else "MAX", f"q{i}", e1 + (0.6e-9 if what == "setup" else 0), tend)]
+    if what == "setup":
+        meas.append(B.m_delay(f"dl{i}", f"d{i}", dirn, f"q{i}", dirn, e1 - x - rd, v / 2))
+    else:
+        meas.append(B.m_find(f"dl{i}", f"vdd{i}", tend))   # constant: hold has no delay criterion
+    return body, meas, want, tend
 
 
 def _constraint_copy(i, net, spec, cnd, kind, dslew, cslew, x, ref):
@@ -116,8 +170,10 @@ def _judge(m, i, want, v, ref):
     return qg is not None and abs(qg - want * v) <= GLITCH * v
 
 
-def _bracket(kind, dslew, cslew):
+def _bracket(kind, dslew, cslew, latch=False):
     r, rd = cslew * B.RAMP, dslew * B.RAMP
+    if latch:
+        return (-r / 2 - 0.5e-9, rd + 1.0e-9) if kind.startswith("setup") else (-rd - 1.0e-9, r / 2 + 0.8e-9)
     if kind.startswith("setup"):
         return -r / 2 - 0.5e-9, rd + 1.0e-9
     return -rd - 1.0e-9, r / 2 + 0.8e-9
@@ -126,15 +182,18 @@ def _bracket(kind, dslew, cslew):
 def constraints(net, spec, cnd, kinds, slews, tag="") -> dict:
     """{kind: {(dslew, cslew): value}} by parallel bisection: every table point's probe shares a deck."""
     pts = [(k, ds, cs) for k in kinds for ds in slews for cs in slews]
-    lo = {p: _bracket(*p)[0] for p in pts}
-    hi = {p: _bracket(*p)[1] for p in pts}
+    latch = spec.kind == "latch"
+    lo = {p: _bracket(*p, latch)[0] for p in pts}
+    hi = {p: _bracket(*p, latch)[1] for p in pts}
     ref = {}
+
+    copy = _latch_copy if spec.kind == "latch" else _constraint_copy
 
     def run(probes, it):
         body, meas, info = [], [], []
         tend = 0
         for i, (p, x) in enumerate(probes):
-            b, ms, want, te = _constraint_copy(i, net, spec, cnd, p[0], p[1], p[2], x, ref.get(p))
+            b, ms, want, te = copy(i, net, spec, cnd, p[0], p[1], p[2], x, ref.get(p))
             body.append(b)
             meas += ms
             info.append(want)
@@ -178,7 +237,8 @@ def min_pulse(net, spec, cnd, slews, tag="") -> dict:
     """{'high'|'low': {slew: width}}: narrowest 50-50 clock pulse after which Q still captures
     (both data values; a pulse is never narrower than its own full ramp, as in the kit's tables)."""
     v = cnd.vdd
-    pts = [(ph, s, val) for ph in ("high", "low") for s in slews for val in (0, 1)]
+    phases = ("high",) if spec.kind == "latch" else ("high", "low")   # a latch: EN high width only
+    pts = [(ph, s, val) for ph in phases for s in slews for val in (0, 1)]
     lo = {p: p[1] * B.RAMP + 1e-13 for p in pts}
     hi = {p: p[1] * B.RAMP + 1.5e-9 for p in pts}
 
@@ -188,7 +248,7 @@ def min_pulse(net, spec, cnd, slews, tag="") -> dict:
         half = r + 2.5e-9
         e0 = 0.1e-9 + r
         e1 = e0 + 2 * half
-        d = B.Wave((1 - val) * v).edge(e0 + half, val * v, 18.6e-12)
+        d = B.Wave((1 - val) * v).edge(e0 + 1.5 * half, val * v, 18.6e-12)
         clk = B.Wave(0).edge(e0, v, s)
         if ph == "high":       # the tested edge's high phase is x wide
             clk.edge(e0 + half, 0, s).edge(e1, v, s).edge(e1 + x, 0, s)
@@ -229,7 +289,57 @@ def min_pulse(net, spec, cnd, slews, tag="") -> dict:
             else:
                 lo[p] = x
         it += 1
-    out = {"high": {}, "low": {}}
+    out = {ph: {} for ph in phases}
     for (ph, s, val) in pts:
         out[ph][s] = max(out[ph].get(s, 0), hi[(ph, s, val)])
+    return out
+
+
+# ---------------------------------------------------------------- combinational arcs
+def comb(net, spec, cnd, points, tag="") -> dict:
+    """{arc pin: [per point dict like clk_q's]} for every Arc of a 'comb' cell (one deck per arc and
+    input slew); internal energy per output rise/fall = supply energy minus C V^2 on the rise."""
+    jobs = [(a, s) for a in spec.arcs for s in sorted({s for s, _ in points})]
+    res = sim.pmap(lambda j: _comb_deck(net, spec, cnd, j[0], [p for p in points if p[0] == j[1]], tag), jobs)
+    out = {}
+    for (a, _), group in zip(jobs, res):
+        out.setdefault(a.pin, []).extend(group)
+    for a in out:
+        by = {(r["slew"], r["load"]): r for r in out[a]}
+        out[a] = [by[p] for p in points]
+    return out
+
+
+def _comb_deck(net, spec, cnd, arc, points, tag):
+    v = cnd.vdd
+    sp = B.with_arc(spec, arc.pin, arc.state)
+    rmax = max(s for s, _ in points) * B.RAMP
+    lmax = max(c for _, c in points)
+    half = rmax + 0.5e-9 + lmax * 10e3
+    e1 = 0.2e-9 + rmax
+    e2 = e1 + half
+    body, meas = [], []
+    for i, (s, c) in enumerate(points):
+        r = s * B.RAMP
+        a = B.Wave(0).edge(e1, v, s).edge(e2, 0, s)
+        body.append(B.comb_copy(i, net, sp, cnd, a, c, f"arc {arc.pin} slew {s:.4g} load {c:.4g}"))
+        for e, idir in ((e1, "RISE"), (e2, "FALL")):
+            odir = idir if arc.sense != "negative_unate" else {"RISE": "FALL", "FALL": "RISE"}[idir]
+            nm = odir.lower()
+            meas.append(B.m_delay(f"dl_{nm}{i}", f"d{i}", idir, f"q{i}", odir, e - r, v / 2))
+            lo, hi = (0.2 * v, 0.8 * v) if odir == "RISE" else (0.8 * v, 0.2 * v)
+            meas.append(B.m_delay(f"tr_{nm}{i}", f"q{i}", odir, f"q{i}", odir, e - r, lo, hi))
+            meas.append(B.m_integ(f"q_{nm}{i}", f"V{i}dd", e - r / 2 - 1e-12, e + half - r / 2 - 20e-12))
+            meas.append(B.m_integ(f"c_{nm}{i}", f"V{i}a", e - r / 2 - 1e-12, e + half - r / 2 - 20e-12))
+    tstop = e2 + half - rmax / 2
+    deck = B.deck(f"arc {arc.pin}->{spec.out} {net.cell}", net, cnd, body, meas, tstop)
+    progress(net.cell, cnd, f"arc {arc.pin}", f"slew {points[0][0] * 1e9:.4g} ns, {len(points)} loads")
+    m = sim.cached_run(net.cell, cnd.corner, net, f"comb_{arc.pin}", deck, [x.split()[2] for x in meas], tag)
+    out = []
+    for i, (s, c) in enumerate(points):
+        out.append({"slew": s, "load": c, "rise": m[f"dl_rise{i}"], "fall": m[f"dl_fall{i}"],
+                    "tr_rise": abs(m[f"tr_rise{i}"]), "tr_fall": abs(m[f"tr_fall{i}"]),
+                    "e_rise": -v * m[f"q_rise{i}"] - c * v * v, "e_fall": -v * m[f"q_fall{i}"],
+                    # input pin: charge the source gives on the input rise (pin cap incl. Miller)
+                    "c_in_rise": abs(m[f"c_rise{i}"]) / v, "c_in_fall": abs(m[f"c_fall{i}"]) / v})
     return out
