@@ -81,3 +81,40 @@ sg13g2_dlhq_1. Everything else (routing muxes, LUT, user registers, drivers) is 
 signs the routed ucfg_tile off with the kit's KLayout DRC (density included) and LVS, extracts it
 with Magic and runs every bitstream on it in ngspice; see `reports/demo.md` for the numbers and the
 time each step takes.
+
+## Status (first session)
+
+What runs today, measured on 8 cores:
+
+* `make test` runs `tests/test_demo_icarus.py`: all four bitstreams pass on the RTL tile and on the
+  kit-cell tile with the cells' models (`views/verilog/ucfg_cells.v`) and the kit's Verilog, and a
+  deliberately wrong bitstream is caught (under 1 s).
+* The `make demo` plumbing has been run end to end up to extraction on a development tile
+  (`build/demo/dev`, not committed: the cells that exist plus kit muxes, see below): `orfs` 140 s,
+  `fill` 3 s, `drc` 40-60 s, `lvs` 7-11 s (match), `pex` 35 s. ngspice on the extracted,
+  filled block is slow: about 5 s of wall time per ns simulated, so one 120 ns energy run takes
+  about 10 minutes and one bitstream run (~550 ns) about 45 minutes; see the open problems.
+
+Open problems, in order:
+
+1. ucf_cfgff_1, ucf_cfgchain_8, ucf_rmux8_1 and ucf_lut4_1 have no layout yet, so the real tile
+   cannot be placed. `demo/flow.py views` stops with a one-line error naming the first missing one.
+2. Pin access: OpenROAD's detailed router (pin-access stage of `5_1_grt`) stops with
+   `[ERROR DRT-0073] No access point for b[0].mx/A0 (ucf_rmux2_1)` (and `b[2].mx/A0`, both R0 at
+   x = 24.48 / 46.56 um) and `No access point for m4/A2 (ucf_rmux4_1)` / `om4/A2` (MX at
+   x = 24.00 / 114.72 um). ucf_rmux2_1 A0 is one Metal1 rect 1.695-1.905 x 1.495-2.745 (0.21 um
+   wide) and ucf_rmux4_1 A2 is 4.73-4.99 x 2.935-3.30, next to the VDD rail; with Metal2
+   tracks on a 0.42 um pitch and cells on the 0.48 um site, whether a Metal2 track crosses such a
+   narrow pin depends on where the cell lands, and at some positions no via fits.
+3. LEF pin directions: `ucfg.layout.pin_directions` marks every pin that touches a source/drain as
+   OUTPUT, so the transmission-gate inputs (rmux A0..A3) are `DIRECTION OUTPUT` in views/lef. Yosys
+   then sees several drivers on each IN net. `demo/flow.py` corrects the direction in its copy
+   under build/demo/views/lef (geometry untouched) and says so in the log.
+4. Density: with the flow's metal fill plus the kit's filler macros (fill region = the block
+   outline, because the kit's macros fill only inside a seal ring) the 150 x 150 um block still
+   misses AFil.g (Activ 29.9 % < 35 %), M1.j (23 % < 35 %) and M3.j (34.9 % < 35 %). The die is
+   this large only because the platform's power ring needs a core of about 100 um; a PDN without
+   the ring, on a die sized to the tile, is the next thing to try.
+5. ngspice speed on the extracted block (see above): the floating fill shapes add many nodes.
+   Nothing has been simplified yet.
+6. No Liberty in views/lib yet: the flow uses a function-only stand-in in build/demo/views.
