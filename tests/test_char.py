@@ -84,6 +84,11 @@ def test_energy_ordering():
     assert r["a1"]["cell"] > r["a0.1"]["cell"] > 0
     assert r["idle0"]["clk"] > 0 and r["idle1"]["clk"] > 0      # the CLK pin costs the driver
     assert 0 < r["leak_hold_per_bit"] < 1e-8
+    # the S2CFF's clock energy depends on the stored value (net2 toggles every cycle with Q=0):
+    # an alpha-0.1 pattern stores 1 for half its cycles, so it may lie below clock-only with D=0,
+    # but never below the mean of the two clock-only cases
+    idle_mean = (r["idle0"]["total"] + r["idle1"]["total"]) / 2
+    assert r["a0.1"]["total"] > idle_mean
 
 
 def test_setup_drift_short():
@@ -109,7 +114,9 @@ def test_bad_input():
 @pytest.fixture(scope="module")
 def quick_lib(tmp_path_factory):
     out = tmp_path_factory.mktemp("lib")
-    return liberty.write("tt", [CELL], out, quick=True)
+    # a flop, a latch and a combinational cell (each kind of Liberty group), when built
+    extra = [c for c in ("ucf_cfglat_1", "ucf_rmux2_1") if paths.pex(c).is_file()]
+    return liberty.write("tt", [CELL, *extra], out, quick=True)
 
 
 def test_liberty_point_matches_fresh_run(quick_lib):
@@ -133,3 +140,30 @@ def test_sta_reads_liberty_with_kit(quick_lib, tmp_path):
     log = p.stdout + p.stderr
     assert p.returncode == 0 and "Warning" not in log and "Error" not in log, log
     assert "setup" in log and "hold" in log and "width" in log
+
+
+def test_comb_arcs_from_waveform_order():
+    """rmux2: every data arc switches X with the right sense; select pins have a capacitance."""
+    c = "ucf_rmux2_1"
+    if not paths.pex(c).is_file():
+        pytest.fail(f"{c} not built")
+    from ucfg.char.energy import comb_static
+    net, sp, cnd = sim.dut_netlist(c), spec(c), cond("tt")
+    arcs = TM.comb(net, sp, cnd, [(SLEW, LOAD)])
+    for a in sp.arcs:
+        p = arcs[a.pin][0]
+        assert 10e-12 < p["rise"] < 1e-9 and 10e-12 < p["fall"] < 1e-9
+        assert p["c_in_rise"] > 0.1e-15
+    st = comb_static(net, sp, cnd)
+    assert all(st["caps"][s] > 0.1e-15 for s in sp.static)
+    assert all(0 < w < 1e-8 for w in st["leak"].values())
+
+
+def test_latch_setup_hold_short():
+    c = "ucf_cfglat_1"
+    if not paths.pex(c).is_file():
+        pytest.fail(f"{c} not built")
+    r = char(c, ["clk_q", "setup", "hold"], slew=SLEW, load=LOAD)
+    assert r["clk_q"]["rise"] > 0 and r["clk_q"]["fall"] > 0
+    # setup + hold is the window the latch must see D stable around EN falling: positive
+    assert r["setup_rise"] + r["hold_fall"] > 0 and r["setup_fall"] + r["hold_rise"] > 0

@@ -126,9 +126,9 @@ def run_deck(deck: str, rundir: Path, bench: str, corner: str, want=(), timeout=
             t0 = time.monotonic()
             p = subprocess.run([kit.tool("ngspice"), "-b", "deck.sp"], cwd=rundir, env=env,
                                capture_output=True, text=True, timeout=timeout)
+            dt = time.monotonic() - t0
     except subprocess.TimeoutExpired:
         raise KitError(f"bench {bench} corner {corner}: ngspice timed out ({rundir})") from None
-            dt = time.monotonic() - t0
     with _LOCK:
         key = (rundir.parents[2].name if len(rundir.parents) > 2 else "?", corner)
         SPICE_SECONDS[key] = SPICE_SECONDS.get(key, 0.0) + dt
