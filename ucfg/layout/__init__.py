@@ -181,12 +181,8 @@ def _pins(ly, top, sub, routes, per_net, width):
         if p in SUPPLIES:
             at = db.Point(width // 2, 0 if p == "VSS" else h)
         else:
-            nodes = sorted(n for n in routes.get(p, ()).nodes if n[0] == "M1") if p in routes else []
-            if nodes:
-                i, j = nodes[len(nodes) // 2][1:]
-                at = db.Point(g.slot_x(i), g.ROWS[j])
-            else:
-                at = per_net[("Metal1", p)].bbox().center()
+            i, j = routes[p].pin_at        # every signal pin is given an access run
+            at = db.Point(g.slot_x(i), g.ROWS[j])
         shape = m1_all.interacting(db.Region(db.Box(at, at).enlarged(1, 1)))
         top.shapes(pin_l).insert(shape)
         top.shapes(txt_l).insert(db.Text(p, db.Trans(at)))

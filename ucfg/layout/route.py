@@ -8,6 +8,7 @@ net fails, the order is reshuffled and everything is routed again.
 from __future__ import annotations
 
 import heapq
+import random
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -112,6 +113,8 @@ class Route:
     edges: set = field(default_factory=set)      # (L, (i,j), (i,j))
     conts: set = field(default_factory=set)      # (i, j)
     vias: set = field(default_factory=set)
+    keep: set = field(default_factory=set)       # Metal2 held free above a pin: reserved, not drawn
+    pin_at: tuple | None = None                  # (i, j) of the pin's access run centre
 
 
 class Router:
@@ -120,6 +123,7 @@ class Router:
     def __init__(self, n_slots: int, fixed: Fixed, terminals: dict[str, list[set]],
                  pin_nets: set[str], seed: int = 1):
         self.nx, self.ny = n_slots + 1, len(g.ROWS)
+        self.seed = seed
         self.fixed = fixed
         self.terminals = terminals
         self.pin_nets = pin_nets
@@ -242,10 +246,9 @@ class Router:
                 tree |= gr
                 r.nodes |= gr
                 rest.remove(gr)
-        if net in self.pin_nets and not any(n[0] == "M1" for n in r.nodes):
-            if not self._pin_pad(net, r):
-                return None
-        for n in r.nodes:
+        if net in self.pin_nets and not self._pin_access(net, r):
+            return None
+        for n in r.nodes | r.keep:
             self.use.setdefault(n, set()).add(net)
         return r
 
@@ -259,26 +262,39 @@ class Router:
             else:
                 r.vias.add(a[1:])
 
-    def _pin_pad(self, net, r: Route) -> bool:
-        """A gate-only pin net gets a contacted Metal1 pad long enough for Metal1 min area."""
+    def _pin_access(self, net, r: Route) -> bool:
+        """Give a pin a horizontal Metal1 run over two slots with free Metal2 above it.
+
+        Cells land on the 0.48 um site while Metal2 tracks are on 0.42 um, so the block router
+        needs a pin it can reach off-track: a 0.465 um run with no Metal2 of ours near it, about
+        the size of the kit's own pins. A gate-only pin first gets a contact onto its poly."""
+        starts = [(n[1], n[2], None) for n in sorted(r.nodes) if n[0] == "M1"]
+        starts += [(i, j, ("PO", i, j)) for (L, i, j) in sorted(r.nodes) if L == "PO" and g.is_gate_slot(i)
+                   and all(self.fixed.legal(ly, bx, net) for ly, bx in cont_shapes(i, j))]
         best = None
-        for (L, i, j) in sorted(r.nodes):
-            if L != "PO" or not g.is_gate_slot(i):
-                continue
-            if not all(self.fixed.legal(ly, bx, net) for ly, bx in cont_shapes(i, j)):
-                continue
-            for di, dj in ((0, 1), (0, -1), (1, 0), (-1, 0)):
-                a, b = ("M1", i, j), ("M1", i + di, j + dj)
-                if not (self.node_ok(a, net) and self.node_ok(b, net)):
+        for i0, j, po in starts:
+            for s in (0, -1):
+                run = [("M1", i0 + s + k, j) for k in range(2)]
+                if not all(self.node_ok(n, net) for n in run):
                     continue
-                if not self.fixed.legal("Metal1", edge_box("M1", (i, j), (i + di, j + dj)), net):
+                if not all(self.fixed.legal("Metal1", edge_box("M1", a[1:], b[1:]), net)
+                           for a, b in zip(run, run[1:])):
                     continue
-                cost = self.conflicts(a, net) + self.conflicts(b, net)
+                keep = {("M2", x, j) for x in range(i0 + s - 1, i0 + s + 3) if x % 2 == 0 and 0 <= x < self.nx}
+                cost = sum(self.conflicts(n, net) for n in run) + sum(self.conflicts(n, net) for n in keep)
+                cost += 0 if po is None else 1
+                if self.hard and cost:
+                    continue
                 if best is None or cost < best[0]:
-                    best = (cost, [("PO", i, j), a, b])
+                    best = (cost, po, run, keep)
         if best is None:
             return False
-        self._commit(net, r, best[1])
+        _, po, run, keep = best
+        if po is not None:
+            self._commit(net, r, [po, run[[n[1] for n in run].index(po[1])]])
+        self._commit(net, r, run)
+        r.keep = {k for k in keep if k not in r.nodes}
+        r.pin_at = run[0][1:]
         return True
 
     def overused(self) -> set:
@@ -309,13 +325,25 @@ class Router:
         self.hard = False
         return self.routes
 
-    def run(self, iterations: int = 150) -> dict[str, Route]:
+    def run(self, iterations: int = 150, restarts: int = 4) -> dict[str, Route]:
+        """Negotiate from the longest nets first; if that stalls, start over in other orders
+        (seeded, so a cell always comes out the same)."""
         nets = [n for n, t in self.terminals.items() if len(t) > 1 or n in self.pin_nets]
         span = {n: max(i for gr in self.terminals[n] for (_, i, _) in gr)
                 - min(i for gr in self.terminals[n] for (_, i, _) in gr) for n in nets}
-        order = sorted(nets, key=lambda n: -span[n])
+        order = sorted(nets, key=lambda n: (-span[n], n))
+        rng = random.Random(self.seed)
+        for attempt in range(restarts):
+            try:
+                return self._negotiate(order, iterations)
+            except kit.KitError:
+                if attempt == restarts - 1:
+                    raise
+                rng.shuffle(order)
+
+    def _negotiate(self, order, iterations) -> dict[str, Route]:
         bad = set()
-        self.use, self.routes = {}, {}
+        self.use, self.routes, self.hist, self.pres = {}, {}, {}, 1.0
         redo = list(order)
         for it in range(iterations):
             # after the first pass only the nets that take part in a conflict are ripped up
