@@ -66,3 +66,13 @@ Liberty.
 - clk->Q 7x7 table: 11 s per cell and corner; quick Liberty (2x2 grids, all groups): 148 s per cell and corner (schematic).
 - `setup-drift` at 100 MHz, 0.5 ps step, 150 ps span: about 6-9 min (2 x 1.9 us transients); tests use 500 MHz / 2 ps.
 - Full-grid `make lib` for three corners: not yet benchmarked (see open problems in the final notes).
+
+## Energy oddity: clock-only energy above the alpha-0.1 energy (explained, not a bug)
+`ucfg compare ucf_s2cff_1 sg13g2_dfrbp_1` (tt, pex, this run): clock-only with D=0 is 24.04 fJ, with D=1 9.44 fJ,
+while alpha 0.1 is 19.05 fJ. The S2CFF's clock energy depends on the stored value: with Q=0 (net1=1)
+net2 = !(CLK & net1) toggles every cycle (4 gates plus wiring), with Q=1 it stays high. The alpha-0.1 pattern
+(20 cycles, D changes in 2 of them) stores 1 for half the window, so its clock part is about the *mean* of the
+two clock-only cases (16.7 fJ) plus the data toggles (+2.3 fJ) = 19.05 fJ. The right ordering is
+alpha 0.1 > mean(clock-only D=0, D=1), which `tests/test_char.py::test_energy_ordering` now checks. For a
+configuration memory the stored-0 case (24.0 fJ per bit per cycle) is the worst case to quote; the kit
+dfrbp_1 costs 25.5 fJ in both states.
