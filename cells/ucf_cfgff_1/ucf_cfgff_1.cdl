@@ -22,8 +22,8 @@ MAP2 p1  SEB   VDD  VDD sg13_lv_pmos w=0.42u l=0.13u
 MAP3 DMB SE    p1   VDD sg13_lv_pmos w=0.42u l=0.13u
 MAP4 DMB SI    p1   VDD sg13_lv_pmos w=0.42u l=0.13u
 * S2CFF master: net1, data DMB
-M1  a1    DMB   VDD  VDD sg13_lv_pmos w=0.64u l=0.13u
-M2  net1  CLK   a1   VDD sg13_lv_pmos w=0.64u l=0.13u
+M1  a1    DMB   VDD  VDD sg13_lv_pmos w=0.42u l=0.13u
+M2  net1  CLK   a1   VDD sg13_lv_pmos w=0.42u l=0.13u
 M6  net1  net2  VDD  VDD sg13_lv_pmos w=0.42u l=0.13u
 M3  net1  net2  b1   VSS sg13_lv_nmos w=0.42u l=0.13u
 M4  b1    DMB   VSS  VSS sg13_lv_nmos w=0.42u l=0.13u

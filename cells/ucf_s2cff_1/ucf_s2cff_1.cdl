@@ -16,16 +16,17 @@
 *    (4 gates) about as fast as a lone 0.32 device, enough to beat one inverter delay; wider would
 *    only add CLK load.
 *  - M13, the PMOS that passes 1 to QN, 0.64: it is the second half of the slow clock-to-Q path.
-*  - M1/M2, the PMOS stack that pulls net1 up when D falls, 0.64: at 0.42 setup for D falling was
-*    twice the kit flop's (234 vs 119 ps, schematic, tt); M2 is the one CLK gate widened for it.
+*  - M1/M2, the PMOS stack that pulls net1 up when D falls, stays 0.42: widening it to 0.64 did
+*    not buy setup after extraction (246 ps for D falling, vs 234 ps on the schematic at 0.42)
+*    but raised the CLK pin capacitance, M2 being a CLK gate.
 *  - Every other CLK-gated device stays at 0.42 (near minimum with one contact): the CLK pin load is
 *    the figure that dominates a configuration memory's energy.
 *  - Keepers and master stacks 0.42: contention-free, so no ratio has to be met.
 *  - Output inverter M22/M23 1.12/0.74, the widths of sg13g2_dfrbp_1's Q driver (drive 1).
 .SUBCKT ucf_s2cff_1 D CLK Q VDD VSS
 * master: net1
-M1  a1    D     VDD  VDD sg13_lv_pmos w=0.64u l=0.13u
-M2  net1  CLK   a1   VDD sg13_lv_pmos w=0.64u l=0.13u
+M1  a1    D     VDD  VDD sg13_lv_pmos w=0.42u l=0.13u
+M2  net1  CLK   a1   VDD sg13_lv_pmos w=0.42u l=0.13u
 M6  net1  net2  VDD  VDD sg13_lv_pmos w=0.42u l=0.13u
 M3  net1  net2  b1   VSS sg13_lv_nmos w=0.42u l=0.13u
 M4  b1    D     VSS  VSS sg13_lv_nmos w=0.42u l=0.13u
