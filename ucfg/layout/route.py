@@ -124,6 +124,7 @@ class Router:
                  pin_nets: set[str], seed: int = 1):
         self.nx, self.ny = n_slots + 1, len(g.ROWS)
         self.seed = seed
+        self._moves: dict = {}
         self.fixed = fixed
         self.terminals = terminals
         self.pin_nets = pin_nets
@@ -162,6 +163,16 @@ class Router:
         return (1 + self.hist.get(node, 0)) * (1 + self.pres * c)
 
     def moves(self, node, net):
+        for nb, base in self._static_moves(node, net):
+            if self.hard and self.conflicts(nb, net):
+                continue
+            yield nb, base * self.node_cost(nb, net)
+
+    def _static_moves(self, node, net):
+        """Legal neighbours and their base costs: fixed geometry only, so computed once."""
+        key = (node, net)
+        if key in self._moves:
+            return self._moves[key]
         L, i, j = node
         if L == "M1":
             steps = [("M1", i + 1, j), ("M1", i - 1, j), ("M1", i, j + 1), ("M1", i, j - 1),
@@ -172,23 +183,20 @@ class Router:
                 steps += [("M1", i, j), ("PO", i, j + 1), ("PO", i, j - 1)]
         else:
             steps = [("M2", i + 2, j), ("M2", i - 2, j), ("M2", i, j + 1), ("M2", i, j - 1), ("M1", i, j)]
+        out = []
         for nb in steps:
             if not self.node_ok(nb, net):
-                continue
-            if self.hard and self.conflicts(nb, net):
                 continue
             if nb[0] != L:              # Cont or Via1
                 contact = "PO" in (L, nb[0])
                 shapes = cont_shapes(i, j) if contact else via_shapes(i, j)
-                if not all(self.fixed.legal(ly, b, net) for ly, b in shapes):
-                    continue
-                yield nb, (CONT_COST if contact else VIA_COST) * self.node_cost(nb, net)
-            else:
-                eb = edge_box(L, (i, j), nb[1:])
-                if not self.fixed.legal(KIT[L], eb, net):
-                    continue
+                if all(self.fixed.legal(ly, b, net) for ly, b in shapes):
+                    out.append((nb, CONT_COST if contact else VIA_COST))
+            elif self.fixed.legal(KIT[L], edge_box(L, (i, j), nb[1:]), net):
                 length = abs(g.slot_x(nb[1]) - g.slot_x(i)) + abs(g.ROWS[nb[2]] - g.ROWS[j])
-                yield nb, COST[L] * length * self.node_cost(nb, net)
+                out.append((nb, COST[L] * length))
+        self._moves[key] = out
+        return out
 
     # -------------------------------------------------------------- search
     def connect(self, net, tree: set, targets: set, lo: int, hi: int):
@@ -314,11 +322,11 @@ class Router:
         self.hard = True
         for n in order:
             old = self.routes[n]
-            for node in old.nodes:
+            for node in old.nodes | old.keep:
                 self.use[node].discard(n)
             new = self.route_net(n)
             if new is None:        # cannot happen while the old route is legal; keep it anyway
-                for node in old.nodes:
+                for node in old.nodes | old.keep:
                     self.use[node].add(n)
                 continue
             self.routes[n] = new
@@ -349,7 +357,8 @@ class Router:
             # after the first pass only the nets that take part in a conflict are ripped up
             for n in redo:
                 if n in self.routes:
-                    for node in self.routes.pop(n).nodes:
+                    old = self.routes.pop(n)
+                    for node in old.nodes | old.keep:
                         self.use[node].discard(n)
             for n in redo:
                 r = self.route_net(n)
