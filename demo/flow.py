@@ -42,13 +42,35 @@ TOPS = ("ucfg_tile", "ucfg_tile_kit")
 CELLS = ["ucf_s2cff_1", "ucf_s2cff_2", "ucf_cfgff_1", "ucf_cfglat_1", "ucf_cfgchain_8",
          "ucf_rbuf_1", "ucf_rbuf_4", "ucf_rmux2_1", "ucf_rmux4_1", "ucf_rmux8_1", "ucf_lut4_1"]
 TILE_DIR = DEMO / "tile"
+EXTRA_V: list[Path] = []
+# The v0 tile (demo/tile/ucfg_tile_v0.v, README): same ports, bit order and bitstreams, built from
+# the cells laid out today (no ucf_cfgchain_8, ucf_rmux8_1, ucf_lut4_1). DEMO_TILE=v0 selects it;
+# DEMO_TILE=auto (the default) selects it while any of those three cells has no committed layout.
+V0_MISSING = ["ucf_cfgchain_8", "ucf_rmux8_1", "ucf_lut4_1"]
+
+
+def _committed(c: str) -> bool:
+    r = subprocess.run(["git", "ls-files", "--error-unmatch", f"cells/{c}/layout.py"], cwd=REPO,
+                       capture_output=True)
+    return r.returncode == 0
+
+
+VARIANT = os.environ.get("DEMO_TILE", "auto")
+if VARIANT == "auto":
+    VARIANT = "full" if all(_committed(c) for c in V0_MISSING) else "v0"
+if VARIANT == "v0":
+    TOPS = ("ucfg_tile_v0", "ucfg_tile_v0_kit")
+    CELLS = [c for c in CELLS if c not in V0_MISSING]
+    EXTRA_V = [TILE_DIR / "ucfg_v0_parts.v"]
 # development only: run the plumbing on another tile (DEMO_TOPS, DEMO_CELLS, DEMO_TILE_DIR)
 if os.environ.get("DEMO_TOPS"):
     TOPS = tuple(os.environ["DEMO_TOPS"].split())
     CELLS = os.environ["DEMO_CELLS"].split()
     TILE_DIR = Path(os.environ["DEMO_TILE_DIR"])
 CASES = sorted((REPO / "tests" / "cases").glob("*.json"))
-NCORES = os.cpu_count() or 2
+# others share the machine: at most 4 cores for ORFS/DRC, at most 2 ngspice at a time
+NCORES = min(4, os.cpu_count() or 2)
+NSPICE = 2
 TIMINGS = OUT / "timings.json"
 
 
@@ -87,7 +109,7 @@ def views() -> dict:
         lib = VIEWS / "ucfg_cells_standin.lib"
         lib.write_text(standin_liberty())
         log(f"WARNING: views/lib has no complete Liberty yet; using the stand-in {lib}")
-    lefs = [str(fixed_lef(c)) for c in CELLS]
+    lefs = [str(access_lef(c)) for c in CELLS]
     v = {"lefs": lefs, "gds": [str(paths.gds(c)) for c in CELLS],
          "lib": str(lib), "lib_is_standin": not real,
          "models": str(paths.VIEWS / "verilog" / "ucfg_cells.v")}
@@ -95,36 +117,86 @@ def views() -> dict:
     return v
 
 
-OUTPUTS = {"X", "Q", "SO"} | {f"Q{i}" for i in range(8)}
+def _rects(block: str, layer: str) -> list[tuple[float, ...]]:
+    m = re.search(rf"LAYER {layer} ;(.*?)(?=LAYER|END|\Z)", block, re.S)
+    return [tuple(map(float, r)) for r in
+            re.findall(r"RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)", m.group(1))] if m else []
 
 
-def fixed_lef(c: str) -> Path:
-    """views/lef/CELL.lef, with any signal pin DIRECTION that contradicts the cell's function
-    corrected in a copy under build/demo/views/lef (geometry untouched). ucfg.layout's
-    pin_directions marks every pin on a source/drain as OUTPUT, so the inputs of the
-    transmission-gate muxes come out as OUTPUT; the copy is a no-op once that is fixed."""
+def _touch(a, b) -> bool:
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+def _inside(v, r) -> bool:
+    return r[0] <= v[0] and v[2] <= r[2] and r[1] <= v[1] and v[3] <= r[3]
+
+
+def access_lef(c: str) -> Path:
+    """views/lef/CELL.lef with one abstract correction, in a copy under build/demo/views/lef
+    (TEMPORARY, reported to the cell owner): a group of touching Metal2 OBS rects that lands on a
+    signal pin's Metal1 through a Via1 is that pin's net, so it is listed as pin geometry
+    (LAYER Metal2 in the pin's PORT) instead of OBS. No shape is moved, added or removed: the GDS
+    is unchanged and DRC/LVS check the layout itself. Without it the router finds no access point
+    on ucf_rmux2_1/A0 and ucf_rmux4_1/A3, whose Metal1 access run lies under that Metal2."""
     text = cell_lef(c).read_text()
-    fixes = []
+    obs_m = re.search(r"\n(\s*)OBS\b(.*?)\n\s*END\b", text, re.S)
+    if not obs_m:
+        return cell_lef(c)
+    obs = obs_m.group(2)
+    m2, v1 = _rects(obs, "Metal2"), _rects(obs, "Via1")
+    # connected groups of Metal2 OBS rects
+    group = list(range(len(m2)))
 
-    def fix(m):
-        pin, d = m.group(1), m.group(2)
+    def find(i):
+        while group[i] != i:
+            group[i] = group[group[i]]
+            i = group[i]
+        return i
+    for i in range(len(m2)):
+        for j in range(i):
+            if _touch(m2[i], m2[j]):
+                group[find(i)] = find(j)
+    moved: dict[str, set[int]] = {}
+    for pm in re.finditer(r"PIN\s+(\S+)(.*?)END\s+\1", text, re.S):
+        pin = pm.group(1)
         if pin in ("VDD", "VSS"):
-            return m.group(0)
-        want = "OUTPUT" if pin in OUTPUTS else "INPUT"
-        if d != want:
-            fixes.append(f"{pin} {d}->{want}")
-        return m.group(0).replace(f"DIRECTION {d}", f"DIRECTION {want}")
-    text = re.sub(r"PIN\s+(\S+)\s+DIRECTION\s+(\w+)", fix, text)
-    if fixes:
-        log(f"WARNING: views/lef/{c}.lef pin directions corrected in the demo copy: {', '.join(fixes)}")
+            continue
+        m1 = _rects(pm.group(2), "Metal1")
+        for v in v1:
+            if any(_touch(v, r) for r in m1):
+                for i, r in enumerate(m2):
+                    if _inside(v, r):
+                        moved.setdefault(pin, set()).add(find(i))
+    owner: dict[int, str] = {}
+    for pin, gs in moved.items():
+        for g in gs:
+            if owner.setdefault(g, pin) != pin:
+                raise kit.KitError(f"{c}: Metal2 OBS group on pins {owner[g]} and {pin}")
+    if not owner:
+        return cell_lef(c)
+    fmt = lambda r: f"        RECT {r[0]:g} {r[1]:g} {r[2]:g} {r[3]:g} ;"
+    for pin in sorted(set(owner.values())):
+        rs = [m2[i] for i in range(len(m2)) if owner.get(find(i)) == pin]
+        pm = re.search(rf"(PIN\s+{re.escape(pin)}\b.*?)(\n\s*END\n\s*END\s+{re.escape(pin)})", text, re.S)
+        text = text[:pm.end(1)] + "\n      LAYER Metal2 ;\n" + "\n".join(fmt(r) for r in rs) + \
+            text[pm.end(1):]
+    keep = [i for i in range(len(m2)) if find(i) not in owner]
+    obs_m = re.search(r"\n(\s*)OBS\b(.*?)\n\s*END\b", text, re.S)
+    obs = obs_m.group(2)
+    mm = re.search(r"(LAYER Metal2 ;)(.*?)(?=\n\s*LAYER|\Z)", obs, re.S)
+    new_m2 = "\n".join(fmt(m2[i]) for i in keep)
+    obs2 = obs[:mm.start()] + ("LAYER Metal2 ;\n" + new_m2 if keep else "") + obs[mm.end():]
+    text = text[:obs_m.start(2)] + obs2 + text[obs_m.end(2):]
     out = VIEWS / "lef" / f"{c}.lef"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
+    log(f"WARNING: {c}: Metal2 OBS listed as pin geometry of {', '.join(sorted(set(owner.values())))} "
+        f"in the demo copy {out} (reported to the cell owner)")
     return out
 
 
 def lef_macro(c: str) -> tuple[float, float, dict[str, str]]:
-    text = fixed_lef(c).read_text()
+    text = cell_lef(c).read_text()
     w, h = map(float, re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text).groups())
     pins = dict(re.findall(r"PIN\s+(\S+)\s+DIRECTION\s+(\w+)", text))
     return w, h, pins
@@ -198,6 +270,7 @@ def orfs_env(top: str, v: dict) -> dict:
         "DEMO_LEFS": " ".join(v["lefs"]), "DEMO_GDS": " ".join(v["gds"]),
         "DEMO_LIB": v["lib"], "NUM_CORES": str(NCORES), "TMPDIR": "/tmp",
         "WORK_HOME": str(orfs_dir(top)), "PDK": "ihp-sg13g2",
+        "DEMO_EXTRA_V": " ".join(str(f) for f in EXTRA_V),
     })
     return env
 

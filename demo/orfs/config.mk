@@ -11,7 +11,7 @@ export DESIGN_NICKNAME = $(DEMO_TOP)
 export PLATFORM        = ihp-sg13g2
 
 export DEMO_TILE_DIR ?= $(DEMO_SRC)/tile
-export VERILOG_FILES = $(DEMO_TILE_DIR)/$(DEMO_TOP).v
+export VERILOG_FILES = $(DEMO_TILE_DIR)/$(DEMO_TOP).v $(DEMO_EXTRA_V)
 export SDC_FILE      = $(DEMO_SRC)/orfs/constraint.sdc
 
 export ADDITIONAL_LEFS     = $(DEMO_LEFS)
@@ -22,11 +22,14 @@ export ADDITIONAL_TYP_LIBS = $(DEMO_LIB)
 # the tile is hand-instanced; the synthesizer must not map logic onto the ucfg cells
 export DONT_USE_CELLS += ucf_*
 
-# The platform's power ring needs a core of about 100 um; the tile's cells take a small part of
-# it, so placement is kept dense around the middle.
-export DIE_AREA  = 0 0 150 150
-export CORE_AREA = 20 20 130 130
-export PLACE_DENSITY = 0.60
+# Die sized to the tile: no power ring (the platform's ring wants a core of 100 um or more), a
+# PDN of stripes only (pdn.tcl), the core at CORE_UTILIZATION with a small margin for the pins.
+export CORE_UTILIZATION ?= 55
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 4
+export PDN_TCL = $(DEMO_SRC)/orfs/pdn.tcl
+export DEMO_PDN_PITCH ?= 20
+export DEMO_PDN_OFFSET ?= 5
 
 # fill cells only: the decap cells break rule M1.b in the kit DRC
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
