@@ -5,8 +5,10 @@ everything else here is generic.
 """
 from __future__ import annotations
 
+import hashlib
 import importlib.util
 import os
+from pathlib import Path
 
 import klayout.db as db
 
@@ -188,13 +190,34 @@ def _pins(ly, top, sub, routes, per_net, width):
         top.shapes(txt_l).insert(db.Text(p, db.Trans(at)))
 
 
-def build_gds(cell: str):
-    """Write build/CELL/CELL.gds (top cell CELL) atomically and return its path."""
+def _digest(cell: str) -> str:
+    """Everything the drawing depends on: the cell's sources, the generator, the kit's rules."""
+    h = hashlib.sha256()
+    here = Path(__file__).resolve().parent
+    files = sorted(paths.cell_dir(cell).glob("*.*")) + sorted(here.glob("*.py")) + \
+        [here.parent / n for n in ("devices.py", "netlist.py", "kit.py")] + \
+        [kit.pdk_root() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"]
+    for f in files:
+        if f.suffix in (".py", ".cdl", ".json"):
+            h.update(f.name.encode() + f.read_bytes())
+    return h.hexdigest()[:16]
+
+
+def build_gds(cell: str, force: bool = False):
+    """Write build/CELL/CELL.gds (top cell CELL) atomically and return its path.
+
+    Routing a large cell takes minutes, so an existing GDS made from identical inputs is kept
+    (build/CELL/CELL.gds.digest); sign-off always runs on whatever is there."""
     paths.check_cell(cell)
-    ly, top = layout(cell)
     out = paths.gds(cell)
+    stamp = out.with_name(out.name + ".digest")
+    digest = _digest(cell)
+    if not force and out.is_file() and stamp.is_file() and stamp.read_text() == digest:
+        return out
+    ly, top = layout(cell)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_name(out.stem + ".tmp.gds")
     ly.write(str(tmp))
     os.replace(tmp, out)
+    stamp.write_text(digest)
     return out
