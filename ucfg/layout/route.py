@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import heapq
 import random
+import sys
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -366,6 +367,9 @@ class Router:
                     raise kit.KitError(f"router: net {n} has no legal path at all")
                 self.routes[n] = r
             bad = self.overused()
+            if it % 10 == 9 or not bad:
+                print(f"  router: pass {it + 1}, {len(bad)} shared grid nodes, {len(self.routes)} nets",
+                      file=sys.stderr, flush=True)
             if not bad:
                 return self.polish(order)
             for node in bad:
