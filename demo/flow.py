@@ -137,7 +137,11 @@ def access_lef(c: str) -> Path:
     signal pin's Metal1 through a Via1 is that pin's net, so it is listed as pin geometry
     (LAYER Metal2 in the pin's PORT) instead of OBS. No shape is moved, added or removed: the GDS
     is unchanged and DRC/LVS check the layout itself. Without it the router finds no access point
-    on ucf_rmux2_1/A0 and ucf_rmux4_1/A3, whose Metal1 access run lies under that Metal2."""
+    on ucf_rmux2_1/A0 and ucf_rmux4_1/A3, whose Metal1 access run lies under that Metal2.
+    Opt-in (DEMO_PIN_M2=1): with it the block routes, but the router's vias onto the cells' own
+    Metal2/Via1 give M2.b/V1.a/M1.b DRC violations, so it is a diagnostic, not a fix."""
+    if os.environ.get("DEMO_PIN_M2") != "1":
+        return cell_lef(c)
     text = cell_lef(c).read_text()
     obs_m = re.search(r"\n(\s*)OBS\b(.*?)\n\s*END\b", text, re.S)
     if not obs_m:

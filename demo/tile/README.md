@@ -118,3 +118,33 @@ Open problems, in order:
 5. ngspice speed on the extracted block (see above): the floating fill shapes add many nodes.
    Nothing has been simplified yet.
 6. No Liberty in views/lib yet: the flow uses a function-only stand-in in build/demo/views.
+
+## Status (second session)
+
+* Die sized to the tile: `demo/orfs/config.mk` uses CORE_UTILIZATION 55 and CORE_MARGIN 4 with
+  `demo/orfs/pdn.tcl` (the platform's pdn.tcl without the ring: Metal1 follow-pins, TopMetal1/2
+  stripes at 20 um pitch as the block's power pins). The v0 tile core is about 62 x 62 um.
+* The demo's LEF direction patch is gone (views/lef directions are right now).
+* `ucfg_tile_v0.v` / `ucfg_tile_v0_kit.v` (+ `ucfg_v0_parts.v`): the same tile, ports, bit order
+  and bitstreams from the cells laid out today (26 x ucf_cfgff_1 chain; rmux8 and lut4 as rmux
+  trees). `demo/flow.py` picks it (DEMO_TILE=auto) while ucf_cfgchain_8, ucf_rmux8_1 or ucf_lut4_1
+  has no committed layout. All four bitstreams pass on both v0 tiles in Icarus (RTL + cell models).
+* ORFS: pin access still fails on every instance of ucf_rmux2_1/A0 and ucf_rmux4_1/A3
+  (`[ERROR DRT-0073] No access point`): the Metal1 access run of A0 (rmux2, x 1.44-1.93,
+  y 0.505-0.83) and of A3 (rmux4, x 4.5-4.99, y 2.935-3.23) lies under the cell's own Metal2 (the
+  pin's internal strap, OBS in the LEF: rmux2 1.655-1.945 x 0.53-0.77, rmux4 4.715-5.005 x
+  2.96-3.2); the free Metal1 left beside it is 0.215 um wide. Reported to the cell owner.
+  `DEMO_PIN_M2=1` lists such Metal2 as pin geometry in a demo copy of the LEF: both v0 tiles then
+  route (orfs 240 s for both on 4 cores) but DRC shows M2.b/M2.a/V1.a/V1.b/M1.b violations at the
+  router's vias onto those straps, and LVS does not match; so it is a diagnostic only.
+* Density on the small die (v0, DEMO_PIN_M2=1 run, flow metal fill + the kit's filler macros on
+  the block extent): Activ 21.3 % (35), GatPoly 14.2 % (15), Metal1 27.0 %, Metal2 17.8 %,
+  Metal3 16.1 %, Metal4 20.2 %, Metal5 27.8 % (35), TopMetal1 20.1 %, TopMetal2 16.0 % (25).
+  Worse than on the 150 um die: a dense core leaves almost no room for the kit's 3.4 um Activ and
+  2 x 5 um metal fill patterns. The kit's filler.py fills only EdgeSeal.holes; its seal ring
+  keeps a 25 um empty edge band (39/4 is the density area: measured on a 200 um ring, holes
+  15,474 of 40,000 um2), so a seal ring around a small tile cannot meet the global minimums
+  either. Not solved: next try is a die with a wide cell-free margin (fill only there), tuned so
+  cell area + fill reaches 35 %.
+* Not yet done this session: extraction without fill, the shortened ngspice bench, the energy
+  comparison and reports/demo.md (they need a DRC/LVS-clean routed tile first).
