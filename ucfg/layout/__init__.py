@@ -108,7 +108,7 @@ def layout(cell: str):
     shapes = _drop_lone_contacts(shapes, terms, pins)
     terms = {n: t for n, t in terms.items() if len(t) > 1 or n in pins}
     router = Router(pl.n_slots, Fixed(shapes), terms, pins, seed=getattr(mod, "SEED", 1))
-    routes = router.run()
+    routes = router.run(iterations=getattr(mod, "PASSES", 150))
 
     # ------------------------------------------------------------ draw
     per_net: dict[tuple[str, str | None], db.Region] = {}

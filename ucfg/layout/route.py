@@ -292,7 +292,9 @@ class Router:
                 keep = {("M2", x, j) for x in range(i0 + s - 1, i0 + s + 3) if x % 2 == 0 and 0 <= x < self.nx}
                 cost = sum(self.conflicts(n, net) for n in run) + sum(self.conflicts(n, net) for n in keep)
                 cost += 0 if po is None else 1
-                if self.hard and cost:
+                # the LEF makes all cell Metal2 an obstruction, the pin's own too: avoid it hard
+                cost += 100 * len(keep & r.nodes)
+                if self.hard and cost % 100:
                     continue
                 if best is None or cost < best[0]:
                     best = (cost, po, run, keep)
@@ -379,6 +381,7 @@ class Router:
             for (L, i, j) in bad:
                 for di in (-1, 0, 1):
                     touched |= self.use.get((L, i + di, j), EMPTY)
-            redo = [n for n in order if n in touched]
+            # every tenth pass rips up everything, so a jam between settled nets can move too
+            redo = list(order) if it % 10 == 9 else [n for n in order if n in touched]
         raise kit.KitError(f"router: {len(bad)} grid nodes still shared after {iterations} iterations "
                            f"(nets {sorted({n for b in bad for n in self.use.get(b, ())})})")
