@@ -53,6 +53,24 @@ models from the table in `ucfg/verilog.py`.
 A single-cell `ucfg build CELL` exits with code 2 and one line on stderr on bad input (unknown cell or corner, no `PDK_ROOT`,
 missing tool) or when DRC or LVS fails. Nothing under `build/` is tracked by git.
 
+## How a cell is drawn
+
+1. `cells/CELL/CELL.cdl` is the hand schematic (sg13_lv_nmos / sg13_lv_pmos, L = 0.13 um); a CDL
+   may instance its own subcircuits (one tree node, one chain bit), flattened for the layout.
+2. `cells/CELL/layout.py` is the placement as data: `NROW` / `PROW` list device names left to
+   right (`.` opens a column, `|` breaks the diffusion, `M22*2` draws two fingers, `M1!` turns a
+   chain's first device around). Neighbours with a common source/drain of equal width share it.
+3. `ucfg/devices.py` writes Magic Tcl and runs Magic in batch: each distinct device comes from the
+   kit's own generator (`magic::gencell sg13g2::sg13_lv_nmos ...`), cached in `build/devices/`.
+4. `ucfg/layout/` places them with klayout.db on a 0.255 um slot grid (the generator's contacted
+   pitch), draws the row frame the kit's cells use (Metal1 rails with built-in taps, NWell
+   1.75..4.17 and pSD edges beyond the cell, prBoundary on the 0.48 um site) and routes every
+   net with a negotiated maze router on GatPoly, Metal1 and (at a cost) Metal2, checking each
+   grid step once against the kit's rule values read from its DRC deck. Every signal pin gets a
+   Metal1 access run with no cell Metal2 above it.
+5. The kit's KLayout DRC (`--no_density`) and LVS (deep) sign the result off; a failure is fixed
+   in the generator or the placement, never waived.
+
 ## Layout of the repository
 
 * `cells/CELL/` — the hand CDL and the cell's placement data
