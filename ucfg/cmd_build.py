@@ -18,7 +18,7 @@ def run(args: argparse.Namespace) -> int:
 
     if bool(args.cells) == bool(args.all):
         raise KitError("give cell names or --all (not both)")
-    cells = paths.cell_names() if args.all else args.cells
+    cells = paths.laid_out_cells() if args.all else args.cells
     # validate every input before the first build writes anything
     for c in cells:
         paths.check_cell(c)

@@ -17,6 +17,12 @@ def cell_names() -> list[str]:
     return sorted(p.name for p in CELLS.iterdir() if (p / f"{p.name}.cdl").is_file())
 
 
+def laid_out_cells() -> list[str]:
+    """Cells whose placement data exists (cells/CELL/layout.py): what `ucfg build --all` builds.
+    A cell with only a CDL (or a layout_draft.py) is a schematic still waiting for its layout."""
+    return [c for c in cell_names() if (CELLS / c / "layout.py").is_file()]
+
+
 def check_cell(name: str) -> str:
     if name not in cell_names():
         raise KitError(f"unknown cell '{name}' (known: {', '.join(cell_names())})")
