@@ -1,5 +1,7 @@
 # DRAFT, not routable yet: the router leaves ~300 grid nodes shared (CLK and SE along the whole
 # row on top of each bit's own wiring). Renamed from layout.py so `ucfg build --all` skips it.
+# Even routed, this order gives 16.5 um per bit against ucf_cfgff_1's 15.84 um: the bits need to
+# share more (one SE inverter, no gaps between bits) before the chain meets its area goal.
 # ucf_cfgchain_8 placement: eight bits in one pair of diffusion rows, each in ucf_cfgff_1's row
 # order, then the SO inverter. Rails, wells and the CLK and SE wiring are shared by the whole row.
 _N = "MSN . MAN1 MAN2 MAN3 MAN4 . M4 M5C M5 M3 . M9 M10 M8 . M14 M15 M19 M18 . M21 M23"
