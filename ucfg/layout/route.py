@@ -26,6 +26,8 @@ HALO = {"PO", "M1"}
 WINDOW = 8         # slots beyond a net's terminals that a path may use
 BLOCKED = "#"
 EMPTY = frozenset()
+INF = float("inf")
+PRES_MAX = 1e4     # beyond this the history term does the negotiating
 
 
 def _box(cx, cy, w, h) -> db.Box:
@@ -210,7 +212,7 @@ class Router:
                 heapq.heappush(heap, (0, n))
         while heap:
             d, n = heapq.heappop(heap)
-            if d > dist.get(n, 1 << 60):
+            if d > dist.get(n, INF):
                 continue
             if n in targets:
                 path = [n]
@@ -221,7 +223,7 @@ class Router:
                 if not lo <= nb[1] <= hi:
                     continue
                 nd = d + c
-                if nd < dist.get(nb, 1 << 60):
+                if nd < dist.get(nb, INF):
                     dist[nb], prev[nb] = nd, n
                     heapq.heappush(heap, (nd, nb))
         return None
@@ -376,7 +378,7 @@ class Router:
                 return self.polish(order)
             for node in bad:
                 self.hist[node] = self.hist.get(node, 0) + 1
-            self.pres *= 1.15
+            self.pres = min(self.pres * 1.15, PRES_MAX)
             touched = set()
             for (L, i, j) in bad:
                 for di in (-1, 0, 1):
