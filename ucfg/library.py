@@ -130,7 +130,7 @@ def characterize(cell: str, corners: list[str], st: CellStatus) -> None:
         try:
             cnd = S.cond(c)
             g = S.grid(c)
-            pt = (g["slew"][0] * 1e-9, g["load"][1] * 1e-12)
+            pt = (g["slew"][0], g["load"][1])      # grid() is in s and F
             r = Tm.clk_q(net, sp, cnd, [pt])[0]
             st.clkq[c] = (r["rise"], r["fall"])
             e = E.energy(net, sp, cnd, alphas=(0.1,))
