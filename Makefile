@@ -22,8 +22,10 @@ cells: setup
 test: setup
 	$(PY) -m pytest -q tests
 
+# one ngspice session per corner, the three corners in parallel (ucfg caps sessions at nproc//2)
+LIB_JOBS ?= 3
 lib: setup
-	.venv/bin/ucfg lib --corner tt,ss,ff
+	UCFG_JOBS=$(LIB_JOBS) .venv/bin/ucfg lib --corner tt,ss,ff
 
 # The demonstrator tile (issue 6): ORFS place and route of demo/tile/ucfg_tile.v and its kit-cell
 # variant, kit DRC/LVS, Magic extraction, Icarus and ngspice bitstream runs, reports/demo.md.

@@ -1,10 +1,14 @@
-"""ngspice with the kit models: netlist provider, one batch session per deck, .meas parsing, cache.
+"""ngspice with the kit models: netlist provider, one ngspice session per corner, .meas parsing, cache.
 
-Every deck runs in its own folder under build/CELL/sim/... with the kit's .spiceinit beside it
-(ngspice reads .spiceinit from the cwd) and PDK=ihp-sg13g2 (the machine may preset another kit).
+Every deck is written to its own folder under build/CELL/sim/CORNER/... and sourced there by the
+corner's ngspice session (`Session`: one `ngspice -p` process, started in a folder holding the
+kit's .spiceinit, PDK=ihp-sg13g2 since the machine may preset another kit). At most max_parallel()
+sessions exist at a time (one per two cores, UCFG_JOBS may lower it).
 """
 from __future__ import annotations
 
+import atexit
+import contextlib
 import hashlib
 import json
 import os
@@ -12,13 +16,14 @@ import re
 import shutil
 import subprocess
 import threading
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit, paths
 from .kit import KitError
 
-SIM_VERSION = "1"   # bump when bench semantics change: part of every cache key
+SIM_VERSION = "2"   # bump when bench semantics change: part of every cache key
 
 
 @dataclass(frozen=True)
@@ -77,13 +82,35 @@ def _composite(cell: str) -> tuple[str, list[str]]:
 COMPOSITE_CELLS = {"kit_mux8": ["sg13g2_mux4_1"] * 2 + ["sg13g2_mux2_1"], "kit_lut4": ["sg13g2_mux4_1"] * 5}
 
 
+def kit_pex(cell: str) -> Path:
+    """The kit cell's own layout (libs.ref/sg13g2_stdcell/gds, read in place) extracted by Magic
+    with parasitic C exactly as our cells are (ucfg.pex), into build/kitpex/CELL/ only: the kit
+    GDS is never copied. Redone when the kit GDS is newer than the extraction. Ports must be the
+    kit schematic's."""
+    from . import pex
+    gds = kit.stdcell_gds()
+    out = paths.BUILD / "kitpex" / cell / f"{cell}.pex.spice"
+    with _LOCK:
+        if not out.is_file() or out.stat().st_mtime < gds.stat().st_mtime:
+            pex.run(gds, cell, out, out.parent / "pex")
+    want = {p.upper() for p in _subckt_ports(_kit_subckt(cell), cell)}
+    got = {p.upper() for p in _subckt_ports(out.read_text(), cell)}
+    if want != got:
+        raise KitError(f"{cell}: extracted ports {sorted(got)} are not the schematic's {sorted(want)} ({out})")
+    return out
+
+
 def dut_netlist(cell: str, kind: str | None = None) -> Netlist:
-    """kind None: 'pex' when the extraction exists, else 'sch'; kit cells always 'kit'."""
+    """kind None: 'pex' when the extraction exists, else 'sch'; kit cells: the kit schematic
+    (kind 'kit'), or with kind='pex' the kit's own layout extracted by Magic (kind 'kitpex')."""
     if cell.startswith("kit_"):
         wrap, used = _composite(cell)
         text = "".join(_kit_subckt(u) for u in used) + wrap
         return Netlist(cell, "kit", cell, _subckt_ports(text, cell), text)
     if is_kit_cell(cell):
+        if kind == "pex":
+            text = kit_pex(cell).read_text()
+            return Netlist(cell, "kitpex", cell, _subckt_ports(text, cell), text)
         text = _kit_subckt(cell)
         return Netlist(cell, "kit", cell, _subckt_ports(text, cell), text)
     paths.check_cell(cell)
@@ -113,38 +140,248 @@ def parse_meas(log: str) -> dict:
     return out
 
 
+class Session:
+    """One ngspice process in pipe mode (`ngspice -p`) for one corner. Decks are sourced one after
+    the other in the same process (`cd RUNDIR`, `source deck.sp`, `run`, `remcirc`, `destroy all`):
+    the kit's OSDI models are loaded once (about 1.3 s of start-up per deck saved), and a corner's
+    benches never occupy more than one ngspice. The kit's .spiceinit is read once from the
+    session's folder; each deck's own output (its meas lines, warnings, errors) is the text
+    between two markers and is written to RUNDIR/ngspice.log as before."""
+
+    def __init__(self, corner: str):
+        import queue
+        self.corner = corner
+        self.dir = paths.BUILD / "sim-session" / f"{corner}-{os.getpid()}-{id(self) & 0xffff:x}"
+        self.dir.mkdir(parents=True, exist_ok=True)
+        shutil.copy(kit.spiceinit(), self.dir / ".spiceinit")
+        env = kit.kit_env()
+        env.setdefault("OMP_NUM_THREADS", "1")
+        self.proc = subprocess.Popen([kit.tool("ngspice"), "-p"], cwd=self.dir, env=env, text=True,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, bufsize=1)
+        self.lines: "queue.Queue" = queue.Queue()
+        self.lock = threading.Lock()
+        self.users = 0             # threads holding or waiting for this session (pool bookkeeping)
+        self.decks = 0
+        self.last = 0.0
+        threading.Thread(target=self._read, daemon=True).start()
+
+    def _read(self):
+        for line in self.proc.stdout:
+            self.lines.put(line)
+        self.lines.put(None)       # EOF: the process ended
+
+    def alive(self) -> bool:
+        return self.proc.poll() is None
+
+    def exchange(self, cmds: list[str], timeout: float) -> tuple[str, float]:
+        """Send commands (the caller holds self.lock); their output up to a marker, and seconds."""
+        import queue
+        t0 = time.monotonic()
+        self.decks += 1
+        tag = f"@@ucfg-end-{self.decks}@@"
+        try:
+            self.proc.stdin.write("\n".join(cmds) + f"\necho {tag}\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise KitError(f"ngspice session ({self.corner}) ended unexpectedly") from None
+        out, t_end = [], time.monotonic() + timeout
+        while True:
+            try:
+                line = self.lines.get(timeout=max(0.1, t_end - time.monotonic()))
+            except queue.Empty:
+                self.close()
+                raise TimeoutError from None
+            if line is None:
+                out.append(f"\n(ngspice session ended, exit {self.proc.wait()})\n")
+                break
+            if line.strip() == tag:
+                break
+            out.append(line)
+        self.last = time.monotonic()
+        return "".join(out), self.last - t0
+
+    def run(self, rundir: Path, control: bool, timeout: float) -> tuple[str, float]:
+        """Source rundir/deck.sp (a deck with its own .control block runs itself); its output and
+        the seconds ngspice spent on it (not counting the wait for the session)."""
+        with self.lock:
+            return self.exchange([f"cd {rundir}", "source deck.sp"] + ([] if control else ["run"]) +
+                                 ["remcirc", "destroy all", f"cd {self.dir}"], timeout)
+
+    def close(self):
+        if self.alive():
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.flush()
+                self.proc.wait(timeout=10)
+            except (OSError, subprocess.TimeoutExpired):
+                self.proc.kill()
+                self.proc.wait()
+        shutil.rmtree(self.dir, ignore_errors=True)
+
+
+_SESSIONS: dict = {}                 # corner -> Session
+_COND = threading.Condition()
+
+
+def _acquire(corner: str) -> Session:
+    """The corner's session; at most max_parallel() sessions live: an idle one of another corner is
+    closed to make room, else wait until one is idle."""
+    with _COND:
+        while True:
+            s = _SESSIONS.get(corner)
+            if s is not None and s.alive():
+                s.users += 1
+                return s
+            if s is not None:
+                del _SESSIONS[corner]
+                s.close()
+            if len(_SESSIONS) < max_parallel():
+                s = _SESSIONS[corner] = Session(corner)
+                s.users += 1
+                return s
+            idle = [x for x in _SESSIONS.values() if x.users == 0]
+            if idle:
+                old = min(idle, key=lambda x: x.last)
+                del _SESSIONS[old.corner]
+                old.close()
+                continue
+            _COND.wait()
+
+
+def _release(s: Session):
+    with _COND:
+        s.users -= 1
+        _COND.notify_all()
+
+
+def close_sessions(corner: str | None = None):
+    """Close the session of `corner` (all sessions if None), when no thread uses it."""
+    with _COND:
+        for c in [c for c, s in _SESSIONS.items() if corner in (None, c) and s.users == 0]:
+            _SESSIONS.pop(c).close()
+        _COND.notify_all()
+
+
+
+atexit.register(close_sessions)
+
+
+_BAD = re.compile(r"(timestep too small|simulation\(s\) aborted|doAnalyses: [^\n]*"
+                  r"|Error: (?!measure)[^\n]*|error on line[^\n]*|ngspice session ended[^\n]*)", re.I)
+
+
 def run_deck(deck: str, rundir: Path, bench: str, corner: str, want=(), timeout=1800) -> dict:
-    """Run one deck in rundir; return {measure: value}. Every name in `want` must be measured."""
+    """Run one deck in rundir in the corner's ngspice session; return {measure: value}. Every name in
+    `want` must be measured."""
+    rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.spiceinit(), rundir / ".spiceinit")
+    if re.search(r"\s", str(rundir)):
+        raise KitError(f"bench {bench}: run folder {rundir} contains white space (ngspice 'cd' cannot take it)")
     (rundir / "deck.sp").write_text(deck)
-    env = kit.kit_env()
-    env.setdefault("OMP_NUM_THREADS", "1")
-    import time
+    control = bool(re.search(r"^\.control\b", deck, re.M | re.I))
+    s = _acquire(corner)
     try:
-        with _slot():
-            t0 = time.monotonic()
-            p = subprocess.run([kit.tool("ngspice"), "-b", "deck.sp"], cwd=rundir, env=env,
-                               capture_output=True, text=True, timeout=timeout)
-            dt = time.monotonic() - t0
-    except subprocess.TimeoutExpired:
+        log, dt = s.run(rundir, control, timeout)
+    except TimeoutError:
         raise KitError(f"bench {bench} corner {corner}: ngspice timed out ({rundir})") from None
+    finally:
+        _release(s)
     with _LOCK:
         key = (rundir.parents[2].name if len(rundir.parents) > 2 else "?", corner)
         SPICE_SECONDS[key] = SPICE_SECONDS.get(key, 0.0) + dt
-    log = p.stdout + p.stderr
+        DECKS[key] = DECKS.get(key, 0) + 1
     (rundir / "ngspice.log").write_text(log)
-    bad = re.search(r"(timestep too small|simulation\(s\) aborted|doAnalyses: [^\n]*"
-                    r"|Error: (?!measure)[^\n]*|error on line[^\n]*)", log, re.I)
-    if p.returncode != 0 or bad:
-        why = bad.group(1) if bad else f"exit {p.returncode}"
-        raise KitError(f"bench {bench} corner {corner}: ngspice failed: {why} (log {rundir}/ngspice.log)")
+    bad = _BAD.search(log)
+    if bad:
+        raise KitError(f"bench {bench} corner {corner}: ngspice failed: {bad.group(1)} (log {rundir}/ngspice.log)")
     meas = parse_meas(log)
     missing = [w for w in want if meas.get(w.lower()) is None]
     if missing:
         raise KitError(f"bench {bench} corner {corner}: measurement(s) missing: "
                        f"{', '.join(missing[:6])}{' ...' if len(missing) > 6 else ''} (log {rundir}/ngspice.log)")
     return meas
+
+
+class Loaded:
+    """A circuit loaded once in the corner's session, run many times with `alter`ed sources
+    (bisection probes): each run costs the transient only, not the deck parse and model set-up."""
+
+    def __init__(self, s: Session, rundir: Path, bench: str, corner: str, timeout: float):
+        self.s, self.rundir, self.bench, self.corner, self.timeout = s, rundir, bench, corner, timeout
+        self.log = []
+        self.runs = 0
+
+    def _ex(self, cmds):
+        try:
+            out, dt = self.s.exchange(cmds, self.timeout)
+        except TimeoutError:
+            raise KitError(f"bench {self.bench} corner {self.corner}: ngspice timed out ({self.rundir})") from None
+        key = (self.rundir.parents[2].name if len(self.rundir.parents) > 2 else "?", self.corner)
+        with _LOCK:
+            SPICE_SECONDS[key] = SPICE_SECONDS.get(key, 0.0) + dt
+        self.log.append(out)
+        bad = _BAD.search(out)
+        if bad:
+            self.flush()
+            raise KitError(f"bench {self.bench} corner {self.corner}: ngspice failed: {bad.group(1)} "
+                           f"(log {self.rundir}/ngspice.log)")
+        return out
+
+    def run(self, alters: list[str], meas: list[str], tran: str = "run") -> dict:
+        """alter commands, one transient (the deck's .tran, or a `tran ...` command with its own
+        stop time), then the measurements (control-mode `meas` lines)."""
+        self.runs += 1
+        out = self._ex(list(alters) + [tran] + [m.lstrip(".") for m in meas] + ["destroy all"])
+        return parse_meas(out)
+
+    def flush(self):
+        (self.rundir / "ngspice.log").write_text("".join(self.log))
+
+
+@contextlib.contextmanager
+def loaded(deck: str, rundir: Path, bench: str, corner: str, timeout=1800):
+    """Source `deck` (no .tran run yet) in the corner's session and hold the session for the
+    caller's runs; the circuit is removed afterwards."""
+    rundir = Path(rundir).resolve()
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / "deck.sp").write_text(deck)
+    s = _acquire(corner)
+    try:
+        with s.lock:
+            h = Loaded(s, rundir, bench, corner, timeout)
+            try:
+                h._ex([f"cd {rundir}", "source deck.sp"])
+                yield h
+            finally:
+                if s.alive():
+                    try:
+                        s.exchange(["remcirc", "destroy all", f"cd {s.dir}"], 60)
+                    except TimeoutError:
+                        pass
+                h.flush()
+                with _LOCK:
+                    key = (rundir.parents[2].name if len(rundir.parents) > 2 else "?", corner)
+                    DECKS[key] = DECKS.get(key, 0) + 1
+    finally:
+        _release(s)
+
+
+def cached_point(cell: str, corner: str, net: Netlist, bench: str, keytext: str, work, tag="") -> object:
+    """work(rundir) -> JSON-able result, cached like cached_run (keytext: the loaded deck and every
+    setting of the search)."""
+    key = hashlib.sha256("|".join((SIM_VERSION, cell, corner, net.digest, bench, keytext)).encode()
+                         ).hexdigest()[:16]
+    rundir = paths.BUILD / cell / "sim" / corner / f"{bench}{tag}-{key}"
+    done = rundir / "result.json"
+    if done.is_file():
+        return json.loads(done.read_text())
+    res = work(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    tmp = done.with_suffix(".tmp")
+    tmp.write_text(json.dumps(res))
+    os.replace(tmp, done)
+    return res
 
 
 def cached_run(cell: str, corner: str, net: Netlist, bench: str, deck: str, want=(), tag="") -> dict:
@@ -168,24 +405,19 @@ def max_parallel() -> int:
     return max(1, min(n, int(os.environ.get("UCFG_JOBS", n))))
 
 
-_SEM = None
 _LOCK = threading.Lock()
-SPICE_SECONDS: dict = {}     # (cell, corner) -> ngspice wall seconds (decks run, cache hits excluded)
+SPICE_SECONDS: dict = {}     # (cell, corner) -> ngspice seconds of its decks (cache hits excluded)
+DECKS: dict = {}             # (cell, corner) -> decks run
 
 
-def _slot():
-    global _SEM
-    if _SEM is None:
-        _SEM = threading.BoundedSemaphore(max_parallel())
-    return _SEM
-
-
-def pmap(fn, items):
-    """fn over items in threads; run_deck's semaphore keeps ngspice sessions <= max_parallel(),
-    so nested pmaps (corners > cells > benches) never oversubscribe the cores."""
+def pmap(fn, items, workers=None):
+    """fn over items in threads. ngspice runs go through one session per corner (run_deck), so
+    threads of one corner queue for its session and at most max_parallel() sessions exist: nested
+    pmaps (corners > cells > benches) never oversubscribe the cores. `workers` bounds the threads
+    (liberty: corners at a time, so a corner keeps its session from start to end)."""
     from concurrent.futures import ThreadPoolExecutor
     items = list(items)
-    if len(items) <= 1 or max_parallel() == 1:
+    if len(items) <= 1:
         return [fn(x) for x in items]
-    with ThreadPoolExecutor(len(items)) as ex:
+    with ThreadPoolExecutor(min(len(items), workers or len(items))) as ex:
         return list(ex.map(fn, items))

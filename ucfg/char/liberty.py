@@ -226,10 +226,23 @@ def cell_text(r: dict) -> str:
     return "\n".join(L + ["  }"]) + "\n"
 
 
-def header(corner: str, cnd, g: dict, quick: bool) -> str:
+def _provenance(corner, cnd, g, quick, cells, walls) -> str:
+    ns = lambda xs, k=1e9: ", ".join(f"{x * k:.4g}" for x in xs)
+    return ("/* ucfg-cellport " + (kit.corner(corner).liberty) + f": {len(cells or [])} cells characterized "
+            f"with ngspice on their Magic extractions (parasitic C), corner {corner} "
+            f"({cnd.vdd:g} V, {cnd.temp:g} C), one ngspice session for the corner.\n"
+            + ("   Grid: REDUCED (first and last kit index, --quick), not for sign-off.\n" if quick else
+               "   Grid: the kit's own indices, full: delay/transition/power 7x7 "
+               f"(input slew {ns(g['slew'])} ns x load {ns(g['load'], 1e12)} pF), setup/hold 4x4 and "
+               f"min_pulse_width 4 (slew {ns(g['cslew'])} ns), bisection to {TM.RES * 1e12:g} ps.\n")
+            + (f"   Wall time of this corner: {walls:.0f} s (see reports/lib_timing.md).\n" if walls else "")
+            + "*/\n")
+
+
+def header(corner: str, cnd, g: dict, quick: bool, cells=None, walls=None) -> str:
     base = corner if corner in ("tt", "ss", "ff") else "tt"
     text = kit.stdcell_lib(base).read_text()
-    head = text[text.index("library ("):text.index("  cell (")]
+    head = _provenance(corner, cnd, g, quick, cells, walls) + text[text.index("library ("):text.index("  cell (")]
     old = re.search(r"library \((\w+)\)", head).group(1)
     name = kit.corner(corner).liberty
     head = head.replace(old, name)
@@ -265,11 +278,17 @@ def _timed(c, corner, quick, kind, vdd):
 
 
 def write(corner: str, cells: list[str], out_dir=None, quick=False, kind=None, vdd=None) -> str:
+    """Characterize `cells` at `corner` (all their benches in the corner's one ngspice session) and
+    write the corner's Liberty atomically; the session is closed when the corner is done."""
     t0 = time.time()
-    res = sim.pmap(lambda c: _timed(c, corner, quick, kind, vdd), cells)
+    try:
+        res = sim.pmap(lambda c: _timed(c, corner, quick, kind, vdd), cells)
+    finally:
+        sim.close_sessions(kit.corner(corner).name)
     walls = time.time() - t0
+    WALL[("*", corner)] = walls
     cnd, g = res[0]["cond"], res[0]["grid"]
-    text = header(corner, cnd, g, quick) + "".join(cell_text(r) for r in res) + "}\n"
+    text = header(corner, cnd, g, quick, cells, walls) + "".join(cell_text(r) for r in res) + "}\n"
     out_dir = out_dir or (paths.VIEWS / "lib")
     out_dir.mkdir(parents=True, exist_ok=True)
     dest = out_dir / f"{kit.corner(corner).liberty}.lib"
@@ -300,25 +319,36 @@ def run(args):
     out = Path(args.out) if args.out else None
     # corners in parallel; the ngspice limit (one per two cores, UCFG_JOBS) is enforced in sim.run_deck
     t0 = time.time()
-    sim.pmap(lambda k: write(k, cells, out, args.quick, args.netlist), corners)
+    sim.pmap(lambda k: write(k, cells, out, args.quick, args.netlist), corners, workers=sim.max_parallel())
     if not args.quick and out is None:
         _timing_report(cells, corners, time.time() - t0)
     return 0
 
 
 def _timing_report(cells, corners, total):
+    ncached = sum(1 for c in cells for k in corners if not sim.DECKS.get((c, k)))
     L = ["# `make lib` wall time", "",
-         f"Command: `ucfg lib --corner {','.join(corners)}` ({len(cells)} cells, full kit grids), "
-         f"{sim.max_parallel()} ngspice sessions at a time (UCFG_JOBS), {os.cpu_count()} cores, shared machine. "
-         f"Total wall time {total:.0f} s. Cached decks (same cell, corner, netlist hash and deck) are not rerun; "
-         "a fully cached run takes seconds.", "",
-         "Per cell and corner: wall time of its characterization (it shares the ngspice slots with the other "
-         "cells and corners, so these overlap) and the ngspice seconds of the decks it ran.", "",
-         "| cell | " + " | ".join(f"{c} wall s | {c} ngspice s" for c in corners) + " |",
-         "|---|" + "---:|---:|" * len(corners)]
+         f"Command: `make lib` = `ucfg lib --corner {','.join(corners)}` ({len(cells)} cells, the kit's full "
+         f"grids: 7x7 delay/transition/power, 4x4 setup/hold, 4 min_pulse_width, bisection to {TM.RES * 1e12:g} ps). "
+         f"One ngspice session (one `ngspice -p` process) per corner, {min(len(corners), sim.max_parallel())} "
+         f"corners at a time (UCFG_JOBS={sim.max_parallel()}, at most nproc//2 = {max(1, (os.cpu_count() or 2) // 2)}), "
+         f"{os.cpu_count()} cores, shared machine. Total wall time **{total:.0f} s**.", "",
+         "Inside a corner's session the decks of all its cells run one after the other (the cells' Python "
+         "threads queue for it), so a corner's wall time is the sum of its cells' ngspice times plus the "
+         "Python between runs. Constraint and pulse-width bisections load their one-copy circuit once per "
+         "cell and corner and `alter` the CLK/D sources per probe (no parse or model set-up per probe).", "",
+         "| corner | wall s |", "|---|---:|"]
+    L += [f"| {k} | {WALL.get(('*', k), 0):.0f} |" for k in corners]
+    L += ["", "Per cell and corner: ngspice seconds of its decks and probes in this run (its share of the "
+          "corner's session), and circuits loaded.", "",
+          "| cell | " + " | ".join(f"{c} ngspice s | {c} circuits" for c in corners) + " |",
+          "|---|" + "---:|---:|" * len(corners)]
     for cell in cells:
-        L.append(f"| {cell} | " + " | ".join(f"{WALL.get((cell, c), 0):.0f} | {sim.SPICE_SECONDS.get((cell, c), 0):.0f}"
+        L.append(f"| {cell} | " + " | ".join(f"{sim.SPICE_SECONDS.get((cell, c), 0):.0f} | {sim.DECKS.get((cell, c), 0)}"
                                              for c in corners) + " |")
+    if ncached:
+        L += ["", f"{ncached} cell/corner pairs were fully cached in this run (same cell, corner, netlist hash "
+              "and bench): 0 s above means cached, not free."]
     from ..util import write_atomic
     write_atomic(paths.REPORTS / "lib_timing.md", "\n".join(L) + "\n")
 

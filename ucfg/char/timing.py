@@ -7,7 +7,11 @@ value, and no glitch beyond 10 % of VDD on Q after it switched.
 """
 from __future__ import annotations
 
-from .. import sim
+import contextlib
+import hashlib
+import re
+
+from .. import paths, sim
 from ..kit import KitError
 from . import bench as B
 from .spec import CellSpec, Cond
@@ -179,70 +183,107 @@ def _bracket(kind, dslew, cslew, latch=False):
     return -rd - 1.0e-9, r / 2 + 0.8e-9
 
 
+def _alter(body: str, src: str) -> str:
+    """`alter` command giving source `src` of a one-copy bench body its PWL (a probe's stimulus)."""
+    m = re.search(rf"^{src}\s+\S+\s+\S+\s+PWL\((.*)\)\s*$", body, re.M | re.I)
+    if not m:
+        raise KitError(f"bench body has no PWL source {src}")
+    return f"alter @{src.lower()}[pwl] = [ {m.group(1)} ]"
+
+
+class _Prober:
+    """Every probe of a cell's constraint or pulse-width tables runs on ONE circuit loaded once in
+    the corner's ngspice session (sim.loaded): a one-copy bench whose CLK and D sources are
+    `alter`ed per probe, with its own `tran` stop time and control-mode `meas` lines. The circuit
+    is loaded on the first probe that is not cached; results are cached per table point."""
+
+    def __init__(self, net, spec, cnd, bench, body0, tag):
+        self.net, self.cnd, self.bench, self.tag = net, cnd, bench, tag
+        self.deck = B.deck(f"{bench} {net.cell} (probes alter V0ck/V0d)", net, cnd, [body0], [], 1e-9)
+        self.stack = contextlib.ExitStack()
+        self.h = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.stack.close()
+
+    def run(self, body, meas, tstop):
+        if self.h is None:
+            key = hashlib.sha256(self.deck.encode()).hexdigest()[:12]
+            rundir = paths.BUILD / self.net.cell / "sim" / self.cnd.corner / f"{self.bench}-circuit{self.tag}-{key}"
+            self.h = self.stack.enter_context(sim.loaded(self.deck, rundir, self.bench, self.cnd.corner))
+        return self.h.run([_alter(body, "V0ck"), _alter(body, "V0d")], meas,
+                          tran=f"tran {B.f(2e-12)} {B.f(tstop)} 0 {B.f(20e-12)}")
+
+    def point(self, p, lo, hi, probe, first_ok, ok):
+        """Boundary of one table point to RES: probe(x, ctx) -> (body, meas, tstop) at margin x;
+        first_ok(m) -> ctx judges the far-passing end (or raises); ok(m, ctx) judges a probe."""
+        key = "|".join(map(repr, (self.deck, probe(hi, None), p, lo, hi, RES, PUSHOUT, GLITCH)))
+
+        def work(_rundir):
+            n = [0]
+
+            def test(x, ctx):
+                n[0] += 1
+                return ok(self.run(*probe(x, ctx)), ctx)
+            n[0] += 1
+            ctx = first_ok(self.run(*probe(hi, None)))
+            a, b = lo, hi
+            if test(lo, ctx):          # passes across the whole bracket: report its edge
+                return {"value": lo, "runs": n[0]}
+            while b - a > RES:
+                mid = (a + b) / 2
+                if test(mid, ctx):
+                    b = mid
+                else:
+                    a = mid
+            return {"value": b, "runs": n[0]}
+        return sim.cached_point(self.net.cell, self.cnd.corner, self.net, self.bench, key, work, self.tag)["value"]
+
+
 def constraints(net, spec, cnd, kinds, slews, tag="") -> dict:
-    """{kind: {(dslew, cslew): value}} by parallel bisection: every table point's probe shares a deck."""
+    """{kind: {(dslew, cslew): value}} by bisection to RES per table point, every probe on one
+    circuit loaded once in the corner's session (_Prober); points run one after the other."""
     pts = [(k, ds, cs) for k in kinds for ds in slews for cs in slews]
     latch = spec.kind == "latch"
-    lo = {p: _bracket(*p, latch)[0] for p in pts}
-    hi = {p: _bracket(*p, latch)[1] for p in pts}
-    ref = {}
+    copy = _latch_copy if latch else _constraint_copy
+    v = cnd.vdd
+    progress(net.cell, cnd, "setup/hold", f"{len(pts)} points, bisection to {RES * 1e12:g} ps")
+    body0 = copy(0, net, spec, cnd, *pts[0], _bracket(*pts[0], latch)[1], None)[0]
+    done = {}
+    with _Prober(net, spec, cnd, "constraint", body0, tag) as pr:
+        for p in pts:
+            lo, hi = _bracket(*p, latch)
+            want = KINDS[p[0]][0]
 
-    copy = _latch_copy if spec.kind == "latch" else _constraint_copy
+            def probe(x, ref, p=p):
+                body, meas, _, te = copy(0, net, spec, cnd, p[0], p[1], p[2], x, ref)
+                return body, meas, te + 0.06e-9
 
-    def run(probes, it):
-        body, meas, info = [], [], []
-        tend = 0
-        for i, (p, x) in enumerate(probes):
-            b, ms, want, te = copy(i, net, spec, cnd, p[0], p[1], p[2], x, ref.get(p))
-            body.append(b)
-            meas += ms
-            info.append(want)
-            tend = max(tend, te)
-        deck = B.deck(f"constraints {net.cell} iteration {it}", net, cnd, body, meas, tend + 0.06e-9)
-        progress(net.cell, cnd, "setup/hold", f"iteration {it}, {len(probes)} probes")
-        m = sim.cached_run(net.cell, cnd.corner, net, "constraint", deck, (), tag)
-        return m, info
-
-    # first deck: the far-passing end gives the settled clock-to-Q, the far-failing end must fail
-    probes = [(p, hi[p]) for p in pts] + [(p, lo[p]) for p in pts]
-    m, info = run(probes, 0)
-    n = len(pts)
-    for i, p in enumerate(pts):
-        if m.get(f"dl{i}") is None or not _judge(m, i, info[i], cnd.vdd, None):
-            raise KitError(f"bench {p[0]} corner {cnd.corner}: {net.cell} fails even at margin "
-                           f"{hi[p] * 1e12:.0f} ps (slews {p[1]:.3g}/{p[2]:.3g} s)")
-        ref[p] = m[f"dl{i}"]
-    for i, p in enumerate(pts):
-        if _judge(m, n + i, info[n + i], cnd.vdd, ref[p]):
-            hi[p] = lo[p]          # passes across the whole bracket: report its edge
-    it = 1
-    while any(hi[p] - lo[p] > RES for p in pts):
-        act = [p for p in pts if hi[p] - lo[p] > RES]
-        mids = [(p, (lo[p] + hi[p]) / 2) for p in act]
-        m, info = run(mids, it)
-        for i, (p, x) in enumerate(mids):
-            if _judge(m, i, info[i], cnd.vdd, ref[p]):
-                hi[p] = x
-            else:
-                lo[p] = x
-        it += 1
+            def first_ok(m, p=p, hi=hi, want=want):
+                if m.get("dl0") is None or not _judge(m, 0, want, v, None):
+                    raise KitError(f"bench {p[0]} corner {cnd.corner}: {net.cell} fails even at margin "
+                                   f"{hi * 1e12:.0f} ps (slews {p[1]:.3g}/{p[2]:.3g} s)")
+                return m["dl0"]
+            done[p] = pr.point(p, lo, hi, probe, first_ok, lambda m, ref, want=want: _judge(m, 0, want, v, ref))
     out = {k: {} for k in kinds}
-    for p in pts:
-        out[p[0]][(p[1], p[2])] = hi[p]
+    for p, x in done.items():
+        out[p[0]][(p[1], p[2])] = x
     return out
 
 
 # ---------------------------------------------------------------- minimum pulse width
 def min_pulse(net, spec, cnd, slews, tag="") -> dict:
     """{'high'|'low': {slew: width}}: narrowest 50-50 clock pulse after which Q still captures
-    (both data values; a pulse is never narrower than its own full ramp, as in the kit's tables)."""
+    (both data values; a pulse is never narrower than its own full ramp, as in the kit's tables).
+    Bisection per point on one loaded circuit (_Prober)."""
     v = cnd.vdd
     phases = ("high",) if spec.kind == "latch" else ("high", "low")   # a latch: EN high width only
     pts = [(ph, s, val) for ph in phases for s in slews for val in (0, 1)]
-    lo = {p: p[1] * B.RAMP + 1e-13 for p in pts}
-    hi = {p: p[1] * B.RAMP + 1.5e-9 for p in pts}
 
-    def copy(i, p, x):
+    def copy(p, x):
         ph, s, val = p
         r = s * B.RAMP
         half = r + 2.5e-9
@@ -255,43 +296,25 @@ def min_pulse(net, spec, cnd, slews, tag="") -> dict:
         else:                  # the low phase before the tested edge is x wide
             clk.edge(e1 - x, 0, s).edge(e1, v, s)
         tend = e1 + half + r
-        b = B.ff_copy(i, net, spec, cnd, clk, d, CLOAD, f"mpw {ph} slew {s:.3g} x {x:.4g}")
-        return b, [B.m_find(f"qe{i}", f"q{i}", tend)], tend
+        b = B.ff_copy(0, net, spec, cnd, clk, d, CLOAD, f"mpw {ph} slew {s:.3g}")
+        return b, [B.m_find("qe0", "q0", tend)], tend + 1e-11
 
-    def run(probes, it):
-        body, meas, tend = [], [], 0
-        for i, (p, x) in enumerate(probes):
-            b, ms, te = copy(i, p, x)
-            body.append(b)
-            meas += ms
-            tend = max(tend, te)
-        deck = B.deck(f"min pulse width {net.cell} iteration {it}", net, cnd, body, meas, tend + 1e-11)
-        progress(net.cell, cnd, "min_pulse_width", f"iteration {it}, {len(probes)} probes")
-        return sim.cached_run(net.cell, cnd.corner, net, "mpw", deck,
-                              [f"qe{i}" for i in range(len(probes))], tag)
+    progress(net.cell, cnd, "min_pulse_width", f"{len(pts)} points, bisection to {RES * 1e12:g} ps")
+    done = {}
+    with _Prober(net, spec, cnd, "mpw", copy(pts[0], 1e-9)[0], tag) as pr:
+        for p in pts:
+            lo, hi = p[1] * B.RAMP + 1e-13, p[1] * B.RAMP + 1.5e-9
+            good = lambda m, p=p: m.get("qe0") is not None and abs(m["qe0"] - p[2] * v) < 0.5 * v
 
-    ok = lambda m, i, p: abs(m[f"qe{i}"] - p[2] * v) < 0.5 * v
-    probes = [(p, hi[p]) for p in pts] + [(p, lo[p]) for p in pts]
-    m = run(probes, 0)
-    n = len(pts)
-    for i, p in enumerate(pts):
-        if not ok(m, i, p):
-            raise KitError(f"bench mpw corner {cnd.corner}: {net.cell} fails with a {hi[p]*1e12:.0f} ps pulse")
-        if ok(m, n + i, p):
-            hi[p] = lo[p]
-    it = 1
-    while any(hi[p] - lo[p] > RES for p in pts):
-        mids = [(p, (lo[p] + hi[p]) / 2) for p in pts if hi[p] - lo[p] > RES]
-        m = run(mids, it)
-        for i, (p, x) in enumerate(mids):
-            if ok(m, i, p):
-                hi[p] = x
-            else:
-                lo[p] = x
-        it += 1
+            def first_ok(m, good=good, hi=hi):
+                if not good(m):
+                    raise KitError(f"bench mpw corner {cnd.corner}: {net.cell} fails with a {hi * 1e12:.0f} ps pulse")
+                return None
+            done[p] = pr.point(p, lo, hi, lambda x, ctx, p=p: copy(p, x), first_ok,
+                               lambda m, ctx, good=good: good(m))
     out = {ph: {} for ph in phases}
-    for (ph, s, val) in pts:
-        out[ph][s] = max(out[ph].get(s, 0), hi[(ph, s, val)])
+    for (ph, s, val), x in done.items():
+        out[ph][s] = max(out[ph].get(s, 0), x)
     return out
 
 
