@@ -20,47 +20,63 @@ Code: `ucfg/sim.py` (ngspice runner, netlist provider, cache), `ucfg/char/` (ben
   deck subtracted. Internal power (Liberty): supply energy minus C*V^2 on the rising output.
 - Cache: `build/CELL/sim/CORNER/<bench>-<sha(version, cell, corner, netlist hash, bench, deck)>/meas.json`.
 
-## Trust check: kit sg13g2_dfrbp_1 schematic vs kit Liberty, tt 1.2 V 25 C
-Same clock-to-Q bench (`ucfg/char/timing.py::clk_q`), kit netlist from libs.ref/sg13g2_stdcell/spice, RESET_B high,
-Q_N unloaded. Test: `tests/test_char_kit.py` (5 ps at the first table point; not widened, it FAILS).
+## Trust check: kit sg13g2_dfrbp_1 schematic vs extracted layout vs kit Liberty, tt 1.2 V 25 C
+Same clock-to-Q bench (`ucfg/char/timing.py::clk_q`), RESET_B high, Q_N unloaded, ideal 18.6 ps ramp, 50 %-50 %.
+Three netlists of the same kit cell:
+- **schematic**: libs.ref/sg13g2_stdcell/spice (`sim.dut_netlist(cell)`, kind `kit`);
+- **extracted**: the kit's own layout (libs.ref/sg13g2_stdcell/gds, read in place by Magic, never copied into
+  the repository) extracted with parasitic C exactly as our cells are (`ucfg/pex.py`: `port makeall`,
+  `extract all`, `ext2spice cthresh 0`), into `build/kitpex/sg13g2_dfrbp_1/` (`sim.kit_pex`,
+  `sim.dut_netlist(cell, "pex")`, kind `kitpex`): 34 devices (= schematic), 99 C elements, 16.6 fF in all;
+- **kit Liberty** (sg13g2_stdcell_typ_1p20V_25C.lib, cell_rise/cell_fall first row).
 
-What was checked (experiment script: the bench copies with one change each, same deck, same session):
+Test: `tests/test_char_kit.py` now compares the **extracted** kit cell with the kit Liberty at (18.6 ps, 1 fF),
+tolerance 5 ps (not widened), and prints the schematic figure beside it. **It fails** (see below).
 
-| item | kit Liberty says | our bench | effect at (18.6 ps, 1 fF) |
-|---|---|---|---|
-| slew definition | slew_lower/upper 20/80, slew_derate_from_library 1 | ramp 0-100 % = slew/0.6 (31 ps); measured 20-80 % of the CLK source = 18.6 ps | correct; a 0-100 % = 18.6 ps ramp would be 3.7 ps *faster* still |
-| delay thresholds | input/output 50 % | 50 %-50 % | correct |
-| load | index_2 = total output net capacitance on Q | 1 fF on Q, Q_N open | 1 fF on Q_N too: 2.1 ps *faster* (not slower) |
-| input edge | ideal ramp (usual for the kit's flow) | ideal ramp | through sg13g2_buf_4 (19.5 ps at the pin): +4.5 ps rise/fall, a constant offset at every load; not adopted (not the Liberty's definition of an 18.6 ps slew) |
-| CLK vs D order | D settled long before the edge | D changes a quarter period after the falling CLK edge, > 1 ns before the tested edge | no effect |
-| output transition (20-80 %) | 20.1 / 15.9 ps at 1 fF; 103.3 / 79.0 at 23.4 fF; 1215 / 907 at 300 fF | 21.1 / 17.4; 103.0 / 78.5; 1207 / 898 | agree within 1-2 ps: the output stage and the load are the same |
-
-Whole first row (slew 18.6 ps), ours (ideal ramp) vs kit Liberty, ps:
+First row (input slew 18.6 ps), ps:
 
 | load fF | 1 | 23.4 | 39 | 64.8 | 108 | 180 | 300 |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| rise ours | 180.9 | 247.1 | 290.3 | 361.5 | 480.4 | 678.6 | 1008.8 |
-| rise kit | 189.9 | 248.6 | 291.6 | 363.0 | 482.5 | 681.9 | 1013.8 |
-| fall ours | 160.8 | 216.1 | 250.5 | 307.2 | 401.9 | 559.7 | 822.6 |
-| fall kit | 172.3 | 223.7 | 258.3 | 315.4 | 410.8 | 569.7 | 835.0 |
+| rise schematic | 180.2 | 246.5 | 289.7 | 360.7 | 479.6 | 677.8 | 1008.0 |
+| rise extracted (Magic C) | 205.0 | 271.9 | 315.2 | 386.3 | 505.3 | 703.4 | 1033.6 |
+| rise kit Liberty | 189.9 | 248.6 | 291.6 | 363.0 | 482.5 | 681.9 | 1013.8 |
+| fall schematic | 161.6 | 217.0 | 251.4 | 308.0 | 402.7 | 560.5 | 823.3 |
+| fall extracted (Magic C) | 198.6 | 255.3 | 289.7 | 346.4 | 441.1 | 598.8 | 861.7 |
+| fall kit Liberty | 172.3 | 223.7 | 258.3 | 315.4 | 410.8 | 569.7 | 835.0 |
 
-**Result (open, reported, tolerance not widened):** after checking every bench item above, nothing in the
-bench is wrong, and the kit schematic stays 9.0 ps (rise) / 11.5 ps (fall) faster than the kit Liberty at
-(18.6 ps, 1 fF). The difference is not a bench artifact:
-- Fall: a near-constant offset of 8-12 ps at every load while the output transitions agree within
-  1-2 ps: extra delay *inside* the cell (clkpos/clkneg, net5 -> net1 path), not at the output. That is what
-  wiring capacitance of a post-layout netlist does; the kit Liberty was very likely characterized on an
-  extracted netlist (or an older model card), which the schematic netlist in libs.ref cannot reproduce.
-- Rise: 1.3-3 ps at 23.4-180 fF (within "a few ps") but 9 ps at 1 fF: the Liberty's 1->23.4 fF step
-  (58.7 ps) is smaller than ours (66.2 ps) although the rise transitions agree, so only the Liberty's 1 fF
-  entry is off the pattern.
-- A real, buffer-driven CLK edge adds 4.5 ps (buf_4) to 8.5 ps (buf_1, 23 ps slew) and would hide most of
-  the 1 fF gap, but it is not what an 18.6 ps ideal-ramp slew means and it would over-shoot at larger loads
-  (251.7 vs 248.6 ps at 23.4 fF), so it is not used.
-Consequence for our Liberty: our numbers come from our extracted netlists with the same bench; against the
-kit's Liberty, a kit flop appears ~10 ps slower than the kit schematic would be, so comparisons of our cells
-with kit cells are done with both netlists through the same bench (`ucfg compare`), never against the kit
-Liberty.
+At the test point: schematic -9.7 ps (rise) / -10.7 ps (fall) against the Liberty, extracted **+15.1 ps / +26.3 ps**.
+Neither reference reproduces the kit Liberty within 5 ps; the Liberty lies between them, at every load
+(the extracted netlist is a near-constant 20-26 ps (rise) / 27-38 ps (fall) above the Liberty from 23.4 fF up,
+the schematic 1-12 ps below).
+
+What the extraction adds (experiment, same bench, first two loads, rise/fall ps at 1 fF and 23.4 fF):
+
+| netlist | 1 fF | 23.4 fF |
+|---|---|---|
+| extracted devices only (Magic's AS/AD/PS/PD, every C removed) | 177.8 / 160.8 | 244.1 / 216.3 |
+| extracted, C to VDD/VSS only (node-to-node coupling C removed) | 191.2 / 172.6 | 257.4 / 228.1 |
+| extracted, every C halved | 192.0 / 180.1 | 258.5 / 236.2 |
+| extracted, all C (our flow) | 205.0 / 198.6 | 271.9 / 255.3 |
+| kit Liberty | 189.9 / 172.3 | 248.6 / 223.7 |
+
+So the devices as drawn give the schematic's delay (the layout's diffusion areas are not the cause), and
+the whole difference is Magic's parasitic C. Magic reports large node-to-node capacitors that sit on
+transistor terminals inside the cell (e.g. 0.76 fF between a_298_337# and a_38_114#, 0.37 fF
+a_324_432#-a_741_93#); the PSP model already carries gate overlap/fringe capacitance, so Magic's C on
+those device-adjacent nodes probably partly double-counts what the model has, and the kit's own
+characterization evidently used a different extraction (tool, rule deck or C threshold) than Magic with
+the kit's magicrc. No variant of our flow was tuned to hit the Liberty (that would be fitting, not a check).
+
+**Result (open, test left failing, tolerance not widened):** the characterizer's bench gives the schematic's
+numbers on the schematic and the extraction's on the extraction; the kit Liberty matches neither within
+5 ps (-10/-11 ps schematic, +15/+26 ps Magic-extracted at the first point). The reference the kit Liberty was
+made from is not reproducible from what the kit ships. Consequence: our cells and kit cells are compared
+through the same bench and the same kind of netlist (`ucfg compare`), never against the kit Liberty; our
+Liberty (Magic C) is, like the extracted kit flop, pessimistic by ~15-26 ps against the kit Liberty's flops.
+
+Bench items checked earlier (unchanged): slew definition (20-80 %, ramp 0-100 % = slew/0.6), 50 % thresholds,
+load on Q only (1 fF on Q_N as well is 2.1 ps *faster*), ideal vs buffer-driven CLK (+4.5 ps with sg13g2_buf_4;
+not the Liberty's definition of a slew), D settled > 1 ns before the edge, output transitions agree within 1-2 ps.
 
 ## Wall time (this machine, UCFG_JOBS=2)
 - clk->Q 7x7 table: 11 s per cell and corner; quick Liberty (2x2 grids, all groups): 148 s per cell and corner (schematic).
