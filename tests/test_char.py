@@ -167,3 +167,30 @@ def test_latch_setup_hold_short():
     assert r["clk_q"]["rise"] > 0 and r["clk_q"]["fall"] > 0
     # setup + hold is the window the latch must see D stable around EN falling: positive
     assert r["setup_rise"] + r["hold_fall"] > 0 and r["setup_fall"] + r["hold_rise"] > 0
+
+
+def test_one_ngspice_session_per_corner(monkeypatch, tmp_path):
+    """Decks of one corner run in one ngspice process (sourced one after the other), and a loaded
+    circuit can be re-run with altered sources in that same process."""
+    sim.close_sessions()
+    made = []
+    orig = sim.Session.__init__
+
+    def counting(self, corner):
+        made.append(corner)
+        orig(self, corner)
+    monkeypatch.setattr(sim.Session, "__init__", counting)
+    net, sp, cnd = sim.dut_netlist(CELL), spec(CELL), cond("tt")
+    pids = []
+    for k, margin in enumerate((300e-12, 150e-12)):
+        b, m, _, te = TM._constraint_copy(0, net, sp, cnd, "setup_rise", SLEW, SLEW, margin, None)
+        sim.run_deck(B.deck(f"session {k}", net, cnd, [b], m, te), tmp_path / f"d{k}", "session", "tt", ["dl0"])
+        pids.append(sim._SESSIONS["tt"].proc.pid)
+    b, m, _, te = TM._constraint_copy(0, net, sp, cnd, "setup_rise", SLEW, SLEW, 300e-12, None)
+    with sim.loaded(B.deck("loaded", net, cnd, [b], [], te), tmp_path / "l", "session", "tt") as h:
+        r1 = h.run([TM._alter(b, "V0d")], m, tran=f"tran 2p {te + 0.06e-9:.6g} 0 20p")
+        b2 = TM._constraint_copy(0, net, sp, cnd, "setup_rise", SLEW, SLEW, -300e-12, None)[0]
+        r2 = h.run([TM._alter(b2, "V0d")], m, tran=f"tran 2p {te + 0.06e-9:.6g} 0 20p")
+        pids.append(h.s.proc.pid)
+    assert made == ["tt"] and len(set(pids)) == 1
+    assert r1["qe0"] > 0.9 * cnd.vdd and r2["qe0"] < 0.1 * cnd.vdd   # D after the edge: not captured
