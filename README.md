@@ -45,6 +45,15 @@ kit's DRC/LVS scripts) are unchanged since its last clean build is not signed of
 (`build/CELL/signoff.json`). A failing cell is reported and the rest still build; the exit code
 is 1 if any failed.
 
+`make lib` (`ucfg lib --corner tt,ss,ff`) characterizes every built cell on its extraction and writes
+`views/lib/ucfg_typ_1p20V_25C.lib`, `ucfg_slow_1p08V_125C.lib` and `ucfg_fast_1p32V_m40C.lib` (the kit's
+units, templates and index values; no partial file on error). Each corner runs in one ngspice session
+(one `ngspice -p` process that sources the corner's decks one after the other; setup/hold and pulse-width
+bisections re-run one loaded circuit with `alter`ed sources), the corners in parallel, at most nproc//2
+sessions (`LIB_JOBS`, default 3). Wall time per cell and corner: `reports/lib_timing.md`. Other
+characterizer commands: `ucfg char`, `ucfg setup-drift`, `ucfg energy`, `ucfg compare` (method and the
+trust check against the kit: `reports/characterizer.md`).
+
 `ucfg datasheet CELL` writes `build/CELL/CELL_datasheet.pdf` (layout, pins, function, area,
 tt/ss/ff tables from `views/lib/*.lib`, kit neighbour, waveform from the extracted netlist) and
 `views/datasheet/CELL.md` (the same tables). `python -m ucfg.verilog` regenerates the Verilog
