@@ -5,20 +5,34 @@ Code: `ucfg/sim.py` (ngspice runner, netlist provider, cache), `ucfg/char/` (ben
 (`char`, `setup-drift`, `energy`, `compare`, `lib`).
 
 ## Method
-- ngspice-45, kit `.spiceinit` copied beside each deck, `PDK=ihp-sg13g2`, `.lib cornerMOSlv.lib mos_<corner>`,
-  `.option method=gear reltol=1e-4`, `.tran 2p T 0 20p` (the bounded step avoids a "timestep too small" at
-  the end of long quiet stretches with the PSP models, and is faster).
-- One deck holds many independent copies of the cell (one per table point or bisection probe), each with
-  its own ideal sources and VDD source; clock-to-Q runs one deck per clock slew.
+- ngspice-45, **one ngspice session per corner** (`ucfg/sim.py::Session`: one `ngspice -p` process started in a
+  folder with the kit's `.spiceinit`, `PDK=ihp-sg13g2`; each deck is written to its own folder under
+  `build/CELL/sim/CORNER/` and run there by `cd`, `source deck.sp`, `run`, `remcirc`, `destroy all`; its output up
+  to a marker is its `ngspice.log`). At most nproc//2 sessions exist (UCFG_JOBS may lower it); threads of one
+  corner queue for its session. Start-up (kit OSDI models, ~1.3 s) is paid once per corner, not per deck.
+  `.lib cornerMOSlv.lib mos_<corner>`, `.option method=gear reltol=1e-4`, `.tran 2p T 0 20p`.
+- Clock-to-Q, energy, passive power and combinational arcs: one deck holds many independent copies of the cell
+  (one per table point), each with its own ideal sources and VDD source; clock-to-Q runs one deck per clock slew.
+- Setup/hold and min pulse width: **one circuit per cell and corner** (a single copy) is loaded once in the
+  session; every bisection probe of every table point `alter`s its CLK and D PWL sources, runs `tran` with its
+  own stop time and issues control-mode `meas` lines (`timing.py::_Prober`). A probe costs 0.1-0.5 s (the
+  transient only) instead of a deck parse and model set-up. Measured: s2cff_1 at tt, 64 setup/hold points,
+  1.7 s per point; the full tt Liberty of ucf_s2cff_1 in 227 s (was > 30 min with 64-copy decks per bisection
+  step, whose shared time step made every copy as slow as the busiest one). Each point's result is cached
+  (`result.json`, key: loaded deck, point's stimulus, bracket, RES, criteria). Single-copy results differ
+  from the former 64-copy decks by up to 2.7 ps (the kit dfrbp_1 setup 117.3 ps vs 119.6/118.8 ps; a lone
+  copy gets its own time steps); a probe on a loaded circuit equals a separately sourced deck of that probe
+  (checked at +-1 ps around s2cff_1 setup_fall and hold_fall and kit dfrbp_1 setup).
 - Input slew = 20-80 % time of a linear ramp (ramp 0-100 % = slew/0.6); delays 50 %-50 %; transitions 20-80 %
   (the kit Liberty's thresholds). Table indices are the kit Liberty's own (`TIMING_DELAY_7x7ds1`, `CONSTRAINT_4x4`, ...).
-- Setup/hold: parallel bisection to 1 ps, Q switches on the tested edge; pass = Q reaches the right value,
+- Setup/hold: bisection to 1 ps, Q switches on the tested edge; pass = Q reaches the right value,
   clk->Q <= 1.10 x settled, Q within 10 % of VDD after switching. These numbers go into the Liberty.
 - `setup-drift`: thesis 4.2 method (see `ucfg/char/drift.py` docstring); four copies offset by one step give
   one-step resolution per direction.
 - Energy: thesis 4.4; CLK and D through `sg13g2_buf_1` on their own supplies, the buffers alone in the same
   deck subtracted. Internal power (Liberty): supply energy minus C*V^2 on the rising output.
-- Cache: `build/CELL/sim/CORNER/<bench>-<sha(version, cell, corner, netlist hash, bench, deck)>/meas.json`.
+- Cache: `build/CELL/sim/CORNER/<bench>-<sha(version, cell, corner, netlist hash, bench, deck)>/meas.json`
+  (bisection points: `result.json`).
 
 ## Trust check: kit sg13g2_dfrbp_1 schematic vs extracted layout vs kit Liberty, tt 1.2 V 25 C
 Same clock-to-Q bench (`ucfg/char/timing.py::clk_q`), RESET_B high, Q_N unloaded, ideal 18.6 ps ramp, 50 %-50 %.
@@ -84,11 +98,11 @@ not the Liberty's definition of a slew), D settled > 1 ns before the edge, outpu
 - Full-grid `make lib` for three corners: not yet benchmarked (see open problems in the final notes).
 
 ## Energy oddity: clock-only energy above the alpha-0.1 energy (explained, not a bug)
-`ucfg compare ucf_s2cff_1 sg13g2_dfrbp_1` (tt, pex, this run): clock-only with D=0 is 24.04 fJ, with D=1 9.44 fJ,
-while alpha 0.1 is 19.05 fJ. The S2CFF's clock energy depends on the stored value: with Q=0 (net1=1)
+`ucfg compare ucf_s2cff_1 sg13g2_dfrbp_1` (tt, pex after the M1/M2 = 0.42 resize): clock-only with D=0 is 22.93 fJ,
+with D=1 9.47 fJ, while alpha 0.1 is 18.49 fJ. The S2CFF's clock energy depends on the stored value: with Q=0 (net1=1)
 net2 = !(CLK & net1) toggles every cycle (4 gates plus wiring), with Q=1 it stays high. The alpha-0.1 pattern
 (20 cycles, D changes in 2 of them) stores 1 for half the window, so its clock part is about the *mean* of the
-two clock-only cases (16.7 fJ) plus the data toggles (+2.3 fJ) = 19.05 fJ. The right ordering is
+two clock-only cases (16.2 fJ) plus the data toggles (+2.3 fJ) = 18.49 fJ. The right ordering is
 alpha 0.1 > mean(clock-only D=0, D=1), which `tests/test_char.py::test_energy_ordering` now checks. For a
-configuration memory the stored-0 case (24.0 fJ per bit per cycle) is the worst case to quote; the kit
+configuration memory the stored-0 case (22.9 fJ per bit per cycle) is the worst case to quote; the kit
 dfrbp_1 costs 25.5 fJ in both states.
