@@ -32,14 +32,14 @@ def _area(cell):
     return LB.area(cell)
 
 
-def _seq(cell, corner, kind):
+def _seq(cell, corner, kind, per_bit=False):
     sp = spec(cell)
     net = sim.dut_netlist(cell, kind)
     c = char(cell, corner=corner, slew=SLEW, load=LOAD, kind=kind)
     e = energy(cell, corner=corner, kind=kind)
     pas = E.passive(net, sp, cond(corner), [SLEW])[SLEW]
     b = sp.bits
-    pb = " per bit" if b > 1 else ""
+    pb = " per bit" if b > 1 or per_bit else ""
     row = {"area um2" + pb: _area(cell) / b, "CLK pin cap fF" + pb: (pas["c_clk_rise"] + pas["c_clk_fall"]) / 2 * 1e15 / b,
            "clk->Q rise ps": c["clk_q"]["rise"] * 1e12, "clk->Q fall ps": c["clk_q"]["fall"] * 1e12}
     if sp.kind == "latch":
@@ -80,9 +80,9 @@ def _comb(cell, corner, kind):
     return row
 
 
-def measure(cell, corner="tt", kind=None) -> dict:
+def measure(cell, corner="tt", kind=None, per_bit=False) -> dict:
     sp = spec(cell)
-    row = _comb(cell, corner, kind) if sp.kind == "comb" else _seq(cell, corner, kind)
+    row = _comb(cell, corner, kind) if sp.kind == "comb" else _seq(cell, corner, kind, per_bit)
     return {"row": row, "netlist": "kit" if sim.is_kit_cell(cell) else sim.dut_netlist(cell, kind).kind}
 
 
@@ -90,8 +90,11 @@ def compare(cell, kitcells, corner="tt", kind=None) -> dict:
     if isinstance(kitcells, str):
         kitcells = [kitcells]
     cells = [cell, *kitcells]
-    res = sim.pmap(lambda c: measure(c, corner, kind if c == cell else None), cells)
-    return {"ours": res[0], "kits": res[1:], "cell": cell, "kitcells": list(kitcells), "corner": corner}
+    # a multi-bit cell (the chain) is compared per bit: every column then says "per bit"
+    per_bit = any(spec(c).bits > 1 for c in cells)
+    res = sim.pmap(lambda c: measure(c, corner, kind if c == cell else None, per_bit), cells)
+    return {"ours": res[0], "kits": res[1:], "cell": cell, "kitcells": list(kitcells), "corner": corner,
+            "per_bit": per_bit}
 
 
 def _fmt(x):
@@ -112,6 +115,11 @@ def table(r) -> str:
             ratio = av / bv if av is not None and bv else None
             cells += [_fmt(bv), _fmt(ratio)]
         L.append(f"| {key} | " + " | ".join(cells) + " |")
+    if r.get("per_bit"):
+        k = "E clock-only D=0 total fJ per bit"
+        L.insert(0, f"**Headline: clock-only energy per bit (cell supply + CLK pin, D=0, 100 MHz):** "
+                 + ", ".join(f"{n} {_fmt(x['row'].get(k))} fJ" for n, x in
+                             [(r['cell'], r['ours'])] + list(zip(r['kitcells'], r['kits']))) + "\n")
     L.append("")
     L.append("Input slew 18.6 ps (20-80 %, ideal ramp), load 1 fF, delays 50 %-50 %; flop/latch energy at "
              "100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output "
