@@ -14,11 +14,7 @@ MACRO ucf_s2cff_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.245 1.495 4.455 1.535 ;
-        RECT 4.245 1.535 6.75 1.745 ;
-        RECT 4.245 1.745 4.455 1.785 ;
-        RECT 6.54 1.495 6.75 1.535 ;
-        RECT 6.54 1.745 6.75 1.785 ;
+        RECT 6.285 1.015 6.75 1.305 ;
     END
   END CLK
   PIN D
@@ -26,7 +22,9 @@ MACRO ucf_s2cff_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.42 1.015 0.63 2.745 ;
+        RECT 0.42 1.015 0.63 1.055 ;
+        RECT 0.42 1.055 0.885 1.265 ;
+        RECT 0.42 1.265 0.63 2.265 ;
     END
   END D
   PIN Q
@@ -34,13 +32,10 @@ MACRO ucf_s2cff_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 10.34 0.55 11.085 0.755 ;
-        RECT 10.34 0.755 10.6 0.83 ;
-        RECT 10.34 2.73 10.6 3.23 ;
-        RECT 10.365 0.545 11.085 0.55 ;
-        RECT 10.365 2.015 11.085 2.225 ;
-        RECT 10.365 2.225 10.575 2.73 ;
-        RECT 10.875 0.755 11.085 2.015 ;
+        RECT 10.11 2.495 10.6 2.705 ;
+        RECT 10.34 2.25 10.6 2.495 ;
+        RECT 10.34 2.705 10.6 3.23 ;
+        RECT 10.365 1.975 10.575 2.25 ;
     END
   END Q
   PIN VDD
@@ -56,7 +51,7 @@ MACRO ucf_s2cff_1
         RECT 5.24 2.73 5.5 3.56 ;
         RECT 7.28 2.95 7.54 3.56 ;
         RECT 9.83 2.95 10.09 3.56 ;
-        RECT 10.85 2.73 11.11 3.56 ;
+        RECT 10.85 2.25 11.11 3.56 ;
     END
   END VDD
   PIN VSS
@@ -71,131 +66,180 @@ MACRO ucf_s2cff_1
         RECT 5.24 0.22 5.5 0.83 ;
         RECT 7.28 0.22 7.54 0.83 ;
         RECT 9.83 0.22 10.09 0.83 ;
+        RECT 10.85 0.22 11.11 1.15 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
         RECT 0.14 0.465 0.4 0.83 ;
-        RECT 0.93 1.015 1.14 1.535 ;
-        RECT 0.93 1.535 2.925 1.745 ;
-        RECT 0.93 1.745 1.14 2.265 ;
-        RECT 1.16 2.95 1.42 3.23 ;
+        RECT 0.675 2.455 0.885 2.495 ;
+        RECT 0.675 2.495 1.14 2.745 ;
+        RECT 0.93 2.745 1.14 2.95 ;
+        RECT 0.93 2.95 1.42 3.185 ;
+        RECT 1.16 3.185 1.42 3.23 ;
         RECT 1.185 0.505 1.395 0.545 ;
         RECT 1.185 0.545 1.905 0.55 ;
         RECT 1.185 0.55 1.93 0.755 ;
         RECT 1.185 0.755 1.395 0.795 ;
-        RECT 1.185 2.495 2.16 2.705 ;
-        RECT 1.185 2.705 1.395 2.95 ;
-        RECT 1.44 1.015 1.905 1.305 ;
-        RECT 1.44 1.975 1.65 2.015 ;
-        RECT 1.44 2.015 2.16 2.225 ;
-        RECT 1.44 2.225 1.65 2.265 ;
+        RECT 1.185 1.055 1.65 1.305 ;
+        RECT 1.185 1.305 1.395 2.265 ;
+        RECT 1.44 1.015 1.65 1.055 ;
+        RECT 1.44 2.455 1.905 2.705 ;
+        RECT 1.44 2.705 1.65 2.745 ;
         RECT 1.67 0.755 1.93 0.83 ;
-        RECT 1.695 2.455 2.16 2.495 ;
-        RECT 1.695 2.705 2.16 2.745 ;
-        RECT 1.95 1.975 2.16 2.015 ;
-        RECT 1.95 2.225 2.16 2.265 ;
+        RECT 1.695 2.015 2.16 2.225 ;
+        RECT 1.695 2.225 1.905 2.455 ;
+        RECT 1.95 1.495 2.16 1.535 ;
+        RECT 1.95 1.535 3.435 1.745 ;
+        RECT 1.95 1.745 2.16 2.015 ;
         RECT 2.18 0.55 2.925 0.755 ;
         RECT 2.18 0.755 2.44 0.83 ;
-        RECT 2.18 2.95 2.67 3.185 ;
+        RECT 2.18 2.95 2.44 2.975 ;
+        RECT 2.18 2.975 2.925 3.185 ;
         RECT 2.18 3.185 2.44 3.23 ;
         RECT 2.205 0.545 2.925 0.55 ;
-        RECT 2.46 1.015 2.67 1.055 ;
-        RECT 2.46 1.055 3.435 1.265 ;
-        RECT 2.46 1.265 2.67 1.305 ;
-        RECT 2.46 1.495 2.925 1.535 ;
-        RECT 2.46 1.745 2.925 1.785 ;
-        RECT 2.46 2.015 2.925 2.265 ;
-        RECT 2.46 2.265 2.67 2.95 ;
+        RECT 2.205 0.83 2.415 1.305 ;
+        RECT 2.205 2.455 2.67 2.745 ;
+        RECT 2.205 2.935 2.415 2.95 ;
+        RECT 2.46 1.975 2.925 2.265 ;
         RECT 2.715 0.505 2.925 0.545 ;
         RECT 2.715 0.755 2.925 0.795 ;
-        RECT 2.715 1.975 2.925 2.015 ;
+        RECT 2.715 2.935 2.925 2.975 ;
+        RECT 2.715 3.185 2.925 3.225 ;
         RECT 3.2 0.55 3.46 1.05 ;
-        RECT 3.2 1.05 3.435 1.055 ;
         RECT 3.2 2.95 3.46 3.23 ;
         RECT 3.225 0.545 3.435 0.55 ;
-        RECT 3.225 1.265 3.435 2.495 ;
+        RECT 3.225 1.05 3.435 1.535 ;
+        RECT 3.225 1.745 3.435 2.495 ;
         RECT 3.225 2.495 4.455 2.705 ;
         RECT 3.225 2.705 3.435 2.95 ;
-        RECT 3.735 1.015 3.945 2.265 ;
+        RECT 3.735 0.505 3.945 1.495 ;
+        RECT 3.735 1.495 4.2 1.745 ;
+        RECT 3.99 1.745 4.2 1.785 ;
         RECT 4.22 2.95 4.48 3.23 ;
-        RECT 4.245 2.015 8.28 2.225 ;
+        RECT 4.245 2.015 6.495 2.225 ;
         RECT 4.245 2.225 4.455 2.495 ;
         RECT 4.245 2.705 4.455 2.95 ;
         RECT 4.73 0.55 4.99 0.83 ;
         RECT 4.73 2.73 4.99 3.23 ;
         RECT 4.755 0.545 4.965 0.55 ;
-        RECT 4.755 0.83 4.965 1.055 ;
-        RECT 4.755 1.055 5.475 1.265 ;
-        RECT 4.755 1.265 4.965 1.305 ;
-        RECT 4.755 2.495 4.965 2.73 ;
+        RECT 4.755 0.83 4.965 1.785 ;
+        RECT 4.755 2.455 4.965 2.73 ;
         RECT 5.01 1.975 5.22 2.015 ;
         RECT 5.01 2.225 5.22 2.265 ;
-        RECT 5.265 1.015 5.475 1.055 ;
-        RECT 5.265 1.265 5.475 1.305 ;
-        RECT 5.775 0.505 5.985 1.015 ;
-        RECT 5.775 1.015 6.24 1.265 ;
-        RECT 5.775 2.455 6.24 2.745 ;
-        RECT 5.775 2.935 5.985 2.975 ;
-        RECT 5.775 2.975 6.75 3.185 ;
-        RECT 5.775 3.185 5.985 3.225 ;
-        RECT 6.03 1.265 6.24 1.305 ;
-        RECT 6.26 0.55 7.005 0.755 ;
+        RECT 5.775 0.545 7.005 0.755 ;
+        RECT 5.775 0.755 5.985 1.785 ;
+        RECT 5.775 2.455 5.985 2.495 ;
+        RECT 5.775 2.495 6.495 2.705 ;
+        RECT 5.775 2.705 5.985 2.745 ;
         RECT 6.26 0.755 6.52 0.83 ;
-        RECT 6.26 2.95 6.75 2.975 ;
-        RECT 6.26 3.185 6.52 3.23 ;
-        RECT 6.285 0.545 7.005 0.55 ;
-        RECT 6.54 2.495 8.79 2.705 ;
-        RECT 6.54 2.705 6.75 2.95 ;
-        RECT 6.795 0.755 7.005 1.055 ;
-        RECT 6.795 1.055 8.79 1.265 ;
-        RECT 7.05 1.495 7.515 1.785 ;
-        RECT 8.07 1.495 8.28 2.015 ;
-        RECT 8.07 2.935 8.28 2.975 ;
-        RECT 8.07 2.975 9.58 3.185 ;
-        RECT 8.07 3.185 8.28 3.225 ;
-        RECT 8.3 0.55 8.56 0.83 ;
-        RECT 8.325 0.545 8.535 0.55 ;
-        RECT 8.325 0.83 8.535 1.055 ;
-        RECT 8.58 1.265 8.79 2.495 ;
-        RECT 8.58 2.705 8.79 2.745 ;
+        RECT 6.26 2.95 6.52 3.23 ;
+        RECT 6.285 1.535 8.28 1.745 ;
+        RECT 6.285 1.745 6.495 2.015 ;
+        RECT 6.285 2.705 6.495 2.95 ;
+        RECT 6.795 0.505 7.005 0.545 ;
+        RECT 6.795 0.755 7.005 0.795 ;
+        RECT 6.795 1.975 7.26 2.265 ;
+        RECT 7.05 2.455 7.26 2.495 ;
+        RECT 7.05 2.495 7.77 2.705 ;
+        RECT 7.05 2.705 7.26 2.745 ;
+        RECT 7.56 1.975 7.77 2.015 ;
+        RECT 7.56 2.015 9.3 2.225 ;
+        RECT 7.56 2.225 7.77 2.495 ;
+        RECT 7.815 0.505 8.025 0.545 ;
+        RECT 7.815 0.545 8.79 0.755 ;
+        RECT 7.815 0.755 8.025 0.795 ;
+        RECT 8.07 1.015 8.28 1.535 ;
+        RECT 8.3 0.755 8.79 0.83 ;
+        RECT 8.58 0.83 8.79 1.305 ;
         RECT 9.09 0.545 9.555 0.55 ;
         RECT 9.09 0.55 9.58 0.83 ;
-        RECT 9.09 0.83 9.3 2.95 ;
-        RECT 9.09 2.95 9.58 2.975 ;
+        RECT 9.09 0.83 9.3 2.015 ;
+        RECT 9.09 2.225 9.3 2.95 ;
+        RECT 9.09 2.95 9.58 3.185 ;
         RECT 9.32 3.185 9.58 3.23 ;
-        RECT 9.6 1.015 9.81 2.745 ;
-        RECT 10.365 1.015 10.575 1.785 ;
+        RECT 9.6 1.015 9.81 1.535 ;
+        RECT 9.6 1.535 10.83 1.745 ;
+        RECT 9.6 1.745 9.81 2.745 ;
+        RECT 10.34 0.55 10.6 1.15 ;
+        RECT 10.365 0.545 10.575 0.55 ;
+        RECT 10.365 1.15 10.575 1.305 ;
+        RECT 10.62 1.495 10.83 1.535 ;
+        RECT 10.62 1.745 10.83 1.785 ;
     LAYER Metal2 ;
         RECT 0.125 0.53 1.435 0.77 ;
-        RECT 1.655 1.04 5.005 1.28 ;
-        RECT 1.655 2.48 6.025 2.72 ;
-        RECT 2.675 0.53 6.025 0.77 ;
-        RECT 2.675 1.52 4.495 1.76 ;
-        RECT 2.675 2 3.985 2.24 ;
-        RECT 4.715 2.96 6.025 3.2 ;
-        RECT 5.225 1.04 10.615 1.28 ;
-        RECT 7.265 1.52 10.615 1.76 ;
+        RECT 0.635 1.52 2.455 1.76 ;
+        RECT 0.635 2 0.925 2.24 ;
+        RECT 0.635 2.48 0.925 2.72 ;
+        RECT 0.66 1.76 0.9 2 ;
+        RECT 0.66 2.24 0.9 2.48 ;
+        RECT 1.145 2 1.435 2.24 ;
+        RECT 1.145 2.48 1.435 2.72 ;
+        RECT 1.145 2.96 2.455 3.2 ;
+        RECT 1.17 2.24 1.41 2.48 ;
+        RECT 1.17 2.72 1.41 2.96 ;
+        RECT 2.165 1.04 2.455 1.28 ;
+        RECT 2.165 2 2.455 2.24 ;
+        RECT 2.165 2.48 2.455 2.72 ;
+        RECT 2.19 1.28 2.43 1.52 ;
+        RECT 2.19 1.76 2.43 2 ;
+        RECT 2.19 2.24 2.43 2.48 ;
+        RECT 2.675 0.53 3.985 0.77 ;
+        RECT 2.675 1.04 6.535 1.28 ;
+        RECT 2.675 1.52 2.965 1.76 ;
+        RECT 2.675 2 2.965 2.24 ;
+        RECT 2.675 2.48 3.475 2.72 ;
+        RECT 2.675 2.96 2.965 3.2 ;
+        RECT 2.7 1.28 2.94 1.52 ;
+        RECT 2.7 1.76 2.94 2 ;
+        RECT 2.7 2.72 2.94 2.96 ;
+        RECT 3.185 1.52 5.005 1.76 ;
+        RECT 3.185 2 3.475 2.24 ;
+        RECT 3.21 1.76 3.45 2 ;
+        RECT 3.21 2.24 3.45 2.48 ;
+        RECT 4.205 2 4.495 2.24 ;
+        RECT 4.205 2.48 4.495 2.72 ;
+        RECT 4.205 2.96 6.535 3.2 ;
+        RECT 4.23 1.76 4.47 2 ;
+        RECT 4.23 2.24 4.47 2.48 ;
+        RECT 4.23 2.72 4.47 2.96 ;
+        RECT 4.715 2.48 6.025 2.72 ;
+        RECT 5.735 1.52 6.025 1.76 ;
+        RECT 5.735 2 6.025 2.24 ;
+        RECT 5.76 1.76 6 2 ;
+        RECT 5.76 2.24 6 2.48 ;
+        RECT 6.245 2 7.045 2.24 ;
+        RECT 6.245 2.48 6.535 2.72 ;
+        RECT 6.27 2.24 6.51 2.48 ;
+        RECT 6.27 2.72 6.51 2.96 ;
+        RECT 6.755 0.53 8.065 0.77 ;
+        RECT 10.325 1.04 10.615 1.28 ;
+        RECT 10.325 1.52 10.615 1.76 ;
+        RECT 10.325 2 10.615 2.24 ;
+        RECT 10.35 1.28 10.59 1.52 ;
+        RECT 10.35 1.76 10.59 2 ;
     LAYER Via1 ;
         RECT 0.175 0.555 0.365 0.745 ;
+        RECT 0.685 2.505 0.875 2.695 ;
         RECT 1.195 0.555 1.385 0.745 ;
-        RECT 1.705 1.065 1.895 1.255 ;
-        RECT 1.705 2.505 1.895 2.695 ;
+        RECT 1.195 2.025 1.385 2.215 ;
+        RECT 2.215 1.065 2.405 1.255 ;
+        RECT 2.215 2.505 2.405 2.695 ;
+        RECT 2.215 2.985 2.405 3.175 ;
         RECT 2.725 0.555 2.915 0.745 ;
-        RECT 2.725 1.545 2.915 1.735 ;
         RECT 2.725 2.025 2.915 2.215 ;
-        RECT 3.745 1.065 3.935 1.255 ;
-        RECT 3.745 2.025 3.935 2.215 ;
-        RECT 4.255 1.545 4.445 1.735 ;
-        RECT 4.765 1.065 4.955 1.255 ;
-        RECT 4.765 2.985 4.955 3.175 ;
-        RECT 5.275 1.065 5.465 1.255 ;
-        RECT 5.785 0.555 5.975 0.745 ;
+        RECT 2.725 2.985 2.915 3.175 ;
+        RECT 3.745 0.555 3.935 0.745 ;
+        RECT 4.765 1.545 4.955 1.735 ;
+        RECT 4.765 2.505 4.955 2.695 ;
+        RECT 5.785 1.545 5.975 1.735 ;
         RECT 5.785 2.505 5.975 2.695 ;
-        RECT 5.785 2.985 5.975 3.175 ;
-        RECT 7.315 1.545 7.505 1.735 ;
+        RECT 6.295 1.065 6.485 1.255 ;
+        RECT 6.805 0.555 6.995 0.745 ;
+        RECT 6.805 2.025 6.995 2.215 ;
+        RECT 7.825 0.555 8.015 0.745 ;
         RECT 10.375 1.065 10.565 1.255 ;
-        RECT 10.375 1.545 10.565 1.735 ;
+        RECT 10.375 2.025 10.565 2.215 ;
   END
 END ucf_s2cff_1
 

@@ -1,0 +1,39 @@
+# ucf_rmux2_1
+
+Produced by `ucfg build --all`.
+
+| item | value |
+|---|---|
+| width | 5.76 um (12 sites of 0.48) |
+| height | 3.78 um |
+| area | 21.77 um^2 |
+| devices (CDL) | 10 (5 sg13_lv_nmos, 5 sg13_lv_pmos) |
+| DRC (kit run_drc.py --no_density, extra rules on) | clean |
+| LVS (kit run_lvs.py deep vs cells/ucf_rmux2_1/ucf_rmux2_1.cdl) | match |
+| width vs sg13g2_dfrbp_1 (13.92 um) | 0.41x (not wider; sg13g2_dfrbp_1 also has a reset) |
+| GDS | build/ucf_rmux2_1/ucf_rmux2_1.gds |
+| PEX netlist (Magic, C) | build/ucf_rmux2_1/ucf_rmux2_1.pex.spice |
+| LEF | views/lef/ucf_rmux2_1.lef |
+
+<!-- ucfg char: everything below is written by ucfg.char.report.write_section -->
+
+## ucfg compare
+
+Produced by `ucfg compare ucf_rmux2_1 sg13g2_mux2_1 --report` (all netlists measured in this run).
+
+| tt | ucf_rmux2_1 (pex) | sg13g2_mux2_1 (kit) | ours/sg13g2_mux2_1 |
+|---|---:|---:|---:|
+| area um2 | 21.77 | 18.14 | 1.20 |
+| A0->X rise ps | 111.71 | 73.64 | 1.52 |
+| A0->X fall ps | 107.81 | 92.42 | 1.17 |
+| A1->X rise ps | 118.07 | 73.41 | 1.61 |
+| A1->X fall ps | 103.42 | 92.50 | 1.12 |
+| worst arc delay ps | 118.07 | 92.50 | 1.28 |
+| data input cap fF (mean) | 6.62 | 3.54 | 1.87 |
+| config input cap fF (mean) | 4.22 | 5.39 | 0.78 |
+| E per output transition, cell fJ | 8.43 | 8.69 | 0.97 |
+| E per transition, input driver fJ | 4.77 | 2.55 | 1.87 |
+| E per transition total fJ | 13.20 | 11.24 | 1.17 |
+| leakage pW (mean of states) | 119.55 | 224.16 | 0.53 |
+
+Input slew 18.6 ps (20-80 %, ideal ramp), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.

@@ -1,0 +1,44 @@
+# ucf_s2cff_2
+
+Produced by `ucfg build --all`.
+
+| item | value |
+|---|---|
+| width | 12.00 um (25 sites of 0.48) |
+| height | 3.78 um |
+| area | 45.36 um^2 |
+| devices (CDL) | 24 (13 sg13_lv_nmos, 11 sg13_lv_pmos) |
+| DRC (kit run_drc.py --no_density, extra rules on) | clean |
+| LVS (kit run_lvs.py deep vs cells/ucf_s2cff_2/ucf_s2cff_2.cdl) | match |
+| width vs sg13g2_dfrbp_1 (13.92 um) | 0.86x (not wider; sg13g2_dfrbp_1 also has a reset) |
+| GDS | build/ucf_s2cff_2/ucf_s2cff_2.gds |
+| PEX netlist (Magic, C) | build/ucf_s2cff_2/ucf_s2cff_2.pex.spice |
+| LEF | views/lef/ucf_s2cff_2.lef |
+
+<!-- ucfg char: everything below is written by ucfg.char.report.write_section -->
+
+## ucfg compare
+
+Produced by `ucfg compare ucf_s2cff_2 sg13g2_dfrbp_2 --report` (all netlists measured in this run).
+
+| tt | ucf_s2cff_2 (pex) | sg13g2_dfrbp_2 (kit) | ours/sg13g2_dfrbp_2 |
+|---|---:|---:|---:|
+| area um2 | 45.36 | 54.43 | 0.83 |
+| CLK pin cap fF | 6.44 | 3.71 | 1.74 |
+| clk->Q rise ps | 153.84 | 220.56 | 0.70 |
+| clk->Q fall ps | 207.09 | 188.78 | 1.10 |
+| setup D rise ps | 215.46 | 115.03 | 1.87 |
+| setup D fall ps | 321.18 | 118.05 | 2.72 |
+| hold D rise ps | -17.59 | -42.83 | 0.41 |
+| hold D fall ps | -176.27 | -23.90 | 7.38 |
+| E alpha 0.1 total fJ | 18.99 | 28.51 | 0.67 |
+| E alpha 1 total fJ | 49.04 | 59.23 | 0.83 |
+| E clock-only D=0 cell fJ | 11.17 | 19.82 | 0.56 |
+| E clock-only D=0 CLK pin fJ | 11.79 | 5.63 | 2.09 |
+| E clock-only D=0 total fJ | 22.95 | 25.45 | 0.90 |
+| E clock-only D=1 cell fJ | -0.02 | 19.95 | -0.00 |
+| E clock-only D=1 CLK pin fJ | 9.50 | 5.63 | 1.69 |
+| E clock-only D=1 total fJ | 9.47 | 25.58 | 0.37 |
+| hold leakage pW | 358.12 | 677.74 | 0.53 |
+
+Input slew 18.6 ps (20-80 %, ideal ramp), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.
