@@ -1,7 +1,8 @@
 """LEF macro from the cell GDS, in the style of the kit's sg13g2_stdcell.lef.
 
-PIN ports are the merged Metal1 polygons touched by each Metal1.text label; every other Metal1
-shape (and any Metal2/Via1) goes to OBS so the router never lands on internal nets.
+PIN ports are the merged Metal1 polygons touched by each Metal1.text label, plus the Metal1 and
+Metal2 of the same net reached through Via1; every other Metal1 and Metal2 shape (and all Via1)
+goes to OBS so the router never lands on internal nets.
 """
 from __future__ import annotations
 
@@ -32,6 +33,20 @@ def _fmt(v: float) -> str:
 
 def _rect_lines(rects, indent="        ") -> list[str]:
     return [f"{indent}RECT {' '.join(_fmt(v) for v in r)} ;" for r in rects]
+
+
+def _connected(port: db.Region, m1: db.Region, m2: db.Region, v1: db.Region):
+    """The pin's whole net on Metal1 and Metal2, followed through Via1: Metal2 of the pin's own
+    net is pin geometry the block router may use, not an obstruction in front of the pin."""
+    p1, p2 = port, db.Region()
+    while True:
+        vias = v1.interacting(p1)
+        n2 = m2.interacting(vias)
+        n1 = m1.interacting(v1.interacting(n2)) + p1
+        n1.merge()
+        if n1.count() == p1.count() and n2.count() == p2.count():
+            return p1, p2
+        p1, p2 = n1, n2
 
 
 def macro(gds: Path, top: str, directions: dict[str, str]) -> str:
@@ -69,23 +84,29 @@ def macro(gds: Path, top: str, directions: dict[str, str]) -> str:
 
     lines = [f"MACRO {top}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {top} 0 0 ;",
              f"  SIZE {_fmt(w)} BY {_fmt(h)} ;", "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
-    pin_m1 = db.Region()
+    m2 = region("Metal2").merged()
+    v1 = region("Via1").merged()
+    pin_m1, pin_m2 = db.Region(), db.Region()
     for name in sorted(labels):
         # a 1-dbu box at the label catches the polygon it sits on (interacting includes touching)
         probe = db.Region([db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1) for p in labels[name]])
         port = m1.interacting(probe)
         if port.is_empty():
             raise kit.KitError(f"{top}: label {name} is not on Metal1")
+        port, port2 = _connected(port, m1, m2, v1)
         pin_m1 += port
+        pin_m2 += port2
         lines += [f"  PIN {name}", f"    DIRECTION {directions.get(name, 'INOUT')} ;",
                   f"    USE {USE.get(name, 'SIGNAL')} ;"]
         if name in USE:
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", "      LAYER Metal1 ;", *_rect_lines(_rects(port, dbu)), "    END",
-                  f"  END {name}"]
+        lines += ["    PORT", "      LAYER Metal1 ;", *_rect_lines(_rects(port, dbu))]
+        if not port2.is_empty():
+            lines += ["      LAYER Metal2 ;", *_rect_lines(_rects(port2, dbu))]
+        lines += ["    END", f"  END {name}"]
     obs = {"Metal1": m1 - pin_m1,
-           "Metal2": region("Metal2").merged(),
-           "Via1": region("Via1").merged()}
+           "Metal2": m2 - pin_m2,
+           "Via1": v1}
     obs_lines = []
     for lay, reg in obs.items():
         if not reg.is_empty():

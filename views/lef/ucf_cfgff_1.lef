@@ -18,6 +18,13 @@ MACRO ucf_cfgff_1
         RECT 5.52 1.055 5.985 1.265 ;
         RECT 5.52 1.265 5.73 1.975 ;
         RECT 5.52 1.975 5.985 2.265 ;
+        RECT 6.795 1.975 7.005 2.015 ;
+        RECT 6.795 2.015 7.77 2.225 ;
+        RECT 6.795 2.225 7.005 2.265 ;
+        RECT 7.56 1.975 7.77 2.015 ;
+        RECT 7.56 2.225 7.77 2.265 ;
+      LAYER Metal2 ;
+        RECT 5.735 2 7.045 2.24 ;
     END
   END CLK
   PIN D
@@ -160,16 +167,11 @@ MACRO ucf_cfgff_1
         RECT 6.795 0.505 7.005 0.545 ;
         RECT 6.795 0.545 7.515 0.55 ;
         RECT 6.795 1.495 7.26 1.785 ;
-        RECT 6.795 1.975 7.005 2.015 ;
-        RECT 6.795 2.015 7.77 2.225 ;
-        RECT 6.795 2.225 7.005 2.265 ;
         RECT 6.795 2.935 7.005 2.95 ;
         RECT 7.305 0.505 7.515 0.545 ;
         RECT 7.305 0.755 7.515 0.795 ;
         RECT 7.305 2.935 7.515 2.975 ;
         RECT 7.305 3.185 7.515 3.225 ;
-        RECT 7.56 1.975 7.77 2.015 ;
-        RECT 7.56 2.225 7.77 2.265 ;
         RECT 7.79 0.55 8.05 1.05 ;
         RECT 7.79 1.05 8.025 1.055 ;
         RECT 7.79 2.95 8.05 3.23 ;
@@ -245,7 +247,6 @@ MACRO ucf_cfgff_1
         RECT 5.225 1.52 7.045 1.76 ;
         RECT 5.225 2.48 6.025 2.72 ;
         RECT 5.25 1.76 5.49 2 ;
-        RECT 5.735 2 7.045 2.24 ;
         RECT 5.735 2.96 7.045 3.2 ;
         RECT 5.76 2.72 6 2.96 ;
         RECT 6.755 0.53 7.045 0.77 ;

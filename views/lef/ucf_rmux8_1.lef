@@ -107,11 +107,26 @@ MACRO ucf_rmux8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 14.19 2.455 14.655 2.745 ;
         RECT 18.78 2.455 19.5 2.495 ;
         RECT 18.78 2.495 21.285 2.705 ;
         RECT 18.78 2.705 19.5 2.745 ;
         RECT 21.075 2.455 21.285 2.495 ;
         RECT 21.075 2.705 21.285 2.745 ;
+        RECT 24.645 2.455 24.855 2.495 ;
+        RECT 24.645 2.495 26.895 2.705 ;
+        RECT 24.645 2.705 24.855 2.745 ;
+        RECT 26.685 1.975 27.15 2.265 ;
+        RECT 26.685 2.265 26.895 2.495 ;
+        RECT 26.94 1.015 27.405 1.305 ;
+      LAYER Metal2 ;
+        RECT 14.405 2.48 19.285 2.72 ;
+        RECT 21.035 2.48 24.895 2.72 ;
+        RECT 26.645 1.04 27.445 1.28 ;
+        RECT 26.645 1.52 26.935 1.76 ;
+        RECT 26.645 2 26.935 2.24 ;
+        RECT 26.67 1.28 26.91 1.52 ;
+        RECT 26.67 1.76 26.91 2 ;
     END
   END S1
   PIN S2
@@ -273,7 +288,6 @@ MACRO ucf_rmux8_1
         RECT 13.425 3.185 13.635 3.225 ;
         RECT 13.935 2.935 14.145 2.975 ;
         RECT 13.935 3.185 14.145 3.225 ;
-        RECT 14.19 2.455 14.655 2.745 ;
         RECT 14.445 0.755 14.655 1.305 ;
         RECT 14.93 2.95 15.19 3.23 ;
         RECT 14.955 2.495 17.205 2.705 ;
@@ -352,9 +366,6 @@ MACRO ucf_rmux8_1
         RECT 24.645 1.975 24.855 2.015 ;
         RECT 24.645 2.015 26.385 2.225 ;
         RECT 24.645 2.225 24.855 2.265 ;
-        RECT 24.645 2.455 24.855 2.495 ;
-        RECT 24.645 2.495 26.895 2.705 ;
-        RECT 24.645 2.705 24.855 2.745 ;
         RECT 25.155 0.755 25.365 1.015 ;
         RECT 25.155 1.015 25.62 1.265 ;
         RECT 25.41 1.265 25.62 1.305 ;
@@ -366,9 +377,6 @@ MACRO ucf_rmux8_1
         RECT 26.66 0.755 26.92 0.83 ;
         RECT 26.66 2.935 26.92 3.3 ;
         RECT 26.685 0.545 27.405 0.55 ;
-        RECT 26.685 1.975 27.15 2.265 ;
-        RECT 26.685 2.265 26.895 2.495 ;
-        RECT 26.94 1.015 27.405 1.305 ;
         RECT 26.94 1.495 27.15 1.535 ;
         RECT 26.94 1.745 27.15 1.785 ;
         RECT 27.17 2.95 27.43 3.23 ;
@@ -471,7 +479,6 @@ MACRO ucf_rmux8_1
         RECT 13.92 2.72 14.16 2.96 ;
         RECT 14.405 1.04 14.695 1.28 ;
         RECT 14.405 1.52 14.695 1.76 ;
-        RECT 14.405 2.48 19.285 2.72 ;
         RECT 14.43 1.28 14.67 1.52 ;
         RECT 14.43 1.76 14.67 2 ;
         RECT 15.935 1.04 16.225 1.28 ;
@@ -491,7 +498,6 @@ MACRO ucf_rmux8_1
         RECT 20.55 0.77 20.79 1.04 ;
         RECT 20.55 1.28 20.79 1.52 ;
         RECT 21.035 0.53 24.385 0.77 ;
-        RECT 21.035 2.48 24.895 2.72 ;
         RECT 22.565 1.04 26.425 1.28 ;
         RECT 22.59 1.28 22.83 1.52 ;
         RECT 23.075 2.96 24.385 3.2 ;
@@ -499,11 +505,6 @@ MACRO ucf_rmux8_1
         RECT 26.135 2 26.425 2.24 ;
         RECT 26.135 2.48 28.465 2.72 ;
         RECT 26.16 2.24 26.4 2.48 ;
-        RECT 26.645 1.04 27.445 1.28 ;
-        RECT 26.645 1.52 26.935 1.76 ;
-        RECT 26.645 2 26.935 2.24 ;
-        RECT 26.67 1.28 26.91 1.52 ;
-        RECT 26.67 1.76 26.91 2 ;
         RECT 27.155 0.53 27.955 0.77 ;
         RECT 27.665 1.04 27.955 1.28 ;
         RECT 27.69 0.77 27.93 1.04 ;

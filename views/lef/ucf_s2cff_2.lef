@@ -14,7 +14,14 @@ MACRO ucf_s2cff_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 2.46 1.975 2.925 2.265 ;
         RECT 6.285 1.015 6.75 1.305 ;
+      LAYER Metal2 ;
+        RECT 2.675 1.04 6.535 1.28 ;
+        RECT 2.675 1.52 2.965 1.76 ;
+        RECT 2.675 2 2.965 2.24 ;
+        RECT 2.7 1.28 2.94 1.52 ;
+        RECT 2.7 1.76 2.94 2 ;
     END
   END CLK
   PIN D
@@ -32,12 +39,23 @@ MACRO ucf_s2cff_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 10.34 0.55 10.6 1.15 ;
+        RECT 10.34 2.25 10.6 3.23 ;
+        RECT 10.365 0.545 10.575 0.55 ;
+        RECT 10.365 1.15 10.575 1.305 ;
+        RECT 10.365 1.975 10.575 2.25 ;
         RECT 11.13 1.535 11.595 1.745 ;
         RECT 11.36 0.55 11.62 1.15 ;
         RECT 11.36 2.25 11.62 3.23 ;
         RECT 11.385 0.545 11.595 0.55 ;
         RECT 11.385 1.15 11.595 1.535 ;
         RECT 11.385 1.745 11.595 2.25 ;
+      LAYER Metal2 ;
+        RECT 10.325 1.04 11.635 1.28 ;
+        RECT 10.325 1.52 10.615 1.76 ;
+        RECT 10.325 2 10.615 2.24 ;
+        RECT 10.35 1.28 10.59 1.52 ;
+        RECT 10.35 1.76 10.59 2 ;
     END
   END Q
   PIN VDD
@@ -103,7 +121,6 @@ MACRO ucf_s2cff_2
         RECT 2.205 0.83 2.415 1.305 ;
         RECT 2.205 2.455 2.67 2.745 ;
         RECT 2.205 2.935 2.415 2.95 ;
-        RECT 2.46 1.975 2.925 2.265 ;
         RECT 2.715 0.505 2.925 0.545 ;
         RECT 2.715 0.755 2.925 0.795 ;
         RECT 2.715 2.935 2.925 2.975 ;
@@ -169,11 +186,6 @@ MACRO ucf_s2cff_2
         RECT 9.6 2.705 9.81 2.745 ;
         RECT 9.855 1.535 10.83 1.745 ;
         RECT 9.855 1.745 10.065 2.455 ;
-        RECT 10.34 0.55 10.6 1.15 ;
-        RECT 10.34 2.25 10.6 3.23 ;
-        RECT 10.365 0.545 10.575 0.55 ;
-        RECT 10.365 1.15 10.575 1.305 ;
-        RECT 10.365 1.975 10.575 2.25 ;
         RECT 10.62 1.495 10.83 1.535 ;
         RECT 10.62 1.745 10.83 1.785 ;
     LAYER Metal2 ;
@@ -195,13 +207,8 @@ MACRO ucf_s2cff_2
         RECT 2.19 1.76 2.43 2 ;
         RECT 2.19 2.24 2.43 2.48 ;
         RECT 2.675 0.53 3.985 0.77 ;
-        RECT 2.675 1.04 6.535 1.28 ;
-        RECT 2.675 1.52 2.965 1.76 ;
-        RECT 2.675 2 2.965 2.24 ;
         RECT 2.675 2.48 3.475 2.72 ;
         RECT 2.675 2.96 2.965 3.2 ;
-        RECT 2.7 1.28 2.94 1.52 ;
-        RECT 2.7 1.76 2.94 2 ;
         RECT 2.7 2.72 2.94 2.96 ;
         RECT 3.185 1.52 5.005 1.76 ;
         RECT 3.185 2 3.475 2.24 ;
@@ -223,11 +230,6 @@ MACRO ucf_s2cff_2
         RECT 6.27 2.24 6.51 2.48 ;
         RECT 6.27 2.72 6.51 2.96 ;
         RECT 6.755 0.53 8.065 0.77 ;
-        RECT 10.325 1.04 11.635 1.28 ;
-        RECT 10.325 1.52 10.615 1.76 ;
-        RECT 10.325 2 10.615 2.24 ;
-        RECT 10.35 1.28 10.59 1.52 ;
-        RECT 10.35 1.76 10.59 2 ;
     LAYER Via1 ;
         RECT 0.175 0.555 0.365 0.745 ;
         RECT 0.685 2.505 0.875 2.695 ;
