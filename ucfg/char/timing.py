@@ -49,7 +49,10 @@ def _clk_q_deck(net, spec, cnd, points, dslew, tag):
     v = cnd.vdd
     rmax = max(s for s, _ in points) * B.RAMP
     lmax = max(c for _, c in points)
-    half = rmax + 0.6e-9 + lmax * 10e3        # long enough for Q to settle at the largest load
+    # long enough for Q to settle at the largest load; D changes half/2 before the next edge, so
+    # half/2 >= 1 ns stays outside any setup window here (ucf_cfgff_1 at tt: > 320 ps, which the
+    # former 0.6 ns term left inside: Q never switched)
+    half = rmax + 2.0e-9 + lmax * 10e3
     T = 2 * half
     pre = max([st for _, st in _outs(spec)])
     e0 = 0.1e-9 + rmax + pre * T
