@@ -25,8 +25,8 @@ Produced by `ucfg compare ucf_cfglat_1 sg13g2_dlhq_1 --report` (all netlists mea
 |---|---:|---:|---:|
 | area um2 | 25.40 | 30.84 | 0.82 |
 | CLK pin cap fF | 4.24 | 3.16 | 1.34 |
-| clk->Q rise ps | 100.59 | 145.13 | 0.69 |
-| clk->Q fall ps | 209.82 | 151.44 | 1.39 |
+| clk->Q rise ps | 100.55 | 145.23 | 0.69 |
+| clk->Q fall ps | 209.69 | 151.55 | 1.38 |
 | D->Q rise ps | 112.07 | 166.62 | 0.67 |
 | D->Q fall ps | 192.10 | 143.61 | 1.34 |
 | setup D rise ps | 102.95 | 97.66 | 1.05 |

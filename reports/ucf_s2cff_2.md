@@ -24,21 +24,21 @@ Produced by `ucfg compare ucf_s2cff_2 sg13g2_dfrbp_2 --report` (all netlists mea
 | tt | ucf_s2cff_2 (pex) | sg13g2_dfrbp_2 (kit) | ours/sg13g2_dfrbp_2 |
 |---|---:|---:|---:|
 | area um2 | 45.36 | 54.43 | 0.83 |
-| CLK pin cap fF | 6.44 | 3.71 | 1.74 |
-| clk->Q rise ps | 153.84 | 220.56 | 0.70 |
-| clk->Q fall ps | 207.09 | 188.78 | 1.10 |
+| CLK pin cap fF | 6.41 | 3.71 | 1.73 |
+| clk->Q rise ps | 160.99 | 220.51 | 0.73 |
+| clk->Q fall ps | 191.11 | 188.82 | 1.01 |
 | setup D rise ps | 215.46 | 115.03 | 1.87 |
-| setup D fall ps | 321.18 | 118.05 | 2.72 |
-| hold D rise ps | -17.59 | -42.83 | 0.41 |
-| hold D fall ps | -176.27 | -23.90 | 7.38 |
-| E alpha 0.1 total fJ | 18.99 | 28.51 | 0.67 |
-| E alpha 1 total fJ | 49.04 | 59.23 | 0.83 |
-| E clock-only D=0 cell fJ | 11.17 | 19.82 | 0.56 |
-| E clock-only D=0 CLK pin fJ | 11.79 | 5.63 | 2.09 |
-| E clock-only D=0 total fJ | 22.95 | 25.45 | 0.90 |
-| E clock-only D=1 cell fJ | -0.02 | 19.95 | -0.00 |
-| E clock-only D=1 CLK pin fJ | 9.50 | 5.63 | 1.69 |
-| E clock-only D=1 total fJ | 9.47 | 25.58 | 0.37 |
-| hold leakage pW | 358.12 | 677.74 | 0.53 |
+| setup D fall ps | 324.96 | 118.05 | 2.75 |
+| hold D rise ps | -18.49 | -42.83 | 0.43 |
+| hold D fall ps | -175.37 | -23.90 | 7.34 |
+| E alpha 0.1 total fJ | 19.04 | 28.51 | 0.67 |
+| E alpha 1 total fJ | 49.89 | 59.23 | 0.84 |
+| E clock-only D=0 cell fJ | 11.07 | 19.82 | 0.56 |
+| E clock-only D=0 CLK pin fJ | 11.78 | 5.63 | 2.09 |
+| E clock-only D=0 total fJ | 22.86 | 25.45 | 0.90 |
+| E clock-only D=1 cell fJ | -0.03 | 19.95 | -0.00 |
+| E clock-only D=1 CLK pin fJ | 9.45 | 5.63 | 1.68 |
+| E clock-only D=1 total fJ | 9.42 | 25.58 | 0.37 |
+| hold leakage pW | 357.59 | 677.74 | 0.53 |
 
 Input slew 18.6 ps (20-80 %, ideal ramp), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.
