@@ -51,14 +51,15 @@ First row (input slew 18.6 ps), ps:
 
 | load fF | 1 | 23.4 | 39 | 64.8 | 108 | 180 | 300 |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| rise schematic | 180.2 | 246.5 | 289.7 | 360.7 | 479.6 | 677.8 | 1008.0 |
-| rise extracted (Magic C) | 205.0 | 271.9 | 315.2 | 386.3 | 505.3 | 703.4 | 1033.6 |
+| rise schematic | 180.1 | 246.5 | 289.6 | 360.7 | 479.6 | 677.7 | 1008.0 |
+| rise extracted (Magic C) | 205.1 | 272.0 | 315.3 | 386.4 | 505.4 | 703.5 | 1033.7 |
 | rise kit Liberty | 189.9 | 248.6 | 291.6 | 363.0 | 482.5 | 681.9 | 1013.8 |
-| fall schematic | 161.6 | 217.0 | 251.4 | 308.0 | 402.7 | 560.5 | 823.3 |
-| fall extracted (Magic C) | 198.6 | 255.3 | 289.7 | 346.4 | 441.1 | 598.8 | 861.7 |
+| fall schematic | 161.6 | 217.1 | 251.5 | 308.1 | 402.7 | 560.5 | 823.4 |
+| fall extracted (Magic C) | 198.6 | 255.2 | 289.7 | 346.4 | 441.1 | 598.8 | 861.7 |
 | fall kit Liberty | 172.3 | 223.7 | 258.3 | 315.4 | 410.8 | 569.7 | 835.0 |
 
-At the test point: schematic -9.7 ps (rise) / -10.7 ps (fall) against the Liberty, extracted **+15.1 ps / +26.3 ps**.
+At the test point: schematic -9.8 ps (rise) / -10.7 ps (fall) against the Liberty, extracted **+15.2 ps / +26.3 ps**
+(`pytest tests/test_char_kit.py -s` prints: rise extracted 205.1, schematic 180.1, Liberty 189.9; fall 198.6, 161.6, 172.3).
 Neither reference reproduces the kit Liberty within 5 ps; the Liberty lies between them, at every load
 (the extracted netlist is a near-constant 20-26 ps (rise) / 27-38 ps (fall) above the Liberty from 23.4 fF up,
 the schematic 1-12 ps below).
@@ -98,11 +99,11 @@ not the Liberty's definition of a slew), D settled > 1 ns before the edge, outpu
 - Full-grid `make lib` for three corners: not yet benchmarked (see open problems in the final notes).
 
 ## Energy oddity: clock-only energy above the alpha-0.1 energy (explained, not a bug)
-`ucfg compare ucf_s2cff_1 sg13g2_dfrbp_1` (tt, pex after the M1/M2 = 0.42 resize): clock-only with D=0 is 22.93 fJ,
-with D=1 9.47 fJ, while alpha 0.1 is 18.49 fJ. The S2CFF's clock energy depends on the stored value: with Q=0 (net1=1)
+`ucfg compare ucf_s2cff_1 sg13g2_dfrbp_1` (tt, pex after the M1/M2 = 0.42 resize): clock-only with D=0 is 22.78 fJ,
+with D=1 9.42 fJ, while alpha 0.1 is 18.43 fJ. The S2CFF's clock energy depends on the stored value: with Q=0 (net1=1)
 net2 = !(CLK & net1) toggles every cycle (4 gates plus wiring), with Q=1 it stays high. The alpha-0.1 pattern
 (20 cycles, D changes in 2 of them) stores 1 for half the window, so its clock part is about the *mean* of the
-two clock-only cases (16.2 fJ) plus the data toggles (+2.3 fJ) = 18.49 fJ. The right ordering is
+two clock-only cases (16.1 fJ) plus the data toggles (+2.3 fJ) = 18.43 fJ. The right ordering is
 alpha 0.1 > mean(clock-only D=0, D=1), which `tests/test_char.py::test_energy_ordering` now checks. For a
-configuration memory the stored-0 case (22.9 fJ per bit per cycle) is the worst case to quote; the kit
+configuration memory the stored-0 case (22.8 fJ per bit per cycle) is the worst case to quote; the kit
 dfrbp_1 costs 25.5 fJ in both states.
