@@ -39,12 +39,19 @@ def add_arguments(p):
     p.add_argument("--vdd", type=float, default=None)
     p.add_argument("--fclk", type=float, default=100e6)
     p.add_argument("--netlist", choices=("pex", "sch"), default=None)
+    p.add_argument("--report", action="store_true", help="also write the table into reports/CELL.md")
 
 
 def run(args):
     r = energy(args.cell, [float(a) for a in args.alpha.split(",")], args.corner, args.vdd,
                args.fclk, args.netlist)
-    print(table(r, args.idle))
+    t = table(r, args.idle)
+    print(t)
+    if args.report:
+        import shlex
+        import sys
+        cmd = " ".join(shlex.quote(x) for x in ["ucfg", *sys.argv[1:]])
+        write_section(args.cell, "ucfg energy", f"Produced by `{cmd}`.\n\n```\n{t}\n```\n")
     return 0
 
 

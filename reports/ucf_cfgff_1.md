@@ -42,3 +42,17 @@ Produced by `ucfg compare ucf_cfgff_1 sg13g2_dfrbp_1 sg13g2_sdfbbp_1 --report` (
 | hold leakage pW | 384.82 | 600.31 | 0.64 | 781.14 | 0.49 |
 
 Input slew 18.6 ps (20-80 %, ideal ramp), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.
+
+## ucfg energy
+
+Produced by `ucfg energy ucf_cfgff_1 --alpha 0.1,1 --idle --report`.
+
+```
+ucf_cfgff_1 (pex) corner tt VDD 1.2 V, fclk 100 MHz; CLK and D through sg13g2_buf_1 on own supplies, buffer alone subtracted (fJ per cycle)
+case         cell VDD  CLK pin      sum    D pin
+alpha 0.1        8.61    11.16    19.76     0.01
+alpha 1         39.74    10.96    50.70     1.46
+clock D=0       -0.04     9.77     9.73     0.00
+clock D=1       11.86    12.59    24.45     0.00
+hold leakage per bit (CLK low, D = Q): 384.8 pW
+```

@@ -44,3 +44,17 @@ Produced by `ucfg compare ucf_cfglat_1 sg13g2_dlhq_1 --report` (all netlists mea
 | hold leakage pW | 143.85 | 354.48 | 0.41 |
 
 Input slew 18.6 ps (20-80 %, ideal ramp), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.
+
+## ucfg energy
+
+Produced by `ucfg energy ucf_cfglat_1 --alpha 0.1,1 --idle --report`.
+
+```
+ucf_cfglat_1 (pex) corner tt VDD 1.2 V, fclk 100 MHz; CLK and D through sg13g2_buf_1 on own supplies, buffer alone subtracted (fJ per cycle)
+case         cell VDD  CLK pin      sum    D pin
+alpha 0.1        6.14     6.44    12.59     0.01
+alpha 1         16.26     6.29    22.56     1.37
+clock D=0        4.91     6.42    11.34     0.00
+clock D=1        4.99     6.49    11.47    -0.00
+hold leakage per bit (CLK low, D = Q): 143.8 pW
+```

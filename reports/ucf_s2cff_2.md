@@ -42,3 +42,17 @@ Produced by `ucfg compare ucf_s2cff_2 sg13g2_dfrbp_2 --report` (all netlists mea
 | hold leakage pW | 357.59 | 677.74 | 0.53 |
 
 Input slew 18.6 ps (20-80 %, ideal ramp), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.
+
+## ucfg energy
+
+Produced by `ucfg energy ucf_s2cff_2 --alpha 0.1,1 --idle --report`.
+
+```
+ucf_s2cff_2 (pex) corner tt VDD 1.2 V, fclk 100 MHz; CLK and D through sg13g2_buf_1 on own supplies, buffer alone subtracted (fJ per cycle)
+case         cell VDD  CLK pin      sum    D pin
+alpha 0.1        8.45    10.60    19.04     0.01
+alpha 1         39.51    10.39    49.89     1.39
+clock D=0       11.07    11.78    22.86     0.00
+clock D=1       -0.03     9.45     9.42    -0.00
+hold leakage per bit (CLK low, D = Q): 357.6 pW
+```
