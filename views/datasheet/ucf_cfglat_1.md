@@ -15,12 +15,30 @@
 
 ## Timing (Liberty, smallest input slew, second load index)
 
-Not characterized yet: no ucfg_typ_1p20V_25C.lib, ucfg_slow_1p08V_125C.lib, ucfg_fast_1p32V_m40C.lib in views/lib (`make lib`).
+| arc | type | tt rise ps | tt fall ps |
+|---|---|---|---|
+| D -> Q | combinational | 239.5 | 337.6 |
+| EN -> Q | rising_edge | 228.0 | 354.9 |
+| EN -> EN | min_pulse_width | 179.8 | - |
+| EN -> D | hold_falling | -69.0 | -120.4 |
+| EN -> D | setup_falling | 102.9 | 165.6 |
+
+## Energy and leakage (Liberty)
+
+| item | tt |
+|---|---|
+| internal energy EN->Q rise/fall fJ | 8.33/11.61 |
+| internal energy D->Q rise/fall fJ | 9.24/11.74 |
+| internal energy EN rise/fall fJ | -0.39/5.40 |
+| internal energy D rise/fall fJ | -1.22/1.38 |
+| leakage nW | 0.188 |
 
 ## Against the kit neighbour sg13g2_dlhq_1
 
 | item | ours | kit | ours/kit |
 |---|---|---|---|
 | area um^2 | 25.40 | 30.84 | 0.82 |
+| tt D->Q rise ps | 239.5 | 243.3 | 0.98 |
+| tt leakage nW | 0.188 | 0.369 | 0.51 |
 
 The PDF (`ucfg datasheet ucf_cfglat_1`, build/ucf_cfglat_1/ucf_cfglat_1_datasheet.pdf) adds the layout and a waveform from the extracted netlist at tt.

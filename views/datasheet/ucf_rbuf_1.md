@@ -14,12 +14,23 @@
 
 ## Timing (Liberty, smallest input slew, second load index)
 
-Not characterized yet: no ucfg_typ_1p20V_25C.lib, ucfg_slow_1p08V_125C.lib, ucfg_fast_1p32V_m40C.lib in views/lib (`make lib`).
+| arc | type | tt rise ps | tt fall ps |
+|---|---|---|---|
+| A -> X | combinational | 124.3 | 121.0 |
+
+## Energy and leakage (Liberty)
+
+| item | tt |
+|---|---|
+| internal energy A->X rise/fall fJ | 4.92/8.77 |
+| leakage nW | 0.088 |
 
 ## Against the kit neighbour sg13g2_buf_1
 
 | item | ours | kit | ours/kit |
 |---|---|---|---|
 | area um^2 | 10.89 | 7.26 | 1.50 |
+| tt A->X rise ps | 124.3 | 115.3 | 1.08 |
+| tt leakage nW | 0.088 | 0.110 | 0.79 |
 
 The PDF (`ucfg datasheet ucf_rbuf_1`, build/ucf_rbuf_1/ucf_rbuf_1_datasheet.pdf) adds the layout and a waveform from the extracted netlist at tt.

@@ -14,12 +14,23 @@
 
 ## Timing (Liberty, smallest input slew, second load index)
 
-Not characterized yet: no ucfg_typ_1p20V_25C.lib, ucfg_slow_1p08V_125C.lib, ucfg_fast_1p32V_m40C.lib in views/lib (`make lib`).
+| arc | type | tt rise ps | tt fall ps |
+|---|---|---|---|
+| A -> X | combinational | 95.5 | 109.5 |
+
+## Energy and leakage (Liberty)
+
+| item | tt |
+|---|---|
+| internal energy A->X rise/fall fJ | 18.82/24.38 |
+| leakage nW | 0.288 |
 
 ## Against the kit neighbour sg13g2_buf_4
 
 | item | ours | kit | ours/kit |
 |---|---|---|---|
 | area um^2 | 16.33 | 14.52 | 1.13 |
+| tt A->X rise ps | 95.5 | 146.5 | 0.65 |
+| tt leakage nW | 0.288 | 0.337 | 0.85 |
 
 The PDF (`ucfg datasheet ucf_rbuf_4`, build/ucf_rbuf_4/ucf_rbuf_4_datasheet.pdf) adds the layout and a waveform from the extracted netlist at tt.

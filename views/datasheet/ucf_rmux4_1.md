@@ -2,7 +2,7 @@
 
 **Function:** X = A[{S1,S0}]
 
-**Size:** 11.52 x 3.78 um = 43.55 um^2 (24 sites)
+**Size:** 13.92 x 3.78 um = 52.62 um^2 (29 sites)
 
 ## Pins
 
@@ -19,12 +19,29 @@
 
 ## Timing (Liberty, smallest input slew, second load index)
 
-Not characterized yet: no ucfg_typ_1p20V_25C.lib, ucfg_slow_1p08V_125C.lib, ucfg_fast_1p32V_m40C.lib in views/lib (`make lib`).
+| arc | type | tt rise ps | tt fall ps |
+|---|---|---|---|
+| A0 -> X | combinational | 266.4 | 231.3 |
+| A1 -> X | combinational | 275.6 | 218.9 |
+| A2 -> X | combinational | 256.1 | 211.5 |
+| A3 -> X | combinational | 260.9 | 204.9 |
+
+## Energy and leakage (Liberty)
+
+| item | tt |
+|---|---|
+| internal energy A0->X rise/fall fJ | -1.17/16.00 |
+| internal energy A1->X rise/fall fJ | -0.44/15.21 |
+| internal energy A2->X rise/fall fJ | 0.36/14.49 |
+| internal energy A3->X rise/fall fJ | 0.37/14.42 |
+| leakage nW | 0.163 |
 
 ## Against the kit neighbour sg13g2_mux4_1
 
 | item | ours | kit | ours/kit |
 |---|---|---|---|
-| area um^2 | 43.55 | 38.10 | 1.14 |
+| area um^2 | 52.62 | 38.10 | 1.38 |
+| tt A0->X rise ps | 266.4 | 173.7 | 1.53 |
+| tt leakage nW | 0.163 | 0.465 | 0.35 |
 
 The PDF (`ucfg datasheet ucf_rmux4_1`, build/ucf_rmux4_1/ucf_rmux4_1_datasheet.pdf) adds the layout and a waveform from the extracted netlist at tt.
