@@ -31,7 +31,7 @@ def clk_q(net, spec: CellSpec, cnd: Cond, points, dslew=18.6e-12, tag="") -> lis
     """points: [(clock slew, load)]. Per point: delay/transition rise/fall, internal energy rise/fall.
     One deck per clock slew: a slow-ramp copy would stretch every fast copy's simulation."""
     slews = sorted({s for s, _ in points})
-    res = sim.pmap(lambda s: _clk_q_deck(net, spec, cnd, [p for p in points if p[0] == s], dslew, tag),
+    res = sim.pmap(lambda s: _stretched(_clk_q_deck, net, spec, cnd, [p for p in points if p[0] == s], dslew, tag),
                    slews)
     by = {(r["slew"], r["load"]): r for group in res for r in group}
     return [by[p] for p in points]
@@ -42,7 +42,19 @@ def _outs(spec):
     return [(spec.out, 0)] + list(zip(spec.outs, spec.stages or [0] * len(spec.outs)))
 
 
-def _clk_q_deck(net, spec, cnd, points, dslew, tag):
+def _stretched(fn, *args):
+    """fn(*args, stretch=1); if a transition did not complete inside the deck's window (a slow
+    corner at the largest load), again with the window 2x, then 4x (a new deck, cached as such)."""
+    for k, stretch in enumerate((1, 2, 4)):
+        try:
+            return fn(*args, stretch=stretch)
+        except KitError as e:
+            if "measurement(s) missing" not in str(e) or k == 2:
+                raise
+            print(f"[char] {e}; window x{2 * stretch}", flush=True)
+
+
+def _clk_q_deck(net, spec, cnd, points, dslew, tag, stretch=1):
     """D is captured 0, 1, 0 on edges 0, 1, 2 (edges 1 and 2 are measured). A chain gets as many
     alternating edges before edge 0 as it has stages, so every output switches on edges 1 and 2.
     D changes a quarter period after the falling clock edge (a latch is then closed)."""
@@ -52,7 +64,7 @@ def _clk_q_deck(net, spec, cnd, points, dslew, tag):
     # long enough for Q to settle at the largest load; D changes half/2 before the next edge, so
     # half/2 >= 1 ns stays outside any setup window here (ucf_cfgff_1 at tt: > 320 ps, which the
     # former 0.6 ns term left inside: Q never switched)
-    half = rmax + 2.0e-9 + lmax * 10e3
+    half = rmax + 2.0e-9 + lmax * 10e3 * stretch
     T = 2 * half
     pre = max([st for _, st in _outs(spec)])
     e0 = 0.1e-9 + rmax + pre * T
@@ -232,8 +244,20 @@ class _Prober:
                 n[0] += 1
                 return ok(self.run(*probe(x, ctx)), ctx)
             n[0] += 1
-            ctx = first_ok(self.run(*probe(hi, None)))
-            a, b = lo, hi
+            # the far-passing end: a slow corner with a slow clock ramp may need a wider bracket
+            # (the flop samples D well before the clock's 50 % point): widen by 1 ns, up to 3 ns
+            top = hi
+            for k in range(4):
+                try:
+                    ctx = first_ok(self.run(*probe(top, None)), top)
+                    break
+                except KitError:
+                    if k == 3:
+                        raise
+                    top += 1e-9
+                    n[0] += 1
+            b = top
+            a = lo
             if test(lo, ctx):          # passes across the whole bracket: report its edge
                 return {"value": lo, "runs": n[0]}
             while b - a > RES:
@@ -265,10 +289,10 @@ def constraints(net, spec, cnd, kinds, slews, tag="") -> dict:
                 body, meas, _, te = copy(0, net, spec, cnd, p[0], p[1], p[2], x, ref)
                 return body, meas, te + 0.06e-9
 
-            def first_ok(m, p=p, hi=hi, want=want):
+            def first_ok(m, top, p=p, want=want):
                 if m.get("dl0") is None or not _judge(m, 0, want, v, None):
                     raise KitError(f"bench {p[0]} corner {cnd.corner}: {net.cell} fails even at margin "
-                                   f"{hi * 1e12:.0f} ps (slews {p[1]:.3g}/{p[2]:.3g} s)")
+                                   f"{top * 1e12:.0f} ps (slews {p[1]:.3g}/{p[2]:.3g} s)")
                 return m["dl0"]
             done[p] = pr.point(p, lo, hi, probe, first_ok, lambda m, ref, want=want: _judge(m, 0, want, v, ref))
     out = {k: {} for k in kinds}
@@ -309,9 +333,9 @@ def min_pulse(net, spec, cnd, slews, tag="") -> dict:
             lo, hi = p[1] * B.RAMP + 1e-13, p[1] * B.RAMP + 1.5e-9
             good = lambda m, p=p: m.get("qe0") is not None and abs(m["qe0"] - p[2] * v) < 0.5 * v
 
-            def first_ok(m, good=good, hi=hi):
+            def first_ok(m, top, good=good):
                 if not good(m):
-                    raise KitError(f"bench mpw corner {cnd.corner}: {net.cell} fails with a {hi * 1e12:.0f} ps pulse")
+                    raise KitError(f"bench mpw corner {cnd.corner}: {net.cell} fails with a {top * 1e12:.0f} ps pulse")
                 return None
             done[p] = pr.point(p, lo, hi, lambda x, ctx, p=p: copy(p, x), first_ok,
                                lambda m, ctx, good=good: good(m))
@@ -326,7 +350,8 @@ def comb(net, spec, cnd, points, tag="") -> dict:
     """{arc pin: [per point dict like clk_q's]} for every Arc of a 'comb' cell (one deck per arc and
     input slew); internal energy per output rise/fall = supply energy minus C V^2 on the rise."""
     jobs = [(a, s) for a in spec.arcs for s in sorted({s for s, _ in points})]
-    res = sim.pmap(lambda j: _comb_deck(net, spec, cnd, j[0], [p for p in points if p[0] == j[1]], tag), jobs)
+    res = sim.pmap(lambda j: _stretched(_comb_deck, net, spec, cnd, j[0], [p for p in points if p[0] == j[1]], tag),
+                   jobs)
     out = {}
     for (a, _), group in zip(jobs, res):
         out.setdefault(a.pin, []).extend(group)
@@ -336,12 +361,12 @@ def comb(net, spec, cnd, points, tag="") -> dict:
     return out
 
 
-def _comb_deck(net, spec, cnd, arc, points, tag):
+def _comb_deck(net, spec, cnd, arc, points, tag, stretch=1):
     v = cnd.vdd
     sp = B.with_arc(spec, arc.pin, arc.state)
     rmax = max(s for s, _ in points) * B.RAMP
     lmax = max(c for _, c in points)
-    half = rmax + 0.5e-9 + lmax * 10e3
+    half = (rmax + 0.5e-9 + lmax * 10e3) * stretch
     e1 = 0.2e-9 + rmax
     e2 = e1 + half
     body, meas = [], []
