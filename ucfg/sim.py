@@ -370,13 +370,18 @@ def loaded(deck: str, rundir: Path, bench: str, corner: str, timeout=1800):
 def cached_point(cell: str, corner: str, net: Netlist, bench: str, keytext: str, work, tag="") -> object:
     """work(rundir) -> JSON-able result, cached like cached_run (keytext: the loaded deck and every
     setting of the search)."""
-    key = hashlib.sha256("|".join((SIM_VERSION, cell, corner, net.digest, bench, keytext)).encode()
+    key = hashlib.sha256("|".join((SIM_VERSION + _NS, cell, corner, net.digest, bench, keytext)).encode()
                          ).hexdigest()[:16]
-    rundir = paths.BUILD / cell / "sim" / corner / f"{bench}{tag}-{key}"
+    rundir = paths.BUILD / cell / "sim" / corner / f"{bench}{tag}-{_NS}{key}"
     done = rundir / "result.json"
     if done.is_file():
-        return json.loads(done.read_text())
+        res = json.loads(done.read_text())
+        _cost(cell, corner, res.get("seconds"))
+        return res
+    t0 = time.monotonic()
     res = work(rundir)
+    res["seconds"] = time.monotonic() - t0       # ngspice runs of this point (its session was held)
+    _cost(cell, corner, res["seconds"])
     rundir.mkdir(parents=True, exist_ok=True)
     tmp = done.with_suffix(".tmp")
     tmp.write_text(json.dumps(res))
@@ -386,13 +391,18 @@ def cached_point(cell: str, corner: str, net: Netlist, bench: str, keytext: str,
 
 def cached_run(cell: str, corner: str, net: Netlist, bench: str, deck: str, want=(), tag="") -> dict:
     """run_deck, cached by cell, corner, netlist hash, bench name and the deck text itself."""
-    key = hashlib.sha256("|".join((SIM_VERSION, cell, corner, net.digest, bench, deck)).encode()
+    key = hashlib.sha256("|".join((SIM_VERSION + _NS, cell, corner, net.digest, bench, deck)).encode()
                          ).hexdigest()[:16]
-    rundir = paths.BUILD / cell / "sim" / corner / f"{bench}{tag}-{key}"
+    rundir = paths.BUILD / cell / "sim" / corner / f"{bench}{tag}-{_NS}{key}"
     done = rundir / "meas.json"
     if done.is_file():
-        return json.loads(done.read_text())
+        meas = json.loads(done.read_text())
+        _cost(cell, corner, meas.get("_seconds"))
+        return meas
+    t0 = time.monotonic()
     meas = run_deck(deck, rundir, bench, corner, want)
+    meas["_seconds"] = time.monotonic() - t0      # kept with the result: cost of the bench when it ran
+    _cost(cell, corner, meas["_seconds"])
     tmp = done.with_suffix(".tmp")
     tmp.write_text(json.dumps(meas))
     os.replace(tmp, done)
@@ -406,6 +416,21 @@ def max_parallel() -> int:
 
 
 _LOCK = threading.Lock()
+# UCFG_CACHE_NS: a separate cache namespace (a cold timing run of `make lib` without touching the cache)
+_NS = re.sub(r"[^\w]", "", os.environ.get("UCFG_CACHE_NS", ""))
+_NS = f"{_NS}-" if _NS else ""
+COST: dict = {}              # (cell, corner) -> ngspice seconds of every bench used, cached ones as measured when run
+UNTIMED: dict = {}           # (cell, corner) -> benches used from a cache entry without a recorded time
+
+
+def _cost(cell, corner, seconds):
+    with _LOCK:
+        if seconds is None:
+            UNTIMED[(cell, corner)] = UNTIMED.get((cell, corner), 0) + 1
+        else:
+            COST[(cell, corner)] = COST.get((cell, corner), 0.0) + seconds
+
+
 SPICE_SECONDS: dict = {}     # (cell, corner) -> ngspice seconds of its decks (cache hits excluded)
 DECKS: dict = {}             # (cell, corner) -> decks run
 

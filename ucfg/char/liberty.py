@@ -235,7 +235,9 @@ def _provenance(corner, cnd, g, quick, cells, walls) -> str:
                "   Grid: the kit's own indices, full: delay/transition/power 7x7 "
                f"(input slew {ns(g['slew'])} ns x load {ns(g['load'], 1e12)} pF), setup/hold 4x4 and "
                f"min_pulse_width 4 (slew {ns(g['cslew'])} ns), bisection to {TM.RES * 1e12:g} ps.\n")
-            + (f"   Wall time of this corner: {walls:.0f} s (see reports/lib_timing.md).\n" if walls else "")
+            + (f"   ngspice time of this corner's benches: {sum(sim.COST.get((c, corner), 0) for c in cells or []):.0f} s "
+               f"(as measured when each ran; wall time of this run {walls:.0f} s; see reports/lib_timing.md).\n"
+               if walls is not None else "")
             + "*/\n")
 
 
@@ -320,35 +322,37 @@ def run(args):
     # corners in parallel; the ngspice limit (one per two cores, UCFG_JOBS) is enforced in sim.run_deck
     t0 = time.time()
     sim.pmap(lambda k: write(k, cells, out, args.quick, args.netlist), corners, workers=sim.max_parallel())
-    if not args.quick and out is None:
-        _timing_report(cells, corners, time.time() - t0)
+    if not args.quick:
+        _timing_report(cells, corners, time.time() - t0, out)
     return 0
 
 
-def _timing_report(cells, corners, total):
-    ncached = sum(1 for c in cells for k in corners if not sim.DECKS.get((c, k)))
+def _timing_report(cells, corners, total, out=None):
+    ns = sim._NS.rstrip("-")
     L = ["# `make lib` wall time", "",
-         f"Command: `make lib` = `ucfg lib --corner {','.join(corners)}` ({len(cells)} cells, the kit's full "
+         f"Command: `{'UCFG_CACHE_NS=' + ns + ' ' if ns else ''}ucfg lib --corner {','.join(corners)}"
+         f"{' --out ' + str(out) if out else ''}` ({len(cells)} cells, the kit's full "
          f"grids: 7x7 delay/transition/power, 4x4 setup/hold, 4 min_pulse_width, bisection to {TM.RES * 1e12:g} ps). "
          f"One ngspice session (one `ngspice -p` process) per corner, {min(len(corners), sim.max_parallel())} "
          f"corners at a time (UCFG_JOBS={sim.max_parallel()}, at most nproc//2 = {max(1, (os.cpu_count() or 2) // 2)}), "
-         f"{os.cpu_count()} cores, shared machine. Total wall time **{total:.0f} s**.", "",
+         f"{os.cpu_count()} cores, shared machine. Total wall time of this run **{total:.0f} s**"
+         + (f" (cache namespace '{ns}': nothing was cached, every bench ran)." if ns else "."), "",
          "Inside a corner's session the decks of all its cells run one after the other (the cells' Python "
-         "threads queue for it), so a corner's wall time is the sum of its cells' ngspice times plus the "
-         "Python between runs. Constraint and pulse-width bisections load their one-copy circuit once per "
-         "cell and corner and `alter` the CLK/D sources per probe (no parse or model set-up per probe).", "",
-         "| corner | wall s |", "|---|---:|"]
+         "threads queue for it), so a corner's wall time is about the sum of its cells' ngspice times. "
+         "Constraint and pulse-width bisections load their one-copy circuit once per cell and corner and "
+         "`alter` the CLK/D sources per probe (no parse or model set-up per probe).", "",
+         "| corner | wall s (this run) |", "|---|---:|"]
     L += [f"| {k} | {WALL.get(('*', k), 0):.0f} |" for k in corners]
-    L += ["", "Per cell and corner: ngspice seconds of its decks and probes in this run (its share of the "
-          "corner's session), and circuits loaded.", "",
-          "| cell | " + " | ".join(f"{c} ngspice s | {c} circuits" for c in corners) + " |",
+    L += ["", "Per cell and corner: ngspice seconds of all its benches (each measured when it ran, so cached "
+          "benches count with their recorded time), and of the benches run in this run.", "",
+          "| cell | " + " | ".join(f"{c} all s | {c} this run s" for c in corners) + " |",
           "|---|" + "---:|---:|" * len(corners)]
     for cell in cells:
-        L.append(f"| {cell} | " + " | ".join(f"{sim.SPICE_SECONDS.get((cell, c), 0):.0f} | {sim.DECKS.get((cell, c), 0)}"
-                                             for c in corners) + " |")
-    if ncached:
-        L += ["", f"{ncached} cell/corner pairs were fully cached in this run (same cell, corner, netlist hash "
-              "and bench): 0 s above means cached, not free."]
+        L.append(f"| {cell} | " + " | ".join(
+            f"{sim.COST.get((cell, c), 0):.0f}{'+' if sim.UNTIMED.get((cell, c)) else ''} | "
+            f"{sim.SPICE_SECONDS.get((cell, c), 0):.0f}" for c in corners) + " |")
+    if any(sim.UNTIMED.values()):
+        L += ["", "'+': some benches came from cache entries made before times were recorded (not counted)."]
     from ..util import write_atomic
     write_atomic(paths.REPORTS / "lib_timing.md", "\n".join(L) + "\n")
 
