@@ -17,7 +17,11 @@ MODELS = paths.VIEWS / "verilog" / "ucfg_cells.v"
 TILE = paths.REPO / "demo" / "tile"
 WORK = paths.BUILD / "test" / "demo_icarus"
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="no iverilog")
+
+
+def test_iverilog_present():
+    # the bitstream tests below need Icarus; a machine without it fails here instead of skipping
+    assert shutil.which("iverilog"), "iverilog is not on PATH"
 
 
 def kit_verilog() -> list[Path]:

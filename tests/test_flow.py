@@ -14,9 +14,8 @@ DIRS = {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
 
 
 def kit_lef_pins(cell):
-    lef = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef"
-    if not lef.is_file():
-        pytest.skip(f"no kit LEF at {lef}")
+    lef = kit.pdk_root() / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+    assert lef.is_file(), f"no kit LEF at {lef}"
     body = re.search(rf"^MACRO {cell}\n(.*?)^END {cell}", lef.read_text(), re.M | re.S).group(1)
     return _pins(body)
 
