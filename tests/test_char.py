@@ -80,7 +80,7 @@ def test_setup_from_waveform(tmp_path):
 
 
 def test_energy_ordering():
-    r = energy(CELL, ncyc=10)
+    r = energy(CELL)     # 20 cycles: D changes twice, so 1 is stored for half the window (see below)
     assert r["a1"]["cell"] > r["a0.1"]["cell"] > 0
     assert r["idle0"]["clk"] > 0 and r["idle1"]["clk"] > 0      # the CLK pin costs the driver
     assert 0 < r["leak_hold_per_bit"] < 1e-8
@@ -159,14 +159,44 @@ def test_comb_arcs_from_waveform_order():
     assert all(0 < w < 1e-8 for w in st["leak"].values())
 
 
-def test_latch_setup_hold_short():
+def test_latch_setup_hold_short(tmp_path):
+    """cfglat_1: the bisected setup (D rising) and hold (D falling) against EN falling, checked on
+    waveforms 3 ps on the passing side and 40 ps on the failing side. (setup_rise + hold_fall may be
+    negative: the falling D->Q path is slow (192 ps), so D may fall a little before EN closes
+    without Q moving by 10 %, while setup is judged by D->Q push-out; the criteria differ.)"""
     c = "ucf_cfglat_1"
     if not paths.pex(c).is_file():
         pytest.fail(f"{c} not built")
     r = char(c, ["clk_q", "setup", "hold"], slew=SLEW, load=LOAD)
     assert r["clk_q"]["rise"] > 0 and r["clk_q"]["fall"] > 0
-    # setup + hold is the window the latch must see D stable around EN falling: positive
-    assert r["setup_rise"] + r["hold_fall"] > 0 and r["setup_fall"] + r["hold_rise"] > 0
+    net, sp, cnd = sim.dut_netlist(c), spec(c), cond("tt")
+    v, e1, tend = cnd.vdd, 2.0e-9, 4.0e-9
+
+    def run(name, d):
+        en = B.Wave(v).edge(e1, 0, SLEW)
+        body = [B.ff_copy(0, net, sp, cnd, en, d, TM.CLOAD, name)]
+        ctl = ".control\nset wr_singlescale\nrun\nwrdata w.txt v(clk0) v(d0) v(q0)\n.endc"
+        sim.run_deck(B.deck(name, net, cnd, body, [], tend, control=ctl), tmp_path / name, name, "tt")
+        cols = [list(map(float, ln.split())) for ln in open(tmp_path / name / "w.txt") if ln.strip()[:1].isdigit()]
+        return [list(x) for x in zip(*cols)]
+
+    def dq(t, d, q):
+        return _cross(t, q, v / 2, 0.1e-9, True) - _cross(t, d, v / 2, 0.1e-9, True)
+    # setup, D rising: settled D->Q with D far before the edge; at setup + 3 ps Q ends 1 within 10 %
+    # push-out; 40 ps later than the setup, Q is lost or pushed out
+    t, _, d, q = run("ref", B.Wave(0).edge(e1 - 1e-9, v, SLEW))
+    ref = dq(t, d, q)
+    t, _, d, q = run("su_pass", B.Wave(0).edge(e1 - r["setup_rise"] - 3e-12, v, SLEW))
+    assert q[-1] > 0.9 * v and dq(t, d, q) <= 1.1 * ref
+    t, _, d, q = run("su_fail", B.Wave(0).edge(e1 - r["setup_rise"] + 40e-12, v, SLEW))
+    assert q[-1] < 0.5 * v or _cross(t, q, v / 2, 0.1e-9, True) is None or dq(t, d, q) > 1.1 * ref
+    # hold, D falling: 1 stored; D falls at hold + 3 ps: Q stays within 10 % of VDD after EN closes;
+    # D falls 40 ps earlier than the hold: Q lost or a glitch beyond 10 %
+    after = lambda t, q: min(y for x, y in zip(t, q) if x > e1)
+    t, _, d, q = run("ho_pass", B.Wave(v).edge(e1 + r["hold_fall"] + 3e-12, 0, SLEW))
+    assert after(t, q) > 0.9 * v
+    t, _, d, q = run("ho_fail", B.Wave(v).edge(e1 + r["hold_fall"] - 40e-12, 0, SLEW))
+    assert after(t, q) < 0.9 * v
 
 
 def test_one_ngspice_session_per_corner(monkeypatch, tmp_path):
