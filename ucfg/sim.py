@@ -296,6 +296,7 @@ def run_deck(deck: str, rundir: Path, bench: str, corner: str, want=(), timeout=
     if bad:
         raise KitError(f"bench {bench} corner {corner}: ngspice failed: {bad.group(1)} (log {rundir}/ngspice.log)")
     meas = parse_meas(log)
+    meas["_seconds"] = dt
     missing = [w for w in want if meas.get(w.lower()) is None]
     if missing:
         raise KitError(f"bench {bench} corner {corner}: measurement(s) missing: "
@@ -378,9 +379,11 @@ def cached_point(cell: str, corner: str, net: Netlist, bench: str, keytext: str,
         res = json.loads(done.read_text())
         _cost(cell, corner, res.get("seconds"))
         return res
-    t0 = time.monotonic()
+    with _LOCK:
+        s0 = SPICE_SECONDS.get((cell, corner), 0.0)
     res = work(rundir)
-    res["seconds"] = time.monotonic() - t0       # ngspice runs of this point (its session was held)
+    with _LOCK:    # ngspice time of this point's runs (the corner's session is held while they run)
+        res["seconds"] = SPICE_SECONDS.get((cell, corner), 0.0) - s0
     _cost(cell, corner, res["seconds"])
     rundir.mkdir(parents=True, exist_ok=True)
     tmp = done.with_suffix(".tmp")
@@ -399,9 +402,7 @@ def cached_run(cell: str, corner: str, net: Netlist, bench: str, deck: str, want
         meas = json.loads(done.read_text())
         _cost(cell, corner, meas.get("_seconds"))
         return meas
-    t0 = time.monotonic()
-    meas = run_deck(deck, rundir, bench, corner, want)
-    meas["_seconds"] = time.monotonic() - t0      # kept with the result: cost of the bench when it ran
+    meas = run_deck(deck, rundir, bench, corner, want)   # its "_seconds": ngspice time, kept with the result
     _cost(cell, corner, meas["_seconds"])
     tmp = done.with_suffix(".tmp")
     tmp.write_text(json.dumps(meas))

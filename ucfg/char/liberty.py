@@ -226,7 +226,7 @@ def cell_text(r: dict) -> str:
     return "\n".join(L + ["  }"]) + "\n"
 
 
-def _provenance(corner, cnd, g, quick, cells, walls) -> str:
+def _provenance(corner, cnd, g, quick, cells, walls) -> str:   # walls: not in the file (a cached rerun would state 0 s)
     ns = lambda xs, k=1e9: ", ".join(f"{x * k:.4g}" for x in xs)
     return ("/* ucfg-cellport " + (kit.corner(corner).liberty) + f": {len(cells or [])} cells characterized "
             f"with ngspice on their Magic extractions (parasitic C), corner {corner} "
@@ -235,10 +235,7 @@ def _provenance(corner, cnd, g, quick, cells, walls) -> str:
                "   Grid: the kit's own indices, full: delay/transition/power 7x7 "
                f"(input slew {ns(g['slew'])} ns x load {ns(g['load'], 1e12)} pF), setup/hold 4x4 and "
                f"min_pulse_width 4 (slew {ns(g['cslew'])} ns), bisection to {TM.RES * 1e12:g} ps.\n")
-            + (f"   ngspice time of this corner's benches: {sum(sim.COST.get((c, corner), 0) for c in cells or []):.0f} s "
-               f"(as measured when each ran; wall time of this run {walls:.0f} s; see reports/lib_timing.md).\n"
-               if walls is not None else "")
-            + "*/\n")
+            + "   Wall time per cell and corner (one cold run): reports/lib_timing.md.\n"            + "*/\n")
 
 
 def header(corner: str, cnd, g: dict, quick: bool, cells=None, walls=None) -> str:
@@ -322,8 +319,12 @@ def run(args):
     # corners in parallel; the ngspice limit (one per two cores, UCFG_JOBS) is enforced in sim.run_deck
     t0 = time.time()
     sim.pmap(lambda k: write(k, cells, out, args.quick, args.netlist), corners, workers=sim.max_parallel())
-    if not args.quick:
+    ran = all(sim.SPICE_SECONDS.get((c, k), 0) > 0 for c in cells for k in corners)
+    if not args.quick and ran:
         _timing_report(cells, corners, time.time() - t0, out)
+    elif not args.quick:
+        print("[lib] some cell/corner came entirely from the cache: reports/lib_timing.md not rewritten "
+              "(time a cold run with UCFG_CACHE_NS=<new name>)", flush=True)
     return 0
 
 
@@ -335,24 +336,22 @@ def _timing_report(cells, corners, total, out=None):
          f"grids: 7x7 delay/transition/power, 4x4 setup/hold, 4 min_pulse_width, bisection to {TM.RES * 1e12:g} ps). "
          f"One ngspice session (one `ngspice -p` process) per corner, {min(len(corners), sim.max_parallel())} "
          f"corners at a time (UCFG_JOBS={sim.max_parallel()}, at most nproc//2 = {max(1, (os.cpu_count() or 2) // 2)}), "
-         f"{os.cpu_count()} cores, shared machine. Total wall time of this run **{total:.0f} s**"
+         f"{os.cpu_count()} cores, shared machine. Total wall time **{total:.0f} s**"
          + (f" (cache namespace '{ns}': nothing was cached, every bench ran)." if ns else "."), "",
          "Inside a corner's session the decks of all its cells run one after the other (the cells' Python "
          "threads queue for it), so a corner's wall time is about the sum of its cells' ngspice times. "
          "Constraint and pulse-width bisections load their one-copy circuit once per cell and corner and "
          "`alter` the CLK/D sources per probe (no parse or model set-up per probe).", "",
-         "| corner | wall s (this run) |", "|---|---:|"]
+         "| corner | wall s |", "|---|---:|"]
     L += [f"| {k} | {WALL.get(('*', k), 0):.0f} |" for k in corners]
-    L += ["", "Per cell and corner: ngspice seconds of all its benches (each measured when it ran, so cached "
-          "benches count with their recorded time), and of the benches run in this run.", "",
-          "| cell | " + " | ".join(f"{c} all s | {c} this run s" for c in corners) + " |",
-          "|---|" + "---:|---:|" * len(corners)]
+    L += ["", "Per cell and corner: ngspice seconds of its benches in this run (its share of the corner's "
+          "session" + ("; every bench ran, none came from the cache)." if ns else
+                       "; benches cached from earlier runs are not counted)."), "",
+          "| cell | " + " | ".join(f"{c} ngspice s" for c in corners) + " |",
+          "|---|" + "---:|" * len(corners)]
     for cell in cells:
-        L.append(f"| {cell} | " + " | ".join(
-            f"{sim.COST.get((cell, c), 0):.0f}{'+' if sim.UNTIMED.get((cell, c)) else ''} | "
-            f"{sim.SPICE_SECONDS.get((cell, c), 0):.0f}" for c in corners) + " |")
-    if any(sim.UNTIMED.values()):
-        L += ["", "'+': some benches came from cache entries made before times were recorded (not counted)."]
+        L.append(f"| {cell} | " + " | ".join(f"{sim.SPICE_SECONDS.get((cell, c), 0):.0f}" for c in corners) + " |")
+    L.append("| sum | " + " | ".join(f"{sum(sim.SPICE_SECONDS.get((x, c), 0) for x in cells):.0f}" for c in corners) + " |")
     from ..util import write_atomic
     write_atomic(paths.REPORTS / "lib_timing.md", "\n".join(L) + "\n")
 

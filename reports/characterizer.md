@@ -93,10 +93,26 @@ Bench items checked earlier (unchanged): slew definition (20-80 %, ramp 0-100 % 
 load on Q only (1 fF on Q_N as well is 2.1 ps *faster*), ideal vs buffer-driven CLK (+4.5 ps with sg13g2_buf_4;
 not the Liberty's definition of a slew), D settled > 1 ns before the edge, output transitions agree within 1-2 ps.
 
-## Wall time (this machine, UCFG_JOBS=2)
-- clk->Q 7x7 table: 11 s per cell and corner; quick Liberty (2x2 grids, all groups): 148 s per cell and corner (schematic).
+## Wall time (this machine, 8 cores, shared)
+- `make lib`, cold (UCFG_CACHE_NS=cold: nothing cached), 9 cells x tt/ss/ff, full kit grids, one ngspice session
+  per corner, three corners in parallel: **1928 s (32 min)** wall; per corner 1908-1928 s; per cell and corner
+  (ngspice s): cfgff_1 828-860, s2cff_2 344-355, s2cff_1 320-334, rmux8_1 202-225, cfglat_1 99-120,
+  rmux4_1 36-46, rmux2_1 11-16, rbuf_4 4-7, rbuf_1 4-5 (`reports/lib_timing.md`). A fully cached `make lib`: 5 s.
+- Before the session rework: one ngspice process per deck, 64-copy constraint decks per bisection step
+  (11-12 steps of 60-145 s each): ~25-30 min for the setup/hold tables of one flop at one corner alone.
+- `make test` on 2 cores (`taskset -c 6,7 make test`, UCFG_JOBS=2): 7 min 27 s with the bench cache warm,
+  10 min 35 s cold (UCFG_CACHE_NS=testcold: every ngspice bench ran); 104 passed, 2 failed (the trust check,
+  see above).
 - `setup-drift` at 100 MHz, 0.5 ps step, 150 ps span: about 6-9 min (2 x 1.9 us transients); tests use 500 MHz / 2 ps.
-- Full-grid `make lib` for three corners: not yet benchmarked (see open problems in the final notes).
+
+## Slow-corner bench robustness (found by the full ss run)
+- Clock-to-Q bench: D changed half/2 = 0.32 ns before the next edge, inside ucf_cfgff_1's setup (442 ps at tt):
+  Q never switched ("measurement missing"), and ucf_s2cff_1's fall delay was pushed out (188.7 vs 170.4 ps).
+  D now settles >= 1 ns before each edge.
+- Setup with a 2.5 ns clock ramp at ss: the flops sample D well before the clock's 50 % point, so the
+  far-passing end (D 1.03 ns early) failed; a failing far end is now widened by 1 ns, up to 3 ns.
+- Latch D->Q at ss with 300 fF: the 20-80 % output transition did not finish in the window; a deck whose
+  transition measurement is missing is rerun with its window 2x (then 4x).
 
 ## Energy oddity: clock-only energy above the alpha-0.1 energy (explained, not a bug)
 `ucfg compare ucf_s2cff_1 sg13g2_dfrbp_1` (tt, pex after the M1/M2 = 0.42 resize): clock-only with D=0 is 22.78 fJ,
