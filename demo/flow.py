@@ -44,20 +44,18 @@ CELLS = ["ucf_s2cff_1", "ucf_s2cff_2", "ucf_cfgff_1", "ucf_cfglat_1", "ucf_cfgch
 TILE_DIR = DEMO / "tile"
 EXTRA_V: list[Path] = []
 # The v0 tile (demo/tile/ucfg_tile_v0.v, README): same ports, bit order and bitstreams, built from
-# the cells laid out today (no ucf_cfgchain_8, ucf_rmux8_1, ucf_lut4_1). DEMO_TILE=v0 selects it;
-# DEMO_TILE=auto (the default) selects it while any of those three cells has no committed layout.
-V0_MISSING = ["ucf_cfgchain_8", "ucf_rmux8_1", "ucf_lut4_1"]
+# the cells laid out today (no ucf_cfgchain_8, ucf_lut4_1). DEMO_TILE=v0 selects it; DEMO_TILE=auto
+# (the default) selects the full tile as soon as cells/CELL/layout.py exists for both of them.
+V0_MISSING = ["ucf_cfgchain_8", "ucf_lut4_1"]
 
 
-def _committed(c: str) -> bool:
-    r = subprocess.run(["git", "ls-files", "--error-unmatch", f"cells/{c}/layout.py"], cwd=REPO,
-                       capture_output=True)
-    return r.returncode == 0
+def _has_layout(c: str) -> bool:
+    return (REPO / "cells" / c / "layout.py").is_file()
 
 
 VARIANT = os.environ.get("DEMO_TILE", "auto")
 if VARIANT == "auto":
-    VARIANT = "full" if all(_committed(c) for c in V0_MISSING) else "v0"
+    VARIANT = "full" if all(_has_layout(c) for c in V0_MISSING) else "v0"
 if VARIANT == "v0":
     TOPS = ("ucfg_tile_v0", "ucfg_tile_v0_kit")
     CELLS = [c for c in CELLS if c not in V0_MISSING]
@@ -455,7 +453,9 @@ def icarus_routed() -> dict:
 # ==================================================================== PEX
 def pex(top: str) -> Path:
     from ucfg import pex as upex
-    p = upex.run(OUT / f"{top}.gds", top, out=OUT / "pex" / f"{top}.pex.spice",
+    # the routed block before fill: the fill shapes are floating (no net), and the first session
+    # measured ngspice at about 5 s per simulated ns with them extracted as nodes
+    p = upex.run(OUT / f"{top}_nofill.gds", top, out=OUT / "pex" / f"{top}.pex.spice",
                  work=OUT / "pex" / f"work_{top}")
     log(f"PEX {top}: {p}")
     return p
@@ -526,16 +526,25 @@ def run_ngspice(f: Path) -> str:
     return lg.read_text(errors="replace")
 
 
+# ngspice bitstream bench: the whole 26-bit shift, the CLOAD pulse, CSO, then SPICE_NVEC input
+# vectors (the first of the Icarus bench's 24) at a SPICE_PERIOD ns clock: what is needed to see
+# the configuration take effect, in a fraction of the Icarus bench's 550 ns.
+SPICE_PERIOD = float(os.environ.get("DEMO_SPICE_PERIOD", "5"))
+SPICE_NVEC = int(os.environ.get("DEMO_SPICE_NVEC", "8"))
+
+
 def spice_case(case: Path) -> dict:
     cfg = bs.TileConfig.load(case)
-    s = tb.Schedule(cfg, period=10.0)
+    s = tb.Schedule(cfg, period=SPICE_PERIOD, nvec=SPICE_NVEC)
     srcs = tb.spice_sources(s)
     meas = []
-    ports = _ports("ucfg_tile")
+    top = TOPS[0]
     for k, (t, sig, exp) in enumerate(s.samples()):
         meas.append(f"meas tran m{k}_{sig} FIND v({sig}) AT={t}n")
-    f = deck("ucfg_tile", srcs, s.t_end, meas, f"bits_{cfg.name}")
+    f = deck(top, srcs, s.t_end, meas, f"bits_{cfg.name}")
+    t0 = time.monotonic()
     text = run_ngspice(f)
+    wall = round(time.monotonic() - t0, 1)
     got = dict(re.findall(r"^m(\d+)_\w+\s*=\s*([-\d.eE+]+)", text, re.M))
     errors, checks = [], 0
     for k, (t, sig, exp) in enumerate(s.samples()):
@@ -547,8 +556,10 @@ def spice_case(case: Path) -> dict:
         bit = 1 if float(v) > 0.9 else 0 if float(v) < 0.3 else None
         if bit != exp:
             errors.append(f"{sig}@{t:.1f}ns = {float(v):.3f} V, expected {exp}")
-    res = {"case": cfg.name, "checks": checks, "errors": errors, "deck": str(f)}
-    log(f"ngspice {cfg.name}: {checks} checks, {len(errors)} errors")
+    res = {"case": cfg.name, "top": top, "checks": checks, "errors": errors, "deck": str(f),
+           "t_sim_ns": s.t_end, "period_ns": SPICE_PERIOD, "nvec": SPICE_NVEC, "wall_s": wall}
+    log(f"ngspice {top} {cfg.name}: {checks} checks, {len(errors)} errors "
+        f"({s.t_end:.0f} ns simulated in {wall} s)")
     return res
 
 

@@ -75,3 +75,15 @@ def test_wrong_bitstream_is_caught():
     finally:
         tb.icarus_tb = orig
     assert errors > 0
+
+
+# the v0 tiles (demo/tile/ucfg_tile_v0*.v): what `make demo` places and routes while
+# ucf_cfgchain_8 / ucf_lut4_1 have no layout; same ports, bit order and bitstreams
+@pytest.mark.parametrize("top", ["ucfg_tile_v0", "ucfg_tile_v0_kit"])
+@pytest.mark.parametrize("case", CASES, ids=[c.stem for c in CASES])
+def test_v0_tile_bitstream(case, top):
+    s = tb.Schedule(bs.TileConfig.load(case))
+    src = [MODELS, *kit_verilog(), TILE / "ucfg_v0_parts.v", TILE / f"{top}.v"]
+    checks, errors, log = tb.run_icarus(s, src, WORK / top, top=top)
+    assert errors == 0, log
+    assert checks >= 40

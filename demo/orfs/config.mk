@@ -23,10 +23,15 @@ export ADDITIONAL_TYP_LIBS = $(DEMO_LIB)
 export DONT_USE_CELLS += ucf_*
 
 # Die sized to the tile: no power ring (the platform's ring wants a core of 100 um or more), a
-# PDN of stripes only (pdn.tcl), the core at CORE_UTILIZATION with a small margin for the pins.
+# PDN of stripes only (pdn.tcl), the core at CORE_UTILIZATION. The die keeps a cell-free band of
+# DEMO_CORE_MARGIN around the core: the kit's fill patterns (Activ 3.4 um squares at 5 um pitch,
+# GatPoly 5 x 1.4 um, metal, TopMetal 5 x 10 um) fit there and not between the cells, and the
+# block's global densities (Activ >= 35 %, GatPoly >= 15 %, metals >= 35 %, TopMetal >= 25 %) are
+# taken over the whole die (demo/flow.py fill, drc).
 export CORE_UTILIZATION ?= 55
 export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN = 4
+export DEMO_CORE_MARGIN ?= 25
+export CORE_MARGIN = $(DEMO_CORE_MARGIN)
 export PDN_TCL = $(DEMO_SRC)/orfs/pdn.tcl
 export DEMO_PDN_PITCH ?= 20
 export DEMO_PDN_OFFSET ?= 5
