@@ -58,3 +58,14 @@ def s2cff_lvs(s2cff_gds) -> tuple[subprocess.CompletedProcess, Path]:
     p = kit_run([str(kit.lvs_script()), f"--layout={s2cff_gds}", f"--netlist={paths.cdl(CELL)}",
                  f"--topcell={CELL}", "--run_mode=deep", f"--run_dir={run_dir}"], run_dir)
     return p, run_dir
+
+
+def extracted(cell: str) -> Path:
+    """The cell's extracted netlist, generated here when this checkout has none yet (CI starts from
+    a clean tree: `make test` must not depend on an earlier `make cells`). Layout and extraction
+    are the code under test's own steps; sign-off of the layout is tested in test_cells_signoff."""
+    from ucfg import layout, pex
+    if not paths.pex(cell).is_file():
+        pex.run(Path(layout.build_gds(cell)), cell)
+    assert paths.pex(cell).is_file(), f"{cell}: no extraction"
+    return paths.pex(cell)

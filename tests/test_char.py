@@ -1,4 +1,4 @@
-"""Short tt checks of each characterization command on ucf_s2cff_1 (extracted netlist when built).
+"""Short tt checks of each characterization command on ucf_s2cff_1 (its extracted netlist).
 
 Assertions are on waveforms ngspice produced in this test, or on physical ordering, never on a
 number the characterizer wrote into a file.
@@ -8,6 +8,7 @@ import shutil
 import subprocess
 
 import pytest
+from conftest import extracted
 
 from ucfg import kit, paths, sim
 from ucfg.char import bench as B
@@ -37,9 +38,15 @@ def _cross(t, y, lvl, t0, rising):
     return None
 
 
-def test_netlist_is_extraction_when_built():
+@pytest.fixture(scope="module", autouse=True)
+def _extracted():
+    """Every check here runs on the extraction, generated first in a clean checkout."""
+    extracted(CELL)
+
+
+def test_netlist_is_extraction():
     net = sim.dut_netlist(CELL)
-    assert net.kind == ("pex" if paths.pex(CELL).is_file() else "sch")
+    assert net.kind == "pex"
     assert {"D", "CLK", "Q", "VDD", "VSS"} <= {p.upper() for p in net.ports}
 
 
@@ -115,7 +122,9 @@ def test_bad_input():
 def quick_lib(tmp_path_factory):
     out = tmp_path_factory.mktemp("lib")
     # a flop, a latch and a combinational cell (each kind of Liberty group), when built
-    extra = [c for c in ("ucf_cfglat_1", "ucf_rmux2_1") if paths.pex(c).is_file()]
+    extra = ["ucf_cfglat_1", "ucf_rmux2_1"]
+    for c in (CELL, *extra):
+        extracted(c)
     return liberty.write("tt", [CELL, *extra], out, quick=True)
 
 
@@ -145,8 +154,7 @@ def test_sta_reads_liberty_with_kit(quick_lib, tmp_path):
 def test_comb_arcs_from_waveform_order():
     """rmux2: every data arc switches X with the right sense; select pins have a capacitance."""
     c = "ucf_rmux2_1"
-    if not paths.pex(c).is_file():
-        pytest.fail(f"{c} not built")
+    extracted(c)
     from ucfg.char.energy import comb_static
     net, sp, cnd = sim.dut_netlist(c), spec(c), cond("tt")
     arcs = TM.comb(net, sp, cnd, [(SLEW, LOAD)])
@@ -165,8 +173,7 @@ def test_latch_setup_hold_short(tmp_path):
     negative: the falling D->Q path is slow (192 ps), so D may fall a little before EN closes
     without Q moving by 10 %, while setup is judged by D->Q push-out; the criteria differ.)"""
     c = "ucf_cfglat_1"
-    if not paths.pex(c).is_file():
-        pytest.fail(f"{c} not built")
+    extracted(c)
     r = char(c, ["clk_q", "setup", "hold"], slew=SLEW, load=LOAD)
     assert r["clk_q"]["rise"] > 0 and r["clk_q"]["fall"] > 0
     net, sp, cnd = sim.dut_netlist(c), spec(c), cond("tt")
