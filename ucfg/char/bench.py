@@ -15,7 +15,27 @@ from ..kit import KitError
 from ..sim import Netlist
 from .spec import CellSpec, Cond
 
-RAMP = 1 / 0.6      # a linear ramp whose 20-80 % time is the slew runs 0-100 % in slew/0.6
+# Input waveform. The kit Liberty's input slews (index_1, 20-80 %, slew_derate_from_library 1) are
+# those of a realistic driver, not of a linear ramp: a driven edge leaves its first level steeply and
+# ends in a long tail. Measured (reports/characterizer.md): with a linear ramp the kit sg13g2_inv_1
+# schematic misses the kit Liberty by up to -36 ps (slew 329 ps, 64.8 fF), with this waveform it is
+# within 1.6 ps over the whole table. The shape: the output of the kit sg13g2_inv_1 (tt, 1.2 V,
+# 25 C) driving 10 fF from a 10 ps input edge, normalized as (t - t50) / (t80 - t20) against the
+# fraction of the swing (clipped to 0..1, monotone, truncated at 99 % and closed to 100 %). The
+# normalized shape hardly depends on the driver's load or input edge (10-150 ps, 10-40 fF: kit
+# inv_1 and dfrbp_1 delays within 0.3 ps), so it is scaled to every slew and corner.
+SHAPE_RISE = ((-0.686, 0.0), (-0.673, 0.01), (-0.660, 0.02), (-0.622, 0.05), (-0.558, 0.1),
+              (-0.4265, 0.2), (-0.291, 0.3), (-0.1495, 0.4), (0.0, 0.5), (0.162, 0.6), (0.346, 0.7),
+              (0.5735, 0.8), (0.721, 0.85), (0.918, 0.9), (1.085, 0.93), (1.2385, 0.95), (1.468, 0.97),
+              (1.648, 0.98), (1.953, 0.99), (2.3, 1.0))
+SHAPE_FALL = ((-0.744, 0.0), (-0.727, 0.01), (-0.7105, 0.02), (-0.668, 0.05), (-0.597, 0.1),
+              (-0.4535, 0.2), (-0.307, 0.3), (-0.156, 0.4), (0.0, 0.5), (0.164, 0.6), (0.341, 0.7),
+              (0.5465, 0.8), (0.671, 0.85), (0.831, 0.9), (0.962, 0.93), (1.080, 0.95), (1.255, 0.97),
+              (1.391, 0.98), (1.621, 0.99), (2.0, 1.0))
+EDGE_PRE = 0.75     # an edge starts at most this many slews before its 50 % point
+EDGE_POST = 2.3     # and has settled this many slews after it
+RAMP = EDGE_PRE + EDGE_POST   # an edge's whole duration per unit slew (benches size their windows by it)
+MIN_PULSE = 1 / 0.6           # narrowest pulse per unit slew (the kit's mpw floor: 1.65 slew at 2.5 ns)
 
 
 def template(name: str) -> Template:
@@ -27,18 +47,35 @@ def f(t: float) -> str:
 
 
 class Wave:
-    """Piecewise-linear input: start level, then edges given by their 50 % time and 20-80 % slew."""
+    """Piecewise-linear input: start level, then edges given by their 50 % time and 20-80 % slew,
+    each with the driver shape above. An edge may begin in the previous edge's tail (after its
+    80 % point, e.g. a narrow pulse): the tail is cut there and the new edge starts from that level."""
 
     def __init__(self, v0: float):
         self.pts = [(0.0, v0)]
+        self.level = v0
+        self.t80 = 0.0
 
     def edge(self, t50: float, v: float, slew: float) -> "Wave":
-        r = slew * RAMP
-        t0 = t50 - r / 2
-        last_t, last_v = self.pts[-1]
-        if t0 <= last_t:
+        v0 = self.level
+        shape = SHAPE_RISE if v >= v0 else SHAPE_FALL
+        pts = [(t50 + x * slew, v0 + (v - v0) * y) for x, y in shape]
+        t0 = pts[0][0]
+        if t0 <= self.t80 or t0 <= 0:
             raise KitError(f"bench stimulus edges overlap at {t50:.4g} s (slew {slew:.4g} s)")
-        self.pts += [(t0, last_v), (t0 + r, v)]
+        last_t, last_v = self.pts[-1]
+        if t0 <= last_t:      # cut the previous tail at t0
+            keep = [p for p in self.pts if p[0] < t0]
+            (ta, va), (tb, vb) = keep[-1], next(p for p in self.pts if p[0] >= t0)
+            vcut = va + (vb - va) * (t0 - ta) / (tb - ta)
+            self.pts = keep + [(t0, vcut)]
+            pts = pts[1:]
+        else:
+            self.pts.append((t0, v0))
+            pts = pts[1:]
+        self.pts += pts
+        self.level = v
+        self.t80 = t50 + (0.5735 if v >= v0 else 0.5465) * slew
         return self
 
     def pwl(self) -> str:

@@ -114,6 +114,8 @@ SPECS = {
     "sg13g2_sdfbbp_1": CellSpec("sg13g2_sdfbbp_1", outn="Q_N",
                                 ties={"RESET_B": "vdd", "SET_B": "vdd", "SCE": "vss", "SCD": "vss"}),
     "sg13g2_dlhq_1": CellSpec("sg13g2_dlhq_1", kind="latch", clock="GATE"),
+    "sg13g2_inv_1": CellSpec("sg13g2_inv_1", kind="comb", data="A", out="Y",
+                             arcs=(Arc("A", "negative_unate"),), function="!A"),
     "sg13g2_buf_1": CellSpec("sg13g2_buf_1", kind="comb", data="A", out="X", arcs=(Arc("A"),), function="A"),
     "sg13g2_buf_4": CellSpec("sg13g2_buf_4", kind="comb", data="A", out="X", arcs=(Arc("A"),), function="A"),
     "sg13g2_mux2_1": _mux("sg13g2_mux2_1", 2, ("S",)),

@@ -304,7 +304,7 @@ def constraints(net, spec, cnd, kinds, slews, tag="") -> dict:
 # ---------------------------------------------------------------- minimum pulse width
 def min_pulse(net, spec, cnd, slews, tag="") -> dict:
     """{'high'|'low': {slew: width}}: narrowest 50-50 clock pulse after which Q still captures
-    (both data values; a pulse is never narrower than its own full ramp, as in the kit's tables).
+    (both data values; a pulse is never narrower than 1/0.6 slew, the kit tables' floor).
     Bisection per point on one loaded circuit (_Prober)."""
     v = cnd.vdd
     phases = ("high",) if spec.kind == "latch" else ("high", "low")   # a latch: EN high width only
@@ -330,7 +330,7 @@ def min_pulse(net, spec, cnd, slews, tag="") -> dict:
     done = {}
     with _Prober(net, spec, cnd, "mpw", copy(pts[0], 1e-9)[0], tag) as pr:
         for p in pts:
-            lo, hi = p[1] * B.RAMP + 1e-13, p[1] * B.RAMP + 1.5e-9
+            lo, hi = p[1] * B.MIN_PULSE + 1e-13, p[1] * B.MIN_PULSE + 1.5e-9
             good = lambda m, p=p: m.get("qe0") is not None and abs(m["qe0"] - p[2] * v) < 0.5 * v
 
             def first_ok(m, top, good=good):
