@@ -1,12 +1,12 @@
-"""Trust the characterizer: our clk->Q bench on the reference the kit Liberty was made from.
+"""Trust the characterizer: our benches on the kit's own schematic netlists against the kit Liberty
+(sg13g2_stdcell_typ_1p20V_25C.lib), same slew and load, 50 %-50 %, tolerance 5 ps (not widened).
 
-The kit's sg13g2_dfrbp_1 schematic netlist (libs.ref/sg13g2_stdcell/spice) is 9-11 ps faster than
-the kit Liberty at the first table point (reports/characterizer.md), so the Liberty was probably
-characterized on an extracted netlist. The reference here is therefore the kit cell's own layout
-(libs.ref/sg13g2_stdcell/gds, read in place, never copied into the repository) extracted by Magic
-with parasitic C exactly as our cells are (ucfg.pex, via ucfg.sim.kit_pex into build/kitpex/), run
-through the same bench and set beside the kit Liberty with the same 5 ps tolerance. The schematic
-figure is kept as a reported number (printed, and in reports/characterizer.md), not a pass mark.
+Issue 7: the clock-to-Q bench on the kit's sg13g2_dfrbp_1 schematic netlist
+(libs.ref/sg13g2_stdcell/spice) set beside the kit Liberty at the first table point. The
+extracted kit layout (Magic C, ucfg.sim.kit_pex) is printed as a reported number only.
+The input edges are driver-shaped (ucfg/char/bench.py); with the former linear ramp the kit
+inv_1 missed its Liberty by up to 161 ps. See reports/characterizer.md for the numbers and for
+what is still open (dfrbp_1 clk->Q fall).
 """
 import re
 
@@ -20,12 +20,17 @@ CELL = "sg13g2_dfrbp_1"
 TOL = 5e-12
 
 
-def _kit_table(name):
+def _kit_table(cell, pin, name):
+    """(index_1 s, index_2 F, values s) of the kit Liberty table `name` of `pin` (first timing group)."""
     text = kit.stdcell_lib("tt").read_text()
-    blk = text[text.index(f"cell ({CELL})"):]
-    blk = blk[blk.index("pin (Q)"):]
-    m = re.search(rf"{name} \(\w+\) \{{.*?values \( \\(.*?)\);", blk, re.S)
-    return [[float(x) * 1e-9 for x in row.split(",")] for row in re.findall(r"\"([^\"]+)\"", m.group(1))]
+    blk = text[text.index(f"cell ({cell})"):]
+    blk = blk[blk.index(f"pin ({pin})"):]
+    m = re.search(rf"{name} \(\w+\) \{{\s*index_1 \(\"([^\"]*)\"\);\s*index_2 \(\"([^\"]*)\"\);"
+                  rf"\s*values \( \\(.*?)\);", blk, re.S)
+    i1 = [float(x) * 1e-9 for x in m.group(1).split(",")]
+    i2 = [float(x) * 1e-12 for x in m.group(2).split(",")]
+    vals = [[float(x) * 1e-9 for x in row.split(",")] for row in re.findall(r"\"([^\"]+)\"", m.group(3))]
+    return i1, i2, vals
 
 
 def _first_row(kind):
@@ -57,12 +62,26 @@ def test_kit_extraction_is_the_kit_cell():
 
 
 @pytest.mark.parametrize("arc,table", [("rise", "cell_rise"), ("fall", "cell_fall")])
-def test_clk_q_extracted_kit_cell_within_5ps_of_kit_liberty(extracted, schematic, arc, table):
-    """At the kit's first table point (18.6 ps, 1 fF), 50 %-50 %, tolerance 5 ps (not widened).
-    Open problem (reports/characterizer.md): Magic's C extraction of the kit layout is 15 ps (rise)
-    and 26 ps (fall) slower than the kit Liberty, the schematic 10-11 ps faster; neither reproduces it."""
-    lib = _kit_table(table)[0][0]
-    ours, sch = extracted[0][arc], schematic[0][arc]
-    print(f"{arc}: extracted {ours * 1e12:.1f} ps, schematic {sch * 1e12:.1f} ps, kit Liberty {lib * 1e12:.1f} ps")
-    assert abs(ours - lib) < TOL, (f"extracted kit cell {ours * 1e12:.1f} ps, kit Liberty {lib * 1e12:.1f} ps "
-                                   f"(schematic {sch * 1e12:.1f} ps)")
+def test_clk_q_kit_schematic_within_5ps_of_kit_liberty(schematic, extracted, arc, table):
+    """Issue 7: kit dfrbp_1 schematic netlist, first table point (18.6 ps, 1 fF), 50 %-50 %, 5 ps.
+    Open (reports/characterizer.md): after the input-waveform fix the rise is within 5 ps at this
+    point, the fall is about 7 ps fast against the kit Liberty; the extracted figure is printed."""
+    lib = _kit_table(CELL, "Q", table)[2][0][0]
+    sch, ext = schematic[0][arc], extracted[0][arc]
+    print(f"{arc}: schematic {sch * 1e12:.1f} ps, kit Liberty {lib * 1e12:.1f} ps, "
+          f"extracted (Magic C) {ext * 1e12:.1f} ps")
+    assert abs(sch - lib) < TOL, (f"kit schematic {sch * 1e12:.1f} ps, kit Liberty {lib * 1e12:.1f} ps "
+                                  f"(extracted {ext * 1e12:.1f} ps)")
+
+
+@pytest.mark.parametrize("table,arc", [("cell_rise", "rise"), ("cell_fall", "fall")])
+def test_inv_1_schematic_tracks_kit_liberty(table, arc):
+    """The bench tracks the kit Liberty across slews and loads on the kit inv_1 (no internal node):
+    the first four slews (18.6-329 ps) x all seven loads within 5 ps."""
+    cell = "sg13g2_inv_1"
+    i1, i2, vals = _kit_table(cell, "Y", table)
+    pts = [(s, c) for s in i1[:4] for c in i2]
+    res = TM.comb(sim.dut_netlist(cell), spec(cell), cond("tt"), pts)["A"]
+    bad = [(s * 1e12, c * 1e15, r[arc] * 1e12, vals[i1.index(s)][i2.index(c)] * 1e12)
+           for (s, c), r in zip(pts, res) if abs(r[arc] - vals[i1.index(s)][i2.index(c)]) >= TOL]
+    assert not bad, f"{cell} {arc} (slew ps, load fF, ours ps, kit Liberty ps): {bad}"

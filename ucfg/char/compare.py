@@ -121,7 +121,7 @@ def table(r) -> str:
                  + ", ".join(f"{n} {_fmt(x['row'].get(k))} fJ" for n, x in
                              [(r['cell'], r['ours'])] + list(zip(r['kitcells'], r['kits']))) + "\n")
     L.append("")
-    L.append("Input slew 18.6 ps (20-80 %, ideal ramp), load 1 fF, delays 50 %-50 %; flop/latch energy at "
+    L.append("Input slew 18.6 ps (20-80 %, driver-shaped edge), load 1 fF, delays 50 %-50 %; flop/latch energy at "
              "100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output "
              "transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. "
              "Comparisons, not pass marks.")

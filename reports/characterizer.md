@@ -23,8 +23,11 @@ Code: `ucfg/sim.py` (ngspice runner, netlist provider, cache), `ucfg/char/` (ben
   from the former 64-copy decks by up to 2.7 ps (the kit dfrbp_1 setup 117.3 ps vs 119.6/118.8 ps; a lone
   copy gets its own time steps); a probe on a loaded circuit equals a separately sourced deck of that probe
   (checked at +-1 ps around s2cff_1 setup_fall and hold_fall and kit dfrbp_1 setup).
-- Input slew = 20-80 % time of a linear ramp (ramp 0-100 % = slew/0.6); delays 50 %-50 %; transitions 20-80 %
-  (the kit Liberty's thresholds). Table indices are the kit Liberty's own (`TIMING_DELAY_7x7ds1`, `CONSTRAINT_4x4`, ...).
+- Input slew = 20-80 % time of a **driver-shaped edge** (`ucfg/char/bench.py` SHAPE_RISE/SHAPE_FALL: the kit
+  sg13g2_inv_1's own output, normalized to (t - t50)/(t80 - t20), scaled to every slew; it starts 0.69-0.74 slew
+  before its 50 % point and settles 2.0-2.3 slew after it). Until this issue it was a linear ramp (0-100 % =
+  slew/0.6); see the trust check for why that was wrong. Delays 50 %-50 %; transitions 20-80 % (the kit Liberty's
+  thresholds). Table indices are the kit Liberty's own (`TIMING_DELAY_7x7ds1`, `CONSTRAINT_4x4`, ...).
 - Setup/hold: bisection to 1 ps, Q switches on the tested edge; pass = Q reaches the right value,
   clk->Q <= 1.10 x settled, Q within 10 % of VDD after switching. These numbers go into the Liberty.
 - `setup-drift`: thesis 4.2 method (see `ucfg/char/drift.py` docstring); four copies offset by one step give
@@ -34,7 +37,80 @@ Code: `ucfg/sim.py` (ngspice runner, netlist provider, cache), `ucfg/char/` (ben
 - Cache: `build/CELL/sim/CORNER/<bench>-<sha(version, cell, corner, netlist hash, bench, deck)>/meas.json`
   (bisection points: `result.json`).
 
-## Trust check: kit sg13g2_dfrbp_1 schematic vs extracted layout vs kit Liberty, tt 1.2 V 25 C
+## Trust check (issue 7): kit schematics vs kit Liberty, tt 1.2 V 25 C
+
+### Cause found: the input waveform (bench fixed)
+The kit Liberty's input slews (index_1; 20-80 %, `slew_derate_from_library : 1`) are the slews of a real
+driver's edge: steep start, long tail. Our bench drove a **linear ramp** with the same 20-80 % time. A ramp and a
+driven edge with equal 20-80 % slews do not give the same 50 %-50 % delay: the ramp reaches the far rail much
+earlier, so the stage behind the pin switches sooner relative to the pin's 50 % point, and the error grows with
+slew and load. Proof on the simplest kit cell, sg13g2_inv_1 schematic (no internal node, nothing an extraction
+could add), A->Y, same bench (`TM.comb`), ours minus kit Liberty over the kit's full 7x7 table:
+
+| inv_1, ours - Liberty | linear ramp (before) | driver-shaped edge (now) |
+|---|---:|---:|
+| slews 18.6-329 ps, all 7 loads, max abs rise / fall | 46.0 / 62.9 ps | **3.3 / 4.2 ps** |
+| whole table (slews up to 2.5 ns), max abs rise / fall | 141.7 / 161.1 ps | 15.3 / 7.3 ps (at 1.26-2.5 ns slew, 0.2-0.3 ns loads; <1.2 %) |
+| at (96.6 ps, 23.4 fF) rise / fall | -12.2 / -15.6 | -0.7 / -0.4 |
+
+The shape is the kit inv_1 (tt) driving 10 fF from a 10 ps edge. It is not a fit: other drivers (10-150 ps input
+edge, 10-40 fF load) give the same normalized shape within 0.3 ps of delay on inv_1 and dfrbp_1 (experiment).
+Kit buf_1 (driver edge): -0.6 to -4.2 ps at slews <= 329 ps and loads <= 64.8 fF, up to -15 ps at 300 fF (ramp:
+up to -21 ps).
+
+Other candidates checked by experiment (kit dfrbp_1 schematic, stand-alone ngspice -b decks, points (18.6 ps,
+1 fF), (18.6, 23.4), (96.6, 23.4), (18.6, 108); change in ps against the same deck without it): `.temp 27` instead
+of 25: <= 0.5; `.option gmin=1e-15`: 0.0; time step 0.2 ps / max 1 ps instead of 2/20 ps: <= 0.1; trapezoidal
+instead of gear: <= 0.1; reltol 1e-3: 0.0; driver-shape variants: <= 0.3. Q_N loaded (1 fF / 10 fF): Q gets
+**faster** (-1.1 to -2.2 / -4.7 to -8.5 ps), so an unloaded Q_N is not why we were fast. Session runner: the kit
+.spiceinit is copied beside the session and read (OSDI PSP103 models loaded: no 'Unknown model type'; `.lib
+cornerMOSlv.lib mos_tt`, `.temp 25` in every deck); `ngspice -p` + `source` gives the same numbers as `ngspice -b`
+on the same deck (180.8 vs 181.3 ps rise, 160.8 vs 160.9 fall: different D timing). The kit .spiceinit sets no
+options (its option and ngbehavior lines are comments). RESET_B is tied to the copy's VDD; the schematic netlist
+carries AS/AD/PS/PD (w x 0.34 um); the supply is an ideal 1.2 V per copy.
+
+### kit sg13g2_dfrbp_1 clk->Q after the fix (test `tests/test_char_kit.py`, tolerance 5 ps, not widened)
+Schematic netlist (libs.ref/sg13g2_stdcell/spice) at the first table point (18.6 ps, 1 fF):
+
+| | rise | fall |
+|---|---:|---:|
+| kit Liberty | 189.9 | 172.3 |
+| schematic, linear ramp (before) | 180.1 (-9.8) | 161.6 (-10.7) |
+| **schematic, driver-shaped edge (now)** | **185.0 (-4.9)** | **165.0 (-7.3)** |
+| extracted kit layout, Magic C (reported, not a pass mark), now | 210.2 (+20.3) | 203.6 (+31.3) |
+
+`pytest tests/test_char_kit.py -s`: rise passes (4.9 ps, thin margin), **fall fails (7.3 ps)**; the inv_1 test
+(4 slews x 7 loads within 5 ps) passes.
+
+Whole 7x7 table, schematic minus kit Liberty (ps), driver-shaped edge; the linear ramp's max abs in brackets:
+
+| | max abs | loads >= 23.4 fF | 1 fF column |
+|---|---:|---|---|
+| cell_rise | 11.1 (15.6) | -4.8 .. +2.8 | -4.8 .. -11.1 |
+| cell_fall | 14.2 (18.2) | -3.1 .. -14.2 | -7.3 .. -13.8 |
+| rise_transition | 12.2 (12.3) | -12.2 .. +0.4 (at 300 fF, 1 %) | -0.5 .. +1.3 |
+| fall_transition | 10.0 (10.0) | -10.0 .. +0.0 (at 300 fF, 1 %) | +0.5 .. +2.7 |
+
+The fix removed the slew-dependent error (the ramp's rows went -15.6 at 96.6 ps to -6.6 at 2.5 ns; now rise is
+flat across slews). Two things remain and no bench change explains them:
+1. **fall is 3-14 ps fast everywhere** (about -7 at small slews, -10 at 1.3-2.5 ns), and
+2. **the 1 fF column (rise) is 7-10 ps fast relative to the 23.4 fF column** in every row, with ramp or driver
+   edge alike (the kit inv_1 has no such step: its 1 fF column matches within 1.3 ps).
+
+Evidence that the kit Liberty was characterized on a netlist with layout parasitics (not reproducible from
+what the kit ships), not on libs.ref/sg13g2_stdcell/spice: with the same bench, the kit schematic is the
+faster the more internal wiring a cell has: inv_1 within 1.6 ps at small slews, inv_2 -0.6..-3.2, inv_4
+-1.3..-4.5, buf_1 -0.8..-4.3, buf_2 -4.2..-11.8, buf_4 -7.1..-18.1 ps (driver edge, 3x3 points: slews 18.6/96.6/
+329 ps, each cell's loads 1/2/4). Our Magic extraction of the kit dfrbp_1 overshoots the Liberty (+20/+31 ps);
+its C-to-supply-only variant was near the Liberty at 1 fF but +8.8/+4.4 ps at 23.4 fF (ramp bench, see the
+table below), so no extraction we can make reproduces it either, and tuning one to hit it would be fitting.
+
+**Result: blocked, with reasons.** The bench was wrong (linear ramp) and is fixed; with it the kit schematic
+reproduces the kit Liberty on inv_1 within 5 ps over slews <= 329 ps and the dfrbp_1 clk->Q rise within 4.9 ps at
+the test point, but the dfrbp_1 clk->Q fall stays 7.3 ps fast (3-14 ps over the table). The test is left failing;
+the tolerance is not widened.
+
+### Earlier analysis (linear-ramp bench; kept for the extraction experiments)
 Same clock-to-Q bench (`ucfg/char/timing.py::clk_q`), RESET_B high, Q_N unloaded, ideal 18.6 ps ramp, 50 %-50 %.
 Three netlists of the same kit cell:
 - **schematic**: libs.ref/sg13g2_stdcell/spice (`sim.dut_netlist(cell)`, kind `kit`);
@@ -44,8 +120,8 @@ Three netlists of the same kit cell:
   `sim.dut_netlist(cell, "pex")`, kind `kitpex`): 34 devices (= schematic), 99 C elements, 16.6 fF in all;
 - **kit Liberty** (sg13g2_stdcell_typ_1p20V_25C.lib, cell_rise/cell_fall first row).
 
-Test: `tests/test_char_kit.py` now compares the **extracted** kit cell with the kit Liberty at (18.6 ps, 1 fF),
-tolerance 5 ps (not widened), and prints the schematic figure beside it. **It fails** (see below).
+Test at the time: `tests/test_char_kit.py` compared the **extracted** kit cell with the kit Liberty at (18.6 ps, 1 fF);
+it now compares the schematic (as issue 7 asks) and prints the extracted figure.
 
 First row (input slew 18.6 ps), ps:
 
@@ -82,7 +158,7 @@ those device-adjacent nodes probably partly double-counts what the model has, an
 characterization evidently used a different extraction (tool, rule deck or C threshold) than Magic with
 the kit's magicrc. No variant of our flow was tuned to hit the Liberty (that would be fitting, not a check).
 
-**Result (open, test left failing, tolerance not widened):** the characterizer's bench gives the schematic's
+**Result then (superseded above):** the characterizer's bench gives the schematic's
 numbers on the schematic and the extraction's on the extraction; the kit Liberty matches neither within
 5 ps (-10/-11 ps schematic, +15/+26 ps Magic-extracted at the first point). The reference the kit Liberty was
 made from is not reproducible from what the kit ships. Consequence: our cells and kit cells are compared
