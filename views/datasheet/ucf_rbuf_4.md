@@ -14,16 +14,16 @@
 
 ## Timing (Liberty, smallest input slew, second load index)
 
-| arc | type | tt rise ps | tt fall ps |
-|---|---|---|---|
-| A -> X | combinational | 95.5 | 109.5 |
+| arc | type | tt rise ps | tt fall ps | ss rise ps | ss fall ps | ff rise ps | ff fall ps |
+|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 95.5 | 109.5 | 149.0 | 167.3 | 66.3 | 73.2 |
 
 ## Energy and leakage (Liberty)
 
-| item | tt |
-|---|---|
-| internal energy A->X rise/fall fJ | 18.82/24.38 |
-| leakage nW | 0.288 |
+| item | tt | ss | ff |
+|---|---|---|---|
+| internal energy A->X rise/fall fJ | 18.82/24.38 | 14.95/19.31 | 23.33/30.33 |
+| leakage nW | 0.288 | 1.518 | 0.512 |
 
 ## Against the kit neighbour sg13g2_buf_4
 
@@ -32,5 +32,9 @@
 | area um^2 | 16.33 | 14.52 | 1.13 |
 | tt A->X rise ps | 95.5 | 146.5 | 0.65 |
 | tt leakage nW | 0.288 | 0.337 | 0.85 |
+| ss A->X rise ps | 149.0 | 225.8 | 0.66 |
+| ss leakage nW | 1.518 | 1.653 | 0.92 |
+| ff A->X rise ps | 66.3 | 101.0 | 0.66 |
+| ff leakage nW | 0.512 | 0.620 | 0.83 |
 
 The PDF (`ucfg datasheet ucf_rbuf_4`, build/ucf_rbuf_4/ucf_rbuf_4_datasheet.pdf) adds the layout and a waveform from the extracted netlist at tt.
