@@ -320,6 +320,12 @@ def run(args):
     t0 = time.time()
     sim.pmap(lambda k: write(k, cells, out, args.quick, args.netlist), corners, workers=sim.max_parallel())
     ran = all(sim.SPICE_SECONDS.get((c, k), 0) > 0 for c in cells for k in corners)
+    if out is None and not args.quick:
+        # the datasheets' tables are read from views/lib: refresh them with the Liberty they quote
+        from .. import datasheet
+        for c in cells:
+            if paths.gds(c).is_file():
+                print(f"[lib] datasheet {c}: {datasheet.write(c, want_pdf=False)[0]}", flush=True)
     if not args.quick and ran:
         _timing_report(cells, corners, time.time() - t0, out)
     elif not args.quick:
