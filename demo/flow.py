@@ -44,9 +44,13 @@ CELLS = ["ucf_s2cff_1", "ucf_s2cff_2", "ucf_cfgff_1", "ucf_cfglat_1", "ucf_cfgch
 TILE_DIR = DEMO / "tile"
 EXTRA_V: list[Path] = []
 # The v0 tile (demo/tile/ucfg_tile_v0.v, README): same ports, bit order and bitstreams, built from
-# the cells laid out today (no ucf_cfgchain_8, ucf_lut4_1). DEMO_TILE=v0 selects it; DEMO_TILE=auto
-# (the default) selects the full tile as soon as cells/CELL/layout.py exists for both of them.
-V0_MISSING = ["ucf_cfgchain_8", "ucf_lut4_1"]
+# the cells laid out today (no ucf_cfgchain_8, ucf_lut4_1) and routable by the detailed router
+# (ucf_rmux8_1 is laid out, but its A3/A4 Metal1 pins sit inside a ring of the cell's own Metal2:
+# `[ERROR DRT-0073] No access point`, reported to the cell owner; the v0 tile builds it from
+# rmux4 + rmux2). DEMO_TILE=v0 selects it; DEMO_TILE=auto (the default) selects the full tile as
+# soon as cells/CELL/layout.py exists for ucf_cfgchain_8 and ucf_lut4_1 (the rmux8 pin access
+# must be fixed by then, or the orfs step stops at DRT-0073 naming the pin).
+V0_MISSING = ["ucf_cfgchain_8", "ucf_lut4_1", "ucf_rmux8_1"]
 
 
 def _has_layout(c: str) -> bool:
@@ -55,7 +59,7 @@ def _has_layout(c: str) -> bool:
 
 VARIANT = os.environ.get("DEMO_TILE", "auto")
 if VARIANT == "auto":
-    VARIANT = "full" if all(_has_layout(c) for c in V0_MISSING) else "v0"
+    VARIANT = "full" if all(_has_layout(c) for c in V0_MISSING[:2]) else "v0"
 if VARIANT == "v0":
     TOPS = ("ucfg_tile_v0", "ucfg_tile_v0_kit")
     CELLS = [c for c in CELLS if c not in V0_MISSING]

@@ -1,7 +1,7 @@
 // ucfg_tile_v0: the demonstrator tile (ucfg_tile.v: same ports, bit order and bitstreams) built
 // from the ucfg cells laid out today. Differences from ucfg_tile: each of the 26 chain bits is a
 // ucf_cfgff_1 (D = own Q, so it holds with CSE = 0) instead of three ucf_cfgchain_8 + two
-// ucf_cfgff_1, ucf_lut4_1 is an rmux4 tree (ucfg_v0_parts.v).
+// ucf_cfgff_1, and ucf_rmux8_1 / ucf_lut4_1 are rmux trees (ucfg_v0_parts.v).
 module ucfg_tile_v0 (input wire CCLK, CSE, CSI, CLOAD, UCLK, input wire [7:0] IN,
                      output wire CSO, OUT, THRU);
     localparam N = 26;

@@ -1,6 +1,12 @@
-// Parts of the v0 tiles (ucfg_tile_v0.v, ucfg_tile_v0_kit.v): ucf_lut4_1 built from the ucfg
-// cells that are laid out today (ucf_rmux4_1). Same function and pin meanings as the cell it
-// stands for (views/verilog/ucfg_cells.v), so the same bitstreams apply.
+// Parts of the v0 tiles (ucfg_tile_v0.v, ucfg_tile_v0_kit.v): ucf_rmux8_1 and ucf_lut4_1 built
+// from the ucfg cells that are laid out today (ucf_rmux2_1, ucf_rmux4_1). Same functions and pin
+// meanings as the cells they stand for (views/verilog/ucfg_cells.v), so the same bitstreams apply.
+module ucfg_v0_rmux8 (input wire A0, A1, A2, A3, A4, A5, A6, A7, S0, S1, S2, output wire X);
+    wire lo, hi;
+    ucf_rmux4_1 u_lo (.A0(A0), .A1(A1), .A2(A2), .A3(A3), .S0(S0), .S1(S1), .X(lo));
+    ucf_rmux4_1 u_hi (.A0(A4), .A1(A5), .A2(A6), .A3(A7), .S0(S0), .S1(S1), .X(hi));
+    ucf_rmux2_1 u_x  (.A0(lo), .A1(hi), .S(S2), .X(X));
+endmodule
 
 // X = C[{I3,I2,I1,I0}]: four rmux4 on the configuration bits (selects I0, I1), one on I2, I3
 module ucfg_v0_lut4 (input wire [15:0] C, input wire I0, I1, I2, I3, output wire X);
@@ -17,9 +23,9 @@ endmodule
 module ucfg_v0_fabric (input wire [23:0] q, input wire osel0, osel1, UCLK, input wire [7:0] IN,
                        output wire OUT, THRU);
     wire i0, i1, i2, i3, lut, q1, q2, omux;
-    ucf_rmux8_1 u_m0 (.A0(IN[0]), .A1(IN[1]), .A2(IN[2]), .A3(IN[3]),
-                      .A4(IN[4]), .A5(IN[5]), .A6(IN[6]), .A7(IN[7]),
-                      .S0(q[16]), .S1(q[17]), .S2(q[18]), .X(i0));
+    ucfg_v0_rmux8 u_m0 (.A0(IN[0]), .A1(IN[1]), .A2(IN[2]), .A3(IN[3]),
+                        .A4(IN[4]), .A5(IN[5]), .A6(IN[6]), .A7(IN[7]),
+                        .S0(q[16]), .S1(q[17]), .S2(q[18]), .X(i0));
     ucf_rmux4_1 u_m1 (.A0(IN[0]), .A1(IN[1]), .A2(IN[2]), .A3(IN[3]),
                       .S0(q[19]), .S1(q[20]), .X(i1));
     ucf_rmux4_1 u_m2 (.A0(IN[2]), .A1(IN[3]), .A2(IN[4]), .A3(IN[5]),
