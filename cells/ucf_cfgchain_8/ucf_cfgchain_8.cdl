@@ -3,30 +3,30 @@
 * Q (the mux feeds Q back), so the chain holds while CLK keeps running, the state it lives in.
 * SO = Q7, through its own inverter so the wire to the next chain's SI is not on Q7's pin.
 * Each bit is ucf_cfgff_1's S2CFF with its AOI22 mux choosing between its own Q (SEB) and the
-* previous bit (SE). Each bit inverts SE itself: a shared SEB would be a third wire along the
-* whole row beside CLK and SE, more than the cell's one routing channel holds next to the bits'
-* own wiring. No local clock buffers: CLK sees 6 gates per bit.
+* previous bit (SE). One SE inverter at the left end drives SEB for all eight bits: CLK, SE and
+* SEB run the whole row as Metal2 trunks (the layout's TRUNKS). No local clock buffers: CLK sees
+* 6 gates per bit.
 * Sizes: ucf_cfgff_1's, except the Q inverter (M22/M23 0.64/0.42): a chain bit's Q drives a
 * select inside the fabric, not a block-level net, so it keeps the smaller output and QF its
 * lighter load.
 .SUBCKT ucf_cfgchain_8 CLK SE SI SO Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS
-XB0 CLK SE SI Q0 QF0 VDD VSS ucf_cfgbit
-XB1 CLK SE Q0 Q1 QF1 VDD VSS ucf_cfgbit
-XB2 CLK SE Q1 Q2 QF2 VDD VSS ucf_cfgbit
-XB3 CLK SE Q2 Q3 QF3 VDD VSS ucf_cfgbit
-XB4 CLK SE Q3 Q4 QF4 VDD VSS ucf_cfgbit
-XB5 CLK SE Q4 Q5 QF5 VDD VSS ucf_cfgbit
-XB6 CLK SE Q5 Q6 QF6 VDD VSS ucf_cfgbit
-XB7 CLK SE Q6 Q7 QF7 VDD VSS ucf_cfgbit
+MSP SEB SE VDD VDD sg13_lv_pmos w=0.64u l=0.13u
+MSN SEB SE VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+XB0 CLK SE SEB SI Q0 QF0 VDD VSS ucf_cfgbit
+XB1 CLK SE SEB Q0 Q1 QF1 VDD VSS ucf_cfgbit
+XB2 CLK SE SEB Q1 Q2 QF2 VDD VSS ucf_cfgbit
+XB3 CLK SE SEB Q2 Q3 QF3 VDD VSS ucf_cfgbit
+XB4 CLK SE SEB Q3 Q4 QF4 VDD VSS ucf_cfgbit
+XB5 CLK SE SEB Q4 Q5 QF5 VDD VSS ucf_cfgbit
+XB6 CLK SE SEB Q5 Q6 QF6 VDD VSS ucf_cfgbit
+XB7 CLK SE SEB Q6 Q7 QF7 VDD VSS ucf_cfgbit
 * SO = !QF7 = Q7
 MOP SO QF7 VDD VDD sg13_lv_pmos w=0.64u l=0.13u
 MON SO QF7 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 .ENDS ucf_cfgchain_8
 
 * one bit: Q <= SE ? SI : Q on the rising CLK edge
-.SUBCKT ucf_cfgbit CLK SE SI Q QF VDD VSS
-MSP SEB SE VDD VDD sg13_lv_pmos w=0.42u l=0.13u
-MSN SEB SE VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+.SUBCKT ucf_cfgbit CLK SE SEB SI Q QF VDD VSS
 * mux AOI22: DMB = !(Q & SEB | SI & SE)
 MAN1 n1  Q     VSS  VSS sg13_lv_nmos w=0.42u l=0.13u
 MAN2 DMB SEB   n1   VSS sg13_lv_nmos w=0.42u l=0.13u
