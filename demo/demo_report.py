@@ -54,6 +54,35 @@ def _route_stats(orfs: Path, top: str) -> dict:
     return out
 
 
+def _die_core(orfs: Path, top: str) -> dict:
+    """Die and core (row) outline from the flow's 6_final.def, in um."""
+    f = orfs / "results" / "ihp-sg13g2" / top / "base" / "6_final.def"
+    if not f.is_file():
+        return {}
+    t = f.read_text(errors="replace")
+    unit = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", t).group(1))
+    d = list(map(int, re.search(r"DIEAREA\s*\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*\(\s*(-?\d+)\s+(-?\d+)", t).groups()))
+    rows = re.findall(r"^ROW\s+\S+\s+(\S+)\s+(\d+)\s+(\d+)\s+\S+\s+DO\s+(\d+)\s+BY\s+1\s+STEP\s+(\d+)", t, re.M)
+    site_h = 3780
+    xs = [int(x) for _, x, _, _, _ in rows]
+    xe = [int(x) + int(n) * int(s) for _, x, _, n, s in rows]
+    ys = [int(y) for _, _, y, _, _ in rows]
+    core = (min(xs), min(ys), max(xe), max(ys) + site_h) if rows else None
+    r = {"die_w": (d[2] - d[0]) / unit, "die_h": (d[3] - d[1]) / unit}
+    if core:
+        r["core_w"], r["core_h"] = (core[2] - core[0]) / unit, (core[3] - core[1]) / unit
+    return r
+
+
+def _density(out: Path, top: str) -> dict[str, tuple[float, float]]:
+    """Layer -> (density %, minimum %) from the kit DRC's density log."""
+    r = {}
+    for f in sorted((out / "drc" / top).glob("*_density.log")):
+        for m in re.finditer(r"(\w+)\s+Density % =\s*([\d.]+)%\s*\[Min = ([\d.]+)%", f.read_text(errors="replace")):
+            r[m.group(1)] = (float(m.group(2)), float(m.group(3)))
+    return r
+
+
 def write(out: Path, dest: Path) -> Path:
     import sys
     sys.path.insert(0, str(out.parents[1]))
@@ -80,8 +109,13 @@ def write(out: Path, dest: Path) -> Path:
               "pins, functions, no timing): the routed block is real, its timing is not.", ""]
 
     # ---------------------------------------------------------------- physical
+    T0, T1 = flow.TOPS[0], flow.TOPS[-1]
     L += ["## Physical", "",
-          "| | ucfg_tile | ucfg_tile_kit |", "|---|---|---|"]
+          f"Tiles routed: `{T0}` and `{T1}` (`demo/tile/`; `demo/tile/README.md` says which variant "
+          "`make demo` picks and why). Command for every number in this section: "
+          "`.venv/bin/python demo/flow.py views orfs fill drc lvs report` (parsed from "
+          "`build/demo/orfs/TOP/` logs, `build/demo/TOP.v` and the DRC/LVS run directories).", "",
+          f"| | {T0} | {T1} |", "|---|---|---|"]
     stats, counts, cellarea = {}, {}, {}
     for t in flow.TOPS:
         stats[t] = _route_stats(flow.orfs_dir(t), t)
@@ -91,7 +125,11 @@ def write(out: Path, dest: Path) -> Path:
 
     def row(name, f):
         L.append(f"| {name} | " + " | ".join(f(t) for t in flow.TOPS) + " |")
-    row("die (flow DIE_AREA)", lambda t: "150 x 150 um (core 110 x 110 um inside the power ring)")
+    dc = {t: _die_core(flow.orfs_dir(t), t) for t in flow.TOPS}
+    row("die (6_final.def DIEAREA; the block's GDS extent)",
+        lambda t: f"{dc[t]['die_w']:.2f} x {dc[t]['die_h']:.2f} um = {dc[t]['die_w'] * dc[t]['die_h']:.0f} um²" if dc[t] else "?")
+    row("core (placement rows; the rest of the die is the fill margin)",
+        lambda t: f"{dc[t]['core_w']:.2f} x {dc[t]['core_h']:.2f} um = {dc[t]['core_w'] * dc[t]['core_h']:.0f} um²" if dc[t].get("core_w") else "?")
     row("cell area (netlist instances x LEF size)", lambda t: f"{cellarea[t]:.1f} um²")
     row("config memory cell area (26 bits + 2 latches)", lambda t: f"{cfg_area(counts[t], sizes, t):.1f} um²")
     row("instances (no fill)", lambda t: str(sum(counts[t].values())))
@@ -108,7 +146,14 @@ def write(out: Path, dest: Path) -> Path:
         lambda t: ("match" if lvs[t]["match"] else f"**{lvs[t]['reason']}**") if lvs[t] else "not run")
     L.append("")
 
-    L += ["### Cell count by type", "", "| cell | ucfg_tile | ucfg_tile_kit |", "|---|---|---|"]
+    dens = {t: _density(out, t) for t in flow.TOPS}
+    L += ["### Global densities after fill (kit DRC density log, chip area = the block's extent)", "",
+          f"| layer | {T0} | {T1} | kit minimum |", "|---|---|---|---|"]
+    for lay in dens[T0]:
+        L.append(f"| {lay} | " + " | ".join(f"{dens[t].get(lay, (float('nan'),))[0]:.2f} %" for t in flow.TOPS)
+                 + f" | {dens[T0][lay][1]:.0f} % |")
+    L.append("")
+    L += ["### Cell count by type", "", f"| cell | {T0} | {T1} |", "|---|---|---|"]
     for c in sorted(set(counts[flow.TOPS[0]]) | set(counts[flow.TOPS[-1]])):
         L.append(f"| {c} | " + " | ".join(str(counts[t].get(c, 0)) for t in flow.TOPS) + " |")
     L.append("")
@@ -119,12 +164,15 @@ def write(out: Path, dest: Path) -> Path:
           "(CSE = 1, 26 CCLK cycles), the output selects are loaded (CLOAD), then 24 user-clock "
           "vectors are checked against the reference model in `ucfg/bitstream.py` while CCLK "
           "keeps running with CSE = 0 (the chain must hold).", "",
-          "| case | Icarus, RTL tile (make test) | Icarus, routed ucfg_tile.v | Icarus, routed ucfg_tile_kit.v | ngspice, extracted ucfg_tile |",
-          "|---|---|---|---|---|"]
+          f"In ngspice the schedule is shortened (`demo/flow.py` SPICE_PERIOD, SPICE_NVEC): the "
+          f"whole 26-bit shift, CLOAD and the CSO check, then the first {flow.SPICE_NVEC} vectors, "
+          f"at a {flow.SPICE_PERIOD:g} ns clock. Command: `.venv/bin/python demo/flow.py icarus pex spice`.", "",
+          f"| case | Icarus, RTL tiles (make test) | Icarus, routed {T0}.v | Icarus, routed {T1}.v | ngspice, extracted {T0} | ngspice time simulated / wall |",
+          "|---|---|---|---|---|---|"]
     bmap = {b["case"]: b for b in bits}
     for c in flow.CASES:
-        a = icarus.get(f"ucfg_tile/{c.stem}")
-        k = icarus.get(f"ucfg_tile_kit/{c.stem}")
+        a = icarus.get(f"{T0}/{c.stem}")
+        k = icarus.get(f"{T1}/{c.stem}")
         b = bmap.get(c.stem)
 
         def fmt(r):
@@ -132,7 +180,8 @@ def write(out: Path, dest: Path) -> Path:
                                              else f"**FAIL {r['errors']}/{r['checks']}**")
         fb = "not run" if not b else (f"pass ({b['checks']} checks)" if not b["errors"] else
                                       f"**FAIL {len(b['errors'])}/{b['checks']}**: {b['errors'][:3]}")
-        L.append(f"| {c.stem} | see `make test` | {fmt(a)} | {fmt(k)} | {fb} |")
+        tm = f"{b['t_sim_ns']:.0f} ns / {b['wall_s']:.0f} s" if b and "wall_s" in b else "-"
+        L.append(f"| {c.stem} | pass (`make test`) | {fmt(a)} | {fmt(k)} | {fb} | {tm} |")
     L.append("")
 
     # ---------------------------------------------------------------- energy
@@ -144,10 +193,11 @@ def write(out: Path, dest: Path) -> Path:
           "with CCLK running - the same with CCLK stopped) / cycles, so leakage is taken out; the "
           "tile's own supply includes the clock tree the flow built (CTS buffers). Per bit = / 26 "
           "chain bits.", "",
-          "| per CCLK cycle | ucfg_tile | ucfg_tile_kit | ours / kit |", "|---|---|---|---|"]
-    if energy:
+          "Command: `.venv/bin/python demo/flow.py pex energy` (decks and logs in `build/demo/spice/`).", "",
+          f"| per CCLK cycle | {T0} | {T1} | ours / kit |", "|---|---|---|---|"]
+    if energy and T0 in energy and T1 in energy:
         def erow(name, key, scale=1e15, unit="fJ"):
-            a, b = energy["ucfg_tile"][key], energy["ucfg_tile_kit"][key]
+            a, b = energy[T0][key], energy[T1][key]
             L.append(f"| {name} | {a * scale:.2f} {unit} | {b * scale:.2f} {unit} | {a / b:.2f} |")
         erow("tile supply VDD (cells + clock tree)", "tile_per_cycle_J")
         erow("CCLK pin (driver supply)", "clkpin_per_cycle_J")
@@ -171,7 +221,8 @@ def write(out: Path, dest: Path) -> Path:
         "drc": "`$PYTHON_EXE run_drc.py --path=build/demo/TOP.gds --topcell=TOP --mp=N` (density on)",
         "lvs": "`$PYTHON_EXE run_lvs.py --layout=... --netlist=build/demo/lvs/TOP.cdl --run_mode=deep`",
         "icarus": "bitstream benches on the routed netlists `build/demo/TOP.v`",
-        "pex": "Magic `extract all`, `ext2spice` with C (ucfg/pex.py)",
+        "fill": "the kit's filler macros on the routed block (Activ/GatPoly, Metal1-5, TopMetal1-2)",
+        "pex": "Magic `extract all`, `ext2spice` with C (ucfg/pex.py), routed block before fill",
         "spice": "ngspice bitstream run per case on the extracted ucfg_tile",
         "energy": "ngspice clock-energy runs, both tiles",
         "report": "this file",

@@ -295,6 +295,13 @@ def orfs(top: str) -> None:
     log(f"{top}: {OUT / (top + '_nofill.gds')}")
 
 
+# Metal1..5 fill-to-fill distance given to the kit's Metal filler macro (its option; rule MnFil.b
+# is 0.42 um): the tile's core is dense and its metal-free margin must carry the global density
+METAL_FILL_DIST = float(os.environ.get("DEMO_METAL_FILL_DIST", "1.0"))
+# denser Activ/GatPoly fill pattern (see fill()); DEMO_DENSE_ACT_FILL=0 gives the kit's pattern
+DENSE_ACT_FILL = os.environ.get("DEMO_DENSE_ACT_FILL", "1") == "1"
+
+
 def fill(top: str) -> None:
     """The kit's filler macros (Activ/GatPoly, Metal1-5, TopMetal1-2) on the routed GDS: the flow's
     metal fill alone leaves the block under the kit's global density minimums. The kit's macros
@@ -310,6 +317,28 @@ def fill(top: str) -> None:
             raise kit.KitError(f"kit filler macro {area} no longer fills EdgeSeal.holes")
         text = re.sub(r'(EdgeSeal = source\.input\("39/0"\))', r"\1\n\tBLOCK_EXTENT = extent", text, 1)
         text = text.replace("EdgeSeal.holes", "BLOCK_EXTENT")
+        if area == "ActGatP" and DENSE_ACT_FILL:
+            # Activ fill rows 4.4 um apart instead of 5 (the kit's 3.4 um squares on its 5 um
+            # column pitch: 52.5 % of an empty area instead of 46 %), the GatPoly fill rows 2.2 um
+            # apart instead of 2.5 (GFil.c: 0.8 um), both patterns in phase as the kit's are: every
+            # GatPoly fill row either lies inside an Activ fill square or spans a 1.0 um gap between
+            # two with both Activ edges 0.2 um inside it (GFil.j: >= 0.18), the 0.8 um end caps in
+            # x are the kit's. Columns stay staggered, by 2.2 um (one GatPoly row) instead of 2.5.
+            for a, b in [("spacing_v = length + 1.6", "spacing_v = length + 1.0"),
+                         ("offset_v = 2.5", "offset_v = 2.2"),
+                         ("gp_spacing_v = gp_length + 1.1", "gp_spacing_v = gp_length + 0.8")]:
+                if text.count(a) != 1:
+                    raise kit.KitError(f"kit ActGatP filler macro: '{a}' not found once")
+                text = text.replace(a, b)
+        if area == "Metal":
+            # the macro's own option (its dialog's "Mn Distance", which it floors at the 0.42 um
+            # MnFil.b rule): fill-to-fill distance, kit defaults 1.5 (M1, M2) and 2.0 (M3..M5)
+            n = 0
+            for k in range(1, 6):
+                text, c = re.subn(rf"('distance_m{k}' => )[\d.]+", rf"\g<1>{METAL_FILL_DIST}", text)
+                n += c
+            if n != 5:
+                raise kit.KitError("kit Metal filler macro: distance_m1..5 defaults not found")
         m = d / f"block_filler_{area}.lym"
         m.write_text(text)
         macros.append(m)
@@ -515,8 +544,12 @@ def deck(top: str, srcs: dict[str, str], tstop: float, meas: list[str], name: st
             conn.append(p)          # outputs: loaded below
             lines.append(f"Cl_{re.sub(r'[^A-Za-z0-9]', '_', p)} {p} 0 5f")
     lines.append(f"Xdut {' '.join(conn)} {top}")
-    lines += [".option method=gear reltol=1e-3 rshunt=1e12", ".control", "set num_threads=2",
-              f"tran 20p {tstop}n", *meas, "quit", ".endc", ".end"]
+    # KLU sparse solver and a 250 ps maximum step (ngspice's default maximum is the 20 ps print
+    # step): the tile is quiet between clock edges; the PWL corners are breakpoints. Measured on
+    # the v0 tile (1350 transistors, 15k capacitors): 2.4x faster with KLU, then about 1.5 s of
+    # wall time per simulated ns instead of 12
+    lines += [".option method=gear reltol=1e-3 rshunt=1e12 klu", ".control", "set num_threads=2",
+              f"tran 20p {tstop}n 0 250p", *meas, "quit", ".endc", ".end"]
     f = d / f"{name}.sp"
     f.write_text("\n".join(lines) + "\n")
     return f

@@ -130,6 +130,9 @@ def _wave(edges: list[tuple[float, int]], vdd: float, tr: float) -> str:
     for t, v in sorted(edges):
         if v == lvl:
             continue
+        if t <= 0:                      # a level from time 0 on: the start value, not a ramp
+            pts, lvl = [(0.0, v * vdd)], v
+            continue
         pts += [(t, lvl * vdd), (t + tr, v * vdd)]
         lvl = v
     return f"PWL({_pwl(pts)})"
