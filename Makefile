@@ -4,7 +4,7 @@ PY      := .venv/bin/python
 export UCFG_JOBS ?= 2
 STAMP   := .venv/.ucfg-installed
 
-.PHONY: setup cells test lib demo clean
+.PHONY: setup cells test lib reports demo clean
 
 setup: $(STAMP)
 
@@ -26,6 +26,20 @@ test: setup
 LIB_JOBS ?= 3
 lib: setup
 	UCFG_JOBS=$(LIB_JOBS) .venv/bin/ucfg lib --corner tt,ss,ff
+
+# reports/CELL.md comparison sections: each cell against its kit neighbour(s), measured in one run
+COMPARE := ucf_s2cff_1:sg13g2_dfrbp_1 ucf_s2cff_2:sg13g2_dfrbp_2 \
+           ucf_cfgff_1:sg13g2_dfrbp_1,sg13g2_sdfbbp_1 ucf_cfglat_1:sg13g2_dlhq_1 \
+           ucf_cfgchain_8:sg13g2_dfrbp_1,sg13g2_dlhq_1 \
+           ucf_rbuf_1:sg13g2_buf_1 ucf_rbuf_4:sg13g2_buf_4 ucf_rmux2_1:sg13g2_mux2_1 \
+           ucf_rmux4_1:sg13g2_mux4_1 ucf_rmux8_1:kit_mux8 ucf_lut4_1:kit_lut4
+ENERGY  := ucf_s2cff_1 ucf_s2cff_2 ucf_cfgff_1 ucf_cfglat_1 ucf_cfgchain_8
+reports: setup
+	@set -e; for p in $(COMPARE); do c=$${p%%:*}; \
+	  if [ -f build/$$c/$$c.pex.spice ]; then .venv/bin/ucfg compare $$c $$(echo $${p#*:} | tr , ' ') --report; \
+	  else echo "[reports] $$c: not built, skipped (ucfg build $$c)"; fi; done
+	@set -e; for c in $(ENERGY); do \
+	  if [ -f build/$$c/$$c.pex.spice ]; then .venv/bin/ucfg energy $$c --alpha 0.1,1 --idle --report; fi; done
 
 # The demonstrator tile (issue 6): ORFS place and route of demo/tile/ucfg_tile.v and its kit-cell
 # variant, kit DRC/LVS, Magic extraction, Icarus and ngspice bitstream runs, reports/demo.md.

@@ -281,7 +281,8 @@ def constraints(net, spec, cnd, kinds, slews, tag="") -> dict:
     body0 = copy(0, net, spec, cnd, *pts[0], _bracket(*pts[0], latch)[1], None)[0]
     done = {}
     with _Prober(net, spec, cnd, "constraint", body0, tag) as pr:
-        for p in pts:
+        for n, p in enumerate(pts, 1):
+            progress(net.cell, cnd, p[0], f"point {n}/{len(pts)} data slew {p[1]:.3g} s clock slew {p[2]:.3g} s")
             lo, hi = _bracket(*p, latch)
             want = KINDS[p[0]][0]
 
