@@ -107,8 +107,9 @@ def layout(cell: str):
     pins = {p for p in sub.pins if p not in SUPPLIES}
     shapes = _drop_lone_contacts(shapes, terms, pins)
     terms = {n: t for n, t in terms.items() if len(t) > 1 or n in pins}
-    router = Router(pl.n_slots, Fixed(shapes), terms, pins, seed=getattr(mod, "SEED", 1))
-    routes = router.run(iterations=getattr(mod, "PASSES", 150))
+    router = Router(pl.n_slots, Fixed(shapes), terms, pins, seed=getattr(mod, "SEED", 1),
+                    trunks=getattr(mod, "TRUNKS", None))
+    routes = router.run(iterations=getattr(mod, "PASSES", 150), windows=getattr(mod, "WINDOWS", 1))
 
     # ------------------------------------------------------------ draw
     per_net: dict[tuple[str, str | None], db.Region] = {}

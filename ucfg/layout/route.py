@@ -28,6 +28,9 @@ BLOCKED = "#"
 EMPTY = frozenset()
 INF = float("inf")
 PRES_MAX = 1e4     # beyond this the history term does the negotiating
+RIPALL = 10        # every RIPALL-th pass rips up every net of the negotiation
+PRES_GROW = 1.15   # present-congestion factor growth per pass
+BIN = 4000         # nm: x bins of the fixed geometry (any checked box plus its spacing is narrower)
 
 
 def _box(cx, cy, w, h) -> db.Box:
@@ -80,18 +83,36 @@ class Fixed:
         self.activ.merge()
         self.gates = self.by_layer.get("GatPoly", {})
         self.cache: dict = {}
+        # the same shapes in x bins: a check looks only at the bins it overlaps (long cells)
+        self.bins: dict[tuple[str, int], dict[str | None, db.Region]] = {}
+        for s in shapes:
+            for b in range(s.box.left // BIN - 1, s.box.right // BIN + 2):
+                self.bins.setdefault((s.layer, b), {}).setdefault(s.net, db.Region()).insert(s.box)
+
+    def _near(self, layer: str, box: db.Box) -> dict:
+        """Per-net shapes on layer in the bins around box (all of them within BIN of it)."""
+        b0, b1 = box.left // BIN, box.right // BIN
+        if b0 == b1:
+            return self.bins.get((layer, b0), {})
+        return self.by_layer.get(layer, {})
 
     def owner(self, layer: str, box: db.Box) -> str | None:
         """Net whose fixed shape this box overlaps on layer, '#' if two nets or a clash."""
         own = None
         reg = db.Region(box)
         near = reg.sized(self.sp[layer] - 1)
-        for net, r in self.by_layer.get(layer, {}).items():
+        for net, r in self._near(layer, near.bbox()).items():
             if not (near & r).is_empty():
                 if net is None or (own is not None and own != net):
                     return BLOCKED
                 own = net
         return own
+
+    def activ_near(self, box: db.Box) -> db.Region:
+        b = box.center().x // BIN
+        if (b, "activ") not in self.cache:
+            self.cache[(b, "activ")] = self.activ & db.Region(db.Box((b - 1) * BIN, -10**6, (b + 2) * BIN, 10**7))
+        return self.cache[(b, "activ")]
 
     def legal(self, layer: str, box: db.Box, net: str) -> bool:
         key = (layer, box.left, box.bottom, box.right, box.top, net)
@@ -105,7 +126,7 @@ class Fixed:
             return False
         if layer == "GatPoly":
             rest = db.Region(box) - self.gates.get(net, db.Region())
-            if not (rest.sized(self.sp["GatPoly-Activ"] - 1) & self.activ).is_empty():
+            if not (rest.sized(self.sp["GatPoly-Activ"] - 1) & self.activ_near(box)).is_empty():
                 return False
         return True
 
@@ -124,28 +145,65 @@ class Router:
     """PathFinder-style negotiated routing: nets may overlap while costs rise, until none do."""
 
     def __init__(self, n_slots: int, fixed: Fixed, terminals: dict[str, list[set]],
-                 pin_nets: set[str], seed: int = 1):
+                 pin_nets: set[str], seed: int = 1, trunks: dict[str, int] | None = None):
         self.nx, self.ny = n_slots + 1, len(g.ROWS)
         self.seed = seed
         self._moves: dict = {}
         self.fixed = fixed
-        self.terminals = terminals
-        self.pin_nets = pin_nets
+        self.terminals = dict(terminals)
+        self.pin_nets = set(pin_nets)
         self.reserved = {node: n for n, grs in terminals.items() for gr in grs for node in gr}
+        self.base: dict[str, str] = {}    # a trunk's drop (sub-net 'NET#k') -> NET
         self.use: dict = {}        # node -> set of nets routed over it
         self.hist: dict = {}
         self.pres = 1.0
         self.hard = False          # polish pass: other nets are walls, no negotiation
+        self.frozen: set = set()   # nets of finished windows: walls for the window being routed
+        self.routes: dict = {}
+        self.trunks = {n: self._trunk(n, j) for n, j in (trunks or {}).items()}
+        # each terminal of a trunk net becomes its own sub-net, a drop onto the fixed trunk: a
+        # conflict rips up one drop, not the whole cell-wide net
+        for n in self.trunks:
+            for k, gr in enumerate(self.terminals.pop(n)):
+                self.terminals[f"{n}#{k}"] = [gr]
+                self.base[f"{n}#{k}"] = n
+            if n in self.pin_nets:
+                # the pin goes on the last drop: the cell's left end is where its other pins
+                # (the first bit's data input) crowd
+                grs = self.terminals
+                last = max((s for s in self.base if self.base[s] == n), key=lambda s: max(x[1] for x in grs[s][0]))
+                self.pin_nets.add(last)
+
+    def _trunk(self, net, j) -> list:
+        """A cell-wide net's fixed horizontal Metal2 run on row j over all its terminals: held for
+        the net before anything negotiates, so the net only routes its local Via1 drops."""
+        if net not in self.terminals:
+            raise kit.KitError(f"router: trunk {net} is not a routed net")
+        xs = [i for gr in self.terminals[net] for (_, i, _) in gr]
+        lo, hi = max(0, (min(xs) - 1) // 2 * 2), min(self.nx - 1, (max(xs) + 2) // 2 * 2)
+        # every slot, not only the even Metal2 columns: nothing else is on this row, so a gate
+        # column's contact takes its Via1 straight up (Via1 on Cont, one Metal1 pad per drop)
+        nodes = [("M2", i, j) for i in range(lo, hi + 1)]
+        for n in nodes:
+            old = self.reserved.setdefault(n, net)
+            if old != net:
+                raise kit.KitError(f"router: trunks {old} and {net} share row {j}")
+        for a, b in zip(nodes, nodes[1:]):
+            if not (self.node_ok(a, net) and self.node_ok(b, net)
+                    and self.fixed.legal("Metal2", edge_box("M2", a[1:], b[1:]), net)):
+                raise kit.KitError(f"router: trunk {net} is blocked on row {j} at slot {a[1]}")
+        return nodes
 
     # -------------------------------------------------------------- legality and cost
     def node_ok(self, node, net) -> bool:
         L, i, j = node
         if not (0 <= i < self.nx and 0 <= j < self.ny):
             return False
-        if L == "M2" and i % 2:
-            return False
+        net = self.base.get(net, net)
         o = self.reserved.get(node)
         if o is not None and o != net:
+            return False
+        if L == "M2" and i % 2 and o is None:
             return False
         if L in HALO:
             for di in (-1, 1):
@@ -157,7 +215,14 @@ class Router:
     def conflicts(self, node, net) -> int:
         L, i, j = node
         near = [node] + ([(L, i - 1, j), (L, i + 1, j)] if L in HALO else [])
-        return sum(len(self.use.get(n, EMPTY) - {net}) for n in near)
+        if not self.base:
+            return sum(len(self.use.get(n, EMPTY) - {net}) for n in near)
+        b, base = self.base.get(net, net), self.base
+        return sum(1 for n in near for x in self.use.get(n, EMPTY) if base.get(x, x) != b)
+
+    def _nets(self, nets) -> int:
+        """How many distinct nets (a trunk and its drops are one)."""
+        return len({self.base.get(x, x) for x in nets}) if self.base else len(nets)
 
     def node_cost(self, node, net) -> float:
         c = self.conflicts(node, net)
@@ -165,21 +230,37 @@ class Router:
             return float("inf") if c else 1.0
         return (1 + self.hist.get(node, 0)) * (1 + self.pres * c)
 
+    def frozen_at(self, node, net) -> bool:
+        """Does a net of an already finished window lie on this node (or its halo)?"""
+        if not self.frozen:
+            return False
+        L, i, j = node
+        b = self.base.get(net, net)
+        for n in ([node] + ([(L, i - 1, j), (L, i + 1, j)] if L in HALO else [])):
+            for x in self.use.get(n, EMPTY):
+                if x in self.frozen and self.base.get(x, x) != b:
+                    return True
+        return False
+
     def moves(self, node, net):
         for nb, base in self._static_moves(node, net):
             if self.hard and self.conflicts(nb, net):
+                continue
+            if self.frozen_at(nb, net):
                 continue
             yield nb, base * self.node_cost(nb, net)
 
     def _static_moves(self, node, net):
         """Legal neighbours and their base costs: fixed geometry only, so computed once."""
+        net = self.base.get(net, net)
         key = (node, net)
         if key in self._moves:
             return self._moves[key]
         L, i, j = node
         if L == "M1":
-            steps = [("M1", i + 1, j), ("M1", i - 1, j), ("M1", i, j + 1), ("M1", i, j - 1),
-                     ("PO", i, j) if g.is_gate_slot(i) else ("M2", i, j)]
+            steps = [("M1", i + 1, j), ("M1", i - 1, j), ("M1", i, j + 1), ("M1", i, j - 1), ("M2", i, j)]
+            if g.is_gate_slot(i):
+                steps.append(("PO", i, j))
         elif L == "PO":
             steps = [("PO", i + 1, j), ("PO", i - 1, j)]
             if g.is_gate_slot(i):
@@ -231,9 +312,13 @@ class Router:
     def route_net(self, net) -> Route | None:
         groups = [set(gr) for gr in self.terminals[net]]
         r = Route()
-        tree = set(groups[0])
-        r.nodes |= tree
-        rest = groups[1:]
+        if net in self.base:          # a drop: grows from its trunk, which is not its own
+            tree = set(self.trunks[self.base[net]])
+            rest = groups
+        else:
+            tree = set(groups[0])
+            rest = groups[1:]
+            r.nodes |= tree
         while rest:
             # grow towards the nearest terminal, searching a window around it and the tree's
             # closest node: long nets (CLK across a chain) stay a series of local searches
@@ -280,18 +365,23 @@ class Router:
         needs a pin it can reach off-track: a 0.465 um run with no Metal2 of ours near it, about
         the size of the kit's own pins. A gate-only pin first gets a contact onto its poly."""
         starts = [(n[1], n[2], None) for n in sorted(r.nodes) if n[0] == "M1"]
+        bnet = self.base.get(net, net)
         starts += [(i, j, ("PO", i, j)) for (L, i, j) in sorted(r.nodes) if L == "PO" and g.is_gate_slot(i)
-                   and all(self.fixed.legal(ly, bx, net) for ly, bx in cont_shapes(i, j))]
+                   and all(self.fixed.legal(ly, bx, bnet) for ly, bx in cont_shapes(i, j))]
         best = None
         for i0, j, po in starts:
             for s in (0, -1):
                 run = [("M1", i0 + s + k, j) for k in range(2)]
                 if not all(self.node_ok(n, net) for n in run):
                     continue
-                if not all(self.fixed.legal("Metal1", edge_box("M1", a[1:], b[1:]), net)
+                if not all(self.fixed.legal("Metal1", edge_box("M1", a[1:], b[1:]), bnet)
                            for a, b in zip(run, run[1:])):
                     continue
                 keep = {("M2", x, j) for x in range(i0 + s - 1, i0 + s + 3) if x % 2 == 0 and 0 <= x < self.nx}
+                if any(self.reserved.get(k, bnet) != bnet for k in keep):
+                    continue        # under another net's trunk
+                if any(self.frozen_at(n, net) for n in run + sorted(keep)):
+                    continue
                 cost = sum(self.conflicts(n, net) for n in run) + sum(self.conflicts(n, net) for n in keep)
                 cost += 0 if po is None else 1
                 # the LEF makes all cell Metal2 an obstruction, the pin's own too: avoid it hard
@@ -314,11 +404,11 @@ class Router:
         bad = set()
         for node, nets in self.use.items():
             L, i, j = node
-            if len(nets) > 1:
+            if self._nets(nets) > 1:
                 bad.add(node)
             if L in HALO:
                 for di in (-1, 1):
-                    if len(self.use.get((L, i + di, j), EMPTY) | nets) > 1:
+                    if self._nets(self.use.get((L, i + di, j), EMPTY) | nets) > 1:
                         bad.add(node)
         return bad
 
@@ -336,27 +426,92 @@ class Router:
                 continue
             self.routes[n] = new
         self.hard = False
-        return self.routes
+        return self._merge_trunks()
 
-    def run(self, iterations: int = 150, restarts: int = 4) -> dict[str, Route]:
+    def _merge_trunks(self) -> dict[str, Route]:
+        """Each trunk with its drops becomes one route again, cut back to its outermost drops."""
+        out = {n: r for n, r in self.routes.items() if n not in self.base}
+        for n, trunk in self.trunks.items():
+            r = Route()
+            self._commit(n, r, trunk)
+            for s in [s for s in self.routes if self.base.get(s) == n]:
+                d = self.routes[s]
+                r.nodes |= d.nodes
+                r.edges |= d.edges
+                r.conts |= d.conts
+                r.vias |= d.vias
+                r.keep |= d.keep
+                r.pin_at = r.pin_at or d.pin_at
+            self._trim(r, trunk)
+            out[n] = r
+        return out
+
+    @staticmethod
+    def _trim(r: Route, trunk):
+        """Cut a trunk back to its outermost drops: nothing hangs past them."""
+        j = trunk[0][2]
+        used = {i for (i, jj) in r.vias if jj == j}
+        used |= {n[1] for n in r.nodes if n[0] == "M2" and n[2] != j}
+        if not used:
+            return
+        lo, hi = min(used), max(used)
+        cut = {n for n in trunk if not lo <= n[1] <= hi}
+        r.nodes -= cut
+        r.edges = {e for e in r.edges if not (e[0] == "M2" and e[1][1] == j and e[2][1] == j
+                                              and not (lo <= e[1][0] and e[2][0] <= hi))}
+
+    def run(self, iterations: int = 150, restarts: int = 4, windows: int = 1) -> dict[str, Route]:
         """Negotiate from the longest nets first; if that stalls, start over in other orders
-        (seeded, so a cell always comes out the same)."""
+        (seeded, so a cell always comes out the same).
+
+        windows > 1 (a row of repeated bits): the cell is cut into that many equal slot ranges and
+        each net belongs to the range holding its leftmost terminal. The ranges negotiate one after
+        the other, left to right, each against the finished ones as fixed walls; a range that does
+        not converge is negotiated again together with the range before it."""
         nets = [n for n, t in self.terminals.items() if len(t) > 1 or n in self.pin_nets]
-        span = {n: max(i for gr in self.terminals[n] for (_, i, _) in gr)
-                - min(i for gr in self.terminals[n] for (_, i, _) in gr) for n in nets}
+        lo = {n: min(i for gr in self.terminals[n] for (_, i, _) in gr) for n in nets}
+        span = {n: max(i for gr in self.terminals[n] for (_, i, _) in gr) - lo[n] for n in nets}
         order = sorted(nets, key=lambda n: (-span[n], n))
         rng = random.Random(self.seed)
-        for attempt in range(restarts):
-            try:
-                return self._negotiate(order, iterations)
-            except kit.KitError:
-                if attempt == restarts - 1:
-                    raise
-                rng.shuffle(order)
+        self.use, self.routes = {}, {}
+        for n, trunk in self.trunks.items():
+            for node in trunk:
+                self.use.setdefault(node, set()).add(n)
+        width = -(-self.nx // windows)
+        parts = [[n for n in order if lo[n] // width == w] for w in range(windows)]
+        parts = [p for p in parts if p]
+        w = 0
+        while w < len(parts):
+            self.frozen = {n for p in parts[:w] for n in p}
+            part = list(parts[w])
+            for attempt in range(restarts):
+                try:
+                    self._negotiate(part, iterations)
+                    break
+                except kit.KitError:
+                    if attempt == restarts - 1:
+                        if w == 0:
+                            raise
+                        part = None
+                        break
+                    rng.shuffle(part)
+            if part is None:          # merge with the range before and do both again
+                parts[w - 1:w + 1] = [parts[w - 1] + parts[w]]
+                w -= 1
+                print(f"  router: window {w + 1} merged with the next one", file=sys.stderr, flush=True)
+                continue
+            w += 1
+        self.frozen = set()
+        return self.polish(order)
 
-    def _negotiate(self, order, iterations) -> dict[str, Route]:
+    def _negotiate(self, order, iterations):
         bad = set()
-        self.use, self.routes, self.hist, self.pres = {}, {}, {}, 1.0
+        for n in order:
+            if n in self.routes:
+                old = self.routes.pop(n)
+                for node in old.nodes | old.keep:
+                    self.use[node].discard(n)
+        self.hist, self.pres = {}, 1.0
         redo = list(order)
         for it in range(iterations):
             # after the first pass only the nets that take part in a conflict are ripped up
@@ -375,15 +530,15 @@ class Router:
                 print(f"  router: pass {it + 1}, {len(bad)} shared grid nodes, {len(self.routes)} nets",
                       file=sys.stderr, flush=True)
             if not bad:
-                return self.polish(order)
+                return
             for node in bad:
                 self.hist[node] = self.hist.get(node, 0) + 1
-            self.pres = min(self.pres * 1.15, PRES_MAX)
+            self.pres = min(self.pres * PRES_GROW, PRES_MAX)
             touched = set()
             for (L, i, j) in bad:
                 for di in (-1, 0, 1):
                     touched |= self.use.get((L, i + di, j), EMPTY)
             # every tenth pass rips up everything, so a jam between settled nets can move too
-            redo = list(order) if it % 10 == 9 else [n for n in order if n in touched]
+            redo = list(order) if RIPALL and it % RIPALL == RIPALL - 1 else [n for n in order if n in touched]
         raise kit.KitError(f"router: {len(bad)} grid nodes still shared after {iterations} iterations "
                            f"(nets {sorted({n for b in bad for n in self.use.get(b, ())})})")
