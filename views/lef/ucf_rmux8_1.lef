@@ -24,11 +24,16 @@ MACRO ucf_rmux8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.46 1.975 2.67 2.015 ;
-        RECT 2.46 2.015 3.18 2.225 ;
-        RECT 2.46 2.225 2.67 2.265 ;
-        RECT 2.97 1.975 3.18 2.015 ;
-        RECT 2.97 2.225 3.18 2.265 ;
+        RECT 2.46 2.455 2.925 2.745 ;
+        RECT 3.225 1.055 3.69 1.305 ;
+        RECT 3.225 1.305 3.435 1.785 ;
+        RECT 3.48 1.015 3.69 1.055 ;
+      LAYER Metal2 ;
+        RECT 2.675 2.48 3.475 2.72 ;
+        RECT 3.185 1.52 3.475 1.76 ;
+        RECT 3.185 2 3.475 2.24 ;
+        RECT 3.21 1.76 3.45 2 ;
+        RECT 3.21 2.24 3.45 2.48 ;
     END
   END A1
   PIN A2
@@ -36,9 +41,9 @@ MACRO ucf_rmux8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.795 2.015 7.26 2.225 ;
-        RECT 7.05 1.975 7.26 2.015 ;
-        RECT 7.05 2.225 7.26 2.265 ;
+        RECT 6.795 1.535 7.26 1.745 ;
+        RECT 7.05 1.495 7.26 1.535 ;
+        RECT 7.05 1.745 7.26 1.785 ;
     END
   END A2
   PIN A3
@@ -56,9 +61,9 @@ MACRO ucf_rmux8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 15.21 1.015 15.42 1.055 ;
-        RECT 15.21 1.055 15.675 1.265 ;
-        RECT 15.21 1.265 15.42 1.305 ;
+        RECT 15.21 1.495 15.42 1.535 ;
+        RECT 15.21 1.535 15.675 1.745 ;
+        RECT 15.21 1.745 15.42 1.785 ;
     END
   END A4
   PIN A5
@@ -96,10 +101,11 @@ MACRO ucf_rmux8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.46 1.495 2.67 1.535 ;
-        RECT 2.46 1.535 3.69 1.745 ;
-        RECT 2.46 1.745 2.67 1.785 ;
-        RECT 3.48 1.015 3.69 1.535 ;
+        RECT 3.99 1.495 4.2 1.535 ;
+        RECT 3.99 1.535 4.71 1.745 ;
+        RECT 3.99 1.745 4.2 1.785 ;
+        RECT 4.5 1.495 4.71 1.535 ;
+        RECT 4.5 1.745 4.71 1.785 ;
     END
   END S0
   PIN S1
@@ -107,26 +113,11 @@ MACRO ucf_rmux8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 14.19 2.455 14.655 2.745 ;
-        RECT 18.78 2.455 19.5 2.495 ;
-        RECT 18.78 2.495 21.285 2.705 ;
-        RECT 18.78 2.705 19.5 2.745 ;
-        RECT 21.075 2.455 21.285 2.495 ;
-        RECT 21.075 2.705 21.285 2.745 ;
-        RECT 24.645 2.455 24.855 2.495 ;
-        RECT 24.645 2.495 26.895 2.705 ;
-        RECT 24.645 2.705 24.855 2.745 ;
-        RECT 26.685 1.975 27.15 2.265 ;
-        RECT 26.685 2.265 26.895 2.495 ;
-        RECT 26.94 1.015 27.405 1.305 ;
-      LAYER Metal2 ;
-        RECT 14.405 2.48 19.285 2.72 ;
-        RECT 21.035 2.48 24.895 2.72 ;
-        RECT 26.645 1.04 27.445 1.28 ;
-        RECT 26.645 1.52 26.935 1.76 ;
-        RECT 26.645 2 26.935 2.24 ;
-        RECT 26.67 1.28 26.91 1.52 ;
-        RECT 26.67 1.76 26.91 2 ;
+        RECT 12.15 1.495 12.36 1.535 ;
+        RECT 12.15 1.535 14.91 1.745 ;
+        RECT 12.15 1.745 12.36 1.785 ;
+        RECT 14.7 1.495 14.91 1.535 ;
+        RECT 14.7 1.745 14.91 1.785 ;
     END
   END S1
   PIN S2
@@ -205,7 +196,8 @@ MACRO ucf_rmux8_1
         RECT 0.14 2.935 0.4 3.3 ;
         RECT 0.93 1.015 1.14 1.055 ;
         RECT 0.93 1.055 2.925 1.265 ;
-        RECT 0.93 1.265 1.14 2.745 ;
+        RECT 0.93 1.265 1.14 1.305 ;
+        RECT 0.93 1.975 1.14 2.745 ;
         RECT 1.16 0.55 1.905 0.755 ;
         RECT 1.16 0.755 1.42 0.83 ;
         RECT 1.16 2.935 1.42 3.3 ;
@@ -213,133 +205,145 @@ MACRO ucf_rmux8_1
         RECT 1.67 2.95 1.93 3.23 ;
         RECT 1.695 0.505 1.905 0.545 ;
         RECT 1.695 0.755 1.905 0.795 ;
-        RECT 1.695 1.495 1.905 2.495 ;
-        RECT 1.695 2.495 3.945 2.705 ;
-        RECT 1.695 2.705 1.905 2.95 ;
+        RECT 1.695 1.495 1.905 1.975 ;
+        RECT 1.695 1.975 2.16 2.265 ;
+        RECT 1.695 2.265 1.905 2.95 ;
         RECT 2.18 2.935 2.44 3.3 ;
         RECT 2.715 0.545 4.455 0.55 ;
         RECT 2.715 0.55 4.48 0.755 ;
         RECT 2.715 0.755 2.925 1.055 ;
-        RECT 3.735 2.455 3.945 2.495 ;
-        RECT 3.735 2.705 3.945 2.745 ;
+        RECT 2.715 1.265 2.925 2.015 ;
+        RECT 2.715 2.015 3.69 2.225 ;
+        RECT 3.48 2.225 3.69 2.495 ;
+        RECT 3.48 2.495 4.2 2.705 ;
+        RECT 3.99 1.975 4.2 2.015 ;
+        RECT 3.99 2.015 10.83 2.225 ;
+        RECT 3.99 2.225 4.2 2.265 ;
+        RECT 3.99 2.705 4.2 2.95 ;
+        RECT 3.99 2.95 4.48 3.185 ;
         RECT 4.22 0.755 4.48 0.83 ;
-        RECT 4.22 2.95 4.48 3.23 ;
-        RECT 4.245 0.83 4.455 1.535 ;
-        RECT 4.245 1.535 11.085 1.745 ;
-        RECT 4.245 1.745 4.455 2.95 ;
-        RECT 4.755 2.455 4.965 2.495 ;
-        RECT 4.755 2.495 8.535 2.705 ;
-        RECT 4.755 2.705 4.965 2.745 ;
-        RECT 5.01 1.015 5.22 1.055 ;
-        RECT 5.01 1.055 8.28 1.265 ;
-        RECT 5.01 1.265 5.22 1.305 ;
-        RECT 6.77 2.935 7.03 3.3 ;
-        RECT 7.56 1.495 7.77 1.535 ;
+        RECT 4.22 3.185 4.48 3.23 ;
+        RECT 4.245 0.83 4.455 1.055 ;
+        RECT 4.245 1.055 7.77 1.265 ;
+        RECT 4.5 2.455 4.71 2.495 ;
+        RECT 4.5 2.495 11.595 2.705 ;
+        RECT 4.5 2.705 4.71 2.745 ;
+        RECT 5.775 0.505 5.985 0.545 ;
+        RECT 5.775 0.545 6.495 0.755 ;
+        RECT 5.775 0.755 5.985 0.795 ;
+        RECT 6.03 1.495 6.495 1.785 ;
+        RECT 6.03 2.935 6.24 2.975 ;
+        RECT 6.03 2.975 7.03 3.185 ;
+        RECT 6.03 3.185 6.24 3.225 ;
+        RECT 6.285 0.505 6.495 0.545 ;
+        RECT 6.285 0.755 6.495 0.795 ;
+        RECT 6.77 2.95 7.03 2.975 ;
+        RECT 6.77 3.185 7.03 3.23 ;
+        RECT 6.795 2.935 7.005 2.95 ;
+        RECT 7.305 0.505 7.515 0.545 ;
+        RECT 7.305 0.545 8.025 0.55 ;
+        RECT 7.305 0.55 8.05 0.755 ;
+        RECT 7.305 0.755 7.515 0.795 ;
+        RECT 7.56 1.015 7.77 1.055 ;
+        RECT 7.56 1.265 7.77 1.535 ;
+        RECT 7.56 1.535 9.555 1.745 ;
         RECT 7.56 1.745 7.77 1.785 ;
-        RECT 7.79 0.55 8.535 0.755 ;
         RECT 7.79 0.755 8.05 0.83 ;
         RECT 7.79 2.935 8.05 3.3 ;
-        RECT 7.815 0.545 8.535 0.55 ;
-        RECT 7.815 1.015 8.28 1.055 ;
-        RECT 7.815 1.265 8.28 1.305 ;
+        RECT 8.07 2.455 8.28 2.495 ;
+        RECT 8.07 2.705 8.28 2.745 ;
         RECT 8.3 2.935 8.56 3.3 ;
-        RECT 8.325 0.505 8.535 0.545 ;
-        RECT 8.325 0.755 8.535 0.795 ;
-        RECT 8.325 2.015 10.575 2.225 ;
-        RECT 8.325 2.225 8.535 2.495 ;
-        RECT 8.81 2.95 9.07 3.23 ;
-        RECT 8.835 2.455 9.045 2.95 ;
-        RECT 9.345 0.505 9.81 0.795 ;
-        RECT 9.345 1.015 9.555 1.055 ;
-        RECT 9.345 1.055 13.125 1.265 ;
-        RECT 9.345 1.265 9.555 1.305 ;
-        RECT 9.345 2.495 10.065 2.745 ;
-        RECT 9.345 2.745 9.555 3.225 ;
-        RECT 9.6 2.455 10.065 2.495 ;
-        RECT 10.365 2.225 10.575 2.495 ;
-        RECT 10.365 2.495 11.34 2.705 ;
+        RECT 8.81 2.95 9.07 2.975 ;
+        RECT 8.81 2.975 10.32 3.185 ;
+        RECT 8.81 3.185 9.07 3.23 ;
+        RECT 9.345 1.055 16.44 1.265 ;
+        RECT 9.345 1.265 9.555 1.535 ;
+        RECT 9.855 1.495 10.32 1.785 ;
+        RECT 10.11 2.935 10.32 2.975 ;
+        RECT 10.11 3.185 10.32 3.225 ;
+        RECT 10.62 1.495 10.83 2.015 ;
         RECT 10.85 2.935 11.11 3.3 ;
-        RECT 10.875 1.745 11.085 2.015 ;
-        RECT 10.875 2.015 20.01 2.225 ;
-        RECT 11.13 2.455 11.34 2.495 ;
-        RECT 11.13 2.705 11.34 2.745 ;
         RECT 11.385 1.495 11.85 1.785 ;
+        RECT 11.385 2.015 23.07 2.225 ;
+        RECT 11.385 2.225 11.595 2.495 ;
         RECT 11.87 0.55 12.615 0.755 ;
         RECT 11.87 0.755 12.13 0.83 ;
         RECT 11.87 2.95 12.13 3.23 ;
         RECT 11.895 0.545 12.615 0.55 ;
         RECT 11.895 2.495 13.125 2.705 ;
         RECT 11.895 2.705 12.105 2.95 ;
-        RECT 12.15 1.495 12.615 1.785 ;
         RECT 12.38 2.935 12.64 3.3 ;
         RECT 12.405 0.505 12.615 0.545 ;
         RECT 12.405 0.755 12.615 0.795 ;
         RECT 12.89 2.95 13.15 3.23 ;
-        RECT 12.915 1.265 13.125 1.535 ;
-        RECT 12.915 1.535 19.5 1.745 ;
         RECT 12.915 2.705 13.125 2.95 ;
         RECT 13.425 0.505 13.635 0.545 ;
-        RECT 13.425 0.545 14.655 0.755 ;
+        RECT 13.425 0.545 14.4 0.755 ;
         RECT 13.425 0.755 13.635 0.795 ;
-        RECT 13.425 1.015 13.89 1.305 ;
         RECT 13.425 2.455 13.89 2.745 ;
         RECT 13.425 2.935 13.635 2.975 ;
-        RECT 13.425 2.975 14.145 3.185 ;
+        RECT 13.425 2.975 14.655 3.185 ;
         RECT 13.425 3.185 13.635 3.225 ;
-        RECT 13.935 2.935 14.145 2.975 ;
-        RECT 13.935 3.185 14.145 3.225 ;
-        RECT 14.445 0.755 14.655 1.305 ;
-        RECT 14.93 2.95 15.19 3.23 ;
-        RECT 14.955 2.495 17.205 2.705 ;
-        RECT 14.955 2.705 15.165 2.95 ;
-        RECT 15.72 1.975 15.93 2.015 ;
-        RECT 15.72 2.225 15.93 2.265 ;
+        RECT 14.19 0.505 14.4 0.545 ;
+        RECT 14.19 0.755 14.4 0.795 ;
+        RECT 14.19 2.455 14.4 2.935 ;
+        RECT 14.19 2.935 14.655 2.975 ;
+        RECT 14.445 3.185 14.655 3.225 ;
+        RECT 14.7 2.455 14.91 2.495 ;
+        RECT 14.7 2.495 16.185 2.705 ;
+        RECT 14.7 2.705 14.91 2.745 ;
+        RECT 14.93 2.935 15.19 3.3 ;
+        RECT 15.72 1.015 15.93 1.055 ;
+        RECT 15.72 1.265 15.93 1.305 ;
         RECT 15.95 0.55 16.695 0.755 ;
         RECT 15.95 0.755 16.21 0.83 ;
-        RECT 15.95 2.95 16.21 3.23 ;
+        RECT 15.95 2.935 16.21 3.3 ;
         RECT 15.975 0.545 16.695 0.55 ;
-        RECT 15.975 2.705 16.185 2.95 ;
-        RECT 16.23 1.015 16.44 1.535 ;
-        RECT 16.23 1.745 16.44 1.785 ;
-        RECT 16.46 2.935 16.72 3.3 ;
+        RECT 15.975 2.455 16.185 2.495 ;
+        RECT 15.975 2.705 16.185 2.745 ;
+        RECT 16.23 1.265 16.44 1.535 ;
+        RECT 16.23 1.535 22.56 1.745 ;
+        RECT 16.23 1.975 16.44 2.015 ;
+        RECT 16.23 2.225 16.44 2.265 ;
+        RECT 16.46 2.95 16.72 3.23 ;
         RECT 16.485 0.505 16.695 0.545 ;
         RECT 16.485 0.755 16.695 0.795 ;
-        RECT 16.97 2.95 17.23 3.23 ;
-        RECT 16.995 2.705 17.205 2.95 ;
-        RECT 17.505 0.505 17.715 0.545 ;
-        RECT 17.505 0.545 17.97 0.795 ;
-        RECT 17.505 2.495 18.48 2.705 ;
-        RECT 17.505 2.705 17.715 3.225 ;
-        RECT 17.76 0.795 17.97 1.055 ;
-        RECT 17.76 1.055 21.285 1.265 ;
-        RECT 18.27 0.505 18.735 0.545 ;
-        RECT 18.27 0.545 19.245 0.55 ;
-        RECT 18.27 0.55 19.27 0.755 ;
-        RECT 18.27 0.755 18.735 0.795 ;
-        RECT 18.27 1.015 18.48 1.055 ;
-        RECT 18.27 1.265 18.48 1.305 ;
-        RECT 18.27 2.455 18.48 2.495 ;
-        RECT 18.27 2.705 18.48 2.745 ;
+        RECT 16.485 2.495 17.97 2.705 ;
+        RECT 16.485 2.705 16.695 2.95 ;
+        RECT 16.97 2.935 17.23 3.3 ;
+        RECT 17.505 0.505 17.715 1.015 ;
+        RECT 17.505 1.015 17.97 1.055 ;
+        RECT 17.505 1.055 20.52 1.265 ;
+        RECT 17.76 1.265 17.97 1.305 ;
+        RECT 17.76 2.455 17.97 2.495 ;
+        RECT 17.76 2.705 17.97 2.745 ;
+        RECT 18.015 0.505 18.48 0.545 ;
+        RECT 18.015 0.545 19.245 0.55 ;
+        RECT 18.015 0.55 19.27 0.755 ;
+        RECT 18.015 0.755 18.48 0.795 ;
         RECT 18.27 2.935 18.48 2.975 ;
         RECT 18.27 2.975 19.27 3.185 ;
         RECT 18.27 3.185 18.48 3.225 ;
+        RECT 18.525 2.455 18.99 2.745 ;
         RECT 19.01 0.755 19.27 0.83 ;
         RECT 19.01 2.95 19.27 2.975 ;
         RECT 19.01 3.185 19.27 3.23 ;
-        RECT 19.035 0.505 19.245 0.545 ;
-        RECT 19.29 1.495 19.5 1.535 ;
-        RECT 19.29 1.745 19.5 1.785 ;
-        RECT 19.8 1.535 22.56 1.745 ;
-        RECT 19.8 1.745 20.01 2.015 ;
-        RECT 20.055 0.505 20.265 0.545 ;
-        RECT 20.055 0.545 20.775 0.755 ;
-        RECT 20.055 0.755 20.265 0.795 ;
-        RECT 20.31 1.975 20.52 2.015 ;
-        RECT 20.31 2.015 23.07 2.225 ;
-        RECT 20.31 2.225 20.52 2.265 ;
-        RECT 20.565 0.505 20.775 0.545 ;
-        RECT 20.565 0.755 20.775 0.795 ;
-        RECT 21.075 0.505 21.285 1.055 ;
+        RECT 19.035 2.935 19.245 2.95 ;
+        RECT 19.545 2.455 19.755 2.495 ;
+        RECT 19.545 2.495 21.285 2.705 ;
+        RECT 19.545 2.705 19.755 2.745 ;
+        RECT 20.055 2.935 20.265 2.975 ;
+        RECT 20.055 2.975 20.775 3.185 ;
+        RECT 20.055 3.185 20.265 3.225 ;
+        RECT 20.31 0.545 21.285 0.755 ;
+        RECT 20.31 0.755 20.52 1.055 ;
+        RECT 20.565 2.935 20.775 2.975 ;
+        RECT 20.565 3.185 20.775 3.225 ;
+        RECT 20.82 1.015 21.285 1.305 ;
+        RECT 21.075 0.505 21.285 0.545 ;
+        RECT 21.075 0.755 21.285 0.795 ;
+        RECT 21.075 2.455 21.285 2.495 ;
+        RECT 21.075 2.705 21.285 2.745 ;
         RECT 21.56 2.95 21.82 3.23 ;
         RECT 21.585 2.495 23.835 2.705 ;
         RECT 21.585 2.705 21.795 2.95 ;
@@ -363,20 +367,26 @@ MACRO ucf_rmux8_1
         RECT 24.135 1.265 24.345 1.535 ;
         RECT 24.135 1.535 27.15 1.745 ;
         RECT 24.135 1.745 24.345 3.225 ;
-        RECT 24.645 1.975 24.855 2.015 ;
-        RECT 24.645 2.015 26.385 2.225 ;
-        RECT 24.645 2.225 24.855 2.265 ;
         RECT 25.155 0.755 25.365 1.015 ;
         RECT 25.155 1.015 25.62 1.265 ;
         RECT 25.41 1.265 25.62 1.305 ;
+        RECT 25.41 2.455 25.62 2.495 ;
+        RECT 25.41 2.495 26.13 2.705 ;
+        RECT 25.41 2.705 25.62 2.745 ;
         RECT 25.64 2.935 25.9 3.3 ;
-        RECT 26.175 1.015 26.64 1.305 ;
-        RECT 26.175 1.975 26.385 2.015 ;
-        RECT 26.175 2.225 26.385 2.265 ;
+        RECT 25.665 1.975 26.13 2.265 ;
+        RECT 25.92 2.455 26.13 2.495 ;
+        RECT 25.92 2.705 26.13 2.745 ;
+        RECT 26.175 1.015 26.385 1.055 ;
+        RECT 26.175 1.055 27.15 1.265 ;
+        RECT 26.175 1.265 26.385 1.305 ;
         RECT 26.66 0.55 27.405 0.755 ;
         RECT 26.66 0.755 26.92 0.83 ;
-        RECT 26.66 2.935 26.92 3.3 ;
+        RECT 26.66 2.865 26.92 3.23 ;
         RECT 26.685 0.545 27.405 0.55 ;
+        RECT 26.685 1.015 27.15 1.055 ;
+        RECT 26.685 1.265 27.15 1.305 ;
+        RECT 26.685 1.975 27.15 2.265 ;
         RECT 26.94 1.495 27.15 1.535 ;
         RECT 26.94 1.745 27.15 1.785 ;
         RECT 27.17 2.95 27.43 3.23 ;
@@ -384,12 +394,11 @@ MACRO ucf_rmux8_1
         RECT 27.195 0.755 27.405 0.795 ;
         RECT 27.195 2.495 27.66 2.705 ;
         RECT 27.195 2.705 27.405 2.95 ;
-        RECT 27.45 1.535 27.915 1.745 ;
-        RECT 27.45 1.745 27.66 2.495 ;
+        RECT 27.45 1.055 29.445 1.265 ;
+        RECT 27.45 1.265 27.915 1.305 ;
+        RECT 27.45 1.305 27.66 2.495 ;
         RECT 27.68 2.935 27.94 3.3 ;
         RECT 27.705 1.015 27.915 1.055 ;
-        RECT 27.705 1.055 29.445 1.265 ;
-        RECT 27.705 1.265 27.915 1.535 ;
         RECT 28.215 2.455 28.425 2.495 ;
         RECT 28.215 2.495 29.445 2.705 ;
         RECT 28.215 2.705 28.425 2.745 ;
@@ -445,69 +454,69 @@ MACRO ucf_rmux8_1
         RECT 1.655 1.52 1.945 1.76 ;
         RECT 1.68 0.77 1.92 1.04 ;
         RECT 1.68 1.28 1.92 1.52 ;
-        RECT 3.695 2.48 5.005 2.72 ;
+        RECT 5.735 0.53 6.025 0.77 ;
+        RECT 5.735 1.04 6.025 1.28 ;
+        RECT 5.735 1.52 6.025 1.76 ;
+        RECT 5.735 2 6.025 2.24 ;
+        RECT 5.735 2.48 13.675 2.72 ;
+        RECT 5.76 0.77 6 1.04 ;
+        RECT 5.76 1.28 6 1.52 ;
+        RECT 5.76 1.76 6 2 ;
+        RECT 5.76 2.24 6 2.48 ;
+        RECT 6.245 0.53 7.555 0.77 ;
+        RECT 6.245 1.04 8.065 1.28 ;
+        RECT 6.245 1.52 6.535 1.76 ;
+        RECT 6.27 1.28 6.51 1.52 ;
         RECT 6.755 2.96 8.065 3.2 ;
-        RECT 7.775 1.04 8.065 1.28 ;
-        RECT 7.775 1.52 9.595 1.76 ;
-        RECT 7.775 2.48 9.085 2.72 ;
+        RECT 7.775 1.52 10.105 1.76 ;
         RECT 7.8 1.28 8.04 1.52 ;
-        RECT 7.8 2.72 8.04 2.96 ;
-        RECT 8.285 0.53 9.595 0.77 ;
-        RECT 8.285 2.96 9.595 3.2 ;
-        RECT 9.305 1.04 9.595 1.28 ;
-        RECT 9.33 1.28 9.57 1.52 ;
-        RECT 9.815 2.48 13.675 2.72 ;
+        RECT 8.285 2.96 8.575 3.2 ;
+        RECT 8.31 2.72 8.55 2.96 ;
         RECT 10.835 2.96 12.145 3.2 ;
+        RECT 11.345 1.04 16.225 1.28 ;
         RECT 11.345 1.52 11.635 1.76 ;
-        RECT 11.345 2 13.165 2.24 ;
-        RECT 11.37 1.76 11.61 2 ;
+        RECT 11.37 1.28 11.61 1.52 ;
         RECT 12.365 0.53 13.675 0.77 ;
-        RECT 12.365 1.04 13.675 1.28 ;
-        RECT 12.365 1.52 12.655 1.76 ;
         RECT 12.365 2.96 13.675 3.2 ;
-        RECT 12.39 1.28 12.63 1.52 ;
-        RECT 12.875 1.52 14.185 1.76 ;
-        RECT 12.9 1.76 13.14 2 ;
-        RECT 13.895 0.53 16.225 0.77 ;
-        RECT 13.895 1.04 14.185 1.28 ;
-        RECT 13.895 2 24.895 2.24 ;
-        RECT 13.895 2.48 14.185 2.72 ;
-        RECT 13.895 2.96 14.185 3.2 ;
-        RECT 13.92 0.77 14.16 1.04 ;
-        RECT 13.92 1.28 14.16 1.52 ;
-        RECT 13.92 2.24 14.16 2.48 ;
-        RECT 13.92 2.72 14.16 2.96 ;
-        RECT 14.405 1.04 14.695 1.28 ;
-        RECT 14.405 1.52 14.695 1.76 ;
-        RECT 14.43 1.28 14.67 1.52 ;
-        RECT 14.43 1.76 14.67 2 ;
-        RECT 15.935 1.04 16.225 1.28 ;
+        RECT 14.405 2.48 15.205 2.72 ;
+        RECT 14.405 2.96 14.695 3.2 ;
+        RECT 14.43 2.72 14.67 2.96 ;
+        RECT 14.915 2 19.285 2.24 ;
+        RECT 14.915 2.96 17.245 3.2 ;
+        RECT 14.94 2.24 15.18 2.48 ;
         RECT 15.935 1.52 17.755 1.76 ;
-        RECT 15.96 0.77 16.2 1.04 ;
+        RECT 15.935 2.48 18.775 2.72 ;
         RECT 15.96 1.28 16.2 1.52 ;
         RECT 16.445 0.53 17.755 0.77 ;
-        RECT 16.445 2.96 17.755 3.2 ;
         RECT 17.465 1.04 18.265 1.28 ;
         RECT 17.49 1.28 17.73 1.52 ;
-        RECT 17.975 0.53 18.775 0.77 ;
+        RECT 17.975 0.53 18.265 0.77 ;
         RECT 18 0.77 18.24 1.04 ;
-        RECT 18.995 0.53 20.305 0.77 ;
-        RECT 20.525 0.53 20.815 0.77 ;
-        RECT 20.525 1.04 20.815 1.28 ;
-        RECT 20.525 1.52 22.855 1.76 ;
-        RECT 20.55 0.77 20.79 1.04 ;
-        RECT 20.55 1.28 20.79 1.52 ;
+        RECT 18.995 2.48 19.795 2.72 ;
+        RECT 18.995 2.96 20.305 3.2 ;
+        RECT 19.02 2.24 19.26 2.48 ;
+        RECT 20.525 2 25.915 2.24 ;
+        RECT 20.525 2.48 20.815 2.72 ;
+        RECT 20.525 2.96 20.815 3.2 ;
+        RECT 20.55 2.24 20.79 2.48 ;
+        RECT 20.55 2.72 20.79 2.96 ;
         RECT 21.035 0.53 24.385 0.77 ;
+        RECT 21.035 1.04 21.325 1.28 ;
+        RECT 21.035 1.52 22.855 1.76 ;
+        RECT 21.035 2.48 28.465 2.72 ;
+        RECT 21.06 1.28 21.3 1.52 ;
         RECT 22.565 1.04 26.425 1.28 ;
         RECT 22.59 1.28 22.83 1.52 ;
         RECT 23.075 2.96 24.385 3.2 ;
         RECT 25.625 2.96 27.955 3.2 ;
-        RECT 26.135 2 26.425 2.24 ;
-        RECT 26.135 2.48 28.465 2.72 ;
-        RECT 26.16 2.24 26.4 2.48 ;
-        RECT 27.155 0.53 27.955 0.77 ;
-        RECT 27.665 1.04 27.955 1.28 ;
-        RECT 27.69 0.77 27.93 1.04 ;
+        RECT 26.645 1.04 26.935 1.28 ;
+        RECT 26.645 1.52 26.935 1.76 ;
+        RECT 26.645 2 26.935 2.24 ;
+        RECT 26.67 1.28 26.91 1.52 ;
+        RECT 26.67 1.76 26.91 2 ;
+        RECT 27.155 0.53 27.445 0.77 ;
+        RECT 27.155 1.04 27.955 1.28 ;
+        RECT 27.18 0.77 27.42 1.04 ;
         RECT 29.195 1.04 30.505 1.28 ;
         RECT 29.195 2.48 30.505 2.72 ;
         RECT 31.235 1.04 34.075 1.28 ;
@@ -519,54 +528,50 @@ MACRO ucf_rmux8_1
         RECT 1.705 0.555 1.895 0.745 ;
         RECT 1.705 1.545 1.895 1.735 ;
         RECT 2.215 2.985 2.405 3.175 ;
-        RECT 3.745 2.505 3.935 2.695 ;
-        RECT 4.765 2.505 4.955 2.695 ;
+        RECT 2.725 2.505 2.915 2.695 ;
+        RECT 3.235 1.545 3.425 1.735 ;
+        RECT 5.785 0.555 5.975 0.745 ;
+        RECT 6.295 0.555 6.485 0.745 ;
+        RECT 6.295 1.545 6.485 1.735 ;
         RECT 6.805 2.985 6.995 3.175 ;
-        RECT 7.825 1.065 8.015 1.255 ;
+        RECT 7.315 0.555 7.505 0.745 ;
         RECT 7.825 2.985 8.015 3.175 ;
-        RECT 8.335 0.555 8.525 0.745 ;
         RECT 8.335 2.985 8.525 3.175 ;
-        RECT 8.845 2.505 9.035 2.695 ;
-        RECT 9.355 0.555 9.545 0.745 ;
-        RECT 9.355 1.065 9.545 1.255 ;
-        RECT 9.355 2.985 9.545 3.175 ;
-        RECT 9.865 2.505 10.055 2.695 ;
+        RECT 9.865 1.545 10.055 1.735 ;
         RECT 10.885 2.985 11.075 3.175 ;
         RECT 11.395 1.545 11.585 1.735 ;
         RECT 11.905 2.985 12.095 3.175 ;
         RECT 12.415 0.555 12.605 0.745 ;
-        RECT 12.415 1.545 12.605 1.735 ;
         RECT 12.415 2.985 12.605 3.175 ;
         RECT 13.435 0.555 13.625 0.745 ;
-        RECT 13.435 1.065 13.625 1.255 ;
         RECT 13.435 2.505 13.625 2.695 ;
         RECT 13.435 2.985 13.625 3.175 ;
-        RECT 13.945 2.985 14.135 3.175 ;
-        RECT 14.455 1.065 14.645 1.255 ;
-        RECT 14.455 2.505 14.645 2.695 ;
+        RECT 14.455 2.985 14.645 3.175 ;
+        RECT 14.965 2.985 15.155 3.175 ;
+        RECT 15.985 2.505 16.175 2.695 ;
+        RECT 15.985 2.985 16.175 3.175 ;
         RECT 16.495 0.555 16.685 0.745 ;
-        RECT 16.495 2.985 16.685 3.175 ;
+        RECT 17.005 2.985 17.195 3.175 ;
         RECT 17.515 0.555 17.705 0.745 ;
-        RECT 17.515 2.985 17.705 3.175 ;
-        RECT 18.535 0.555 18.725 0.745 ;
-        RECT 19.045 0.555 19.235 0.745 ;
-        RECT 19.045 2.505 19.235 2.695 ;
-        RECT 20.065 0.555 20.255 0.745 ;
-        RECT 20.575 0.555 20.765 0.745 ;
+        RECT 18.025 0.555 18.215 0.745 ;
+        RECT 18.535 2.505 18.725 2.695 ;
+        RECT 19.045 2.985 19.235 3.175 ;
+        RECT 19.555 2.505 19.745 2.695 ;
+        RECT 20.065 2.985 20.255 3.175 ;
+        RECT 20.575 2.985 20.765 3.175 ;
         RECT 21.085 0.555 21.275 0.745 ;
+        RECT 21.085 1.065 21.275 1.255 ;
         RECT 21.085 2.505 21.275 2.695 ;
         RECT 23.125 2.985 23.315 3.175 ;
         RECT 24.145 0.555 24.335 0.745 ;
         RECT 24.145 2.985 24.335 3.175 ;
-        RECT 24.655 2.025 24.845 2.215 ;
-        RECT 24.655 2.505 24.845 2.695 ;
+        RECT 25.675 2.025 25.865 2.215 ;
         RECT 25.675 2.985 25.865 3.175 ;
         RECT 26.185 1.065 26.375 1.255 ;
-        RECT 26.185 2.025 26.375 2.215 ;
+        RECT 26.695 1.065 26.885 1.255 ;
         RECT 26.695 2.025 26.885 2.215 ;
         RECT 26.695 2.985 26.885 3.175 ;
         RECT 27.205 0.555 27.395 0.745 ;
-        RECT 27.205 1.065 27.395 1.255 ;
         RECT 27.715 1.065 27.905 1.255 ;
         RECT 27.715 2.985 27.905 3.175 ;
         RECT 28.225 2.505 28.415 2.695 ;
