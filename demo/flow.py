@@ -624,8 +624,10 @@ def energy_run(top: str, clocked: bool) -> dict:
             edges += [(k * T + T / 4, 1), (k * T + 3 * T / 4, 0)]
     srcs = {k: "DC 0" for k in ["CSE", "CSI", "CLOAD", "UCLK"] + [f"IN[{i}]" for i in range(8)]}
     srcs["CCLK"] = tb._wave(edges, 1.2, 0.1) if edges else "DC 0"
-    meas = [f"meas tran e_vdd INTEG par('-i(VDD)*1.2') FROM={t0}n TO={tstop}n",
-            f"meas tran e_clk INTEG par('-i(VCLKDRV)*1.2') FROM={t0}n TO={tstop}n"]
+    vdd = kit.corner("tt").vdd
+    meas = [f"let p_vdd = -{vdd} * i(VDD)", f"let p_clk = -{vdd} * i(VCLKDRV)",
+            f"meas tran e_vdd INTEG p_vdd FROM={t0}n TO={tstop}n",
+            f"meas tran e_clk INTEG p_clk FROM={t0}n TO={tstop}n"]
     name = f"energy_{top}_{'clk' if clocked else 'static'}"
     f = deck(top, srcs, tstop, meas, name)
     text = run_ngspice(f)
