@@ -103,6 +103,17 @@ def write(out: Path, dest: Path) -> Path:
          "under `build/demo/`. Tile architecture and bit map: `demo/tile/README.md`. Corner tt "
          "(mos_tt, 1.20 V, 25 C) for every simulation.",
          ""]
+    if flow.TOPS[0] != "ucfg_tile":
+        L += [f"**Tile variant: `{flow.TOPS[0]}`** (`demo/tile/ucfg_tile_v0.v`, same ports, bit order "
+              "and bitstreams as `ucfg_tile.v`): ucf_cfgchain_8 and ucf_lut4_1 have no layout yet, "
+              "so its 26 chain bits are ucf_cfgff_1 and its LUT4 is a tree of ucf_rmux4_1; its "
+              "rmux8 is ucf_rmux4_1 x 2 + ucf_rmux2_1 because ucf_rmux8_1's A3/A4 pins have no "
+              "router access point (`[ERROR DRT-0073]`, reported to the cell owner). `make demo` "
+              "switches to `ucfg_tile.v` when cells/ucf_cfgchain_8/layout.py and "
+              "cells/ucf_lut4_1/layout.py exist. The kit-cell variant `" + flow.TOPS[-1] + "` differs "
+              "only in its configuration memory (sg13g2_mux2_1 + sg13g2_dfrbp_1 per bit, "
+              "sg13g2_dlhq_1 latches). `build/demo/ucfg_tile.gds` / `.v` are these blocks with "
+              "the top cell / module renamed (step `publish`).", ""]
     if views.get("lib_is_standin"):
         L += ["**Liberty: STAND-IN.** `views/lib/ucfg_typ_1p20V_25C.lib` did not hold every cell "
               "when this ran, so the flow used `build/demo/views/ucfg_cells_standin.lib` (areas, "
@@ -226,6 +237,7 @@ def write(out: Path, dest: Path) -> Path:
         "spice": "ngspice bitstream run per case on the extracted ucfg_tile",
         "energy": "ngspice clock-energy runs, both tiles",
         "report": "this file",
+        "publish": "build/demo/ucfg_tile.gds / .v (and _kit): the signed-off blocks under the tile's name",
     }
     for s in flow.STEPS:
         L.append(f"| {s} | {what[s]} | {times.get(s, '-')} |")

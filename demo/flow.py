@@ -16,6 +16,8 @@ Steps, each writing under build/demo/:
   spice   ngspice bitstream run of every tests/cases configuration on the extracted ucfg_tile
   energy  ngspice: config-chain clock energy per bit per cycle, ucfg_tile vs ucfg_tile_kit
   report  reports/demo.md
+  publish build/demo/ucfg_tile.gds (top cell ucfg_tile) and ucfg_tile.v (and _kit); for the v0
+          tile a copy with the top cell / module renamed
 Each step prints its wall time; timings go to build/demo/timings.json.
 """
 from __future__ import annotations
@@ -302,45 +304,52 @@ METAL_FILL_DIST = float(os.environ.get("DEMO_METAL_FILL_DIST", "1.0"))
 DENSE_ACT_FILL = os.environ.get("DEMO_DENSE_ACT_FILL", "1") == "1"
 
 
-def fill(top: str) -> None:
-    """The kit's filler macros (Activ/GatPoly, Metal1-5, TopMetal1-2) on the routed GDS: the flow's
-    metal fill alone leaves the block under the kit's global density minimums. The kit's macros
-    fill inside the seal ring (EdgeSeal.holes), which a block has not; here the one change is that
-    the fill region is the block's extent. Every spacing and pattern is the kit's."""
+def filler_macro(area: str) -> str:
+    """Text of the kit's sg13g2_filler_AREA.lym as the block fill runs it: the fill region is the
+    block's extent (the kit's macros fill inside a seal ring, EdgeSeal.holes, which a block has
+    not), the Metal distances are set through the macro's own option, and the Activ/GatPoly
+    pattern is the denser in-phase one below (DEMO_DENSE_ACT_FILL=0: the kit's)."""
     mdir = kit.pdk_root() / "libs.tech/klayout/tech/macros"
+    text = (mdir / f"sg13g2_filler_{area}.lym").read_text()
+    if "EdgeSeal.holes" not in text:
+        raise kit.KitError(f"kit filler macro {area} no longer fills EdgeSeal.holes")
+    text = re.sub(r'(EdgeSeal = source\.input\("39/0"\))', r"\1\n\tBLOCK_EXTENT = extent", text, 1)
+    text = text.replace("EdgeSeal.holes", "BLOCK_EXTENT")
+    if area == "ActGatP" and DENSE_ACT_FILL:
+        # Activ fill rows 4.4 um apart instead of 5 (the kit's 3.4 um squares on its 5 um
+        # column pitch: 52.5 % of an empty area instead of 46 %), the GatPoly fill rows 2.2 um
+        # apart instead of 2.5 (GFil.c: 0.8 um), both patterns in phase as the kit's are: every
+        # GatPoly fill row either lies inside an Activ fill square or spans a 1.0 um gap between
+        # two with both Activ edges 0.2 um inside it (GFil.j: >= 0.18), the 0.8 um end caps in
+        # x are the kit's. Columns stay staggered, by 2.2 um (one GatPoly row) instead of 2.5.
+        for a, b in [("spacing_v = length + 1.6", "spacing_v = length + 1.0"),
+                     ("offset_v = 2.5", "offset_v = 2.2"),
+                     ("gp_spacing_v = gp_length + 1.1", "gp_spacing_v = gp_length + 0.8")]:
+            if text.count(a) != 1:
+                raise kit.KitError(f"kit ActGatP filler macro: '{a}' not found once")
+            text = text.replace(a, b)
+    if area == "Metal":
+        # the macro's own option (its dialog's "Mn Distance", which it floors at the 0.42 um
+        # MnFil.b rule): fill-to-fill distance, kit defaults 1.5 (M1, M2) and 2.0 (M3..M5)
+        n = 0
+        for k in range(1, 6):
+            text, c = re.subn(rf"('distance_m{k}' => )[\d.]+", rf"\g<1>{METAL_FILL_DIST}", text)
+            n += c
+        if n != 5:
+            raise kit.KitError("kit Metal filler macro: distance_m1..5 defaults not found")
+    return text
+
+
+def fill(top: str) -> None:
+    """The kit's filler macros (Activ/GatPoly, Metal1-5, TopMetal1-2, see filler_macro) on the
+    routed GDS: the flow's metal fill alone leaves the block under the kit's global density
+    minimums."""
     d = OUT / "fill"
     d.mkdir(parents=True, exist_ok=True)
     macros = []
     for area in ("ActGatP", "Metal", "TopMetal"):
-        text = (mdir / f"sg13g2_filler_{area}.lym").read_text()
-        if "EdgeSeal.holes" not in text:
-            raise kit.KitError(f"kit filler macro {area} no longer fills EdgeSeal.holes")
-        text = re.sub(r'(EdgeSeal = source\.input\("39/0"\))', r"\1\n\tBLOCK_EXTENT = extent", text, 1)
-        text = text.replace("EdgeSeal.holes", "BLOCK_EXTENT")
-        if area == "ActGatP" and DENSE_ACT_FILL:
-            # Activ fill rows 4.4 um apart instead of 5 (the kit's 3.4 um squares on its 5 um
-            # column pitch: 52.5 % of an empty area instead of 46 %), the GatPoly fill rows 2.2 um
-            # apart instead of 2.5 (GFil.c: 0.8 um), both patterns in phase as the kit's are: every
-            # GatPoly fill row either lies inside an Activ fill square or spans a 1.0 um gap between
-            # two with both Activ edges 0.2 um inside it (GFil.j: >= 0.18), the 0.8 um end caps in
-            # x are the kit's. Columns stay staggered, by 2.2 um (one GatPoly row) instead of 2.5.
-            for a, b in [("spacing_v = length + 1.6", "spacing_v = length + 1.0"),
-                         ("offset_v = 2.5", "offset_v = 2.2"),
-                         ("gp_spacing_v = gp_length + 1.1", "gp_spacing_v = gp_length + 0.8")]:
-                if text.count(a) != 1:
-                    raise kit.KitError(f"kit ActGatP filler macro: '{a}' not found once")
-                text = text.replace(a, b)
-        if area == "Metal":
-            # the macro's own option (its dialog's "Mn Distance", which it floors at the 0.42 um
-            # MnFil.b rule): fill-to-fill distance, kit defaults 1.5 (M1, M2) and 2.0 (M3..M5)
-            n = 0
-            for k in range(1, 6):
-                text, c = re.subn(rf"('distance_m{k}' => )[\d.]+", rf"\g<1>{METAL_FILL_DIST}", text)
-                n += c
-            if n != 5:
-                raise kit.KitError("kit Metal filler macro: distance_m1..5 defaults not found")
         m = d / f"block_filler_{area}.lym"
-        m.write_text(text)
+        m.write_text(filler_macro(area))
         macros.append(m)
     src, dst = OUT / f"{top}_nofill.gds", OUT / f"{top}.gds"
     drv = d / "run_fill.py"
@@ -657,8 +666,36 @@ def energy() -> dict:
     return res
 
 
+# ==================================================================== publish
+def publish() -> list[Path]:
+    """build/demo/ucfg_tile.gds (top cell ucfg_tile) and build/demo/ucfg_tile.v (and _kit): the
+    signed-off blocks. For the v0 tile these are copies of ucfg_tile_v0*.gds / .v with the top cell
+    and module renamed; nothing else changes (the renamed GDS's only difference is the name)."""
+    import klayout.db as kdb
+    out = []
+    for top, name in zip(TOPS, ("ucfg_tile", "ucfg_tile_kit")):
+        if top == name:
+            out += [OUT / f"{top}.gds", OUT / f"{top}.v"]
+            continue
+        ly = kdb.Layout()
+        ly.read(str(OUT / f"{top}.gds"))
+        if ly.cell(name) is not None:
+            raise kit.KitError(f"{top}.gds already has a cell {name}")
+        ly.cell(top).name = name
+        ly.write(str(OUT / f"{name}.gds"))
+        v = (OUT / f"{top}.v").read_text()
+        v, n = re.subn(rf"\bmodule\s+{top}\b", f"module {name}", v)
+        if n != 1:
+            raise kit.KitError(f"{top}.v: module {top} not found once")
+        (OUT / f"{name}.v").write_text(v)
+        out += [OUT / f"{name}.gds", OUT / f"{name}.v"]
+        log(f"{top} -> {OUT / (name + '.gds')} (top cell {name}), {OUT / (name + '.v')}")
+    return out
+
+
 # ==================================================================== main
-STEPS = ["views", "orfs", "fill", "drc", "lvs", "icarus", "pex", "spice", "energy", "report"]
+STEPS = ["views", "orfs", "fill", "drc", "lvs", "icarus", "pex", "spice", "energy", "report",
+         "publish"]
 
 
 def run_step(step: str):
@@ -680,6 +717,8 @@ def run_step(step: str):
         return spice()
     if step == "energy":
         return energy()
+    if step == "publish":
+        return publish()
     if step == "report":
         from demo_report import write
         return write(OUT, REPO / "reports" / "demo.md")
