@@ -573,15 +573,15 @@ def run_ngspice(f: Path) -> str:
 
 
 # ngspice bitstream bench: the whole 26-bit shift, the CLOAD pulse, CSO, then SPICE_NVEC input
-# vectors (the first of the Icarus bench's 24) at a SPICE_PERIOD ns clock: what is needed to see
-# the configuration take effect, in a fraction of the Icarus bench's 550 ns.
+# vectors (the Icarus bench's first 16 of 24: every value of the four routed inputs, i.e. the
+# whole LUT truth table; ucfg.bitstream.vectors never gives fewer) at a SPICE_PERIOD ns clock.
 SPICE_PERIOD = float(os.environ.get("DEMO_SPICE_PERIOD", "5"))
-SPICE_NVEC = int(os.environ.get("DEMO_SPICE_NVEC", "8"))
+SPICE_NVEC = int(os.environ.get("DEMO_SPICE_NVEC", "16"))
 
 
 def spice_case(case: Path) -> dict:
     cfg = bs.TileConfig.load(case)
-    s = tb.Schedule(cfg, period=SPICE_PERIOD, nvec=SPICE_NVEC)
+    s = tb.Schedule(cfg, period=SPICE_PERIOD, nvec=max(16, SPICE_NVEC))
     srcs = tb.spice_sources(s)
     meas = []
     top = TOPS[0]

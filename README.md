@@ -62,6 +62,17 @@ models from the table in `ucfg/verilog.py`.
 A single-cell `ucfg build CELL` exits with code 2 and one line on stderr on bad input (unknown cell or corner, no `PDK_ROOT`,
 missing tool) or when DRC or LVS fails. Nothing under `build/` is tracked by git.
 
+## Demonstrator (`make demo`)
+
+`make demo` (`demo/flow.py`) places and routes the eFPGA tile in `demo/tile/` and its kit-cell
+variant with OpenROAD-flow-scripts, fills them, signs them off with the kit's KLayout DRC (density
+included) and LVS, runs the bitstreams of `tests/cases/` in Icarus on the routed netlists and in
+ngspice on the Magic-extracted tile, measures the configuration clock energy of both tiles and
+writes `reports/demo.md` (architecture, bit map and status: `demo/tile/README.md`). It takes
+DEMO_TIME on 4 of 8 cores of a shared machine, so CI (`make test`) runs only the Icarus
+bitstream tests on the RTL tiles (`tests/test_demo_icarus.py`, about a second) and the fill-pattern
+checks (`tests/test_demo_fill.py`). Single steps: `.venv/bin/python demo/flow.py STEP ...`.
+
 ## How a cell is drawn
 
 1. `cells/CELL/CELL.cdl` is the hand schematic (sg13_lv_nmos / sg13_lv_pmos, L = 0.13 um); a CDL

@@ -77,10 +77,19 @@ sg13g2_dlhq_1. Everything else (routing muxes, LUT, user registers, drivers) is 
 
 ## Flow
 
-`make demo` places and routes both tiles with OpenROAD-flow-scripts (`demo/orfs/config.mk`),
-signs the routed ucfg_tile off with the kit's KLayout DRC (density included) and LVS, extracts it
-with Magic and runs every bitstream on it in ngspice; see `reports/demo.md` for the numbers and the
-time each step takes.
+`make demo` (`demo/flow.py`, steps `views orfs fill drc lvs icarus pex spice energy report
+publish`) places and routes both tiles with OpenROAD-flow-scripts (`demo/orfs/config.mk`: stripes
+PDN without the ring, CORE_UTILIZATION 55, a 25 um cell-free margin around the core for fill),
+fills them with the kit's filler macros (`demo/flow.py filler_macro`), signs both off with the
+kit's KLayout DRC (density included) and LVS (deep), runs the Icarus bitstream benches on the
+routed netlists, extracts both with Magic (before fill), runs every bitstream on the extracted
+tile and the clock-energy benches on both in ngspice, writes `reports/demo.md` and publishes
+`build/demo/ucfg_tile.gds` (top cell `ucfg_tile`) and `build/demo/ucfg_tile.v` (and `_kit`).
+
+While cells/ucf_cfgchain_8/layout.py or cells/ucf_lut4_1/layout.py is missing, the routed tile
+is the v0 tile (`ucfg_tile_v0.v`, below): same ports, bit order and bitstreams. As soon as both
+files exist, `make demo` routes `ucfg_tile.v` / `ucfg_tile_kit.v` instead (`DEMO_TILE=v0|full`
+forces one) and `views` runs `ucfg build` for any cell without LEF/GDS.
 
 ## Status (first session)
 
@@ -148,3 +157,31 @@ Open problems, in order:
   cell area + fill reaches 35 %.
 * Not yet done this session: extraction without fill, the shortened ngspice bench, the energy
   comparison and reports/demo.md (they need a DRC/LVS-clean routed tile first).
+
+## Status (third session)
+
+* The v0 tile and its kit-cell variant route, fill, pass the kit DRC with **zero** violations
+  (density rules included) and LVS **match** (`run_lvs.py --run_mode=deep`, top ports compared);
+  numbers and commands in `reports/demo.md`.
+* Pin access: the cells' LEF now lists a pin's own Metal2 as pin geometry (cell owner's fix), so
+  ucf_rmux2_1 / ucf_rmux4_1 route without the old `DEMO_PIN_M2` workaround. ucf_rmux8_1 is laid
+  out but its A3 pin (Metal1 8.58-9.045 x 1.055-1.265) sits inside a ring of the cell's own
+  Metal2 OBS (7.775-9.595 x 1.52-1.76 above, 8.285-9.595 x 0.53-0.77 below, 7.775-8.065 and
+  9.305-9.595 beside): `[ERROR DRT-0073] No access point for u_m0/A3` in every orientation and
+  position; with those two OBS rects removed (diagnostic copy only) A4 fails the same way. So v0
+  keeps its rmux8 as rmux4 x 2 + rmux2 (reported to the cell owner).
+* Density on the small die, fixed by fill, not by waiving: a 25 um cell-free band around the core,
+  the kit's Metal filler at its own distance option of 1.0 um (MnFil.b minimum 0.42, kit default
+  1.5/2.0), and the Activ/GatPoly pattern with Activ rows 4.4 um apart (kit 5.0) and GatPoly rows
+  2.2 um apart (kit 2.5), kept in phase so that every GatPoly fill row lies inside an Activ fill
+  square or spans a 1.0 um gap with both Activ edges 0.2 um inside it (GFil.j >= 0.18; a 4.4 um
+  Activ pitch with the kit's 2.5 um GatPoly pitch gave 25 GFil.j violations). Tried and dropped:
+  CORE_UTILIZATION 70 (detailed routing stalled with 5 Metal2 spacing violations on the CCLK
+  leaves at ucf_cfgff_1/CLK) and a 45 um margin at 55 % (the same stall, 6 violations): the
+  router's result depends on placement; 55 % with a 25 um margin routes with 0.
+* LVS: the mismatch seen by the last session did not come back once every cell's GDS was rebuilt
+  from the committed layouts (`ucfg build CELL`; build/ held only two cells' GDS at the start of
+  this session, so the old mismatch could not be looked at again).
+* ngspice: the extracted block before fill (the fill is floating metal), KLU solver and a 250 ps
+  maximum step: about 1.5 s per simulated ns on a loaded machine. The bitstream bench is
+  shortened to the whole shift + CLOAD + CSO check + 8 vectors at a 5 ns clock (182 ns).
