@@ -1,7 +1,7 @@
 * ucf_cfgchain_8 -- 8-bit configuration chain, one cell. Written by hand.
 * SE = 1: shift, Q0 <= SI, Qk <= Qk-1 on each rising CLK edge. SE = 0: every bit reloads its own
 * Q (the mux feeds Q back), so the chain holds while CLK keeps running, the state it lives in.
-* SO = Q7, through its own inverter so the wire to the next chain's SI is not on Q7's pin.
+* SO = Q7, through its own two-inverter buffer so the wire to the next chain's SI is not on Q7's pin.
 * Each bit is ucf_cfgff_1's S2CFF with its AOI22 mux choosing between its own Q (SEB) and the
 * previous bit (SE). One SE inverter at the left end drives SEB for all eight bits: CLK, SE and
 * SEB run the whole row as Metal2 trunks (the layout's TRUNKS). No local clock buffers: CLK sees
@@ -12,21 +12,23 @@
 .SUBCKT ucf_cfgchain_8 CLK SE SI SO Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS
 MSP SEB SE VDD VDD sg13_lv_pmos w=0.64u l=0.13u
 MSN SEB SE VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-XB0 CLK SE SEB SI Q0 QF0 VDD VSS ucf_cfgbit
-XB1 CLK SE SEB Q0 Q1 QF1 VDD VSS ucf_cfgbit
-XB2 CLK SE SEB Q1 Q2 QF2 VDD VSS ucf_cfgbit
-XB3 CLK SE SEB Q2 Q3 QF3 VDD VSS ucf_cfgbit
-XB4 CLK SE SEB Q3 Q4 QF4 VDD VSS ucf_cfgbit
-XB5 CLK SE SEB Q4 Q5 QF5 VDD VSS ucf_cfgbit
-XB6 CLK SE SEB Q5 Q6 QF6 VDD VSS ucf_cfgbit
-XB7 CLK SE SEB Q6 Q7 QF7 VDD VSS ucf_cfgbit
-* SO = !QF7 = Q7
-MOP SO QF7 VDD VDD sg13_lv_pmos w=0.64u l=0.13u
-MON SO QF7 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+XB0 CLK SE SEB SI Q0 VDD VSS ucf_cfgbit
+XB1 CLK SE SEB Q0 Q1 VDD VSS ucf_cfgbit
+XB2 CLK SE SEB Q1 Q2 VDD VSS ucf_cfgbit
+XB3 CLK SE SEB Q2 Q3 VDD VSS ucf_cfgbit
+XB4 CLK SE SEB Q3 Q4 VDD VSS ucf_cfgbit
+XB5 CLK SE SEB Q4 Q5 VDD VSS ucf_cfgbit
+XB6 CLK SE SEB Q5 Q6 VDD VSS ucf_cfgbit
+XB7 CLK SE SEB Q6 Q7 VDD VSS ucf_cfgbit
+* SO buffer: SOB = !Q7, SO = !SOB = Q7 (the layout takes Q7 across the last bit's edge)
+MBP SOB Q7  VDD VDD sg13_lv_pmos w=0.64u l=0.13u
+MBN SOB Q7  VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MOP SO  SOB VDD VDD sg13_lv_pmos w=0.64u l=0.13u
+MON SO  SOB VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 .ENDS ucf_cfgchain_8
 
 * one bit: Q <= SE ? SI : Q on the rising CLK edge
-.SUBCKT ucf_cfgbit CLK SE SEB SI Q QF VDD VSS
+.SUBCKT ucf_cfgbit CLK SE SEB SI Q VDD VSS
 * mux AOI22: DMB = !(Q & SEB | SI & SE)
 MAN1 n1  Q     VSS  VSS sg13_lv_nmos w=0.42u l=0.13u
 MAN2 DMB SEB   n1   VSS sg13_lv_nmos w=0.42u l=0.13u

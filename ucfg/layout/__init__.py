@@ -88,6 +88,8 @@ def layout(cell: str):
     """Return (klayout Layout, top Cell) for the cell, routed."""
     mod = spec(cell)
     sub = netlist.read(paths.cdl(cell), cell)
+    if hasattr(mod, "UNIT"):
+        return _layout_units(cell, mod, sub)
     pl = place(mod.NROW, mod.PROW, sub)
     width = g.um(kit.snap_width((g.slot_x(pl.n_slots) + g.X0) / g.NM))
 
@@ -140,6 +142,31 @@ def layout(cell: str):
     for lname, reg in final.items():
         top.shapes(ly.layer(*kit.layer(lname))).insert(reg.merged())
     top.shapes(ly.layer(*kit.layer("prBoundary"))).insert(boundary(width))
+    _pins(ly, top, sub, routes, per_net, width)
+    return ly, top
+
+
+def _layout_units(cell, mod, sub):
+    """A cell made of one routed unit repeated (see unit.py): the same drawing as layout()."""
+    from .unit import layout_units
+    shapes, pin_at, width = layout_units(cell, mod, sub)
+    ly = db.Layout()
+    ly.dbu = kit.DBU
+    top = ly.create_cell(cell)
+    per_net: dict[tuple[str, str | None], db.Region] = {}
+    for s in shapes:
+        per_net.setdefault((s.layer, s.net), db.Region()).insert(s.box)
+    final: dict[str, db.Region] = {}
+    for (lname, net), reg in per_net.items():
+        reg = reg.merged()
+        if net is not None and lname in CLOSE:
+            reg = reg.sized(CLOSE[lname]).sized(-CLOSE[lname])
+        final.setdefault(lname, db.Region()).insert(reg)
+    final["Metal1"] = _min_area(final["Metal1"].merged())
+    for lname, reg in final.items():
+        top.shapes(ly.layer(*kit.layer(lname))).insert(reg.merged())
+    top.shapes(ly.layer(*kit.layer("prBoundary"))).insert(boundary(width))
+    routes = {p: type("R", (), {"pin_at": at}) for p, at in pin_at.items()}
     _pins(ly, top, sub, routes, per_net, width)
     return ly, top
 

@@ -145,8 +145,14 @@ class Router:
     """PathFinder-style negotiated routing: nets may overlap while costs rise, until none do."""
 
     def __init__(self, n_slots: int, fixed: Fixed, terminals: dict[str, list[set]],
-                 pin_nets: set[str], seed: int = 1, trunks: dict[str, int] | None = None):
+                 pin_nets: set[str], seed: int = 1, trunks: dict[str, int] | None = None,
+                 fence: tuple | None = None, trunk_span: tuple | None = None):
         self.nx, self.ny = n_slots + 1, len(g.ROWS)
+        # fence (lo, hi): a repeated unit's edge columns (slots <= lo, >= hi; None: open) are
+        # shared with its neighbours; only nodes reserved for a net (its link terminals, trunks)
+        # may be used there
+        self.fence = fence
+        self.trunk_span = trunk_span
         self.seed = seed
         self._moves: dict = {}
         self.fixed = fixed
@@ -181,6 +187,8 @@ class Router:
             raise kit.KitError(f"router: trunk {net} is not a routed net")
         xs = [i for gr in self.terminals[net] for (_, i, _) in gr]
         lo, hi = max(0, (min(xs) - 1) // 2 * 2), min(self.nx - 1, (max(xs) + 2) // 2 * 2)
+        if self.trunk_span:
+            lo, hi = self.trunk_span
         # every slot, not only the even Metal2 columns: nothing else is on this row, so a gate
         # column's contact takes its Via1 straight up (Via1 on Cont, one Metal1 pad per drop)
         nodes = [("M2", i, j) for i in range(lo, hi + 1)]
@@ -202,6 +210,9 @@ class Router:
         net = self.base.get(net, net)
         o = self.reserved.get(node)
         if o is not None and o != net:
+            return False
+        if self.fence and o is None and ((self.fence[0] is not None and i <= self.fence[0])
+                                         or (self.fence[1] is not None and i >= self.fence[1])):
             return False
         if L == "M2" and i % 2 and o is None:
             return False
@@ -468,7 +479,7 @@ class Router:
         each net belongs to the range holding its leftmost terminal. The ranges negotiate one after
         the other, left to right, each against the finished ones as fixed walls; a range that does
         not converge is negotiated again together with the range before it."""
-        nets = [n for n, t in self.terminals.items() if len(t) > 1 or n in self.pin_nets]
+        nets = [n for n, t in self.terminals.items() if len(t) > 1 or n in self.pin_nets or n in self.base]
         lo = {n: min(i for gr in self.terminals[n] for (_, i, _) in gr) for n in nets}
         span = {n: max(i for gr in self.terminals[n] for (_, i, _) in gr) - lo[n] for n in nets}
         order = sorted(nets, key=lambda n: (-span[n], n))
