@@ -223,7 +223,7 @@ def write(out: Path, dest: Path) -> Path:
     L += ["## Commands", "",
           "```sh",
           "make demo                               # all steps below, in order",
-          ".venv/bin/python demo/flow.py views orfs drc lvs icarus pex spice energy report",
+          ".venv/bin/python demo/flow.py views orfs fill drc lvs icarus pex spice energy report publish",
           "```", "",
           "| step | what | wall time (s) |", "|---|---|---|"]
     what = {

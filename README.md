@@ -69,7 +69,9 @@ variant with OpenROAD-flow-scripts, fills them, signs them off with the kit's KL
 included) and LVS, runs the bitstreams of `tests/cases/` in Icarus on the routed netlists and in
 ngspice on the Magic-extracted tile, measures the configuration clock energy of both tiles and
 writes `reports/demo.md` (architecture, bit map and status: `demo/tile/README.md`). It takes
-DEMO_TIME on 4 of 8 cores of a shared machine, so CI (`make test`) runs only the Icarus
+about 25 minutes on 4 of 8 cores of a shared, loaded machine (measured this session: orfs 337 s
+for both tiles, fill 13 s, drc 155 s, lvs 21 s, pex 102 s, ngspice bitstreams 645 s, energy 129 s;
+`reports/demo.md` lists the last run's step times), so CI (`make test`) runs only the Icarus
 bitstream tests on the RTL tiles (`tests/test_demo_icarus.py`, about a second) and the fill-pattern
 checks (`tests/test_demo_fill.py`). Single steps: `.venv/bin/python demo/flow.py STEP ...`.
 
