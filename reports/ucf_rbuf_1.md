@@ -1,6 +1,6 @@
 # ucf_rbuf_1
 
-Produced by `ucfg build --all`.
+Produced by `ucfg build ucf_s2cff_1 ucf_s2cff_2 ucf_cfgff_1 ucf_cfglat_1 ucf_rbuf_1 ucf_rbuf_4 ucf_rmux2_1 ucf_rmux4_1 ucf_rmux8_1`.
 
 | item | value |
 |---|---|
@@ -24,13 +24,13 @@ Produced by `ucfg compare ucf_rbuf_1 sg13g2_buf_1 --report` (all netlists measur
 | tt | ucf_rbuf_1 (pex) | sg13g2_buf_1 (kit) | ours/sg13g2_buf_1 |
 |---|---:|---:|---:|
 | area um2 | 10.89 | 7.26 | 1.50 |
-| A->X rise ps | 58.45 | 44.99 | 1.30 |
-| A->X fall ps | 64.01 | 48.36 | 1.32 |
-| worst arc delay ps | 64.01 | 48.36 | 1.32 |
-| data input cap fF (mean) | 2.79 | 2.77 | 1.01 |
-| E per output transition, cell fJ | 7.04 | 6.09 | 1.16 |
-| E per transition, input driver fJ | 2.01 | 1.99 | 1.01 |
-| E per transition total fJ | 9.05 | 8.08 | 1.12 |
+| A->X rise ps | 63.63 | 48.84 | 1.30 |
+| A->X fall ps | 68.59 | 52.14 | 1.32 |
+| worst arc delay ps | 68.59 | 52.14 | 1.32 |
+| data input cap fF (mean) | 2.79 | 2.79 | 1.00 |
+| E per output transition, cell fJ | 7.12 | 6.10 | 1.17 |
+| E per transition, input driver fJ | 2.01 | 2.01 | 1.00 |
+| E per transition total fJ | 9.13 | 8.11 | 1.13 |
 | leakage pW (mean of states) | 87.69 | 95.95 | 0.91 |
 
-Input slew 18.6 ps (20-80 %, ideal ramp), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.
+Input slew 18.6 ps (20-80 %, driver-shaped edge), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.

@@ -1,6 +1,6 @@
 # ucf_rbuf_4
 
-Produced by `ucfg build --all`.
+Produced by `ucfg build ucf_s2cff_1 ucf_s2cff_2 ucf_cfgff_1 ucf_cfglat_1 ucf_rbuf_1 ucf_rbuf_4 ucf_rmux2_1 ucf_rmux4_1 ucf_rmux8_1`.
 
 | item | value |
 |---|---|
@@ -24,13 +24,13 @@ Produced by `ucfg compare ucf_rbuf_4 sg13g2_buf_4 --report` (all netlists measur
 | tt | ucf_rbuf_4 (pex) | sg13g2_buf_4 (kit) | ours/sg13g2_buf_4 |
 |---|---:|---:|---:|
 | area um2 | 16.33 | 14.52 | 1.12 |
-| A->X rise ps | 72.17 | 58.18 | 1.24 |
-| A->X fall ps | 85.95 | 52.27 | 1.64 |
-| worst arc delay ps | 85.95 | 58.18 | 1.48 |
-| data input cap fF (mean) | 4.16 | 4.50 | 0.92 |
-| E per output transition, cell fJ | 21.29 | 15.72 | 1.35 |
-| E per transition, input driver fJ | 2.99 | 3.24 | 0.92 |
-| E per transition total fJ | 24.28 | 18.96 | 1.28 |
+| A->X rise ps | 78.09 | 62.98 | 1.24 |
+| A->X fall ps | 90.34 | 55.61 | 1.62 |
+| worst arc delay ps | 90.34 | 62.98 | 1.43 |
+| data input cap fF (mean) | 4.13 | 4.51 | 0.92 |
+| E per output transition, cell fJ | 21.43 | 15.85 | 1.35 |
+| E per transition, input driver fJ | 2.97 | 3.25 | 0.92 |
+| E per transition total fJ | 24.40 | 19.10 | 1.28 |
 | leakage pW (mean of states) | 287.75 | 308.39 | 0.93 |
 
-Input slew 18.6 ps (20-80 %, ideal ramp), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.
+Input slew 18.6 ps (20-80 %, driver-shaped edge), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.

@@ -1,6 +1,6 @@
 # ucf_rmux2_1
 
-Produced by `ucfg build --all`.
+Produced by `ucfg build ucf_s2cff_1 ucf_s2cff_2 ucf_cfgff_1 ucf_cfglat_1 ucf_rbuf_1 ucf_rbuf_4 ucf_rmux2_1 ucf_rmux4_1 ucf_rmux8_1`.
 
 | item | value |
 |---|---|
@@ -24,16 +24,16 @@ Produced by `ucfg compare ucf_rmux2_1 sg13g2_mux2_1 --report` (all netlists meas
 | tt | ucf_rmux2_1 (pex) | sg13g2_mux2_1 (kit) | ours/sg13g2_mux2_1 |
 |---|---:|---:|---:|
 | area um2 | 21.77 | 18.14 | 1.20 |
-| A0->X rise ps | 111.71 | 73.64 | 1.52 |
-| A0->X fall ps | 107.81 | 92.42 | 1.17 |
-| A1->X rise ps | 118.07 | 73.41 | 1.61 |
-| A1->X fall ps | 103.42 | 92.50 | 1.12 |
-| worst arc delay ps | 118.07 | 92.50 | 1.28 |
-| data input cap fF (mean) | 6.62 | 3.54 | 1.87 |
-| config input cap fF (mean) | 4.22 | 5.39 | 0.78 |
-| E per output transition, cell fJ | 8.43 | 8.69 | 0.97 |
-| E per transition, input driver fJ | 4.77 | 2.55 | 1.87 |
-| E per transition total fJ | 13.20 | 11.24 | 1.17 |
+| A0->X rise ps | 116.09 | 78.47 | 1.48 |
+| A0->X fall ps | 110.60 | 95.26 | 1.16 |
+| A1->X rise ps | 122.31 | 78.27 | 1.56 |
+| A1->X fall ps | 106.47 | 95.19 | 1.12 |
+| worst arc delay ps | 122.31 | 95.26 | 1.28 |
+| data input cap fF (mean) | 6.64 | 3.52 | 1.89 |
+| config input cap fF (mean) | 4.25 | 5.43 | 0.78 |
+| E per output transition, cell fJ | 8.39 | 8.70 | 0.96 |
+| E per transition, input driver fJ | 4.78 | 2.53 | 1.89 |
+| E per transition total fJ | 13.17 | 11.24 | 1.17 |
 | leakage pW (mean of states) | 119.55 | 224.16 | 0.53 |
 
-Input slew 18.6 ps (20-80 %, ideal ramp), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.
+Input slew 18.6 ps (20-80 %, driver-shaped edge), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.

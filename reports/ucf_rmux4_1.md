@@ -1,6 +1,6 @@
 # ucf_rmux4_1
 
-Produced by `ucfg build --all`.
+Produced by `ucfg build ucf_s2cff_1 ucf_s2cff_2 ucf_cfgff_1 ucf_cfglat_1 ucf_rbuf_1 ucf_rbuf_4 ucf_rmux2_1 ucf_rmux4_1 ucf_rmux8_1`.
 
 | item | value |
 |---|---|
@@ -24,20 +24,20 @@ Produced by `ucfg compare ucf_rmux4_1 sg13g2_mux4_1 --report` (all netlists meas
 | tt | ucf_rmux4_1 (pex) | sg13g2_mux4_1 (kit) | ours/sg13g2_mux4_1 |
 |---|---:|---:|---:|
 | area um2 | 52.62 | 38.10 | 1.38 |
-| A0->X rise ps | 197.69 | 137.81 | 1.43 |
-| A0->X fall ps | 172.93 | 162.30 | 1.07 |
-| A1->X rise ps | 206.84 | 134.27 | 1.54 |
-| A1->X fall ps | 160.12 | 163.75 | 0.98 |
-| A2->X rise ps | 187.42 | 136.31 | 1.37 |
-| A2->X fall ps | 153.47 | 163.22 | 0.94 |
-| A3->X rise ps | 192.31 | 132.75 | 1.45 |
-| A3->X fall ps | 146.74 | 164.95 | 0.89 |
-| worst arc delay ps | 206.84 | 164.95 | 1.25 |
-| data input cap fF (mean) | 12.13 | 3.04 | 3.99 |
-| config input cap fF (mean) | 5.35 | 6.32 | 0.85 |
-| E per output transition, cell fJ | 7.65 | 12.81 | 0.60 |
-| E per transition, input driver fJ | 8.73 | 2.19 | 3.99 |
-| E per transition total fJ | 16.38 | 15.00 | 1.09 |
+| A0->X rise ps | 203.10 | 140.47 | 1.45 |
+| A0->X fall ps | 176.73 | 164.65 | 1.07 |
+| A1->X rise ps | 211.60 | 137.26 | 1.54 |
+| A1->X fall ps | 164.91 | 166.61 | 0.99 |
+| A2->X rise ps | 193.11 | 138.96 | 1.39 |
+| A2->X fall ps | 157.43 | 166.00 | 0.95 |
+| A3->X rise ps | 197.33 | 135.87 | 1.45 |
+| A3->X fall ps | 151.69 | 168.03 | 0.90 |
+| worst arc delay ps | 211.60 | 168.03 | 1.26 |
+| data input cap fF (mean) | 12.37 | 3.07 | 4.03 |
+| config input cap fF (mean) | 5.37 | 6.42 | 0.84 |
+| E per output transition, cell fJ | 7.74 | 12.85 | 0.60 |
+| E per transition, input driver fJ | 8.91 | 2.21 | 4.03 |
+| E per transition total fJ | 16.65 | 15.06 | 1.11 |
 | leakage pW (mean of states) | 163.44 | 396.04 | 0.41 |
 
-Input slew 18.6 ps (20-80 %, ideal ramp), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.
+Input slew 18.6 ps (20-80 %, driver-shaped edge), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.

@@ -1,6 +1,6 @@
 # ucf_rmux8_1
 
-Produced by `ucfg build --all`.
+Produced by `ucfg build ucf_s2cff_1 ucf_s2cff_2 ucf_cfgff_1 ucf_cfglat_1 ucf_rbuf_1 ucf_rbuf_4 ucf_rmux2_1 ucf_rmux4_1 ucf_rmux8_1`.
 
 | item | value |
 |---|---|
@@ -24,28 +24,28 @@ Produced by `ucfg compare ucf_rmux8_1 kit_mux8 --report` (all netlists measured 
 | tt | ucf_rmux8_1 (pex) | kit_mux8 (kit) | ours/kit_mux8 |
 |---|---:|---:|---:|
 | area um2 | 141.52 | 94.35 | 1.50 |
-| A0->X rise ps | 526.48 | 230.80 | 2.28 |
-| A0->X fall ps | 461.32 | 272.29 | 1.69 |
-| A1->X rise ps | 508.71 | 227.12 | 2.24 |
-| A1->X fall ps | 445.30 | 274.26 | 1.62 |
-| A2->X rise ps | 517.81 | 229.27 | 2.26 |
-| A2->X fall ps | 453.20 | 273.18 | 1.66 |
-| A3->X rise ps | 502.49 | 225.59 | 2.23 |
-| A3->X fall ps | 435.91 | 274.89 | 1.59 |
-| A4->X rise ps | 409.02 | 230.64 | 1.77 |
-| A4->X fall ps | 406.66 | 272.50 | 1.49 |
-| A5->X rise ps | 387.77 | 226.96 | 1.71 |
-| A5->X fall ps | 385.80 | 273.90 | 1.41 |
-| A6->X rise ps | 357.68 | 229.11 | 1.56 |
-| A6->X fall ps | 358.14 | 273.04 | 1.31 |
-| A7->X rise ps | 341.50 | 225.42 | 1.51 |
-| A7->X fall ps | 340.57 | 274.86 | 1.24 |
-| worst arc delay ps | 526.48 | 274.89 | 1.92 |
-| data input cap fF (mean) | 2.29 | 3.03 | 0.76 |
-| config input cap fF (mean) | 10.97 | 10.22 | 1.07 |
-| E per output transition, cell fJ | 21.00 | 23.20 | 0.91 |
-| E per transition, input driver fJ | 1.65 | 2.18 | 0.76 |
-| E per transition total fJ | 22.65 | 25.38 | 0.89 |
+| A0->X rise ps | 530.03 | 234.15 | 2.26 |
+| A0->X fall ps | 474.52 | 274.86 | 1.73 |
+| A1->X rise ps | 510.42 | 231.12 | 2.21 |
+| A1->X fall ps | 455.64 | 276.58 | 1.65 |
+| A2->X rise ps | 523.32 | 233.09 | 2.25 |
+| A2->X fall ps | 459.05 | 275.93 | 1.66 |
+| A3->X rise ps | 503.15 | 229.76 | 2.19 |
+| A3->X fall ps | 435.62 | 277.75 | 1.57 |
+| A4->X rise ps | 411.99 | 233.99 | 1.76 |
+| A4->X fall ps | 410.87 | 274.81 | 1.50 |
+| A5->X rise ps | 390.50 | 230.95 | 1.69 |
+| A5->X fall ps | 388.98 | 276.53 | 1.41 |
+| A6->X rise ps | 358.62 | 232.93 | 1.54 |
+| A6->X fall ps | 358.99 | 275.88 | 1.30 |
+| A7->X rise ps | 342.94 | 229.60 | 1.49 |
+| A7->X fall ps | 341.39 | 277.70 | 1.23 |
+| worst arc delay ps | 530.03 | 277.75 | 1.91 |
+| data input cap fF (mean) | 2.34 | 3.13 | 0.75 |
+| config input cap fF (mean) | 10.28 | 10.37 | 0.99 |
+| E per output transition, cell fJ | 21.19 | 23.36 | 0.91 |
+| E per transition, input driver fJ | 1.69 | 2.25 | 0.75 |
+| E per transition total fJ | 22.88 | 25.61 | 0.89 |
 | leakage pW (mean of states) | 470.40 | 987.14 | 0.48 |
 
-Input slew 18.6 ps (20-80 %, ideal ramp), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.
+Input slew 18.6 ps (20-80 %, driver-shaped edge), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.
