@@ -4,6 +4,15 @@ Code: `ucfg/sim.py` (ngspice runner, netlist provider, cache), `ucfg/char/` (ben
 `benches/*.sp` (deck templates). CLI registry: `ucfg.char.commands.COMMANDS`
 (`char`, `setup-drift`, `energy`, `compare`, `lib`).
 
+## State of the committed views (session 2)
+`views/lib/*.lib` (and the datasheet tables read from them) were made with the former **linear-ramp** bench
+(commit 20621ab). The per-cell `reports/ucf_*.md` compare and energy sections were re-measured on the
+driver-shaped edges (`make reports`). A `make lib` re-run with the driver-shaped edges was started and stopped
+for lack of time (cold, on a loaded 8-core machine, the ff corner of ucf_cfgff_1 ran at ~1 setup/hold point a
+minute); its finished points are cached under build/, so the next `make lib` picks up from there. Until then the
+Liberty delays are those of the ramp bench (for the kit inv_1 the ramp bench was 3-16 ps off at slews up to
+329 ps, see below).
+
 ## Method
 - ngspice-45, **one ngspice session per corner** (`ucfg/sim.py::Session`: one `ngspice -p` process started in a
   folder with the kit's `.spiceinit`, `PDK=ihp-sg13g2`; each deck is written to its own folder under
