@@ -10,8 +10,8 @@ Code: `ucfg/sim.py` (ngspice runner, netlist provider, cache), `ucfg/char/` (ben
 driver-shaped edges (`make reports`). A `make lib` re-run with the driver-shaped edges was started and stopped
 for lack of time (cold, on a loaded 8-core machine, the ff corner of ucf_cfgff_1 ran at ~1 setup/hold point a
 minute); its finished points are cached under build/, so the next `make lib` picks up from there. Until then the
-Liberty delays are those of the ramp bench (for the kit inv_1 the ramp bench was 3-16 ps off at slews up to
-329 ps, see below).
+Liberty delays are those of the ramp bench (on the kit inv_1 the ramp bench missed the kit Liberty by up to
+46/63 ps rise/fall at slews up to 329 ps, see below).
 
 ## Method
 - ngspice-45, **one ngspice session per corner** (`ucfg/sim.py::Session`: one `ngspice -p` process started in a
