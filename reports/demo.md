@@ -62,10 +62,10 @@ In ngspice the schedule is shortened (`demo/flow.py` SPICE_PERIOD, SPICE_NVEC): 
 
 | case | Icarus, RTL tiles (make test) | Icarus, routed ucfg_tile_v0.v | Icarus, routed ucfg_tile_v0_kit.v | ngspice, extracted ucfg_tile_v0 | ngspice time simulated / wall |
 |---|---|---|---|---|---|
-| and4_comb | pass (`make test`) | pass (49 checks) | pass (49 checks) | pass (33 checks) | 222 ns / 328 s |
-| mux_pipe2 | pass (`make test`) | pass (48 checks) | pass (48 checks) | pass (32 checks) | 222 ns / 366 s |
-| route_i3 | pass (`make test`) | pass (49 checks) | pass (49 checks) | pass (33 checks) | 222 ns / 278 s |
-| xor4_reg | pass (`make test`) | pass (49 checks) | pass (49 checks) | pass (33 checks) | 222 ns / 279 s |
+| and4_comb | pass (`make test`) | pass (49 checks) | pass (49 checks) | pass (33 checks) | 222 ns / 248 s |
+| mux_pipe2 | pass (`make test`) | pass (48 checks) | pass (48 checks) | pass (32 checks) | 222 ns / 282 s |
+| route_i3 | pass (`make test`) | pass (49 checks) | pass (49 checks) | pass (33 checks) | 222 ns / 296 s |
+| xor4_reg | pass (`make test`) | pass (49 checks) | pass (49 checks) | pass (33 checks) | 222 ns / 308 s |
 
 ## Configuration-chain clock energy
 
@@ -91,18 +91,18 @@ make demo                               # all steps below, in order
 | step | what | wall time (s) |
 |---|---|---|
 | views | cell LEF/GDS/Liberty for the flow (`ucfg build` for a cell without views) | 0.0 |
-| orfs | `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=demo/orfs/config.mk` for both tiles | 258.4 |
-| fill | the kit's filler macros on the routed block (Activ/GatPoly, Metal1-5, TopMetal1-2) | 12.5 |
-| drc | `$PYTHON_EXE run_drc.py --path=build/demo/TOP.gds --topcell=TOP --mp=N` (density on) | 155.2 |
-| lvs | `$PYTHON_EXE run_lvs.py --layout=... --netlist=build/demo/lvs/TOP.cdl --run_mode=deep` | 21.0 |
+| orfs | `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=demo/orfs/config.mk` for both tiles | 413.3 |
+| fill | the kit's filler macros on the routed block (Activ/GatPoly, Metal1-5, TopMetal1-2) | 10.5 |
+| drc | `$PYTHON_EXE run_drc.py --path=build/demo/TOP.gds --topcell=TOP --mp=N` (density on) | 127.0 |
+| lvs | `$PYTHON_EXE run_lvs.py --layout=... --netlist=build/demo/lvs/TOP.cdl --run_mode=deep` | 24.8 |
 | icarus | bitstream benches on the routed netlists `build/demo/TOP.v` | 0.6 |
-| pex | Magic `extract all`, `ext2spice` with C (ucfg/pex.py), routed block before fill | 101.7 |
-| spice | ngspice bitstream run per case on the extracted ucfg_tile | 644.6 |
-| energy | ngspice clock-energy runs, both tiles | 129.1 |
-| report | this file | 0.1 |
+| pex | Magic `extract all`, `ext2spice` with C (ucfg/pex.py), routed block before fill | 118.2 |
+| spice | ngspice bitstream run per case on the extracted ucfg_tile | 590.3 |
+| energy | ngspice clock-energy runs, both tiles | 117.1 |
+| report | this file | 0.0 |
 | publish | build/demo/ucfg_tile.gds / .v (and _kit): the signed-off blocks under the tile's name | 0.2 |
 
-Sum of the step times of the last run: 22.1 min on 4 cores.
+Sum of the step times of the last run: 23.4 min on 4 cores.
 
 DRC command (ucfg_tile_v0): `/opt/eda/bin/python3 /opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=/work/main/build/demo/ucfg_tile_v0.gds --topcell=ucfg_tile_v0 --run_dir=/work/main/build/demo/drc/ucfg_tile_v0 --mp=4`  
 LVS command (ucfg_tile_v0): `/opt/eda/bin/python3 /opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=/work/main/build/demo/ucfg_tile_v0.gds --netlist=/work/main/build/demo/lvs/ucfg_tile_v0.cdl --topcell=ucfg_tile_v0 --run_mode=deep --run_dir=/work/main/build/demo/lvs/ucfg_tile_v0`  

@@ -189,9 +189,8 @@ Open problems, in order:
   clean and LVS match; all four bitstreams pass in Icarus on both routed netlists and in ngspice
   on the extracted v0 tile (32-33 checks each, 222 ns simulated in 278-366 s of wall time per
   case, two cases at a time); configuration clock energy 28.35 fJ per bit per cycle (ucfg) against
-  45.76 fJ (kit cells), ratio 0.62. The orfs time in the report's step table (258 s) is a re-run
-  of the v0 tile alone with the same configuration (its kit-cell tile's flow results, same
-  configuration, are from the run before: both tiles took 337 s).
+  45.76 fJ (kit cells), ratio 0.62. One uninterrupted `time make demo` took 23 min 22 s
+  (the step table in the report).
 * Left: the full `ucfg_tile.v` once ucf_cfgchain_8 / ucf_lut4_1 are laid out and ucf_rmux8_1's
   A3/A4 pin access is fixed (then the kit-cell tile `ucfg_tile_kit.v` routes too); one
   uninterrupted `make demo` from a clean build/demo.
