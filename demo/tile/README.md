@@ -184,7 +184,8 @@ Open problems, in order:
   this session, so the old mismatch could not be looked at again).
 * ngspice: the extracted block before fill (the fill is floating metal), KLU solver and a 250 ps
   maximum step: about 1.5 s per simulated ns on a loaded machine. The bitstream bench is
-  shortened to the whole shift + CLOAD + CSO check + 8 vectors at a 5 ns clock (182 ns).
+  shortened to the whole shift + CLOAD + CSO check + the 16 vectors that walk the whole LUT
+  truth table, at a 5 ns clock (222 ns).
 * Results of this session's run (all in `reports/demo.md` with their commands): both tiles DRC
   clean and LVS match; all four bitstreams pass in Icarus on both routed netlists and in ngspice
   on the extracted v0 tile (32-33 checks each, 222 ns simulated in 278-366 s of wall time per
@@ -192,5 +193,5 @@ Open problems, in order:
   45.76 fJ (kit cells), ratio 0.62. One uninterrupted `time make demo` took 23 min 22 s
   (the step table in the report).
 * Left: the full `ucfg_tile.v` once ucf_cfgchain_8 / ucf_lut4_1 are laid out and ucf_rmux8_1's
-  A3/A4 pin access is fixed (then the kit-cell tile `ucfg_tile_kit.v` routes too); one
-  uninterrupted `make demo` from a clean build/demo.
+  A3/A4 pin access is fixed (then the kit-cell tile `ucfg_tile_kit.v` routes too); an ngspice
+  bitstream run of the kit-cell tile (only its energy is simulated).
