@@ -1,6 +1,6 @@
 # ucf_cfgff_1
 
-Produced by `ucfg build --all`.
+Produced by `ucfg build ucf_s2cff_1 ucf_s2cff_2 ucf_cfgff_1 ucf_cfglat_1 ucf_rbuf_1 ucf_rbuf_4 ucf_rmux2_1 ucf_rmux4_1 ucf_rmux8_1`.
 
 | item | value |
 |---|---|
@@ -24,24 +24,24 @@ Produced by `ucfg compare ucf_cfgff_1 sg13g2_dfrbp_1 sg13g2_sdfbbp_1 --report` (
 | tt | ucf_cfgff_1 (pex) | sg13g2_dfrbp_1 (kit) | ours/sg13g2_dfrbp_1 | sg13g2_sdfbbp_1 (kit) | ours/sg13g2_sdfbbp_1 |
 |---|---:|---:|---:|---:|---:|
 | area um2 | 59.88 | 52.62 | 1.14 | 63.50 | 0.94 |
-| CLK pin cap fF | 8.50 | 3.71 | 2.29 | 3.71 | 2.29 |
-| clk->Q rise ps | 215.04 | 180.34 | 1.19 | 282.10 | 0.76 |
-| clk->Q fall ps | 204.47 | 160.36 | 1.28 | 236.05 | 0.87 |
-| setup D rise ps | 442.00 | 117.30 | 3.77 | 130.13 | 3.40 |
-| setup D fall ps | 343.83 | 117.30 | 2.93 | 176.20 | 1.95 |
-| hold D rise ps | -288.97 | -43.74 | 6.61 | -88.82 | 3.25 |
-| hold D fall ps | -141.11 | -21.20 | 6.66 | -101.44 | 1.39 |
-| E alpha 0.1 total fJ | 19.76 | 27.94 | 0.71 | 27.88 | 0.71 |
-| E alpha 1 total fJ | 50.70 | 53.59 | 0.95 | 57.21 | 0.89 |
-| E clock-only D=0 cell fJ | -0.04 | 19.82 | -0.00 | 19.50 | -0.00 |
-| E clock-only D=0 CLK pin fJ | 9.77 | 5.63 | 1.74 | 5.62 | 1.74 |
-| E clock-only D=0 total fJ | 9.73 | 25.45 | 0.38 | 25.12 | 0.39 |
-| E clock-only D=1 cell fJ | 11.86 | 19.94 | 0.59 | 19.37 | 0.61 |
-| E clock-only D=1 CLK pin fJ | 12.59 | 5.63 | 2.24 | 5.63 | 2.24 |
-| E clock-only D=1 total fJ | 24.45 | 25.57 | 0.96 | 25.00 | 0.98 |
-| hold leakage pW | 384.82 | 600.31 | 0.64 | 781.14 | 0.49 |
+| CLK pin cap fF | 8.59 | 3.73 | 2.31 | 3.73 | 2.31 |
+| clk->Q rise ps | 219.90 | 184.68 | 1.19 | 286.52 | 0.77 |
+| clk->Q fall ps | 210.32 | 165.10 | 1.27 | 240.38 | 0.87 |
+| setup D rise ps | 444.52 | 118.68 | 3.75 | 130.29 | 3.41 |
+| setup D fall ps | 342.35 | 116.35 | 2.94 | 174.40 | 1.96 |
+| hold D rise ps | -291.83 | -43.31 | 6.74 | -90.25 | 3.23 |
+| hold D fall ps | -141.80 | -20.30 | 6.99 | -98.53 | 1.44 |
+| E alpha 0.1 total fJ | 19.90 | 27.74 | 0.72 | 27.62 | 0.72 |
+| E alpha 1 total fJ | 50.79 | 53.46 | 0.95 | 56.97 | 0.89 |
+| E clock-only D=0 cell fJ | -0.12 | 19.52 | -0.01 | 19.14 | -0.01 |
+| E clock-only D=0 CLK pin fJ | 10.05 | 5.72 | 1.76 | 5.71 | 1.76 |
+| E clock-only D=0 total fJ | 9.93 | 25.24 | 0.39 | 24.85 | 0.40 |
+| E clock-only D=1 cell fJ | 11.66 | 19.65 | 0.59 | 19.03 | 0.61 |
+| E clock-only D=1 CLK pin fJ | 12.87 | 5.72 | 2.25 | 5.71 | 2.25 |
+| E clock-only D=1 total fJ | 24.52 | 25.37 | 0.97 | 24.73 | 0.99 |
+| hold leakage pW | 385.67 | 600.31 | 0.64 | 781.14 | 0.49 |
 
-Input slew 18.6 ps (20-80 %, ideal ramp), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.
+Input slew 18.6 ps (20-80 %, driver-shaped edge), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.
 
 ## ucfg energy
 
@@ -50,9 +50,9 @@ Produced by `ucfg energy ucf_cfgff_1 --alpha 0.1,1 --idle --report`.
 ```
 ucf_cfgff_1 (pex) corner tt VDD 1.2 V, fclk 100 MHz; CLK and D through sg13g2_buf_1 on own supplies, buffer alone subtracted (fJ per cycle)
 case         cell VDD  CLK pin      sum    D pin
-alpha 0.1        8.61    11.16    19.76     0.01
-alpha 1         39.74    10.96    50.70     1.46
-clock D=0       -0.04     9.77     9.73     0.00
-clock D=1       11.86    12.59    24.45     0.00
-hold leakage per bit (CLK low, D = Q): 384.8 pW
+alpha 0.1        8.46    11.44    19.90     0.01
+alpha 1         39.56    11.23    50.79     1.54
+clock D=0       -0.12    10.05     9.93     0.00
+clock D=1       11.66    12.87    24.52     0.00
+hold leakage per bit (CLK low, D = Q): 385.7 pW
 ```

@@ -1,6 +1,6 @@
 # ucf_s2cff_1
 
-Produced by `ucfg build --all`.
+Produced by `ucfg build ucf_s2cff_1 ucf_s2cff_2 ucf_cfgff_1 ucf_cfglat_1 ucf_rbuf_1 ucf_rbuf_4 ucf_rmux2_1 ucf_rmux4_1 ucf_rmux8_1`.
 
 | item | value |
 |---|---|
@@ -24,24 +24,24 @@ Produced by `ucfg compare ucf_s2cff_1 sg13g2_dfrbp_1 --report` (all netlists mea
 | tt | ucf_s2cff_1 (pex) | sg13g2_dfrbp_1 (kit) | ours/sg13g2_dfrbp_1 |
 |---|---:|---:|---:|
 | area um2 | 43.55 | 52.62 | 0.83 |
-| CLK pin cap fF | 6.40 | 3.71 | 1.72 |
-| clk->Q rise ps | 131.94 | 180.34 | 0.73 |
-| clk->Q fall ps | 170.41 | 160.36 | 1.06 |
-| setup D rise ps | 219.24 | 117.30 | 1.87 |
-| setup D fall ps | 328.73 | 117.30 | 2.80 |
-| hold D rise ps | -17.59 | -43.74 | 0.40 |
-| hold D fall ps | -177.17 | -21.20 | 8.36 |
-| E alpha 0.1 total fJ | 18.43 | 27.94 | 0.66 |
-| E alpha 1 total fJ | 44.08 | 53.59 | 0.82 |
-| E clock-only D=0 cell fJ | 11.00 | 19.82 | 0.55 |
-| E clock-only D=0 CLK pin fJ | 11.79 | 5.63 | 2.09 |
-| E clock-only D=0 total fJ | 22.78 | 25.45 | 0.90 |
-| E clock-only D=1 cell fJ | -0.03 | 19.94 | -0.00 |
-| E clock-only D=1 CLK pin fJ | 9.45 | 5.63 | 1.68 |
-| E clock-only D=1 total fJ | 9.42 | 25.57 | 0.37 |
-| hold leakage pW | 297.49 | 600.31 | 0.50 |
+| CLK pin cap fF | 6.47 | 3.73 | 1.74 |
+| clk->Q rise ps | 137.85 | 184.68 | 0.75 |
+| clk->Q fall ps | 175.61 | 165.10 | 1.06 |
+| setup D rise ps | 222.39 | 118.68 | 1.87 |
+| setup D fall ps | 331.52 | 116.35 | 2.85 |
+| hold D rise ps | -19.38 | -43.31 | 0.45 |
+| hold D fall ps | -178.61 | -20.30 | 8.80 |
+| E alpha 0.1 total fJ | 18.61 | 27.74 | 0.67 |
+| E alpha 1 total fJ | 44.25 | 53.46 | 0.83 |
+| E clock-only D=0 cell fJ | 10.79 | 19.52 | 0.55 |
+| E clock-only D=0 CLK pin fJ | 12.10 | 5.72 | 2.12 |
+| E clock-only D=0 total fJ | 22.90 | 25.24 | 0.91 |
+| E clock-only D=1 cell fJ | -0.11 | 19.65 | -0.01 |
+| E clock-only D=1 CLK pin fJ | 9.78 | 5.72 | 1.71 |
+| E clock-only D=1 total fJ | 9.67 | 25.37 | 0.38 |
+| hold leakage pW | 298.50 | 600.31 | 0.50 |
 
-Input slew 18.6 ps (20-80 %, ideal ramp), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.
+Input slew 18.6 ps (20-80 %, driver-shaped edge), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.
 
 ## ucfg energy
 
@@ -50,9 +50,9 @@ Produced by `ucfg energy ucf_s2cff_1 --alpha 0.1,1 --idle --report`.
 ```
 ucf_s2cff_1 (pex) corner tt VDD 1.2 V, fclk 100 MHz; CLK and D through sg13g2_buf_1 on own supplies, buffer alone subtracted (fJ per cycle)
 case         cell VDD  CLK pin      sum    D pin
-alpha 0.1        7.83    10.60    18.43     0.01
-alpha 1         33.69    10.39    44.08     1.39
-clock D=0       11.00    11.79    22.78     0.00
-clock D=1       -0.03     9.45     9.42    -0.00
-hold leakage per bit (CLK low, D = Q): 297.5 pW
+alpha 0.1        7.69    10.92    18.61     0.01
+alpha 1         33.55    10.70    44.25     1.46
+clock D=0       10.79    12.10    22.90     0.00
+clock D=1       -0.11     9.78     9.67    -0.01
+hold leakage per bit (CLK low, D = Q): 298.5 pW
 ```

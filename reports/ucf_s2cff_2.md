@@ -1,6 +1,6 @@
 # ucf_s2cff_2
 
-Produced by `ucfg build --all`.
+Produced by `ucfg build ucf_s2cff_1 ucf_s2cff_2 ucf_cfgff_1 ucf_cfglat_1 ucf_rbuf_1 ucf_rbuf_4 ucf_rmux2_1 ucf_rmux4_1 ucf_rmux8_1`.
 
 | item | value |
 |---|---|
@@ -24,24 +24,24 @@ Produced by `ucfg compare ucf_s2cff_2 sg13g2_dfrbp_2 --report` (all netlists mea
 | tt | ucf_s2cff_2 (pex) | sg13g2_dfrbp_2 (kit) | ours/sg13g2_dfrbp_2 |
 |---|---:|---:|---:|
 | area um2 | 45.36 | 54.43 | 0.83 |
-| CLK pin cap fF | 6.41 | 3.71 | 1.73 |
-| clk->Q rise ps | 160.99 | 220.51 | 0.73 |
-| clk->Q fall ps | 191.11 | 188.82 | 1.01 |
-| setup D rise ps | 215.46 | 115.03 | 1.87 |
-| setup D fall ps | 324.96 | 118.05 | 2.75 |
-| hold D rise ps | -18.49 | -42.83 | 0.43 |
-| hold D fall ps | -175.37 | -23.90 | 7.34 |
-| E alpha 0.1 total fJ | 19.04 | 28.51 | 0.67 |
-| E alpha 1 total fJ | 49.89 | 59.23 | 0.84 |
-| E clock-only D=0 cell fJ | 11.07 | 19.82 | 0.56 |
-| E clock-only D=0 CLK pin fJ | 11.78 | 5.63 | 2.09 |
-| E clock-only D=0 total fJ | 22.86 | 25.45 | 0.90 |
-| E clock-only D=1 cell fJ | -0.03 | 19.95 | -0.00 |
-| E clock-only D=1 CLK pin fJ | 9.45 | 5.63 | 1.68 |
-| E clock-only D=1 total fJ | 9.42 | 25.58 | 0.37 |
-| hold leakage pW | 357.59 | 677.74 | 0.53 |
+| CLK pin cap fF | 6.51 | 3.73 | 1.75 |
+| clk->Q rise ps | 166.80 | 224.50 | 0.74 |
+| clk->Q fall ps | 196.37 | 192.80 | 1.02 |
+| setup D rise ps | 216.20 | 116.35 | 1.86 |
+| setup D fall ps | 326.87 | 117.13 | 2.79 |
+| hold D rise ps | -20.30 | -43.31 | 0.47 |
+| hold D fall ps | -177.69 | -21.22 | 8.38 |
+| E alpha 0.1 total fJ | 19.22 | 28.34 | 0.68 |
+| E alpha 1 total fJ | 50.03 | 59.10 | 0.85 |
+| E clock-only D=0 cell fJ | 10.87 | 19.54 | 0.56 |
+| E clock-only D=0 CLK pin fJ | 12.10 | 5.72 | 2.12 |
+| E clock-only D=0 total fJ | 22.97 | 25.26 | 0.91 |
+| E clock-only D=1 cell fJ | -0.11 | 19.68 | -0.01 |
+| E clock-only D=1 CLK pin fJ | 9.78 | 5.72 | 1.71 |
+| E clock-only D=1 total fJ | 9.67 | 25.40 | 0.38 |
+| hold leakage pW | 358.59 | 677.74 | 0.53 |
 
-Input slew 18.6 ps (20-80 %, ideal ramp), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.
+Input slew 18.6 ps (20-80 %, driver-shaped edge), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.
 
 ## ucfg energy
 
@@ -50,9 +50,9 @@ Produced by `ucfg energy ucf_s2cff_2 --alpha 0.1,1 --idle --report`.
 ```
 ucf_s2cff_2 (pex) corner tt VDD 1.2 V, fclk 100 MHz; CLK and D through sg13g2_buf_1 on own supplies, buffer alone subtracted (fJ per cycle)
 case         cell VDD  CLK pin      sum    D pin
-alpha 0.1        8.45    10.60    19.04     0.01
-alpha 1         39.51    10.39    49.89     1.39
-clock D=0       11.07    11.78    22.86     0.00
-clock D=1       -0.03     9.45     9.42    -0.00
-hold leakage per bit (CLK low, D = Q): 357.6 pW
+alpha 0.1        8.30    10.92    19.22     0.01
+alpha 1         39.32    10.71    50.03     1.46
+clock D=0       10.87    12.10    22.97     0.00
+clock D=1       -0.11     9.78     9.67    -0.01
+hold leakage per bit (CLK low, D = Q): 358.6 pW
 ```
