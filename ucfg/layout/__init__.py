@@ -14,7 +14,7 @@ import klayout.db as db
 
 from .. import kit, netlist, paths
 from . import grid as g
-from .frame import boundary, frame, rail_stub
+from .frame import boundary, frame, supply_stubs
 from .place import Shape, device_shapes, place
 from .route import Fixed, Router, cont_shapes, edge_box, node_box, via_shapes, KIT
 
@@ -97,14 +97,7 @@ def layout(cell: str):
     ly.dbu = kit.DBU
     top = ly.create_cell(cell)
     shapes = device_shapes(pl, ly) + frame(width)
-    for p in pl.devices:
-        for slot, net in ((p.gate_slot - 1, p.left), (p.gate_slot + 1, p.right)):
-            if net in SUPPLIES:
-                x = g.slot_x(slot)
-                pad = max((s.box for s in shapes if s.layer == "Metal1" and s.net == net
-                           and s.box.left < x < s.box.right and abs(s.box.center().y - p.y) < 600),
-                          key=lambda b: b.height())
-                shapes.append(rail_stub(slot, pad, net))
+    shapes += supply_stubs(pl, shapes)
     terms = _terminals(pl, shapes, pl.n_slots + 1)
     pins = {p for p in sub.pins if p not in SUPPLIES}
     shapes = _drop_lone_contacts(shapes, terms, pins)
@@ -132,16 +125,7 @@ def layout(cell: str):
         for (i, j) in r.vias:
             for lname, box in via_shapes(i, j):
                 add(lname, box, net)
-    final: dict[str, db.Region] = {}
-    for (lname, net), reg in per_net.items():
-        reg = reg.merged()
-        if net is not None and lname in CLOSE:
-            reg = reg.sized(CLOSE[lname]).sized(-CLOSE[lname])
-        final.setdefault(lname, db.Region()).insert(reg)
-    final["Metal1"] = _min_area(final["Metal1"].merged())
-    for lname, reg in final.items():
-        top.shapes(ly.layer(*kit.layer(lname))).insert(reg.merged())
-    top.shapes(ly.layer(*kit.layer("prBoundary"))).insert(boundary(width))
+    _draw(ly, top, per_net, width)
     _pins(ly, top, sub, routes, per_net, width)
     return ly, top
 
@@ -156,6 +140,14 @@ def _layout_units(cell, mod, sub):
     per_net: dict[tuple[str, str | None], db.Region] = {}
     for s in shapes:
         per_net.setdefault((s.layer, s.net), db.Region()).insert(s.box)
+    _draw(ly, top, per_net, width)
+    routes = {p: type("R", (), {"pin_at": at}) for p, at in pin_at.items()}
+    _pins(ly, top, sub, routes, per_net, width)
+    return ly, top
+
+
+def _draw(ly, top, per_net, width):
+    """Merge each net's shapes (closing notches a net leaves between its own wires), then the layers."""
     final: dict[str, db.Region] = {}
     for (lname, net), reg in per_net.items():
         reg = reg.merged()
@@ -166,9 +158,6 @@ def _layout_units(cell, mod, sub):
     for lname, reg in final.items():
         top.shapes(ly.layer(*kit.layer(lname))).insert(reg.merged())
     top.shapes(ly.layer(*kit.layer("prBoundary"))).insert(boundary(width))
-    routes = {p: type("R", (), {"pin_at": at}) for p, at in pin_at.items()}
-    _pins(ly, top, sub, routes, per_net, width)
-    return ly, top
 
 
 def _min_area(m1: db.Region) -> db.Region:

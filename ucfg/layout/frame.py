@@ -44,3 +44,17 @@ def rail_stub(slot: int, pad: db.Box, net: str) -> Shape:
     if net == "VSS":
         return Shape("Metal1", db.Box(x0, 0, x1, pad.center().y), net)
     return Shape("Metal1", db.Box(x0, pad.center().y, x1, h), net)
+
+
+def supply_stubs(pl, shapes):
+    """A Metal1 stub from each device's supply-side source/drain pad to its rail."""
+    out = []
+    for p in pl.devices:
+        for slot, net in ((p.gate_slot - 1, p.left), (p.gate_slot + 1, p.right)):
+            if net in ("VDD", "VSS"):
+                x = g.slot_x(slot)
+                pad = max((s.box for s in shapes if s.layer == "Metal1" and s.net == net
+                           and s.box.left < x < s.box.right and abs(s.box.center().y - p.y) < 600),
+                          key=lambda b: b.height())
+                out.append(rail_stub(slot, pad, net))
+    return out

@@ -29,24 +29,13 @@ import klayout.db as db
 
 from .. import kit, netlist, paths
 from . import grid as g
-from .frame import frame, rail_stub
+from .frame import frame, supply_stubs
 from .place import Shape, device_shapes, place
 from .route import Fixed, Router, cont_shapes, edge_box, node_box, via_shapes, KIT
 
 SUPPLIES = ("VDD", "VSS")
 
 
-def _stubs(pl, shapes):
-    out = []
-    for p in pl.devices:
-        for slot, net in ((p.gate_slot - 1, p.left), (p.gate_slot + 1, p.right)):
-            if net in SUPPLIES:
-                x = g.slot_x(slot)
-                pad = max((s.box for s in shapes if s.layer == "Metal1" and s.net == net
-                           and s.box.left < x < s.box.right and abs(s.box.center().y - p.y) < 600),
-                          key=lambda b: b.height())
-                out.append(rail_stub(slot, pad, net))
-    return out
 
 
 def _shift(shapes, ds, rename=None):
@@ -77,7 +66,7 @@ def _part(pl, sub, ly, pins, extra_terms, n_slots, fence, trunks, neighbours, se
     """Place-and-route one part (the unit or the tail) on its own slot range 0..n_slots."""
     from . import _drop_lone_contacts, _terminals
     shapes = device_shapes(pl, ly)
-    shapes += _stubs(pl, shapes)
+    shapes += supply_stubs(pl, shapes)
     terms = _terminals(pl, shapes + frame(g.slot_x(n_slots)), n_slots + 1)
     shapes = _drop_lone_contacts(shapes, terms, pins)
     terms = {n: t for n, t in terms.items() if len(t) > 1 or n in pins}
@@ -104,13 +93,13 @@ def layout_units(cell: str, mod, sub):
     pitch = upl.n_slots + 2            # last diffusion, one free gate column, the shared edge column
     pitch += pitch % 2
     udev = device_shapes(upl, ly)
-    udev += _stubs(upl, udev)
+    udev += supply_stubs(upl, udev)
 
     tail_names = {m.name for m in sub.devices if "." not in m.name}
     tsub = netlist.Subckt(sub.name, list(sub.pins), [m for m in sub.devices if m.name in tail_names])
     tpl = place(mod.TAIL_NROW, mod.TAIL_PROW, tsub)
     tdev = device_shapes(tpl, ly)
-    tdev += _stubs(tpl, tdev)
+    tdev += supply_stubs(tpl, tdev)
     t_slots = tpl.n_slots + getattr(mod, "TAIL_EXTRA", 0)
 
     def other(net):
