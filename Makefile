@@ -20,7 +20,7 @@ cells: setup
 	.venv/bin/ucfg build --all --corner $(CORNERS)
 
 test: setup
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q --durations=15 tests
 
 # one ngspice session per corner, the three corners in parallel (ucfg caps sessions at nproc//2)
 LIB_JOBS ?= 3
