@@ -54,6 +54,10 @@ sessions (`LIB_JOBS`, default 3). Wall time per cell and corner: `reports/lib_ti
 characterizer commands: `ucfg char`, `ucfg setup-drift`, `ucfg energy`, `ucfg compare` (method and the
 trust check against the kit: `reports/characterizer.md`).
 
+`make reports` re-measures the comparison and energy sections of every built cell's `reports/CELL.md`
+(`ucfg compare CELL KITCELL... --report`, `ucfg energy CELL --alpha 0.1,1 --idle --report`; the pairs are listed in
+the Makefile).
+
 `ucfg datasheet CELL` writes `build/CELL/CELL_datasheet.pdf` (layout, pins, function, area,
 tt/ss/ff tables from `views/lib/*.lib`, kit neighbour, waveform from the extracted netlist) and
 `views/datasheet/CELL.md` (the same tables). `python -m ucfg.verilog` regenerates the Verilog
