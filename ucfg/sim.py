@@ -22,6 +22,7 @@ from pathlib import Path
 
 from . import kit, paths
 from .kit import KitError
+from .util import write_atomic
 
 SIM_VERSION = "2"   # bump when bench semantics change: part of every cache key
 
@@ -368,12 +369,17 @@ def loaded(deck: str, rundir: Path, bench: str, corner: str, timeout=1800):
         _release(s)
 
 
+def _cache_dir(cell: str, corner: str, net: Netlist, bench: str, keytext: str, tag: str) -> Path:
+    """A bench's folder, keyed by cell, corner, netlist hash, bench name and its full text."""
+    key = hashlib.sha256("|".join((SIM_VERSION + _NS, cell, corner, net.digest, bench, keytext)).encode()
+                         ).hexdigest()[:16]
+    return paths.BUILD / cell / "sim" / corner / f"{bench}{tag}-{_NS}{key}"
+
+
 def cached_point(cell: str, corner: str, net: Netlist, bench: str, keytext: str, work, tag="") -> object:
     """work(rundir) -> JSON-able result, cached like cached_run (keytext: the loaded deck and every
     setting of the search)."""
-    key = hashlib.sha256("|".join((SIM_VERSION + _NS, cell, corner, net.digest, bench, keytext)).encode()
-                         ).hexdigest()[:16]
-    rundir = paths.BUILD / cell / "sim" / corner / f"{bench}{tag}-{_NS}{key}"
+    rundir = _cache_dir(cell, corner, net, bench, keytext, tag)
     done = rundir / "result.json"
     if done.is_file():
         res = json.loads(done.read_text())
@@ -385,18 +391,13 @@ def cached_point(cell: str, corner: str, net: Netlist, bench: str, keytext: str,
     with _LOCK:    # ngspice time of this point's runs (the corner's session is held while they run)
         res["seconds"] = SPICE_SECONDS.get((cell, corner), 0.0) - s0
     _cost(cell, corner, res["seconds"])
-    rundir.mkdir(parents=True, exist_ok=True)
-    tmp = done.with_suffix(".tmp")
-    tmp.write_text(json.dumps(res))
-    os.replace(tmp, done)
+    write_atomic(done, json.dumps(res))
     return res
 
 
 def cached_run(cell: str, corner: str, net: Netlist, bench: str, deck: str, want=(), tag="") -> dict:
     """run_deck, cached by cell, corner, netlist hash, bench name and the deck text itself."""
-    key = hashlib.sha256("|".join((SIM_VERSION + _NS, cell, corner, net.digest, bench, deck)).encode()
-                         ).hexdigest()[:16]
-    rundir = paths.BUILD / cell / "sim" / corner / f"{bench}{tag}-{_NS}{key}"
+    rundir = _cache_dir(cell, corner, net, bench, deck, tag)
     done = rundir / "meas.json"
     if done.is_file():
         meas = json.loads(done.read_text())
@@ -404,9 +405,7 @@ def cached_run(cell: str, corner: str, net: Netlist, bench: str, deck: str, want
         return meas
     meas = run_deck(deck, rundir, bench, corner, want)   # its "_seconds": ngspice time, kept with the result
     _cost(cell, corner, meas["_seconds"])
-    tmp = done.with_suffix(".tmp")
-    tmp.write_text(json.dumps(meas))
-    os.replace(tmp, done)
+    write_atomic(done, json.dumps(meas))
     return meas
 
 

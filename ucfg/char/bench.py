@@ -63,19 +63,15 @@ class Wave:
         t0 = pts[0][0]
         if t0 <= self.t80 or t0 <= 0:
             raise KitError(f"bench stimulus edges overlap at {t50:.4g} s (slew {slew:.4g} s)")
-        last_t, last_v = self.pts[-1]
-        if t0 <= last_t:      # cut the previous tail at t0
+        if t0 <= self.pts[-1][0]:      # cut the previous tail at t0
             keep = [p for p in self.pts if p[0] < t0]
             (ta, va), (tb, vb) = keep[-1], next(p for p in self.pts if p[0] >= t0)
-            vcut = va + (vb - va) * (t0 - ta) / (tb - ta)
-            self.pts = keep + [(t0, vcut)]
-            pts = pts[1:]
+            self.pts = keep + [(t0, va + (vb - va) * (t0 - ta) / (tb - ta))]
         else:
             self.pts.append((t0, v0))
-            pts = pts[1:]
-        self.pts += pts
+        self.pts += pts[1:]
         self.level = v
-        self.t80 = t50 + (0.5735 if v >= v0 else 0.5465) * slew
+        self.t80 = t50 + next(x for x, y in shape if y == 0.8) * slew
         return self
 
     def pwl(self) -> str:

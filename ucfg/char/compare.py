@@ -7,8 +7,6 @@ one netlist of kit cells."""
 from __future__ import annotations
 
 import re
-import shlex
-import sys
 
 from .. import kit, paths, sim
 from . import energy as E
@@ -141,7 +139,6 @@ def run(args):
     t = table(r)
     print(t)
     if args.report:
-        from .report import write_section
-        cmd = " ".join(shlex.quote(x) for x in ["ucfg", *sys.argv[1:]])
-        write_section(args.cell, "ucfg compare", f"Produced by `{cmd}` (all netlists measured in this run).\n\n{t}\n")
+        from .report import command_line, write_section
+        write_section(args.cell, "ucfg compare", f"Produced by `{command_line()}` (all netlists measured in this run).\n\n{t}\n")
     return 0

@@ -226,7 +226,7 @@ def cell_text(r: dict) -> str:
     return "\n".join(L + ["  }"]) + "\n"
 
 
-def _provenance(corner, cnd, g, quick, cells, walls) -> str:   # walls: not in the file (a cached rerun would state 0 s)
+def _provenance(corner, cnd, g, quick, cells) -> str:   # no wall time in the file: a cached rerun would state 0 s
     ns = lambda xs, k=1e9: ", ".join(f"{x * k:.4g}" for x in xs)
     return ("/* ucfg-cellport " + (kit.corner(corner).liberty) + f": {len(cells or [])} cells characterized "
             f"with ngspice on their Magic extractions (parasitic C), corner {corner} "
@@ -235,13 +235,13 @@ def _provenance(corner, cnd, g, quick, cells, walls) -> str:   # walls: not in t
                "   Grid: the kit's own indices, full: delay/transition/power 7x7 "
                f"(input slew {ns(g['slew'])} ns x load {ns(g['load'], 1e12)} pF), setup/hold 4x4 and "
                f"min_pulse_width 4 (slew {ns(g['cslew'])} ns), bisection to {TM.RES * 1e12:g} ps.\n")
-            + "   Wall time per cell and corner (one cold run): reports/lib_timing.md.\n"            + "*/\n")
+            + "   Wall time per cell and corner (one cold run): reports/lib_timing.md.\n*/\n")
 
 
-def header(corner: str, cnd, g: dict, quick: bool, cells=None, walls=None) -> str:
+def header(corner: str, cnd, g: dict, quick: bool, cells=None) -> str:
     base = corner if corner in ("tt", "ss", "ff") else "tt"
     text = kit.stdcell_lib(base).read_text()
-    head = _provenance(corner, cnd, g, quick, cells, walls) + text[text.index("library ("):text.index("  cell (")]
+    head = _provenance(corner, cnd, g, quick, cells) + text[text.index("library ("):text.index("  cell (")]
     old = re.search(r"library \((\w+)\)", head).group(1)
     name = kit.corner(corner).liberty
     head = head.replace(old, name)
@@ -287,7 +287,7 @@ def write(corner: str, cells: list[str], out_dir=None, quick=False, kind=None, v
     walls = time.time() - t0
     WALL[("*", corner)] = walls
     cnd, g = res[0]["cond"], res[0]["grid"]
-    text = header(corner, cnd, g, quick, cells, walls) + "".join(cell_text(r) for r in res) + "}\n"
+    text = header(corner, cnd, g, quick, cells) + "".join(cell_text(r) for r in res) + "}\n"
     out_dir = out_dir or (paths.VIEWS / "lib")
     out_dir.mkdir(parents=True, exist_ok=True)
     dest = out_dir / f"{kit.corner(corner).liberty}.lib"

@@ -48,14 +48,18 @@ def run(args):
     t = table(r, args.idle)
     print(t)
     if args.report:
-        import shlex
-        import sys
-        cmd = " ".join(shlex.quote(x) for x in ["ucfg", *sys.argv[1:]])
-        write_section(args.cell, "ucfg energy", f"Produced by `{cmd}`.\n\n```\n{t}\n```\n")
+        write_section(args.cell, "ucfg energy", f"Produced by `{command_line()}`.\n\n```\n{t}\n```\n")
     return 0
 
 
 # ---------------------------------------------------------------- reports/CELL.md section
+def command_line() -> str:
+    """This run's command as a user would type it, for the 'Produced by' line of a report section."""
+    import shlex
+    import sys
+    return " ".join(shlex.quote(x) for x in ["ucfg", *sys.argv[1:]])
+
+
 MARK = "<!-- ucfg char: everything below is written by ucfg.char.report.write_section -->"
 
 
