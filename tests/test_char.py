@@ -99,12 +99,17 @@ def test_energy_ordering():
 
 
 def test_setup_drift_short():
-    r = drift.drift(CELL, fclk=500e6, step=2e-12, span=150e-12)
+    """A coarse (12 ps) thesis drift: both runs see Q fail and then pass (the boundary is inside the
+    sweep), Q is correct before it is fast, and setup and hold find one capture boundary from its two
+    sides (setup margin = -hold margin, within two steps)."""
+    step = 12e-12
+    r = drift.drift(CELL, fclk=500e6, step=step)
     for d in ("rise", "fall"):
-        s = r["setup"][d]
+        s, h = r["setup"][d], r["hold"][d]
+        assert "note" not in s and "note" not in h, (s, h)
         assert s["capture"] is not None and s["pushout10"] is not None
-        assert s["capture"] <= s["pushout10"] + 2e-12   # Q correct before it is also fast
-        assert r["hold"][d]["capture"] is not None
+        assert s["capture"] <= s["pushout10"] + step   # Q correct before it is also fast
+        assert abs(s["capture"] + h["capture"]) <= 2 * step, (s["capture"], h["capture"])
 
 
 def test_bad_input():

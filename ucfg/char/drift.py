@@ -5,7 +5,8 @@ D changes every other cycle on an exact 1/fclk time base; the clock period is 1/
 Each data edge is a test at its own margin. Same-direction tests are four cycles (4 steps) apart, so
 four copies offset by one step each run side by side: the result has one-step resolution per
 direction. Copies start a little before the failure region (from a bisection at the same slew) so a
-run stays short. Q is read from the waveform (wrdata in build/), not from .meas.
+run stays short: the sweep runs from the capture boundary's far side (minus the other check's library
+value) to just past the library value, so it holds the boundary and the +10 % point. Q is read from the waveform (wrdata in build/), not from .meas.
 """
 from __future__ import annotations
 
@@ -75,7 +76,22 @@ def _cross(t, y, lvl, t0, t1):
     return None
 
 
-def drift(cell, fclk=100e6, step=0.5e-12, corner="tt", vdd=None, kind=None, span=150e-12) -> dict:
+MARGIN = 25e-12      # swept beyond each end of the library bracket
+
+
+def _ranges(lib, mode, span):
+    """{direction: (first margin, last margin)}. 'Eventually correct' has one capture boundary per D
+    direction; it lies between -hold and setup (setup run) and between -setup and hold (hold run)."""
+    other = "hold" if mode == "setup" else "setup"
+    out = {}
+    for d in ("rise", "fall"):
+        hi = lib[f"{mode}_{d}"] + MARGIN
+        lo = hi - span if span else min(-lib[f"{other}_{d}"], lib[f"{mode}_{d}"]) - MARGIN
+        out[d] = (lo, hi)
+    return out
+
+
+def drift(cell, fclk=100e6, step=0.5e-12, corner="tt", vdd=None, kind=None, span=None) -> dict:
     if step <= 0 or step >= 1 / fclk:
         raise KitError(f"bench setup-drift corner {corner}: step {step:g} s must be > 0 and below the period")
     net, sp, cnd = sim.dut_netlist(cell, kind), spec(cell), cond(corner, vdd)
@@ -83,12 +99,12 @@ def drift(cell, fclk=100e6, step=0.5e-12, corner="tt", vdd=None, kind=None, span
     # where to start: the library-criterion bisection at the same slew (cached)
     lib = TM.constraints(net, sp, cnd, list(TM.KINDS), [SLEW])
     lib = {k: lib[k][(SLEW, SLEW)] for k in lib}
-    nedges = int(span / (2 * step)) + 2
     out = {"cell": cell, "corner": cnd.corner, "fclk": fclk, "step": step, "netlist": net.kind,
            "library": lib}
     for mode in ("setup", "hold"):
-        # start below the library-criterion value: the capture boundary lies under it
-        starts = {d: lib[f"{mode}_{d}"] - (span - 25e-12) for d in ("rise", "fall")}
+        rng = _ranges(lib, mode, span)
+        starts = {d: lo for d, (lo, _) in rng.items()}
+        nedges = int(max(hi - lo for lo, hi in rng.values()) / (2 * step)) + 2
         body, plan = _copies(net, sp, cnd, mode, fclk, step, starts, nedges)
         tstop = max(tc for _, tests, _ in plan for _, tc, _, _ in tests) + 0.8 / fclk
         ctl = ".control\nset wr_singlescale\nrun\nwrdata q.txt " + " ".join(
@@ -169,7 +185,8 @@ def add_arguments(p):
     p.add_argument("cell")
     p.add_argument("--fclk", type=float, default=100e6)
     p.add_argument("--step", default="0.5p", help="clock period offset per cycle, e.g. 0.5p")
-    p.add_argument("--span", type=float, default=150e-12, help="margin range swept (s)")
+    p.add_argument("--span", type=float, default=None,
+                   help="margin range swept (s); default: from the other check's library value to past this one's")
     p.add_argument("--corner", default="tt")
     p.add_argument("--vdd", type=float, default=None)
     p.add_argument("--netlist", choices=("pex", "sch"), default=None)
