@@ -103,3 +103,6 @@ checks (`tests/test_demo_fill.py`). Single steps: `.venv/bin/python demo/flow.py
 * `ucfg/` — kit facts (`kit.py`), paths, layout generator, flow steps (`drc.py`, `lvs.py`,
   `pex.py`, `lef.py`, `report.py`, `flow.py`), CLI (`cli.py`; one module per subcommand)
 * `tests/` — pytest: kit DRC/LVS sign-off, transistor counts, abutment with kit cells, CLI errors
+
+Working rules (DRC/LVS never waived, package registries only for what the project imports, ...):
+see `CONTRIBUTING.md`.
