@@ -1,15 +1,16 @@
 """Function of ucf_cfgchain_8 and ucf_lut4_1 in ngspice (tt), checked on waveforms measured here.
 
-Both cells are run on NETLIST: the hand CDL ('sch') until the cells have a signed-off layout; then
-this becomes 'pex' (the extraction, made first by conftest.extracted) and nothing else changes.
+Each cell is run on its NETLIST entry: the hand CDL ('sch') until the cell has a signed-off layout;
+then 'pex' (the extraction, made first by conftest.extracted) and nothing else changes.
+ucf_cfgchain_8 is laid out (cells/ucf_cfgchain_8/layout.py); ucf_lut4_1 not yet.
 """
-from conftest import extracted  # noqa: F401  (used once NETLIST is 'pex')
+from conftest import extracted
 
 from ucfg import sim
 from ucfg.char import bench as B
 from ucfg.char.spec import cond
 
-NETLIST = "sch"
+NETLIST = {"ucf_cfgchain_8": "pex", "ucf_lut4_1": "sch"}
 V = 1.2
 SLEW = 50e-12
 NS = 1e-9
@@ -18,8 +19,10 @@ NS = 1e-9
 def _run(tmp_path, cell, copies, t_stop, probes):
     """copies: list of {pin: Wave | 0/1 level} (one DUT each, own nodes); returns t and the probed
     waveforms as {(copy, pin): list}."""
-    net = sim.dut_netlist(cell, NETLIST)
-    assert net.kind == NETLIST
+    if NETLIST[cell] == "pex":
+        extracted(cell)
+    net = sim.dut_netlist(cell, NETLIST[cell])
+    assert net.kind == NETLIST[cell]
     cnd = cond("tt")
     body, cols = [f"Vdd vdd 0 {cnd.vdd}"], []
     for c, drive in enumerate(copies):

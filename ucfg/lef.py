@@ -1,8 +1,9 @@
 """LEF macro from the cell GDS, in the style of the kit's sg13g2_stdcell.lef.
 
-PIN ports are the merged Metal1 polygons touched by each Metal1.text label, plus the Metal1 and
-Metal2 of the same net reached through Via1; every other Metal1 and Metal2 shape (and all Via1)
-goes to OBS so the router never lands on internal nets.
+PIN ports are the merged Metal1 polygons touched by each Metal1.text label, plus the Metal1,
+Metal2 and Metal3 of the same net reached through Via1 and Via2 (a unit-built cell joins its
+copies' pins on Metal3); every other metal shape (and all vias) goes to OBS so the router never
+lands on internal nets.
 """
 from __future__ import annotations
 
@@ -35,18 +36,23 @@ def _rect_lines(rects, indent="        ") -> list[str]:
     return [f"{indent}RECT {' '.join(_fmt(v) for v in r)} ;" for r in rects]
 
 
-def _connected(port: db.Region, m1: db.Region, m2: db.Region, v1: db.Region):
-    """The pin's whole net on Metal1 and Metal2, followed through Via1: Metal2 of the pin's own
-    net is pin geometry the block router may use, not an obstruction in front of the pin."""
-    p1, p2 = port, db.Region()
+def _connected(port: db.Region, m1: db.Region, m2: db.Region, v1: db.Region,
+               m3: db.Region | None = None, v2: db.Region | None = None):
+    """The pin's whole net on Metal1, Metal2 and Metal3, followed through Via1 and Via2: upper
+    metal of the pin's own net is pin geometry the block router may use, not an obstruction in
+    front of the pin."""
+    m3 = m3 if m3 is not None else db.Region()
+    v2 = v2 if v2 is not None else db.Region()
+    p1, p2, p3 = port, db.Region(), db.Region()
     while True:
-        vias = v1.interacting(p1)
-        n2 = m2.interacting(vias)
+        n2 = m2.interacting(v1.interacting(p1)) + m2.interacting(v2.interacting(p3))
+        n2.merge()
+        n3 = m3.interacting(v2.interacting(n2))
         n1 = m1.interacting(v1.interacting(n2)) + p1
         n1.merge()
-        if n1.count() == p1.count() and n2.count() == p2.count():
-            return p1, p2
-        p1, p2 = n1, n2
+        if n1.count() == p1.count() and n2.count() == p2.count() and n3.count() == p3.count():
+            return p1, p2, p3
+        p1, p2, p3 = n1, n2, n3
 
 
 def macro(gds: Path, top: str, directions: dict[str, str]) -> str:
@@ -86,16 +92,19 @@ def macro(gds: Path, top: str, directions: dict[str, str]) -> str:
              f"  SIZE {_fmt(w)} BY {_fmt(h)} ;", "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
     m2 = region("Metal2").merged()
     v1 = region("Via1").merged()
-    pin_m1, pin_m2 = db.Region(), db.Region()
+    m3 = region("Metal3").merged()
+    v2 = region("Via2").merged()
+    pin_m1, pin_m2, pin_m3 = db.Region(), db.Region(), db.Region()
     for name in sorted(labels):
         # a 1-dbu box at the label catches the polygon it sits on (interacting includes touching)
         probe = db.Region([db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1) for p in labels[name]])
         port = m1.interacting(probe)
         if port.is_empty():
             raise kit.KitError(f"{top}: label {name} is not on Metal1")
-        port, port2 = _connected(port, m1, m2, v1)
+        port, port2, port3 = _connected(port, m1, m2, v1, m3, v2)
         pin_m1 += port
         pin_m2 += port2
+        pin_m3 += port3
         lines += [f"  PIN {name}", f"    DIRECTION {directions.get(name, 'INOUT')} ;",
                   f"    USE {USE.get(name, 'SIGNAL')} ;"]
         if name in USE:
@@ -103,10 +112,14 @@ def macro(gds: Path, top: str, directions: dict[str, str]) -> str:
         lines += ["    PORT", "      LAYER Metal1 ;", *_rect_lines(_rects(port, dbu))]
         if not port2.is_empty():
             lines += ["      LAYER Metal2 ;", *_rect_lines(_rects(port2, dbu))]
+        if not port3.is_empty():
+            lines += ["      LAYER Metal3 ;", *_rect_lines(_rects(port3, dbu))]
         lines += ["    END", f"  END {name}"]
     obs = {"Metal1": m1 - pin_m1,
            "Metal2": m2 - pin_m2,
-           "Via1": v1}
+           "Via1": v1,
+           "Metal3": m3 - pin_m3,
+           "Via2": v2}
     obs_lines = []
     for lay, reg in obs.items():
         if not reg.is_empty():

@@ -8,24 +8,25 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import kit, paths
+from . import kit, netlist, paths
 from .util import write_atomic
 
 REF_CELL, REF_WIDTH = "sg13g2_dfrbp_1", 13.92   # kit D flip-flop (with reset) prBoundary width
 
 
 def cdl_devices(cdl: Path, top: str) -> dict[str, int]:
-    """Device model -> count for the M-lines of subckt `top` (continuation lines joined)."""
-    text = re.sub(r"\n\+", " ", Path(cdl).read_text())
-    m = re.search(rf"^\.SUBCKT\s+{re.escape(top)}\b.*?^\.ENDS", text, re.M | re.S | re.I)
-    if not m:
-        raise kit.KitError(f"{cdl}: no .SUBCKT {top}")
+    """Device model -> count in subckt `top`, flattened (a chain's bit subcircuits count too)."""
     counts: dict[str, int] = {}
-    for line in m.group(0).splitlines():
-        f = line.split()
-        if f and f[0][0] in "Mm" and len(f) >= 6:
-            counts[f[5]] = counts.get(f[5], 0) + 1
+    for m in netlist.read(Path(cdl), top).devices:
+        counts[m.kind] = counts.get(m.kind, 0) + 1
     return counts
+
+
+def bits(top: str) -> int:
+    """Configuration bits the cell stores (the characterizer's spec; 1 if it has none)."""
+    from .char.spec import SPECS
+    s = SPECS.get(top)
+    return s.bits if s is not None else 1
 
 
 def boundary(gds: Path, top: str) -> tuple[float, float]:
@@ -51,7 +52,8 @@ def write(top: str, gds: Path, cdl: Path, drc, lvs, pex: Path | None, lef: Path 
     w, h = boundary(gds, top)
     devs = cdl_devices(cdl, top)
     cmd = " ".join(shlex.quote(a) for a in [Path(sys.argv[0]).name, *sys.argv[1:]])
-    ratio = w / REF_WIDTH
+    nb = bits(top)
+    ratio = w / nb / REF_WIDTH          # per stored bit: a chain against one kit flip-flop each
     lines = [
         f"# {top}",
         "",
@@ -66,8 +68,9 @@ def write(top: str, gds: Path, cdl: Path, drc, lvs, pex: Path | None, lef: Path 
         + ", ".join(f"{n} {k}" for k, n in sorted(devs.items())) + ") |",
         f"| DRC (kit run_drc.py --no_density, extra rules on) | {drc.summary()} |",
         f"| LVS (kit run_lvs.py deep vs {_rel(cdl)}) | {lvs.summary() if lvs else 'not run'} |",
-        f"| width vs {REF_CELL} ({REF_WIDTH} um) | {ratio:.2f}x "
-        f"({'not wider' if w <= REF_WIDTH + 1e-9 else 'WIDER'}; {REF_CELL} also has a reset) |",
+        *([f"| width per bit ({nb} bits) | {w / nb:.2f} um |"] if nb > 1 else []),
+        f"| width{' per bit' if nb > 1 else ''} vs {REF_CELL} ({REF_WIDTH} um) | {ratio:.2f}x "
+        f"({'not wider' if w / nb <= REF_WIDTH + 1e-9 else 'WIDER'}; {REF_CELL} also has a reset) |",
         f"| GDS | {_rel(gds)} |",
         f"| PEX netlist (Magic, C) | {_rel(pex)} |",
         f"| LEF | {_rel(lef)} |",

@@ -3,8 +3,8 @@
 * Q (the mux feeds Q back), so the chain holds while CLK keeps running, the state it lives in.
 * SO = Q7, through its own two-inverter buffer so the wire to the next chain's SI is not on Q7's pin.
 * Each bit is ucf_cfgff_1's S2CFF with its AOI22 mux choosing between its own Q (SEB) and the
-* previous bit (SE). One SE inverter at the left end drives SEB for all eight bits: CLK, SE and
-* SEB run the whole row as Metal2 trunks (the layout's TRUNKS). No local clock buffers: CLK sees
+* previous bit (SE). One SE inverter right of bit 7 drives SEB for all eight bits: CLK, SE and
+* SEB run the whole row as Metal3 trunks (the layout's TRUNKS). No local clock buffers: CLK sees
 * 6 gates per bit.
 * Sizes: ucf_cfgff_1's, except the Q inverter (M22/M23 0.64/0.42): a chain bit's Q drives a
 * select inside the fabric, not a block-level net, so it keeps the smaller output and QF its

@@ -146,8 +146,14 @@ class Router:
 
     def __init__(self, n_slots: int, fixed: Fixed, terminals: dict[str, list[set]],
                  pin_nets: set[str], seed: int = 1, trunks: dict[str, int] | None = None,
-                 fence: tuple | None = None, trunk_span: tuple | None = None):
+                 fence: tuple | None = None, trunk_span: tuple | None = None,
+                 pin_rows: dict[str, int | tuple] | None = None):
         self.nx, self.ny = n_slots + 1, len(g.ROWS)
+        # pin_rows {net: row or (row, lo, hi)}: the pin's access run must lie on that row (and
+        # start in slots lo..hi): a unit's pins, which the cell joins afterwards by straight
+        # Metal3 runs along the row
+        self.pin_rows = {n: (v, 0, n_slots) if isinstance(v, int) else tuple(v)
+                         for n, v in (pin_rows or {}).items()}
         # fence (lo, hi): a repeated unit's edge columns (slots <= lo, >= hi; None: open) are
         # shared with its neighbours; only nodes reserved for a net (its link terminals, trunks)
         # may be used there
@@ -353,6 +359,12 @@ class Router:
                 tree |= gr
                 r.nodes |= gr
                 rest.remove(gr)
+        if net in self.pin_rows and net in self.pin_nets:
+            # reach the pin's row first, at a place where an access run fits
+            path = self.connect(net, tree, self._row_starts(net), -WINDOW, self.nx + WINDOW)
+            if path is None:
+                return None
+            self._commit(net, r, path)
         if net in self.pin_nets and not self._pin_access(net, r):
             return None
         for n in r.nodes | r.keep:
@@ -369,6 +381,25 @@ class Router:
             else:
                 r.vias.add(a[1:])
 
+    def _row_starts(self, net) -> set:
+        """M1 nodes on the net's pin row where a two-slot run with free Metal2 around it is legal
+        against the fixed geometry."""
+        key = ("rowstarts", net)
+        if key not in self._moves:
+            (j, lo, hi), out = self.pin_rows[net], set()
+            for i in range(max(lo, 0), min(hi, self.nx - 1) + 1):
+                for s in (0, -1):
+                    run = [("M1", i + s + k, j) for k in range(2)]
+                    keep = [("M2", x, j) for x in range(i + s - 1, i + s + 3) if x % 2 == 0]
+                    if lo <= i + s <= hi and all(self.node_ok(n, net) for n in run) and \
+                            all(self.node_ok(k, net) for k in keep) and \
+                            self.fixed.legal("Metal1", edge_box("M1", run[0][1:], run[1][1:]), net):
+                        out.add(("M1", i, j))
+            if not out:
+                raise kit.KitError(f"router: pin {net} has no access run on row {j}")
+            self._moves[key] = out
+        return self._moves[key]
+
     def _pin_access(self, net, r: Route) -> bool:
         """Give a pin a horizontal Metal1 run over two slots with free Metal2 above it.
 
@@ -381,7 +412,10 @@ class Router:
                    and all(self.fixed.legal(ly, bx, bnet) for ly, bx in cont_shapes(i, j))]
         best = None
         for i0, j, po in starts:
+            pr = self.pin_rows.get(bnet)
             for s in (0, -1):
+                if pr is not None and not (j == pr[0] and pr[1] <= i0 + s <= pr[2]):
+                    continue
                 run = [("M1", i0 + s + k, j) for k in range(2)]
                 if not all(self.node_ok(n, net) for n in run):
                     continue
@@ -391,6 +425,8 @@ class Router:
                 keep = {("M2", x, j) for x in range(i0 + s - 1, i0 + s + 3) if x % 2 == 0 and 0 <= x < self.nx}
                 if any(self.reserved.get(k, bnet) != bnet for k in keep):
                     continue        # under another net's trunk
+                if bnet in self.pin_rows and not all(self.node_ok(k, net) for k in keep):
+                    continue        # the cell draws a Metal2 strap over keep: inside the fence
                 if any(self.frozen_at(n, net) for n in run + sorted(keep)):
                     continue
                 cost = sum(self.conflicts(n, net) for n in run) + sum(self.conflicts(n, net) for n in keep)

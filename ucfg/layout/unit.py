@@ -4,24 +4,28 @@ Opt-in from cells/CELL/layout.py (UNIT = subcircuit name of the repeated instanc
 
   UNIT            the CDL subcircuit each instance X... is made of
   UNIT_NROW/PROW  the unit's placement (the rows start with '.': the unit's edge columns are
-                  shared with its neighbours)
+                  shared with its neighbours and stay empty)
+  PITCH           slots from one unit to the next (even; default: the unit's slots + 2)
   INSTANCES       the cell's instances of UNIT, left to right
-  TRUNKS          net -> routing row: cell-wide Metal2 trunks (unit net names = cell net names)
-  LINK            (out, in, row): the unit's net `out` ends on Metal1 at the unit's right edge
-                  column, its net `in` at its left edge column, both on `row`; abutting units
-                  connect instance k's out to instance k+1's in (the CDL must say so)
+  TRUNKS          net -> routing row: cell-wide Metal3 runs joining every unit's (and the tail's)
+                  pin of that net (unit net names = cell net names)
+  LINK            (out, in, row): instance k's net `out` joins instance k+1's net `in` by a short
+                  Metal3 run on `row` (the CDL must say so); the last instance's `out` joins the
+                  tail's pin of that net
   TAIL_NROW/PROW  the cell's other devices, right of the last unit, routed on their own against
-                  the last unit's finished geometry; the last unit's `out` reaches it at its left
-                  edge column
+                  the last unit's finished geometry
   TAIL_EXTRA      free slots right of the tail's devices (room for its pins)
-  TAIL_TERMS      net -> grid node (L, slot, row; slot < 0 counts from the right end): an extra
-                  terminal in the tail (a trunk's pin away from the units' crowded cores)
+  LABEL           pin -> which copy carries a trunk pin's label (instance name or 'tail')
   UNIT_PASSES     router passes for the unit and the tail
 
-The unit is placed and routed once (against copies of its neighbours' devices on both sides);
-its geometry is copied flat into the one top cell at each instance's offset, nets renamed to the
-cell's (read from the flattened CDL: device X.M's terminals). Rails, taps, NWell and pSD are drawn
-once across the whole width, and each trunk once from its first to its last Via1 drop.
+The unit is placed and routed once as an ordinary cell (fenced off its edge columns, against
+copies of its neighbours' devices), every trunk and link net a pin whose Metal1 access run lies
+on that net's row with a free Metal2 strap above it. Its geometry is copied flat into the one top
+cell at each instance's offset, nets renamed to the cell's (read from the flattened CDL: device
+X.M's terminals). Rails, taps, NWell and pSD are drawn once across the whole width; on each pin
+run a Via1 - Metal2 strap - Via2 stack lifts the net to Metal3, where each trunk is one straight
+run from its first to its last pin and each link one run from an `out` pin to the next `in` pin.
+Nothing of the routed units lies on Metal3, so these runs never meet the units' own wiring.
 """
 from __future__ import annotations
 
@@ -62,7 +66,7 @@ def route_shapes(routes) -> list[Shape]:
     return out
 
 
-def _part(pl, sub, ly, pins, extra_terms, n_slots, fence, trunks, neighbours, seed, passes):
+def _part(pl, sub, ly, pins, pin_rows, n_slots, fence, neighbours, seed, passes):
     """Place-and-route one part (the unit or the tail) on its own slot range 0..n_slots."""
     from . import _drop_lone_contacts, _terminals
     shapes = device_shapes(pl, ly)
@@ -70,28 +74,49 @@ def _part(pl, sub, ly, pins, extra_terms, n_slots, fence, trunks, neighbours, se
     terms = _terminals(pl, shapes + frame(g.slot_x(n_slots)), n_slots + 1)
     shapes = _drop_lone_contacts(shapes, terms, pins)
     terms = {n: t for n, t in terms.items() if len(t) > 1 or n in pins}
-    for net, node in extra_terms:
-        terms.setdefault(net, []).append({node})
     fixed = Fixed(shapes + frame(g.slot_x(n_slots) + g.X0) + neighbours)
-    router = Router(n_slots, fixed, terms, pins, seed=seed, trunks=trunks, fence=fence,
-                    trunk_span=(0, n_slots))
+    router = Router(n_slots, fixed, terms, pins, seed=seed, fence=fence, pin_rows=pin_rows)
     routes = router.run(iterations=passes)
     return shapes, routes
 
 
+def _lift(i, j, net) -> tuple[list[Shape], int]:
+    """A pin run's stack to Metal3: Via1 on the run's contact column, a Metal2 strap over the two
+    contact columns the router kept free around the run, Via2 on the strap's other column.
+    Returns the shapes and the Via2 column."""
+    a = i if i % 2 == 0 else i + 1           # the run (i, i+1): its contact column
+    cols = [x for x in range(i - 1, i + 3) if x % 2 == 0]
+    b = cols[0] if cols[1] == a else cols[1]
+    out = [Shape(ln, box, net) for ln, box in via_shapes(a, j)]
+    out.append(Shape("Metal2", edge_box("M2", (min(a, b), j), (max(a, b), j)), net))
+    via = via_shapes(b, j)[0][1]
+    out += [Shape("Via2", via, net), Shape("Metal2", node_box("M2", b, j), net),
+            Shape("Metal3", node_box("M2", b, j), net)]
+    return out, b
+
+
+def _m3_run(i1, i2, j, net) -> Shape:
+    return Shape("Metal3", edge_box("M2", (min(i1, i2), j), (max(i1, i2), j)), net)
+
+
 def layout_units(cell: str, mod, sub):
-    """Return (per-net shapes, pin points {pin: (slot, row)}, n_slots) of a unit-built cell."""
+    """Return (per-net shapes, pin points {pin: (slot, row)}, width) of a unit-built cell."""
     unit = netlist.read(paths.cdl(cell), mod.UNIT)
     out_net, in_net, jl = mod.LINK
-    trunks = dict(getattr(mod, "TRUNKS", {}))
+    trunks = dict(mod.TRUNKS)
     passes = getattr(mod, "UNIT_PASSES", 150)
     seed = getattr(mod, "SEED", 1)
+    label = getattr(mod, "LABEL", {})
     ly = db.Layout()
     ly.dbu = kit.DBU
+    rows = list(trunks.values()) + [jl]
+    if len(set(rows)) != len(rows):
+        raise kit.KitError(f"{cell}: trunk and link rows must differ ({rows})")
 
     upl = place(mod.UNIT_NROW, mod.UNIT_PROW, unit)
-    pitch = upl.n_slots + 2            # last diffusion, one free gate column, the shared edge column
-    pitch += pitch % 2
+    pitch = getattr(mod, "PITCH", upl.n_slots + 2)
+    if pitch % 2 or pitch < upl.n_slots + 2:
+        raise kit.KitError(f"{cell}: PITCH {pitch} must be even and >= {upl.n_slots + 2}")
     udev = device_shapes(upl, ly)
     udev += supply_stubs(upl, udev)
 
@@ -104,17 +129,6 @@ def layout_units(cell: str, mod, sub):
 
     def other(net):
         return "~" + net
-
-    # ---- the unit, against its neighbours' devices (a unit on the left, a unit or the tail right)
-    neigh = _shift(udev, -pitch, other) + _shift(udev, pitch, other) + _shift(tdev, pitch, other)
-    tnets = {n for m in tsub.devices for n in (m.d, m.g, m.s)}
-    # a trunk pin goes on the tail when the tail has the net, else on the last unit
-    tterms = {n: (L, i if i >= 0 else t_slots + 1 + i, j)
-              for n, (L, i, j) in getattr(mod, "TAIL_TERMS", {}).items()}
-    upins = {in_net, out_net} | {n for n in trunks if n in sub.pins and n not in tnets and n not in tterms}
-    ushapes, uroutes = _part(upl, unit, ly, upins, [(out_net, ("M1", pitch, jl)), (in_net, ("M1", 0, jl))],
-                             pitch, (0, pitch), trunks, neigh, seed, passes)
-    ugeo = ushapes + route_shapes(uroutes)
 
     # ---- instances: unit net -> cell net, from the flattened CDL
     maps = []
@@ -133,12 +147,21 @@ def layout_units(cell: str, mod, sub):
     n_units = len(maps)
     t0 = n_units * pitch
 
+    # ---- the unit, against its neighbours' devices (a unit on the left, a unit or the tail right)
+    neigh = _shift(udev, -pitch, other) + _shift(udev, pitch, other) + _shift(tdev, pitch, other)
+    # the link runs from bit k's `out` (right half) to bit k+1's `in` (left half): never overlapping
+    upins = {in_net: (jl, 0, pitch // 2 - 2), out_net: (jl, pitch // 2, pitch)} | {n: j for n, j in trunks.items() if any(n in (d.d, d.g, d.s) for d in unit.devices)}
+    ushapes, uroutes = _part(upl, unit, ly, set(upins), upins, pitch, (0, pitch), neigh, seed, passes)
+    ugeo = ushapes + route_shapes(uroutes)
+
     # ---- the tail, against the last unit's finished geometry
-    ttrunks = {n: j for n, j in trunks.items() if n in tnets or n in tterms}
-    tpins = {p for p in sub.pins if (p in tnets or p in tterms) and p not in SUPPLIES and p != last_out}
-    tneigh = _shift(ugeo, -pitch, lambda n: last_out if n == out_net else n if n in trunks else other(n))
-    tshapes, troutes = _part(tpl, tsub, ly, tpins, [(last_out, ("M1", 0, jl))] + list(tterms.items()), t_slots, (0, None),
-                             ttrunks, tneigh, seed, passes)
+    tnets = {n for m in tsub.devices for n in (m.d, m.g, m.s)}
+    tpins = {p: None for p in tnets if p in sub.pins and p not in SUPPLIES}
+    tpins |= {n: j for n, j in trunks.items() if n in tnets}
+    tpins[last_out] = jl
+    tneigh = _shift(ugeo, -pitch, other)
+    tshapes, troutes = _part(tpl, tsub, ly, set(tpins), {n: j for n, j in tpins.items() if j is not None},
+                             t_slots, (0, None), tneigh, seed, passes)
     tgeo = tshapes + route_shapes(troutes)
 
     # ---- compose
@@ -146,26 +169,41 @@ def layout_units(cell: str, mod, sub):
     width = g.um(kit.snap_width((g.slot_x(n_slots) + g.X0) / g.NM))
     shapes = list(frame(width))
     pin_at = {}
+    at = {}                    # (cell net, copy) -> Via2 column of its lifted pin
+    names = list(mod.INSTANCES) + ["tail"]
     for k, m in enumerate(maps):
-        shapes += _shift(ugeo, k * pitch, lambda n, m=m: m.get(n, f"{mod.INSTANCES[k]}.{n}"))
+        off = k * pitch
+        shapes += _shift(ugeo, off, lambda n, m=m, k=k: m.get(n, f"{mod.INSTANCES[k]}.{n}"))
+        for n, j in upins.items():
+            if k == 0 and n == in_net:
+                continue           # the cell's input: a Metal1 pin, nothing to join
+            i, jj = uroutes[n].pin_at
+            lift, b = _lift(i + off, jj, m[n])
+            shapes += lift
+            at[(m[n], names[k])] = (b, jj)
         for n, r in uroutes.items():
-            if r.pin_at and m.get(n) in sub.pins:
-                pin_at[m[n]] = (r.pin_at[0] + k * pitch, r.pin_at[1])
+            cn = m.get(n)
+            if r.pin_at and cn in sub.pins and (cn not in trunks or label.get(cn) == names[k]):
+                pin_at.setdefault(cn, (r.pin_at[0] + off, r.pin_at[1]))
     shapes += _shift(tgeo, t0)
-    for n, r in troutes.items():
-        if r.pin_at and n in sub.pins:
-            pin_at[n] = (r.pin_at[0] + t0, r.pin_at[1])
-    # trunks: one Metal2 run per net from its first to its last drop
+    for n, j in tpins.items():
+        i, jj = troutes[n].pin_at
+        if j is not None:
+            lift, b = _lift(i + t0, jj, n)
+            shapes += lift
+            at[(n, "tail")] = (b, jj)
+        if n in sub.pins and n != last_out and (n not in trunks or label.get(n, "tail") == "tail"):
+            pin_at[n] = (i + t0, jj)
+    # trunks: one Metal3 run per net from its first to its last lifted pin
     for n, j in trunks.items():
-        cols = [i + k * pitch for k, m in enumerate(maps) for (i, jj) in uroutes[n].vias if jj == j]
-        if n in troutes:
-            cols += [i + t0 for (i, jj) in troutes[n].vias if jj == j]
-        cols += [i + k * pitch for k, m in enumerate(maps) for (L, i, jj) in uroutes[n].nodes
-                 if L == "M2" and jj == j]
-        if n in troutes:
-            cols += [i + t0 for (L, i, jj) in troutes[n].nodes if L == "M2" and jj == j]
-        if cols:
-            shapes.append(Shape("Metal2", edge_box("M2", (min(cols), j), (max(cols), j)), n))
+        cols = [b for (net, _), (b, jj) in at.items() if net == n]
+        shapes.append(_m3_run(min(cols), max(cols), j, n))
+    # links: out of copy k to in of copy k+1 (the tail for the last)
+    for k in range(n_units):
+        net = maps[k][out_net]
+        a = at[(net, names[k])][0]
+        b = at[(net, names[k + 1])][0]
+        shapes.append(_m3_run(a, b, jl, net))
     missing = [p for p in sub.pins if p not in SUPPLIES and p not in pin_at]
     if missing:
         raise kit.KitError(f"{cell}: no pin access for {', '.join(missing)}")
