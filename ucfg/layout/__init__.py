@@ -103,7 +103,7 @@ def layout(cell: str):
     shapes = _drop_lone_contacts(shapes, terms, pins)
     terms = {n: t for n, t in terms.items() if len(t) > 1 or n in pins}
     router = Router(pl.n_slots, Fixed(shapes), terms, pins, seed=getattr(mod, "SEED", 1),
-                    trunks=getattr(mod, "TRUNKS", None))
+                    trunks=getattr(mod, "TRUNKS", None), pin_escape=getattr(mod, "PIN_ESCAPE", False))
     routes = router.run(iterations=getattr(mod, "PASSES", 150), windows=getattr(mod, "WINDOWS", 1))
 
     # ------------------------------------------------------------ draw

@@ -147,8 +147,11 @@ class Router:
     def __init__(self, n_slots: int, fixed: Fixed, terminals: dict[str, list[set]],
                  pin_nets: set[str], seed: int = 1, trunks: dict[str, int] | None = None,
                  fence: tuple | None = None, trunk_span: tuple | None = None,
+                 pin_escape: bool = False,
                  pin_rows: dict[str, int | tuple] | None = None):
         self.nx, self.ny = n_slots + 1, len(g.ROWS)
+        # pin_escape: a pin's free Metal2 also leaves its access run along Metal2 (see _escapes)
+        self.pin_escape = pin_escape
         # pin_rows {net: row or (row, lo, hi)}: the pin's access run must lie on that row (and
         # start in slots lo..hi): a unit's pins, which the cell joins afterwards by straight
         # Metal3 runs along the row
@@ -422,21 +425,22 @@ class Router:
                 if not all(self.fixed.legal("Metal1", edge_box("M1", a[1:], b[1:]), bnet)
                            for a, b in zip(run, run[1:])):
                     continue
-                keep = {("M2", x, j) for x in range(i0 + s - 1, i0 + s + 3) if x % 2 == 0 and 0 <= x < self.nx}
-                if any(self.reserved.get(k, bnet) != bnet for k in keep):
-                    continue        # under another net's trunk
-                if bnet in self.pin_rows and not all(self.node_ok(k, net) for k in keep):
-                    continue        # the cell draws a Metal2 strap over keep: inside the fence
-                if any(self.frozen_at(n, net) for n in run + sorted(keep)):
-                    continue
-                cost = sum(self.conflicts(n, net) for n in run) + sum(self.conflicts(n, net) for n in keep)
-                cost += 0 if po is None else 1
-                # the LEF makes all cell Metal2 an obstruction, the pin's own too: avoid it hard
-                cost += 100 * len(keep & r.nodes)
-                if self.hard and cost % 100:
-                    continue
-                if best is None or cost < best[0]:
-                    best = (cost, po, run, keep)
+                row_keep = {("M2", x, j) for x in range(i0 + s - 1, i0 + s + 3) if x % 2 == 0 and 0 <= x < self.nx}
+                for keep in self._escapes(row_keep, j):
+                    if any(self.reserved.get(k, bnet) != bnet for k in keep):
+                        continue        # under another net's trunk
+                    if bnet in self.pin_rows and not all(self.node_ok(k, net) for k in keep):
+                        continue        # the cell draws a Metal2 strap over keep: inside the fence
+                    if any(self.frozen_at(n, net) for n in run + sorted(keep)):
+                        continue
+                    cost = sum(self.conflicts(n, net) for n in run) + sum(self.conflicts(n, net) for n in keep)
+                    cost += 0 if po is None else 1
+                    # the LEF makes all cell Metal2 an obstruction, the pin's own too: avoid it hard
+                    cost += 100 * len(keep & r.nodes)
+                    if self.hard and cost % 100:
+                        continue
+                    if best is None or cost < best[0]:
+                        best = (cost, po, run, keep)
         if best is None:
             return False
         _, po, run, keep = best
@@ -446,6 +450,23 @@ class Router:
         r.keep = {k for k in keep if k not in r.nodes}
         r.pin_at = run[0][1:]
         return True
+
+    def _escapes(self, keep: set, j: int):
+        """The Metal2 a pin holds free: keep (over its run) and, with pin_escape, a way out along
+        Metal2 as well: one more column left or right on the run's row, or the same columns two
+        rows up or down (past the last row is the rail, no Metal2). The block router's pin access
+        (OpenROAD FlexPA) takes a Via1 on the run only if a Metal2 stub of about a pitch leaves
+        the via clean in some direction; the free column or the two free rows (0.96 um) hold that
+        stub and its spacing."""
+        if not self.pin_escape:
+            yield keep
+            return
+        xs = sorted({x for (_, x, _) in keep})
+        for x in (xs[0] - 2, xs[-1] + 2):
+            if 0 <= x < self.nx:        # not towards a neighbour cell's Metal2 near the edge
+                yield keep | {("M2", x, j)}
+        for d in (1, -1):
+            yield keep | {("M2", x, j + d * k) for x in xs for k in (1, 2) if 0 <= j + d * k < self.ny}
 
     def overused(self) -> set:
         bad = set()
