@@ -1,28 +1,15 @@
-# DRAFT, not routable yet: ~50-100 grid nodes stay shared (I0..I2 run the whole cell over the
-# tree's own wiring). Renamed from layout.py so `ucfg build --all` skips it.
-# ucf_lut4_1 placement: each half of the tree in the order that routes ucf_rmux8_1 (four level-1
-# nodes, two level-2, one level-3, with that half's select inverters among them), the second half
-# mirrored, and the last node, its select inverter and the output between the halves.
-_NODE = ("MN1 MN2 MN3 MN4", "MP1 MP2 MP3 MP4")
-_HALF = ["XA0", "I0", "XA1", "XB0", "XA2", "I1", "XA3", "XB1", "I2", "XC0"]
-_SEP = " . . . . "
-
-
-def _names(item, half, k):
-    if item.startswith("I"):
-        return ("MN", "MP")[k] + item[1] + half
-    idx = int(item[2]) + (0 if half == "A" else {"A": 4, "B": 2, "C": 1}[item[1]])
-    return " ".join(f"{item[:2]}{idx}.{d}" for d in _NODE[k].split())
-
-
-def _row(k):
-    a = [_names(it, "A", k) for it in _HALF]
-    b = [_names(it, "B", k) for it in reversed(_HALF)]
-    mid = [("MN3", "MP3")[k], " ".join(f"XD0.{d}" for d in _NODE[k].split()), ("MN4! MN5", "MP4! MP5")[k]]
-    return _SEP.join(a + mid + b)
-
-
-NROW = _row(0)
-PROW = _row(1)
-
-PASSES = 400
+# ucf_lut4_1 placement: the first-stage block (ucf_lq4: ucf_rmux4_1's row order, one inverter) is
+# routed once in two variants and copied four times, mirrored right of the centre; the second
+# stage sits in the centre so no block output runs further than over one block (ucfg/layout/tree.py).
+TREE = "ucf_lq4"
+UNIT_NROW = ". XL0.MN0 XL0.MN1 . . MN0 . . XL1.MN0 XL1.MN1 . . MN1 . . XL2.MN0 XL2.MN1 . . MN2"
+UNIT_PROW = ". XL0.MP1 XL0.MP0 . . MP0 . . XL1.MP1 XL1.MP0 . . MP1 . . XL2.MP1 XL2.MP0 . . MP2"
+TAIL_NROW = ". . XT0.MN0 XT0.MN1 . . . MN0 . . . XT2.MN0 XT2.MN1 . . . MN1 . . . XT1.MN1 XT1.MN0 . . . MN2"
+TAIL_PROW = ". . XT0.MP1 XT0.MP0 . . . MP0 . . . XT2.MP1 XT2.MP0 . . . MP1 . . . XT1.MP0 XT1.MP1 . . . MP2"
+ORDER = [("XQ0", "far", False), ("XQ1", "near", False), "TAIL", ("XQ2", "near", True), ("XQ3", "far", True)]
+TRUNKS = {"S0": 1, "S1": 2}
+OUT = ("Y", 3, 0)
+TAIL_EXTRA = 4
+UNIT_PASSES = 100
+SEED = 5
+TAIL_SEED = 2

@@ -88,6 +88,9 @@ def layout(cell: str):
     """Return (klayout Layout, top Cell) for the cell, routed."""
     mod = spec(cell)
     sub = netlist.read(paths.cdl(cell), cell)
+    if hasattr(mod, "TREE"):
+        from .tree import layout_tree
+        return _layout_units(cell, mod, sub, layout_tree)
     if hasattr(mod, "UNIT"):
         return _layout_units(cell, mod, sub)
     pl = place(mod.NROW, mod.PROW, sub)
@@ -130,10 +133,10 @@ def layout(cell: str):
     return ly, top
 
 
-def _layout_units(cell, mod, sub):
-    """A cell made of one routed unit repeated (see unit.py): the same drawing as layout()."""
+def _layout_units(cell, mod, sub, build=None):
+    """A cell made of one routed unit repeated (see unit.py, tree.py): the same drawing as layout()."""
     from .unit import layout_units
-    shapes, pin_at, width = layout_units(cell, mod, sub)
+    shapes, pin_at, width = (build or layout_units)(cell, mod, sub)
     ly = db.Layout()
     ly.dbu = kit.DBU
     top = ly.create_cell(cell)
