@@ -93,7 +93,10 @@ checks (`tests/test_demo_fill.py`). Single steps: `.venv/bin/python demo/flow.py
    1.75..4.17 and pSD edges beyond the cell, prBoundary on the 0.48 um site) and routes every
    net with a negotiated maze router on GatPoly, Metal1 and (at a cost) Metal2, checking each
    grid step once against the kit's rule values read from its DRC deck. Every signal pin gets a
-   Metal1 access run with no cell Metal2 above it.
+   Metal1 access run with no cell Metal2 above it. A chain of identical bits (`UNIT` in its
+   layout.py, `ucfg/layout/unit.py`: ucf_cfgchain_8) routes one bit this way, with its shared nets'
+   pins on fixed rows, copies it flat and joins those pins on Metal3 (one straight run per shared
+   net, Via1/Metal2/Via2 on each pin), so the bits' own routing never meets the cell-wide wires.
 5. The kit's KLayout DRC (`--no_density`) and LVS (deep) sign the result off; a failure is fixed
    in the generator or the placement, never waived.
 
