@@ -11,5 +11,5 @@ TRUNKS = {"S0": 1, "S1": 2}
 OUT = ("Y", 3, 0)
 TAIL_EXTRA = 4
 UNIT_PASSES = 100
-SEED = 5
+SEED = {"far": 5, "near": 12}
 TAIL_SEED = 2

@@ -13,7 +13,7 @@ Opt-in from cells/CELL/layout.py (TREE = subcircuit name of the block):
                   its edge column, and the output runs over the near block (which keeps that
                   Metal2 row free) to the centre part's edge column
   TAIL_EXTRA      free slots in the centre part right of its devices
-  UNIT_PASSES, SEED, TAIL_SEED (router passes and restart orders)
+  UNIT_PASSES, SEED, TAIL_SEED (router passes and restart orders; SEED may be per variant)
 
 Each variant of the block ('far', 'near') is placed and routed once; its geometry is copied at
 each instance's offset (mirrored about the block's centre where asked), nets renamed from the
@@ -106,7 +106,9 @@ def layout_tree(cell: str, mod, sub):
             extra = [(out_net, ("M2", pitch, jc))]
         else:
             extra = [(out_net, ("M1", pitch, jl))]
-        s, r = _route(upl, unit, ly, upins, extra, pitch, trunks, row_c, neigh, seed, passes)
+        s, r = _route(upl, unit, ly, upins, extra, pitch, trunks, row_c, neigh,
+                      seed[kind] if isinstance(seed, dict) else seed, passes)
+        _check_vias(cell, kind, r)
         variants[kind] = (s + route_shapes(r) + _drop_pads(r, trunks), r)
 
     # ---- block instances: block net -> cell net, from the flattened CDL
@@ -160,7 +162,8 @@ def layout_tree(cell: str, mod, sub):
             m, inst = maps[mod.ORDER[k][0]], mod.ORDER[k][0]
             tneigh += _shift(geo(k), at[k] - t0, lambda n, m=m, inst=inst: m[n] if n == out_net else f"~{inst}.{n}")
     tshapes, troutes = _route(tpl, tsub, ly, tpins, extra, t_slots, None, blocked, tneigh,
-                              getattr(mod, "TAIL_SEED", seed), passes)
+                              getattr(mod, "TAIL_SEED", 1), passes)
+    _check_vias(cell, "centre", troutes)
 
     # ---- compose
     width = g.um(kit.snap_width((g.slot_x(n_slots) + g.X0) / g.NM))
@@ -219,3 +222,12 @@ def _drop_pads(routes, trunks) -> list[Shape]:
                 x, y = g.slot_x(i), g.ROWS[j]
                 out.append(Shape("Metal1", db.Box(x - w // 2, y - g.M1_PAD // 2, x + w // 2, y + g.M1_PAD - g.M1_PAD // 2), n))
     return out
+
+
+def _check_vias(cell, part, routes):
+    """Two drops of one trunk may land on neighbouring slots, which the router does not see as a
+    conflict (one net) but V1.b does: refuse the routing (another SEED) rather than draw it."""
+    vias = sorted((i, j) for r in routes.values() for (i, j) in r.vias)
+    close = [(a, b) for a in vias for b in vias if a < b and a[1] == b[1] and b[0] - a[0] < 2]
+    if close:
+        raise kit.KitError(f"{cell}: {part}: Via1 on neighbouring slots {close} (V1.b): try another SEED")
