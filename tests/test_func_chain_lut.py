@@ -2,7 +2,7 @@
 
 Each cell is run on its NETLIST entry: the hand CDL ('sch') until the cell has a signed-off layout;
 then 'pex' (the extraction, made first by conftest.extracted) and nothing else changes.
-ucf_cfgchain_8 is laid out (cells/ucf_cfgchain_8/layout.py); ucf_lut4_1 not yet.
+Both are laid out (cells/CELL/layout.py) and run on their extraction.
 """
 from conftest import extracted
 
@@ -10,7 +10,7 @@ from ucfg import sim
 from ucfg.char import bench as B
 from ucfg.char.spec import cond
 
-NETLIST = {"ucf_cfgchain_8": "pex", "ucf_lut4_1": "sch"}
+NETLIST = {"ucf_cfgchain_8": "pex", "ucf_lut4_1": "pex"}
 V = 1.2
 SLEW = 50e-12
 NS = 1e-9
