@@ -2,8 +2,8 @@
 
 PIN ports are the merged Metal1 polygons touched by each Metal1.text label, plus the Metal1,
 Metal2 and Metal3 of the same net reached through Via1 and Via2 (a unit-built cell joins its
-copies' pins on Metal3); every other metal shape (and all vias) goes to OBS so the router never
-lands on internal nets.
+copies' pins on Metal3) within PORT_WINDOW of a labelled polygon; every other metal shape (and
+all vias) goes to OBS so the router never lands on internal nets.
 """
 from __future__ import annotations
 
@@ -15,6 +15,11 @@ from . import kit, paths
 from .util import write_atomic
 
 USE = {"VDD": "POWER", "VSS": "GROUND"}
+# The pin net's own upper metal near its Metal1 is pin geometry: a Via1 on the pin and a Metal2
+# stub out of it (OpenROAD's pin access wants ~0.95 um of clear Metal2 from the via) may use it.
+# Farther away (a cell-long trunk or strap) it is an obstruction: as pin geometry every track
+# crossing of a long run is a candidate access point, and pin access on ucf_lut4_1 took 10 min.
+PORT_WINDOW = 1.0   # um around each labelled Metal1 polygon
 
 
 def _rects(region: db.Region, dbu: float) -> list[tuple[float, ...]]:
@@ -101,7 +106,10 @@ def macro(gds: Path, top: str, directions: dict[str, str]) -> str:
         port = m1.interacting(probe)
         if port.is_empty():
             raise kit.KitError(f"{top}: label {name} is not on Metal1")
-        port, port2, port3 = _connected(port, m1, m2, v1, m3, v2)
+        win = db.Region([q.bbox().enlarged(round(PORT_WINDOW / dbu)) for q in port.each()])
+        port, port2, port3 = (r & win for r in _connected(port, m1, m2, v1, m3, v2))
+        port = port + m1.interacting(probe)      # the labelled polygons stay whole
+        port.merge()
         pin_m1 += port
         pin_m2 += port2
         pin_m3 += port3

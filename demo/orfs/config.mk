@@ -29,7 +29,8 @@ export DONT_USE_CELLS += ucf_*
 # block's global densities (Activ >= 35 %, GatPoly >= 15 %, metals >= 35 %, TopMetal >= 25 %) are
 # taken over the whole die (demo/flow.py fill, drc).
 export CORE_UTILIZATION ?= 55
-export CORE_ASPECT_RATIO = 1
+# wide and low: one ucf_cfgchain_8 is 123.36 um long (a 1:1 core of this area is 64 um wide)
+export CORE_ASPECT_RATIO ?= 0.25
 export DEMO_CORE_MARGIN ?= 25
 export CORE_MARGIN = $(DEMO_CORE_MARGIN)
 export PDN_TCL = $(DEMO_SRC)/orfs/pdn.tcl

@@ -18,13 +18,9 @@ MACRO ucf_cfgff_1
         RECT 5.52 1.055 5.985 1.265 ;
         RECT 5.52 1.265 5.73 1.975 ;
         RECT 5.52 1.975 5.985 2.265 ;
-        RECT 6.795 1.975 7.005 2.015 ;
-        RECT 6.795 2.015 7.77 2.225 ;
-        RECT 6.795 2.225 7.005 2.265 ;
-        RECT 7.56 1.975 7.77 2.015 ;
-        RECT 7.56 2.225 7.77 2.265 ;
+        RECT 6.795 1.975 6.985 2.265 ;
       LAYER Metal2 ;
-        RECT 5.735 2 7.045 2.24 ;
+        RECT 5.735 2 6.985 2.24 ;
     END
   END CLK
   PIN D
@@ -168,10 +164,15 @@ MACRO ucf_cfgff_1
         RECT 6.795 0.545 7.515 0.55 ;
         RECT 6.795 1.495 7.26 1.785 ;
         RECT 6.795 2.935 7.005 2.95 ;
+        RECT 6.985 1.975 7.005 2.015 ;
+        RECT 6.985 2.015 7.77 2.225 ;
+        RECT 6.985 2.225 7.005 2.265 ;
         RECT 7.305 0.505 7.515 0.545 ;
         RECT 7.305 0.755 7.515 0.795 ;
         RECT 7.305 2.935 7.515 2.975 ;
         RECT 7.305 3.185 7.515 3.225 ;
+        RECT 7.56 1.975 7.77 2.015 ;
+        RECT 7.56 2.225 7.77 2.265 ;
         RECT 7.79 0.55 8.05 1.05 ;
         RECT 7.79 1.05 8.025 1.055 ;
         RECT 7.79 2.95 8.05 3.23 ;
@@ -253,6 +254,7 @@ MACRO ucf_cfgff_1
         RECT 6.755 1.04 7.045 1.28 ;
         RECT 6.78 0.77 7.02 1.04 ;
         RECT 6.78 1.28 7.02 1.52 ;
+        RECT 6.985 2 7.045 2.24 ;
         RECT 7.265 0.53 10.105 0.77 ;
         RECT 7.265 2 8.065 2.24 ;
         RECT 7.265 2.48 7.555 2.72 ;

@@ -33,13 +33,11 @@ MACRO ucf_lut4_1
         RECT 0.65 2.95 0.91 2.975 ;
         RECT 0.65 3.185 0.91 3.23 ;
         RECT 0.675 2.455 0.885 2.95 ;
-        RECT 1.67 0.55 1.93 0.83 ;
-        RECT 1.695 0.545 1.905 0.55 ;
-        RECT 1.695 0.83 1.905 2.265 ;
+        RECT 1.695 1.455 1.905 2.265 ;
       LAYER Metal2 ;
-        RECT 0.635 2.48 1.945 2.72 ;
-        RECT 1.655 2 1.945 2.24 ;
-        RECT 1.68 2.24 1.92 2.48 ;
+        RECT 0.635 2.48 1.91 2.72 ;
+        RECT 1.655 2 1.91 2.24 ;
+        RECT 1.68 2.24 1.91 2.48 ;
     END
   END C1
   PIN C10
@@ -89,17 +87,15 @@ MACRO ucf_lut4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 65.93 0.55 66.19 0.83 ;
-        RECT 65.955 0.545 66.165 0.55 ;
-        RECT 65.955 0.83 66.165 2.265 ;
+        RECT 65.955 1.455 66.165 2.265 ;
         RECT 66.95 2.95 67.21 2.975 ;
         RECT 66.95 2.975 67.44 3.185 ;
         RECT 66.95 3.185 67.21 3.23 ;
         RECT 66.975 2.455 67.185 2.95 ;
       LAYER Metal2 ;
-        RECT 65.915 2 66.205 2.24 ;
-        RECT 65.915 2.48 67.225 2.72 ;
-        RECT 65.94 2.24 66.18 2.48 ;
+        RECT 65.95 2 66.205 2.24 ;
+        RECT 65.95 2.24 66.18 2.48 ;
+        RECT 65.95 2.48 67.225 2.72 ;
     END
   END C13
   PIN C14
@@ -180,13 +176,11 @@ MACRO ucf_lut4_1
         RECT 13.4 2.95 13.66 2.975 ;
         RECT 13.4 3.185 13.66 3.23 ;
         RECT 13.425 2.455 13.635 2.95 ;
-        RECT 14.42 0.55 14.68 0.83 ;
-        RECT 14.445 0.545 14.655 0.55 ;
-        RECT 14.445 0.83 14.655 2.265 ;
+        RECT 14.445 1.455 14.655 2.265 ;
       LAYER Metal2 ;
-        RECT 13.385 2.48 14.695 2.72 ;
-        RECT 14.405 2 14.695 2.24 ;
-        RECT 14.43 2.24 14.67 2.48 ;
+        RECT 13.385 2.48 14.66 2.72 ;
+        RECT 14.405 2 14.66 2.24 ;
+        RECT 14.43 2.24 14.66 2.48 ;
     END
   END C5
   PIN C6
@@ -236,17 +230,15 @@ MACRO ucf_lut4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 53.18 0.55 53.44 0.83 ;
-        RECT 53.205 0.545 53.415 0.55 ;
-        RECT 53.205 0.83 53.415 2.265 ;
+        RECT 53.205 1.455 53.415 2.265 ;
         RECT 54.2 2.95 54.46 2.975 ;
         RECT 54.2 2.975 54.69 3.185 ;
         RECT 54.2 3.185 54.46 3.23 ;
         RECT 54.225 2.455 54.435 2.95 ;
       LAYER Metal2 ;
-        RECT 53.165 2 53.455 2.24 ;
-        RECT 53.165 2.48 54.475 2.72 ;
-        RECT 53.19 2.24 53.43 2.48 ;
+        RECT 53.2 2 53.455 2.24 ;
+        RECT 53.2 2.24 53.43 2.48 ;
+        RECT 53.2 2.48 54.475 2.72 ;
     END
   END C9
   PIN I0
@@ -254,44 +246,14 @@ MACRO ucf_lut4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.405 1.015 2.725 1.305 ;
-        RECT 3.425 1.015 3.745 1.305 ;
-        RECT 3.48 1.305 3.69 2.745 ;
-        RECT 6.485 1.015 6.805 1.055 ;
-        RECT 6.485 1.055 7.315 1.265 ;
-        RECT 6.485 1.265 6.805 1.305 ;
-        RECT 6.995 1.015 7.315 1.055 ;
-        RECT 6.995 1.265 7.315 1.305 ;
-        RECT 7.05 1.305 7.26 2.265 ;
-        RECT 15.155 1.015 15.475 1.305 ;
-        RECT 16.175 1.015 16.495 1.305 ;
-        RECT 16.23 1.305 16.44 2.745 ;
-        RECT 19.235 1.015 19.555 1.055 ;
-        RECT 19.235 1.055 20.065 1.265 ;
-        RECT 19.235 1.265 19.555 1.305 ;
-        RECT 19.745 1.015 20.065 1.055 ;
-        RECT 19.745 1.265 20.065 1.305 ;
-        RECT 19.8 1.305 20.01 2.265 ;
-        RECT 47.795 1.015 48.115 1.055 ;
-        RECT 47.795 1.055 48.625 1.265 ;
-        RECT 47.795 1.265 48.115 1.305 ;
-        RECT 47.85 1.305 48.06 2.265 ;
-        RECT 48.305 1.015 48.625 1.055 ;
-        RECT 48.305 1.265 48.625 1.305 ;
-        RECT 51.365 1.015 51.685 1.305 ;
-        RECT 51.42 1.305 51.63 2.745 ;
-        RECT 52.385 1.015 52.705 1.305 ;
         RECT 60.545 1.015 60.865 1.055 ;
         RECT 60.545 1.055 61.375 1.265 ;
         RECT 60.545 1.265 60.865 1.305 ;
         RECT 60.6 1.305 60.81 2.265 ;
         RECT 61.055 1.015 61.375 1.055 ;
         RECT 61.055 1.265 61.375 1.305 ;
-        RECT 64.115 1.015 64.435 1.305 ;
-        RECT 64.17 1.305 64.38 2.745 ;
-        RECT 65.135 1.015 65.455 1.305 ;
       LAYER Metal2 ;
-        RECT 2.42 1.04 65.44 1.28 ;
+        RECT 59.545 1.04 62.375 1.28 ;
     END
   END I0
   PIN I1
@@ -299,32 +261,12 @@ MACRO ucf_lut4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.505 1.495 7.825 1.785 ;
-        RECT 8.015 1.495 8.335 1.785 ;
-        RECT 10.565 1.495 10.885 1.535 ;
-        RECT 10.565 1.535 11.085 1.745 ;
-        RECT 10.565 1.745 10.885 1.785 ;
-        RECT 10.62 1.785 10.83 2.265 ;
-        RECT 20.255 1.495 20.575 1.785 ;
-        RECT 20.765 1.495 21.085 1.785 ;
-        RECT 23.315 1.495 23.635 1.535 ;
-        RECT 23.315 1.535 23.835 1.745 ;
-        RECT 23.315 1.745 23.635 1.785 ;
-        RECT 23.37 1.785 23.58 2.265 ;
-        RECT 44.025 1.535 44.545 1.745 ;
-        RECT 44.225 1.495 44.545 1.535 ;
-        RECT 44.225 1.745 44.545 1.785 ;
-        RECT 44.28 1.785 44.49 2.265 ;
-        RECT 46.775 1.495 47.095 1.785 ;
-        RECT 47.285 1.495 47.605 1.785 ;
         RECT 56.775 1.535 57.295 1.745 ;
         RECT 56.975 1.495 57.295 1.535 ;
         RECT 56.975 1.745 57.295 1.785 ;
         RECT 57.03 1.785 57.24 2.265 ;
-        RECT 59.525 1.495 59.845 1.785 ;
-        RECT 60.035 1.495 60.355 1.785 ;
       LAYER Metal2 ;
-        RECT 7.52 1.52 60.34 1.76 ;
+        RECT 55.775 1.52 58.295 1.76 ;
     END
   END I1
   PIN I2
@@ -427,14 +369,20 @@ MACRO ucf_lut4_1
         RECT 1.16 2.935 1.42 3.3 ;
         RECT 1.185 0.545 1.395 0.55 ;
         RECT 1.185 0.83 1.395 1.055 ;
+        RECT 1.67 0.55 1.93 0.83 ;
+        RECT 1.695 0.545 1.905 0.55 ;
+        RECT 1.695 0.83 1.905 1.455 ;
         RECT 2.205 1.535 2.67 1.785 ;
         RECT 2.205 1.785 2.415 3.225 ;
+        RECT 2.405 1.015 2.725 1.305 ;
         RECT 2.46 1.495 2.67 1.535 ;
         RECT 2.97 0.545 3.435 0.55 ;
         RECT 2.97 0.55 3.46 0.83 ;
         RECT 2.97 0.83 3.18 2.95 ;
         RECT 2.97 2.95 3.46 3.185 ;
         RECT 3.2 3.185 3.46 3.23 ;
+        RECT 3.425 1.015 3.745 1.305 ;
+        RECT 3.48 1.305 3.69 2.745 ;
         RECT 3.99 1.015 4.2 2.015 ;
         RECT 3.99 2.015 4.965 2.225 ;
         RECT 4.245 2.935 4.455 2.975 ;
@@ -454,18 +402,25 @@ MACRO ucf_lut4_1
         RECT 6.26 0.55 7.26 0.755 ;
         RECT 6.26 0.755 6.52 0.83 ;
         RECT 6.285 0.545 7.26 0.55 ;
+        RECT 6.485 1.015 6.805 1.055 ;
+        RECT 6.485 1.055 7.315 1.265 ;
+        RECT 6.485 1.265 6.805 1.305 ;
         RECT 6.795 2.455 7.005 2.495 ;
         RECT 6.795 2.495 7.515 2.705 ;
         RECT 6.795 2.705 7.005 2.745 ;
         RECT 6.795 2.935 7.005 2.975 ;
         RECT 6.795 2.975 7.515 3.185 ;
         RECT 6.795 3.185 7.005 3.225 ;
+        RECT 6.995 1.015 7.315 1.055 ;
+        RECT 6.995 1.265 7.315 1.305 ;
         RECT 7.05 0.505 7.26 0.545 ;
         RECT 7.05 0.755 7.26 0.795 ;
+        RECT 7.05 1.305 7.26 2.265 ;
         RECT 7.305 2.455 7.515 2.495 ;
         RECT 7.305 2.705 7.515 2.745 ;
         RECT 7.305 2.935 7.515 2.975 ;
         RECT 7.305 3.185 7.515 3.225 ;
+        RECT 7.505 1.495 7.825 1.785 ;
         RECT 7.79 0.55 8.05 0.83 ;
         RECT 7.79 2.95 8.05 3.23 ;
         RECT 7.815 0.545 8.025 0.55 ;
@@ -474,6 +429,7 @@ MACRO ucf_lut4_1
         RECT 7.815 1.975 8.28 2.265 ;
         RECT 7.815 2.495 8.79 2.705 ;
         RECT 7.815 2.705 8.025 2.95 ;
+        RECT 8.015 1.495 8.335 1.785 ;
         RECT 8.58 1.015 8.79 1.055 ;
         RECT 8.58 1.265 8.79 2.495 ;
         RECT 9.09 2.935 9.3 2.975 ;
@@ -493,6 +449,10 @@ MACRO ucf_lut4_1
         RECT 10.365 0.545 10.575 0.55 ;
         RECT 10.365 0.83 10.575 1.055 ;
         RECT 10.365 2.705 10.575 2.95 ;
+        RECT 10.565 1.495 10.885 1.535 ;
+        RECT 10.565 1.535 11.085 1.745 ;
+        RECT 10.565 1.745 10.885 1.785 ;
+        RECT 10.62 1.785 10.83 2.265 ;
         RECT 10.85 0.55 11.11 0.83 ;
         RECT 10.85 2.935 11.11 3.3 ;
         RECT 10.875 0.545 11.085 0.55 ;
@@ -511,14 +471,20 @@ MACRO ucf_lut4_1
         RECT 13.91 2.935 14.17 3.3 ;
         RECT 13.935 0.545 14.145 0.55 ;
         RECT 13.935 0.83 14.145 1.055 ;
+        RECT 14.42 0.55 14.68 0.83 ;
+        RECT 14.445 0.545 14.655 0.55 ;
+        RECT 14.445 0.83 14.655 1.455 ;
         RECT 14.955 1.535 15.42 1.785 ;
         RECT 14.955 1.785 15.165 3.225 ;
+        RECT 15.155 1.015 15.475 1.305 ;
         RECT 15.21 1.495 15.42 1.535 ;
         RECT 15.72 0.545 16.185 0.55 ;
         RECT 15.72 0.55 16.21 0.83 ;
         RECT 15.72 0.83 15.93 2.95 ;
         RECT 15.72 2.95 16.21 3.185 ;
         RECT 15.95 3.185 16.21 3.23 ;
+        RECT 16.175 1.015 16.495 1.305 ;
+        RECT 16.23 1.305 16.44 2.745 ;
         RECT 16.74 1.015 16.95 2.015 ;
         RECT 16.74 2.015 17.715 2.225 ;
         RECT 16.995 2.935 17.205 2.975 ;
@@ -538,18 +504,25 @@ MACRO ucf_lut4_1
         RECT 19.01 0.55 20.01 0.755 ;
         RECT 19.01 0.755 19.27 0.83 ;
         RECT 19.035 0.545 20.01 0.55 ;
+        RECT 19.235 1.015 19.555 1.055 ;
+        RECT 19.235 1.055 20.065 1.265 ;
+        RECT 19.235 1.265 19.555 1.305 ;
         RECT 19.545 2.455 19.755 2.495 ;
         RECT 19.545 2.495 20.265 2.705 ;
         RECT 19.545 2.705 19.755 2.745 ;
         RECT 19.545 2.935 19.755 2.975 ;
         RECT 19.545 2.975 20.265 3.185 ;
         RECT 19.545 3.185 19.755 3.225 ;
+        RECT 19.745 1.015 20.065 1.055 ;
+        RECT 19.745 1.265 20.065 1.305 ;
         RECT 19.8 0.505 20.01 0.545 ;
         RECT 19.8 0.755 20.01 0.795 ;
+        RECT 19.8 1.305 20.01 2.265 ;
         RECT 20.055 2.455 20.265 2.495 ;
         RECT 20.055 2.705 20.265 2.745 ;
         RECT 20.055 2.935 20.265 2.975 ;
         RECT 20.055 3.185 20.265 3.225 ;
+        RECT 20.255 1.495 20.575 1.785 ;
         RECT 20.54 0.55 20.8 0.83 ;
         RECT 20.54 2.95 20.8 3.23 ;
         RECT 20.565 0.545 20.775 0.55 ;
@@ -558,6 +531,7 @@ MACRO ucf_lut4_1
         RECT 20.565 1.975 21.03 2.265 ;
         RECT 20.565 2.495 21.54 2.705 ;
         RECT 20.565 2.705 20.775 2.95 ;
+        RECT 20.765 1.495 21.085 1.785 ;
         RECT 21.33 1.015 21.54 1.055 ;
         RECT 21.33 1.265 21.54 2.495 ;
         RECT 21.84 2.935 22.05 2.975 ;
@@ -577,6 +551,10 @@ MACRO ucf_lut4_1
         RECT 23.115 0.545 23.325 0.55 ;
         RECT 23.115 0.83 23.325 1.055 ;
         RECT 23.115 2.705 23.325 2.95 ;
+        RECT 23.315 1.495 23.635 1.535 ;
+        RECT 23.315 1.535 23.835 1.745 ;
+        RECT 23.315 1.745 23.635 1.785 ;
+        RECT 23.37 1.785 23.58 2.265 ;
         RECT 23.6 0.55 23.86 0.83 ;
         RECT 23.6 2.935 23.86 3.3 ;
         RECT 23.625 0.545 23.835 0.55 ;
@@ -751,6 +729,10 @@ MACRO ucf_lut4_1
         RECT 44 2.935 44.26 3.3 ;
         RECT 44.025 0.545 44.235 0.55 ;
         RECT 44.025 0.83 44.235 1.055 ;
+        RECT 44.025 1.535 44.545 1.745 ;
+        RECT 44.225 1.495 44.545 1.535 ;
+        RECT 44.225 1.745 44.545 1.785 ;
+        RECT 44.28 1.785 44.49 2.265 ;
         RECT 44.51 0.55 44.77 0.83 ;
         RECT 44.51 2.95 44.77 3.23 ;
         RECT 44.535 0.545 44.745 0.55 ;
@@ -771,26 +753,34 @@ MACRO ucf_lut4_1
         RECT 46.32 1.055 47.295 1.265 ;
         RECT 46.32 1.265 46.53 2.495 ;
         RECT 46.32 2.495 47.295 2.705 ;
+        RECT 46.775 1.495 47.095 1.785 ;
         RECT 46.83 1.975 47.295 2.265 ;
         RECT 47.06 0.55 47.32 0.83 ;
         RECT 47.06 2.95 47.32 3.23 ;
         RECT 47.085 0.545 47.295 0.55 ;
         RECT 47.085 0.83 47.295 1.055 ;
         RECT 47.085 2.705 47.295 2.95 ;
+        RECT 47.285 1.495 47.605 1.785 ;
         RECT 47.595 2.455 47.805 2.495 ;
         RECT 47.595 2.495 48.315 2.705 ;
         RECT 47.595 2.705 47.805 2.745 ;
         RECT 47.595 2.935 47.805 2.975 ;
         RECT 47.595 2.975 48.315 3.185 ;
         RECT 47.595 3.185 47.805 3.225 ;
+        RECT 47.795 1.015 48.115 1.055 ;
+        RECT 47.795 1.055 48.625 1.265 ;
+        RECT 47.795 1.265 48.115 1.305 ;
         RECT 47.85 0.505 48.06 0.545 ;
         RECT 47.85 0.545 48.825 0.55 ;
         RECT 47.85 0.55 48.85 0.755 ;
         RECT 47.85 0.755 48.06 0.795 ;
+        RECT 47.85 1.305 48.06 2.265 ;
         RECT 48.105 2.455 48.315 2.495 ;
         RECT 48.105 2.705 48.315 2.745 ;
         RECT 48.105 2.935 48.315 2.975 ;
         RECT 48.105 3.185 48.315 3.225 ;
+        RECT 48.305 1.015 48.625 1.055 ;
+        RECT 48.305 1.265 48.625 1.305 ;
         RECT 48.59 0.755 48.85 0.83 ;
         RECT 49.1 0.55 49.36 0.83 ;
         RECT 49.1 2.95 49.36 3.23 ;
@@ -808,14 +798,20 @@ MACRO ucf_lut4_1
         RECT 50.655 2.935 50.865 2.975 ;
         RECT 50.655 3.185 50.865 3.225 ;
         RECT 50.91 1.015 51.12 2.015 ;
+        RECT 51.365 1.015 51.685 1.305 ;
+        RECT 51.42 1.305 51.63 2.745 ;
         RECT 51.65 0.55 52.14 0.83 ;
         RECT 51.65 2.95 52.14 3.185 ;
         RECT 51.65 3.185 51.91 3.23 ;
         RECT 51.675 0.545 52.14 0.55 ;
         RECT 51.93 0.83 52.14 2.95 ;
+        RECT 52.385 1.015 52.705 1.305 ;
         RECT 52.44 1.495 52.65 1.535 ;
         RECT 52.44 1.535 52.905 1.785 ;
         RECT 52.695 1.785 52.905 3.225 ;
+        RECT 53.18 0.55 53.44 0.83 ;
+        RECT 53.205 0.545 53.415 0.55 ;
+        RECT 53.205 0.83 53.415 1.455 ;
         RECT 53.69 0.55 53.95 0.83 ;
         RECT 53.69 2.935 53.95 3.3 ;
         RECT 53.715 0.545 53.925 0.55 ;
@@ -855,12 +851,14 @@ MACRO ucf_lut4_1
         RECT 59.07 1.055 60.045 1.265 ;
         RECT 59.07 1.265 59.28 2.495 ;
         RECT 59.07 2.495 60.045 2.705 ;
+        RECT 59.525 1.495 59.845 1.785 ;
         RECT 59.58 1.975 60.045 2.265 ;
         RECT 59.81 0.55 60.07 0.83 ;
         RECT 59.81 2.95 60.07 3.23 ;
         RECT 59.835 0.545 60.045 0.55 ;
         RECT 59.835 0.83 60.045 1.055 ;
         RECT 59.835 2.705 60.045 2.95 ;
+        RECT 60.035 1.495 60.355 1.785 ;
         RECT 60.345 2.455 60.555 2.495 ;
         RECT 60.345 2.495 61.065 2.705 ;
         RECT 60.345 2.705 60.555 2.745 ;
@@ -892,14 +890,20 @@ MACRO ucf_lut4_1
         RECT 63.405 2.935 63.615 2.975 ;
         RECT 63.405 3.185 63.615 3.225 ;
         RECT 63.66 1.015 63.87 2.015 ;
+        RECT 64.115 1.015 64.435 1.305 ;
+        RECT 64.17 1.305 64.38 2.745 ;
         RECT 64.4 0.55 64.89 0.83 ;
         RECT 64.4 2.95 64.89 3.185 ;
         RECT 64.4 3.185 64.66 3.23 ;
         RECT 64.425 0.545 64.89 0.55 ;
         RECT 64.68 0.83 64.89 2.95 ;
+        RECT 65.135 1.015 65.455 1.305 ;
         RECT 65.19 1.495 65.4 1.535 ;
         RECT 65.19 1.535 65.655 1.785 ;
         RECT 65.445 1.785 65.655 3.225 ;
+        RECT 65.93 0.55 66.19 0.83 ;
+        RECT 65.955 0.545 66.165 0.55 ;
+        RECT 65.955 0.83 66.165 1.455 ;
         RECT 66.44 0.55 66.7 0.83 ;
         RECT 66.44 2.935 66.7 3.3 ;
         RECT 66.465 0.545 66.675 0.55 ;
@@ -908,18 +912,26 @@ MACRO ucf_lut4_1
         RECT 66.72 1.265 66.93 1.785 ;
     LAYER Metal2 ;
         RECT 1.145 2.96 4.495 3.2 ;
+        RECT 1.91 2 1.945 2.24 ;
+        RECT 1.91 2.24 1.92 2.48 ;
+        RECT 1.91 2.48 1.945 2.72 ;
+        RECT 2.42 1.04 59.545 1.28 ;
         RECT 4.715 2.48 7.045 2.72 ;
         RECT 4.715 2.96 7.045 3.2 ;
         RECT 7.265 2 11.635 2.24 ;
         RECT 7.265 2.48 7.555 2.72 ;
         RECT 7.265 2.96 8.065 3.2 ;
         RECT 7.29 2.24 7.53 2.48 ;
+        RECT 7.52 1.52 55.775 1.76 ;
         RECT 7.775 2.48 9.595 2.72 ;
         RECT 7.8 2.72 8.04 2.96 ;
         RECT 9.305 2.96 11.125 3.2 ;
         RECT 9.33 2.72 9.57 2.96 ;
         RECT 11.855 0.53 27.955 0.77 ;
         RECT 13.895 2.96 17.245 3.2 ;
+        RECT 14.66 2 14.695 2.24 ;
+        RECT 14.66 2.24 14.67 2.48 ;
+        RECT 14.66 2.48 14.695 2.72 ;
         RECT 17.465 2.48 19.795 2.72 ;
         RECT 17.465 2.96 19.795 3.2 ;
         RECT 20.015 2 24.385 2.24 ;
@@ -969,17 +981,25 @@ MACRO ucf_lut4_1
         RECT 48.065 2.48 50.395 2.72 ;
         RECT 48.065 2.96 50.395 3.2 ;
         RECT 50.615 2.96 53.965 3.2 ;
+        RECT 53.165 2 53.2 2.24 ;
+        RECT 53.165 2.48 53.2 2.72 ;
+        RECT 53.19 2.24 53.2 2.48 ;
         RECT 56.225 2 60.595 2.24 ;
         RECT 56.735 2.96 58.555 3.2 ;
         RECT 58.265 2.48 60.085 2.72 ;
         RECT 58.29 2.72 58.53 2.96 ;
+        RECT 58.295 1.52 60.34 1.76 ;
         RECT 59.795 2.96 60.595 3.2 ;
         RECT 59.82 2.72 60.06 2.96 ;
         RECT 60.305 2.48 60.595 2.72 ;
         RECT 60.33 2.24 60.57 2.48 ;
         RECT 60.815 2.48 63.145 2.72 ;
         RECT 60.815 2.96 63.145 3.2 ;
+        RECT 62.375 1.04 65.44 1.28 ;
         RECT 63.365 2.96 66.715 3.2 ;
+        RECT 65.915 2 65.95 2.24 ;
+        RECT 65.915 2.48 65.95 2.72 ;
+        RECT 65.94 2.24 65.95 2.48 ;
     LAYER Via1 ;
         RECT 0.685 2.505 0.875 2.695 ;
         RECT 1.195 2.985 1.385 3.175 ;

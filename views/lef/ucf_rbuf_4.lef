@@ -51,22 +51,17 @@ MACRO ucf_rbuf_4
         RECT 1.44 0.545 1.905 0.55 ;
         RECT 1.44 0.55 1.93 0.755 ;
         RECT 1.67 0.755 1.93 1.15 ;
-        RECT 1.67 2.25 1.93 3.23 ;
+        RECT 1.67 2.25 1.93 2.305 ;
         RECT 1.695 1.15 1.905 1.305 ;
         RECT 1.695 1.975 1.905 2.25 ;
-        RECT 2.69 0.55 2.95 1.15 ;
-        RECT 2.69 2.25 2.95 3.23 ;
+        RECT 2.69 0.55 2.93 1.15 ;
+        RECT 2.69 2.25 2.93 2.305 ;
         RECT 2.715 0.545 2.925 0.55 ;
         RECT 2.715 1.15 2.925 1.535 ;
-        RECT 2.715 1.535 3.945 1.745 ;
+        RECT 2.715 1.535 2.93 1.745 ;
         RECT 2.715 1.745 2.925 2.25 ;
-        RECT 3.71 0.55 3.97 1.15 ;
-        RECT 3.71 2.25 3.97 3.23 ;
-        RECT 3.735 0.545 3.945 0.55 ;
-        RECT 3.735 1.15 3.945 1.535 ;
-        RECT 3.735 1.745 3.945 2.25 ;
       LAYER Metal2 ;
-        RECT 1.655 1.04 2.965 1.28 ;
+        RECT 1.655 1.04 2.93 1.28 ;
         RECT 1.655 1.52 1.945 1.76 ;
         RECT 1.655 2 1.945 2.24 ;
         RECT 1.68 1.28 1.92 1.52 ;
@@ -85,8 +80,20 @@ MACRO ucf_rbuf_4
         RECT 0.93 1.265 1.14 1.535 ;
         RECT 0.93 1.535 2.16 1.745 ;
         RECT 0.93 1.745 1.14 2.015 ;
+        RECT 1.67 2.305 1.93 3.23 ;
         RECT 1.95 1.495 2.16 1.535 ;
         RECT 1.95 1.745 2.16 1.785 ;
+        RECT 2.69 2.305 2.95 3.23 ;
+        RECT 2.93 0.55 2.95 1.15 ;
+        RECT 2.93 1.535 3.945 1.745 ;
+        RECT 2.93 2.25 2.95 2.305 ;
+        RECT 3.71 0.55 3.97 1.15 ;
+        RECT 3.71 2.25 3.97 3.23 ;
+        RECT 3.735 0.545 3.945 0.55 ;
+        RECT 3.735 1.15 3.945 1.535 ;
+        RECT 3.735 1.745 3.945 2.25 ;
+    LAYER Metal2 ;
+        RECT 2.93 1.04 2.965 1.28 ;
     LAYER Via1 ;
         RECT 1.705 1.065 1.895 1.255 ;
         RECT 1.705 2.025 1.895 2.215 ;

@@ -14,19 +14,17 @@ MACRO ucf_rmux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.67 0.465 1.93 0.83 ;
         RECT 2.69 2.95 2.95 3.23 ;
         RECT 2.715 1.975 2.925 2.495 ;
         RECT 2.715 2.495 3.18 2.705 ;
         RECT 2.715 2.705 2.925 2.95 ;
       LAYER Metal2 ;
-        RECT 1.655 0.53 1.945 0.77 ;
-        RECT 1.655 1.04 1.945 1.28 ;
-        RECT 1.655 1.52 1.945 1.76 ;
-        RECT 1.655 2 2.965 2.24 ;
-        RECT 1.68 0.77 1.92 1.04 ;
-        RECT 1.68 1.28 1.92 1.52 ;
-        RECT 1.68 1.76 1.92 2 ;
+        RECT 1.69 0.975 1.92 1.04 ;
+        RECT 1.69 1.04 1.945 1.28 ;
+        RECT 1.69 1.28 1.92 1.52 ;
+        RECT 1.69 1.52 1.945 1.76 ;
+        RECT 1.69 1.76 1.92 2 ;
+        RECT 1.69 2 2.965 2.24 ;
     END
   END A0
   PIN A1
@@ -86,7 +84,7 @@ MACRO ucf_rmux2_1
         RECT 4.5 1.055 4.99 1.15 ;
         RECT 4.5 1.15 4.965 1.265 ;
         RECT 4.73 0.55 4.99 1.055 ;
-        RECT 4.73 2.25 4.99 3.23 ;
+        RECT 4.73 2.25 4.99 2.305 ;
         RECT 4.755 0.545 4.965 0.55 ;
         RECT 4.755 1.265 4.965 1.305 ;
         RECT 4.755 1.975 4.965 2.25 ;
@@ -108,6 +106,7 @@ MACRO ucf_rmux2_1
         RECT 0.165 1.745 0.375 2.95 ;
         RECT 1.44 1.495 1.65 1.535 ;
         RECT 1.44 1.745 1.65 2.745 ;
+        RECT 1.67 0.465 1.93 0.83 ;
         RECT 1.67 2.935 1.93 3.3 ;
         RECT 2.18 0.465 2.44 0.83 ;
         RECT 2.18 2.95 2.44 3.23 ;
@@ -120,9 +119,18 @@ MACRO ucf_rmux2_1
         RECT 4.22 0.465 4.48 0.83 ;
         RECT 4.22 2.73 4.48 3.23 ;
         RECT 4.245 1.975 4.455 2.73 ;
+        RECT 4.73 2.305 4.99 3.23 ;
         RECT 5.01 1.495 5.475 1.785 ;
     LAYER Metal2 ;
+        RECT 1.655 0.53 1.945 0.77 ;
+        RECT 1.655 1.04 1.69 1.28 ;
+        RECT 1.655 1.52 1.69 1.76 ;
+        RECT 1.655 2 1.69 2.24 ;
         RECT 1.655 2.96 3.985 3.2 ;
+        RECT 1.68 0.77 1.92 0.975 ;
+        RECT 1.68 0.975 1.69 1.04 ;
+        RECT 1.68 1.28 1.69 1.52 ;
+        RECT 1.68 1.76 1.69 2 ;
         RECT 2.165 0.53 2.455 0.77 ;
         RECT 2.165 1.04 2.455 1.28 ;
         RECT 2.165 1.52 2.455 1.76 ;

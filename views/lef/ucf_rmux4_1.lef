@@ -14,22 +14,16 @@ MACRO ucf_rmux4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.14 0.55 0.4 0.83 ;
-        RECT 0.165 0.545 0.375 0.55 ;
-        RECT 0.165 0.83 0.375 1.305 ;
         RECT 1.16 2.95 1.42 2.975 ;
         RECT 1.16 2.975 2.415 3.185 ;
         RECT 1.16 3.185 1.42 3.23 ;
         RECT 2.205 2.935 2.415 2.975 ;
         RECT 2.205 3.185 2.415 3.225 ;
       LAYER Metal2 ;
-        RECT 0.125 1.04 2.965 1.28 ;
         RECT 2.165 2.96 2.965 3.2 ;
-        RECT 2.675 1.52 2.965 1.76 ;
         RECT 2.675 2 2.965 2.24 ;
         RECT 2.675 2.48 2.965 2.72 ;
-        RECT 2.7 1.28 2.94 1.52 ;
-        RECT 2.7 1.76 2.94 2 ;
+        RECT 2.7 1.935 2.94 2 ;
         RECT 2.7 2.24 2.94 2.48 ;
         RECT 2.7 2.72 2.94 2.96 ;
     END
@@ -39,18 +33,17 @@ MACRO ucf_rmux4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.14 2.95 0.4 3.23 ;
-        RECT 0.165 2.455 0.375 2.95 ;
+        RECT 0.165 2.455 0.375 2.785 ;
         RECT 1.16 0.55 1.905 0.755 ;
         RECT 1.16 0.755 1.42 0.83 ;
         RECT 1.185 0.545 1.905 0.55 ;
         RECT 1.695 0.755 1.905 1.785 ;
       LAYER Metal2 ;
-        RECT 0.125 1.52 1.945 1.76 ;
-        RECT 0.125 2 0.415 2.24 ;
-        RECT 0.125 2.48 0.415 2.72 ;
-        RECT 0.15 1.76 0.39 2 ;
-        RECT 0.15 2.24 0.39 2.48 ;
+        RECT 0.16 1.52 1.945 1.76 ;
+        RECT 0.16 1.76 0.39 2 ;
+        RECT 0.16 2 0.415 2.24 ;
+        RECT 0.16 2.24 0.39 2.48 ;
+        RECT 0.16 2.48 0.415 2.72 ;
     END
   END A1
   PIN A2
@@ -75,19 +68,13 @@ MACRO ucf_rmux4_1
         RECT 4.245 3.185 4.455 3.225 ;
         RECT 4.73 2.95 4.99 2.975 ;
         RECT 4.73 3.185 4.99 3.23 ;
-        RECT 5.75 0.465 6.01 0.83 ;
       LAYER Metal2 ;
-        RECT 4.205 2 6.025 2.24 ;
+        RECT 4.205 2 5.99 2.24 ;
         RECT 4.205 2.48 4.495 2.72 ;
         RECT 4.205 2.96 4.495 3.2 ;
         RECT 4.23 2.24 4.47 2.48 ;
         RECT 4.23 2.72 4.47 2.96 ;
-        RECT 5.735 0.53 6.025 0.77 ;
-        RECT 5.735 1.04 6.025 1.28 ;
-        RECT 5.735 1.52 6.025 1.76 ;
-        RECT 5.76 0.77 6 1.04 ;
-        RECT 5.76 1.28 6 1.52 ;
-        RECT 5.76 1.76 6 2 ;
+        RECT 5.76 1.935 5.99 2 ;
     END
   END A3
   PIN S0
@@ -146,7 +133,7 @@ MACRO ucf_rmux4_1
         RECT 12.66 1.055 13.15 1.15 ;
         RECT 12.66 1.15 13.125 1.265 ;
         RECT 12.89 0.55 13.15 1.055 ;
-        RECT 12.89 2.25 13.15 3.23 ;
+        RECT 12.89 2.25 13.15 2.305 ;
         RECT 12.915 0.545 13.125 0.55 ;
         RECT 12.915 1.265 13.125 1.305 ;
         RECT 12.915 1.975 13.125 2.25 ;
@@ -160,6 +147,11 @@ MACRO ucf_rmux4_1
   END X
   OBS
     LAYER Metal1 ;
+        RECT 0.14 0.55 0.4 0.83 ;
+        RECT 0.14 2.95 0.4 3.23 ;
+        RECT 0.165 0.545 0.375 0.55 ;
+        RECT 0.165 0.83 0.375 1.305 ;
+        RECT 0.165 2.785 0.375 2.95 ;
         RECT 0.42 1.495 0.63 1.975 ;
         RECT 0.42 1.975 0.885 2.265 ;
         RECT 0.65 0.55 0.91 0.83 ;
@@ -198,6 +190,7 @@ MACRO ucf_rmux4_1
         RECT 5.265 1.055 6.24 1.265 ;
         RECT 5.265 2.495 8.535 2.705 ;
         RECT 5.265 2.705 5.475 2.95 ;
+        RECT 5.75 0.465 6.01 0.83 ;
         RECT 5.75 2.935 6.01 3.3 ;
         RECT 6.03 1.265 6.24 1.785 ;
         RECT 6.03 2.455 6.24 2.495 ;
@@ -252,17 +245,35 @@ MACRO ucf_rmux4_1
         RECT 12.405 1.535 13.38 1.745 ;
         RECT 12.405 1.745 12.615 1.785 ;
         RECT 12.405 2.455 12.615 2.73 ;
+        RECT 12.89 2.305 13.15 3.23 ;
         RECT 13.17 1.495 13.38 1.535 ;
         RECT 13.17 1.745 13.38 1.785 ;
     LAYER Metal2 ;
+        RECT 0.125 1.04 2.965 1.28 ;
+        RECT 0.125 1.52 0.16 1.76 ;
+        RECT 0.125 2 0.16 2.24 ;
+        RECT 0.125 2.48 0.16 2.72 ;
+        RECT 0.15 1.76 0.16 2 ;
+        RECT 0.15 2.24 0.16 2.48 ;
         RECT 0.635 2 2.455 2.24 ;
         RECT 2.165 1.52 2.455 1.76 ;
         RECT 2.165 2.48 2.455 2.72 ;
         RECT 2.19 1.76 2.43 2 ;
         RECT 2.19 2.24 2.43 2.48 ;
+        RECT 2.675 1.52 2.965 1.76 ;
+        RECT 2.7 1.28 2.94 1.52 ;
+        RECT 2.7 1.76 2.94 1.935 ;
         RECT 4.715 2.48 5.515 2.72 ;
         RECT 5.225 2.96 6.025 3.2 ;
         RECT 5.25 2.72 5.49 2.96 ;
+        RECT 5.735 0.53 6.025 0.77 ;
+        RECT 5.735 1.04 6.025 1.28 ;
+        RECT 5.735 1.52 6.025 1.76 ;
+        RECT 5.76 0.77 6 1.04 ;
+        RECT 5.76 1.28 6 1.52 ;
+        RECT 5.76 1.76 6 1.935 ;
+        RECT 5.99 1.935 6 2 ;
+        RECT 5.99 2 6.025 2.24 ;
         RECT 7.265 0.53 8.575 0.77 ;
         RECT 8.285 1.04 9.085 1.28 ;
         RECT 8.285 1.52 8.575 1.76 ;

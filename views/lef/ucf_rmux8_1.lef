@@ -180,7 +180,7 @@ MACRO ucf_rmux8_1
         RECT 36.12 0.545 36.585 0.55 ;
         RECT 36.12 0.55 36.61 0.755 ;
         RECT 36.35 0.755 36.61 1.15 ;
-        RECT 36.35 2.25 36.61 3.23 ;
+        RECT 36.35 2.25 36.61 2.305 ;
         RECT 36.375 1.15 36.585 1.305 ;
         RECT 36.375 1.975 36.585 2.25 ;
       LAYER Metal2 ;
@@ -448,6 +448,7 @@ MACRO ucf_rmux8_1
         RECT 34.08 1.495 34.29 2.265 ;
         RECT 35.865 1.535 36.84 1.745 ;
         RECT 35.865 1.745 36.075 2.495 ;
+        RECT 36.35 2.305 36.61 3.23 ;
         RECT 36.63 1.495 36.84 1.535 ;
         RECT 36.63 1.745 36.84 1.785 ;
     LAYER Metal2 ;

@@ -14,14 +14,9 @@ MACRO ucf_s2cff_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.46 1.975 2.925 2.265 ;
         RECT 6.285 1.015 6.75 1.305 ;
       LAYER Metal2 ;
-        RECT 2.675 1.04 6.535 1.28 ;
-        RECT 2.675 1.52 2.965 1.76 ;
-        RECT 2.675 2 2.965 2.24 ;
-        RECT 2.7 1.28 2.94 1.52 ;
-        RECT 2.7 1.76 2.94 2 ;
+        RECT 5.285 1.04 6.535 1.28 ;
     END
   END CLK
   PIN D
@@ -40,10 +35,9 @@ MACRO ucf_s2cff_1
     PORT
       LAYER Metal1 ;
         RECT 10.11 2.495 10.6 2.705 ;
-        RECT 10.34 0.55 10.6 1.15 ;
+        RECT 10.34 0.975 10.6 1.15 ;
         RECT 10.34 2.25 10.6 2.495 ;
         RECT 10.34 2.705 10.6 3.23 ;
-        RECT 10.365 0.545 10.575 0.55 ;
         RECT 10.365 1.15 10.575 1.305 ;
         RECT 10.365 1.975 10.575 2.25 ;
       LAYER Metal2 ;
@@ -117,6 +111,7 @@ MACRO ucf_s2cff_1
         RECT 2.205 0.83 2.415 1.305 ;
         RECT 2.205 2.455 2.67 2.745 ;
         RECT 2.205 2.935 2.415 2.95 ;
+        RECT 2.46 1.975 2.925 2.265 ;
         RECT 2.715 0.505 2.925 0.545 ;
         RECT 2.715 0.755 2.925 0.795 ;
         RECT 2.715 2.935 2.925 2.975 ;
@@ -176,6 +171,8 @@ MACRO ucf_s2cff_1
         RECT 9.6 1.015 9.81 1.535 ;
         RECT 9.6 1.535 10.83 1.745 ;
         RECT 9.6 1.745 9.81 2.745 ;
+        RECT 10.34 0.55 10.6 0.975 ;
+        RECT 10.365 0.545 10.575 0.55 ;
         RECT 10.62 1.495 10.83 1.535 ;
         RECT 10.62 1.745 10.83 1.785 ;
     LAYER Metal2 ;
@@ -197,8 +194,13 @@ MACRO ucf_s2cff_1
         RECT 2.19 1.76 2.43 2 ;
         RECT 2.19 2.24 2.43 2.48 ;
         RECT 2.675 0.53 3.985 0.77 ;
+        RECT 2.675 1.04 5.285 1.28 ;
+        RECT 2.675 1.52 2.965 1.76 ;
+        RECT 2.675 2 2.965 2.24 ;
         RECT 2.675 2.48 3.475 2.72 ;
         RECT 2.675 2.96 2.965 3.2 ;
+        RECT 2.7 1.28 2.94 1.52 ;
+        RECT 2.7 1.76 2.94 2 ;
         RECT 2.7 2.72 2.94 2.96 ;
         RECT 3.185 1.52 5.005 1.76 ;
         RECT 3.185 2 3.475 2.24 ;

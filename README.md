@@ -97,6 +97,10 @@ checks (`tests/test_demo_fill.py`). Single steps: `.venv/bin/python demo/flow.py
    layout.py, `ucfg/layout/unit.py`: ucf_cfgchain_8) routes one bit this way, with its shared nets'
    pins on fixed rows, copies it flat and joins those pins on Metal3 (one straight run per shared
    net, Via1/Metal2/Via2 on each pin), so the bits' own routing never meets the cell-wide wires.
+   A mux tree (`TREE`, `ucfg/layout/tree.py`: ucf_lut4_1) routes one first-stage block, copies it
+   (mirrored on the right), routes the centre stage against them and draws the shared selects as
+   Metal2 lines. `PIN_ESCAPE = True` (ucf_rmux8_1) also keeps a Metal2 way out of each pin's
+   access via free, which OpenROAD's pin access needs (`tests/test_pin_access.py`).
 5. The kit's KLayout DRC (`--no_density`) and LVS (deep) sign the result off; a failure is fixed
    in the generator or the placement, never waived.
 
@@ -105,6 +109,8 @@ checks (`tests/test_demo_fill.py`). Single steps: `.venv/bin/python demo/flow.py
 * `cells/CELL/` — the hand CDL and the cell's placement data
 * `ucfg/` — kit facts (`kit.py`), paths, layout generator, flow steps (`drc.py`, `lvs.py`,
   `pex.py`, `lef.py`, `report.py`, `flow.py`), CLI (`cli.py`; one module per subcommand)
+* LEF (`ucfg/lef.py`): a pin is its labelled Metal1 and its net's metal within 1 um of it; the
+  net's longer runs and every other shape are OBS.
 * `tests/` — pytest: kit DRC/LVS sign-off, transistor counts, abutment with kit cells, CLI errors
 
 Working rules (DRC/LVS never waived, package registries only for what the project imports, ...):
