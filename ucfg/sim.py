@@ -268,11 +268,15 @@ def close_sessions(corner: str | None = None):
 atexit.register(close_sessions)
 
 
+# A hang guard, not a budget: one deck of a big cell (ucf_cfgchain_8's energy: 12 chains over 23
+# cycles) can legitimately need more on a loaded machine; UCFG_SIM_TIMEOUT (s) raises it.
+TIMEOUT = float(os.environ.get("UCFG_SIM_TIMEOUT", 1800))
+
 _BAD = re.compile(r"(timestep too small|simulation\(s\) aborted|doAnalyses: [^\n]*"
                   r"|Error: (?!measure)[^\n]*|error on line[^\n]*|ngspice session ended[^\n]*)", re.I)
 
 
-def run_deck(deck: str, rundir: Path, bench: str, corner: str, want=(), timeout=1800) -> dict:
+def run_deck(deck: str, rundir: Path, bench: str, corner: str, want=(), timeout=None) -> dict:
     """Run one deck in rundir in the corner's ngspice session; return {measure: value}. Every name in
     `want` must be measured."""
     rundir = Path(rundir).resolve()
@@ -283,9 +287,10 @@ def run_deck(deck: str, rundir: Path, bench: str, corner: str, want=(), timeout=
     control = bool(re.search(r"^\.control\b", deck, re.M | re.I))
     s = _acquire(corner)
     try:
-        log, dt = s.run(rundir, control, timeout)
+        log, dt = s.run(rundir, control, timeout or TIMEOUT)
     except TimeoutError:
-        raise KitError(f"bench {bench} corner {corner}: ngspice timed out ({rundir})") from None
+        raise KitError(f"bench {bench} corner {corner}: ngspice timed out after {timeout or TIMEOUT:g} s "
+                       f"({rundir}; UCFG_SIM_TIMEOUT raises it)") from None
     finally:
         _release(s)
     with _LOCK:
@@ -342,7 +347,7 @@ class Loaded:
 
 
 @contextlib.contextmanager
-def loaded(deck: str, rundir: Path, bench: str, corner: str, timeout=1800):
+def loaded(deck: str, rundir: Path, bench: str, corner: str, timeout=None):
     """Source `deck` (no .tran run yet) in the corner's session and hold the session for the
     caller's runs; the circuit is removed afterwards."""
     rundir = Path(rundir).resolve()
@@ -351,7 +356,7 @@ def loaded(deck: str, rundir: Path, bench: str, corner: str, timeout=1800):
     s = _acquire(corner)
     try:
         with s.lock:
-            h = Loaded(s, rundir, bench, corner, timeout)
+            h = Loaded(s, rundir, bench, corner, timeout or TIMEOUT)
             try:
                 h._ex([f"cd {rundir}", "source deck.sp"])
                 yield h
