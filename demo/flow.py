@@ -458,9 +458,27 @@ def write_cdl(top: str) -> Path:
     body = "\n".join(lines) + "\n"
     if assigns:
         raise kit.KitError(f"{top}.v has assign statements {assigns[:3]}: not handled")
-    incl = "".join(f.read_text() + "\n" for f in [kit_cdl, *ours])
+    incl = kit_cdl.read_text() + "\n" + "\n".join(merged_subckts(ours)) + "\n"
     out.write_text(incl + "\n" + body)
     return out
+
+
+_SUBCKT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", re.I | re.M | re.S)
+
+
+def merged_subckts(files: list[Path]) -> list[str]:
+    """Every subcircuit of our CDLs once: cells may share a helper subcircuit (ucf_rmux4_1 and
+    ucf_lut4_1 both define ucf_tg2), and LVS refuses a second definition. Two different bodies
+    under one name are an error, not a choice."""
+    seen: dict[str, str] = {}
+    for f in files:
+        for m in _SUBCKT.finditer(f.read_text()):
+            name, text = m.group(1).lower(), m.group(0)
+            body = [ln.split() for ln in text.splitlines() if ln.strip() and not ln.startswith("*")]
+            if name in seen and seen[name][1] != body:
+                raise kit.KitError(f"subcircuit {m.group(1)} is defined differently in two cell CDLs ({f.name})")
+            seen.setdefault(name, (text, body))
+    return [t for t, _ in seen.values()]
 
 
 def lvs(top: str) -> dict:
