@@ -25,7 +25,7 @@ def table(r, idle=True) -> str:
     bits = r.get("bits", 1)
     if bits > 1:
         L.append(f"per bit ({bits} bits): " + ", ".join(
-            f"{k[:-4]} {v['total'] * 1e15:.2f} fJ" for k, v in r.items() if k.endswith("_bit")
+            f"{k[:-4]} {v['total'] * 1e15:.2f} fJ" for k, v in r.items() if k.endswith("_bit") and isinstance(v, dict)
             and (idle or not k.startswith("idle"))))
     L.append(f"hold leakage per bit (CLK low, D = Q): {r['leak_hold_per_bit'] * 1e12:.1f} pW")
     return "\n".join(L)
