@@ -752,17 +752,44 @@ def main(argv: list[str]) -> int:
     OUT.mkdir(parents=True, exist_ok=True)
     times = json.loads(TIMINGS.read_text()) if TIMINGS.is_file() else {}
     sys.path.insert(0, str(DEMO))
+    failed = []
     for s in steps:
         t = time.monotonic()
         try:
-            run_step(s)
+            res = run_step(s)
         except kit.KitError as e:
             print(f"demo: {s}: error: {e}", file=sys.stderr)
             return 2
         times[s] = round(time.monotonic() - t, 1)
         TIMINGS.write_text(json.dumps(times, indent=1))
         log(f"step {s}: {times[s]} s")
+        failed += [f"{s}: {x}" for x in _failures(res)]
+    if failed:
+        print("demo: checks failed: " + "; ".join(failed), file=sys.stderr)
+        return 1
     return 0
+
+
+def _failures(res, where="") -> list[str]:
+    """What a step's results say failed (DRC not clean, LVS mismatch, bitstream errors): the report is
+    written either way, the exit code says whether the block is good."""
+    out = []
+    if isinstance(res, dict):
+        tag = res.get("top", "") + (f" {res['case']}" if "case" in res else "") or where
+        if res.get("clean") is False:
+            out.append(f"{tag} DRC {res.get('violations')}")
+        if res.get("match") is False:
+            out.append(f"{tag} LVS {res.get('reason')}")
+        e = res.get("errors")
+        if e:
+            out.append(f"{tag or where} {len(e) if isinstance(e, list) else e} bitstream errors")
+        for k, v in res.items():
+            if isinstance(v, (dict, list)) and k not in ("errors", "violations"):
+                out += _failures(v, str(k))
+    elif isinstance(res, list):
+        for v in res:
+            out += _failures(v, where)
+    return out
 
 
 if __name__ == "__main__":

@@ -2,55 +2,57 @@
 
 Written by `make demo` (`demo/flow.py`, report step `demo/demo_report.py`) from the files under `build/demo/`. Tile architecture and bit map: `demo/tile/README.md`. Corner tt (mos_tt, 1.20 V, 25 C) for every simulation.
 
-**Tile variant: `ucfg_tile_v0`** (`demo/tile/ucfg_tile_v0.v`, same ports, bit order and bitstreams as `ucfg_tile.v`): ucf_cfgchain_8 and ucf_lut4_1 have no layout yet, so its 26 chain bits are ucf_cfgff_1 and its LUT4 is a tree of ucf_rmux4_1; its rmux8 is ucf_rmux4_1 x 2 + ucf_rmux2_1 because ucf_rmux8_1's A3/A4 pins have no router access point (`[ERROR DRT-0073]`, reported to the cell owner). `make demo` switches to `ucfg_tile.v` when cells/ucf_cfgchain_8/layout.py and cells/ucf_lut4_1/layout.py exist. The kit-cell variant `ucfg_tile_v0_kit` differs only in its configuration memory (sg13g2_mux2_1 + sg13g2_dfrbp_1 per bit, sg13g2_dlhq_1 latches). `build/demo/ucfg_tile.gds` / `.v` are these blocks with the top cell / module renamed (step `publish`).
+**Liberty: STAND-IN.** `views/lib/ucfg_typ_1p20V_25C.lib` did not hold every cell when this ran, so the flow used `build/demo/views/ucfg_cells_standin.lib` (areas, pins, functions, no timing): the routed block is real, its timing is not.
 
 ## Physical
 
-Tiles routed: `ucfg_tile_v0` and `ucfg_tile_v0_kit` (`demo/tile/`; `demo/tile/README.md` says which variant `make demo` picks and why). Command for every number in this section: `.venv/bin/python demo/flow.py views orfs fill drc lvs report` (parsed from `build/demo/orfs/TOP/` logs, `build/demo/TOP.v` and the DRC/LVS run directories).
+Tiles routed: `ucfg_tile` and `ucfg_tile_kit` (`demo/tile/`; `demo/tile/README.md` says which variant `make demo` picks and why). Command for every number in this section: `.venv/bin/python demo/flow.py views orfs fill drc lvs report` (parsed from `build/demo/orfs/TOP/` logs, `build/demo/TOP.v` and the DRC/LVS run directories).
 
-| | ucfg_tile_v0 | ucfg_tile_v0_kit |
+| | ucfg_tile | ucfg_tile_kit |
 |---|---|---|
-| die (6_final.def DIEAREA; the block's GDS extent) | 114.58 x 114.58 um = 13127 um² | 118.69 x 118.69 um = 14086 um² |
-| core (placement rows; the rest of the die is the fill margin) | 63.84 x 60.48 um = 3861 um² | 68.16 x 64.26 um = 4380 um² |
-| cell area (netlist instances x LEF size) | 2523.8 um² | 2962.9 um² |
-| config memory cell area (26 bits + 2 latches) | 1607.6 um² | 1901.5 um² |
-| instances (no fill) | 71 | 122 |
-| routed wire length | 2693.0 um | 2977.0 um |
-| vias | 614 | 645 |
+| die (6_final.def DIEAREA; the block's GDS extent) | 178.33 x 82.08 um = 14637 um² | 187.60 x 84.40 um = 15834 um² |
+| core (placement rows; the rest of the die is the fill margin) | 127.68 x 30.24 um = 3861 um² | 136.80 x 30.24 um = 4137 um² |
+| cell area (netlist instances x LEF size) | 2431.3 um² | 3008.3 um² |
+| config memory cell area (26 bits + 2 latches) | 1569.5 um² | 1901.5 um² |
+| instances (no fill) | 36 | 115 |
+| routed wire length | 2868.0 um | 3391.0 um |
+| vias | 384 | 732 |
 | detailed-route violations (OpenROAD) | 0 | 0 |
 | kit DRC (run_drc.py, density on) | clean | clean |
 | kit LVS (run_lvs.py deep) | match | match |
 
 ### Global densities after fill (kit DRC density log, chip area = the block's extent)
 
-| layer | ucfg_tile_v0 | ucfg_tile_v0_kit | kit minimum |
+| layer | ucfg_tile | ucfg_tile_kit | kit minimum |
 |---|---|---|---|
-| Activ | 36.34 % | 40.45 % | 35 % |
-| GatPoly | 22.52 % | 23.73 % | 15 % |
-| Metal1 | 45.70 % | 45.38 % | 35 % |
-| Metal2 | 40.84 % | 39.91 % | 35 % |
-| Metal3 | 40.69 % | 39.00 % | 35 % |
-| Metal4 | 43.85 % | 45.50 % | 35 % |
-| Metal5 | 46.86 % | 45.69 % | 35 % |
-| TopMetal1 | 30.54 % | 29.48 % | 25 % |
-| TopMetal2 | 30.03 % | 33.36 % | 25 % |
+| Activ | 38.09 % | 40.77 % | 35 % |
+| GatPoly | 23.85 % | 23.81 % | 15 % |
+| Metal1 | 46.14 % | 46.96 % | 35 % |
+| Metal2 | 42.67 % | 41.88 % | 35 % |
+| Metal3 | 43.44 % | 42.12 % | 35 % |
+| Metal4 | 44.36 % | 45.64 % | 35 % |
+| Metal5 | 46.65 % | 47.47 % | 35 % |
+| TopMetal1 | 27.94 % | 26.89 % | 25 % |
+| TopMetal2 | 32.40 % | 31.28 % | 25 % |
 
 ### Cell count by type
 
-| cell | ucfg_tile_v0 | ucfg_tile_v0_kit |
+| cell | ucfg_tile | ucfg_tile_kit |
 |---|---|---|
-| sg13g2_buf_1 | 19 | 18 |
-| sg13g2_buf_2 | 8 | 8 |
-| sg13g2_buf_8 | 2 | 0 |
+| sg13g2_buf_1 | 14 | 17 |
+| sg13g2_buf_4 | 6 | 8 |
 | sg13g2_dfrbp_1 | 0 | 26 |
 | sg13g2_dlhq_1 | 0 | 2 |
-| sg13g2_inv_1 | 0 | 2 |
+| sg13g2_inv_1 | 1 | 2 |
 | sg13g2_mux2_1 | 0 | 26 |
 | sg13g2_tiehi | 0 | 26 |
-| ucf_cfgff_1 | 26 | 0 |
+| ucf_cfgchain_8 | 3 | 0 |
+| ucf_cfgff_1 | 2 | 0 |
 | ucf_cfglat_1 | 2 | 0 |
-| ucf_rmux2_1 | 2 | 2 |
-| ucf_rmux4_1 | 10 | 10 |
+| ucf_lut4_1 | 1 | 1 |
+| ucf_rmux2_1 | 1 | 1 |
+| ucf_rmux4_1 | 3 | 3 |
+| ucf_rmux8_1 | 1 | 1 |
 | ucf_s2cff_1 | 1 | 1 |
 | ucf_s2cff_2 | 1 | 1 |
 
@@ -60,12 +62,12 @@ Every configuration in `tests/cases/` is shifted in through the configuration ch
 
 In ngspice the schedule is shortened (`demo/flow.py` SPICE_PERIOD, SPICE_NVEC): the whole 26-bit shift, CLOAD and the CSO check, then the first 16 vectors, at a 5 ns clock. Command: `.venv/bin/python demo/flow.py icarus pex spice`.
 
-| case | Icarus, RTL tiles (make test) | Icarus, routed ucfg_tile_v0.v | Icarus, routed ucfg_tile_v0_kit.v | ngspice, extracted ucfg_tile_v0 | ngspice time simulated / wall |
+| case | Icarus, RTL tiles (make test) | Icarus, routed ucfg_tile.v | Icarus, routed ucfg_tile_kit.v | ngspice, extracted ucfg_tile | ngspice time simulated / wall |
 |---|---|---|---|---|---|
-| and4_comb | pass (`make test`) | pass (49 checks) | pass (49 checks) | pass (33 checks) | 222 ns / 248 s |
-| mux_pipe2 | pass (`make test`) | pass (48 checks) | pass (48 checks) | pass (32 checks) | 222 ns / 282 s |
-| route_i3 | pass (`make test`) | pass (49 checks) | pass (49 checks) | pass (33 checks) | 222 ns / 296 s |
-| xor4_reg | pass (`make test`) | pass (49 checks) | pass (49 checks) | pass (33 checks) | 222 ns / 308 s |
+| and4_comb | pass (`make test`) | pass (49 checks) | pass (49 checks) | **FAIL 1/33**: ['OUT@179.8ns = -0.000 V, expected 1'] | 222 ns / 292 s |
+| mux_pipe2 | pass (`make test`) | pass (48 checks) | pass (48 checks) | **FAIL 7/32**: ['OUT@169.8ns = -0.000 V, expected 1', 'OUT@174.8ns = -0.000 V, expected 1', 'OUT@179.8ns = -0.000 V, expected 1'] | 222 ns / 317 s |
+| route_i3 | pass (`make test`) | pass (49 checks) | pass (49 checks) | pass (33 checks) | 222 ns / 274 s |
+| xor4_reg | pass (`make test`) | pass (49 checks) | pass (49 checks) | **FAIL 8/33**: ['OUT@149.8ns = -0.000 V, expected 1', 'OUT@154.8ns = -0.000 V, expected 1', 'OUT@164.8ns = -0.000 V, expected 1'] | 222 ns / 289 s |
 
 ## Configuration-chain clock energy
 
@@ -73,13 +75,13 @@ Extracted tile (Magic, parasitic C) in ngspice at tt; the chain holds (CSE = 0),
 
 Command: `.venv/bin/python demo/flow.py pex energy` (decks and logs in `build/demo/spice/`).
 
-| per CCLK cycle | ucfg_tile_v0 | ucfg_tile_v0_kit | ours / kit |
+| per CCLK cycle | ucfg_tile | ucfg_tile_kit | ours / kit |
 |---|---|---|---|
-| tile supply VDD (cells + clock tree) | 714.27 fJ | 1165.89 fJ | 0.61 |
-| CCLK pin (driver supply) | 22.82 fJ | 23.84 fJ | 0.96 |
-| total | 737.09 fJ | 1189.73 fJ | 0.62 |
-| **total per configuration bit** | 28.35 fJ | 45.76 fJ | 0.62 |
-| static power, whole tile (CCLK stopped) | 18.10 nW | 28.14 nW | 0.64 |
+| tile supply VDD (cells + clock tree) | 588.63 fJ | 1284.34 fJ | 0.46 |
+| CCLK pin (driver supply) | 20.01 fJ | 24.08 fJ | 0.83 |
+| total | 608.64 fJ | 1308.42 fJ | 0.47 |
+| **total per configuration bit** | 23.41 fJ | 50.32 fJ | 0.47 |
+| static power, whole tile (CCLK stopped) | 15.38 nW | 29.09 nW | 0.53 |
 
 ## Commands
 
@@ -91,21 +93,21 @@ make demo                               # all steps below, in order
 | step | what | wall time (s) |
 |---|---|---|
 | views | cell LEF/GDS/Liberty for the flow (`ucfg build` for a cell without views) | 0.0 |
-| orfs | `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=demo/orfs/config.mk` for both tiles | 413.3 |
+| orfs | `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=demo/orfs/config.mk` for both tiles | 3294.8 |
 | fill | the kit's filler macros on the routed block (Activ/GatPoly, Metal1-5, TopMetal1-2) | 10.5 |
-| drc | `$PYTHON_EXE run_drc.py --path=build/demo/TOP.gds --topcell=TOP --mp=N` (density on) | 127.0 |
-| lvs | `$PYTHON_EXE run_lvs.py --layout=... --netlist=build/demo/lvs/TOP.cdl --run_mode=deep` | 24.8 |
-| icarus | bitstream benches on the routed netlists `build/demo/TOP.v` | 0.6 |
-| pex | Magic `extract all`, `ext2spice` with C (ucfg/pex.py), routed block before fill | 118.2 |
-| spice | ngspice bitstream run per case on the extracted ucfg_tile | 590.3 |
-| energy | ngspice clock-energy runs, both tiles | 117.1 |
+| drc | `$PYTHON_EXE run_drc.py --path=build/demo/TOP.gds --topcell=TOP --mp=N` (density on) | 136.5 |
+| lvs | `$PYTHON_EXE run_lvs.py --layout=... --netlist=build/demo/lvs/TOP.cdl --run_mode=deep` | 8.2 |
+| icarus | bitstream benches on the routed netlists `build/demo/TOP.v` | 0.5 |
+| pex | Magic `extract all`, `ext2spice` with C (ucfg/pex.py), routed block before fill | 100.5 |
+| spice | ngspice bitstream run per case on the extracted ucfg_tile | 605.7 |
+| energy | ngspice clock-energy runs, both tiles | 99.8 |
 | report | this file | 0.0 |
-| publish | build/demo/ucfg_tile.gds / .v (and _kit): the signed-off blocks under the tile's name | 0.2 |
+| publish | build/demo/ucfg_tile.gds / .v (and _kit): the signed-off blocks under the tile's name | 0.1 |
 
-Sum of the step times of the last run: 23.4 min on 4 cores.
+Sum of the step times of the last run: 70.9 min on 4 cores.
 
-DRC command (ucfg_tile_v0): `/opt/eda/bin/python3 /opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=/work/main/build/demo/ucfg_tile_v0.gds --topcell=ucfg_tile_v0 --run_dir=/work/main/build/demo/drc/ucfg_tile_v0 --mp=4`  
-LVS command (ucfg_tile_v0): `/opt/eda/bin/python3 /opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=/work/main/build/demo/ucfg_tile_v0.gds --netlist=/work/main/build/demo/lvs/ucfg_tile_v0.cdl --topcell=ucfg_tile_v0 --run_mode=deep --run_dir=/work/main/build/demo/lvs/ucfg_tile_v0`  
-DRC command (ucfg_tile_v0_kit): `/opt/eda/bin/python3 /opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=/work/main/build/demo/ucfg_tile_v0_kit.gds --topcell=ucfg_tile_v0_kit --run_dir=/work/main/build/demo/drc/ucfg_tile_v0_kit --mp=4`  
-LVS command (ucfg_tile_v0_kit): `/opt/eda/bin/python3 /opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=/work/main/build/demo/ucfg_tile_v0_kit.gds --netlist=/work/main/build/demo/lvs/ucfg_tile_v0_kit.cdl --topcell=ucfg_tile_v0_kit --run_mode=deep --run_dir=/work/main/build/demo/lvs/ucfg_tile_v0_kit`  
+DRC command (ucfg_tile): `/opt/eda/bin/python3 /opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=/work/main/build/demo/ucfg_tile.gds --topcell=ucfg_tile --run_dir=/work/main/build/demo/drc/ucfg_tile --mp=4`  
+LVS command (ucfg_tile): `/opt/eda/bin/python3 /opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=/work/main/build/demo/ucfg_tile.gds --netlist=/work/main/build/demo/lvs/ucfg_tile.cdl --topcell=ucfg_tile --run_mode=deep --run_dir=/work/main/build/demo/lvs/ucfg_tile`  
+DRC command (ucfg_tile_kit): `/opt/eda/bin/python3 /opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=/work/main/build/demo/ucfg_tile_kit.gds --topcell=ucfg_tile_kit --run_dir=/work/main/build/demo/drc/ucfg_tile_kit --mp=4`  
+LVS command (ucfg_tile_kit): `/opt/eda/bin/python3 /opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=/work/main/build/demo/ucfg_tile_kit.gds --netlist=/work/main/build/demo/lvs/ucfg_tile_kit.cdl --topcell=ucfg_tile_kit --run_mode=deep --run_dir=/work/main/build/demo/lvs/ucfg_tile_kit`  
 
