@@ -43,7 +43,8 @@ reports: setup
 
 # The demonstrator tile (issue 6): ORFS place and route of demo/tile/ucfg_tile.v and its kit-cell
 # variant, kit DRC/LVS, Magic extraction, Icarus and ngspice bitstream runs, reports/demo.md.
-# Outputs in build/demo/; about 15 minutes on 8 cores (see reports/demo.md for the last run).
+# Outputs in build/demo/; about 75 minutes on a loaded 8-core machine, 55 of them ORFS (detailed-route
+# pin access on ucf_cfgchain_8); step times in reports/demo.md.
 demo: setup
 	$(PY) demo/flow.py
 

@@ -72,9 +72,10 @@ missing tool) or when DRC or LVS fails. Nothing under `build/` is tracked by git
 variant with OpenROAD-flow-scripts, fills them, signs them off with the kit's KLayout DRC (density
 included) and LVS, runs the bitstreams of `tests/cases/` in Icarus on the routed netlists and in
 ngspice on the Magic-extracted tile, measures the configuration clock energy of both tiles and
-writes `reports/demo.md` (architecture, bit map and status: `demo/tile/README.md`). It took
-23 min 22 s (`time make demo`, one uninterrupted run) on 4 of 8 cores of a shared, loaded machine
-(orfs 413 s for both tiles, drc 127 s, pex 118 s, ngspice bitstreams 590 s, energy 117 s; the step
+writes `reports/demo.md` (architecture, bit map and status: `demo/tile/README.md`); it exits
+non-zero if DRC, LVS or a bitstream check failed. With the full tile (ucf_cfgchain_8, ucf_lut4_1)
+it took about 75 min on a shared, loaded 8-core machine (orfs 3295 s for both tiles, most of it
+OpenROAD pin access on ucf_cfgchain_8; drc 137 s, pex 101 s, ngspice bitstreams 606 s; the step
 times of the last run are in `reports/demo.md`), so CI (`make test`) runs only the Icarus
 bitstream tests on the RTL tiles (`tests/test_demo_icarus.py`, about a second) and the fill-pattern
 checks (`tests/test_demo_fill.py`). Single steps: `.venv/bin/python demo/flow.py STEP ...`.
