@@ -1,13 +1,13 @@
 # ucf_rmux4_1
 
-Produced by `ucfg build ucf_s2cff_1 ucf_s2cff_2 ucf_cfgff_1 ucf_cfglat_1 ucf_rbuf_1 ucf_rbuf_4 ucf_rmux2_1 ucf_rmux4_1 ucf_rmux8_1`.
+Produced by `ucfg build ucf_rmux4_1`.
 
 | item | value |
 |---|---|
 | width | 13.92 um (29 sites of 0.48) |
 | height | 3.78 um |
 | area | 52.62 um^2 |
-| devices (CDL) | 8 (4 sg13_lv_nmos, 4 sg13_lv_pmos) |
+| devices (CDL) | 20 (10 sg13_lv_nmos, 10 sg13_lv_pmos) |
 | DRC (kit run_drc.py --no_density, extra rules on) | clean |
 | LVS (kit run_lvs.py deep vs cells/ucf_rmux4_1/ucf_rmux4_1.cdl) | match |
 | width vs sg13g2_dfrbp_1 (13.92 um) | 1.00x (not wider; sg13g2_dfrbp_1 also has a reset) |
