@@ -406,7 +406,7 @@ def parse_netlist(v: Path) -> tuple[str, list[str], list[tuple[str, str, dict[st
     m = re.search(r"module\s+(\w+)\s*\((.*?)\);(.*?)endmodule", text, re.S)
     top, body = m.group(1), m.group(3)
     ports = []
-    for kind, rng, names in re.findall(r"\b(input|output|inout)\s*(\[\d+:\d+\])?\s*([^;]+);", body):
+    for kind, rng, names in re.findall(r"\b(input|output|inout)\b\s*(\[\d+:\d+\])?\s*([^;]+);", body):
         for n in names.split(","):
             n = n.strip()
             if rng:
