@@ -3,7 +3,10 @@ sources, with the expected values from ucfg.bitstream's reference model.
 
 Schedule (times in ns, period T):
   1. CSE = 1: shift the 26 bits in, one per CCLK cycle (CSI set at the start of the cycle, CCLK
-     rises at T/4, falls at 3T/4).
+     rises at T/2, falls at 7T/8). CSE and CSI get half a period before the edge: CSE fans out to
+     every chain bit over cell-long Metal3 trunks, a slow net (~1.3 ns on the routed tile), and
+     with only T/4 (1.25 ns at the 5 ns ngspice period) the first holding edge came before SE had
+     settled, so the extracted tile lost its whole configuration.
   2. CSE = 0, CLOAD pulses high for one period (loads the output selects into the cfglat pair);
      CSO must equal chain bit p25.
   3. One vector per period: IN set at the start, UCLK rises at T/2, falls at 3T/4 (the cycle
@@ -44,7 +47,7 @@ class Schedule:
     def samples(self) -> list[tuple[float, str, int]]:
         """(time ns, signal, expected) for every check."""
         T = self.period
-        out = [(self.t_load + 1.5 * T, "CSO", self.cfg.positions()[-1])]
+        out = [(self.t_load + 1.25 * T, "CSO", self.cfg.positions()[-1])]
         for k, (_, o, th) in enumerate(self.vectors()):
             t = self.t_vec0 + k * T + 0.95 * T
             if o is not None:
@@ -73,7 +76,7 @@ def icarus_tb(s: Schedule, top: str = "ucfg_tile") -> str:
         '        $display("FAIL t=%0t %0s got %b expected %b", $time, name, got, exp); end',
         "    end endtask",
         # CCLK runs all the time (shift, then hold)
-        f"  always begin #{T / 4} CCLK = 1; #{T / 2} CCLK = 0; #{T / 4}; end",
+        f"  always begin #{T / 2} CCLK = 1; #{3 * T / 8} CCLK = 0; #{T / 8}; end",
         "  initial begin",
         "    CSE = 1;",
     ]
@@ -146,7 +149,7 @@ def spice_sources(s: Schedule, vdd: float = 1.2, tr: float = 0.1) -> dict[str, s
                                               [f"IN[{i}]" for i in range(8)]}
     ncyc = int(s.t_end / T) + 1
     for k in range(ncyc):
-        ed["CCLK"] += [(k * T + T / 4, 1), (k * T + 3 * T / 4, 0)]
+        ed["CCLK"] += [(k * T + T / 2, 1), (k * T + 7 * T / 8, 0)]
     ed["CSE"] += [(0.0, 1), (s.t_load, 0)]
     for k, b in enumerate(s.bits):
         ed["CSI"].append((k * T, b))
