@@ -64,10 +64,10 @@ In ngspice the schedule is shortened (`demo/flow.py` SPICE_PERIOD, SPICE_NVEC): 
 
 | case | Icarus, RTL tiles (make test) | Icarus, routed ucfg_tile.v | Icarus, routed ucfg_tile_kit.v | ngspice, extracted ucfg_tile | ngspice time simulated / wall |
 |---|---|---|---|---|---|
-| and4_comb | pass (`make test`) | pass (49 checks) | pass (49 checks) | **FAIL 1/33**: ['OUT@179.8ns = -0.000 V, expected 1'] | 222 ns / 292 s |
-| mux_pipe2 | pass (`make test`) | pass (48 checks) | pass (48 checks) | **FAIL 7/32**: ['OUT@169.8ns = -0.000 V, expected 1', 'OUT@174.8ns = -0.000 V, expected 1', 'OUT@179.8ns = -0.000 V, expected 1'] | 222 ns / 317 s |
-| route_i3 | pass (`make test`) | pass (49 checks) | pass (49 checks) | pass (33 checks) | 222 ns / 274 s |
-| xor4_reg | pass (`make test`) | pass (49 checks) | pass (49 checks) | **FAIL 8/33**: ['OUT@149.8ns = -0.000 V, expected 1', 'OUT@154.8ns = -0.000 V, expected 1', 'OUT@164.8ns = -0.000 V, expected 1'] | 222 ns / 289 s |
+| and4_comb | pass (`make test`) | pass (49 checks) | pass (49 checks) | pass (33 checks) | 222 ns / 170 s |
+| mux_pipe2 | pass (`make test`) | pass (48 checks) | pass (48 checks) | pass (32 checks) | 222 ns / 186 s |
+| route_i3 | pass (`make test`) | pass (49 checks) | pass (49 checks) | pass (33 checks) | 222 ns / 210 s |
+| xor4_reg | pass (`make test`) | pass (49 checks) | pass (49 checks) | pass (33 checks) | 222 ns / 218 s |
 
 ## Configuration-chain clock energy
 
@@ -96,15 +96,15 @@ make demo                               # all steps below, in order
 | orfs | `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=demo/orfs/config.mk` for both tiles | 3294.8 |
 | fill | the kit's filler macros on the routed block (Activ/GatPoly, Metal1-5, TopMetal1-2) | 10.5 |
 | drc | `$PYTHON_EXE run_drc.py --path=build/demo/TOP.gds --topcell=TOP --mp=N` (density on) | 136.5 |
-| lvs | `$PYTHON_EXE run_lvs.py --layout=... --netlist=build/demo/lvs/TOP.cdl --run_mode=deep` | 8.2 |
+| lvs | `$PYTHON_EXE run_lvs.py --layout=... --netlist=build/demo/lvs/TOP.cdl --run_mode=deep` | 24.1 |
 | icarus | bitstream benches on the routed netlists `build/demo/TOP.v` | 0.5 |
 | pex | Magic `extract all`, `ext2spice` with C (ucfg/pex.py), routed block before fill | 100.5 |
-| spice | ngspice bitstream run per case on the extracted ucfg_tile | 605.7 |
+| spice | ngspice bitstream run per case on the extracted ucfg_tile | 403.5 |
 | energy | ngspice clock-energy runs, both tiles | 99.8 |
-| report | this file | 0.0 |
+| report | this file | 0.1 |
 | publish | build/demo/ucfg_tile.gds / .v (and _kit): the signed-off blocks under the tile's name | 0.1 |
 
-Sum of the step times of the last run: 70.9 min on 4 cores.
+Sum of the step times of the last run: 67.8 min on 4 cores.
 
 DRC command (ucfg_tile): `/opt/eda/bin/python3 /opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=/work/main/build/demo/ucfg_tile.gds --topcell=ucfg_tile --run_dir=/work/main/build/demo/drc/ucfg_tile --mp=4`  
 LVS command (ucfg_tile): `/opt/eda/bin/python3 /opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=/work/main/build/demo/ucfg_tile.gds --netlist=/work/main/build/demo/lvs/ucfg_tile.cdl --topcell=ucfg_tile --run_mode=deep --run_dir=/work/main/build/demo/lvs/ucfg_tile`  
