@@ -26,10 +26,10 @@ import klayout.db as db
 
 from .. import kit, netlist, paths
 from . import grid as g
-from .frame import frame, supply_stubs
-from .place import Shape, device_shapes, place
+from .frame import frame
+from .place import Shape, place
 from .route import Fixed, Router, edge_box
-from .unit import SUPPLIES, _shift, route_shapes
+from .unit import SUPPLIES, _shift, device_geometry, instance_map, part_terminals, route_shapes
 
 
 def _mirror(shapes, n_slots, rename=None):
@@ -45,12 +45,7 @@ def _mirror(shapes, n_slots, rename=None):
 
 def _route(pl, sub, ly, pins, terms_extra, n_slots, trunks, blocked, neighbours, seed, passes):
     """Place-and-route one part on slots 0..n_slots; blocked: M2 node -> owner, held before routing."""
-    from . import _drop_lone_contacts, _terminals
-    shapes = device_shapes(pl, ly)
-    shapes += supply_stubs(pl, shapes)
-    terms = _terminals(pl, shapes + frame(g.slot_x(n_slots)), n_slots + 1)
-    shapes = _drop_lone_contacts(shapes, terms, pins)
-    terms = {n: t for n, t in terms.items() if len(t) > 1 or n in pins}
+    shapes, terms = part_terminals(pl, ly, pins, n_slots)
     for net, node in terms_extra:
         terms.setdefault(net, []).append({node})
     fixed = Fixed(shapes + frame(g.slot_x(n_slots) + g.X0) + neighbours)
@@ -75,15 +70,13 @@ def layout_tree(cell: str, mod, sub):
     upl = place(mod.UNIT_NROW, mod.UNIT_PROW, unit)
     pitch = upl.n_slots + 2
     pitch += pitch % 2
-    udev = device_shapes(upl, ly)
-    udev += supply_stubs(upl, udev)
+    udev = device_geometry(upl, ly)
 
     blocks = [o for o in mod.ORDER if o != "TAIL"]
     prefixes = tuple(f"{inst}." for inst, _, _ in blocks)
     tsub = netlist.Subckt(sub.name, list(sub.pins), [m for m in sub.devices if not m.name.startswith(prefixes)])
     tpl = place(mod.TAIL_NROW, mod.TAIL_PROW, tsub)
-    tdev = device_shapes(tpl, ly)
-    tdev += supply_stubs(tpl, tdev)
+    tdev = device_geometry(tpl, ly)
     t_slots = tpl.n_slots + getattr(mod, "TAIL_EXTRA", 0)
     t_slots += t_slots % 2
 
@@ -114,13 +107,7 @@ def layout_tree(cell: str, mod, sub):
     # ---- block instances: block net -> cell net, from the flattened CDL
     maps = {}
     for inst, _, _ in blocks:
-        m = {}
-        for d in unit.devices:
-            cd = sub.device(f"{inst}.{d.name}")
-            for a, b in ((d.d, cd.d), (d.g, cd.g), (d.s, cd.s)):
-                if m.setdefault(a, b) != b:
-                    raise kit.KitError(f"{cell}: {inst}.{d.name}: {a} is both {m[a]} and {b}")
-        maps[inst] = m
+        m = maps[inst] = instance_map(cell, unit, sub, inst)
         inst_out[inst] = m[out_net]
     cell_trunks = {}
     for n, j in trunks.items():

@@ -66,14 +66,36 @@ def route_shapes(routes) -> list[Shape]:
     return out
 
 
-def _part(pl, sub, ly, pins, pin_rows, n_slots, fence, neighbours, seed, passes):
-    """Place-and-route one part (the unit or the tail) on its own slot range 0..n_slots."""
-    from . import _drop_lone_contacts, _terminals
+def device_geometry(pl, ly) -> list[Shape]:
+    """A placed part's devices with their supply stubs."""
     shapes = device_shapes(pl, ly)
-    shapes += supply_stubs(pl, shapes)
+    return shapes + supply_stubs(pl, shapes)
+
+
+def part_terminals(pl, ly, pins, n_slots):
+    """(shapes, terminals) of a part on slots 0..n_slots, ready to route: lone shared contacts
+    dropped, nets with one terminal kept only if they are pins."""
+    from . import _drop_lone_contacts, _terminals
+    shapes = device_geometry(pl, ly)
     terms = _terminals(pl, shapes + frame(g.slot_x(n_slots)), n_slots + 1)
     shapes = _drop_lone_contacts(shapes, terms, pins)
-    terms = {n: t for n, t in terms.items() if len(t) > 1 or n in pins}
+    return shapes, {n: t for n, t in terms.items() if len(t) > 1 or n in pins}
+
+
+def instance_map(cell, unit, sub, inst) -> dict[str, str]:
+    """Unit net -> cell net of instance `inst`, read from the flattened CDL's devices."""
+    m = {}
+    for d in unit.devices:
+        cd = sub.device(f"{inst}.{d.name}")
+        for a, b in ((d.d, cd.d), (d.g, cd.g), (d.s, cd.s)):
+            if m.setdefault(a, b) != b:
+                raise kit.KitError(f"{cell}: {inst}.{d.name}: {a} is both {m[a]} and {b}")
+    return m
+
+
+def _part(pl, sub, ly, pins, pin_rows, n_slots, fence, neighbours, seed, passes):
+    """Place-and-route one part (the unit or the tail) on its own slot range 0..n_slots."""
+    shapes, terms = part_terminals(pl, ly, pins, n_slots)
     fixed = Fixed(shapes + frame(g.slot_x(n_slots) + g.X0) + neighbours)
     router = Router(n_slots, fixed, terms, pins, seed=seed, fence=fence, pin_rows=pin_rows)
     routes = router.run(iterations=passes)
@@ -117,14 +139,12 @@ def layout_units(cell: str, mod, sub):
     pitch = getattr(mod, "PITCH", upl.n_slots + 2)
     if pitch % 2 or pitch < upl.n_slots + 2:
         raise kit.KitError(f"{cell}: PITCH {pitch} must be even and >= {upl.n_slots + 2}")
-    udev = device_shapes(upl, ly)
-    udev += supply_stubs(upl, udev)
+    udev = device_geometry(upl, ly)
 
     tail_names = {m.name for m in sub.devices if "." not in m.name}
     tsub = netlist.Subckt(sub.name, list(sub.pins), [m for m in sub.devices if m.name in tail_names])
     tpl = place(mod.TAIL_NROW, mod.TAIL_PROW, tsub)
-    tdev = device_shapes(tpl, ly)
-    tdev += supply_stubs(tpl, tdev)
+    tdev = device_geometry(tpl, ly)
     t_slots = tpl.n_slots + getattr(mod, "TAIL_EXTRA", 0)
 
     def other(net):
@@ -133,13 +153,7 @@ def layout_units(cell: str, mod, sub):
     # ---- instances: unit net -> cell net, from the flattened CDL
     maps = []
     for inst in mod.INSTANCES:
-        m = {}
-        for d in unit.devices:
-            cd = sub.device(f"{inst}.{d.name}")
-            for a, b in ((d.d, cd.d), (d.g, cd.g), (d.s, cd.s)):
-                if m.setdefault(a, b) != b:
-                    raise kit.KitError(f"{cell}: {inst}.{d.name}: {a} is both {m[a]} and {b}")
-        maps.append(m)
+        maps.append(instance_map(cell, unit, sub, inst))
     for k in range(1, len(maps)):
         if maps[k][in_net] != maps[k - 1][out_net]:
             raise kit.KitError(f"{cell}: {mod.INSTANCES[k]}.{in_net} is not {mod.INSTANCES[k - 1]}.{out_net}")
