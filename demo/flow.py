@@ -470,7 +470,7 @@ def merged_subckts(files: list[Path]) -> list[str]:
     """Every subcircuit of our CDLs once: cells may share a helper subcircuit (ucf_rmux4_1 and
     ucf_lut4_1 both define ucf_tg2), and LVS refuses a second definition. Two different bodies
     under one name are an error, not a choice."""
-    seen: dict[str, str] = {}
+    seen: dict[str, tuple[str, list]] = {}
     for f in files:
         for m in _SUBCKT.finditer(f.read_text()):
             name, text = m.group(1).lower(), m.group(0)
