@@ -229,12 +229,25 @@ class _Prober:
             key = hashlib.sha256(self.deck.encode()).hexdigest()[:12]
             rundir = paths.BUILD / self.net.cell / "sim" / self.cnd.corner / f"{self.bench}-circuit{self.tag}-{key}"
             self.h = self.stack.enter_context(sim.loaded(self.deck, rundir, self.bench, self.cnd.corner))
-        return self.h.run([_alter(body, "V0ck"), _alter(body, "V0d")], meas,
-                          tran=f"tran {B.f(2e-12)} {B.f(tstop)} 0 {B.f(20e-12)}")
+        # ngspice can stall on a PWL corner ('Timestep too small', step 2.5e-23 s at the D source's
+        # breakpoint, seen on ucf_s2cff_1 and ucf_cfgff_1 hold probes); the same stimulus with a
+        # smaller maximum step runs (checked standalone), so retry at 10 ps then 5 ps, else raise.
+        for k, tmax in enumerate((20e-12, 10e-12, 5e-12)):
+            try:
+                return self.h.run([_alter(body, "V0ck"), _alter(body, "V0d")], meas,
+                                  tran=f"tran {B.f(2e-12)} {B.f(tstop)} 0 {B.f(tmax)}")
+            except KitError as e:
+                if "timestep too small" not in str(e).lower() or k == 2:
+                    raise
+                print(f"[char] {self.net.cell} {self.cnd.corner} {self.bench}: {e}; retry with max step "
+                      f"{tmax / 2 * 1e12:g} ps", flush=True)
 
-    def point(self, p, lo, hi, probe, first_ok, ok):
+    def point(self, p, lo, hi, probe, first_ok, ok, guess=None):
         """Boundary of one table point to RES: probe(x, ctx) -> (body, meas, tstop) at margin x;
-        first_ok(m) -> ctx judges the far-passing end (or raises); ok(m, ctx) judges a probe."""
+        first_ok(m) -> ctx judges the far-passing end (or raises); ok(m, ctx) judges a probe.
+        guess (a neighbouring point's boundary) only shortens the search: from it the step doubles
+        until a fail/pass pair brackets the boundary, then bisection to RES as from the full
+        bracket, so the cached value means the same either way (key unchanged)."""
         key = "|".join(map(repr, (self.deck, probe(hi, None), p, lo, hi, RES, PUSHOUT, GLITCH)))
 
         def work(_rundir):
@@ -258,7 +271,11 @@ class _Prober:
                     n[0] += 1
             b = top
             a = lo
-            if test(lo, ctx):          # passes across the whole bracket: report its edge
+            if guess is not None and lo < guess < top:
+                a, b = _gallop(lambda x: test(x, ctx), lo, top, guess)
+                if a is None:          # passes across the whole bracket: report its edge
+                    return {"value": lo, "runs": n[0]}
+            elif test(lo, ctx):          # passes across the whole bracket: report its edge
                 return {"value": lo, "runs": n[0]}
             while b - a > RES:
                 mid = (a + b) / 2
@@ -268,6 +285,26 @@ class _Prober:
                     a = mid
             return {"value": b, "runs": n[0]}
         return sim.cached_point(self.net.cell, self.cnd.corner, self.net, self.bench, key, work, self.tag)["value"]
+
+
+def _gallop(test, lo, top, guess, step=8 * RES):
+    """(fail, pass) margins around the boundary, searched outward from guess with a doubling step
+    and clipped to [lo, top] (top is known to pass); (None, lo) if lo itself passes."""
+    if test(guess):
+        b = guess
+        while True:
+            x = max(lo, b - step)
+            if not test(x):
+                return x, b
+            if x == lo:
+                return None, lo
+            b, step = x, 2 * step
+    a = guess
+    while True:
+        x = min(top, a + step)
+        if x == top or test(x):
+            return a, x
+        a, step = x, 2 * step
 
 
 def constraints(net, spec, cnd, kinds, slews, tag="") -> dict:
@@ -295,7 +332,9 @@ def constraints(net, spec, cnd, kinds, slews, tag="") -> dict:
                     raise KitError(f"bench {p[0]} corner {cnd.corner}: {net.cell} fails even at margin "
                                    f"{top * 1e12:.0f} ps (slews {p[1]:.3g}/{p[2]:.3g} s)")
                 return m["dl0"]
-            done[p] = pr.point(p, lo, hi, probe, first_ok, lambda m, ref, want=want: _judge(m, 0, want, v, ref))
+            prev = [x for q, x in done.items() if q[0] == p[0]]
+            done[p] = pr.point(p, lo, hi, probe, first_ok, lambda m, ref, want=want: _judge(m, 0, want, v, ref),
+                               guess=prev[-1] if prev else None)
     out = {k: {} for k in kinds}
     for p, x in done.items():
         out[p[0]][(p[1], p[2])] = x
