@@ -60,6 +60,26 @@ def _connected(port: db.Region, m1: db.Region, m2: db.Region, v1: db.Region,
         p1, p2, p3 = n1, n2, n3
 
 
+# Metal1 obstruction: exact within OBS_EXACT of a pin, where the block router drops its Via1 and
+# needs the true spacing; farther away one blanket between the rail pins. The block routes on
+# Metal2 and up, so Metal1 there is never a routing resource; as exact shapes a long cell's
+# hundreds of Metal1 rectangles made OpenROAD's pin access slow (ucf_cfgchain_8: 10 min vs 2 min).
+OBS_EXACT = 0.5     # um: Metal1 spacing 0.18 plus a Via1 pad reach past it
+
+
+def _m1_obs(m1: db.Region, pins: db.Region, bnd: db.Box, dbu: float) -> db.Region:
+    edge = lambda y: db.Region(db.Box(bnd.left, y, bnd.right, y + 1))
+    rails = pins.interacting(edge(bnd.bottom)) + pins.interacting(edge(bnd.top - 1))
+    space = round(kit.rule("M1_b") / dbu)
+    near = db.Region([q.bbox().enlarged(round(OBS_EXACT / dbu)) for q in (pins - rails).each()])
+    band = db.Region(bnd) - rails.sized(space) - near
+    far = m1 - pins - near
+    # one box per group of far shapes closer than a spacing: the group's own extent, so the blanket
+    # reaches no nearer a cell edge (and a neighbour's pin) than the metal it stands for
+    blanket = db.Region([far.interacting(db.Region(q)).bbox() for q in far.sized(space).merged().each()]) & band
+    return ((m1 - pins) & near) + blanket
+
+
 def macro(gds: Path, top: str, directions: dict[str, str]) -> str:
     ly = db.Layout()
     ly.read(str(gds))
@@ -123,7 +143,7 @@ def macro(gds: Path, top: str, directions: dict[str, str]) -> str:
         if not port3.is_empty():
             lines += ["      LAYER Metal3 ;", *_rect_lines(_rects(port3, dbu))]
         lines += ["    END", f"  END {name}"]
-    obs = {"Metal1": m1 - pin_m1,
+    obs = {"Metal1": _m1_obs(m1, pin_m1, bnd, dbu),
            "Metal2": m2 - pin_m2,
            "Via1": v1,
            "Metal3": m3 - pin_m3,

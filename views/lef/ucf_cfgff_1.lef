@@ -106,135 +106,68 @@ MACRO ucf_cfgff_1
   END VSS
   OBS
     LAYER Metal1 ;
-        RECT 0.14 0.55 0.4 0.83 ;
-        RECT 0.14 2.95 0.4 3.23 ;
-        RECT 0.165 0.545 0.375 0.55 ;
-        RECT 0.165 0.83 0.375 1.535 ;
-        RECT 0.165 1.535 2.67 1.745 ;
-        RECT 0.165 1.745 0.375 2.95 ;
+        RECT 0.14 0.545 0.43 1.535 ;
+        RECT 0.14 1.535 2.67 1.745 ;
+        RECT 0.14 1.745 0.43 3.23 ;
         RECT 1.67 2.935 1.93 3.3 ;
         RECT 2.46 1.495 2.67 1.535 ;
         RECT 2.46 1.745 2.67 2.745 ;
+        RECT 2.69 0.465 3.53 0.515 ;
         RECT 2.69 0.55 3.435 0.755 ;
         RECT 2.69 0.755 2.95 0.83 ;
-        RECT 2.69 2.935 2.95 3.3 ;
+        RECT 2.69 2.765 6.01 2.77 ;
+        RECT 2.69 2.77 4.55 3.3 ;
         RECT 2.715 0.545 3.435 0.55 ;
-        RECT 3.2 2.95 3.46 3.23 ;
-        RECT 3.225 0.505 3.435 0.545 ;
+        RECT 3.225 0.515 3.435 0.545 ;
         RECT 3.225 0.755 3.435 0.795 ;
-        RECT 3.225 2.495 4.71 2.705 ;
-        RECT 3.225 2.705 3.435 2.95 ;
-        RECT 3.48 1.535 4.455 1.745 ;
-        RECT 3.48 1.745 3.69 2.495 ;
-        RECT 3.71 2.935 3.97 3.3 ;
-        RECT 4.245 0.505 4.455 1.055 ;
-        RECT 4.245 1.055 5.22 1.265 ;
-        RECT 4.245 1.265 4.455 1.535 ;
-        RECT 4.5 2.455 4.71 2.495 ;
-        RECT 4.5 2.705 4.71 2.745 ;
-        RECT 4.73 0.465 4.99 0.83 ;
-        RECT 5.01 1.015 5.22 1.055 ;
-        RECT 5.01 1.265 5.22 1.305 ;
-        RECT 5.01 1.495 5.22 2.455 ;
-        RECT 5.01 2.455 5.475 2.705 ;
+        RECT 3.225 2.495 5.475 2.705 ;
+        RECT 3.225 2.705 3.435 2.765 ;
+        RECT 3.48 1.535 5.22 1.745 ;
+        RECT 3.48 1.745 3.69 1.805 ;
+        RECT 3.48 1.805 5.22 2.455 ;
+        RECT 3.48 2.455 5.475 2.495 ;
+        RECT 3.68 2.705 5.02 2.765 ;
+        RECT 4.15 0.465 5.06 0.515 ;
+        RECT 4.245 0.515 5.02 1.015 ;
+        RECT 4.245 1.015 5.22 1.305 ;
+        RECT 4.245 1.305 5.02 1.495 ;
+        RECT 4.245 1.495 5.22 1.535 ;
+        RECT 4.445 1.745 5.22 1.805 ;
+        RECT 5.17 2.77 6.01 3.3 ;
         RECT 5.265 2.705 5.475 2.745 ;
-        RECT 5.265 2.935 5.475 2.975 ;
-        RECT 5.265 2.975 6.01 3.185 ;
-        RECT 5.265 3.185 5.475 3.225 ;
-        RECT 5.75 2.95 6.01 2.975 ;
-        RECT 5.75 3.185 6.01 3.23 ;
-        RECT 5.775 0.505 5.985 0.545 ;
-        RECT 5.775 0.545 6.495 0.55 ;
-        RECT 5.775 0.55 6.52 0.755 ;
+        RECT 5.68 0.465 6.01 0.515 ;
+        RECT 5.775 0.515 5.985 0.545 ;
+        RECT 5.775 0.545 8.63 0.755 ;
         RECT 5.775 0.755 5.985 0.795 ;
         RECT 6.03 2.455 6.495 2.495 ;
-        RECT 6.03 2.495 9.045 2.705 ;
+        RECT 6.03 2.495 14.43 2.55 ;
+        RECT 6.03 2.55 9.65 2.705 ;
         RECT 6.03 2.705 6.24 2.745 ;
-        RECT 6.26 0.755 6.52 0.83 ;
-        RECT 6.285 1.055 8.025 1.265 ;
-        RECT 6.285 1.265 6.75 1.305 ;
-        RECT 6.285 1.305 6.495 2.455 ;
-        RECT 6.54 1.015 6.75 1.055 ;
-        RECT 6.77 0.55 7.515 0.755 ;
-        RECT 6.77 0.755 7.03 0.83 ;
-        RECT 6.77 2.95 7.03 2.975 ;
-        RECT 6.77 2.975 7.515 3.185 ;
-        RECT 6.77 3.185 7.03 3.23 ;
-        RECT 6.795 0.505 7.005 0.545 ;
-        RECT 6.795 0.545 7.515 0.55 ;
+        RECT 6.26 0.755 8.63 0.83 ;
+        RECT 6.285 1.055 8.63 1.23 ;
+        RECT 6.285 1.23 14.655 1.305 ;
+        RECT 6.285 1.305 14.43 1.475 ;
+        RECT 6.285 1.475 6.495 2.455 ;
+        RECT 6.485 0.465 8.63 0.545 ;
+        RECT 6.485 0.83 8.63 1.055 ;
+        RECT 6.485 2.765 9.65 2.77 ;
+        RECT 6.7 2.77 8.12 3.23 ;
         RECT 6.795 1.495 7.26 1.785 ;
-        RECT 6.795 2.935 7.005 2.95 ;
         RECT 6.985 1.975 7.005 2.015 ;
-        RECT 6.985 2.015 7.77 2.225 ;
+        RECT 6.985 2.015 14.655 2.225 ;
         RECT 6.985 2.225 7.005 2.265 ;
-        RECT 7.305 0.505 7.515 0.545 ;
-        RECT 7.305 0.755 7.515 0.795 ;
-        RECT 7.305 2.935 7.515 2.975 ;
-        RECT 7.305 3.185 7.515 3.225 ;
-        RECT 7.56 1.975 7.77 2.015 ;
-        RECT 7.56 2.225 7.77 2.265 ;
-        RECT 7.79 0.55 8.05 1.05 ;
-        RECT 7.79 1.05 8.025 1.055 ;
-        RECT 7.79 2.95 8.05 3.23 ;
-        RECT 7.815 0.545 8.025 0.55 ;
-        RECT 7.815 2.705 8.025 2.95 ;
-        RECT 8.07 1.495 8.28 1.535 ;
-        RECT 8.07 1.535 11.34 1.745 ;
-        RECT 8.07 1.745 8.28 1.785 ;
-        RECT 8.07 1.975 8.535 2.265 ;
-        RECT 8.81 2.95 9.07 3.23 ;
-        RECT 8.835 2.015 12.87 2.225 ;
-        RECT 8.835 2.225 9.045 2.495 ;
-        RECT 8.835 2.705 9.045 2.95 ;
-        RECT 9.32 0.55 9.58 0.83 ;
-        RECT 9.32 2.73 9.58 3.23 ;
-        RECT 9.345 0.545 9.555 0.55 ;
-        RECT 9.345 0.83 9.555 1.055 ;
-        RECT 9.345 1.055 11.85 1.265 ;
-        RECT 9.345 1.265 9.555 1.305 ;
-        RECT 9.345 2.455 9.555 2.73 ;
-        RECT 9.6 1.975 9.81 2.015 ;
-        RECT 9.6 2.225 9.81 2.265 ;
-        RECT 10.365 2.455 10.575 2.495 ;
-        RECT 10.365 2.495 11.085 2.705 ;
-        RECT 10.365 2.705 10.575 2.745 ;
-        RECT 10.85 0.55 11.595 0.755 ;
-        RECT 10.85 0.755 11.11 0.83 ;
-        RECT 10.85 2.95 11.11 3.23 ;
-        RECT 10.875 0.505 11.085 0.545 ;
-        RECT 10.875 0.545 11.595 0.55 ;
-        RECT 10.875 2.455 11.085 2.495 ;
-        RECT 10.875 2.705 11.085 2.95 ;
-        RECT 11.13 1.495 11.34 1.535 ;
-        RECT 11.13 1.745 11.34 1.785 ;
-        RECT 11.385 0.505 11.595 0.545 ;
-        RECT 11.385 0.755 11.595 0.795 ;
-        RECT 11.64 1.015 11.85 1.055 ;
-        RECT 11.64 1.265 11.85 1.305 ;
-        RECT 11.64 1.495 11.85 1.535 ;
-        RECT 11.64 1.535 12.36 1.745 ;
-        RECT 11.64 1.745 11.85 1.785 ;
-        RECT 11.64 2.455 11.85 2.495 ;
-        RECT 11.64 2.495 13.89 2.705 ;
-        RECT 11.64 2.705 11.85 2.745 ;
-        RECT 12.15 1.015 12.36 1.535 ;
-        RECT 12.405 0.505 12.615 0.545 ;
-        RECT 12.405 0.545 13.635 0.755 ;
-        RECT 12.405 0.755 12.615 0.795 ;
-        RECT 12.66 1.015 12.87 2.015 ;
-        RECT 12.89 0.755 13.15 0.83 ;
-        RECT 13.425 0.755 13.635 1.055 ;
-        RECT 13.425 1.055 14.655 1.265 ;
-        RECT 13.68 1.495 14.145 1.785 ;
-        RECT 13.68 1.785 13.89 2.495 ;
-        RECT 13.68 2.705 13.89 2.95 ;
-        RECT 13.68 2.95 14.17 3.185 ;
-        RECT 13.91 0.465 14.17 0.83 ;
-        RECT 13.91 3.185 14.17 3.23 ;
-        RECT 14.19 1.015 14.4 1.055 ;
-        RECT 14.19 1.265 14.655 1.305 ;
-        RECT 14.19 2.015 14.655 2.225 ;
-        RECT 14.19 2.225 14.4 2.745 ;
+        RECT 7.485 1.475 14.43 2.015 ;
+        RECT 7.485 2.225 14.43 2.495 ;
+        RECT 7.485 2.705 9.65 2.765 ;
+        RECT 8.74 2.77 9.65 3.23 ;
+        RECT 9.25 0.465 9.65 1.01 ;
+        RECT 9.25 1.01 14.43 1.055 ;
+        RECT 9.25 1.055 14.655 1.23 ;
+        RECT 10.27 0.465 11.69 1.01 ;
+        RECT 10.27 2.55 14.43 2.77 ;
+        RECT 10.27 2.77 11.69 3.23 ;
+        RECT 12.31 0.465 14.24 1.01 ;
+        RECT 12.31 2.77 14.24 3.23 ;
         RECT 14.445 1.305 14.655 2.015 ;
     LAYER Metal2 ;
         RECT 1.655 2.96 3.985 3.2 ;

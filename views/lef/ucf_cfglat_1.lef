@@ -76,40 +76,26 @@ MACRO ucf_cfglat_1
   END VSS
   OBS
     LAYER Metal1 ;
-        RECT 0.14 0.55 0.4 0.83 ;
-        RECT 0.14 2.95 0.4 3.23 ;
-        RECT 0.165 0.545 0.375 0.55 ;
-        RECT 0.165 0.83 0.375 2.495 ;
-        RECT 0.165 2.495 2.67 2.705 ;
-        RECT 0.165 2.705 0.375 2.95 ;
+        RECT 0.14 0.545 0.43 2.495 ;
+        RECT 0.14 2.495 2.67 2.705 ;
+        RECT 0.14 2.705 0.43 3.23 ;
         RECT 2.46 1.975 2.67 2.495 ;
         RECT 2.46 2.705 2.67 2.745 ;
         RECT 2.69 0.55 3.435 0.755 ;
         RECT 2.69 0.755 2.95 0.83 ;
-        RECT 2.69 2.95 3.18 3.185 ;
-        RECT 2.69 3.185 2.95 3.23 ;
+        RECT 2.69 2.765 3.18 3.23 ;
         RECT 2.715 0.545 3.435 0.55 ;
-        RECT 2.97 2.495 3.69 2.705 ;
-        RECT 2.97 2.705 3.18 2.95 ;
+        RECT 2.97 2.495 5.475 2.705 ;
+        RECT 2.97 2.705 3.18 2.765 ;
         RECT 3.225 0.755 3.435 1.055 ;
-        RECT 3.225 1.055 3.69 1.265 ;
-        RECT 3.48 1.265 3.69 1.535 ;
-        RECT 3.48 1.535 5.22 1.745 ;
-        RECT 3.48 1.745 3.69 2.495 ;
-        RECT 3.99 1.015 4.2 1.055 ;
-        RECT 3.99 1.055 4.71 1.265 ;
-        RECT 3.99 1.265 4.2 1.305 ;
-        RECT 3.99 2.455 4.2 2.495 ;
-        RECT 3.99 2.495 5.475 2.705 ;
-        RECT 3.99 2.705 4.2 2.745 ;
-        RECT 4.5 0.545 4.965 0.55 ;
-        RECT 4.5 0.55 4.99 0.83 ;
-        RECT 4.5 0.83 4.71 1.055 ;
-        RECT 5.01 1.015 5.22 1.055 ;
-        RECT 5.01 1.055 5.73 1.265 ;
-        RECT 5.01 1.265 5.22 1.535 ;
-        RECT 5.01 1.745 5.22 2.265 ;
-        RECT 5.24 2.95 5.5 3.23 ;
+        RECT 3.225 1.055 5.73 1.265 ;
+        RECT 3.48 1.265 5.25 2.495 ;
+        RECT 3.68 1.01 5.25 1.055 ;
+        RECT 3.68 2.705 5.25 2.77 ;
+        RECT 4.15 0.545 5.06 1.01 ;
+        RECT 4.15 2.77 4.55 3.23 ;
+        RECT 5.17 2.77 5.25 2.95 ;
+        RECT 5.17 2.95 5.5 3.23 ;
         RECT 5.265 2.705 5.475 2.95 ;
         RECT 5.52 1.015 5.73 1.055 ;
         RECT 5.52 1.265 5.73 1.305 ;

@@ -372,19 +372,16 @@ MACRO ucf_lut4_1
         RECT 1.67 0.55 1.93 0.83 ;
         RECT 1.695 0.545 1.905 0.55 ;
         RECT 1.695 0.83 1.905 1.455 ;
-        RECT 2.205 1.535 2.67 1.785 ;
+        RECT 2.205 1.535 4.2 1.785 ;
         RECT 2.205 1.785 2.415 3.225 ;
-        RECT 2.405 1.015 2.725 1.305 ;
-        RECT 2.46 1.495 2.67 1.535 ;
-        RECT 2.97 0.545 3.435 0.55 ;
-        RECT 2.97 0.55 3.46 0.83 ;
-        RECT 2.97 0.83 3.18 2.95 ;
-        RECT 2.97 2.95 3.46 3.185 ;
-        RECT 3.2 3.185 3.46 3.23 ;
-        RECT 3.425 1.015 3.745 1.305 ;
-        RECT 3.48 1.305 3.69 2.745 ;
-        RECT 3.99 1.015 4.2 2.015 ;
-        RECT 3.99 2.015 4.965 2.225 ;
+        RECT 2.405 1.015 4.2 1.305 ;
+        RECT 2.43 0.545 3.53 1.01 ;
+        RECT 2.43 1.01 4 1.015 ;
+        RECT 2.43 1.305 4.2 1.535 ;
+        RECT 2.43 1.785 4.2 2.015 ;
+        RECT 2.43 2.015 4.965 2.225 ;
+        RECT 2.43 2.225 4 2.77 ;
+        RECT 2.43 2.77 3.53 3.23 ;
         RECT 4.245 2.935 4.455 2.975 ;
         RECT 4.245 2.975 4.965 3.185 ;
         RECT 4.245 3.185 4.455 3.225 ;
@@ -399,72 +396,31 @@ MACRO ucf_lut4_1
         RECT 5.775 0.545 5.985 0.55 ;
         RECT 5.775 0.83 5.985 1.055 ;
         RECT 5.775 2.455 5.985 2.95 ;
-        RECT 6.26 0.55 7.26 0.755 ;
+        RECT 6.26 0.55 8.12 0.755 ;
         RECT 6.26 0.755 6.52 0.83 ;
-        RECT 6.285 0.545 7.26 0.55 ;
+        RECT 6.285 0.545 8.12 0.55 ;
         RECT 6.485 1.015 6.805 1.055 ;
-        RECT 6.485 1.055 7.315 1.265 ;
+        RECT 6.485 1.055 12.13 1.265 ;
         RECT 6.485 1.265 6.805 1.305 ;
         RECT 6.795 2.455 7.005 2.495 ;
-        RECT 6.795 2.495 7.515 2.705 ;
+        RECT 6.795 2.495 12.13 2.705 ;
         RECT 6.795 2.705 7.005 2.745 ;
         RECT 6.795 2.935 7.005 2.975 ;
-        RECT 6.795 2.975 7.515 3.185 ;
+        RECT 6.795 2.975 8.12 3.185 ;
         RECT 6.795 3.185 7.005 3.225 ;
-        RECT 6.995 1.015 7.315 1.055 ;
-        RECT 6.995 1.265 7.315 1.305 ;
-        RECT 7.05 0.505 7.26 0.545 ;
-        RECT 7.05 0.755 7.26 0.795 ;
-        RECT 7.05 1.305 7.26 2.265 ;
-        RECT 7.305 2.455 7.515 2.495 ;
-        RECT 7.305 2.705 7.515 2.745 ;
-        RECT 7.305 2.935 7.515 2.975 ;
-        RECT 7.305 3.185 7.515 3.225 ;
-        RECT 7.505 1.495 7.825 1.785 ;
-        RECT 7.79 0.55 8.05 0.83 ;
-        RECT 7.79 2.95 8.05 3.23 ;
-        RECT 7.815 0.545 8.025 0.55 ;
-        RECT 7.815 0.83 8.025 1.055 ;
-        RECT 7.815 1.055 8.79 1.265 ;
-        RECT 7.815 1.975 8.28 2.265 ;
-        RECT 7.815 2.495 8.79 2.705 ;
-        RECT 7.815 2.705 8.025 2.95 ;
-        RECT 8.015 1.495 8.335 1.785 ;
-        RECT 8.58 1.015 8.79 1.055 ;
-        RECT 8.58 1.265 8.79 2.495 ;
-        RECT 9.09 2.935 9.3 2.975 ;
-        RECT 9.09 2.975 10.09 3.185 ;
-        RECT 9.09 3.185 9.3 3.225 ;
-        RECT 9.345 0.545 10.065 0.55 ;
-        RECT 9.345 0.55 10.09 0.755 ;
-        RECT 9.345 0.755 9.555 2.745 ;
-        RECT 9.83 0.755 10.09 0.83 ;
-        RECT 9.83 2.95 10.09 2.975 ;
-        RECT 9.83 3.185 10.09 3.23 ;
-        RECT 9.855 1.055 10.575 1.265 ;
-        RECT 9.855 1.265 10.065 2.495 ;
-        RECT 9.855 2.495 11.34 2.705 ;
-        RECT 10.34 0.55 10.6 0.83 ;
-        RECT 10.34 2.95 10.6 3.23 ;
-        RECT 10.365 0.545 10.575 0.55 ;
-        RECT 10.365 0.83 10.575 1.055 ;
-        RECT 10.365 2.705 10.575 2.95 ;
-        RECT 10.565 1.495 10.885 1.535 ;
-        RECT 10.565 1.535 11.085 1.745 ;
-        RECT 10.565 1.745 10.885 1.785 ;
-        RECT 10.62 1.785 10.83 2.265 ;
-        RECT 10.85 0.55 11.11 0.83 ;
-        RECT 10.85 2.935 11.11 3.3 ;
-        RECT 10.875 0.545 11.085 0.55 ;
-        RECT 10.875 0.83 11.085 1.055 ;
-        RECT 10.875 1.055 11.595 1.265 ;
-        RECT 11.13 2.455 11.34 2.495 ;
-        RECT 11.13 2.705 11.34 2.745 ;
-        RECT 11.385 1.265 11.595 2.265 ;
-        RECT 11.87 0.55 12.13 0.83 ;
-        RECT 11.87 2.73 12.13 3.23 ;
-        RECT 11.895 0.505 12.105 0.55 ;
-        RECT 11.895 0.83 12.105 2.73 ;
+        RECT 6.995 1.015 12.13 1.055 ;
+        RECT 6.995 1.265 12.13 1.305 ;
+        RECT 7.05 0.505 8.12 0.545 ;
+        RECT 7.05 0.755 8.12 0.795 ;
+        RECT 7.05 1.305 12.13 2.265 ;
+        RECT 7.25 0.795 8.12 1.01 ;
+        RECT 7.25 1.01 12.13 1.015 ;
+        RECT 7.25 2.265 12.13 2.495 ;
+        RECT 7.25 2.705 12.13 2.77 ;
+        RECT 7.25 2.77 8.12 2.975 ;
+        RECT 7.25 3.185 8.12 3.3 ;
+        RECT 8.74 0.505 12.13 1.01 ;
+        RECT 8.74 2.77 12.13 3.3 ;
         RECT 13.68 1.055 14.145 1.265 ;
         RECT 13.68 1.265 13.89 1.785 ;
         RECT 13.91 0.55 14.17 0.83 ;
@@ -474,19 +430,16 @@ MACRO ucf_lut4_1
         RECT 14.42 0.55 14.68 0.83 ;
         RECT 14.445 0.545 14.655 0.55 ;
         RECT 14.445 0.83 14.655 1.455 ;
-        RECT 14.955 1.535 15.42 1.785 ;
+        RECT 14.955 1.535 16.95 1.785 ;
         RECT 14.955 1.785 15.165 3.225 ;
-        RECT 15.155 1.015 15.475 1.305 ;
-        RECT 15.21 1.495 15.42 1.535 ;
-        RECT 15.72 0.545 16.185 0.55 ;
-        RECT 15.72 0.55 16.21 0.83 ;
-        RECT 15.72 0.83 15.93 2.95 ;
-        RECT 15.72 2.95 16.21 3.185 ;
-        RECT 15.95 3.185 16.21 3.23 ;
-        RECT 16.175 1.015 16.495 1.305 ;
-        RECT 16.23 1.305 16.44 2.745 ;
-        RECT 16.74 1.015 16.95 2.015 ;
-        RECT 16.74 2.015 17.715 2.225 ;
+        RECT 15.155 1.015 16.95 1.305 ;
+        RECT 15.18 0.545 16.28 1.01 ;
+        RECT 15.18 1.01 16.75 1.015 ;
+        RECT 15.18 1.305 16.95 1.535 ;
+        RECT 15.18 1.785 16.95 2.015 ;
+        RECT 15.18 2.015 17.715 2.225 ;
+        RECT 15.18 2.225 16.75 2.77 ;
+        RECT 15.18 2.77 16.28 3.23 ;
         RECT 16.995 2.935 17.205 2.975 ;
         RECT 16.995 2.975 17.715 3.185 ;
         RECT 16.995 3.185 17.205 3.225 ;
@@ -501,153 +454,47 @@ MACRO ucf_lut4_1
         RECT 18.525 0.545 18.735 0.55 ;
         RECT 18.525 0.83 18.735 1.055 ;
         RECT 18.525 2.455 18.735 2.95 ;
-        RECT 19.01 0.55 20.01 0.755 ;
+        RECT 19.01 0.55 20.87 0.755 ;
         RECT 19.01 0.755 19.27 0.83 ;
-        RECT 19.035 0.545 20.01 0.55 ;
+        RECT 19.035 0.545 20.87 0.55 ;
         RECT 19.235 1.015 19.555 1.055 ;
-        RECT 19.235 1.055 20.065 1.265 ;
+        RECT 19.235 1.055 32.56 1.265 ;
         RECT 19.235 1.265 19.555 1.305 ;
         RECT 19.545 2.455 19.755 2.495 ;
-        RECT 19.545 2.495 20.265 2.705 ;
+        RECT 19.545 2.495 32.56 2.55 ;
+        RECT 19.545 2.55 24.95 2.705 ;
         RECT 19.545 2.705 19.755 2.745 ;
         RECT 19.545 2.935 19.755 2.975 ;
-        RECT 19.545 2.975 20.265 3.185 ;
+        RECT 19.545 2.975 20.87 3.185 ;
         RECT 19.545 3.185 19.755 3.225 ;
-        RECT 19.745 1.015 20.065 1.055 ;
-        RECT 19.745 1.265 20.065 1.305 ;
-        RECT 19.8 0.505 20.01 0.545 ;
-        RECT 19.8 0.755 20.01 0.795 ;
-        RECT 19.8 1.305 20.01 2.265 ;
-        RECT 20.055 2.455 20.265 2.495 ;
-        RECT 20.055 2.705 20.265 2.745 ;
-        RECT 20.055 2.935 20.265 2.975 ;
-        RECT 20.055 3.185 20.265 3.225 ;
-        RECT 20.255 1.495 20.575 1.785 ;
-        RECT 20.54 0.55 20.8 0.83 ;
-        RECT 20.54 2.95 20.8 3.23 ;
-        RECT 20.565 0.545 20.775 0.55 ;
-        RECT 20.565 0.83 20.775 1.055 ;
-        RECT 20.565 1.055 21.54 1.265 ;
-        RECT 20.565 1.975 21.03 2.265 ;
-        RECT 20.565 2.495 21.54 2.705 ;
-        RECT 20.565 2.705 20.775 2.95 ;
-        RECT 20.765 1.495 21.085 1.785 ;
-        RECT 21.33 1.015 21.54 1.055 ;
-        RECT 21.33 1.265 21.54 2.495 ;
-        RECT 21.84 2.935 22.05 2.975 ;
-        RECT 21.84 2.975 22.84 3.185 ;
-        RECT 21.84 3.185 22.05 3.225 ;
-        RECT 22.095 0.545 22.815 0.55 ;
-        RECT 22.095 0.55 22.84 0.755 ;
-        RECT 22.095 0.755 22.305 2.745 ;
-        RECT 22.58 0.755 22.84 0.83 ;
-        RECT 22.58 2.95 22.84 2.975 ;
-        RECT 22.58 3.185 22.84 3.23 ;
-        RECT 22.605 1.055 23.325 1.265 ;
-        RECT 22.605 1.265 22.815 2.495 ;
-        RECT 22.605 2.495 24.09 2.705 ;
-        RECT 23.09 0.55 23.35 0.83 ;
-        RECT 23.09 2.95 23.35 3.23 ;
-        RECT 23.115 0.545 23.325 0.55 ;
-        RECT 23.115 0.83 23.325 1.055 ;
-        RECT 23.115 2.705 23.325 2.95 ;
-        RECT 23.315 1.495 23.635 1.535 ;
-        RECT 23.315 1.535 23.835 1.745 ;
-        RECT 23.315 1.745 23.635 1.785 ;
-        RECT 23.37 1.785 23.58 2.265 ;
-        RECT 23.6 0.55 23.86 0.83 ;
-        RECT 23.6 2.935 23.86 3.3 ;
-        RECT 23.625 0.545 23.835 0.55 ;
-        RECT 23.625 0.83 23.835 1.055 ;
-        RECT 23.625 1.055 24.345 1.265 ;
-        RECT 23.88 2.455 24.09 2.495 ;
-        RECT 23.88 2.705 24.09 2.745 ;
-        RECT 24.135 1.265 24.345 2.265 ;
-        RECT 24.62 0.55 24.88 0.83 ;
-        RECT 24.62 2.73 24.88 3.23 ;
-        RECT 24.645 0.545 24.855 0.55 ;
-        RECT 24.645 0.83 24.855 2.015 ;
-        RECT 24.645 2.015 27.66 2.225 ;
-        RECT 24.645 2.225 24.855 2.73 ;
-        RECT 25.92 1.055 26.895 1.265 ;
-        RECT 25.92 1.265 26.13 1.785 ;
-        RECT 25.92 2.455 26.13 2.495 ;
-        RECT 25.92 2.495 28.935 2.705 ;
-        RECT 25.92 2.705 26.13 2.745 ;
-        RECT 26.15 0.465 26.41 0.83 ;
-        RECT 26.15 2.935 26.41 3.3 ;
-        RECT 26.175 1.975 26.385 2.015 ;
-        RECT 26.175 2.225 26.385 2.265 ;
-        RECT 26.43 1.495 26.64 1.535 ;
-        RECT 26.43 1.535 29.445 1.745 ;
-        RECT 26.43 1.745 26.64 1.785 ;
-        RECT 26.66 0.55 26.92 0.83 ;
-        RECT 26.66 2.95 26.92 3.23 ;
-        RECT 26.685 0.545 26.895 0.55 ;
-        RECT 26.685 0.83 26.895 1.055 ;
-        RECT 26.685 2.705 26.895 2.95 ;
-        RECT 27.17 0.55 27.43 0.83 ;
-        RECT 27.17 2.95 27.43 2.975 ;
-        RECT 27.17 2.975 27.915 3.185 ;
-        RECT 27.17 3.185 27.43 3.23 ;
-        RECT 27.195 0.545 27.405 0.55 ;
-        RECT 27.195 0.83 27.405 1.015 ;
-        RECT 27.195 1.015 27.66 1.265 ;
-        RECT 27.45 1.265 27.66 1.305 ;
-        RECT 27.45 1.975 27.66 2.015 ;
-        RECT 27.45 2.225 27.66 2.265 ;
-        RECT 27.705 0.505 27.915 0.545 ;
-        RECT 27.705 0.545 28.17 0.795 ;
-        RECT 27.705 2.935 27.915 2.975 ;
-        RECT 27.705 3.185 27.915 3.225 ;
-        RECT 27.96 0.795 28.17 1.305 ;
-        RECT 27.96 1.975 28.425 2.265 ;
-        RECT 28.47 2.935 28.935 3.225 ;
-        RECT 28.725 1.975 28.935 2.495 ;
-        RECT 29.21 0.55 29.47 0.83 ;
-        RECT 29.21 2.95 29.47 3.23 ;
-        RECT 29.235 0.545 29.445 0.55 ;
-        RECT 29.235 0.83 29.445 1.535 ;
-        RECT 29.235 1.745 29.445 2.495 ;
-        RECT 29.235 2.495 31.23 2.705 ;
-        RECT 29.235 2.705 29.445 2.95 ;
-        RECT 29.745 1.975 29.955 2.015 ;
-        RECT 29.745 2.015 30.72 2.225 ;
-        RECT 29.745 2.225 29.955 2.265 ;
-        RECT 30.255 0.505 30.465 0.545 ;
-        RECT 30.255 0.545 30.72 0.795 ;
-        RECT 30.51 0.795 30.72 1.305 ;
-        RECT 30.51 1.535 33.27 1.745 ;
-        RECT 30.51 1.745 30.72 2.015 ;
-        RECT 30.51 2.935 30.72 2.975 ;
-        RECT 30.51 2.975 32.02 3.185 ;
-        RECT 30.51 3.185 30.72 3.225 ;
-        RECT 31.02 0.545 31.995 0.55 ;
-        RECT 31.02 0.55 32.02 0.755 ;
-        RECT 31.02 0.755 31.23 1.535 ;
-        RECT 31.02 2.015 32.76 2.225 ;
-        RECT 31.02 2.225 31.23 2.495 ;
-        RECT 31.53 1.015 31.74 1.055 ;
-        RECT 31.53 1.055 32.505 1.265 ;
-        RECT 31.53 1.265 31.74 1.305 ;
-        RECT 31.53 2.455 31.74 2.495 ;
-        RECT 31.53 2.495 32.505 2.705 ;
-        RECT 31.53 2.705 31.74 2.745 ;
-        RECT 31.76 0.755 32.02 0.83 ;
-        RECT 31.76 2.95 32.02 2.975 ;
-        RECT 31.76 3.185 32.02 3.23 ;
-        RECT 32.27 0.55 32.53 0.83 ;
-        RECT 32.27 2.95 32.53 3.23 ;
-        RECT 32.295 0.545 32.505 0.55 ;
-        RECT 32.295 0.83 32.505 1.055 ;
-        RECT 32.295 2.455 32.505 2.495 ;
-        RECT 32.295 2.705 32.505 2.95 ;
-        RECT 32.55 1.975 32.76 2.015 ;
-        RECT 32.55 2.225 32.76 2.265 ;
+        RECT 19.745 1.015 32.56 1.055 ;
+        RECT 19.745 1.265 32.56 1.305 ;
+        RECT 19.8 0.505 20.87 0.545 ;
+        RECT 19.8 0.755 20.87 0.795 ;
+        RECT 19.8 1.305 32.56 1.535 ;
+        RECT 19.8 1.535 33.27 1.745 ;
+        RECT 19.8 1.745 32.56 1.975 ;
+        RECT 19.8 1.975 32.76 2.265 ;
+        RECT 20 0.465 20.87 0.505 ;
+        RECT 20 0.795 20.87 1.01 ;
+        RECT 20 1.01 32.56 1.015 ;
+        RECT 20 2.265 32.56 2.495 ;
+        RECT 20 2.705 24.95 2.77 ;
+        RECT 20 2.77 20.87 2.975 ;
+        RECT 20 3.185 20.87 3.3 ;
+        RECT 21.49 0.465 24.95 1.01 ;
+        RECT 21.49 2.77 24.95 3.3 ;
+        RECT 25.57 0.465 29.54 1.01 ;
+        RECT 25.57 2.55 32.56 2.77 ;
+        RECT 25.57 2.77 29.54 3.3 ;
+        RECT 30.16 0.465 33.015 0.515 ;
+        RECT 30.16 0.515 32.56 1.01 ;
+        RECT 30.16 2.77 32.56 3.245 ;
+        RECT 30.16 3.245 33.015 3.3 ;
         RECT 32.78 0.55 34.545 0.755 ;
         RECT 32.78 0.755 33.04 0.83 ;
         RECT 32.78 2.95 33.04 3.23 ;
-        RECT 32.805 0.505 33.015 0.545 ;
+        RECT 32.805 0.515 33.015 0.545 ;
         RECT 32.805 0.545 34.545 0.55 ;
         RECT 32.805 2.495 33.27 2.705 ;
         RECT 32.805 2.705 33.015 2.95 ;
@@ -655,126 +502,68 @@ MACRO ucf_lut4_1
         RECT 33.825 2.935 34.035 2.975 ;
         RECT 33.825 2.975 34.545 3.185 ;
         RECT 33.825 3.185 34.035 3.225 ;
-        RECT 34.335 0.505 34.545 0.545 ;
+        RECT 34.335 0.465 35.15 0.515 ;
+        RECT 34.335 0.515 34.545 0.545 ;
         RECT 34.335 0.755 34.545 0.795 ;
         RECT 34.335 2.935 34.545 2.975 ;
         RECT 34.335 3.185 34.545 3.225 ;
-        RECT 34.59 1.495 35.055 1.785 ;
-        RECT 34.82 0.55 35.08 0.83 ;
-        RECT 34.82 2.95 35.08 3.23 ;
-        RECT 34.845 0.545 35.055 0.55 ;
-        RECT 34.845 0.83 35.055 1.495 ;
-        RECT 34.845 1.785 35.055 2.95 ;
-        RECT 35.355 2.455 35.82 2.745 ;
-        RECT 35.61 1.535 36.33 1.745 ;
-        RECT 35.61 1.745 35.82 2.265 ;
-        RECT 35.865 0.505 36.33 0.795 ;
-        RECT 36.12 1.055 38.37 1.265 ;
-        RECT 36.12 1.265 36.33 1.535 ;
-        RECT 36.12 1.975 36.33 2.975 ;
-        RECT 36.12 2.975 37.095 3.185 ;
-        RECT 36.63 0.505 36.84 0.545 ;
-        RECT 36.63 0.545 37.605 0.55 ;
-        RECT 36.63 0.55 37.63 0.755 ;
-        RECT 36.63 0.755 36.84 0.795 ;
+        RECT 34.335 3.245 35.15 3.3 ;
+        RECT 34.59 1.495 36.33 1.745 ;
+        RECT 34.59 1.745 36.13 1.785 ;
+        RECT 34.79 0.515 35.15 1.01 ;
+        RECT 34.79 1.01 39.7 1.475 ;
+        RECT 34.79 1.475 36.33 1.495 ;
+        RECT 34.79 1.785 36.13 1.975 ;
+        RECT 34.79 1.975 36.33 2.77 ;
+        RECT 34.79 2.77 35.15 3.245 ;
+        RECT 35.77 0.465 39.7 1.01 ;
+        RECT 35.77 2.77 36.33 2.975 ;
+        RECT 35.77 2.975 37.095 3.185 ;
+        RECT 35.77 3.185 36.13 3.245 ;
+        RECT 35.77 3.245 39.7 3.3 ;
         RECT 36.63 1.495 36.84 1.535 ;
         RECT 36.63 1.535 37.86 1.745 ;
         RECT 36.63 1.745 36.84 1.785 ;
         RECT 36.885 2.935 37.095 2.975 ;
         RECT 36.885 3.185 37.095 3.225 ;
-        RECT 37.37 0.755 37.63 0.83 ;
         RECT 37.37 2.95 37.63 3.23 ;
-        RECT 37.395 2.495 38.88 2.705 ;
+        RECT 37.395 2.495 40.155 2.705 ;
         RECT 37.395 2.705 37.605 2.95 ;
         RECT 37.65 1.495 37.86 1.535 ;
         RECT 37.65 1.745 37.86 1.785 ;
-        RECT 37.88 0.465 38.14 0.83 ;
-        RECT 37.88 2.935 38.14 3.3 ;
-        RECT 38.16 1.015 38.37 1.055 ;
-        RECT 38.16 1.265 38.37 2.265 ;
-        RECT 38.39 0.55 38.88 0.83 ;
-        RECT 38.39 2.95 38.65 2.975 ;
-        RECT 38.39 2.975 39.39 3.185 ;
-        RECT 38.39 3.185 38.65 3.23 ;
-        RECT 38.415 0.545 38.88 0.55 ;
-        RECT 38.67 0.83 38.88 2.015 ;
-        RECT 38.67 2.015 40.155 2.225 ;
-        RECT 38.67 2.225 38.88 2.495 ;
-        RECT 39.18 2.455 39.39 2.495 ;
-        RECT 39.18 2.495 40.155 2.705 ;
-        RECT 39.18 2.705 39.39 2.975 ;
-        RECT 39.69 2.935 40.155 3.225 ;
+        RECT 37.88 2.935 38.14 3.245 ;
+        RECT 38.16 1.475 39.7 2.015 ;
+        RECT 38.16 2.015 40.155 2.225 ;
+        RECT 38.16 2.225 39.7 2.265 ;
+        RECT 38.36 2.265 39.7 2.495 ;
+        RECT 38.36 2.705 39.7 2.935 ;
+        RECT 38.36 2.935 40.155 3.225 ;
+        RECT 38.36 3.225 39.7 3.245 ;
         RECT 39.945 1.975 40.155 2.015 ;
         RECT 39.945 2.225 40.155 2.265 ;
         RECT 39.945 2.455 40.155 2.495 ;
         RECT 39.945 2.705 40.155 2.745 ;
-        RECT 41.475 0.505 41.685 1.495 ;
-        RECT 41.475 1.495 41.94 1.745 ;
-        RECT 41.475 1.975 41.685 2.015 ;
-        RECT 41.475 2.015 43.215 2.225 ;
-        RECT 41.475 2.225 41.685 2.265 ;
-        RECT 41.475 2.455 41.94 2.745 ;
-        RECT 41.73 1.745 41.94 1.785 ;
-        RECT 42.98 0.55 43.24 0.83 ;
-        RECT 42.98 2.73 43.24 3.23 ;
-        RECT 43.005 0.545 43.215 0.55 ;
-        RECT 43.005 0.83 43.215 2.015 ;
-        RECT 43.005 2.225 43.215 2.73 ;
-        RECT 43.515 1.055 44.235 1.265 ;
-        RECT 43.515 1.265 43.725 2.265 ;
-        RECT 43.77 2.455 43.98 2.495 ;
-        RECT 43.77 2.495 45.255 2.705 ;
-        RECT 43.77 2.705 43.98 2.745 ;
-        RECT 44 0.55 44.26 0.83 ;
-        RECT 44 2.935 44.26 3.3 ;
-        RECT 44.025 0.545 44.235 0.55 ;
-        RECT 44.025 0.83 44.235 1.055 ;
-        RECT 44.025 1.535 44.545 1.745 ;
-        RECT 44.225 1.495 44.545 1.535 ;
-        RECT 44.225 1.745 44.545 1.785 ;
-        RECT 44.28 1.785 44.49 2.265 ;
-        RECT 44.51 0.55 44.77 0.83 ;
-        RECT 44.51 2.95 44.77 3.23 ;
-        RECT 44.535 0.545 44.745 0.55 ;
-        RECT 44.535 0.83 44.745 1.055 ;
-        RECT 44.535 1.055 45.255 1.265 ;
-        RECT 44.535 2.705 44.745 2.95 ;
-        RECT 45.02 0.55 45.765 0.755 ;
-        RECT 45.02 0.755 45.28 0.83 ;
-        RECT 45.02 2.95 45.28 2.975 ;
-        RECT 45.02 2.975 46.02 3.185 ;
-        RECT 45.02 3.185 45.28 3.23 ;
-        RECT 45.045 0.545 45.765 0.55 ;
-        RECT 45.045 1.265 45.255 2.495 ;
-        RECT 45.555 0.755 45.765 2.745 ;
-        RECT 45.81 2.935 46.02 2.975 ;
-        RECT 45.81 3.185 46.02 3.225 ;
-        RECT 46.32 1.015 46.53 1.055 ;
-        RECT 46.32 1.055 47.295 1.265 ;
-        RECT 46.32 1.265 46.53 2.495 ;
-        RECT 46.32 2.495 47.295 2.705 ;
-        RECT 46.775 1.495 47.095 1.785 ;
-        RECT 46.83 1.975 47.295 2.265 ;
-        RECT 47.06 0.55 47.32 0.83 ;
-        RECT 47.06 2.95 47.32 3.23 ;
-        RECT 47.085 0.545 47.295 0.55 ;
-        RECT 47.085 0.83 47.295 1.055 ;
-        RECT 47.085 2.705 47.295 2.95 ;
-        RECT 47.285 1.495 47.605 1.785 ;
-        RECT 47.595 2.455 47.805 2.495 ;
-        RECT 47.595 2.495 48.315 2.705 ;
-        RECT 47.595 2.705 47.805 2.745 ;
-        RECT 47.595 2.935 47.805 2.975 ;
-        RECT 47.595 2.975 48.315 3.185 ;
-        RECT 47.595 3.185 47.805 3.225 ;
-        RECT 47.795 1.015 48.115 1.055 ;
-        RECT 47.795 1.055 48.625 1.265 ;
-        RECT 47.795 1.265 48.115 1.305 ;
-        RECT 47.85 0.505 48.06 0.545 ;
-        RECT 47.85 0.545 48.825 0.55 ;
-        RECT 47.85 0.55 48.85 0.755 ;
-        RECT 47.85 0.755 48.06 0.795 ;
-        RECT 47.85 1.305 48.06 2.265 ;
+        RECT 41.475 0.505 42.29 1.01 ;
+        RECT 41.475 1.01 47.86 1.015 ;
+        RECT 41.475 1.015 48.115 1.055 ;
+        RECT 41.475 1.055 48.625 1.265 ;
+        RECT 41.475 1.265 48.115 1.305 ;
+        RECT 41.475 1.305 48.06 2.265 ;
+        RECT 41.475 2.265 47.86 2.495 ;
+        RECT 41.475 2.495 48.315 2.55 ;
+        RECT 41.475 2.55 42.29 3.3 ;
+        RECT 42.91 0.505 46.37 1.01 ;
+        RECT 42.91 2.55 48.315 2.705 ;
+        RECT 42.91 2.705 47.86 2.77 ;
+        RECT 42.91 2.77 46.37 3.3 ;
+        RECT 46.99 0.505 48.06 0.545 ;
+        RECT 46.99 0.545 48.825 0.55 ;
+        RECT 46.99 0.55 48.85 0.755 ;
+        RECT 46.99 0.755 48.06 0.795 ;
+        RECT 46.99 0.795 47.86 1.01 ;
+        RECT 46.99 2.77 47.86 2.975 ;
+        RECT 46.99 2.975 48.315 3.185 ;
+        RECT 46.99 3.185 47.86 3.3 ;
         RECT 48.105 2.455 48.315 2.495 ;
         RECT 48.105 2.705 48.315 2.745 ;
         RECT 48.105 2.935 48.315 2.975 ;
@@ -790,24 +579,21 @@ MACRO ucf_lut4_1
         RECT 49.125 2.455 49.335 2.95 ;
         RECT 49.89 1.015 50.1 1.055 ;
         RECT 49.89 1.265 50.1 1.305 ;
-        RECT 50.145 2.015 51.12 2.225 ;
+        RECT 50.145 2.015 52.68 2.225 ;
         RECT 50.145 2.225 50.355 2.745 ;
         RECT 50.145 2.935 50.355 2.975 ;
         RECT 50.145 2.975 50.865 3.185 ;
         RECT 50.145 3.185 50.355 3.225 ;
         RECT 50.655 2.935 50.865 2.975 ;
         RECT 50.655 3.185 50.865 3.225 ;
-        RECT 50.91 1.015 51.12 2.015 ;
-        RECT 51.365 1.015 51.685 1.305 ;
-        RECT 51.42 1.305 51.63 2.745 ;
-        RECT 51.65 0.55 52.14 0.83 ;
-        RECT 51.65 2.95 52.14 3.185 ;
-        RECT 51.65 3.185 51.91 3.23 ;
-        RECT 51.675 0.545 52.14 0.55 ;
-        RECT 51.93 0.83 52.14 2.95 ;
-        RECT 52.385 1.015 52.705 1.305 ;
-        RECT 52.44 1.495 52.65 1.535 ;
-        RECT 52.44 1.535 52.905 1.785 ;
+        RECT 50.91 1.015 52.705 1.305 ;
+        RECT 50.91 1.305 52.68 1.535 ;
+        RECT 50.91 1.535 52.905 1.785 ;
+        RECT 50.91 1.785 52.68 2.015 ;
+        RECT 51.11 1.01 52.68 1.015 ;
+        RECT 51.11 2.225 52.68 2.77 ;
+        RECT 51.58 0.545 52.68 1.01 ;
+        RECT 51.58 2.77 52.68 3.23 ;
         RECT 52.695 1.785 52.905 3.225 ;
         RECT 53.18 0.55 53.44 0.83 ;
         RECT 53.205 0.545 53.415 0.55 ;
@@ -818,53 +604,35 @@ MACRO ucf_lut4_1
         RECT 53.715 0.83 53.925 1.055 ;
         RECT 53.715 1.055 54.18 1.265 ;
         RECT 53.97 1.265 54.18 1.785 ;
-        RECT 55.73 0.55 55.99 0.83 ;
-        RECT 55.73 2.73 55.99 3.23 ;
-        RECT 55.755 0.505 55.965 0.55 ;
-        RECT 55.755 0.83 55.965 2.73 ;
-        RECT 56.265 1.055 56.985 1.265 ;
-        RECT 56.265 1.265 56.475 2.265 ;
+        RECT 55.73 0.505 56.275 1.055 ;
+        RECT 55.73 1.055 56.985 1.265 ;
+        RECT 55.73 1.265 56.475 2.265 ;
+        RECT 55.73 2.265 56.275 3.23 ;
         RECT 56.52 2.455 56.73 2.495 ;
-        RECT 56.52 2.495 58.005 2.705 ;
+        RECT 56.52 2.495 60.045 2.705 ;
         RECT 56.52 2.705 56.73 2.745 ;
-        RECT 56.75 0.55 57.01 0.83 ;
-        RECT 56.75 2.935 57.01 3.3 ;
-        RECT 56.775 0.545 56.985 0.55 ;
-        RECT 56.775 0.83 56.985 1.055 ;
-        RECT 57.26 0.55 57.52 0.83 ;
-        RECT 57.26 2.95 57.52 3.23 ;
-        RECT 57.285 0.545 57.495 0.55 ;
-        RECT 57.285 0.83 57.495 1.055 ;
-        RECT 57.285 1.055 58.005 1.265 ;
-        RECT 57.285 2.705 57.495 2.95 ;
-        RECT 57.77 0.55 58.515 0.755 ;
-        RECT 57.77 0.755 58.03 0.83 ;
-        RECT 57.77 2.95 58.03 2.975 ;
-        RECT 57.77 2.975 58.77 3.185 ;
-        RECT 57.77 3.185 58.03 3.23 ;
-        RECT 57.795 0.545 58.515 0.55 ;
-        RECT 57.795 1.265 58.005 2.495 ;
-        RECT 58.305 0.755 58.515 2.745 ;
-        RECT 58.56 2.935 58.77 2.975 ;
-        RECT 58.56 3.185 58.77 3.225 ;
-        RECT 59.07 1.015 59.28 1.055 ;
-        RECT 59.07 1.055 60.045 1.265 ;
-        RECT 59.07 1.265 59.28 2.495 ;
-        RECT 59.07 2.495 60.045 2.705 ;
-        RECT 59.525 1.495 59.845 1.785 ;
-        RECT 59.58 1.975 60.045 2.265 ;
-        RECT 59.81 0.55 60.07 0.83 ;
-        RECT 59.81 2.95 60.07 3.23 ;
-        RECT 59.835 0.545 60.045 0.55 ;
-        RECT 59.835 0.83 60.045 1.055 ;
-        RECT 59.835 2.705 60.045 2.95 ;
-        RECT 60.035 1.495 60.355 1.785 ;
+        RECT 56.75 0.545 59.12 0.995 ;
+        RECT 56.75 2.765 60.61 2.77 ;
+        RECT 56.75 2.77 59.12 3.3 ;
+        RECT 56.775 0.995 56.985 1.055 ;
+        RECT 57.285 0.995 57.495 1.055 ;
+        RECT 57.285 1.055 60.045 1.265 ;
+        RECT 57.285 2.705 57.495 2.765 ;
+        RECT 57.795 0.995 59.12 1.01 ;
+        RECT 57.795 1.01 60.045 1.055 ;
+        RECT 57.795 1.265 60.045 1.495 ;
+        RECT 57.795 1.495 60.355 1.785 ;
+        RECT 57.795 1.785 60.045 2.495 ;
+        RECT 57.795 2.705 60.045 2.765 ;
+        RECT 59.74 0.545 60.045 0.55 ;
+        RECT 59.74 0.55 60.07 0.83 ;
+        RECT 59.74 0.83 60.045 1.01 ;
+        RECT 59.74 2.77 60.61 2.975 ;
+        RECT 59.74 2.975 61.065 3.185 ;
+        RECT 59.74 3.185 60.61 3.3 ;
         RECT 60.345 2.455 60.555 2.495 ;
         RECT 60.345 2.495 61.065 2.705 ;
         RECT 60.345 2.705 60.555 2.745 ;
-        RECT 60.345 2.935 60.555 2.975 ;
-        RECT 60.345 2.975 61.065 3.185 ;
-        RECT 60.345 3.185 60.555 3.225 ;
         RECT 60.6 0.505 60.81 0.545 ;
         RECT 60.6 0.545 61.575 0.55 ;
         RECT 60.6 0.55 61.6 0.755 ;
@@ -882,24 +650,21 @@ MACRO ucf_lut4_1
         RECT 61.875 2.455 62.085 2.95 ;
         RECT 62.64 1.015 62.85 1.055 ;
         RECT 62.64 1.265 62.85 1.305 ;
-        RECT 62.895 2.015 63.87 2.225 ;
+        RECT 62.895 2.015 65.43 2.225 ;
         RECT 62.895 2.225 63.105 2.745 ;
         RECT 62.895 2.935 63.105 2.975 ;
         RECT 62.895 2.975 63.615 3.185 ;
         RECT 62.895 3.185 63.105 3.225 ;
         RECT 63.405 2.935 63.615 2.975 ;
         RECT 63.405 3.185 63.615 3.225 ;
-        RECT 63.66 1.015 63.87 2.015 ;
-        RECT 64.115 1.015 64.435 1.305 ;
-        RECT 64.17 1.305 64.38 2.745 ;
-        RECT 64.4 0.55 64.89 0.83 ;
-        RECT 64.4 2.95 64.89 3.185 ;
-        RECT 64.4 3.185 64.66 3.23 ;
-        RECT 64.425 0.545 64.89 0.55 ;
-        RECT 64.68 0.83 64.89 2.95 ;
-        RECT 65.135 1.015 65.455 1.305 ;
-        RECT 65.19 1.495 65.4 1.535 ;
-        RECT 65.19 1.535 65.655 1.785 ;
+        RECT 63.66 1.015 65.455 1.305 ;
+        RECT 63.66 1.305 65.43 1.535 ;
+        RECT 63.66 1.535 65.655 1.785 ;
+        RECT 63.66 1.785 65.43 2.015 ;
+        RECT 63.86 1.01 65.43 1.015 ;
+        RECT 63.86 2.225 65.43 2.77 ;
+        RECT 64.33 0.545 65.43 1.01 ;
+        RECT 64.33 2.77 65.43 3.23 ;
         RECT 65.445 1.785 65.655 3.225 ;
         RECT 65.93 0.55 66.19 0.83 ;
         RECT 65.955 0.545 66.165 0.55 ;

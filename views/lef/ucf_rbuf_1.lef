@@ -56,16 +56,16 @@ MACRO ucf_rbuf_1
   END X
   OBS
     LAYER Metal1 ;
-        RECT 0.65 0.55 1.14 0.83 ;
-        RECT 0.65 2.73 0.91 3.23 ;
-        RECT 0.675 0.545 1.14 0.55 ;
-        RECT 0.675 2.495 1.14 2.705 ;
+        RECT 0.65 0.55 1.45 0.83 ;
+        RECT 0.65 2.73 0.91 2.765 ;
+        RECT 0.65 2.765 1.45 3.23 ;
+        RECT 0.675 0.545 1.45 0.55 ;
+        RECT 0.675 2.495 1.45 2.705 ;
         RECT 0.675 2.705 0.91 2.73 ;
-        RECT 0.93 0.83 1.14 1.535 ;
-        RECT 0.93 1.535 1.65 1.745 ;
-        RECT 0.93 1.745 1.14 2.495 ;
-        RECT 1.44 1.495 1.65 1.535 ;
-        RECT 1.44 1.745 1.65 1.785 ;
+        RECT 0.93 0.83 1.45 1.495 ;
+        RECT 0.93 1.495 1.65 1.785 ;
+        RECT 0.93 1.785 1.45 2.495 ;
+        RECT 1.13 2.705 1.45 2.765 ;
   END
 END ucf_rbuf_1
 

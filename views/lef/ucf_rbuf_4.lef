@@ -70,28 +70,28 @@ MACRO ucf_rbuf_4
   END X
   OBS
     LAYER Metal1 ;
-        RECT 0.65 0.55 0.91 1.055 ;
+        RECT 0.65 0.545 0.91 1.055 ;
         RECT 0.65 1.055 1.14 1.15 ;
-        RECT 0.65 2.25 0.91 3.23 ;
-        RECT 0.675 0.545 0.885 0.55 ;
+        RECT 0.65 2.25 0.91 2.285 ;
+        RECT 0.65 2.285 1.14 3.23 ;
         RECT 0.675 1.15 1.14 1.265 ;
         RECT 0.675 2.015 1.14 2.225 ;
         RECT 0.675 2.225 0.91 2.25 ;
         RECT 0.93 1.265 1.14 1.535 ;
         RECT 0.93 1.535 2.16 1.745 ;
         RECT 0.93 1.745 1.14 2.015 ;
+        RECT 1.13 2.225 1.14 2.285 ;
         RECT 1.67 2.305 1.93 3.23 ;
         RECT 1.95 1.495 2.16 1.535 ;
         RECT 1.95 1.745 2.16 1.785 ;
         RECT 2.69 2.305 2.95 3.23 ;
         RECT 2.93 0.55 2.95 1.15 ;
-        RECT 2.93 1.535 3.945 1.745 ;
+        RECT 2.93 1.535 3.97 1.745 ;
         RECT 2.93 2.25 2.95 2.305 ;
-        RECT 3.71 0.55 3.97 1.15 ;
-        RECT 3.71 2.25 3.97 3.23 ;
-        RECT 3.735 0.545 3.945 0.55 ;
-        RECT 3.735 1.15 3.945 1.535 ;
-        RECT 3.735 1.745 3.945 2.25 ;
+        RECT 3.43 1.33 3.97 1.535 ;
+        RECT 3.43 1.745 3.97 2.07 ;
+        RECT 3.64 0.545 3.97 1.33 ;
+        RECT 3.64 2.07 3.97 3.23 ;
     LAYER Metal2 ;
         RECT 2.93 1.04 2.965 1.28 ;
     LAYER Via1 ;

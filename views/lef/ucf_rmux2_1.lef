@@ -98,18 +98,17 @@ MACRO ucf_rmux2_1
   END X
   OBS
     LAYER Metal1 ;
-        RECT 0.14 0.55 0.4 0.83 ;
-        RECT 0.14 2.95 0.4 3.23 ;
-        RECT 0.165 0.545 0.375 0.55 ;
-        RECT 0.165 0.83 0.375 1.535 ;
-        RECT 0.165 1.535 1.65 1.745 ;
-        RECT 0.165 1.745 0.375 2.95 ;
+        RECT 0.14 0.545 0.43 1.535 ;
+        RECT 0.14 1.535 1.65 1.745 ;
+        RECT 0.14 1.745 0.43 3.23 ;
         RECT 1.44 1.495 1.65 1.535 ;
-        RECT 1.44 1.745 1.65 2.745 ;
-        RECT 1.67 0.465 1.93 0.83 ;
-        RECT 1.67 2.935 1.93 3.3 ;
-        RECT 2.18 0.465 2.44 0.83 ;
-        RECT 2.18 2.95 2.44 3.23 ;
+        RECT 1.44 1.745 1.65 1.805 ;
+        RECT 1.44 1.805 2.19 2.95 ;
+        RECT 1.44 2.95 2.44 3.23 ;
+        RECT 1.44 3.23 2.19 3.3 ;
+        RECT 1.67 0.465 2.44 0.515 ;
+        RECT 1.67 0.515 1.93 0.83 ;
+        RECT 2.18 0.515 2.44 0.83 ;
         RECT 2.205 1.495 2.415 1.535 ;
         RECT 2.205 1.535 4.2 1.745 ;
         RECT 2.205 1.745 2.415 2.95 ;
@@ -117,9 +116,10 @@ MACRO ucf_rmux2_1
         RECT 3.99 1.015 4.2 1.535 ;
         RECT 3.99 1.745 4.2 1.785 ;
         RECT 4.22 0.465 4.48 0.83 ;
-        RECT 4.22 2.73 4.48 3.23 ;
+        RECT 4.22 2.73 4.48 2.805 ;
+        RECT 4.22 2.805 4.99 3.23 ;
         RECT 4.245 1.975 4.455 2.73 ;
-        RECT 4.73 2.305 4.99 3.23 ;
+        RECT 4.73 2.305 4.99 2.805 ;
         RECT 5.01 1.495 5.475 1.785 ;
     LAYER Metal2 ;
         RECT 1.655 0.53 1.945 0.77 ;

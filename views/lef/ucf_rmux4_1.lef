@@ -147,14 +147,13 @@ MACRO ucf_rmux4_1
   END X
   OBS
     LAYER Metal1 ;
-        RECT 0.14 0.55 0.4 0.83 ;
+        RECT 0.14 0.545 0.66 0.55 ;
+        RECT 0.14 0.55 0.91 0.83 ;
+        RECT 0.14 0.83 0.66 1.955 ;
         RECT 0.14 2.95 0.4 3.23 ;
-        RECT 0.165 0.545 0.375 0.55 ;
-        RECT 0.165 0.83 0.375 1.305 ;
         RECT 0.165 2.785 0.375 2.95 ;
-        RECT 0.42 1.495 0.63 1.975 ;
+        RECT 0.42 1.955 0.63 1.975 ;
         RECT 0.42 1.975 0.885 2.265 ;
-        RECT 0.65 0.55 0.91 0.83 ;
         RECT 0.65 2.95 0.91 3.23 ;
         RECT 0.675 0.545 0.885 0.55 ;
         RECT 0.675 0.83 0.885 1.055 ;
@@ -162,20 +161,21 @@ MACRO ucf_rmux4_1
         RECT 0.675 2.495 1.395 2.705 ;
         RECT 0.675 2.705 0.885 2.95 ;
         RECT 1.185 1.265 1.395 2.015 ;
-        RECT 1.185 2.015 7.77 2.225 ;
+        RECT 1.185 2.015 12.36 2.225 ;
         RECT 1.185 2.225 1.395 2.495 ;
         RECT 2.205 1.495 2.67 1.745 ;
-        RECT 2.205 1.745 2.415 1.785 ;
+        RECT 2.205 1.745 2.47 1.785 ;
         RECT 2.205 2.455 2.415 2.495 ;
-        RECT 2.205 2.495 2.925 2.705 ;
+        RECT 2.205 2.495 2.95 2.705 ;
         RECT 2.205 2.705 2.415 2.745 ;
-        RECT 2.46 1.055 4.71 1.265 ;
-        RECT 2.46 1.265 2.67 1.495 ;
-        RECT 2.69 0.55 2.95 0.83 ;
+        RECT 2.405 0.545 2.95 0.995 ;
+        RECT 2.405 0.995 2.47 1.055 ;
+        RECT 2.405 1.055 4.71 1.265 ;
+        RECT 2.405 1.265 2.67 1.495 ;
+        RECT 2.405 1.785 2.47 2.015 ;
         RECT 2.69 2.95 2.95 3.23 ;
-        RECT 2.715 0.545 2.925 0.55 ;
-        RECT 2.715 0.83 2.925 1.055 ;
-        RECT 2.715 2.705 2.925 2.95 ;
+        RECT 2.715 0.995 2.925 1.055 ;
+        RECT 2.715 2.705 2.95 2.95 ;
         RECT 3.99 2.455 4.2 2.495 ;
         RECT 3.99 2.495 4.965 2.705 ;
         RECT 3.99 2.705 4.2 2.745 ;
@@ -183,69 +183,49 @@ MACRO ucf_rmux4_1
         RECT 4.5 1.265 4.71 1.305 ;
         RECT 4.755 2.455 4.965 2.495 ;
         RECT 4.755 2.705 4.965 2.745 ;
-        RECT 5.24 0.55 5.5 0.83 ;
-        RECT 5.24 2.95 5.5 3.23 ;
+        RECT 5.24 0.55 7.54 0.755 ;
+        RECT 5.24 0.755 7.06 0.83 ;
+        RECT 5.24 2.95 7.61 3.23 ;
         RECT 5.265 0.545 5.475 0.55 ;
         RECT 5.265 0.83 5.475 1.055 ;
-        RECT 5.265 1.055 6.24 1.265 ;
-        RECT 5.265 2.495 8.535 2.705 ;
+        RECT 5.265 1.055 7.06 1.265 ;
+        RECT 5.265 2.495 12.36 2.55 ;
+        RECT 5.265 2.55 11.69 2.705 ;
         RECT 5.265 2.705 5.475 2.95 ;
-        RECT 5.75 0.465 6.01 0.83 ;
-        RECT 5.75 2.935 6.01 3.3 ;
-        RECT 6.03 1.265 6.24 1.785 ;
-        RECT 6.03 2.455 6.24 2.495 ;
-        RECT 6.03 2.705 6.24 2.745 ;
-        RECT 6.54 0.545 7.515 0.55 ;
-        RECT 6.54 0.55 7.54 0.755 ;
-        RECT 6.54 0.755 6.75 1.785 ;
-        RECT 6.54 2.935 6.75 2.975 ;
-        RECT 6.54 2.975 7.54 3.185 ;
-        RECT 6.54 3.185 6.75 3.225 ;
+        RECT 5.49 0.465 7.61 0.515 ;
+        RECT 5.49 0.515 7.06 0.545 ;
+        RECT 5.49 0.545 7.515 0.55 ;
+        RECT 5.49 0.83 7.06 0.995 ;
+        RECT 5.49 2.285 12.36 2.495 ;
+        RECT 5.49 2.705 11.69 2.77 ;
+        RECT 5.49 2.77 7.61 2.95 ;
+        RECT 5.49 3.23 7.61 3.3 ;
+        RECT 6.03 1.265 7.06 1.785 ;
+        RECT 6.23 0.995 7.06 1.055 ;
+        RECT 6.23 1.785 7.06 1.805 ;
+        RECT 6.23 1.805 12.36 2.015 ;
+        RECT 6.23 2.225 12.36 2.285 ;
         RECT 7.28 0.755 7.54 0.83 ;
-        RECT 7.28 2.95 7.54 2.975 ;
-        RECT 7.28 3.185 7.54 3.23 ;
-        RECT 7.305 0.505 7.515 0.545 ;
-        RECT 7.56 1.535 9.045 1.745 ;
-        RECT 7.56 1.745 7.77 2.015 ;
-        RECT 8.07 1.975 8.535 2.265 ;
-        RECT 8.325 0.545 9.555 0.55 ;
-        RECT 8.325 0.55 9.58 0.755 ;
-        RECT 8.325 0.755 8.535 1.535 ;
-        RECT 8.325 2.705 8.535 2.975 ;
-        RECT 8.325 2.975 9.58 3.185 ;
-        RECT 8.835 1.015 9.3 1.305 ;
-        RECT 8.835 1.745 9.045 2.495 ;
-        RECT 8.835 2.495 10.575 2.705 ;
-        RECT 9.32 0.755 9.58 0.83 ;
-        RECT 9.32 2.95 9.58 2.975 ;
-        RECT 9.32 3.185 9.58 3.23 ;
-        RECT 9.345 1.535 10.575 1.745 ;
-        RECT 9.345 1.745 9.555 2.265 ;
-        RECT 9.345 2.935 9.555 2.95 ;
-        RECT 9.83 0.55 10.09 0.83 ;
-        RECT 9.83 2.935 10.09 3.3 ;
-        RECT 9.855 0.545 10.065 0.55 ;
-        RECT 9.855 0.83 10.065 1.305 ;
-        RECT 9.855 1.975 10.065 2.015 ;
-        RECT 9.855 2.015 12.36 2.225 ;
-        RECT 9.855 2.225 10.065 2.265 ;
-        RECT 10.34 0.55 10.6 0.83 ;
-        RECT 10.34 2.95 10.6 3.23 ;
-        RECT 10.365 0.545 10.575 0.55 ;
-        RECT 10.365 0.83 10.575 1.535 ;
-        RECT 10.365 2.705 10.575 2.95 ;
-        RECT 11.895 1.055 12.36 1.305 ;
-        RECT 11.895 1.305 12.105 1.975 ;
-        RECT 11.895 1.975 12.36 2.015 ;
-        RECT 12.15 1.015 12.36 1.055 ;
-        RECT 12.15 2.225 12.36 2.265 ;
+        RECT 7.305 0.515 7.515 0.545 ;
+        RECT 7.56 1.535 12.16 1.745 ;
+        RECT 7.56 1.745 7.77 1.805 ;
+        RECT 8.23 0.465 11.69 0.515 ;
+        RECT 8.23 2.77 11.69 3.3 ;
+        RECT 8.325 0.545 11.69 1.01 ;
+        RECT 8.325 1.01 12.16 1.015 ;
+        RECT 8.325 1.015 12.36 1.305 ;
+        RECT 8.325 1.305 12.16 1.535 ;
+        RECT 8.525 0.515 11.69 0.545 ;
+        RECT 8.525 1.745 12.16 1.805 ;
+        RECT 12.31 2.55 12.36 3.3 ;
         RECT 12.38 0.465 12.64 0.83 ;
-        RECT 12.38 2.73 12.64 3.23 ;
+        RECT 12.38 2.73 12.64 2.805 ;
+        RECT 12.38 2.805 13.15 3.23 ;
         RECT 12.405 1.495 12.615 1.535 ;
         RECT 12.405 1.535 13.38 1.745 ;
         RECT 12.405 1.745 12.615 1.785 ;
         RECT 12.405 2.455 12.615 2.73 ;
-        RECT 12.89 2.305 13.15 3.23 ;
+        RECT 12.89 2.305 13.15 2.805 ;
         RECT 13.17 1.495 13.38 1.535 ;
         RECT 13.17 1.745 13.38 1.785 ;
     LAYER Metal2 ;

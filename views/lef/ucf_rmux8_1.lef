@@ -193,259 +193,140 @@ MACRO ucf_rmux8_1
   END X
   OBS
     LAYER Metal1 ;
-        RECT 0.14 0.55 0.4 0.83 ;
-        RECT 0.14 2.95 0.4 3.23 ;
-        RECT 0.165 0.545 0.375 0.55 ;
-        RECT 0.165 0.83 0.375 1.055 ;
-        RECT 0.165 1.055 14.91 1.265 ;
-        RECT 0.165 1.265 0.375 2.95 ;
+        RECT 0.14 0.545 0.47 1.01 ;
+        RECT 0.14 1.01 2.215 1.055 ;
+        RECT 0.14 1.055 14.91 1.265 ;
+        RECT 0.14 1.265 2.215 1.475 ;
+        RECT 0.14 1.475 0.43 2.765 ;
+        RECT 0.14 2.765 2.215 2.77 ;
+        RECT 0.14 2.77 0.47 3.23 ;
+        RECT 1.09 0.545 2.215 1.01 ;
+        RECT 1.09 2.77 2.215 3.23 ;
         RECT 2.69 2.935 2.95 3.3 ;
-        RECT 3.48 1.015 3.69 1.055 ;
-        RECT 3.48 1.265 3.69 2.745 ;
-        RECT 3.71 0.55 4.455 0.755 ;
-        RECT 3.71 0.755 3.97 0.83 ;
-        RECT 3.71 2.935 3.97 3.3 ;
-        RECT 3.735 0.545 4.455 0.55 ;
-        RECT 3.99 1.495 4.2 2.015 ;
-        RECT 3.99 2.015 4.965 2.225 ;
-        RECT 3.99 2.225 4.2 2.265 ;
-        RECT 4.22 2.95 4.48 3.23 ;
-        RECT 4.245 0.505 4.455 0.545 ;
-        RECT 4.245 0.755 4.455 0.795 ;
-        RECT 4.245 2.495 5.475 2.705 ;
-        RECT 4.245 2.705 4.455 2.95 ;
-        RECT 4.73 2.935 4.99 3.3 ;
+        RECT 3.48 1.015 4 1.055 ;
+        RECT 3.48 1.265 4 1.495 ;
+        RECT 3.48 1.495 4.2 2.015 ;
+        RECT 3.48 2.015 4.965 2.225 ;
+        RECT 3.48 2.225 4.2 2.265 ;
+        RECT 3.48 2.265 4 2.285 ;
+        RECT 3.48 2.285 5.475 2.705 ;
+        RECT 3.48 2.705 5.275 2.745 ;
+        RECT 3.68 0.505 4.55 0.995 ;
+        RECT 3.68 0.995 4 1.015 ;
+        RECT 3.68 2.745 5.275 3.245 ;
+        RECT 3.68 3.245 7.1 3.3 ;
         RECT 4.755 1.975 4.965 2.015 ;
         RECT 4.755 2.225 4.965 2.265 ;
-        RECT 5.265 1.495 5.475 2.015 ;
+        RECT 5.17 0.505 6.59 0.995 ;
+        RECT 5.265 1.495 8.28 1.785 ;
+        RECT 5.265 1.785 8.08 1.955 ;
+        RECT 5.265 1.955 5.475 2.015 ;
         RECT 5.265 2.015 6.24 2.225 ;
-        RECT 5.265 2.225 5.475 2.495 ;
-        RECT 5.775 1.495 6.24 1.785 ;
+        RECT 5.265 2.225 5.475 2.285 ;
+        RECT 5.465 0.995 6.59 1.01 ;
+        RECT 5.465 1.01 8.08 1.055 ;
+        RECT 5.465 1.265 8.08 1.495 ;
         RECT 6.03 1.975 6.24 2.015 ;
         RECT 6.03 2.225 6.24 2.265 ;
-        RECT 6.54 1.265 6.75 2.495 ;
-        RECT 6.54 2.495 7.77 2.705 ;
-        RECT 6.77 2.935 7.03 3.3 ;
-        RECT 7.05 1.495 7.515 1.535 ;
-        RECT 7.05 1.535 8.28 1.745 ;
-        RECT 7.05 1.745 7.515 1.785 ;
-        RECT 7.05 1.975 7.26 2.015 ;
-        RECT 7.05 2.015 8.025 2.225 ;
-        RECT 7.05 2.225 7.26 2.265 ;
-        RECT 7.56 1.015 7.77 1.055 ;
-        RECT 7.56 1.265 7.77 1.305 ;
-        RECT 7.56 2.455 7.77 2.495 ;
-        RECT 7.56 2.705 7.77 2.745 ;
-        RECT 7.79 0.55 8.535 0.755 ;
-        RECT 7.79 0.755 8.05 0.83 ;
-        RECT 7.79 2.935 8.05 3.3 ;
-        RECT 7.815 0.545 8.535 0.55 ;
-        RECT 7.815 1.975 8.025 2.015 ;
-        RECT 7.815 2.225 8.025 2.265 ;
-        RECT 8.07 1.495 8.28 1.535 ;
-        RECT 8.07 1.745 8.28 1.785 ;
-        RECT 8.3 2.95 8.56 3.23 ;
-        RECT 8.325 0.505 8.535 0.545 ;
-        RECT 8.325 0.755 8.535 0.795 ;
+        RECT 6.54 1.955 8.08 2.705 ;
+        RECT 6.74 2.705 8.08 2.765 ;
+        RECT 6.74 2.765 9.07 2.77 ;
+        RECT 6.74 2.77 7.1 3.245 ;
+        RECT 7.21 0.505 8.63 0.995 ;
+        RECT 7.21 0.995 8.08 1.01 ;
+        RECT 7.72 2.77 9.07 3.3 ;
         RECT 8.325 2.495 9.3 2.705 ;
-        RECT 8.325 2.705 8.535 2.95 ;
-        RECT 8.81 2.935 9.07 3.3 ;
-        RECT 9.09 2.015 18.225 2.225 ;
+        RECT 8.325 2.705 8.535 2.765 ;
+        RECT 9.09 2.015 20.01 2.225 ;
         RECT 9.09 2.225 9.3 2.495 ;
-        RECT 9.345 0.505 9.81 0.795 ;
-        RECT 9.345 1.535 9.81 1.785 ;
-        RECT 9.345 1.785 9.555 2.015 ;
-        RECT 9.6 1.495 9.81 1.535 ;
-        RECT 9.855 2.455 10.065 2.495 ;
-        RECT 9.855 2.495 15.675 2.705 ;
-        RECT 9.855 2.705 10.065 2.745 ;
-        RECT 10.85 2.935 11.11 3.3 ;
-        RECT 11.385 1.495 11.595 1.535 ;
-        RECT 11.385 1.535 12.36 1.745 ;
-        RECT 11.385 1.745 11.595 1.785 ;
-        RECT 11.64 1.015 11.85 1.055 ;
-        RECT 11.64 1.265 11.85 1.305 ;
-        RECT 11.87 0.55 12.615 0.755 ;
-        RECT 11.87 0.755 12.13 0.83 ;
-        RECT 11.87 2.935 12.13 3.3 ;
-        RECT 11.895 0.545 12.615 0.55 ;
-        RECT 12.15 1.495 12.36 1.535 ;
-        RECT 12.15 1.745 12.36 1.785 ;
-        RECT 12.38 2.935 12.64 3.3 ;
-        RECT 12.405 0.505 12.615 0.545 ;
-        RECT 12.405 0.755 12.615 0.795 ;
-        RECT 12.89 2.95 13.15 2.975 ;
-        RECT 12.89 2.975 13.89 3.185 ;
-        RECT 12.89 3.185 13.15 3.23 ;
-        RECT 13.425 0.505 13.635 0.545 ;
-        RECT 13.425 0.545 14.4 0.755 ;
-        RECT 13.425 0.755 13.635 0.795 ;
-        RECT 13.425 1.495 13.89 1.785 ;
-        RECT 13.68 2.935 13.89 2.975 ;
-        RECT 13.68 3.185 13.89 3.225 ;
-        RECT 14.19 0.505 14.4 0.545 ;
-        RECT 14.19 0.755 14.4 0.795 ;
-        RECT 14.19 2.935 14.655 3.225 ;
-        RECT 14.7 1.265 14.91 1.535 ;
-        RECT 14.7 1.535 15.93 1.745 ;
-        RECT 14.93 2.935 15.19 3.3 ;
-        RECT 15.465 2.455 15.675 2.495 ;
-        RECT 15.465 2.705 15.675 2.745 ;
+        RECT 9.345 0.505 10.67 0.995 ;
+        RECT 9.345 1.535 10.12 2.015 ;
+        RECT 9.345 2.765 35.85 2.77 ;
+        RECT 9.345 2.77 11.18 3.3 ;
+        RECT 9.545 0.995 10.12 1.055 ;
+        RECT 9.545 1.265 10.12 1.535 ;
+        RECT 9.545 2.225 10.12 2.285 ;
+        RECT 9.545 2.285 19.81 2.495 ;
+        RECT 9.545 2.495 36.075 2.705 ;
+        RECT 9.545 2.705 19.81 2.765 ;
+        RECT 11.29 0.505 12.71 0.995 ;
+        RECT 11.385 1.495 12.36 1.785 ;
+        RECT 11.585 0.995 12.16 1.055 ;
+        RECT 11.585 1.265 12.16 1.495 ;
+        RECT 11.585 1.785 12.16 2.015 ;
+        RECT 11.585 2.225 12.16 2.285 ;
+        RECT 11.8 2.77 15.26 3.3 ;
+        RECT 13.33 0.505 14.75 0.515 ;
+        RECT 13.33 0.515 14.71 0.995 ;
+        RECT 13.425 1.495 14.91 1.535 ;
+        RECT 13.425 1.535 15.93 1.745 ;
+        RECT 13.425 1.745 14.71 1.785 ;
+        RECT 13.625 0.995 14.71 1.055 ;
+        RECT 13.625 1.265 14.91 1.495 ;
+        RECT 13.625 1.785 14.71 1.805 ;
+        RECT 13.625 1.805 19.81 1.975 ;
+        RECT 13.625 1.975 20.01 2.015 ;
+        RECT 13.625 2.225 20.01 2.265 ;
+        RECT 13.625 2.265 19.81 2.285 ;
+        RECT 15.37 0.505 16.79 0.515 ;
         RECT 15.72 1.495 15.93 1.535 ;
         RECT 15.72 1.745 15.93 1.785 ;
+        RECT 15.88 2.77 19.34 3.3 ;
         RECT 15.95 0.55 16.695 0.755 ;
-        RECT 15.95 0.755 16.21 0.83 ;
-        RECT 15.95 2.95 16.21 3.23 ;
+        RECT 15.95 0.755 16.24 0.83 ;
         RECT 15.975 0.545 16.695 0.55 ;
-        RECT 15.975 2.495 17.205 2.705 ;
-        RECT 15.975 2.705 16.185 2.95 ;
-        RECT 16.23 1.015 16.44 1.495 ;
-        RECT 16.23 1.495 16.695 1.785 ;
-        RECT 16.46 2.935 16.72 3.3 ;
-        RECT 16.485 0.505 16.695 0.545 ;
+        RECT 16.175 0.515 16.24 0.545 ;
+        RECT 16.175 0.83 16.24 1.015 ;
+        RECT 16.175 1.015 16.44 1.495 ;
+        RECT 16.175 1.495 16.695 1.785 ;
+        RECT 16.175 1.785 16.24 1.805 ;
+        RECT 16.485 0.515 16.695 0.545 ;
         RECT 16.485 0.755 16.695 0.795 ;
-        RECT 16.97 2.95 17.23 3.23 ;
         RECT 16.995 1.495 17.205 1.535 ;
-        RECT 16.995 1.535 17.715 1.745 ;
+        RECT 16.995 1.535 30.72 1.745 ;
         RECT 16.995 1.745 17.205 1.785 ;
-        RECT 16.995 2.705 17.205 2.95 ;
-        RECT 17.505 0.505 17.715 0.545 ;
-        RECT 17.505 0.545 17.97 0.795 ;
-        RECT 17.505 1.495 17.715 1.535 ;
-        RECT 17.505 1.745 17.715 1.785 ;
-        RECT 17.505 2.495 17.97 2.745 ;
-        RECT 17.505 2.745 17.715 3.225 ;
-        RECT 17.76 0.795 17.97 1.055 ;
-        RECT 17.76 1.055 21.03 1.265 ;
-        RECT 17.76 1.265 17.97 1.305 ;
-        RECT 17.76 2.455 17.97 2.495 ;
-        RECT 18.015 1.535 24.6 1.745 ;
-        RECT 18.015 1.745 18.225 2.015 ;
-        RECT 18.27 0.505 18.735 0.795 ;
-        RECT 18.525 1.975 18.735 2.015 ;
-        RECT 18.525 2.015 20.01 2.225 ;
-        RECT 18.525 2.225 18.735 2.265 ;
-        RECT 18.525 2.455 18.735 2.495 ;
-        RECT 18.525 2.495 23.07 2.705 ;
-        RECT 18.525 2.705 18.735 2.745 ;
-        RECT 19.01 2.935 19.27 3.3 ;
-        RECT 19.8 1.975 20.01 2.015 ;
-        RECT 19.8 2.225 20.01 2.265 ;
-        RECT 20.03 0.55 20.775 0.755 ;
-        RECT 20.03 0.755 20.29 0.83 ;
-        RECT 20.03 2.935 20.29 3.3 ;
-        RECT 20.055 0.545 20.775 0.55 ;
-        RECT 20.54 2.935 20.8 3.3 ;
-        RECT 20.565 0.505 20.775 0.545 ;
-        RECT 20.565 0.755 20.775 0.795 ;
-        RECT 20.82 1.015 21.03 1.055 ;
-        RECT 20.82 1.265 21.03 1.305 ;
-        RECT 21.05 2.95 21.31 2.975 ;
-        RECT 21.05 2.975 22.05 3.185 ;
-        RECT 21.05 3.185 21.31 3.23 ;
-        RECT 21.33 1.015 21.54 1.055 ;
-        RECT 21.33 1.055 24.6 1.265 ;
-        RECT 21.33 1.265 21.54 1.305 ;
-        RECT 21.585 0.505 21.795 0.545 ;
-        RECT 21.585 0.545 22.815 0.755 ;
-        RECT 21.585 0.755 21.795 0.795 ;
-        RECT 21.84 1.975 22.305 2.265 ;
-        RECT 21.84 2.935 22.05 2.975 ;
-        RECT 21.84 3.185 22.05 3.225 ;
-        RECT 22.35 0.505 22.815 0.545 ;
-        RECT 22.35 0.755 22.815 0.795 ;
-        RECT 22.35 2.935 22.815 3.225 ;
-        RECT 22.86 1.015 23.07 1.055 ;
-        RECT 22.86 1.265 23.07 1.305 ;
-        RECT 22.86 1.975 23.07 2.015 ;
-        RECT 22.86 2.015 24.855 2.225 ;
-        RECT 22.86 2.225 23.07 2.265 ;
-        RECT 22.86 2.455 23.07 2.495 ;
-        RECT 22.86 2.705 23.07 2.745 ;
-        RECT 23.09 2.935 23.35 3.3 ;
-        RECT 23.625 2.455 24.345 2.745 ;
-        RECT 24.11 0.55 24.855 0.755 ;
-        RECT 24.11 0.755 24.37 0.83 ;
-        RECT 24.11 2.935 24.37 3.3 ;
-        RECT 24.135 0.545 24.855 0.55 ;
-        RECT 24.39 1.015 24.6 1.055 ;
-        RECT 24.39 1.265 24.6 1.305 ;
-        RECT 24.39 1.495 24.6 1.535 ;
-        RECT 24.39 1.745 24.6 1.785 ;
-        RECT 24.39 1.975 24.855 2.015 ;
-        RECT 24.39 2.225 24.855 2.265 ;
-        RECT 24.62 2.95 24.88 3.23 ;
-        RECT 24.645 0.505 24.855 0.545 ;
-        RECT 24.645 0.755 24.855 0.795 ;
-        RECT 24.645 2.495 25.365 2.705 ;
-        RECT 24.645 2.705 24.855 2.95 ;
-        RECT 25.13 2.935 25.39 3.3 ;
-        RECT 25.155 1.015 25.365 1.055 ;
-        RECT 25.155 1.055 30.21 1.265 ;
-        RECT 25.155 1.265 25.365 2.495 ;
-        RECT 25.665 1.535 27.66 1.745 ;
-        RECT 25.665 1.745 25.875 2.265 ;
-        RECT 25.665 2.455 25.875 2.495 ;
-        RECT 25.665 2.495 27.15 2.705 ;
-        RECT 25.665 2.705 25.875 2.745 ;
-        RECT 26.175 1.975 26.385 2.015 ;
-        RECT 26.175 2.015 27.15 2.225 ;
-        RECT 26.175 2.225 26.385 2.265 ;
-        RECT 26.43 0.505 26.64 0.545 ;
-        RECT 26.43 0.545 27.405 0.55 ;
-        RECT 26.43 0.55 27.43 0.755 ;
-        RECT 26.43 0.755 26.64 0.795 ;
-        RECT 26.43 2.455 26.64 2.495 ;
-        RECT 26.43 2.705 26.64 2.745 ;
-        RECT 26.94 1.975 27.15 2.015 ;
-        RECT 26.94 2.225 27.15 2.265 ;
-        RECT 26.94 2.705 27.15 2.95 ;
-        RECT 26.94 2.95 27.43 3.185 ;
-        RECT 27.17 0.755 27.43 0.83 ;
-        RECT 27.17 3.185 27.43 3.23 ;
-        RECT 27.45 1.495 27.66 1.535 ;
-        RECT 27.45 1.745 27.66 2.745 ;
-        RECT 27.96 1.975 28.17 2.015 ;
-        RECT 27.96 2.015 29.445 2.225 ;
-        RECT 27.96 2.225 28.17 2.265 ;
-        RECT 29.235 1.975 29.445 2.015 ;
-        RECT 29.235 2.225 29.445 2.265 ;
-        RECT 29.72 2.935 29.98 3.3 ;
-        RECT 30 1.015 30.21 1.055 ;
-        RECT 30 1.265 30.21 2.745 ;
-        RECT 30.51 1.015 30.72 1.055 ;
-        RECT 30.51 1.055 34.035 1.265 ;
-        RECT 30.51 1.265 30.72 1.785 ;
-        RECT 30.74 0.55 31.485 0.755 ;
-        RECT 30.74 0.755 31 0.83 ;
-        RECT 30.74 2.865 31 3.23 ;
-        RECT 30.765 0.545 31.485 0.55 ;
+        RECT 17.41 0.505 18.83 0.515 ;
+        RECT 17.505 0.515 18.83 0.795 ;
+        RECT 17.505 1.495 19.81 1.535 ;
+        RECT 17.505 1.745 19.81 1.785 ;
+        RECT 17.705 0.795 18.83 1.01 ;
+        RECT 17.705 1.01 30.52 1.015 ;
+        RECT 17.705 1.015 30.72 1.055 ;
+        RECT 17.705 1.055 35.62 1.265 ;
+        RECT 17.705 1.265 30.72 1.475 ;
+        RECT 17.705 1.475 19.81 1.495 ;
+        RECT 17.705 1.785 19.81 1.805 ;
+        RECT 19.45 0.505 20.87 1.01 ;
+        RECT 19.96 2.77 23.42 3.3 ;
+        RECT 21.49 0.505 22.91 1.01 ;
+        RECT 21.84 1.975 30.52 2.265 ;
+        RECT 22.04 1.475 30.72 1.535 ;
+        RECT 22.04 1.745 30.72 1.785 ;
+        RECT 22.04 1.785 30.52 1.975 ;
+        RECT 22.04 2.265 30.52 2.285 ;
+        RECT 22.04 2.285 35.85 2.495 ;
+        RECT 22.04 2.705 35.85 2.765 ;
+        RECT 23.53 0.505 24.95 1.01 ;
+        RECT 24.04 2.77 27.5 3.3 ;
+        RECT 25.57 0.505 27.5 1.01 ;
+        RECT 28.12 0.505 29.54 1.01 ;
+        RECT 28.12 2.77 30.05 3.3 ;
+        RECT 30.16 0.505 31.485 0.545 ;
+        RECT 30.16 0.545 31.58 0.995 ;
+        RECT 30.16 0.995 30.52 1.01 ;
+        RECT 30.67 2.77 34.13 3.3 ;
         RECT 30.765 1.975 30.975 2.015 ;
         RECT 30.765 2.015 31.74 2.225 ;
         RECT 30.765 2.225 30.975 2.265 ;
-        RECT 31.25 2.95 31.51 3.23 ;
-        RECT 31.275 0.505 31.485 0.545 ;
-        RECT 31.275 0.755 31.485 0.795 ;
-        RECT 31.275 2.495 33.015 2.705 ;
-        RECT 31.275 2.705 31.485 2.95 ;
         RECT 31.53 1.975 31.74 2.015 ;
         RECT 31.53 2.225 31.74 2.265 ;
-        RECT 31.76 2.935 32.02 3.3 ;
-        RECT 31.785 2.455 31.995 2.495 ;
-        RECT 31.785 2.705 31.995 2.745 ;
-        RECT 32.805 2.455 33.015 2.495 ;
-        RECT 32.805 2.705 33.015 2.745 ;
-        RECT 33.315 1.265 33.525 2.975 ;
-        RECT 33.315 2.975 34.06 3.185 ;
-        RECT 33.8 0.55 34.06 0.83 ;
-        RECT 33.8 2.95 34.06 2.975 ;
-        RECT 33.8 3.185 34.06 3.23 ;
-        RECT 33.825 0.545 34.035 0.55 ;
-        RECT 33.825 0.83 34.035 1.055 ;
-        RECT 33.825 2.455 34.035 2.495 ;
-        RECT 33.825 2.495 36.075 2.705 ;
-        RECT 33.825 2.705 34.035 2.745 ;
-        RECT 34.08 1.495 34.29 2.265 ;
+        RECT 32.2 0.545 34.13 0.995 ;
+        RECT 33.26 0.995 34.13 1.01 ;
+        RECT 33.26 1.01 35.62 1.055 ;
+        RECT 33.26 1.265 35.62 1.805 ;
+        RECT 33.26 1.805 35.85 2.285 ;
+        RECT 34.75 0.545 35.62 1.01 ;
+        RECT 34.75 2.77 35.85 3.3 ;
         RECT 35.865 1.535 36.84 1.745 ;
         RECT 35.865 1.745 36.075 2.495 ;
         RECT 36.35 2.305 36.61 3.23 ;

@@ -84,93 +84,38 @@ MACRO ucf_s2cff_1
         RECT 0.14 0.465 0.4 0.83 ;
         RECT 0.675 2.455 0.885 2.495 ;
         RECT 0.675 2.495 1.14 2.745 ;
-        RECT 0.93 2.745 1.14 2.95 ;
-        RECT 0.93 2.95 1.42 3.185 ;
-        RECT 1.16 3.185 1.42 3.23 ;
-        RECT 1.185 0.505 1.395 0.545 ;
-        RECT 1.185 0.545 1.905 0.55 ;
-        RECT 1.185 0.55 1.93 0.755 ;
-        RECT 1.185 0.755 1.395 0.795 ;
-        RECT 1.185 1.055 1.65 1.305 ;
-        RECT 1.185 1.305 1.395 2.265 ;
-        RECT 1.44 1.015 1.65 1.055 ;
-        RECT 1.44 2.455 1.905 2.705 ;
-        RECT 1.44 2.705 1.65 2.745 ;
-        RECT 1.67 0.755 1.93 0.83 ;
-        RECT 1.695 2.015 2.16 2.225 ;
-        RECT 1.695 2.225 1.905 2.455 ;
-        RECT 1.95 1.495 2.16 1.535 ;
-        RECT 1.95 1.535 3.435 1.745 ;
-        RECT 1.95 1.745 2.16 2.015 ;
-        RECT 2.18 0.55 2.925 0.755 ;
-        RECT 2.18 0.755 2.44 0.83 ;
-        RECT 2.18 2.95 2.44 2.975 ;
-        RECT 2.18 2.975 2.925 3.185 ;
-        RECT 2.18 3.185 2.44 3.23 ;
-        RECT 2.205 0.545 2.925 0.55 ;
-        RECT 2.205 0.83 2.415 1.305 ;
-        RECT 2.205 2.455 2.67 2.745 ;
-        RECT 2.205 2.935 2.415 2.95 ;
-        RECT 2.46 1.975 2.925 2.265 ;
-        RECT 2.715 0.505 2.925 0.545 ;
-        RECT 2.715 0.755 2.925 0.795 ;
-        RECT 2.715 2.935 2.925 2.975 ;
-        RECT 2.715 3.185 2.925 3.225 ;
-        RECT 3.2 0.55 3.46 1.05 ;
-        RECT 3.2 2.95 3.46 3.23 ;
-        RECT 3.225 0.545 3.435 0.55 ;
-        RECT 3.225 1.05 3.435 1.535 ;
-        RECT 3.225 1.745 3.435 2.495 ;
-        RECT 3.225 2.495 4.455 2.705 ;
-        RECT 3.225 2.705 3.435 2.95 ;
-        RECT 3.735 0.505 3.945 1.495 ;
-        RECT 3.735 1.495 4.2 1.745 ;
-        RECT 3.99 1.745 4.2 1.785 ;
-        RECT 4.22 2.95 4.48 3.23 ;
-        RECT 4.245 2.015 6.495 2.225 ;
-        RECT 4.245 2.225 4.455 2.495 ;
-        RECT 4.245 2.705 4.455 2.95 ;
-        RECT 4.73 0.55 4.99 0.83 ;
-        RECT 4.73 2.73 4.99 3.23 ;
-        RECT 4.755 0.545 4.965 0.55 ;
-        RECT 4.755 0.83 4.965 1.785 ;
-        RECT 4.755 2.455 4.965 2.73 ;
-        RECT 5.01 1.975 5.22 2.015 ;
-        RECT 5.01 2.225 5.22 2.265 ;
-        RECT 5.775 0.545 7.005 0.755 ;
-        RECT 5.775 0.755 5.985 1.785 ;
-        RECT 5.775 2.455 5.985 2.495 ;
-        RECT 5.775 2.495 6.495 2.705 ;
-        RECT 5.775 2.705 5.985 2.745 ;
+        RECT 0.93 2.745 1.14 2.765 ;
+        RECT 0.93 2.765 5.06 2.77 ;
+        RECT 0.93 2.77 1.49 3.23 ;
+        RECT 1.09 0.505 4.04 0.515 ;
+        RECT 1.185 0.515 4.04 0.795 ;
+        RECT 1.185 1.055 4.04 1.23 ;
+        RECT 1.185 1.23 5.985 1.785 ;
+        RECT 1.185 1.785 5.785 1.805 ;
+        RECT 1.185 1.805 9.81 2.265 ;
+        RECT 1.385 0.795 4.04 1.055 ;
+        RECT 1.385 2.265 9.81 2.55 ;
+        RECT 1.385 2.55 5.06 2.765 ;
+        RECT 2.11 2.77 3.53 3.23 ;
+        RECT 4.15 2.77 5.06 3.23 ;
+        RECT 4.66 0.505 5.06 1.01 ;
+        RECT 4.66 1.01 5.985 1.23 ;
+        RECT 5.68 0.505 7.1 0.515 ;
+        RECT 5.68 0.515 5.785 0.545 ;
+        RECT 5.68 0.545 7.005 0.755 ;
+        RECT 5.68 0.755 5.985 1.01 ;
+        RECT 5.68 2.55 9.81 2.745 ;
+        RECT 5.68 2.745 9.61 2.77 ;
+        RECT 5.68 2.77 7.1 3.23 ;
         RECT 6.26 0.755 6.52 0.83 ;
-        RECT 6.26 2.95 6.52 3.23 ;
-        RECT 6.285 1.535 8.28 1.745 ;
-        RECT 6.285 1.745 6.495 2.015 ;
-        RECT 6.285 2.705 6.495 2.95 ;
-        RECT 6.795 0.505 7.005 0.545 ;
+        RECT 6.285 1.535 10.83 1.745 ;
+        RECT 6.285 1.745 6.495 1.805 ;
+        RECT 6.795 0.515 7.005 0.545 ;
         RECT 6.795 0.755 7.005 0.795 ;
-        RECT 6.795 1.975 7.26 2.265 ;
-        RECT 7.05 2.455 7.26 2.495 ;
-        RECT 7.05 2.495 7.77 2.705 ;
-        RECT 7.05 2.705 7.26 2.745 ;
-        RECT 7.56 1.975 7.77 2.015 ;
-        RECT 7.56 2.015 9.3 2.225 ;
-        RECT 7.56 2.225 7.77 2.495 ;
-        RECT 7.815 0.505 8.025 0.545 ;
-        RECT 7.815 0.545 8.79 0.755 ;
-        RECT 7.815 0.755 8.025 0.795 ;
-        RECT 8.07 1.015 8.28 1.535 ;
-        RECT 8.3 0.755 8.79 0.83 ;
-        RECT 8.58 0.83 8.79 1.305 ;
-        RECT 9.09 0.545 9.555 0.55 ;
-        RECT 9.09 0.55 9.58 0.83 ;
-        RECT 9.09 0.83 9.3 2.015 ;
-        RECT 9.09 2.225 9.3 2.95 ;
-        RECT 9.09 2.95 9.58 3.185 ;
-        RECT 9.32 3.185 9.58 3.23 ;
-        RECT 9.6 1.015 9.81 1.535 ;
-        RECT 9.6 1.535 10.83 1.745 ;
-        RECT 9.6 1.745 9.81 2.745 ;
+        RECT 7.25 1.01 9.81 1.535 ;
+        RECT 7.25 1.745 9.81 1.805 ;
+        RECT 7.72 0.505 9.65 1.01 ;
+        RECT 7.72 2.77 9.61 3.23 ;
         RECT 10.34 0.55 10.6 0.975 ;
         RECT 10.365 0.545 10.575 0.55 ;
         RECT 10.62 1.495 10.83 1.535 ;
