@@ -25,6 +25,23 @@ SUBCOMMANDS: dict[str, str] = {
 }
 
 
+def add_cell_arguments(p: argparse.ArgumentParser, all_help: str) -> None:
+    p.add_argument("cells", nargs="*", metavar="CELL", help="cell names (see cells/)")
+    p.add_argument("--all", action="store_true", help=all_help)
+
+
+def cells_arg(args: argparse.Namespace, every) -> list[str]:
+    """The named cells, or every() with --all; each checked (KitError) before anything is written."""
+    from . import paths
+    from .kit import KitError
+    if bool(args.cells) == bool(args.all):
+        raise KitError("give cell names or --all (not both)")
+    cells = every() if args.all else args.cells
+    for c in cells:
+        paths.check_cell(c)
+    return cells
+
+
 def corners_arg(text: str) -> list[str]:
     """'tt,ss' -> ['tt', 'ss'], each checked against the kit's corners (KitError if unknown)."""
     from . import kit

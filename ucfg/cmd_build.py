@@ -6,22 +6,17 @@ import sys
 
 
 def add_arguments(p: argparse.ArgumentParser) -> None:
-    p.add_argument("cells", nargs="*", metavar="CELL", help="cell names (see cells/)")
-    p.add_argument("--all", action="store_true", help="every cell in cells/")
+    from .cli import add_cell_arguments
+    add_cell_arguments(p, "every cell in cells/")
     p.add_argument("--corner", default="tt", help="comma-separated corners, e.g. tt,ss (default tt)")
 
 
 def run(args: argparse.Namespace) -> int:
     from . import flow, paths
-    from .cli import corners_arg
-    from .kit import KitError
+    from .cli import cells_arg, corners_arg
 
-    if bool(args.cells) == bool(args.all):
-        raise KitError("give cell names or --all (not both)")
-    cells = paths.laid_out_cells() if args.all else args.cells
     # validate every input before the first build writes anything
-    for c in cells:
-        paths.check_cell(c)
+    cells = cells_arg(args, paths.laid_out_cells)
     corners = corners_arg(args.corner)
     flow.check_environment()
     if len(cells) == 1 and not args.all:
