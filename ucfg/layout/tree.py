@@ -24,12 +24,12 @@ from __future__ import annotations
 
 import klayout.db as db
 
-from .. import kit, netlist, paths
+from .. import kit, netlist
 from . import grid as g
 from .frame import frame
 from .place import Shape, place
 from .route import Fixed, Router, edge_box
-from .unit import SUPPLIES, _shift, device_geometry, instance_map, part_terminals, route_shapes
+from .unit import SUPPLIES, _shift, device_geometry, instance_map, part_terminals, route_shapes, setup
 
 
 def _mirror(shapes, n_slots, rename=None):
@@ -59,13 +59,8 @@ def _route(pl, sub, ly, pins, terms_extra, n_slots, trunks, blocked, neighbours,
 
 def layout_tree(cell: str, mod, sub):
     """Return (per-net shapes, pin points {pin: (slot, row)}, width) of a tree-built cell."""
-    unit = netlist.read(paths.cdl(cell), mod.TREE)
+    unit, trunks, passes, seed, ly = setup(cell, mod, mod.TREE)
     out_net, jl, jc = mod.OUT
-    trunks = dict(mod.TRUNKS)
-    passes = getattr(mod, "UNIT_PASSES", 150)
-    seed = getattr(mod, "SEED", 1)
-    ly = db.Layout()
-    ly.dbu = kit.DBU
 
     upl = place(mod.UNIT_NROW, mod.UNIT_PROW, unit)
     pitch = upl.n_slots + 2

@@ -121,16 +121,20 @@ def _m3_run(i1, i2, j, net) -> Shape:
     return Shape("Metal3", edge_box("M2", (min(i1, i2), j), (max(i1, i2), j)), net)
 
 
-def layout_units(cell: str, mod, sub):
-    """Return (per-net shapes, pin points {pin: (slot, row)}, width) of a unit-built cell."""
-    unit = netlist.read(paths.cdl(cell), mod.UNIT)
-    out_net, in_net, jl = mod.LINK
-    trunks = dict(mod.TRUNKS)
-    passes = getattr(mod, "UNIT_PASSES", 150)
-    seed = getattr(mod, "SEED", 1)
-    label = getattr(mod, "LABEL", {})
+def setup(cell: str, mod, subckt: str):
+    """What a unit- or tree-built cell starts from: (the repeated part's netlist, trunks,
+    router passes, seed, an empty layout)."""
     ly = db.Layout()
     ly.dbu = kit.DBU
+    return (netlist.read(paths.cdl(cell), subckt), dict(mod.TRUNKS), getattr(mod, "UNIT_PASSES", 150),
+            getattr(mod, "SEED", 1), ly)
+
+
+def layout_units(cell: str, mod, sub):
+    """Return (per-net shapes, pin points {pin: (slot, row)}, width) of a unit-built cell."""
+    unit, trunks, passes, seed, ly = setup(cell, mod, mod.UNIT)
+    out_net, in_net, jl = mod.LINK
+    label = getattr(mod, "LABEL", {})
     rows = list(trunks.values()) + [jl]
     if len(set(rows)) != len(rows):
         raise kit.KitError(f"{cell}: trunk and link rows must differ ({rows})")
