@@ -37,6 +37,13 @@ Liberty delays are those of the ramp bench (on the kit inv_1 the ramp bench miss
   before its 50 % point and settles 2.0-2.3 slew after it). Until this issue it was a linear ramp (0-100 % =
   slew/0.6); see the trust check for why that was wrong. Delays 50 %-50 %; transitions 20-80 % (the kit Liberty's
   thresholds). Table indices are the kit Liberty's own (`TIMING_DELAY_7x7ds1`, `CONSTRAINT_4x4`, ...).
+- Setup/hold search (session 4): the first point of each kind is bisected over its whole bracket; every further
+  point starts from its neighbour's boundary and doubles an 8 ps step until a fail/pass pair brackets the boundary,
+  then bisects to 1 ps (same criteria, same cache key). ucf_s2cff_1 tt, 64 points, cold: 82 s, every value within
+  1.5 ps of the full bisection (two 1 ps searches on different grids). A probe that stalls in ngspice with
+  'Timestep too small' (seen at the D source's PWL corner on hold probes of ucf_s2cff_1, ucf_cfgff_1 and the
+  chain at ff) is rerun with a 10 ps, then 5 ps maximum step (the same stimulus ran standalone that way);
+  beyond that it is a clear error naming bench and corner.
 - Setup/hold: bisection to 1 ps, Q switches on the tested edge; pass = Q reaches the right value,
   clk->Q <= 1.10 x settled, Q within 10 % of VDD after switching. These numbers go into the Liberty.
 - `setup-drift`: thesis 4.2 method (see `ucfg/char/drift.py` docstring); four copies offset by one step give
