@@ -73,10 +73,11 @@ variant with OpenROAD-flow-scripts, fills them, signs them off with the kit's KL
 included) and LVS, runs the bitstreams of `tests/cases/` in Icarus on the routed netlists and in
 ngspice on the Magic-extracted tile, measures the configuration clock energy of both tiles and
 writes `reports/demo.md` (architecture, bit map and status: `demo/tile/README.md`); it exits
-non-zero if DRC, LVS or a bitstream check failed. With the full tile (ucf_cfgchain_8, ucf_lut4_1)
-it took about 75 min on a shared, loaded 8-core machine (orfs 3295 s for both tiles, most of it
-OpenROAD pin access on ucf_cfgchain_8; drc 137 s, pex 101 s, ngspice bitstreams 606 s; the step
-times of the last run are in `reports/demo.md`), so CI (`make test`) runs only the Icarus
+non-zero if DRC, LVS or a bitstream check failed. One uninterrupted run with the full tile and the
+real Liberty took 28 min on a shared 8-core machine (orfs 956 s for both tiles, drc 104 s, pex 77 s,
+ngspice bitstreams 458 s; the step times of the last run are in `reports/demo.md`; before the LEF's
+far-field Metal1 obstruction was coarsened, OpenROAD pin access on ucf_cfgchain_8 made orfs 3295 s),
+so CI (`make test`) runs only the Icarus
 bitstream tests on the RTL tiles (`tests/test_demo_icarus.py`, about a second) and the fill-pattern
 checks (`tests/test_demo_fill.py`). Single steps: `.venv/bin/python demo/flow.py STEP ...`.
 
