@@ -249,8 +249,12 @@ def header(corner: str, cnd, g: dict, quick: bool, cells=None) -> str:
     head = re.sub(r"nom_temperature : [-\d.]+", f"nom_temperature : {cnd.temp:g}", head)
     head = re.sub(r"(operating_conditions \(\w+\) \{\s*process : [\d.]+;\s*temperature : )[-\d.]+(;\s*voltage : )[\d.]+",
                   lambda m: f"{m.group(1)}{cnd.temp:g}{m.group(2)}{cnd.vdd:g}", head)
-    head = head.replace('comment : "IHP Microelectronics GmbH, 2025";',
-                        f'comment : "ucfg-cellport, characterized with ngspice, corner {corner}";')
+    head = re.sub(r'comment : "[^"]*";',
+                  f'comment : "ucfg-cellport, characterized with ngspice, corner {corner}";', head, count=1)
+    # the kit's date and revision describe the kit's file, not ours; no run date either (a cached
+    # rerun would change the committed file without changing a number)
+    head = re.sub(r'  date : "[^"]*";\n', "", head, count=1)
+    head = re.sub(r'revision : "[^"]*";', f'revision : "ucfg {_version()}";', head, count=1)
     if quick:   # reduced-grid templates (CI); the full grid uses the kit's templates unchanged
         s_, l_, cs = (_row(g[k], NS if k != "load" else PF) for k in ("slew", "load", "cslew"))
         head += (f'  lu_table_template (TIMING_DELAY_q) {{\n    variable_1 : input_net_transition;\n'
@@ -264,6 +268,14 @@ def header(corner: str, cnd, g: dict, quick: bool, cells=None) -> str:
                  f'  power_lut_template (passive_POWER_q) {{\n    variable_1 : input_transition_time;\n'
                  f'    index_1 ("{s_}");\n  }}\n')
     return head
+
+
+def _version() -> str:
+    from importlib.metadata import PackageNotFoundError, version
+    try:
+        return version("ucfg")
+    except PackageNotFoundError:
+        return "unreleased"
 
 
 WALL: dict = {}       # (cell, corner) -> wall seconds of characterize()

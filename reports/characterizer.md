@@ -121,6 +121,37 @@ faster the more internal wiring a cell has: inv_1 within 1.6 ps at small slews, 
 its C-to-supply-only variant was near the Liberty at 1 fF but +8.8/+4.4 ps at 23.4 fF (ramp bench, see the
 table below), so no extraction we can make reproduces it either, and tuning one to hit it would be fitting.
 
+### Active driver (session 5): a real driver's edge on the input pin
+Our benches drive every input from an ideal source with a driver-shaped edge. A real driver also feels the
+pin's own current (a flop's CLK inverter and its Miller charge), which an ideal source hides. Hand deck
+`benches/trust_active_driver.sp` uses none of the characterizer's code: each input is the output of a kit
+sg13g2_inv_1 switched by a 10 ps edge, its 20-80 % slew measured at the pin (run as its header says). Beside it
+the characterizer at the same slews (`timing.clk_q` / `timing.comb` on `sim.dut_netlist(cell)`), tt, ps:
+
+| kit dfrbp_1 schematic, CLK slew 19.16 ps | 1 fF rise | 1 fF fall | 23.4 fF rise | 23.4 fF fall |
+|---|---:|---:|---:|---:|
+| characterizer (ideal source, driver-shaped edge) | 185.5 | 165.3 | 251.8 | 220.9 |
+| hand deck, kit inv_1 driving CLK | 187.7 | 168.2 | 254.2 | 223.7 |
+| kit Liberty (slew 18.6 ps) | 189.9 | 172.3 | 248.6 | 223.7 |
+| active driver - Liberty | -2.2 | -4.1 | **+5.6** | 0.0 |
+
+| kit inv_1 schematic (A rise 20.67 ps / A fall 13.78 ps) | Y fall 1 fF | Y rise 1 fF | Y fall 23.4 fF | Y rise 23.4 fF |
+|---|---:|---:|---:|---:|
+| characterizer | 20.8 | 19.0 | 73.8 | 82.9 |
+| hand deck, kit inv_1 driving A | 21.3 | 19.9 | 73.7 | 83.6 |
+
+On the inv_1 the swap moves nothing beyond 0.9 ps (its input has no internal feedback); on the flop it adds
+2.2-2.9 ps. That would bring the test point (1 fF) inside 5 ps, but the 23.4 fF rise then leaves it (+5.6 ps):
+no input waveform reproduces the kit Liberty's first two columns at once. The mismatch sits in the Liberty's
+load step, which no input edge touches: from 1 to 23.4 fF the kit Liberty adds 58.8 ps to dfrbp_1's clk->Q
+rise but 64.3 ps to the kit inv_1's A->Y rise, although dfrbp_1's Q stage has inv_1's devices (1.12 / 0.74 um)
+behind an inv_1-sized stage; every netlist we can simulate gives 64-67 ps for both (dfrbp_1: schematic 66.3,
+active driver 66.5, Magic-extracted 67.0; inv_1: 64.6). So the kit Liberty's flop rows come from a netlist whose
+internal nodes differ from the shipped schematic, which IHP does not publish (IHP-Open-PDK issue #625 asks whether
+the Liberty includes parasitics: "we cannot answer this question"; PR #785: the stdcell Liberty was
+re-characterized with newer versions of the characterizer and simulator). The active driver is not adopted:
+it does not make the comparison hold, and the benches keep the kit's slew definition at an ideal source.
+
 **Result: blocked, with reasons.** The bench was wrong (linear ramp) and is fixed; with it the kit schematic
 reproduces the kit Liberty on inv_1 within 5 ps over slews <= 329 ps and the dfrbp_1 clk->Q rise within 4.9 ps at
 the test point, but the dfrbp_1 clk->Q fall stays 7.3 ps fast (3-14 ps over the table). The test is left failing;
