@@ -55,3 +55,24 @@ def test_sta_reads_committed_liberty(corner, tmp_path):
     assert p.returncode == 0 and "Warning" not in log and "Error" not in log, log
     for c in paths.laid_out_cells():
         assert f"Cell {c}" in log, (c, log[-2000:])
+
+
+def test_partial_run_keeps_the_other_cells(monkeypatch, tmp_path):
+    """`ucfg build A B` / `ucfg lib A` rewrite a corner's file with A and B characterized anew;
+    every other existing cell keeps its group (the file stays the whole library's)."""
+    from ucfg import sim
+    from ucfg.char import liberty as L
+    from ucfg.char.spec import cond, grid
+    a, b, gone = "ucf_rbuf_1", "ucf_rmux2_1", "ucf_no_such_cell"
+    old = L.header("tt", cond("tt"), grid("tt"), False, [a, b]) + \
+        f"  cell ({a}) {{\n    area : 1;\n  }}\n  cell ({b}) {{\n    area : 2;\n    pin (X) {{\n    }}\n  }}\n" \
+        f"  cell ({gone}) {{\n    area : 3;\n  }}\n}}\n"
+    dest = tmp_path / f"{kit.corner('tt').liberty}.lib"
+    dest.write_text(old)
+    monkeypatch.setattr(L, "characterize", lambda c, *a_, **k: {"cell": c, "cond": cond("tt"), "grid": grid("tt")})
+    monkeypatch.setattr(L, "cell_text", lambda r: f"  cell ({r['cell']}) {{\n    area : 9;\n  }}\n")
+    monkeypatch.setattr(sim, "close_sessions", lambda *a_: None)
+    L.write("tt", [a], tmp_path)
+    cells = _cells(dest.read_text())
+    assert set(cells) == {a, b}                      # a fresh, b kept, a vanished cell dropped
+    assert "area : 9" in cells[a] and "area : 2" in cells[b] and "pin (X)" in cells[b]

@@ -299,15 +299,44 @@ def write(corner: str, cells: list[str], out_dir=None, quick=False, kind=None, v
     walls = time.time() - t0
     WALL[("*", corner)] = walls
     cnd, g = res[0]["cond"], res[0]["grid"]
-    text = header(corner, cnd, g, quick, cells) + "".join(cell_text(r) for r in res) + "}\n"
     out_dir = out_dir or (paths.VIEWS / "lib")
     out_dir.mkdir(parents=True, exist_ok=True)
     dest = out_dir / f"{kit.corner(corner).liberty}.lib"
+    groups = {r["cell"]: cell_text(r) for r in res}
+    kept = [] if quick else _kept_cells(dest, set(groups))
+    groups.update(kept)
+    text = header(corner, cnd, g, quick, sorted(groups)) + "".join(groups[c] for c in sorted(groups)) + "}\n"
     tmp = dest.with_suffix(".lib.tmp")
     tmp.write_text(text)
     os.replace(tmp, dest)
-    print(f"[lib] {corner}: {dest} ({len(cells)} cells, {walls:.0f} s)", flush=True)
+    print(f"[lib] {corner}: {dest} ({len(cells)} cells characterized"
+          + (f", {len(kept)} kept from the previous file: {', '.join(c for c, _ in kept)}" if kept else "")
+          + f", {walls:.0f} s)", flush=True)
     return str(dest)
+
+
+def _kept_cells(dest, fresh: set) -> list[tuple[str, str]]:
+    """The cell groups of an existing full-grid Liberty file for cells that still exist and were not
+    characterized now: `ucfg build A B` or `ucfg lib A` refreshes A and B in the library's file and
+    keeps the others (their characterization is their own; a cell is never half updated)."""
+    if not dest.is_file():
+        return []
+    text = dest.read_text()
+    if "Grid: REDUCED" in text:
+        return []
+    known = set(paths.cell_names())
+    out = []
+    for m in re.finditer(r"^  cell \((\w+)\) \{$", text, re.M):
+        name = m.group(1)
+        if name in fresh or name not in known:
+            continue
+        depth, i = 0, m.end() - 1
+        for j in range(i, len(text)):
+            depth += {"{": 1, "}": -1}.get(text[j], 0)
+            if depth == 0:
+                out.append((name, text[m.start():j + 1] + "\n"))
+                break
+    return out
 
 
 # ---------------------------------------------------------------- command

@@ -38,8 +38,8 @@ ucfg.build("ucf_s2cff_1")
 
 `ucfg build --all --corner tt,ss` (or several cell names) does that for every cell, then
 characterizes clock-to-Q and energy at each corner (cells the characterizer has a bench for),
-gathers `views/lef/ucfg_cells.lef`, regenerates `views/verilog/ucfg_cells.v` and writes the
-datasheets; one line per cell and step, a summary table at the end (cell, width, DRC, LVS,
+gathers `views/lef/ucfg_cells.lef`, regenerates `views/verilog/ucfg_cells.v`, writes each named
+corner's Liberty (`views/lib`, the full kit grid, as `make lib` does) and the datasheets; one line per cell and step, a summary table at the end (cell, width, DRC, LVS,
 clk->Q, energy). A cell whose inputs (its CDL and layout data, the generator and flow code, the
 kit's DRC/LVS scripts) are unchanged since its last clean build is not signed off again
 (`build/CELL/signoff.json`). A failing cell is reported and the rest still build; the exit code
@@ -47,7 +47,9 @@ is 1 if any failed.
 
 `make lib` (`ucfg lib --corner tt,ss,ff`) characterizes every built cell on its extraction and writes
 `views/lib/ucfg_typ_1p20V_25C.lib`, `ucfg_slow_1p08V_125C.lib` and `ucfg_fast_1p32V_m40C.lib` (the kit's
-units, templates and index values; no partial file on error). Each corner runs in one ngspice session
+units, templates and index values; no partial file on error). Given cell names (`ucfg lib A B`, or
+`ucfg build A B`), it characterizes those and keeps the other cells' groups of the existing file, so a
+corner's file always holds the whole library. Each corner runs in one ngspice session
 (one `ngspice -p` process that sources the corner's decks one after the other; setup/hold and pulse-width
 bisections re-run one loaded circuit with `alter`ed sources), the corners in parallel, at most nproc//2
 sessions (`LIB_JOBS`, default 3). Wall time per cell and corner: `reports/lib_timing.md`. Other
