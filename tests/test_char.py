@@ -236,3 +236,15 @@ def test_one_ngspice_session_per_corner(monkeypatch, tmp_path):
         pids.append(h.s.proc.pid)
     assert made == ["tt"] and len(set(pids)) == 1
     assert r1["qe0"] > 0.9 * cnd.vdd and r2["qe0"] < 0.1 * cnd.vdd   # D after the edge: not captured
+
+
+def test_stall_only_at_the_stop_time_is_accepted():
+    """A 'Timestep too small' exactly at a probe's stop time leaves every measured point simulated
+    (the measurement windows end before it); one before the stop time stays an error."""
+    log = ("No. of Data Rows : 3267\ndoAnalyses: TRAN:  Timestep too small; time = 5.9795e-08, "
+           "timestep = 2.5e-23: trouble with node \"v0d#branch\"\n\n\ntran simulation(s) aborted\n"
+           "qe0                 =  1.405346e-06\n")
+    assert sim._BAD.search(sim._reached_stop(log, 5.9795e-08)) is None
+    assert sim.parse_meas(sim._reached_stop(log, 5.9795e-08))["qe0"] == pytest.approx(1.405346e-06)
+    assert sim._BAD.search(sim._reached_stop(log, 6.5e-08)) is not None
+    assert sim._BAD.search(sim._reached_stop(log, None)) is not None

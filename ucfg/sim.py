@@ -310,6 +310,23 @@ def run_deck(deck: str, rundir: Path, bench: str, corner: str, want=(), timeout=
     return meas
 
 
+_STALL = re.compile(r"doAnalyses: TRAN:\s+Timestep too small; time = ([-+0-9.eE]+)[^\n]*\n?", re.I)
+
+
+def _reached_stop(out: str, tstop: float | None) -> str:
+    """ngspice's output without a 'Timestep too small' that struck at the stop time itself: the
+    transient then holds every point up to tstop (seen when a source's breakpoint falls on the
+    stop time: the last step shrinks to 2.5e-23 s) and the measurements, all inside it, are valid.
+    A stall before the stop time stays an error."""
+    if tstop is None:
+        return out
+    m = _STALL.search(out)
+    if m and float(m.group(1)) >= tstop * (1 - 1e-9):
+        rest = re.sub(r"^\s*tran simulation\(s\) aborted[^\n]*\n?", "", out[m.end():], count=1)
+        return out[:m.start()] + rest
+    return out
+
+
 class Loaded:
     """A circuit loaded once in the corner's session, run many times with `alter`ed sources
     (bisection probes): each run costs the transient only, not the deck parse and model set-up."""
@@ -319,7 +336,7 @@ class Loaded:
         self.log = []
         self.runs = 0
 
-    def _ex(self, cmds):
+    def _ex(self, cmds, tstop=None):
         try:
             out, dt = self.s.exchange(cmds, self.timeout)
         except TimeoutError:
@@ -328,7 +345,7 @@ class Loaded:
         with _LOCK:
             SPICE_SECONDS[key] = SPICE_SECONDS.get(key, 0.0) + dt
         self.log.append(out)
-        bad = _BAD.search(out)
+        bad = _BAD.search(_reached_stop(out, tstop))
         if bad:
             self.flush()
             raise KitError(f"bench {self.bench} corner {self.corner}: ngspice failed: {bad.group(1)} "
@@ -339,7 +356,9 @@ class Loaded:
         """alter commands, one transient (the deck's .tran, or a `tran ...` command with its own
         stop time), then the measurements (control-mode `meas` lines)."""
         self.runs += 1
-        out = self._ex(list(alters) + [tran] + [m.lstrip(".") for m in meas] + ["destroy all"])
+        words = tran.split()
+        tstop = float(words[2]) if words[0] == "tran" and len(words) > 2 else None
+        out = self._ex(list(alters) + [tran] + [m.lstrip(".") for m in meas] + ["destroy all"], tstop)
         return parse_meas(out)
 
     def flush(self):

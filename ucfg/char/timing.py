@@ -232,6 +232,8 @@ class _Prober:
         # ngspice can stall on a PWL corner ('Timestep too small', step 2.5e-23 s at the D source's
         # breakpoint, seen on ucf_s2cff_1 and ucf_cfgff_1 hold probes); the same stimulus with a
         # smaller maximum step runs (checked standalone), so retry at 10 ps then 5 ps, else raise.
+        # A stall at the stop time itself (ucf_cfgchain_8 tt setup_fall, a breakpoint on tstop) is
+        # not an error: every measured point was simulated (sim._reached_stop).
         for k, tmax in enumerate((20e-12, 10e-12, 5e-12)):
             try:
                 return self.h.run([_alter(body, "V0ck"), _alter(body, "V0d")], meas,

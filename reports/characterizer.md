@@ -1,17 +1,14 @@
 # Characterizer (issue 7): method and trust check
 
 Code: `ucfg/sim.py` (ngspice runner, netlist provider, cache), `ucfg/char/` (benches, Liberty),
-`benches/*.sp` (deck templates). CLI registry: `ucfg.char.commands.COMMANDS`
-(`char`, `setup-drift`, `energy`, `compare`, `lib`).
+`benches/*.sp` (deck templates). Commands (`ucfg/cli.py` SUBCOMMANDS): `char`, `setup-drift`, `energy`,
+`compare`, `lib`.
 
-## State of the committed views (session 2)
-`views/lib/*.lib` (and the datasheet tables read from them) were made with the former **linear-ramp** bench
-(commit 20621ab). The per-cell `reports/ucf_*.md` compare and energy sections were re-measured on the
-driver-shaped edges (`make reports`). A `make lib` re-run with the driver-shaped edges was started and stopped
-for lack of time (cold, on a loaded 8-core machine, the ff corner of ucf_cfgff_1 ran at ~1 setup/hold point a
-minute); its finished points are cached under build/, so the next `make lib` picks up from there. Until then the
-Liberty delays are those of the ramp bench (on the kit inv_1 the ramp bench missed the kit Liberty by up to
-46/63 ps rise/fall at slews up to 329 ps, see below).
+## State of the committed views (session 5)
+`views/lib/*.lib` (tt, ss, ff) hold all 11 cells, characterized with the driver-shaped edges on the current
+extractions in one `make lib` run (wall time per cell and corner: `reports/lib_timing.md`); that run also
+refreshed `views/datasheet/*.md` from them. `tests/test_views_lib.py` checks that each corner's file holds
+every laid-out cell with its Verilog pins and reads in OpenSTA beside the kit's Liberty of the same corner.
 
 ## Method
 - ngspice-45, **one ngspice session per corner** (`ucfg/sim.py::Session`: one `ngspice -p` process started in a
@@ -223,9 +220,11 @@ not the Liberty's definition of a slew), D settled > 1 ns before the edge, outpu
   rmux4_1 36-46, rmux2_1 11-16, rbuf_4 4-7, rbuf_1 4-5 (`reports/lib_timing.md`). A fully cached `make lib`: 5 s.
 - Before the session rework: one ngspice process per deck, 64-copy constraint decks per bisection step
   (11-12 steps of 60-145 s each): ~25-30 min for the setup/hold tables of one flop at one corner alone.
-- `make test` on 2 cores (`taskset -c 6,7 make test`, UCFG_JOBS=2): 7 min 27 s with the bench cache warm,
-  10 min 35 s cold (UCFG_CACHE_NS=testcold: every ngspice bench ran); 104 passed, 2 failed (the trust check,
-  see above).
+- `make test` on 2 cores from a clean checkout (session 5: `taskset -c 6,7 make test`, UCFG_JOBS=2, while
+  `make lib` kept the other six cores busy; every layout, extraction and bench built fresh): 22 min 16 s,
+  140 passed, 2 failed (the dfrbp_1 fall trust check above, and the datasheets that the running `make lib`
+  had not refreshed yet). Slowest: setup-drift 227 s, the quick Liberty fixture 213 s, OpenROAD pin access
+  on ucf_cfgchain_8 158 s. (Session 2, 106 tests: 7 min 27 s warm, 10 min 35 s cold.)
 - `setup-drift` at 100 MHz, 0.5 ps step, 150 ps span: about 6-9 min (2 x 1.9 us transients); tests use 500 MHz / 2 ps.
 
 ## Slow-corner bench robustness (found by the full ss run)
