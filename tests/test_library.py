@@ -65,3 +65,16 @@ def test_signoff_cache_keyed_by_inputs(monkeypatch, tmp_path):
     # any input file changing (here: the cell's CDL as seen by the hash) invalidates the cache
     monkeypatch.setattr(library, "signoff_inputs", lambda c: [paths.gds(cell)])
     assert library._cached_signoff(cell, library._files_digest(library.signoff_inputs(cell))) is None
+
+
+def test_characterize_a_combinational_cell():
+    """`ucfg build --all` characterizes every kind of cell: a combinational one has no clock, so its
+    slowest data arc is measured (make cells failed on every mux and buffer when it asked for CLK)."""
+    from conftest import extracted
+    cell = "ucf_rbuf_1"
+    extracted(cell)
+    st = library.CellStatus(cell)
+    library.characterize(cell, ["tt"], st)
+    assert not st.failed, st.notes
+    rise, fall = st.clkq["tt"]
+    assert 5e-12 < rise < 1e-9 and 5e-12 < fall < 1e-9

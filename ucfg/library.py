@@ -131,6 +131,16 @@ def characterize(cell: str, corners: list[str], st: CellStatus) -> None:
             cnd = S.cond(c)
             g = S.grid(c)
             pt = (g["slew"][0], g["load"][1])      # grid() is in s and F
+            if sp.kind == "comb":
+                # no clock: the slowest data arc at the same point; energy is per transition (ucfg compare)
+                arcs = Tm.comb(net, sp, cnd, [pt])
+                pin = max(arcs, key=lambda a: max(arcs[a][0]["rise"], arcs[a][0]["fall"]))
+                r = arcs[pin][0]
+                st.clkq[c] = (r["rise"], r["fall"])
+                flow._step(cell, f"char {c}", t,
+                           f"slowest arc {pin}->{sp.out} rise {r['rise'] * 1e12:.1f} ps fall {r['fall'] * 1e12:.1f} ps "
+                           f"(slew {pt[0] * 1e12:.1f} ps, load {pt[1] * 1e15:.1f} fF)")
+                continue
             r = Tm.clk_q(net, sp, cnd, [pt])[0]
             st.clkq[c] = (r["rise"], r["fall"])
             e = E.energy(net, sp, cnd, alphas=(0.1,))
@@ -167,7 +177,7 @@ def _ps(x):
 
 
 def summary(rows: list[CellStatus], corners: list[str]) -> str:
-    head = ["cell", "width um", "DRC", "LVS"] + [f"clk->Q {c} ps (r/f)" for c in corners] + \
+    head = ["cell", "width um", "DRC", "LVS"] + [f"delay {c} ps (r/f)" for c in corners] + \
            [f"E/bit {c} fJ (idle/a0.1)" for c in corners] + ["status"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for r in rows:
@@ -177,6 +187,8 @@ def summary(rows: list[CellStatus], corners: list[str]) -> str:
                   else "-" for c in corners]
         cells.append(("FAILED: " + ", ".join(r.failed)) if r.failed else ("ok (cached)" if r.cached else "ok"))
         lines.append("| " + " | ".join(cells) + " |")
+    lines.append("delay: clock-to-Q (flops; the latch: EN->Q), or the slowest data arc (combinational cells), "
+                 "at input slew 18.6 ps and 23.4 fF; E/bit: per clock cycle at 100 MHz, CLK pin included")
     return "\n".join(lines)
 
 
