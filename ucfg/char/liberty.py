@@ -367,15 +367,14 @@ def run(args):
         for c in cells:
             if paths.gds(c).is_file():
                 print(f"[lib] datasheet {c}: {datasheet.write(c, want_pdf=False)[0]}", flush=True)
-    if not args.quick and ran:
-        _timing_report(cells, corners, time.time() - t0, out)
-    elif not args.quick:
-        print("[lib] some cell/corner came entirely from the cache: reports/lib_timing.md not rewritten "
-              "(time a cold run with UCFG_CACHE_NS=<new name>)", flush=True)
+    if not args.quick:
+        _timing_report(cells, corners, time.time() - t0, out, cached=not ran)
     return 0
 
 
-def _timing_report(cells, corners, total, out=None):
+def _timing_report(cells, corners, total, out=None, cached=False):
+    if cached:
+        return _cost_report(cells, corners, out)
     ns = sim._NS.rstrip("-")
     L = ["# `make lib` wall time", "",
          f"Command: `{'UCFG_CACHE_NS=' + ns + ' ' if ns else ''}ucfg lib --corner {','.join(corners)}"
@@ -406,3 +405,24 @@ def _timing_report(cells, corners, total, out=None):
 def _specs():
     from .spec import SPECS
     return SPECS
+
+
+def _cost_report(cells, corners, out=None):
+    """The same table when results came from the cache: no wall time for the run, but each bench's
+    ngspice seconds as recorded when it ran (sim.COST), so the cost per cell and corner is still a
+    measured figure; benches cached without a recorded time are counted apart."""
+    untimed = sum(sim.UNTIMED.get((c, k), 0) for c in cells for k in corners)
+    L = ["# `make lib` cost", "",
+         f"Command: `ucfg lib --corner {','.join(corners)}{' --out ' + str(out) if out else ''}` ({len(cells)} cells, "
+         f"the kit's full grids, bisection to {TM.RES * 1e12:g} ps). This run took some results from the cache "
+         "(build/CELL/sim), so its wall time says nothing; the table gives, per cell and corner, the ngspice "
+         "seconds of every bench the Liberty uses, as measured when that bench ran (one corner's session runs its "
+         "benches one after the other, so a cold corner's wall time is about its column's sum). The runs shared "
+         f"a {os.cpu_count()}-core machine with other ngspice processes, which stretches these seconds."
+         + (f" {untimed} benches came from cache entries without a recorded time and are not counted." if untimed else ""),
+         "", "| cell | " + " | ".join(f"{c} ngspice s" for c in corners) + " |", "|---|" + "---:|" * len(corners)]
+    for cell in cells:
+        L.append(f"| {cell} | " + " | ".join(f"{sim.COST.get((cell, c), 0):.0f}" for c in corners) + " |")
+    L.append("| sum | " + " | ".join(f"{sum(sim.COST.get((x, c), 0) for x in cells):.0f}" for c in corners) + " |")
+    from ..util import write_atomic
+    write_atomic(paths.REPORTS / "lib_timing.md", "\n".join(L) + "\n")

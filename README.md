@@ -14,6 +14,13 @@ Each runs `make setup` first (a `.venv` with this package and its PyPI dependenc
 must provide the kit under `$PDK_ROOT/ihp-sg13g2`, magic, ngspice, klayout and `$PYTHON_EXE`
 (a Python with the `klayout` module, used for the kit's `run_drc.py` / `run_lvs.py`).
 
+Time on a fresh checkout: `make test` builds what it needs itself (layouts, extractions, quick benches)
+and took 22 min on two cores (`taskset -c 6,7 make test`, the rest of the machine busy). `make cells`
+signs off all 11 cells in about 3 min (kit DRC/LVS, Magic), but then characterizes each at tt and
+writes the tt Liberty on the full kit grid, which is hours of ngspice on a cold cache: the
+configuration chain alone costs about 21 min for its energy deck and 1-4 min per setup/hold table point
+(64 points per corner). The committed `views/lib` comes from `make lib`; see `reports/lib_timing.md`.
+
 ## Use
 
 ```sh
