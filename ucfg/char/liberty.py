@@ -407,13 +407,19 @@ def _specs():
     return SPECS
 
 
+def _named(cells) -> str:
+    """' A B' when the run named its cells, '' when it took every characterizable built cell."""
+    every = [c for c in paths.cell_names() if paths.pex(c).is_file() and c in _specs()]
+    return "" if sorted(cells) == sorted(every) else " " + " ".join(cells)
+
+
 def _cost_report(cells, corners, out=None):
     """The same table when results came from the cache: no wall time for the run, but each bench's
     ngspice seconds as recorded when it ran (sim.COST), so the cost per cell and corner is still a
     measured figure; benches cached without a recorded time are counted apart."""
     untimed = sum(sim.UNTIMED.get((c, k), 0) for c in cells for k in corners)
     L = ["# `make lib` cost", "",
-         f"Command: `ucfg lib --corner {','.join(corners)}{' --out ' + str(out) if out else ''}` ({len(cells)} cells, "
+         f"Command: `ucfg lib --corner {','.join(corners)}{_named(cells)}{' --out ' + str(out) if out else ''}` ({len(cells)} cells, "
          f"the kit's full grids, bisection to {TM.RES * 1e12:g} ps). This run took some results from the cache "
          "(build/CELL/sim), so its wall time says nothing; the table gives, per cell and corner, the ngspice "
          "seconds of every bench the Liberty uses, as measured when that bench ran (one corner's session runs its "

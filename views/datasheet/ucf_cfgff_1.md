@@ -19,32 +19,32 @@
 
 | arc | type | tt rise ps | tt fall ps | ss rise ps | ss fall ps | ff rise ps | ff fall ps |
 |---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 284.7 | 275.7 | 453.4 | 445.0 | 189.8 | 183.8 |
-| CLK -> CLK | min_pulse_width | 100.7 | 254.5 | 167.3 | 399.5 | 71.4 | 162.2 |
-| CLK -> D | hold_rising | -289.0 | -141.1 | -457.6 | -220.5 | -189.8 | -93.3 |
-| CLK -> D | setup_rising | 442.0 | 343.8 | 704.8 | 558.3 | 279.6 | 220.0 |
-| CLK -> SI | hold_rising | -273.6 | -124.0 | -432.3 | -194.3 | -179.0 | -81.6 |
-| CLK -> SI | setup_rising | 423.9 | 322.7 | 679.1 | 525.1 | 268.3 | 207.2 |
+| CLK -> Q | rising_edge | 289.8 | 281.4 | 458.4 | 451.2 | 189.8 | 183.8 |
+| CLK -> CLK | min_pulse_width | 106.5 | 255.9 | 172.4 | 400.9 | 71.4 | 162.2 |
+| CLK -> D | hold_rising | -291.8 | -141.8 | -460.3 | -221.0 | -189.8 | -93.3 |
+| CLK -> D | setup_rising | 444.5 | 342.4 | 709.2 | 557.5 | 279.6 | 220.0 |
+| CLK -> SI | hold_rising | -276.2 | -124.3 | -434.5 | -194.3 | -179.0 | -81.6 |
+| CLK -> SI | setup_rising | 428.3 | 320.7 | 682.9 | 522.7 | 268.3 | 207.2 |
 
 ## Energy and leakage (Liberty)
 
 | item | tt | ss | ff |
 |---|---|---|---|
-| internal energy CLK->Q rise/fall fJ | 17.74/9.51 | 14.24/7.68 | 21.41/11.74 |
-| internal energy CLK rise/fall fJ | 1.05/10.44 | 0.97/8.24 | 1.09/12.90 |
-| internal energy D rise/fall fJ | 15.58/21.56 | 12.53/17.08 | 19.22/26.80 |
-| internal energy SI rise/fall fJ | 15.54/19.36 | 12.38/15.52 | 19.04/24.21 |
-| leakage nW | 0.709 | 1.816 | 1.014 |
+| internal energy CLK->Q rise/fall fJ | 17.77/9.60 | 14.29/7.70 | 21.41/11.74 |
+| internal energy CLK rise/fall fJ | 1.08/10.53 | 1.03/8.28 | 1.09/12.90 |
+| internal energy D rise/fall fJ | 15.60/21.57 | 12.58/17.15 | 19.22/26.80 |
+| internal energy SI rise/fall fJ | 15.51/19.47 | 12.47/15.59 | 19.04/24.21 |
+| leakage nW | 0.710 | 1.818 | 1.014 |
 
 ## Against the kit neighbour sg13g2_sdfbbp_1
 
 | item | ours | kit | ours/kit |
 |---|---|---|---|
 | area um^2 | 59.88 | 63.50 | 0.94 |
-| tt CLK->Q rise ps | 284.7 | 285.1 | 1.00 |
-| tt leakage nW | 0.709 | 0.816 | 0.87 |
-| ss CLK->Q rise ps | 453.4 | 445.1 | 1.02 |
-| ss leakage nW | 1.816 | 3.658 | 0.50 |
+| tt CLK->Q rise ps | 289.8 | 285.1 | 1.02 |
+| tt leakage nW | 0.710 | 0.816 | 0.87 |
+| ss CLK->Q rise ps | 458.4 | 445.1 | 1.03 |
+| ss leakage nW | 1.818 | 3.658 | 0.50 |
 | ff CLK->Q rise ps | 189.8 | 193.6 | 0.98 |
 | ff leakage nW | 1.014 | 1.677 | 0.60 |
 

@@ -16,13 +16,13 @@
 
 | arc | type | tt rise ps | tt fall ps | ss rise ps | ss fall ps | ff rise ps | ff fall ps |
 |---|---|---|---|---|---|---|---|
-| A -> X | combinational | 124.3 | 121.0 | 194.6 | 190.4 | 83.4 | 81.6 |
+| A -> X | combinational | 129.6 | 125.3 | 200.5 | 195.4 | 83.4 | 81.6 |
 
 ## Energy and leakage (Liberty)
 
 | item | tt | ss | ff |
 |---|---|---|---|
-| internal energy A->X rise/fall fJ | 4.92/8.77 | 4.08/7.04 | 5.67/10.80 |
+| internal energy A->X rise/fall fJ | 5.04/8.84 | 4.14/7.04 | 5.67/10.80 |
 | leakage nW | 0.088 | 0.469 | 0.146 |
 
 ## Against the kit neighbour sg13g2_buf_1
@@ -30,9 +30,9 @@
 | item | ours | kit | ours/kit |
 |---|---|---|---|
 | area um^2 | 10.89 | 7.26 | 1.50 |
-| tt A->X rise ps | 124.3 | 115.3 | 1.08 |
+| tt A->X rise ps | 129.6 | 115.3 | 1.12 |
 | tt leakage nW | 0.088 | 0.110 | 0.79 |
-| ss A->X rise ps | 194.6 | 176.7 | 1.10 |
+| ss A->X rise ps | 200.5 | 176.7 | 1.13 |
 | ss leakage nW | 0.469 | 0.532 | 0.88 |
 | ff A->X rise ps | 83.4 | 78.1 | 1.07 |
 | ff leakage nW | 0.146 | 0.203 | 0.72 |

@@ -16,13 +16,13 @@
 
 | arc | type | tt rise ps | tt fall ps | ss rise ps | ss fall ps | ff rise ps | ff fall ps |
 |---|---|---|---|---|---|---|---|
-| A -> X | combinational | 95.5 | 109.5 | 149.0 | 167.3 | 66.3 | 73.2 |
+| A -> X | combinational | 100.2 | 113.4 | 154.2 | 171.6 | 66.3 | 73.2 |
 
 ## Energy and leakage (Liberty)
 
 | item | tt | ss | ff |
 |---|---|---|---|
-| internal energy A->X rise/fall fJ | 18.82/24.38 | 14.95/19.31 | 23.33/30.33 |
+| internal energy A->X rise/fall fJ | 18.84/24.40 | 14.96/19.38 | 23.33/30.33 |
 | leakage nW | 0.288 | 1.518 | 0.512 |
 
 ## Against the kit neighbour sg13g2_buf_4
@@ -30,9 +30,9 @@
 | item | ours | kit | ours/kit |
 |---|---|---|---|
 | area um^2 | 16.33 | 14.52 | 1.13 |
-| tt A->X rise ps | 95.5 | 146.5 | 0.65 |
+| tt A->X rise ps | 100.2 | 146.5 | 0.68 |
 | tt leakage nW | 0.288 | 0.337 | 0.85 |
-| ss A->X rise ps | 149.0 | 225.8 | 0.66 |
+| ss A->X rise ps | 154.2 | 225.8 | 0.68 |
 | ss leakage nW | 1.518 | 1.653 | 0.92 |
 | ff A->X rise ps | 66.3 | 101.0 | 0.66 |
 | ff leakage nW | 0.512 | 0.620 | 0.83 |

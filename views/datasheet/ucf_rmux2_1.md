@@ -18,15 +18,15 @@
 
 | arc | type | tt rise ps | tt fall ps | ss rise ps | ss fall ps | ff rise ps | ff fall ps |
 |---|---|---|---|---|---|---|---|
-| A0 -> X | combinational | 179.0 | 166.1 | 285.3 | 266.0 | 116.0 | 109.8 |
-| A1 -> X | combinational | 185.2 | 161.5 | 295.6 | 258.1 | 119.7 | 107.6 |
+| A0 -> X | combinational | 183.3 | 169.4 | 291.0 | 270.6 | 116.0 | 109.8 |
+| A1 -> X | combinational | 189.7 | 164.9 | 301.0 | 262.9 | 119.7 | 107.6 |
 
 ## Energy and leakage (Liberty)
 
 | item | tt | ss | ff |
 |---|---|---|---|
-| internal energy A0->X rise/fall fJ | 4.04/12.82 | 3.31/10.24 | 4.56/15.75 |
-| internal energy A1->X rise/fall fJ | 3.53/13.23 | 2.88/10.62 | 3.94/16.26 |
+| internal energy A0->X rise/fall fJ | 4.01/12.93 | 3.31/10.23 | 4.56/15.75 |
+| internal energy A1->X rise/fall fJ | 3.52/13.16 | 2.89/10.58 | 3.94/16.26 |
 | leakage nW | 0.120 | 0.693 | 0.223 |
 
 ## Against the kit neighbour sg13g2_mux2_1
@@ -34,9 +34,9 @@
 | item | ours | kit | ours/kit |
 |---|---|---|---|
 | area um^2 | 21.77 | 18.14 | 1.20 |
-| tt A0->X rise ps | 179.0 | 184.8 | 0.97 |
+| tt A0->X rise ps | 183.3 | 184.8 | 0.99 |
 | tt leakage nW | 0.120 | 0.246 | 0.49 |
-| ss A0->X rise ps | 285.3 | 288.2 | 0.99 |
+| ss A0->X rise ps | 291.0 | 288.2 | 1.01 |
 | ss leakage nW | 0.693 | 1.057 | 0.66 |
 | ff A0->X rise ps | 116.0 | 125.3 | 0.93 |
 | ff leakage nW | 0.223 | 0.559 | 0.40 |
