@@ -5,10 +5,23 @@ Code: `ucfg/sim.py` (ngspice runner, netlist provider, cache), `ucfg/char/` (ben
 `compare`, `lib`.
 
 ## State of the committed views (session 5)
-`views/lib/*.lib` (tt, ss, ff) hold all 11 cells, characterized with the driver-shaped edges on the current
-extractions in one `make lib` run (wall time per cell and corner: `reports/lib_timing.md`); that run also
-refreshed `views/datasheet/*.md` from them. `tests/test_views_lib.py` checks that each corner's file holds
-every laid-out cell with its Verilog pins and reads in OpenSTA beside the kit's Liberty of the same corner.
+- `ucfg_typ_1p20V_25C.lib`: all 11 cells, driver-shaped edges, current extractions (the previous session's
+  `make lib` at tt, commit 4f28622; its header still carries the kit's date and revision lines, which the writer
+  no longer copies).
+- `ucfg_slow_1p08V_125C.lib`: 10 cells re-characterized this session the same way (`ucfg lib --corner ss` with the
+  ten cells named; ucf_lut4_1 and the new ucf_rmux8_1 are in). **ucf_cfgchain_8 is missing at ss.**
+- `ucfg_fast_1p32V_m40C.lib`: **not regenerated**: still the ramp-bench file of session 2 with 9 cells (no
+  ucf_cfgchain_8, no ucf_lut4_1, the old ucf_rmux8_1).
+
+Why: the chain's 64 setup/hold points cost 2-10 min each on the 8-bit extraction (every probe simulates the whole
+chain over about 60 ns; slow slews and hold points are the dearest), its energy deck 21 min at tt on two free cores
+and more than the 1800 s hang guard on a loaded machine (`UCFG_SIM_TIMEOUT=7200` for it), and ucf_cfgff_1 needs 128
+points per corner. A `make lib` started this session reached ff chain point 14 and tt point 38 in an hour; split
+runs (per corner, and per constraint kind for the chain) then ran out of session. The cache does not outlive a
+session's machine, so the next `make lib` starts cold: run it with `UCFG_SIM_TIMEOUT=7200` and about 3-4 hours.
+`views/datasheet/*.md` were refreshed from the committed files. `tests/test_views_lib.py` checks that each corner's
+file holds every laid-out cell with its Verilog pins and reads in OpenSTA beside the kit's Liberty of the same
+corner; it fails at ss (chain) and ff (chain, lut4) until that run is done.
 
 ## Method
 - ngspice-45, **one ngspice session per corner** (`ucfg/sim.py::Session`: one `ngspice -p` process started in a
