@@ -2,6 +2,9 @@
 PY      := .venv/bin/python
 # ngspice sessions at a time (each keeps two cores busy; the machine is shared): see ucfg/sim.py
 export UCFG_JOBS ?= 2
+# ngspice hang guard per deck (s): ucf_cfgchain_8's energy deck ran 1247 s on two free cores and more
+# than 1800 s (the ucfg default) on a loaded machine
+export UCFG_SIM_TIMEOUT ?= 7200
 STAMP   := .venv/.ucfg-installed
 
 .PHONY: setup cells test lib reports demo clean
