@@ -6,8 +6,9 @@ Code: `ucfg/sim.py` (ngspice runner, netlist provider, cache), `ucfg/char/` (ben
 
 ## State of the committed views (session 5)
 - `ucfg_typ_1p20V_25C.lib`: all 11 cells, driver-shaped edges, current extractions (the previous session's
-  `make lib` at tt, commit 4f28622; its header still carries the kit's date and revision lines, which the writer
-  no longer copies).
+  `make lib` at tt, commit 4f28622). Rewritten this session by `ucfg build ucf_rbuf_1 ucf_rmux2_1`, which
+  re-characterized those two from this session's own runs and kept the nine others: their groups came out
+  byte-identical to the committed ones, only the header lost the kit's date and revision lines.
 - `ucfg_slow_1p08V_125C.lib`: 10 cells re-characterized this session the same way (`ucfg lib --corner ss` with the
   ten cells named; ucf_lut4_1 and the new ucf_rmux8_1 are in). **ucf_cfgchain_8 is missing at ss.**
 - `ucfg_fast_1p32V_m40C.lib`: **not regenerated**: still the ramp-bench file of session 2 with 9 cells (no
