@@ -11,8 +11,11 @@ Code: `ucfg/sim.py` (ngspice runner, netlist provider, cache), `ucfg/char/` (ben
   byte-identical to the committed ones, only the header lost the kit's date and revision lines.
 - `ucfg_slow_1p08V_125C.lib`: 10 cells re-characterized this session the same way (`ucfg lib --corner ss` with the
   ten cells named; ucf_lut4_1 and the new ucf_rmux8_1 are in). **ucf_cfgchain_8 is missing at ss.**
-- `ucfg_fast_1p32V_m40C.lib`: **not regenerated**: still the ramp-bench file of session 2 with 9 cells (no
-  ucf_cfgchain_8, no ucf_lut4_1, the old ucf_rmux8_1).
+- `ucfg_fast_1p32V_m40C.lib`: the same 10 cells, re-characterized this session (ucf_lut4_1 and the current
+  ucf_rmux8_1 are in; the old ramp-bench groups are gone). **ucf_cfgchain_8 is missing at ff.**
+- Both were written by a final `ucfg lib --corner ss,ff` naming those ten cells, with every result already in the
+  cache: the ss file came out byte-identical to the one written 30 min earlier. `reports/lib_timing.md` gives each
+  cell's recorded ngspice cost there.
 
 Why: the chain's 64 setup/hold points cost 2-10 min each on the 8-bit extraction (every probe simulates the whole
 chain over about 60 ns; slow slews and hold points are the dearest), its energy deck 21 min at tt on two free cores
@@ -22,7 +25,7 @@ runs (per corner, and per constraint kind for the chain) then ran out of session
 session's machine, so the next `make lib` starts cold: run it with `UCFG_SIM_TIMEOUT=7200` and about 3-4 hours.
 `views/datasheet/*.md` were refreshed from the committed files. `tests/test_views_lib.py` checks that each corner's
 file holds every laid-out cell with its Verilog pins and reads in OpenSTA beside the kit's Liberty of the same
-corner; it fails at ss (chain) and ff (chain, lut4) until that run is done.
+corner; it fails at ss and ff (the chain) until that run is done.
 
 ## Method
 - ngspice-45, **one ngspice session per corner** (`ucfg/sim.py::Session`: one `ngspice -p` process started in a

@@ -16,13 +16,13 @@
 
 | arc | type | tt rise ps | tt fall ps | ss rise ps | ss fall ps | ff rise ps | ff fall ps |
 |---|---|---|---|---|---|---|---|
-| A -> X | combinational | 100.2 | 113.4 | 154.2 | 171.6 | 66.3 | 73.2 |
+| A -> X | combinational | 100.2 | 113.4 | 154.2 | 171.6 | 70.4 | 76.6 |
 
 ## Energy and leakage (Liberty)
 
 | item | tt | ss | ff |
 |---|---|---|---|
-| internal energy A->X rise/fall fJ | 18.84/24.40 | 14.96/19.38 | 23.33/30.33 |
+| internal energy A->X rise/fall fJ | 18.84/24.40 | 14.96/19.38 | 23.37/30.30 |
 | leakage nW | 0.288 | 1.518 | 0.512 |
 
 ## Against the kit neighbour sg13g2_buf_4
@@ -34,7 +34,7 @@
 | tt leakage nW | 0.288 | 0.337 | 0.85 |
 | ss A->X rise ps | 154.2 | 225.8 | 0.68 |
 | ss leakage nW | 1.518 | 1.653 | 0.92 |
-| ff A->X rise ps | 66.3 | 101.0 | 0.66 |
+| ff A->X rise ps | 70.4 | 101.0 | 0.70 |
 | ff leakage nW | 0.512 | 0.620 | 0.83 |
 
 The PDF (`ucfg datasheet ucf_rbuf_4`, build/ucf_rbuf_4/ucf_rbuf_4_datasheet.pdf) adds the layout and a waveform from the extracted netlist at tt.
