@@ -2,9 +2,6 @@
 PY      := .venv/bin/python
 # ngspice sessions at a time (each keeps two cores busy; the machine is shared): see ucfg/sim.py
 export UCFG_JOBS ?= 2
-# ngspice hang guard per deck (s): ucf_cfgchain_8's energy deck ran 1247 s on two free cores and more
-# than 1800 s (the ucfg default) on a loaded machine
-export UCFG_SIM_TIMEOUT ?= 7200
 STAMP   := .venv/.ucfg-installed
 
 .PHONY: setup cells test lib reports demo clean
@@ -16,6 +13,10 @@ $(STAMP): pyproject.toml
 	test -x $(PY) || python3 -m venv .venv
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $(STAMP)
+
+# ngspice hang guard per deck (s) for the full-grid runs: ucf_cfgchain_8's energy deck ran 1247 s on two
+# free cores and more than 1800 s (the ucfg default, kept for make test) on a loaded machine
+cells lib: export UCFG_SIM_TIMEOUT ?= 7200
 
 # every cell with all views (sign-off, LEF library, Verilog, datasheets), characterized at CORNERS
 CORNERS ?= tt

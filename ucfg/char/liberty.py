@@ -324,19 +324,11 @@ def _kept_cells(dest, fresh: set) -> list[tuple[str, str]]:
     text = dest.read_text()
     if "Grid: REDUCED" in text:
         return []
+    from ..datasheet import _block
     known = set(paths.cell_names())
-    out = []
-    for m in re.finditer(r"^  cell \((\w+)\) \{$", text, re.M):
-        name = m.group(1)
-        if name in fresh or name not in known:
-            continue
-        depth, i = 0, m.end() - 1
-        for j in range(i, len(text)):
-            depth += {"{": 1, "}": -1}.get(text[j], 0)
-            if depth == 0:
-                out.append((name, text[m.start():j + 1] + "\n"))
-                break
-    return out
+    return [(m.group(1), m.group(0) + _block(text, m.end() - 1) + "}\n")
+            for m in re.finditer(r"^  cell \((\w+)\) \{$", text, re.M)
+            if m.group(1) not in fresh and m.group(1) in known]
 
 
 # ---------------------------------------------------------------- command
@@ -351,7 +343,7 @@ def add_arguments(p):
 def run(args):
     from pathlib import Path
     corners = [kit.corner(c).name for c in args.corner.split(",")]
-    cells = args.cells or [c for c in paths.cell_names() if paths.pex(c).is_file() and c in _specs()]
+    cells = args.cells or _every_cell()
     if not cells:
         raise KitError("no characterizable cell has an extraction yet (run 'ucfg build')")
     for c in cells:
@@ -367,14 +359,14 @@ def run(args):
         for c in cells:
             if paths.gds(c).is_file():
                 print(f"[lib] datasheet {c}: {datasheet.write(c, want_pdf=False)[0]}", flush=True)
-    if not args.quick:
-        _timing_report(cells, corners, time.time() - t0, out, cached=not ran)
+    if not args.quick and ran:
+        _timing_report(cells, corners, time.time() - t0, out)
+    elif not args.quick:
+        _cost_report(cells, corners, out)
     return 0
 
 
-def _timing_report(cells, corners, total, out=None, cached=False):
-    if cached:
-        return _cost_report(cells, corners, out)
+def _timing_report(cells, corners, total, out=None):
     ns = sim._NS.rstrip("-")
     L = ["# `make lib` wall time", "",
          f"Command: `{'UCFG_CACHE_NS=' + ns + ' ' if ns else ''}ucfg lib --corner {','.join(corners)}"
@@ -407,10 +399,14 @@ def _specs():
     return SPECS
 
 
+def _every_cell() -> list[str]:
+    """What `ucfg lib` characterizes when no cell is named: every built cell with a bench description."""
+    return [c for c in paths.cell_names() if paths.pex(c).is_file() and c in _specs()]
+
+
 def _named(cells) -> str:
     """' A B' when the run named its cells, '' when it took every characterizable built cell."""
-    every = [c for c in paths.cell_names() if paths.pex(c).is_file() and c in _specs()]
-    return "" if sorted(cells) == sorted(every) else " " + " ".join(cells)
+    return "" if sorted(cells) == sorted(_every_cell()) else " " + " ".join(cells)
 
 
 def _cost_report(cells, corners, out=None):
