@@ -1,0 +1,110 @@
+"""Warm the result cache of one cell and corner from several processes: `ucfg lib` runs a corner's
+benches in one ngspice session, one after the other, which leaves a multi-core machine idle while
+ucf_cfgchain_8 bisects its 64 setup/hold points on the whole 8-bit extraction (hours per corner).
+
+    python -m ucfg.char.warm CELL CORNER --list         # the parts, one per line
+    python -m ucfg.char.warm CELL CORNER PART           # run one part into build/CELL/sim/CORNER
+    python -m ucfg.char.warm ucf_cfgchain_8 ss --list | xargs -P 6 -n 1 python -m ucfg.char.warm ucf_cfgchain_8 ss
+    ucfg lib --corner ss ucf_cfgchain_8                 # then writes the Liberty from the cache
+
+Each part builds its decks and probes exactly as liberty.characterize does (same circuit, same
+order of points inside a constraint kind, so the same neighbour guesses and the same cache keys):
+the Liberty is the one a single session would write, only sooner.
+"""
+from __future__ import annotations
+
+import sys
+from dataclasses import replace
+
+from .. import kit, sim
+from ..kit import KitError
+from . import energy as E
+from . import timing as TM
+from .spec import Arc, cond, grid, spec
+
+
+def parts(cell: str, corner: str) -> list[str]:
+    sp, g = spec(cell), grid(corner)
+    if sp.kind == "comb":
+        raise KitError(f"{cell}: a combinational cell has no long part to split (run ucfg lib {cell})")
+    out = [f"cons:{k}" for k in TM.KINDS] + ["energy", "passive"]
+    out += [f"clkq:{i}" for i in range(len(g["slew"]))]
+    out += [f"mpw:{ph}" for ph in (("high",) if sp.kind == "latch" else ("high", "low"))]
+    out += [f"cons_{p}:{k}" for p, _ in sp.alt for k in TM.KINDS] + [f"passive_{p}" for p, _ in sp.alt]
+    out += [f"passive_{p}" for p in sp.static]
+    return out + (["dq"] if sp.kind == "latch" else [])
+
+
+def _only(first: str, fn):
+    """Run fn with every _Prober point whose first field is not `first` skipped: the circuit and the
+    probes of the kept points are those of the full run."""
+    orig, say = TM._Prober.point, TM.progress
+    TM._Prober.point = lambda self, p, *a, **k: orig(self, p, *a, **k) if p[0] == first else 0.0
+    TM.progress = lambda cell, cnd, arc, point: say(cell, cnd, arc, point) if arc in (first, "setup/hold") else None
+    try:
+        fn()
+    finally:
+        TM._Prober.point, TM.progress = orig, say
+
+
+def run(cell: str, corner: str, part: str) -> None:
+    if part not in parts(cell, corner):
+        raise KitError(f"{cell} {corner}: unknown part '{part}' (see --list)")
+    net = sim.dut_netlist(cell, None)
+    sp, cnd, g = spec(cell), cond(corner), grid(corner)
+    pts = [(s, c) for s in g["slew"] for c in g["load"]]
+    what, _, arg = part.partition(":")
+    alt = dict(sp.alt)
+    if what.startswith("cons_"):       # a further constrained data pin, as characterize sets it up
+        pin = what[5:]
+        a = replace(sp, data=pin, ties={**sp.ties, **alt[pin]})
+        a.ties.pop(pin, None)
+        _only(arg, lambda: TM.constraints(net, a, cnd, list(TM.KINDS), g["cslew"]))
+    elif what == "cons":
+        _only(arg, lambda: TM.constraints(net, sp, cnd, list(TM.KINDS), g["cslew"]))
+    elif what == "mpw":
+        _only(arg, lambda: TM.min_pulse(net, sp, cnd, g["cslew"]))
+    elif what == "clkq":
+        s = sorted({s for s, _ in pts})[int(arg)]
+        TM.clk_q(net, sp, cnd, [p for p in pts if p[0] == s])
+    elif what == "energy":
+        E.energy(net, sp, cnd, ncyc=10)
+    elif what == "dq":                 # a latch's D -> Q while transparent
+        dq = replace(sp, kind="comb", ties={**sp.ties, sp.clock: "vdd"}, arcs=(Arc(sp.data),))
+        TM.comb(net, dq, cnd, pts)
+    elif what == "passive":
+        E.passive(net, sp, cnd, g["slew"])
+    else:                              # passive_PIN
+        pin = what[8:]
+        if pin in alt:
+            a = replace(sp, data=pin, ties={**sp.ties, **alt[pin]})
+            a.ties.pop(pin, None)
+            E.passive(net, a, cnd, g["slew"])
+        else:
+            st = replace(sp, data=pin, ties={**{k: "vss" for k in sp.ties}, sp.data: "vss"})
+            st.ties.pop(pin, None)
+            E.passive(net, st, cnd, [g["slew"][0]])
+    print(f"[warm] {cell} {corner} {part}: done (build/{cell}/sim/{corner})", flush=True)
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 3:
+        print(__doc__.strip().splitlines()[0], file=sys.stderr)
+        return 2
+    cell, corner, part = argv
+    try:
+        corner = kit.corner(corner).name
+        if part == "--list":
+            print("\n".join(parts(cell, corner)))
+        else:
+            run(cell, corner, part)
+    except KitError as e:
+        print(f"ucfg.char.warm: {e}", file=sys.stderr)
+        return 2
+    finally:
+        sim.close_sessions()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
