@@ -309,9 +309,10 @@ def _gallop(test, lo, top, guess, step=8 * RES):
         a, step = x, 2 * step
 
 
-def constraints(net, spec, cnd, kinds, slews, tag="") -> dict:
+def constraints(net, spec, cnd, kinds, slews, tag="", only=None) -> dict:
     """{kind: {(dslew, cslew): value}} by bisection to RES per table point, every probe on one
-    circuit loaded once in the corner's session (_Prober); points run one after the other."""
+    circuit loaded once in the corner's session (_Prober); points run one after the other.
+    only: measure just these kinds, on the same circuit and with the same guesses (ucfg.char.warm)."""
     pts = [(k, ds, cs) for k in kinds for ds in slews for cs in slews]
     latch = spec.kind == "latch"
     copy = _latch_copy if latch else _constraint_copy
@@ -321,6 +322,8 @@ def constraints(net, spec, cnd, kinds, slews, tag="") -> dict:
     done = {}
     with _Prober(net, spec, cnd, "constraint", body0, tag) as pr:
         for n, p in enumerate(pts, 1):
+            if only and p[0] not in only:
+                continue
             progress(net.cell, cnd, p[0], f"point {n}/{len(pts)} data slew {p[1]:.3g} s clock slew {p[2]:.3g} s")
             lo, hi = _bracket(*p, latch)
             want = KINDS[p[0]][0]
@@ -344,7 +347,7 @@ def constraints(net, spec, cnd, kinds, slews, tag="") -> dict:
 
 
 # ---------------------------------------------------------------- minimum pulse width
-def min_pulse(net, spec, cnd, slews, tag="") -> dict:
+def min_pulse(net, spec, cnd, slews, tag="", only=None) -> dict:
     """{'high'|'low': {slew: width}}: narrowest 50-50 clock pulse after which Q still captures
     (both data values; a pulse is never narrower than 1/0.6 slew, the kit tables' floor).
     Bisection per point on one loaded circuit (_Prober)."""
@@ -372,6 +375,8 @@ def min_pulse(net, spec, cnd, slews, tag="") -> dict:
     done = {}
     with _Prober(net, spec, cnd, "mpw", copy(pts[0], 1e-9)[0], tag) as pr:
         for p in pts:
+            if only and p[0] not in only:
+                continue
             lo, hi = p[1] * B.MIN_PULSE + 1e-13, p[1] * B.MIN_PULSE + 1.5e-9
             good = lambda m, p=p: m.get("qe0") is not None and abs(m["qe0"] - p[2] * v) < 0.5 * v
 

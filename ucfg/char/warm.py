@@ -35,18 +35,6 @@ def parts(cell: str, corner: str) -> list[str]:
     return out + (["dq"] if sp.kind == "latch" else [])
 
 
-def _only(first: str, fn):
-    """Run fn with every _Prober point whose first field is not `first` skipped: the circuit and the
-    probes of the kept points are those of the full run."""
-    orig, say = TM._Prober.point, TM.progress
-    TM._Prober.point = lambda self, p, *a, **k: orig(self, p, *a, **k) if p[0] == first else 0.0
-    TM.progress = lambda cell, cnd, arc, point: say(cell, cnd, arc, point) if arc in (first, "setup/hold") else None
-    try:
-        fn()
-    finally:
-        TM._Prober.point, TM.progress = orig, say
-
-
 def run(cell: str, corner: str, part: str) -> None:
     if part not in parts(cell, corner):
         raise KitError(f"{cell} {corner}: unknown part '{part}' (see --list)")
@@ -59,11 +47,11 @@ def run(cell: str, corner: str, part: str) -> None:
         pin = what[5:]
         a = replace(sp, data=pin, ties={**sp.ties, **alt[pin]})
         a.ties.pop(pin, None)
-        _only(arg, lambda: TM.constraints(net, a, cnd, list(TM.KINDS), g["cslew"]))
+        TM.constraints(net, a, cnd, list(TM.KINDS), g["cslew"], only=(arg,))
     elif what == "cons":
-        _only(arg, lambda: TM.constraints(net, sp, cnd, list(TM.KINDS), g["cslew"]))
+        TM.constraints(net, sp, cnd, list(TM.KINDS), g["cslew"], only=(arg,))
     elif what == "mpw":
-        _only(arg, lambda: TM.min_pulse(net, sp, cnd, g["cslew"]))
+        TM.min_pulse(net, sp, cnd, g["cslew"], only=(arg,))
     elif what == "clkq":
         s = sorted({s for s, _ in pts})[int(arg)]
         TM.clk_q(net, sp, cnd, [p for p in pts if p[0] == s])
