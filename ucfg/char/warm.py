@@ -25,8 +25,8 @@ from .spec import Arc, cond, grid, spec
 
 def parts(cell: str, corner: str) -> list[str]:
     sp, g = spec(cell), grid(corner)
-    if sp.kind == "comb":
-        raise KitError(f"{cell}: a combinational cell has no long part to split (run ucfg lib {cell})")
+    if sp.kind == "comb":           # one deck per arc and input slew, and the static pins' deck
+        return [f"arc:{a.pin}:{i}" for a in sp.arcs for i in range(len(g["slew"]))] + ["static"]
     out = [f"cons:{k}" for k in TM.KINDS] + ["energy", "passive"]
     out += [f"clkq:{i}" for i in range(len(g["slew"]))]
     out += [f"mpw:{ph}" for ph in (("high",) if sp.kind == "latch" else ("high", "low"))]
@@ -52,6 +52,13 @@ def run(cell: str, corner: str, part: str) -> None:
         TM.constraints(net, sp, cnd, list(TM.KINDS), g["cslew"], only=(arg,))
     elif what == "mpw":
         TM.min_pulse(net, sp, cnd, g["cslew"], only=(arg,))
+    elif what == "arc":             # as timing.comb does it for this arc and slew
+        pin, i = arg.split(":")
+        s = sorted({s for s, _ in pts})[int(i)]
+        arc = next(a for a in sp.arcs if a.pin == pin)
+        TM._stretched(TM._comb_deck, net, sp, cnd, arc, [p for p in pts if p[0] == s], "")
+    elif what == "static":
+        E.comb_static(net, sp, cnd, g["slew"][0])
     elif what == "clkq":
         s = sorted({s for s, _ in pts})[int(arg)]
         TM.clk_q(net, sp, cnd, [p for p in pts if p[0] == s])
