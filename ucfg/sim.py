@@ -427,7 +427,17 @@ def cached_run(cell: str, corner: str, net: Netlist, bench: str, deck: str, want
         meas = json.loads(done.read_text())
         _cost(cell, corner, meas.get("_seconds"))
         return meas
-    meas = run_deck(deck, rundir, bench, corner, want)   # its "_seconds": ngspice time, kept with the result
+    failed = rundir / "failed.json"
+    if failed.is_file():
+        # this very deck ran before and missed a measurement (a transition outside its window); a
+        # rerun gives the same, so the caller's retry (a stretched deck) need not wait for it again
+        raise KitError(json.loads(failed.read_text())["error"])
+    try:
+        meas = run_deck(deck, rundir, bench, corner, want)   # its "_seconds": ngspice time, kept with the result
+    except KitError as e:
+        if "measurement(s) missing" in str(e):
+            write_atomic(failed, json.dumps({"error": str(e)}))
+        raise
     _cost(cell, corner, meas["_seconds"])
     write_atomic(done, json.dumps(meas))
     return meas

@@ -59,7 +59,12 @@ units, templates and index values; no partial file on error). Given cell names (
 corner's file always holds the whole library. Each corner runs in one ngspice session
 (one `ngspice -p` process that sources the corner's decks one after the other; setup/hold and pulse-width
 bisections re-run one loaded circuit with `alter`ed sources), the corners in parallel, at most nproc//2
-sessions (`LIB_JOBS`, default 3). Wall time per cell and corner: `reports/lib_timing.md`. Other
+sessions (`LIB_JOBS`, default 3). Wall time per cell and corner: `reports/lib_timing.md`. A corner's
+session runs its benches one after the other, so one slow cell (ucf_cfgchain_8: 64 setup/hold bisections on the
+whole 8-bit extraction) holds a many-core machine for hours; `python -m ucfg.char.warm CELL CORNER --list | xargs -P 6
+-n 1 .venv/bin/python -m ucfg.char.warm CELL CORNER` first runs that cell's parts (constraint kinds, clock slews,
+pulse phases, energy, pin capacitances) in separate processes, with the same decks, point order and cache keys,
+and `ucfg lib` then writes the same Liberty from the cache. Other
 characterizer commands: `ucfg char`, `ucfg setup-drift`, `ucfg energy`, `ucfg compare` (method and the
 trust check against the kit: `reports/characterizer.md`).
 

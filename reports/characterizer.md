@@ -4,28 +4,26 @@ Code: `ucfg/sim.py` (ngspice runner, netlist provider, cache), `ucfg/char/` (ben
 `benches/*.sp` (deck templates). Commands (`ucfg/cli.py` SUBCOMMANDS): `char`, `setup-drift`, `energy`,
 `compare`, `lib`.
 
-## State of the committed views (session 5)
-- `ucfg_typ_1p20V_25C.lib`: all 11 cells, driver-shaped edges, current extractions (the previous session's
-  `make lib` at tt, commit 4f28622). Rewritten this session by `ucfg build ucf_rbuf_1 ucf_rmux2_1`, which
-  re-characterized those two from this session's own runs and kept the nine others: their groups came out
-  byte-identical to the committed ones, only the header lost the kit's date and revision lines.
-- `ucfg_slow_1p08V_125C.lib`: 10 cells re-characterized this session the same way (`ucfg lib --corner ss` with the
-  ten cells named; ucf_lut4_1 and the new ucf_rmux8_1 are in). **ucf_cfgchain_8 is missing at ss.**
-- `ucfg_fast_1p32V_m40C.lib`: the same 10 cells, re-characterized this session (ucf_lut4_1 and the current
-  ucf_rmux8_1 are in; the old ramp-bench groups are gone). **ucf_cfgchain_8 is missing at ff.**
-- Both were written by a final `ucfg lib --corner ss,ff` naming those ten cells, with every result already in the
-  cache: the ss file came out byte-identical to the one written 30 min earlier. `reports/lib_timing.md` gives each
-  cell's recorded ngspice cost there.
+## State of the committed views (session 6)
+- `ucfg_typ_1p20V_25C.lib`: all 11 cells, driver-shaped edges, current extractions (session 4's `make lib` at tt;
+  session 5 re-characterized ucf_rbuf_1 and ucf_rmux2_1 and got byte-identical groups).
+- `ucfg_slow_1p08V_125C.lib` and `ucfg_fast_1p32V_m40C.lib`: all 11 cells. Ten were re-characterized in session 5;
+  **ucf_cfgchain_8 was added in session 6** (`ucfg lib --corner ss,ff ucf_cfgchain_8`, which keeps the other
+  cells' groups), after its benches had been run in parallel processes by `python -m ucfg.char.warm` (below).
+- `tests/test_views_lib.py` checks that each corner's file holds every laid-out cell with its Verilog pins and
+  reads in OpenSTA beside the kit's Liberty of the same corner.
 
-Why: the chain's 64 setup/hold points cost 2-10 min each on the 8-bit extraction (every probe simulates the whole
-chain over about 60 ns; slow slews and hold points are the dearest), its energy deck 21 min at tt on two free cores
-and more than the 1800 s hang guard on a loaded machine (`UCFG_SIM_TIMEOUT=7200` for it), and ucf_cfgff_1 needs 128
-points per corner. A `make lib` started this session reached ff chain point 14 and tt point 38 in an hour; split
-runs (per corner, and per constraint kind for the chain) then ran out of session. The cache does not outlive a
-session's machine, so the next `make lib` starts cold: run it with `UCFG_SIM_TIMEOUT=7200` and about 3-4 hours.
-`views/datasheet/*.md` were refreshed from the committed files. `tests/test_views_lib.py` checks that each corner's
-file holds every laid-out cell with its Verilog pins and reads in OpenSTA beside the kit's Liberty of the same
-corner; it fails at ss and ff (the chain) until that run is done.
+How the chain's ss/ff tables were made (session 6): its 64 setup/hold points per corner cost 2-10 min each on the
+8-bit extraction (every probe simulates the whole chain over about 60 ns) and run one after the other in a
+corner's session. `python -m ucfg.char.warm ucf_cfgchain_8 CORNER PART` runs one part of `ucfg lib`'s work (a
+constraint kind, a clock slew's clk->Q deck, a pulse phase, energy, pin capacitance) with the same decks, the same
+point order inside a constraint kind (so the same neighbour guesses) and the same cache keys; 8-10 such processes
+at once on the 8-core machine filled the cache for ss, ff and tt in about 2 h 10 min wall (20:02-22:12), and `ucfg
+lib` then wrote the Liberty from it. Found on the way: at ss every clock slew's clk->Q deck of the chain misses
+its 300 fF transitions in the first window and is re-run with the window doubled (`timing._stretched`); the cache
+kept only the successful deck, so every later `ucfg lib` re-ran the seven failing ones (about 10 min each) before
+reaching the cached result. `sim.cached_run` now records a deck that ran and missed a measurement
+(`failed.json`, with the same error), so a rerun goes straight to the stretched deck.
 
 ## Method
 - ngspice-45, **one ngspice session per corner** (`ucfg/sim.py::Session`: one `ngspice -p` process started in a
