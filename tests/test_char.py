@@ -248,3 +248,19 @@ def test_stall_only_at_the_stop_time_is_accepted():
     assert sim.parse_meas(sim._reached_stop(log, 5.9795e-08))["qe0"] == pytest.approx(1.405346e-06)
     assert sim._BAD.search(sim._reached_stop(log, 6.5e-08)) is not None
     assert sim._BAD.search(sim._reached_stop(log, None)) is not None
+
+
+def test_a_deck_that_missed_a_measurement_is_not_run_again(monkeypatch, tmp_path):
+    """A deterministic deck whose transition falls outside its window fails the same way every time:
+    the second call raises the recorded error at once (no ngspice run), so a stretched retry is quick."""
+    monkeypatch.setattr(paths, "BUILD", tmp_path)
+    net, cnd = sim.dut_netlist(CELL), cond("tt")
+    deck = B.deck("no crossing", net, cnd, ["Vx x 0 DC 0.1\nRx x 0 1k"],
+                  [".meas tran tx WHEN v(x)=0.6 RISE=1"], 1e-10)
+    errors = []
+    for _ in range(2):
+        before = sum(sim.DECKS.values())
+        with pytest.raises(kit.KitError, match="measurement") as e:
+            sim.cached_run(CELL, "tt", net, "missing", deck, ["tx"])
+        errors.append((str(e.value), sum(sim.DECKS.values()) - before))
+    assert errors[0][1] == 1 and errors[1] == (errors[0][0], 0)
