@@ -43,20 +43,35 @@ def characterize(cell: str, corner: str, quick=False, kind=None, vdd=None) -> di
             "passive": lambda: E.passive(net, sp, cnd, g["slew"]),
             "energy": lambda: E.energy(net, sp, cnd, ncyc=10),
         }
-        for pin, st in sp.alt:      # further constrained data pins (scan-in)
-            alt = replace(sp, data=pin, ties={**sp.ties, **st})
-            alt.ties.pop(pin, None)
+        for pin, _ in sp.alt:       # further constrained data pins (scan-in)
+            alt = alt_spec(sp, pin)
             jobs[f"cons_{pin}"] = (lambda a: lambda: TM.constraints(net, a, cnd, list(TM.KINDS), g["cslew"]))(alt)
             jobs[f"passive_{pin}"] = (lambda a: lambda: E.passive(net, a, cnd, g["slew"]))(alt)
         for pin in sp.static:       # static pins: capacitance with CLK low, data held 0
-            st = replace(sp, data=pin, ties={**{k: "vss" for k in sp.ties}, sp.data: "vss"})
-            st.ties.pop(pin, None)
-            jobs[f"passive_{pin}"] = (lambda a: lambda: E.passive(net, a, cnd, [g["slew"][0]]))(st)
+            jobs[f"passive_{pin}"] = (lambda a: lambda: E.passive(net, a, cnd, [g["slew"][0]]))(static_spec(sp, pin))
         if sp.kind == "latch":      # D -> Q while transparent
-            dq = replace(sp, kind="comb", ties={**sp.ties, sp.clock: "vdd"}, arcs=(Arc(sp.data),))
-            jobs["dq"] = lambda: TM.comb(net, dq, cnd, pts)[sp.data]
+            jobs["dq"] = lambda: TM.comb(net, dq_spec(sp), cnd, pts)[sp.data]
     res = dict(zip(jobs, sim.pmap(lambda f: f(), jobs.values())))
     return {"cell": cell, "spec": sp, "cond": cnd, "grid": g, "net": net, **res}
+
+
+def alt_spec(sp, pin):
+    """The bench description with `pin` (a further constrained data pin, e.g. SI) as the data pin."""
+    a = replace(sp, data=pin, ties={**sp.ties, **dict(sp.alt)[pin]})
+    a.ties.pop(pin, None)
+    return a
+
+
+def static_spec(sp, pin):
+    """`pin` (a static pin, e.g. SE) toggled with every other input held low, for its capacitance."""
+    st = replace(sp, data=pin, ties={**{k: "vss" for k in sp.ties}, sp.data: "vss"})
+    st.ties.pop(pin, None)
+    return st
+
+
+def dq_spec(sp):
+    """A latch's D -> Q while transparent, as a combinational arc."""
+    return replace(sp, kind="comb", ties={**sp.ties, sp.clock: "vdd"}, arcs=(Arc(sp.data),))
 
 
 # ---------------------------------------------------------------- text

@@ -14,13 +14,12 @@ the Liberty is the one a single session would write, only sooner.
 from __future__ import annotations
 
 import sys
-from dataclasses import replace
-
 from .. import kit, sim
 from ..kit import KitError
 from . import energy as E
 from . import timing as TM
-from .spec import Arc, cond, grid, spec
+from .liberty import alt_spec, dq_spec, static_spec
+from .spec import cond, grid, spec
 
 
 def parts(cell: str, corner: str) -> list[str]:
@@ -42,12 +41,8 @@ def run(cell: str, corner: str, part: str) -> None:
     sp, cnd, g = spec(cell), cond(corner), grid(corner)
     pts = [(s, c) for s in g["slew"] for c in g["load"]]
     what, _, arg = part.partition(":")
-    alt = dict(sp.alt)
-    if what.startswith("cons_"):       # a further constrained data pin, as characterize sets it up
-        pin = what[5:]
-        a = replace(sp, data=pin, ties={**sp.ties, **alt[pin]})
-        a.ties.pop(pin, None)
-        TM.constraints(net, a, cnd, list(TM.KINDS), g["cslew"], only=(arg,))
+    if what.startswith("cons_"):       # a further constrained data pin
+        TM.constraints(net, alt_spec(sp, what[5:]), cnd, list(TM.KINDS), g["cslew"], only=(arg,))
     elif what == "cons":
         TM.constraints(net, sp, cnd, list(TM.KINDS), g["cslew"], only=(arg,))
     elif what == "mpw":
@@ -64,21 +59,14 @@ def run(cell: str, corner: str, part: str) -> None:
         TM.clk_q(net, sp, cnd, [p for p in pts if p[0] == s])
     elif what == "energy":
         E.energy(net, sp, cnd, ncyc=10)
-    elif what == "dq":                 # a latch's D -> Q while transparent
-        dq = replace(sp, kind="comb", ties={**sp.ties, sp.clock: "vdd"}, arcs=(Arc(sp.data),))
-        TM.comb(net, dq, cnd, pts)
     elif what == "passive":
         E.passive(net, sp, cnd, g["slew"])
-    else:                              # passive_PIN
-        pin = what[8:]
-        if pin in alt:
-            a = replace(sp, data=pin, ties={**sp.ties, **alt[pin]})
-            a.ties.pop(pin, None)
-            E.passive(net, a, cnd, g["slew"])
-        else:
-            st = replace(sp, data=pin, ties={**{k: "vss" for k in sp.ties}, sp.data: "vss"})
-            st.ties.pop(pin, None)
-            E.passive(net, st, cnd, [g["slew"][0]])
+    elif what == "dq":
+        TM.comb(net, dq_spec(sp), cnd, pts)
+    elif what[8:] in dict(sp.alt):     # passive_PIN of a further data pin
+        E.passive(net, alt_spec(sp, what[8:]), cnd, g["slew"])
+    else:                              # passive_PIN of a static pin
+        E.passive(net, static_spec(sp, what[8:]), cnd, [g["slew"][0]])
     print(f"[warm] {cell} {corner} {part}: done (build/{cell}/sim/{corner})", flush=True)
 
 
