@@ -240,6 +240,13 @@ not the Liberty's definition of a slew), D settled > 1 ns before the edge, outpu
   140 passed, 2 failed (the dfrbp_1 fall trust check above, and the datasheets that the running `make lib`
   had not refreshed yet). Slowest: setup-drift 227 s, the quick Liberty fixture 213 s, OpenROAD pin access
   on ucf_cfgchain_8 158 s. (Session 2, 106 tests: 7 min 27 s warm, 10 min 35 s cold.)
+- `make test` from a clean clone at commit 01c05e8 (session 6: `taskset -c 6,7 make test`, UCFG_JOBS=2; for its
+  first 30 min the other processes of the machine were not pinned away and shared those two cores): 50 min,
+  156 passed, 1 failed (the dfrbp_1 fall trust check). The project's CI ran the previous submission in 23 min.
+- The chain's Liberty at one corner, split over processes by `python -m ucfg.char.warm` (session 6, 8-10
+  processes on 8 cores): ss and ff in about 2 h 10 min wall together; the recorded ngspice seconds in
+  `reports/lib_timing.md` are stretched by that load (ucf_cfgff_1 tt 16225 s against 2637-2995 s at ss/ff, which ran
+  in session 5 with fewer processes).
 - `setup-drift` at 100 MHz, 0.5 ps step, 150 ps span: about 6-9 min (2 x 1.9 us transients); tests use 500 MHz / 2 ps.
 
 ## Slow-corner bench robustness (found by the full ss run)
