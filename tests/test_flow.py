@@ -76,3 +76,18 @@ def test_flow_raises_on_lvs_mismatch(tree):
     with pytest.raises(kit.KitError, match="LVS"):
         flow.build(STAND_IN, build_gds=kit_gds, pin_directions=lambda c: DIRS)
     assert not (paths.VIEWS / "lef" / f"{STAND_IN}.lef").exists()
+
+
+def test_extraction_is_one_netlist_per_layout(tmp_path):
+    """Magic's ext2spice orders the parasitic capacitors differently on every run; pex.canonical makes
+    two extractions of one GDS byte-identical (the characterization cache is keyed by the netlist)."""
+    from conftest import extracted
+    from ucfg import pex
+    cell = "ucf_s2cff_1"
+    extracted(cell)
+    a = pex.run(paths.gds(cell), cell, out=tmp_path / "a.spice", work=tmp_path / "wa")
+    b = pex.run(paths.gds(cell), cell, out=tmp_path / "b.spice", work=tmp_path / "wb")
+    assert a.read_text() == b.read_text()
+    raw = (tmp_path / "wa" / f"{cell}.raw.spice").read_text()
+    caps = sorted(tuple(sorted(x.split()[1:3])) for x in raw.splitlines() if re.match(r"C\d+ ", x))
+    assert caps == sorted(tuple(x.split()[1:3]) for x in a.read_text().splitlines() if re.match(r"C\d+ ", x))

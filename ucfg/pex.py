@@ -53,4 +53,24 @@ def run(gds: Path, top: str, out: Path | None = None, work: Path | None = None) 
             raise kit.KitError(f"Magic extraction of {top}: pins {missing} are not ports (see {raw})")
     # Magic tags some C lines ' **FLOATING'; ngspice reads the '*' as a parameter and aborts
     text = re.sub(r" \*\*FLOATING$", "", raw.read_text(), flags=re.M)
-    return write_atomic(out, text)
+    return write_atomic(out, canonical(text))
+
+
+_CAP = re.compile(r"^C\d+ (\S+) (\S+) (\S+)$")
+
+
+def canonical(text: str) -> str:
+    """Magic's ext2spice writes the parasitic capacitors in an order (and with node pairs in an
+    orientation) that changes from run to run of the same layout; sorted and renumbered they make
+    the extraction of one GDS one netlist, so its hash (the characterization cache key) survives a
+    re-extraction."""
+    lines = text.splitlines()
+    caps = [(i, _CAP.match(x)) for i, x in enumerate(lines)]
+    caps = [(i, m) for i, m in caps if m]
+    if not caps:
+        return text
+    rows = sorted((*sorted((m.group(1), m.group(2))), m.group(3)) for _, m in caps)
+    first, idx = caps[0][0], {i for i, _ in caps}
+    body = [f"C{k} {a} {b} {v}" for k, (a, b, v) in enumerate(rows)]
+    kept = [x for i, x in enumerate(lines) if i not in idx]
+    return "\n".join(kept[:first] + body + kept[first:]) + ("\n" if text.endswith("\n") else "")

@@ -25,6 +25,15 @@ kept only the successful deck, so every later `ucfg lib` re-ran the seven failin
 reaching the cached result. `sim.cached_run` now records a deck that ran and missed a measurement
 (`failed.json`, with the same error), so a rerun goes straight to the stretched deck.
 
+Found at the end of session 6, when a clean clone's `make cells` was given this machine's result cache: it missed
+every entry. Magic's ext2spice writes the parasitic capacitors of the same GDS in a different order (and with
+node pairs swapped) on every run: two extractions of ucf_s2cff_1 in a row differed, although they hold the same
+capacitors. The cache key holds the netlist text, so every re-extraction (a clean checkout, or a sign-off re-run
+after a generator change) started characterization from cold. `pex.canonical` now sorts and renumbers the
+capacitor lines, and two extractions of one GDS are byte-identical (test_flow.py). The committed views are
+unaffected (the netlists are the same circuits), but results cached before this change belong to the old
+orderings.
+
 ## Method
 - ngspice-45, **one ngspice session per corner** (`ucfg/sim.py::Session`: one `ngspice -p` process started in a
   folder with the kit's `.spiceinit`, `PDK=ihp-sg13g2`; each deck is written to its own folder under
