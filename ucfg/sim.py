@@ -27,6 +27,11 @@ from .util import write_atomic
 SIM_VERSION = "2"   # bump when bench semantics change: part of every cache key
 
 
+class MeasurementMissing(KitError):
+    """A deck ran but a measurement found no crossing (a transition outside its window): the same
+    deck fails the same way again, and a longer window may cure it (timing._stretched)."""
+
+
 @dataclass(frozen=True)
 class Netlist:
     cell: str
@@ -305,7 +310,7 @@ def run_deck(deck: str, rundir: Path, bench: str, corner: str, want=(), timeout=
     meas["_seconds"] = dt
     missing = [w for w in want if meas.get(w.lower()) is None]
     if missing:
-        raise KitError(f"bench {bench} corner {corner}: measurement(s) missing: "
+        raise MeasurementMissing(f"bench {bench} corner {corner}: measurement(s) missing: "
                        f"{', '.join(missing[:6])}{' ...' if len(missing) > 6 else ''} (log {rundir}/ngspice.log)")
     return meas
 
@@ -431,12 +436,11 @@ def cached_run(cell: str, corner: str, net: Netlist, bench: str, deck: str, want
     if failed.is_file():
         # this very deck ran before and missed a measurement (a transition outside its window); a
         # rerun gives the same, so the caller's retry (a stretched deck) need not wait for it again
-        raise KitError(json.loads(failed.read_text())["error"])
+        raise MeasurementMissing(json.loads(failed.read_text())["error"])
     try:
         meas = run_deck(deck, rundir, bench, corner, want)   # its "_seconds": ngspice time, kept with the result
-    except KitError as e:
-        if "measurement(s) missing" in str(e):
-            write_atomic(failed, json.dumps({"error": str(e)}))
+    except MeasurementMissing as e:
+        write_atomic(failed, json.dumps({"error": str(e)}))
         raise
     _cost(cell, corner, meas["_seconds"])
     write_atomic(done, json.dumps(meas))

@@ -48,8 +48,8 @@ def _stretched(fn, *args):
     for k, stretch in enumerate((1, 2, 4)):
         try:
             return fn(*args, stretch=stretch)
-        except KitError as e:
-            if "measurement(s) missing" not in str(e) or k == 2:
+        except sim.MeasurementMissing as e:
+            if k == 2:
                 raise
             print(f"[char] {e}; window x{2 * stretch}", flush=True)
 
