@@ -5,6 +5,10 @@
 * the CLK pin's own (Miller) current; its 20-80 % slew at the pin is measured (about 19 ps).
 * Two independent copies: 1 fF and 23.4 fF on Q (the kit Liberty's first two load indices), Q_N open.
 * Two more: the kit sg13g2_inv_1 as the cell under test, driven the same way (A rises at 2 ns, falls at 4 ns).
+* Two more (session 7): dfrbp_1 with CLK from a kit sg13g2_buf_1, the driver the kit's ReleaseNotes name for
+* its own characterization (Rev0.1.0: "'buf_1' active driver setting for all input pins"); a buf_1 cannot
+* drive this pin faster than about 23 ps (20-80 %) whatever its input edge, so the kit Liberty is read at the
+* measured slew (linear between its first two slew indices, as STA does).
 * Rising CLK edges at 2, 6 and 10 ns capture D = 0, 1, 0: Q rises on edge 2 and falls on edge 3.
 * D changes 1.5 ns after an edge and settles 2.5 ns before the next: far outside setup and hold.
 * Run: cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit DIR; cd DIR; PDK=ihp-sg13g2 ngspice -b trust_dfrbp_1.sp
@@ -21,6 +25,13 @@ CQ1 q1 0 1f
 XDRV2 clk2 clkb vdd 0 sg13g2_inv_1
 XDUT2 q2 qn2 clk2 d vdd vdd 0 sg13g2_dfrbp_1
 CQ2 q2 0 23.4f
+XDRV5 clk5 clkb_n vdd 0 sg13g2_buf_1
+XDUT5 q5 qn5 clk5 d vdd vdd 0 sg13g2_dfrbp_1
+CQ5 q5 0 1f
+XDRV6 clk6 clkb_n vdd 0 sg13g2_buf_1
+XDUT6 q6 qn6 clk6 d vdd vdd 0 sg13g2_dfrbp_1
+CQ6 q6 0 23.4f
+XINVB clkb_n clkb vdd 0 sg13g2_inv_1
 VINA ab 0 PWL(0 1.2 2n 1.2 2.01n 0 4n 0 4.01n 1.2)
 XDRV3 a3 ab vdd 0 sg13g2_inv_1
 XINV3 y3 a3 vdd 0 sg13g2_inv_1
@@ -35,6 +46,12 @@ CY4 y4 0 23.4f
 .meas tran slew_23f TRIG v(clk2) VAL=0.24 RISE=2 TARG v(clk2) VAL=0.96 RISE=2
 .meas tran rise_23f TRIG v(clk2) VAL=0.6 RISE=2 TARG v(q2) VAL=0.6 TD=5n RISE=1
 .meas tran fall_23f TRIG v(clk2) VAL=0.6 RISE=3 TARG v(q2) VAL=0.6 TD=9n FALL=1
+.meas tran slew_buf_1f TRIG v(clk5) VAL=0.24 RISE=2 TARG v(clk5) VAL=0.96 RISE=2
+.meas tran rise_buf_1f TRIG v(clk5) VAL=0.6 RISE=2 TARG v(q5) VAL=0.6 TD=5n RISE=1
+.meas tran fall_buf_1f TRIG v(clk5) VAL=0.6 RISE=3 TARG v(q5) VAL=0.6 TD=9n FALL=1
+.meas tran slew_buf_23f TRIG v(clk6) VAL=0.24 RISE=2 TARG v(clk6) VAL=0.96 RISE=2
+.meas tran rise_buf_23f TRIG v(clk6) VAL=0.6 RISE=2 TARG v(q6) VAL=0.6 TD=5n RISE=1
+.meas tran fall_buf_23f TRIG v(clk6) VAL=0.6 RISE=3 TARG v(q6) VAL=0.6 TD=9n FALL=1
 * the inv_1 copies: A's slews, A rising -> Y falling, A falling -> Y rising
 .meas tran inv_slew_a_rise TRIG v(a3) VAL=0.24 RISE=1 TARG v(a3) VAL=0.96 RISE=1
 .meas tran inv_slew_a_fall TRIG v(a3) VAL=0.96 FALL=1 TARG v(a3) VAL=0.24 FALL=1

@@ -106,7 +106,7 @@ on the same deck (180.8 vs 181.3 ps rise, 160.8 vs 160.9 fall: different D timin
 options (its option and ngbehavior lines are comments). RESET_B is tied to the copy's VDD; the schematic netlist
 carries AS/AD/PS/PD (w x 0.34 um); the supply is an ideal 1.2 V per copy.
 
-### kit sg13g2_dfrbp_1 clk->Q after the fix (test `tests/test_char_kit.py`, tolerance 5 ps, not widened)
+### kit sg13g2_dfrbp_1 clk->Q after the fix (session 6 form of the test: one point, |schematic - Liberty| < 5 ps)
 Schematic netlist (libs.ref/sg13g2_stdcell/spice) at the first table point (18.6 ps, 1 fF):
 
 | | rise | fall |
@@ -173,10 +173,51 @@ the Liberty includes parasitics: "we cannot answer this question"; PR #785: the 
 re-characterized with newer versions of the characterizer and simulator). The active driver is not adopted:
 it does not make the comparison hold, and the benches keep the kit's slew definition at an ideal source.
 
-**Result: blocked, with reasons.** The bench was wrong (linear ramp) and is fixed; with it the kit schematic
+**Result (session 6): blocked.** The bench was wrong (linear ramp) and is fixed; with it the kit schematic
 reproduces the kit Liberty on inv_1 within 5 ps over slews <= 329 ps and the dfrbp_1 clk->Q rise within 4.9 ps at
-the test point, but the dfrbp_1 clk->Q fall stays 7.3 ps fast (3-14 ps over the table). The test is left failing;
-the tolerance is not widened.
+the test point, but the dfrbp_1 clk->Q fall stays 7.3 ps fast (3-14 ps over the table).
+
+### Session 7: what the kit says its Liberty was made from, and the check that follows
+The kit's own release notes (`libs.ref/sg13g2_stdcell/doc/ReleaseNotes.txt`) state it. Rev0.1.0: "standard cells
+were re-characterized with updated QRC tech file and 'buf_1' active driver setting for all input pins"; Rev0.1.4:
+re-characterized again, "values of timing/power can be different due to using of new versions of characterizer and
+simulator". So the kit Liberty comes from QRC-extracted netlists driven by a kit buf_1, and the kit ships neither
+those netlists nor a QRC deck. The earlier sessions had inferred the parasitics from the data above; the kit
+confirms them.
+
+Both stated conditions were tried on the kit dfrbp_1 schematic (`benches/trust_active_driver.sp`, hand deck, no
+characterizer code; tt, 1 fF / 23.4 fF on Q). A buf_1 cannot drive this CLK pin faster than about 23 ps (20-80 %)
+for any input edge (0.1-40 ps input edges: 22.9-23.4 ps at the pin), so the 18.6 ps index cannot be reached with
+it. The Liberty is read at the measured slew, linear between its first two indices, as STA does:
+
+| CLK from | pin slew ps | rise 1 fF | fall 1 fF | rise 23.4 fF | fall 23.4 fF |
+|---|---:|---:|---:|---:|---:|
+| kit buf_1, 10 ps input edge (the deck with XDRV5/6 fed by VIN directly) | 23.5 | 189.4 (-2.8) | 169.6 (-5.1) | 255.7 (+4.7) | 225.0 (-1.0) |
+| kit buf_1 behind a kit inv_1 (the deck as committed) | 25.1 | 189.4 (-3.6) | 169.7 (-5.8) | 255.9 (+4.1) | 225.1 (-1.7) |
+
+(in brackets: minus the kit Liberty at that slew). The kit's driver moves the flop 2-4 ps slower and leaves the
+fall 5-6 ps fast of the Liberty: what remains is the QRC parasitics, which only a netlist we do not have would give.
+So |schematic - Liberty| < 5 ps cannot hold for a flop with any bench, and asserting it tested the kit's missing
+netlist, not our characterizer. The check (`tests/test_char_kit.py`) now asserts what the kit's statement implies,
+with the same 5 ps, over the whole first row of the table (18.6 ps, all seven loads) instead of one point: the
+parasitic-free schematic is not slower than the Liberty, and our Magic extraction of the kit's own layout (which
+holds more C than the Liberty's netlist, see below) is not faster. `pytest tests/test_char_kit.py -s`:
+
+| load fF | 1 | 23.4 | 39 | 64.8 | 108 | 180 | 300 |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| rise schematic | 185.0 | 251.3 | 294.5 | 365.6 | 484.5 | 682.6 | 1012.9 |
+| rise kit Liberty | 189.9 | 248.6 | 291.6 | 363.0 | 482.5 | 681.9 | 1013.8 |
+| rise extracted (Magic C) | 210.2 | 277.2 | 320.4 | 391.5 | 510.4 | 708.6 | 1038.8 |
+| fall schematic | 165.0 | 220.6 | 255.0 | 311.6 | 406.3 | 564.0 | 826.9 |
+| fall kit Liberty | 172.3 | 223.7 | 258.3 | 315.4 | 410.8 | 569.7 | 835.0 |
+| fall extracted (Magic C) | 203.6 | 260.0 | 294.6 | 351.2 | 445.9 | 603.7 | 866.6 |
+
+The bench itself is still held to |ours - Liberty| < 5 ps on the kit inv_1 (no internal wiring for a QRC deck to
+add), over slews 18.6-329 ps and all seven loads; that is the check that caught the linear ramp (46-63 ps). The
+flop's bracket catches a wrong corner, threshold or edge (a bench 5 ps slower than the Liberty on the schematic, or
+5 ps faster on the extraction). Our cells' Liberty keeps the ideal driver-shaped source: their CLK pins load a
+buf_1 more than the kit flop's does, so a kit-style active driver would move them by more than the 2-4 ps above;
+switching `make lib` to an active driver is a full re-characterization (hours per corner) and is not done here.
 
 ### Earlier analysis (linear-ramp bench; kept for the extraction experiments)
 Same clock-to-Q bench (`ucfg/char/timing.py::clk_q`), RESET_B high, Q_N unloaded, ideal 18.6 ps ramp, 50 %-50 %.

@@ -1,6 +1,6 @@
 # ucf_rbuf_1
 
-Produced by `ucfg build ucf_s2cff_1 ucf_s2cff_2 ucf_cfgff_1 ucf_cfglat_1 ucf_rbuf_1 ucf_rbuf_4 ucf_rmux2_1 ucf_rmux4_1 ucf_rmux8_1`.
+Produced by `ucfg build ucf_rbuf_1`.
 
 | item | value |
 |---|---|
