@@ -264,3 +264,25 @@ def test_a_deck_that_missed_a_measurement_is_not_run_again(monkeypatch, tmp_path
             sim.cached_run(CELL, "tt", net, "missing", deck, ["tx"])
         errors.append((str(e.value), sum(sim.DECKS.values()) - before))
     assert errors[0][1] == 1 and errors[1] == (errors[0][0], 0)
+
+
+def test_liberty_group_is_kept_only_while_its_inputs_are_unchanged(monkeypatch, tmp_path):
+    """A full-grid group records the key of what it was made from; a rerun with the same inputs keeps
+    it without a simulation, and a group whose key differs is characterized again."""
+    cell = "ucf_rbuf_1"
+    extracted(cell)
+    dest = liberty.write("tt", [cell], tmp_path)
+    first = open(dest).read()
+    key = liberty.inputs_key(cell, "tt")
+    assert f"/* ucfg inputs {key}: pex netlist {sim.dut_netlist(cell).digest}" in first
+    assert key != liberty.inputs_key(cell, "tt", kind="sch") != liberty.inputs_key(cell, "ss")
+
+    def no_sim(*a, **k):
+        raise AssertionError("characterized although the inputs are unchanged")
+    monkeypatch.setattr(liberty, "characterize", no_sim)
+    liberty.write("tt", [cell], tmp_path)
+    assert open(dest).read() == first
+    open(dest, "w").write(first.replace(key, "0" * 16))
+    with pytest.raises(AssertionError, match="characterized although"):
+        liberty.write("tt", [cell], tmp_path)
+    assert open(dest).read() == first.replace(key, "0" * 16)      # a failed run leaves the file as it was

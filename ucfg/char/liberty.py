@@ -28,31 +28,64 @@ def area(cell: str) -> float:
     return round(float(m.group(1)) * float(m.group(2)), 4)
 
 
-def characterize(cell: str, corner: str, quick=False, kind=None, vdd=None) -> dict:
+def jobs(cell: str, corner: str, quick=False, kind=None, vdd=None) -> dict:
+    """part -> zero-argument function: every bench a cell's Liberty group needs, one part per deck or
+    per bisection series (a constraint kind, a pulse phase), so that characterize() and
+    `python -m ucfg.char.warm` (one part per process) run the same decks with the same cache keys."""
     net = sim.dut_netlist(cell, kind)
     sp, cnd, g = spec(cell), cond(corner, vdd), grid(corner, quick)
     pts = [(s, c) for s in g["slew"] for c in g["load"]]
+    at = lambda i: [p for p in pts if p[0] == g["slew"][i]]
+    J = {}
     if sp.kind == "comb":
-        jobs = {"arcs": lambda: TM.comb(net, sp, cnd, pts),
-                "static": lambda: E.comb_static(net, sp, cnd, g["slew"][0])}
-    else:
-        jobs = {
-            "clkq": lambda: TM.clk_q(net, sp, cnd, pts),
-            "cons": lambda: TM.constraints(net, sp, cnd, list(TM.KINDS), g["cslew"]),
-            "mpw": lambda: TM.min_pulse(net, sp, cnd, g["cslew"]),
-            "passive": lambda: E.passive(net, sp, cnd, g["slew"]),
-            "energy": lambda: E.energy(net, sp, cnd, ncyc=10),
-        }
-        for pin, _ in sp.alt:       # further constrained data pins (scan-in)
-            alt = alt_spec(sp, pin)
-            jobs[f"cons_{pin}"] = (lambda a: lambda: TM.constraints(net, a, cnd, list(TM.KINDS), g["cslew"]))(alt)
-            jobs[f"passive_{pin}"] = (lambda a: lambda: E.passive(net, a, cnd, g["slew"]))(alt)
-        for pin in sp.static:       # static pins: capacitance with CLK low, data held 0
-            jobs[f"passive_{pin}"] = (lambda a: lambda: E.passive(net, a, cnd, [g["slew"][0]]))(static_spec(sp, pin))
-        if sp.kind == "latch":      # D -> Q while transparent
-            jobs["dq"] = lambda: TM.comb(net, dq_spec(sp), cnd, pts)[sp.data]
-    res = dict(zip(jobs, sim.pmap(lambda f: f(), jobs.values())))
-    return {"cell": cell, "spec": sp, "cond": cnd, "grid": g, "net": net, **res}
+        for a in sp.arcs:
+            for i in range(len(g["slew"])):
+                J[f"arc:{a.pin}:{i}"] = (lambda a, i: lambda: TM.comb_arc(net, sp, cnd, a, at(i)))(a, i)
+        J["static"] = lambda: E.comb_static(net, sp, cnd, g["slew"][0])
+        return J
+    cons = lambda s, k: lambda: TM.constraints(net, s, cnd, list(TM.KINDS), g["cslew"], only=(k,))
+    J.update({f"cons:{k}": cons(sp, k) for k in TM.KINDS})
+    J["energy"] = lambda: E.energy(net, sp, cnd, ncyc=10)
+    J["passive"] = lambda: E.passive(net, sp, cnd, g["slew"])
+    J.update({f"clkq:{i}": (lambda i: lambda: TM.clk_q(net, sp, cnd, at(i)))(i) for i in range(len(g["slew"]))})
+    phases = ("high",) if sp.kind == "latch" else ("high", "low")
+    J.update({f"mpw:{ph}": (lambda ph: lambda: TM.min_pulse(net, sp, cnd, g["cslew"], only=(ph,)))(ph)
+              for ph in phases})
+    for pin, _ in sp.alt:           # further constrained data pins (scan-in)
+        alt = alt_spec(sp, pin)
+        J.update({f"cons_{pin}:{k}": cons(alt, k) for k in TM.KINDS})
+        J[f"passive_{pin}"] = (lambda a: lambda: E.passive(net, a, cnd, g["slew"]))(alt)
+    for pin in sp.static:           # static pins: capacitance with CLK low, data held 0
+        J[f"passive_{pin}"] = (lambda a: lambda: E.passive(net, a, cnd, [g["slew"][0]]))(static_spec(sp, pin))
+    if sp.kind == "latch":          # D -> Q while transparent
+        J["dq"] = lambda: TM.comb(net, dq_spec(sp), cnd, pts)[sp.data]
+    return J
+
+
+def _merge(parts: dict) -> dict:
+    """Part results -> the characterize() record: per-slew lists joined in the grid's order, per-kind
+    and per-phase dicts joined."""
+    out = {}
+    for name, r in parts.items():
+        what, _, arg = name.partition(":")
+        if what == "clkq":
+            out.setdefault("clkq", []).extend(r)
+        elif what == "arc":
+            out.setdefault("arcs", {}).setdefault(arg.split(":")[0], []).extend(r)
+        elif what.startswith("cons") or what == "mpw":
+            key = what if what.startswith("cons") else "mpw"
+            for k, v in r.items():
+                out.setdefault(key, {}).setdefault(k, {}).update(v)
+        else:
+            out[name] = r
+    return out
+
+
+def characterize(cell: str, corner: str, quick=False, kind=None, vdd=None) -> dict:
+    J = jobs(cell, corner, quick, kind, vdd)
+    res = dict(zip(J, sim.pmap(lambda f: f(), J.values())))
+    return {"cell": cell, "spec": spec(cell), "cond": cond(corner, vdd), "grid": grid(corner, quick),
+            "net": sim.dut_netlist(cell, kind), **_merge(res)}
 
 
 def alt_spec(sp, pin):
@@ -303,47 +336,86 @@ def _timed(c, corner, quick, kind, vdd):
     return r
 
 
+def inputs_key(cell: str, corner: str, quick=False, kind=None, vdd=None) -> str:
+    """What a cell's Liberty group is a function of: the netlist it was simulated on (the canonical
+    extraction, identical from one extraction of a layout to the next), the bench semantics
+    (sim.SIM_VERSION), the cell's bench description, the operating point and the grid."""
+    import hashlib
+    net = sim.dut_netlist(cell, kind)
+    parts = (sim.SIM_VERSION, cell, repr(spec(cell)), repr(cond(corner, vdd)), repr(grid(corner, quick)),
+             net.kind, net.digest)
+    return hashlib.sha256("|".join(parts).encode()).hexdigest()[:16]
+
+
+_KEY_RE = re.compile(r"^    /\* ucfg inputs (\w+)")
+
+
+def _stamped(text: str, key: str, net) -> str:
+    """The group with its inputs key as the first line inside `cell (X) {` (a Liberty comment)."""
+    head, _, rest = text.partition("\n")
+    return (f"{head}\n    /* ucfg inputs {key}: {net.kind} netlist {net.digest}, "
+            f"benches v{sim.SIM_VERSION} */\n{rest}")
+
+
+def _groups(dest) -> dict:
+    """cell -> group text of an existing full-grid Liberty file (empty for a reduced grid)."""
+    if not dest.is_file():
+        return {}
+    text = dest.read_text()
+    if "Grid: REDUCED" in text:
+        return {}
+    from ..datasheet import _block
+    return {m.group(1): m.group(0) + _block(text, m.end() - 1) + "}\n"
+            for m in re.finditer(r"^  cell \((\w+)\) \{$", text, re.M)}
+
+
+def _key_of(group: str) -> str | None:
+    line = group.split("\n", 2)[1] if group.count("\n") > 1 else ""
+    m = _KEY_RE.match(line)
+    return m.group(1) if m else None
+
+
 def write(corner: str, cells: list[str], out_dir=None, quick=False, kind=None, vdd=None) -> str:
     """Characterize `cells` at `corner` (all their benches in the corner's one ngspice session) and
-    write the corner's Liberty atomically; the session is closed when the corner is done."""
+    write the corner's Liberty atomically; the session is closed when the corner is done.
+
+    A cell whose group in the existing file records the same inputs key (inputs_key) is not
+    characterized again: its group is kept as it is. So a fresh checkout's `make cells` re-signs
+    off every layout and rewrites the committed Liberty only where a layout, a bench or a bench
+    description changed. Cells not named keep their groups too (a cell is never half updated)."""
     t0 = time.time()
+    out_dir = out_dir or (paths.VIEWS / "lib")
+    dest = out_dir / f"{kit.corner(corner).liberty}.lib"
+    old = {} if quick else _groups(dest)
+    keys = {c: inputs_key(c, corner, quick, kind, vdd) for c in cells}
+    current = [c for c in cells if c in old and _key_of(old[c]) == keys[c]]
+    todo = [c for c in cells if c not in current]
+    if current:
+        print(f"[lib] {corner}: {', '.join(current)}: inputs unchanged, group kept from {dest}", flush=True)
     try:
-        res = sim.pmap(lambda c: _timed(c, corner, quick, kind, vdd), cells)
+        res = sim.pmap(lambda c: _timed(c, corner, quick, kind, vdd), todo)
     finally:
         sim.close_sessions(kit.corner(corner).name)
     walls = time.time() - t0
     WALL[("*", corner)] = walls
-    cnd, g = res[0]["cond"], res[0]["grid"]
-    out_dir = out_dir or (paths.VIEWS / "lib")
+    CHARACTERIZED.setdefault(corner, []).extend(todo)
+    cnd, g = cond(corner, vdd), grid(corner, quick)
     out_dir.mkdir(parents=True, exist_ok=True)
-    dest = out_dir / f"{kit.corner(corner).liberty}.lib"
-    groups = {r["cell"]: cell_text(r) for r in res}
-    kept = [] if quick else _kept_cells(dest, set(groups))
+    groups = {r["cell"]: _stamped(cell_text(r), keys[r["cell"]], r["net"]) for r in res}
+    known = set(paths.cell_names())
+    kept = [] if quick else [(c, t) for c, t in old.items() if c not in groups and c in known]
     groups.update(kept)
     text = header(corner, cnd, g, quick, sorted(groups)) + "".join(groups[c] for c in sorted(groups)) + "}\n"
     tmp = dest.with_suffix(".lib.tmp")
     tmp.write_text(text)
     os.replace(tmp, dest)
-    print(f"[lib] {corner}: {dest} ({len(cells)} cells characterized"
-          + (f", {len(kept)} kept from the previous file: {', '.join(c for c, _ in kept)}" if kept else "")
+    print(f"[lib] {corner}: {dest} ({len(todo)} cells characterized"
+          + (f", {len(kept)} kept: {', '.join(c for c, _ in kept)}" if kept else "")
           + f", {walls:.0f} s)", flush=True)
     return str(dest)
 
 
-def _kept_cells(dest, fresh: set) -> list[tuple[str, str]]:
-    """The cell groups of an existing full-grid Liberty file for cells that still exist and were not
-    characterized now: `ucfg build A B` or `ucfg lib A` refreshes A and B in the library's file and
-    keeps the others (their characterization is their own; a cell is never half updated)."""
-    if not dest.is_file():
-        return []
-    text = dest.read_text()
-    if "Grid: REDUCED" in text:
-        return []
-    from ..datasheet import _block
-    known = set(paths.cell_names())
-    return [(m.group(1), m.group(0) + _block(text, m.end() - 1) + "}\n")
-            for m in re.finditer(r"^  cell \((\w+)\) \{$", text, re.M)
-            if m.group(1) not in fresh and m.group(1) in known]
+CHARACTERIZED: dict = {}     # corner -> cells this process characterized (not kept)
 
 
 # ---------------------------------------------------------------- command
@@ -367,17 +439,21 @@ def run(args):
     # corners in parallel; the ngspice limit (one per two cores, UCFG_JOBS) is enforced in sim.run_deck
     t0 = time.time()
     sim.pmap(lambda k: write(k, cells, out, args.quick, args.netlist), corners, workers=sim.max_parallel())
-    ran = all(sim.SPICE_SECONDS.get((c, k), 0) > 0 for c in cells for k in corners)
+    # the cells whose groups were written from simulations now (the others were kept: inputs unchanged)
+    done = [c for c in cells if all(c in CHARACTERIZED.get(k, ()) for k in corners)]
+    ran = bool(done) and all(sim.SPICE_SECONDS.get((c, k), 0) > 0 for c in done for k in corners)
     if out is None and not args.quick:
         # the datasheets' tables are read from views/lib: refresh them with the Liberty they quote
         from .. import datasheet
         for c in cells:
             if paths.gds(c).is_file():
                 print(f"[lib] datasheet {c}: {datasheet.write(c, want_pdf=False)[0]}", flush=True)
-    if not args.quick and ran:
-        _timing_report(cells, corners, time.time() - t0, out)
-    elif not args.quick:
-        _cost_report(cells, corners, out)
+    if args.quick or not done:
+        return 0        # nothing was characterized: the cost report still describes the committed groups
+    if ran:
+        _timing_report(done, corners, time.time() - t0, out)
+    else:
+        _cost_report(done, corners, out)
     return 0
 
 
@@ -406,7 +482,13 @@ def _timing_report(cells, corners, total, out=None):
         L.append(f"| {cell} | " + " | ".join(f"{sim.SPICE_SECONDS.get((cell, c), 0):.0f}" for c in corners) + " |")
     L.append("| sum | " + " | ".join(f"{sum(sim.SPICE_SECONDS.get((x, c), 0) for x in cells):.0f}" for c in corners) + " |")
     from ..util import write_atomic
-    write_atomic(paths.REPORTS / "lib_timing.md", "\n".join(L) + "\n")
+    write_atomic(_report_path(out), "\n".join(L) + "\n")
+
+
+def _report_path(out=None):
+    """reports/lib_timing.md, or beside the Liberty files of a run written elsewhere (--out)."""
+    from pathlib import Path
+    return (Path(out) if out else paths.REPORTS) / "lib_timing.md"
 
 
 def _specs():
@@ -442,4 +524,4 @@ def _cost_report(cells, corners, out=None):
         L.append(f"| {cell} | " + " | ".join(f"{sim.COST.get((cell, c), 0):.0f}" for c in corners) + " |")
     L.append("| sum | " + " | ".join(f"{sum(sim.COST.get((x, c), 0) for x in cells):.0f}" for c in corners) + " |")
     from ..util import write_atomic
-    write_atomic(paths.REPORTS / "lib_timing.md", "\n".join(L) + "\n")
+    write_atomic(_report_path(out), "\n".join(L) + "\n")

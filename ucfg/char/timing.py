@@ -397,8 +397,7 @@ def comb(net, spec, cnd, points, tag="") -> dict:
     """{arc pin: [per point dict like clk_q's]} for every Arc of a 'comb' cell (one deck per arc and
     input slew); internal energy per output rise/fall = supply energy minus C V^2 on the rise."""
     jobs = [(a, s) for a in spec.arcs for s in sorted({s for s, _ in points})]
-    res = sim.pmap(lambda j: _stretched(_comb_deck, net, spec, cnd, j[0], [p for p in points if p[0] == j[1]], tag),
-                   jobs)
+    res = sim.pmap(lambda j: comb_arc(net, spec, cnd, j[0], [p for p in points if p[0] == j[1]], tag), jobs)
     out = {}
     for (a, _), group in zip(jobs, res):
         out.setdefault(a.pin, []).extend(group)
@@ -406,6 +405,11 @@ def comb(net, spec, cnd, points, tag="") -> dict:
         by = {(r["slew"], r["load"]): r for r in out[a]}
         out[a] = [by[p] for p in points]
     return out
+
+
+def comb_arc(net, spec, cnd, arc, points, tag="") -> list[dict]:
+    """One arc's deck at one input slew (points share it): what comb() runs per arc and slew."""
+    return _stretched(_comb_deck, net, spec, cnd, arc, points, tag)
 
 
 def _comb_deck(net, spec, cnd, arc, points, tag, stretch=1):
