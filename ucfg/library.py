@@ -111,10 +111,14 @@ def signoff(cell: str, st: CellStatus) -> bool:
 
 def characterize(cell: str, corners: list[str], st: CellStatus) -> None:
     """Clock-to-Q at one point (kit indices: the smallest clock slew and the second load, 23.4 fF)
-    and energy per cycle at each corner, with the characterizer's benches."""
+    and energy per cycle at each corner. The delay comes from the Liberty's own deck for that slew
+    (liberty.jobs), so a corner whose Liberty was characterized on this machine answers from the
+    result cache. Energy: 20 cycles at alpha 0.1 (D changes twice, so each stored value holds for
+    half the window: the S2CFF's clock energy depends on it; the Liberty's 10-cycle deck stores 1
+    throughout)."""
     try:
         from . import sim
-        from .char import energy as E, spec as S, timing as Tm
+        from .char import energy as E, liberty as L, spec as S
     except ImportError as e:
         st.notes.append(f"characterizer not available ({e})")
         return
@@ -124,31 +128,28 @@ def characterize(cell: str, corners: list[str], st: CellStatus) -> None:
         flow._step(cell, "char", time.monotonic(), f"skipped: {e}")
         st.notes.append(f"not characterized: {e}")
         return
-    net = sim.dut_netlist(cell, "pex")
     for c in corners:
         t = time.monotonic()
         try:
-            cnd = S.cond(c)
             g = S.grid(c)
-            pt = (g["slew"][0], g["load"][1])      # grid() is in s and F
+            pt = f"(slew {g['slew'][0] * 1e12:.1f} ps, load {g['load'][1] * 1e15:.1f} fF)"
+            J = L.jobs(cell, c)
             if sp.kind == "comb":
                 # no clock: the slowest data arc at the same point; energy is per transition (ucfg compare)
-                arcs = Tm.comb(net, sp, cnd, [pt])
-                pin = max(arcs, key=lambda a: max(arcs[a][0]["rise"], arcs[a][0]["fall"]))
-                r = arcs[pin][0]
+                arcs = {a.pin: J[f"arc:{a.pin}:0"]()[1] for a in sp.arcs}
+                pin = max(arcs, key=lambda a: max(arcs[a]["rise"], arcs[a]["fall"]))
+                r = arcs[pin]
                 st.clkq[c] = (r["rise"], r["fall"])
-                flow._step(cell, f"char {c}", t,
-                           f"slowest arc {pin}->{sp.out} rise {r['rise'] * 1e12:.1f} ps fall {r['fall'] * 1e12:.1f} ps "
-                           f"(slew {pt[0] * 1e12:.1f} ps, load {pt[1] * 1e15:.1f} fF)")
+                flow._step(cell, f"char {c}", t, f"slowest arc {pin}->{sp.out} rise {r['rise'] * 1e12:.1f} ps "
+                                                  f"fall {r['fall'] * 1e12:.1f} ps {pt}")
                 continue
-            r = Tm.clk_q(net, sp, cnd, [pt])[0]
+            r = J["clkq:0"]()[1]
             st.clkq[c] = (r["rise"], r["fall"])
-            e = E.energy(net, sp, cnd, alphas=(0.1,))
+            e = E.energy(sim.dut_netlist(cell, "pex"), sp, S.cond(c), alphas=(0.1,))
             st.energy[c] = {"idle": e["idle0"]["total"] / sp.bits, "a0.1": e["a0.1"]["total"] / sp.bits}
             flow._step(cell, f"char {c}", t,
-                       f"clk->Q rise {r['rise'] * 1e12:.1f} ps fall {r['fall'] * 1e12:.1f} ps "
-                       f"(slew {pt[0] * 1e12:.1f} ps, load {pt[1] * 1e15:.1f} fF); energy/bit idle "
-                       f"{st.energy[c]['idle'] * 1e15:.2f} fJ, a=0.1 {st.energy[c]['a0.1'] * 1e15:.2f} fJ")
+                       f"clk->Q rise {r['rise'] * 1e12:.1f} ps fall {r['fall'] * 1e12:.1f} ps {pt}; energy/bit "
+                       f"idle {st.energy[c]['idle'] * 1e15:.2f} fJ, a=0.1 {st.energy[c]['a0.1'] * 1e15:.2f} fJ")
         except (KitError, RuntimeError) as e:
             st.failed.append(f"char {c}")
             st.notes.append(f"char {c}: {e}")
@@ -188,7 +189,8 @@ def summary(rows: list[CellStatus], corners: list[str]) -> str:
         cells.append(("FAILED: " + ", ".join(r.failed)) if r.failed else ("ok (cached)" if r.cached else "ok"))
         lines.append("| " + " | ".join(cells) + " |")
     lines.append("delay: clock-to-Q (flops; the latch: EN->Q), or the slowest data arc (combinational cells), "
-                 "at input slew 18.6 ps and 23.4 fF; E/bit: per clock cycle at 100 MHz, CLK pin included")
+                 "at input slew 18.6 ps and 23.4 fF; E/bit: per clock cycle at 100 MHz over 20 cycles, "
+                 "CLK pin included")
     return "\n".join(lines)
 
 
