@@ -288,7 +288,9 @@ def run_deck(deck: str, rundir: Path, bench: str, corner: str, want=(), timeout=
     rundir.mkdir(parents=True, exist_ok=True)
     if re.search(r"\s", str(rundir)):
         raise KitError(f"bench {bench}: run folder {rundir} contains white space (ngspice 'cd' cannot take it)")
-    (rundir / "deck.sp").write_text(deck)
+    # atomic: another thread or process may be sourcing the same deck (the constraint kinds of one
+    # cell share their loaded circuit's folder); a truncating write let it read an empty file
+    write_atomic(rundir / "deck.sp", deck)
     control = bool(re.search(r"^\.control\b", deck, re.M | re.I))
     s = _acquire(corner)
     try:
@@ -376,7 +378,7 @@ def loaded(deck: str, rundir: Path, bench: str, corner: str, timeout=None):
     caller's runs; the circuit is removed afterwards."""
     rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
-    (rundir / "deck.sp").write_text(deck)
+    write_atomic(rundir / "deck.sp", deck)      # see run_deck
     s = _acquire(corner)
     try:
         with s.lock:

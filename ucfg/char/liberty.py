@@ -336,12 +336,12 @@ def _timed(c, corner, quick, kind, vdd):
     return r
 
 
-def inputs_key(cell: str, corner: str, quick=False, kind=None, vdd=None) -> str:
+def inputs_key(cell: str, corner: str, quick=False, kind=None, vdd=None, net=None) -> str:
     """What a cell's Liberty group is a function of: the netlist it was simulated on (the canonical
     extraction, identical from one extraction of a layout to the next), the bench semantics
     (sim.SIM_VERSION), the cell's bench description, the operating point and the grid."""
     import hashlib
-    net = sim.dut_netlist(cell, kind)
+    net = net or sim.dut_netlist(cell, kind)
     parts = (sim.SIM_VERSION, cell, repr(spec(cell)), repr(cond(corner, vdd)), repr(grid(corner, quick)),
              net.kind, net.digest)
     return hashlib.sha256("|".join(parts).encode()).hexdigest()[:16]
@@ -387,7 +387,8 @@ def write(corner: str, cells: list[str], out_dir=None, quick=False, kind=None, v
     out_dir = out_dir or (paths.VIEWS / "lib")
     dest = out_dir / f"{kit.corner(corner).liberty}.lib"
     old = {} if quick else _groups(dest)
-    keys = {c: inputs_key(c, corner, quick, kind, vdd) for c in cells}
+    nets = {c: sim.dut_netlist(c, kind) for c in cells}
+    keys = {c: inputs_key(c, corner, quick, kind, vdd, nets[c]) for c in cells}
     current = [c for c in cells if c in old and _key_of(old[c]) == keys[c]]
     todo = [c for c in cells if c not in current]
     if current:
@@ -401,7 +402,7 @@ def write(corner: str, cells: list[str], out_dir=None, quick=False, kind=None, v
     CHARACTERIZED.setdefault(corner, []).extend(todo)
     cnd, g = cond(corner, vdd), grid(corner, quick)
     out_dir.mkdir(parents=True, exist_ok=True)
-    groups = {r["cell"]: _stamped(cell_text(r), keys[r["cell"]], r["net"]) for r in res}
+    groups = {r["cell"]: _stamped(cell_text(r), keys[r["cell"]], nets[r["cell"]]) for r in res}
     known = set(paths.cell_names())
     kept = [] if quick else [(c, t) for c, t in old.items() if c not in groups and c in known]
     groups.update(kept)

@@ -14,12 +14,16 @@ Each runs `make setup` first (a `.venv` with this package and its PyPI dependenc
 must provide the kit under `$PDK_ROOT/ihp-sg13g2`, magic, ngspice, klayout and `$PYTHON_EXE`
 (a Python with the `klayout` module, used for the kit's `run_drc.py` / `run_lvs.py`).
 
-Time on a fresh checkout: `make test` builds what it needs itself (layouts, extractions, quick benches)
-and took 22 min on two cores (`taskset -c 6,7 make test`, the rest of the machine busy). `make cells`
-signs off all 11 cells in about 3 min (kit DRC/LVS, Magic), but then characterizes each at tt and
-writes the tt Liberty on the full kit grid, which is hours of ngspice on a cold cache: the
-configuration chain alone costs about 21 min for its energy deck and 1-4 min per setup/hold table point
-(64 points per corner). The committed `views/lib` comes from `make lib`; see `reports/lib_timing.md`.
+Time on a fresh checkout: `make test` builds what it needs itself (layouts, extractions, quick benches):
+29 min in the project's CI (two cores); 42 min pinned to two cores of a machine whose six other cores ran
+ngspice (`taskset -c 0,1 make test`, session 7). `make cells` signs off all 11 cells (kit DRC/LVS, Magic),
+runs each cell's summary benches at tt and writes the library views. It does not re-run the full-grid tt
+Liberty (hours of ngspice: the configuration chain alone has 64 setup/hold points of minutes each) for a
+cell whose committed group is current: every group in `views/lib` records the key of its inputs (`/* ucfg
+inputs KEY: pex netlist DIGEST, benches vN */`: the extraction's digest, the bench version, the cell's bench
+description, corner and grid), Magic's netlists are made canonical, so an unchanged layout gives the same key
+on any machine, and only a cell whose layout, bench description or benches changed is characterized again.
+MAKE_CELLS_TIME
 
 ## Use
 
@@ -56,7 +60,8 @@ is 1 if any failed.
 `views/lib/ucfg_typ_1p20V_25C.lib`, `ucfg_slow_1p08V_125C.lib` and `ucfg_fast_1p32V_m40C.lib` (the kit's
 units, templates and index values; no partial file on error). Given cell names (`ucfg lib A B`, or
 `ucfg build A B`), it characterizes those and keeps the other cells' groups of the existing file, so a
-corner's file always holds the whole library. Each corner runs in one ngspice session
+corner's file always holds the whole library. A group whose recorded inputs key equals the current one is
+kept without a simulation (to re-characterize it anyway, delete its `ucfg inputs` line). Each corner runs in one ngspice session
 (one `ngspice -p` process that sources the corner's decks one after the other; setup/hold and pulse-width
 bisections re-run one loaded circuit with `alter`ed sources), the corners in parallel, at most nproc//2
 sessions (`LIB_JOBS`, default 3). Wall time per cell and corner: `reports/lib_timing.md`. A corner's
