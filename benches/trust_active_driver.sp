@@ -11,9 +11,15 @@
 * measured slew (linear between its first two slew indices, as STA does).
 * Rising CLK edges at 2, 6 and 10 ns capture D = 0, 1, 0: Q rises on edge 2 and falls on edge 3.
 * D changes 1.5 ns after an edge and settles 2.5 ns before the next: far outside setup and hold.
-* Run: cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit DIR; cd DIR; PDK=ihp-sg13g2 ngspice -b trust_dfrbp_1.sp
+* Two more (session 7): our ucf_s2cff_1 (its Magic extraction, build/ucf_s2cff_1/ucf_s2cff_1.pex.spice, from
+* 'ucfg build ucf_s2cff_1') driven by the same buf_1, to set beside the characterizer's ideal driver-shaped
+* edge at the measured pin slew (reports/characterizer.md).
+* Run: cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit DIR; cp THIS_FILE
+* $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice build/ucf_s2cff_1/ucf_s2cff_1.pex.spice DIR;
+* cd DIR; PDK=ihp-sg13g2 ngspice -b trust_active_driver.sp
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
+.include ucf_s2cff_1.pex.spice
 .temp 25
 .option method=gear reltol=1e-4
 VDD vdd 0 1.2
@@ -32,6 +38,13 @@ XDRV6 clk6 clkb_n vdd 0 sg13g2_buf_1
 XDUT6 q6 qn6 clk6 d vdd vdd 0 sg13g2_dfrbp_1
 CQ6 q6 0 23.4f
 XINVB clkb_n clkb vdd 0 sg13g2_inv_1
+XINVS clks_n clkb vdd 0 sg13g2_inv_1
+XDRV7 clk7 clks_n vdd 0 sg13g2_buf_1
+XDUT7 clk7 vdd d q7 0 ucf_s2cff_1
+CQ7 q7 0 1f
+XDRV8 clk8 clks_n vdd 0 sg13g2_buf_1
+XDUT8 clk8 vdd d q8 0 ucf_s2cff_1
+CQ8 q8 0 23.4f
 VINA ab 0 PWL(0 1.2 2n 1.2 2.01n 0 4n 0 4.01n 1.2)
 XDRV3 a3 ab vdd 0 sg13g2_inv_1
 XINV3 y3 a3 vdd 0 sg13g2_inv_1
@@ -52,6 +65,11 @@ CY4 y4 0 23.4f
 .meas tran slew_buf_23f TRIG v(clk6) VAL=0.24 RISE=2 TARG v(clk6) VAL=0.96 RISE=2
 .meas tran rise_buf_23f TRIG v(clk6) VAL=0.6 RISE=2 TARG v(q6) VAL=0.6 TD=5n RISE=1
 .meas tran fall_buf_23f TRIG v(clk6) VAL=0.6 RISE=3 TARG v(q6) VAL=0.6 TD=9n FALL=1
+.meas tran slew_s2_1f TRIG v(clk7) VAL=0.24 RISE=2 TARG v(clk7) VAL=0.96 RISE=2
+.meas tran rise_s2_1f TRIG v(clk7) VAL=0.6 RISE=2 TARG v(q7) VAL=0.6 TD=5n RISE=1
+.meas tran fall_s2_1f TRIG v(clk7) VAL=0.6 RISE=3 TARG v(q7) VAL=0.6 TD=9n FALL=1
+.meas tran rise_s2_23f TRIG v(clk8) VAL=0.6 RISE=2 TARG v(q8) VAL=0.6 TD=5n RISE=1
+.meas tran fall_s2_23f TRIG v(clk8) VAL=0.6 RISE=3 TARG v(q8) VAL=0.6 TD=9n FALL=1
 * the inv_1 copies: A's slews, A rising -> Y falling, A falling -> Y rising
 .meas tran inv_slew_a_rise TRIG v(a3) VAL=0.24 RISE=1 TARG v(a3) VAL=0.96 RISE=1
 .meas tran inv_slew_a_fall TRIG v(a3) VAL=0.96 FALL=1 TARG v(a3) VAL=0.24 FALL=1

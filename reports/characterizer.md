@@ -229,9 +229,22 @@ holds more C than the Liberty's netlist, see below) is not faster. `pytest tests
 The bench itself is still held to |ours - Liberty| < 5 ps on the kit inv_1 (no internal wiring for a QRC deck to
 add), over slews 18.6-329 ps and all seven loads; that is the check that caught the linear ramp (46-63 ps). The
 flop's bracket catches a wrong corner, threshold or edge (a bench 5 ps slower than the Liberty on the schematic, or
-5 ps faster on the extraction). Our cells' Liberty keeps the ideal driver-shaped source: their CLK pins load a
-buf_1 more than the kit flop's does, so a kit-style active driver would move them by more than the 2-4 ps above;
-switching `make lib` to an active driver is a full re-characterization (hours per corner) and is not done here.
+5 ps faster on the extraction).
+
+Our cells' Liberty keeps the ideal driver-shaped source. What the kit's active buf_1 would change on them, measured
+on ucf_s2cff_1 (its extraction; the same hand deck, copies XDUT7/8; beside it the characterizer's
+`timing.clk_q` at the pin slew the buf_1 gave, 38.2 ps): our CLK pin slows a buf_1's edge to 38.0 ps (the kit
+flop's: 25.1 ps), and clk->Q moves
+
+| ucf_s2cff_1, tt | rise 1 fF | fall 1 fF | rise 23.4 fF | fall 23.4 fF |
+|---|---:|---:|---:|---:|
+| characterizer, ideal driver-shaped edge, 38.2 ps | 150.0 | 185.5 | 244.1 | 258.7 |
+| hand deck, kit buf_1 driving CLK (38.0 ps at the pin) | 149.1 | 188.5 | 242.4 | 261.1 |
+| active - ideal | -0.9 | +3.0 | -1.7 | +2.4 |
+
+so about as much as on the kit flop (+2 to +4 ps): the ideal source's error on our cells is of the size of the
+kit's own method difference, not larger. Switching `make lib` to an active driver would be a full
+re-characterization (hours per corner) and is not done here.
 
 ### Earlier analysis (linear-ramp bench; kept for the extraction experiments)
 Same clock-to-Q bench (`ucfg/char/timing.py::clk_q`), RESET_B high, Q_N unloaded, ideal 18.6 ps ramp, 50 %-50 %.
