@@ -10,10 +10,10 @@ Code: `ucfg/sim.py` (ngspice runner, netlist provider, cache), `ucfg/char/` (ben
   bench description, corner, grid). `ucfg lib` and `ucfg build` keep a group whose key is unchanged without a
   simulation, so a fresh checkout (whose extractions are byte-identical to ours since `pex.canonical`) does not
   re-run hours of ngspice for layouts that did not change. Stamped so far: the tt groups of
-  ucf_rbuf_1, ucf_rbuf_4, ucf_rmux2_1 and ucf_rmux4_1 (`ucfg lib --corner tt` on the canonical extractions, every
-  bench from `python -m ucfg.char.warm` parts run in parallel; values byte-identical to the committed groups). The
-  other cells' tt warm-up (the chain's 64 setup/hold points at several minutes each) did not finish inside
-  session 7; their groups and every ss/ff group have no key yet, so the next `make cells` / `make lib`
+  ucf_cfgchain_8, ucf_rbuf_1, ucf_rbuf_4, ucf_rmux2_1 and ucf_rmux4_1 (`ucfg lib --corner tt` on the canonical
+  extractions, every bench from `python -m ucfg.char.warm` parts run in parallel, about 2 h 35 min wall for the
+  chain on a shared 8-core machine; the combinational groups byte-identical to the committed ones, the chain's
+  one hold_rise entry 2 ps different). The other cells' tt warm-up did not finish inside session 7; their groups and every ss/ff group have no key yet, so the next `make cells` / `make lib`
   characterizes them once more.
 - `liberty.jobs` is the one table of a cell's benches (a part per deck or bisection series): `characterize` runs
   all parts, `python -m ucfg.char.warm` one part per process; before, warm kept a second table in step by hand.
