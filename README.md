@@ -25,7 +25,7 @@ description, corner and grid), Magic's netlists are made canonical, so an unchan
 on any machine, and only a cell whose layout, bench description or benches changed is characterized again.
 State (session 7): the tt groups of ucf_cfgchain_8, ucf_rbuf_1, ucf_rbuf_4, ucf_rmux2_1 and ucf_rmux4_1 carry their key
 (re-characterized from the canonical extractions: the four combinational groups came out byte-identical, the
-chain's differs in one hold entry by 2 ps); the others, and
+chain's differs in one setup entry by 2 ps); the others, and
 every ss/ff group, were made before keys existed and are characterized once more by the next `make cells` /
 `make lib` (for the chain, warm its cache first with `python -m ucfg.char.warm`, below). A fresh checkout's
 `make cells` has not yet been timed end to end.

@@ -13,7 +13,7 @@ Code: `ucfg/sim.py` (ngspice runner, netlist provider, cache), `ucfg/char/` (ben
   ucf_cfgchain_8, ucf_rbuf_1, ucf_rbuf_4, ucf_rmux2_1 and ucf_rmux4_1 (`ucfg lib --corner tt` on the canonical
   extractions, every bench from `python -m ucfg.char.warm` parts run in parallel, about 2 h 35 min wall for the
   chain on a shared 8-core machine; the combinational groups byte-identical to the committed ones, the chain's
-  one hold_rise entry 2 ps different). The other cells' tt warm-up did not finish inside session 7; their groups and every ss/ff group have no key yet, so the next `make cells` / `make lib`
+  one setup entry 2 ps different). The other cells' tt warm-up did not finish inside session 7; their groups and every ss/ff group have no key yet, so the next `make cells` / `make lib`
   characterizes them once more.
 - `liberty.jobs` is the one table of a cell's benches (a part per deck or bisection series): `characterize` runs
   all parts, `python -m ucfg.char.warm` one part per process; before, warm kept a second table in step by hand.
