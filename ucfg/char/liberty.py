@@ -28,11 +28,11 @@ def area(cell: str) -> float:
     return round(float(m.group(1)) * float(m.group(2)), 4)
 
 
-def jobs(cell: str, corner: str, quick=False, kind=None, vdd=None) -> dict:
+def jobs(cell: str, corner: str, quick=False, kind=None, vdd=None, net=None) -> dict:
     """part -> zero-argument function: every bench a cell's Liberty group needs, one part per deck or
     per bisection series (a constraint kind, a pulse phase), so that characterize() and
     `python -m ucfg.char.warm` (one part per process) run the same decks with the same cache keys."""
-    net = sim.dut_netlist(cell, kind)
+    net = net or sim.dut_netlist(cell, kind)
     sp, cnd, g = spec(cell), cond(corner, vdd), grid(corner, quick)
     pts = [(s, c) for s in g["slew"] for c in g["load"]]
     at = lambda i: [p for p in pts if p[0] == g["slew"][i]]
@@ -72,20 +72,20 @@ def _merge(parts: dict) -> dict:
             out.setdefault("clkq", []).extend(r)
         elif what == "arc":
             out.setdefault("arcs", {}).setdefault(arg.split(":")[0], []).extend(r)
-        elif what.startswith("cons") or what == "mpw":
-            key = what if what.startswith("cons") else "mpw"
+        elif what.startswith("cons") or what == "mpw":     # cons, cons_PIN, mpw: {kind or phase: {...}}
             for k, v in r.items():
-                out.setdefault(key, {}).setdefault(k, {}).update(v)
+                out.setdefault(what, {}).setdefault(k, {}).update(v)
         else:
             out[name] = r
     return out
 
 
-def characterize(cell: str, corner: str, quick=False, kind=None, vdd=None) -> dict:
-    J = jobs(cell, corner, quick, kind, vdd)
+def characterize(cell: str, corner: str, quick=False, kind=None, vdd=None, net=None) -> dict:
+    net = net or sim.dut_netlist(cell, kind)
+    J = jobs(cell, corner, quick, kind, vdd, net)
     res = dict(zip(J, sim.pmap(lambda f: f(), J.values())))
     return {"cell": cell, "spec": spec(cell), "cond": cond(corner, vdd), "grid": grid(corner, quick),
-            "net": sim.dut_netlist(cell, kind), **_merge(res)}
+            "net": net, **_merge(res)}
 
 
 def alt_spec(sp, pin):
@@ -329,9 +329,9 @@ def _version() -> str:
 WALL: dict = {}       # (cell, corner) -> wall seconds of characterize()
 
 
-def _timed(c, corner, quick, kind, vdd):
+def _timed(c, corner, quick, kind, vdd, net=None):
     t = time.time()
-    r = characterize(c, corner, quick, kind, vdd)
+    r = characterize(c, corner, quick, kind, vdd, net)
     WALL[(c, corner)] = time.time() - t
     return r
 
@@ -394,7 +394,7 @@ def write(corner: str, cells: list[str], out_dir=None, quick=False, kind=None, v
     if current:
         print(f"[lib] {corner}: {', '.join(current)}: inputs unchanged, group kept from {dest}", flush=True)
     try:
-        res = sim.pmap(lambda c: _timed(c, corner, quick, kind, vdd), todo)
+        res = sim.pmap(lambda c: _timed(c, corner, quick, kind, vdd, nets[c]), todo)
     finally:
         sim.close_sessions(kit.corner(corner).name)
     walls = time.time() - t0
