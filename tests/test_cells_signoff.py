@@ -1,14 +1,14 @@
 """Every cell with layout data: kit DRC clean, kit LVS match, and clean in a block beside itself
-(mirrored), beside kit cells and in a flipped row sharing VDD. ucf_s2cff_1 has its own, more
-detailed tests (test_drc, test_lvs, test_abutment)."""
+(mirrored), beside kit cells and in a flipped row sharing VDD. These are the sign-off tests the
+unmet list reads per cell (ucfg.unmet_list.SIGNOFF_TESTS); ucf_s2cff_1 also has more detailed
+ones (test_drc's wrapper check, test_lvs, test_transistor_count, test_abutment)."""
 import klayout.db as db
 import pytest
 
 from conftest import TEST_BUILD, kit_run, lyrdb_violations, run_kit_drc
 from ucfg import kit, paths
 
-CELLS = [c for c in paths.cell_names()
-         if c != "ucf_s2cff_1" and (paths.cell_dir(c) / "layout.py").is_file()]
+CELLS = paths.laid_out_cells()
 
 
 @pytest.fixture(scope="module", params=CELLS)

@@ -1,18 +1,10 @@
-"""Kit DRC (--no_density, extra rules on) on the generated S2CFF, plus a check that a violation is seen."""
+"""The DRC wrapper sees a violation (each cell's own kit DRC run is tests/test_cells_signoff.py)."""
 from pathlib import Path
 
 import klayout.db as db
 
-from conftest import CELL, TEST_BUILD, lyrdb_violations, run_kit_drc
+from conftest import lyrdb_violations
 from ucfg import drc
-
-
-def test_s2cff_drc_clean(s2cff_gds):
-    p, dbs = run_kit_drc(s2cff_gds, CELL, TEST_BUILD / "drc")
-    assert dbs, p.stdout[-2000:]
-    viol = lyrdb_violations(dbs)
-    assert viol == {}, f"DRC violations: {viol}"
-    assert p.returncode == 0, p.stdout[-2000:]
 
 
 def test_drc_wrapper_reports_violations(tmp_path):

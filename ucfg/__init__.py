@@ -8,4 +8,10 @@ def build(cell: str, **kw):
     return _build(cell, **kw)
 
 
-__all__ = ["build"]
+def unmet(**kw):
+    """The one list of what is unmet (see ucfg.unmet_list.unmet): a list of items, empty when all is met."""
+    from .unmet_list import unmet as _unmet
+    return _unmet(**kw)
+
+
+__all__ = ["build", "unmet"]

@@ -22,6 +22,7 @@ SUBCOMMANDS: dict[str, str] = {
     "energy": "ucfg.char.report",
     "compare": "ucfg.char.compare",
     "lib": "ucfg.char.liberty",
+    "unmet": "ucfg.cmd_unmet",
 }
 
 

@@ -2,7 +2,7 @@
 
 Layer numbers and rule values are read from the kit's own files (sg13g2.lyp and the KLayout DRC
 deck's sg13g2_tech_default.json); only what the kit does not state as data (cell conventions
-observed in sg13g2_stdcell, corner voltages and temperatures) is written here.
+observed in sg13g2_stdcell) is written here; the corners are the specification's (spec/corners.toml).
 """
 from __future__ import annotations
 
@@ -126,20 +126,24 @@ class Corner:
     liberty: str    # Liberty file stem (kit naming)
 
 
-CORNERS = {
-    "tt": Corner("tt", "mos_tt", 1.20, 25.0, "ucfg_typ_1p20V_25C"),
-    "ss": Corner("ss", "mos_ss", 1.08, 125.0, "ucfg_slow_1p08V_125C"),
-    "ff": Corner("ff", "mos_ff", 1.32, -40.0, "ucfg_fast_1p32V_m40C"),
-    "sf": Corner("sf", "mos_sf", 1.20, 25.0, "ucfg_sf_1p20V_25C"),
-    "fs": Corner("fs", "mos_fs", 1.20, 25.0, "ucfg_fs_1p20V_25C"),
-}
+def corners() -> dict[str, Corner]:
+    """The library's corners, as spec/corners.toml states them (the one source)."""
+    from . import spec
+    return {c.name: Corner(c.name, c.section, c.vdd, c.temp, c.liberty) for c in spec.corners()}
+
+
+def __getattr__(name):
+    # kit.CORNERS reads spec/ when first used (spec.py imports this module for KitError)
+    if name == "CORNERS":
+        return corners()
+    raise AttributeError(name)
 
 
 def corner(name: str) -> Corner:
     try:
-        return CORNERS[name]
+        return corners()[name]
     except KeyError:
-        raise KitError(f"unknown corner '{name}' (known: {', '.join(CORNERS)})") from None
+        raise KitError(f"unknown corner '{name}' (known: {', '.join(corners())})") from None
 
 
 # ---------------------------------------------------------------- kit files
@@ -168,5 +172,9 @@ def stdcell_spice() -> Path:
 
 
 def stdcell_lib(corner_name: str = "tt") -> Path:
-    stem = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C", "ff": "fast_1p32V_m40C"}[corner_name]
-    return pdk_root() / f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{stem}.lib"
+    """The kit's sg13g2_stdcell Liberty of a corner (spec/corners.toml's kit_liberty)."""
+    from . import spec
+    c = spec.spec().corner(corner_name)
+    if not c.kit_liberty:
+        raise KitError(f"the kit ships no sg13g2_stdcell Liberty for corner '{corner_name}'")
+    return pdk_root() / f"libs.ref/sg13g2_stdcell/lib/{c.kit_liberty}.lib"
