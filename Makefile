@@ -4,7 +4,7 @@ PY      := .venv/bin/python
 export UCFG_JOBS ?= 2
 STAMP   := .venv/.ucfg-installed
 
-.PHONY: setup cells test lib reports demo clean
+.PHONY: setup cells test unmet lib reports demo clean
 
 setup: $(STAMP)
 
@@ -23,23 +23,26 @@ CORNERS ?= tt
 cells: setup
 	.venv/bin/ucfg build --all --corner $(CORNERS)
 
+# the run's JUnit file is what `make unmet` reads: removed first, so a cut-short run leaves none
+RESULTS := build/test-results/junit.xml
 test: setup
-	$(PY) -m pytest -q --durations=15 tests
+	rm -f $(RESULTS)
+	$(PY) -m pytest -q --durations=15 --junitxml=$(RESULTS) tests
+
+# the one list of what is unmet: spec/ against the last `make test` (README, "What is unmet")
+unmet: setup
+	@.venv/bin/ucfg unmet --results $(RESULTS)
 
 # one ngspice session per corner, the three corners in parallel (ucfg caps sessions at nproc//2)
 LIB_JOBS ?= 3
 lib: setup
 	UCFG_JOBS=$(LIB_JOBS) .venv/bin/ucfg lib --corner tt,ss,ff
 
-# reports/CELL.md comparison sections: each cell against its kit neighbour(s), measured in one run
-COMPARE := ucf_s2cff_1:sg13g2_dfrbp_1 ucf_s2cff_2:sg13g2_dfrbp_2 \
-           ucf_cfgff_1:sg13g2_dfrbp_1,sg13g2_sdfbbp_1 ucf_cfglat_1:sg13g2_dlhq_1 \
-           ucf_cfgchain_8:sg13g2_dfrbp_1,sg13g2_dlhq_1 \
-           ucf_rbuf_1:sg13g2_buf_1 ucf_rbuf_4:sg13g2_buf_4 ucf_rmux2_1:sg13g2_mux2_1 \
-           ucf_rmux4_1:sg13g2_mux4_1 ucf_rmux8_1:kit_mux8 ucf_lut4_1:kit_lut4
+# reports/CELL.md comparison sections: each cell against its kit neighbour(s) of spec/cells.toml,
+# measured in one run
 ENERGY  := ucf_s2cff_1 ucf_s2cff_2 ucf_cfgff_1 ucf_cfglat_1 ucf_cfgchain_8
 reports: setup
-	@set -e; for p in $(COMPARE); do c=$${p%%:*}; \
+	@set -e; for p in $$($(PY) -m ucfg.spec neighbours); do c=$${p%%:*}; \
 	  if [ -f build/$$c/$$c.pex.spice ]; then .venv/bin/ucfg compare $$c $$(echo $${p#*:} | tr , ' ') --report; \
 	  else echo "[reports] $$c: not built, skipped (ucfg build $$c)"; fi; done
 	@set -e; for c in $(ENERGY); do \

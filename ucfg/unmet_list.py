@@ -242,7 +242,10 @@ def unmet(spec: S.Spec | None = None, results: Path | None = None, repo: Path | 
         why = corner_verdict(c, laid, repo)
         if why:
             out.append(Item("corner", c.name, why))
+    carried = {r.figure for r in spec.rows if r.figure}     # listed once, under their row
     for f in spec.figures:
+        if f.id in carried:
+            continue
         why = figure_verdict(f, repo, res)
         if why:
             out.append(Item("figure", f.id, why))

@@ -1,4 +1,5 @@
 # OpenROAD-flow-scripts configuration of the demonstrator tile (ihp-sg13g2).
+# Its limits and settings are spec/block.toml's (tests/test_block_constraints.py compares them).
 # Run by demo/flow.py (`make demo`), which sets:
 #   DEMO_TOP   ucfg_tile or ucfg_tile_kit
 #   DEMO_SRC   demo/ (Verilog in demo/tile, this file and constraint.sdc in demo/orfs)
@@ -43,3 +44,10 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL = 1
 
 export TNS_END_PERCENT = 100
+
+# fixed seed: OR_SEED is the flow's only seed (detailed route), so a rerun routes the same block
+export OR_SEED = 1
+# the block's RC corner: the platform ships one (OpenRCX rules and setRC.tcl), and spec/corners.toml
+# pairs every corner's Liberty with it; stated here so that tests/test_block_constraints.py sees it
+export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
+export SET_RC_TCL = $(PLATFORM_DIR)/setRC.tcl

@@ -1,4 +1,5 @@
 # Demonstrator tile: configuration clock CCLK (100 MHz) and user clock UCLK (200 MHz).
+# Every value here is spec/block.toml's (tests/test_block_constraints.py compares them).
 current_design $::env(DESIGN_NAME)
 
 create_clock -name cclk -period 10.0 [get_ports CCLK]

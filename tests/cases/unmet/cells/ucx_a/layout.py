@@ -1,0 +1,1 @@
+# placement data (only its presence matters to the unmet list)

@@ -1,0 +1,2 @@
+.SUBCKT ucx_a A X VDD VSS
+.ENDS

@@ -1,0 +1,2 @@
+.SUBCKT ucx_b D CLK Q VDD VSS
+.ENDS

@@ -1,0 +1,2 @@
+[drc]
+errors = 0

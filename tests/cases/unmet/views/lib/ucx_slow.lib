@@ -1,0 +1,4 @@
+library (ucx_slow) {
+  cell (ucx_other) {
+  }
+}

@@ -1,0 +1,4 @@
+library (ucx_typ) {
+  cell (ucx_a) {
+  }
+}

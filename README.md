@@ -30,6 +30,46 @@ every ss/ff group, were made before keys existed and are characterized once more
 `make lib` (for the chain, warm its cache first with `python -m ucfg.char.warm`, below). A fresh checkout's
 `make cells` has not yet been timed end to end.
 
+## The specification and what is unmet
+
+`spec/` states what the library must be, as data that the code and the tests read (`ucfg.spec`):
+its cells (`cells.toml`: kind, pins in port order, kit neighbours, phase 1 or 2), corners
+(`corners.toml`: model section, VDD, temperature, Liberty file, the block's RC corner), the release
+conditions, damaged copies, faults, phase 2 and house rows with the tests that prove each
+(`conditions.toml`), the figures with their targets and where each is measured (`figures.toml`),
+every limit and tolerance (`limits.toml`: no test or module states its own) and the demonstrator
+block's constraints (`block.toml`, compared with `demo/orfs/` by `tests/test_block_constraints.py`).
+
+`make unmet` (or `.venv/bin/ucfg unmet`, `ucfg.unmet()` in Python) prints the one list of what is
+unmet, read against the last `make test` (its JUnit file, `build/test-results/junit.xml`);
+`.ci/run` prints it after every test run, pass or fail, and keeps the tests' exit status. One line
+per item: its kind, its id and why, then a count:
+
+```
+The unmet list (spec/ against test results build/test-results/junit.xml (171 tests, 2026-12-17T10:00:00)):
+  release  rel.func.ss                no proving test: the model-vs-extraction check runs at tt only
+  cell     ucf_ds2cff_1               not built: no hand CDL (cells/ucf_ds2cff_1/ucf_ds2cff_1.cdl) and no layout
+  corner   sf                         no Liberty: views/lib/ucfg_sf_1p20V_25C.lib does not exist
+  figure   fig.area.ucf_rmux4_1       1.38 x, target at most 1 x (reports/ucf_rmux4_1.md; ucfg compare ...)
+  ...
+85 unmet
+```
+
+- `release`, `damage`, `fault`, `phase2`, `house`: a row of `conditions.toml`. "no proving test"
+  gives the row's own reason (nothing proves it yet); "failed" names the first failing test; "did not
+  run" names a test the row needs that the last `make test` did not run.
+- `cell`: a cell of `cells.toml` with no CDL, no layout, or whose kit DRC/LVS sign-off test did not
+  pass in the last run.
+- `corner`: a corner whose Liberty file is missing or lacks a laid-out cell.
+- `figure`: a target not met, with the latest measured value beside it and the report and command
+  that measure it ("not measured" when the report holds no value yet). Figures are comparisons, not
+  pass marks: they are listed until met, and never fail a test.
+
+The list is empty ("0 unmet") only when every row is proven in that run, every cell is signed off,
+every corner has its Liberty and every figure meets its target; `ucfg unmet --release` exits 1 while
+it holds a row (no release until then). A row leaves the list when its test is written, named in
+`conditions.toml` and passes in `make test`.
+
 ## Use
 
 ```sh
@@ -132,12 +172,15 @@ checks (`tests/test_demo_fill.py`). Single steps: `.venv/bin/python demo/flow.py
 
 ## Layout of the repository
 
+* `spec/` — the specification (cells, corners, conditions, figures, limits, the block), see above
 * `cells/CELL/` — the hand CDL and the cell's placement data
 * `ucfg/` — kit facts (`kit.py`), paths, layout generator, flow steps (`drc.py`, `lvs.py`,
   `pex.py`, `lef.py`, `report.py`, `flow.py`), CLI (`cli.py`; one module per subcommand)
 * LEF (`ucfg/lef.py`): a pin is its labelled Metal1 and its net's metal within 1 um of it; the
   net's longer runs and every other shape are OBS.
-* `tests/` — pytest: kit DRC/LVS sign-off, transistor counts, abutment with kit cells, CLI errors
+* `tests/` — pytest: kit DRC/LVS sign-off, transistor counts, abutment with kit cells, CLI errors;
+  `tests/cases/` holds every input the tests feed to the code (written by this project: planted
+  patches applied to copies, made-up layouts and files), `tests/fixtures/` what was taken from elsewhere
 
 Working rules (DRC/LVS never waived, package registries only for what the project imports, ...):
 see `CONTRIBUTING.md`.
