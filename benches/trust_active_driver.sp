@@ -14,9 +14,10 @@
 * Two more (session 7): our ucf_s2cff_1 (its Magic extraction, build/ucf_s2cff_1/ucf_s2cff_1.pex.spice, from
 * 'ucfg build ucf_s2cff_1') driven by the same buf_1, to set beside the characterizer's ideal driver-shaped
 * edge at the measured pin slew (reports/characterizer.md).
-* Run: cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit DIR; cp THIS_FILE
+* Run (one ngspice thread, as every ngspice of the project):
+* cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit DIR; echo 'set num_threads=1' >> DIR/.spiceinit; cp THIS_FILE
 * $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice build/ucf_s2cff_1/ucf_s2cff_1.pex.spice DIR;
-* cd DIR; PDK=ihp-sg13g2 ngspice -b trust_active_driver.sp
+* cd DIR; PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b trust_active_driver.sp
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .include ucf_s2cff_1.pex.spice

@@ -35,7 +35,7 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
-from ucfg import bitstream as bs, kit, paths, tilebench as tb  # noqa: E402
+from ucfg import bitstream as bs, kit, paths, sim, tilebench as tb  # noqa: E402
 
 DEMO = REPO / "demo"
 OUT = paths.BUILD / "demo"
@@ -72,9 +72,10 @@ if os.environ.get("DEMO_TOPS"):
     CELLS = os.environ["DEMO_CELLS"].split()
     TILE_DIR = Path(os.environ["DEMO_TILE_DIR"])
 CASES = sorted((REPO / "tests" / "cases").glob("*.json"))
-# others share the machine: at most 4 cores for ORFS/DRC, at most 2 ngspice at a time
+# others share the machine: at most 4 cores for ORFS/DRC and as many ngspice at a time (an ngspice
+# runs one thread: `set num_threads=1` in its deck and .spiceinit, OMP_NUM_THREADS=1)
 NCORES = min(4, os.cpu_count() or 2)
-NSPICE = 2
+NSPICE = NCORES
 TIMINGS = OUT / "timings.json"
 
 
@@ -575,7 +576,7 @@ def deck(top: str, srcs: dict[str, str], tstop: float, meas: list[str], name: st
     # step): the tile is quiet between clock edges; the PWL corners are breakpoints. Measured on
     # the v0 tile (1350 transistors, 15k capacitors): 2.4x faster with KLU, then about 1.5 s of
     # wall time per simulated ns instead of 12
-    lines += [".option method=gear reltol=1e-3 rshunt=1e12 klu", ".control", "set num_threads=2",
+    lines += [".option method=gear reltol=1e-3 rshunt=1e12 klu", ".control", sim.ONE_THREAD,
               f"tran 20p {tstop}n 0 250p", *meas, "quit", ".endc", ".end"]
     f = d / f"{name}.sp"
     f.write_text("\n".join(lines) + "\n")
@@ -583,10 +584,11 @@ def deck(top: str, srcs: dict[str, str], tstop: float, meas: list[str], name: st
 
 
 def run_ngspice(f: Path) -> str:
+    """ngspice -b on one deck, one thread (the kit's .spiceinit with num_threads=1 beside it)."""
     d = f.parent
-    shutil.copy(kit.spiceinit(), d / ".spiceinit")
+    sim.write_spiceinit(d)
     lg = f.with_suffix(".log")
-    sh(["ngspice", "-b", f.name], d, lg, check=False)
+    sh(["ngspice", "-b", f.name], d, lg, env=sim.one_thread_env(), check=False)
     return lg.read_text(errors="replace")
 
 
@@ -628,8 +630,8 @@ def spice_case(case: Path) -> dict:
 
 
 def spice() -> dict:
-    # one ngspice process keeps two cores busy
-    with ThreadPoolExecutor(max(1, NCORES // 2)) as ex:
+    # one ngspice (one thread) per core of the demo's share
+    with ThreadPoolExecutor(NSPICE) as ex:
         res = list(ex.map(spice_case, CASES))
     (OUT / "spice" / "bits_result.json").write_text(json.dumps(res, indent=1))
     return {r["case"]: r for r in res}
@@ -666,7 +668,7 @@ def energy_run(top: str, clocked: bool) -> dict:
 
 def energy() -> dict:
     jobs = [(t, c) for t in TOPS for c in (True, False)]
-    with ThreadPoolExecutor(max(1, NCORES // 2)) as ex:
+    with ThreadPoolExecutor(NSPICE) as ex:
         out = list(ex.map(lambda j: energy_run(*j), jobs))
     r = {}
     for (t, c), v in zip(jobs, out):

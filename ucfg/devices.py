@@ -12,8 +12,9 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import kit, spec
 from .paths import BUILD
+from .util import hang_guard
 
 CACHE = BUILD / "devices"
 
@@ -52,7 +53,12 @@ def generate(devices) -> None:
         script = Path(tmp) / "gen.tcl"
         script.write_text(tcl + "quit -noprompt\n")
         cmd = [kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(script)]
-        r = subprocess.run(cmd, cwd=tmp, env=kit.kit_env(), capture_output=True, text=True, timeout=300)
+        guard_s = spec.limit("guard.magic_device_s")     # a hang guard only: never a verdict
+        try:
+            r = subprocess.run(cmd, cwd=tmp, env=kit.kit_env(), capture_output=True, text=True, timeout=guard_s)
+        except subprocess.TimeoutExpired:
+            raise hang_guard(f"Magic device generator ({len(todo)} devices)", guard_s,
+                             "spec/limits.toml [guard] magic_device_s") from None
         for d in todo:
             made = Path(tmp) / f"{d.key}.gds"
             if not made.exists():

@@ -93,7 +93,8 @@ def rule(name: str) -> float:
 
 
 # ---------------------------------------------------------------- site and rails
-# sg13g2_stdcell conventions (measured over the library's cells, see ../shared/kit-recipes.md)
+# sg13g2_stdcell conventions (measured over the library's cells, see "IHP SG13G2 standard-cell quick
+# recipes (tested)", section 2. Extract a kit cell (study only) and the cell conventions)
 SITE_W = 0.48
 ROW_H = 3.78
 RAIL_W = 0.44             # Metal1 rails centred on y = 0 and y = ROW_H

@@ -8,6 +8,7 @@ is checked against the spec and the netlist against the model.
 """
 from __future__ import annotations
 
+import hashlib
 import random
 import re
 import subprocess
@@ -213,7 +214,8 @@ def run_spice(cell: str, steps: list[dict], net: sim.Netlist, corner: str = "tt"
     v = kit.corner(corner).vdd
     deck = spice_deck(cell, steps, net, corner)
     want = [f"s_{o.lower()}_{k}" for k in range(len(steps)) for o in m.outputs]
-    rundir = rundir or paths.BUILD / cell / "modelcheck" / corner
+    # one folder per deck: two runs with other steps or another netlist never share a log
+    rundir = rundir or paths.BUILD / cell / "modelcheck" / corner / hashlib.sha256(deck.encode()).hexdigest()[:16]
     meas = sim.run_deck(deck, rundir, "modelcheck", corner, want)
     out = []
     for k in range(len(steps)):

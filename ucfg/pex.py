@@ -1,4 +1,5 @@
-"""Magic batch extraction with parasitic capacitance (kit-recipes section 5, mode c).
+"""Magic batch extraction with parasitic capacitance ("IHP SG13G2 standard-cell quick recipes
+(tested)", section 5. Parasitic extraction, mode c).
 
 Magic writes .ext files into its cwd, so it runs in a scratch dir (build/CELL/pex); the netlist is
 then post-processed and moved into place atomically.

@@ -2,8 +2,10 @@
 
 Every deck is written to its own folder under build/CELL/sim/CORNER/... and sourced there by the
 corner's ngspice session (`Session`: one `ngspice -p` process, started in a folder holding the
-kit's .spiceinit, PDK=ihp-sg13g2 since the machine may preset another kit). At most max_parallel()
-sessions exist at a time (one per two cores, UCFG_JOBS may lower it).
+kit's .spiceinit with `set num_threads=1` appended, PDK=ihp-sg13g2 since the machine may preset another
+kit). An ngspice runs one thread, so at most max_parallel() sessions exist at a time: one per core,
+UCFG_JOBS may lower it. A deck has a wall-clock hang guard (spec/limits.toml [guard]; UCFG_SIM_GUARD
+selects which): it only stops a hung ngspice and says so in one line, never a verdict.
 """
 from __future__ import annotations
 
@@ -20,9 +22,9 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, paths
+from . import kit, paths, spec
 from .kit import KitError
-from .util import write_atomic
+from .util import HangGuard, hang_guard, write_atomic  # noqa: F401 (HangGuard: sim.HangGuard for callers)
 
 SIM_VERSION = "2"   # bump when bench semantics change: part of every cache key
 
@@ -146,24 +148,42 @@ def parse_meas(log: str) -> dict:
     return out
 
 
+# ngspice runs with one thread (house rule): the last word of every .spiceinit the project writes
+ONE_THREAD = "set num_threads=1"
+
+
+def write_spiceinit(folder: Path) -> Path:
+    """folder/.spiceinit: the kit's .spiceinit (its lines unchanged) with `set num_threads=1` appended,
+    for every ngspice the project starts (the sessions here, demo/flow.py's batch runs)."""
+    kit_text = kit.spiceinit().read_text()
+    sep = "" if kit_text.endswith("\n") else "\n"
+    text = f"{kit_text}{sep}* ucfg-cellport: ngspice runs with one thread\n{ONE_THREAD}\n"
+    return write_atomic(Path(folder) / ".spiceinit", text)
+
+
+def one_thread_env() -> dict:
+    """The kit tools' environment for an ngspice: OpenMP held to one thread as well."""
+    env = kit.kit_env()
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
 class Session:
     """One ngspice process in pipe mode (`ngspice -p`) for one corner. Decks are sourced one after
     the other in the same process (`cd RUNDIR`, `source deck.sp`, `run`, `remcirc`, `destroy all`):
     the kit's OSDI models are loaded once (about 1.3 s of start-up per deck saved), and a corner's
-    benches never occupy more than one ngspice. The kit's .spiceinit is read once from the
-    session's folder; each deck's own output (its meas lines, warnings, errors) is the text
-    between two markers and is written to RUNDIR/ngspice.log as before."""
+    benches never occupy more than one ngspice. The kit's .spiceinit, with num_threads=1 appended
+    (write_spiceinit), is read once from the session's folder; each deck's own output (its meas
+    lines, warnings, errors) is the text between two markers and is written to RUNDIR/ngspice.log."""
 
     def __init__(self, corner: str):
         import queue
         self.corner = corner
         self.dir = paths.BUILD / "sim-session" / f"{corner}-{os.getpid()}-{id(self) & 0xffff:x}"
         self.dir.mkdir(parents=True, exist_ok=True)
-        shutil.copy(kit.spiceinit(), self.dir / ".spiceinit")
-        env = kit.kit_env()
-        env.setdefault("OMP_NUM_THREADS", "1")
-        self.proc = subprocess.Popen([kit.tool("ngspice"), "-p"], cwd=self.dir, env=env, text=True,
-                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+        write_spiceinit(self.dir)
+        self.proc = subprocess.Popen([kit.tool("ngspice"), "-p"], cwd=self.dir, env=one_thread_env(),
+                                     text=True, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                      stderr=subprocess.STDOUT, bufsize=1)
         self.lines: "queue.Queue" = queue.Queue()
         self.lock = threading.Lock()
@@ -181,7 +201,9 @@ class Session:
         return self.proc.poll() is None
 
     def exchange(self, cmds: list[str], timeout: float) -> tuple[str, float]:
-        """Send commands (the caller holds self.lock); their output up to a marker, and seconds."""
+        """Send commands (the caller holds self.lock); their output up to a marker, and seconds.
+        timeout is a hang guard (s): when it passes first, the process is killed and TimeoutError
+        raised (the caller words it with util.hang_guard)."""
         import queue
         t0 = time.monotonic()
         self.decks += 1
@@ -196,7 +218,7 @@ class Session:
             try:
                 line = self.lines.get(timeout=max(0.1, t_end - time.monotonic()))
             except queue.Empty:
-                self.close()
+                self.kill()
                 raise TimeoutError from None
             if line is None:
                 out.append(f"\n(ngspice session ended, exit {self.proc.wait()})\n")
@@ -214,16 +236,26 @@ class Session:
             return self.exchange([f"cd {rundir}", "source deck.sp"] + ([] if control else ["run"]) +
                                  ["remcirc", "destroy all", f"cd {self.dir}"], timeout)
 
+    def kill(self):
+        """A hung session: killed at once (it cannot read a quit) and its folder removed."""
+        if self.alive():
+            self.proc.kill()
+            self.proc.wait()
+        shutil.rmtree(self.dir, ignore_errors=True)
+
     def close(self):
         if self.alive():
+            quit_s = spec.limit("guard.ngspice_quit_s")
             try:
                 self.proc.stdin.write("quit\n")
                 self.proc.stdin.flush()
-                self.proc.wait(timeout=10)
-            except (OSError, subprocess.TimeoutExpired):
-                self.proc.kill()
-                self.proc.wait()
-        shutil.rmtree(self.dir, ignore_errors=True)
+                self.proc.wait(timeout=quit_s)
+            except OSError:
+                pass
+            except subprocess.TimeoutExpired:
+                msg = hang_guard(f"ngspice session ({self.corner}) asked to quit", quit_s, "killed")
+                print(f"[sim] {msg}", flush=True)
+        self.kill()
 
 
 _SESSIONS: dict = {}                 # corner -> Session
@@ -273,31 +305,55 @@ def close_sessions(corner: str | None = None):
 atexit.register(close_sessions)
 
 
-# A hang guard, not a budget: one deck of a big cell (ucf_cfgchain_8's energy: 12 chains over 23
-# cycles) can legitimately need more on a loaded machine; UCFG_SIM_TIMEOUT (s) raises it.
-TIMEOUT = float(os.environ.get("UCFG_SIM_TIMEOUT", 1800))
+# The hang guard per deck, not a budget: a wall-clock limit that only stops an ngspice which no longer
+# answers. Its value is spec/limits.toml [guard]: ngspice_deck_s, or with UCFG_SIM_GUARD=long
+# ngspice_deck_long_s (make cells / make lib: one deck of a big cell, ucf_cfgchain_8's energy, 12 chains
+# over 23 cycles, legitimately runs longer on a loaded machine). UCFG_SIM_GUARD may also name any
+# [guard] ngspice_deck* key. Nothing is decided by it: a deck it stops raises util.HangGuard, never a result.
+GUARDS = {"": "ngspice_deck_s", "default": "ngspice_deck_s", "long": "ngspice_deck_long_s"}
+
+
+def guard_key(guard: str | None = None) -> str:
+    """The [guard] key of the ngspice deck guard: `guard`, else UCFG_SIM_GUARD (unset: ngspice_deck_s)."""
+    if os.environ.get("UCFG_SIM_TIMEOUT"):
+        raise KitError("UCFG_SIM_TIMEOUT is no longer read: the ngspice hang guard comes from spec/limits.toml "
+                       "[guard] (UCFG_SIM_GUARD=long selects ngspice_deck_long_s)")
+    name = guard if guard is not None else os.environ.get("UCFG_SIM_GUARD", "").strip()
+    key = GUARDS.get(name, name.removeprefix("guard."))
+    known = [k for k in spec.limit("guard") if k.startswith("ngspice_deck")]
+    if key not in known:
+        raise KitError(f"UCFG_SIM_GUARD={name}: no such ngspice deck hang guard (long, or one of spec/limits.toml "
+                       f"[guard] {', '.join(known)})")
+    return key
+
+
+def guard_s(guard: str | None = None) -> float:
+    """Seconds of the ngspice deck hang guard (guard_key)."""
+    return float(spec.limit(f"guard.{guard_key(guard)}"))
 
 _BAD = re.compile(r"(timestep too small|simulation\(s\) aborted|doAnalyses: [^\n]*"
                   r"|Error: (?!measure)[^\n]*|error on line[^\n]*|ngspice session ended[^\n]*)", re.I)
 
 
-def run_deck(deck: str, rundir: Path, bench: str, corner: str, want=(), timeout=None) -> dict:
+def run_deck(deck: str, rundir: Path, bench: str, corner: str, want=(), guard: str | None = None) -> dict:
     """Run one deck in rundir in the corner's ngspice session; return {measure: value}. Every name in
-    `want` must be measured."""
+    `want` must be measured. guard: the [guard] key of its hang guard (default: guard_key())."""
     rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     if re.search(r"\s", str(rundir)):
         raise KitError(f"bench {bench}: run folder {rundir} contains white space (ngspice 'cd' cannot take it)")
-    # atomic: another thread or process may be sourcing the same deck (the constraint kinds of one
-    # cell share their loaded circuit's folder); a truncating write let it read an empty file
+    # atomic: another process may be sourcing the same deck (two workers running one cached bench);
+    # a truncating write let it read an empty file
     write_atomic(rundir / "deck.sp", deck)
     control = bool(re.search(r"^\.control\b", deck, re.M | re.I))
+    key = guard_key(guard)
+    limit_s = guard_s(key)
     s = _acquire(corner)
     try:
-        log, dt = s.run(rundir, control, timeout or TIMEOUT)
+        log, dt = s.run(rundir, control, limit_s)
     except TimeoutError:
-        raise KitError(f"bench {bench} corner {corner}: ngspice timed out after {timeout or TIMEOUT:g} s "
-                       f"({rundir}; UCFG_SIM_TIMEOUT raises it)") from None
+        raise hang_guard(f"bench {bench} corner {corner}: ngspice deck", limit_s,
+                         f"{rundir}; spec/limits.toml [guard] {key}") from None
     finally:
         _release(s)
     with _LOCK:
@@ -338,8 +394,9 @@ class Loaded:
     """A circuit loaded once in the corner's session, run many times with `alter`ed sources
     (bisection probes): each run costs the transient only, not the deck parse and model set-up."""
 
-    def __init__(self, s: Session, rundir: Path, bench: str, corner: str, timeout: float):
-        self.s, self.rundir, self.bench, self.corner, self.timeout = s, rundir, bench, corner, timeout
+    def __init__(self, s: Session, rundir: Path, bench: str, corner: str, guard: str):
+        self.s, self.rundir, self.bench, self.corner = s, rundir, bench, corner
+        self.guard, self.timeout = guard, guard_s(guard)
         self.log = []
         self.runs = 0
 
@@ -347,7 +404,9 @@ class Loaded:
         try:
             out, dt = self.s.exchange(cmds, self.timeout)
         except TimeoutError:
-            raise KitError(f"bench {self.bench} corner {self.corner}: ngspice timed out ({self.rundir})") from None
+            self.log.append(f"\n(hang guard: ngspice stopped after {self.timeout:g} s)\n")
+            raise hang_guard(f"bench {self.bench} corner {self.corner}: ngspice run on a loaded circuit",
+                             self.timeout, f"{self.rundir}; spec/limits.toml [guard] {self.guard}") from None
         key = (self.rundir.parents[2].name if len(self.rundir.parents) > 2 else "?", self.corner)
         with _LOCK:
             SPICE_SECONDS[key] = SPICE_SECONDS.get(key, 0.0) + dt
@@ -373,25 +432,30 @@ class Loaded:
 
 
 @contextlib.contextmanager
-def loaded(deck: str, rundir: Path, bench: str, corner: str, timeout=None):
+def loaded(deck: str, rundir: Path, bench: str, corner: str, guard: str | None = None):
     """Source `deck` (no .tran run yet) in the corner's session and hold the session for the
-    caller's runs; the circuit is removed afterwards."""
+    caller's runs; the circuit is removed afterwards. One caller per rundir: its deck.sp and
+    ngspice.log are that caller's alone (timing._Prober: a folder per constraint kind)."""
     rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     write_atomic(rundir / "deck.sp", deck)      # see run_deck
+    gkey = guard_key(guard)
     s = _acquire(corner)
     try:
         with s.lock:
-            h = Loaded(s, rundir, bench, corner, timeout or TIMEOUT)
+            h = Loaded(s, rundir, bench, corner, gkey)
             try:
                 h._ex([f"cd {rundir}", "source deck.sp"])
                 yield h
             finally:
                 if s.alive():
+                    cleanup_s = spec.limit("guard.ngspice_cleanup_s")
                     try:
-                        s.exchange(["remcirc", "destroy all", f"cd {s.dir}"], 60)
-                    except TimeoutError:
-                        pass
+                        s.exchange(["remcirc", "destroy all", f"cd {s.dir}"], cleanup_s)
+                    except TimeoutError:   # the session is gone; the next deck starts a new one
+                        msg = hang_guard(f"bench {bench} corner {corner}: removing the loaded circuit",
+                                         cleanup_s, str(rundir))
+                        print(f"[sim] {msg}", flush=True)
                 h.flush()
                 with _LOCK:
                     key = (rundir.parents[2].name if len(rundir.parents) > 2 else "?", corner)
@@ -450,8 +514,9 @@ def cached_run(cell: str, corner: str, net: Netlist, bench: str, deck: str, want
 
 
 def max_parallel() -> int:
-    # each ngspice keeps two cores busy: at most one per two cores (UCFG_JOBS may lower it)
-    n = max(1, (os.cpu_count() or 2) // 2)
+    """ngspice sessions at a time: an ngspice runs one thread (write_spiceinit, one_thread_env), so one
+    session per core; UCFG_JOBS may lower it (the machine is shared), never raise it."""
+    n = max(1, os.cpu_count() or 1)
     return max(1, min(n, int(os.environ.get("UCFG_JOBS", n))))
 
 

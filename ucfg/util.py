@@ -1,7 +1,8 @@
-"""Small helpers shared by the flow steps: running kit tools and writing files atomically."""
+"""Small helpers shared by the flow steps: running kit tools, writing files atomically, hang guards."""
 from __future__ import annotations
 
 import os
+import re
 import subprocess
 import tempfile
 from pathlib import Path
@@ -34,3 +35,16 @@ def write_atomic(path: Path, text: str) -> Path:
         Path(tmp).unlink(missing_ok=True)
         raise
     return path
+
+
+class HangGuard(kit.KitError):
+    """A wall-clock hang guard (spec/limits.toml [guard]) stopped a process that did not finish: the
+    run says nothing about the circuit or the layout, so no caller may read it as a verdict."""
+
+
+def hang_guard(what: str, seconds: float, where: str = "") -> HangGuard:
+    """The one-line message of a hang guard that fired (raise it): what was stopped, after how many
+    seconds, and that this is not a verdict."""
+    where = f" ({where})" if where else ""
+    msg = f"{what}: hang guard stopped a hung process after {seconds:g} s{where}; this is not a verdict"
+    return HangGuard(re.sub(r"\s*\n\s*", " ", msg))

@@ -1,13 +1,16 @@
 * ucf_s2cff_2 -- S2CFF with double output drive: the 24-device core of ucf_s2cff_1, output inverter doubled.
 * Written by hand. Rising-edge D flip-flop, no local clock buffers; 6 gates on CLK
-* (M2 M5C M9 M11 M14 M16). Net names follow the thesis (seed 000): net1, net1b, net2, QN, Q.
+* (M2 M5C M9 M11 M14 M16). Net names follow the thesis "A Radiation-Tolerant D Flip-Flop Designed
+* for Low-Voltage Applications", section 3.1 Static Single Phase Contention Free Flip-Flop (its
+* Figure 3.1): net1, net1b, net2, QN, Q.
 *
 * Logic:  net1 = !(net2 & (D | net1b & CLK))      master, written through M1/M2 while CLK is low
 *         net2 = !(CLK & net1)                      pseudo-inverted clock: high whenever CLK is low
 *         QN   pulled up by !net2, or by !CLK & !QF; pulled down by CLK & net1b, or by net2 & QF
 *         QF   = !QN (slave keeper feedback);  Q = !QN (output, outside the storage loop)
-* The 22-device core is the reconstruction in ../shared/s2cff-notes.md; devices 23 and 24 (M22/M23)
-* are the output inverter, so the Q pin load never sits inside the slave's storage loop.
+* The 22-device core is the reconstruction of "S2CFF: a checked schematic reconstruction"; devices
+* 23 and 24 (M22/M23) are the output inverter, so the Q pin load never sits inside the slave's
+* storage loop.
 *
 * Sizing for SG13G2 sg13_lv at 1.2 V, L = 0.13 um (widths in um):
 *  - M9/M10, the net2 pull-down, sized first: 0.64 each. net2 must fall right after the rising

@@ -1,4 +1,5 @@
-"""`ucfg setup-drift`: the thesis method (seed 000, section 4.2).
+"""`ucfg setup-drift`: the method of the thesis "A Radiation-Tolerant D Flip-Flop Designed for
+Low-Voltage Applications", section 4.2 Setup Time.
 
 D changes every other cycle on an exact 1/fclk time base; the clock period is 1/fclk + step
 (setup) or 1/fclk - step (hold), so the clock edge moves one step per cycle against the data edges.
@@ -7,8 +8,11 @@ four copies offset by one step each run side by side: the result has one-step re
 direction. Copies start a little before the failure region (from a bisection at the same slew) so a
 run stays short: the sweep runs from the capture boundary's far side (minus the other check's library
 value) to just past the library value, so it holds the boundary and the +10 % point. Q is read from the waveform (wrdata in build/), not from .meas.
+Each run has its own folder, named by every parameter its deck depends on (_rundir).
 """
 from __future__ import annotations
+
+import hashlib
 
 from .. import paths, sim
 from ..kit import KitError
@@ -91,6 +95,19 @@ def _ranges(lib, mode, span):
     return out
 
 
+def _rundir(cell, cnd, mode, fclk, step, span, net, deck):
+    """The run folder of one drift deck: cell, corner, mode, fclk, step, VDD, D/CLK slew, Q load,
+    span ('lib': from the library values), netlist kind and digest, and the hash of the deck text
+    itself (which also holds the library values the sweep starts from), so no two different decks
+    ever share a folder (and q.txt)."""
+    num = lambda x, unit, scale: f"{x * scale:.6g}{unit}"
+    parts = [f"drift-{mode}", cnd.corner, f"fclk{num(fclk, 'MHz', 1e-6)}", f"step{num(step, 'ps', 1e12)}",
+             f"vdd{num(cnd.vdd, 'V', 1)}", f"slew{num(SLEW, 'ps', 1e12)}", f"load{num(TM.CLOAD, 'fF', 1e15)}",
+             f"span{num(span, 'ps', 1e12) if span else 'lib'}", f"{net.kind}{net.digest}",
+             hashlib.sha256(deck.encode()).hexdigest()[:12]]
+    return paths.BUILD / cell / "sim" / cnd.corner / "-".join(parts)
+
+
 def drift(cell, fclk=100e6, step=0.5e-12, corner="tt", vdd=None, kind=None, span=None) -> dict:
     if step <= 0 or step >= 1 / fclk:
         raise KitError(f"bench setup-drift corner {corner}: step {step:g} s must be > 0 and below the period")
@@ -111,7 +128,7 @@ def drift(cell, fclk=100e6, step=0.5e-12, corner="tt", vdd=None, kind=None, span
             f"v(q{i})" for i in range(len(plan))) + "\n.endc"
         deck = B.deck(f"{mode} drift {cell}", net, cnd, body, [], tstop, control=ctl)
         print(f"[char] {cell} {cnd.corner} {mode}-drift {len(plan)} copies x {nedges} data edges", flush=True)
-        rundir = paths.BUILD / cell / "sim" / cnd.corner / f"drift-{mode}-{net.digest}"
+        rundir = _rundir(cell, cnd, mode, fclk, step, span, net, deck)
         sim.run_deck(deck, rundir, f"{mode}-drift", cnd.corner)
         t, q = _read(rundir / "q.txt", len(plan))
         res = {}

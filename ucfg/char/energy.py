@@ -1,4 +1,5 @@
-"""Energy per cycle (thesis 4.4), leakage per state, and the passive pin energies/caps for Liberty.
+"""Energy per cycle (the thesis "A Radiation-Tolerant D Flip-Flop Designed for Low-Voltage Applications",
+section 4.4 Power Consumption), leakage per state, and the passive pin energies/caps for Liberty.
 
 Why buffers: a flop without local clock buffers takes its clock energy from the clock driver, not
 from its own VDD; an ideal source returns on the falling ramp what it gave on the rising one, so it

@@ -437,7 +437,8 @@ def run(args):
     for c in cells:
         spec(c)
     out = Path(args.out) if args.out else None
-    # corners in parallel; the ngspice limit (one per two cores, UCFG_JOBS) is enforced in sim.run_deck
+    # corners in parallel; the ngspice limit (one single-thread session per core, UCFG_JOBS may lower it)
+    # is enforced in sim's session pool
     t0 = time.time()
     sim.pmap(lambda k: write(k, cells, out, args.quick, args.netlist), corners, workers=sim.max_parallel())
     # the cells whose groups were written from simulations now (the others were kept: inputs unchanged)
@@ -465,12 +466,13 @@ def _timing_report(cells, corners, total, out=None):
          f"{' --out ' + str(out) if out else ''}` ({len(cells)} cells, the kit's full "
          f"grids: 7x7 delay/transition/power, 4x4 setup/hold, 4 min_pulse_width, bisection to {TM.RES * 1e12:g} ps). "
          f"One ngspice session (one `ngspice -p` process) per corner, {min(len(corners), sim.max_parallel())} "
-         f"corners at a time (UCFG_JOBS={sim.max_parallel()}, at most nproc//2 = {max(1, (os.cpu_count() or 2) // 2)}), "
+         f"corners at a time (UCFG_JOBS={sim.max_parallel()}; at most one single-thread session per core), "
          f"{os.cpu_count()} cores, shared machine. Total wall time **{total:.0f} s**"
          + (f" (cache namespace '{ns}': nothing was cached, every bench ran)." if ns else "."), "",
          "Inside a corner's session the decks of all its cells run one after the other (the cells' Python "
          "threads queue for it), so a corner's wall time is about the sum of its cells' ngspice times. "
-         "Constraint and pulse-width bisections load their one-copy circuit once per cell and corner and "
+         "Constraint and pulse-width bisections load their one-copy circuit once per cell, corner and "
+         "constraint kind or pulse phase, and "
          "`alter` the CLK/D sources per probe (no parse or model set-up per probe).", "",
          "| corner | wall s |", "|---|---:|"]
     L += [f"| {k} | {WALL.get(('*', k), 0):.0f} |" for k in corners]

@@ -13,6 +13,7 @@ import re
 from dataclasses import dataclass, field
 
 from .. import kit
+from .. import spec as S          # the library's specification (spec/*.toml); `spec` here is a bench description
 from ..kit import KitError
 
 
@@ -144,10 +145,13 @@ class Cond:
 
 
 def cond(corner: str, vdd: float | None = None) -> Cond:
+    """The corner's operating point; `vdd` overrides its supply within spec/limits.toml [char]
+    vdd_min_v .. vdd_max_v (the range the kit's models are used in here)."""
     c = kit.corner(corner)
     v = c.vdd if vdd is None else float(vdd)
-    if not 0.8 <= v <= 1.65:
-        raise KitError(f"VDD {v} V is outside 0.8 to 1.65 V")
+    lo, hi = S.limit("char.vdd_min_v"), S.limit("char.vdd_max_v")
+    if not lo <= v <= hi:
+        raise KitError(f"VDD {v:g} V is outside {lo:g} to {hi:g} V (spec/limits.toml [char] vdd_min_v, vdd_max_v)")
     return Cond(c.name, c.lib, v, c.temp)
 
 

@@ -207,13 +207,16 @@ def _alter(body: str, src: str) -> str:
 
 
 class _Prober:
-    """Every probe of a cell's constraint or pulse-width tables runs on ONE circuit loaded once in
-    the corner's ngspice session (sim.loaded): a one-copy bench whose CLK and D sources are
-    `alter`ed per probe, with its own `tran` stop time and control-mode `meas` lines. The circuit
-    is loaded on the first probe that is not cached; results are cached per table point."""
+    """Every probe of one bisection series (a constraint kind, a pulse phase: `part`) runs on ONE
+    circuit loaded once in the corner's ngspice session (sim.loaded): a one-copy bench whose CLK and
+    D sources are `alter`ed per probe, with its own `tran` stop time and control-mode `meas` lines.
+    The circuit is loaded on the first probe that is not cached; results are cached per table point.
+    Each part has its own run folder (deck.sp, ngspice.log), since the parts of one cell run in
+    separate workers (threads of liberty.characterize, processes of ucfg.char.warm); the deck text,
+    and so every cache key, is the same for all parts."""
 
-    def __init__(self, net, spec, cnd, bench, body0, tag):
-        self.net, self.cnd, self.bench, self.tag = net, cnd, bench, tag
+    def __init__(self, net, spec, cnd, bench, body0, tag, part):
+        self.net, self.cnd, self.bench, self.tag, self.part = net, cnd, bench, tag, part
         self.deck = B.deck(f"{bench} {net.cell} (probes alter V0ck/V0d)", net, cnd, [body0], [], 1e-9)
         self.stack = contextlib.ExitStack()
         self.h = None
@@ -227,7 +230,8 @@ class _Prober:
     def run(self, body, meas, tstop):
         if self.h is None:
             key = hashlib.sha256(self.deck.encode()).hexdigest()[:12]
-            rundir = paths.BUILD / self.net.cell / "sim" / self.cnd.corner / f"{self.bench}-circuit{self.tag}-{key}"
+            rundir = (paths.BUILD / self.net.cell / "sim" / self.cnd.corner /
+                      f"{self.bench}-{self.part}-circuit{self.tag}-{key}")
             self.h = self.stack.enter_context(sim.loaded(self.deck, rundir, self.bench, self.cnd.corner))
         # ngspice can stall on a PWL corner ('Timestep too small', step 2.5e-23 s at the D source's
         # breakpoint, seen on ucf_s2cff_1 and ucf_cfgff_1 hold probes); the same stimulus with a
@@ -239,7 +243,7 @@ class _Prober:
                 return self.h.run([_alter(body, "V0ck"), _alter(body, "V0d")], meas,
                                   tran=f"tran {B.f(2e-12)} {B.f(tstop)} 0 {B.f(tmax)}")
             except KitError as e:
-                if "timestep too small" not in str(e).lower() or k == 2:
+                if isinstance(e, sim.HangGuard) or "timestep too small" not in str(e).lower() or k == 2:
                     raise
                 print(f"[char] {self.net.cell} {self.cnd.corner} {self.bench}: {e}; retry with max step "
                       f"{tmax / 2 * 1e12:g} ps", flush=True)
@@ -266,6 +270,8 @@ class _Prober:
                 try:
                     ctx = first_ok(self.run(*probe(top, None)), top)
                     break
+                except sim.HangGuard:    # a hung ngspice says nothing about the margin
+                    raise
                 except KitError:
                     if k == 3:
                         raise
@@ -310,9 +316,10 @@ def _gallop(test, lo, top, guess, step=8 * RES):
 
 
 def constraints(net, spec, cnd, kinds, slews, tag="", only=None) -> dict:
-    """{kind: {(dslew, cslew): value}} by bisection to RES per table point, every probe on one
-    circuit loaded once in the corner's session (_Prober); points run one after the other.
-    only: measure just these kinds, on the same circuit and with the same guesses (ucfg.char.warm)."""
+    """{kind: {(dslew, cslew): value}} by bisection to RES per table point, every probe of a kind on
+    one circuit loaded once in the corner's session (_Prober, a run folder per kind); points run one
+    after the other. only: measure just these kinds, on the same circuit text and with the same
+    guesses (liberty.jobs, ucfg.char.warm)."""
     pts = [(k, ds, cs) for k in kinds for ds in slews for cs in slews]
     latch = spec.kind == "latch"
     copy = _latch_copy if latch else _constraint_copy
@@ -320,26 +327,30 @@ def constraints(net, spec, cnd, kinds, slews, tag="", only=None) -> dict:
     progress(net.cell, cnd, "setup/hold", f"{len(pts)} points, bisection to {RES * 1e12:g} ps")
     body0 = copy(0, net, spec, cnd, *pts[0], _bracket(*pts[0], latch)[1], None)[0]
     done = {}
-    with _Prober(net, spec, cnd, "constraint", body0, tag) as pr:
-        for n, p in enumerate(pts, 1):
-            if only and p[0] not in only:
-                continue
-            progress(net.cell, cnd, p[0], f"point {n}/{len(pts)} data slew {p[1]:.3g} s clock slew {p[2]:.3g} s")
-            lo, hi = _bracket(*p, latch)
-            want = KINDS[p[0]][0]
+    for kind in kinds:
+        if only and kind not in only:
+            continue
+        # one series at a time: sim.loaded holds the corner's session until the series ends
+        with _Prober(net, spec, cnd, "constraint", body0, tag, kind) as pr:
+            for n, p in enumerate(pts, 1):
+                if p[0] != kind:
+                    continue
+                progress(net.cell, cnd, p[0], f"point {n}/{len(pts)} data slew {p[1]:.3g} s clock slew {p[2]:.3g} s")
+                lo, hi = _bracket(*p, latch)
+                want = KINDS[p[0]][0]
 
-            def probe(x, ref, p=p):
-                body, meas, _, te = copy(0, net, spec, cnd, p[0], p[1], p[2], x, ref)
-                return body, meas, te + 0.06e-9
+                def probe(x, ref, p=p):
+                    body, meas, _, te = copy(0, net, spec, cnd, p[0], p[1], p[2], x, ref)
+                    return body, meas, te + 0.06e-9
 
-            def first_ok(m, top, p=p, want=want):
-                if m.get("dl0") is None or not _judge(m, 0, want, v, None):
-                    raise KitError(f"bench {p[0]} corner {cnd.corner}: {net.cell} fails even at margin "
-                                   f"{top * 1e12:.0f} ps (slews {p[1]:.3g}/{p[2]:.3g} s)")
-                return m["dl0"]
-            prev = [x for q, x in done.items() if q[0] == p[0]]
-            done[p] = pr.point(p, lo, hi, probe, first_ok, lambda m, ref, want=want: _judge(m, 0, want, v, ref),
-                               guess=prev[-1] if prev else None)
+                def first_ok(m, top, p=p, want=want):
+                    if m.get("dl0") is None or not _judge(m, 0, want, v, None):
+                        raise KitError(f"bench {p[0]} corner {cnd.corner}: {net.cell} fails even at margin "
+                                       f"{top * 1e12:.0f} ps (slews {p[1]:.3g}/{p[2]:.3g} s)")
+                    return m["dl0"]
+                prev = [x for q, x in done.items() if q[0] == p[0]]
+                done[p] = pr.point(p, lo, hi, probe, first_ok, lambda m, ref, want=want: _judge(m, 0, want, v, ref),
+                                   guess=prev[-1] if prev else None)
     out = {k: {} for k in kinds}
     for p, x in done.items():
         out[p[0]][(p[1], p[2])] = x
@@ -350,7 +361,7 @@ def constraints(net, spec, cnd, kinds, slews, tag="", only=None) -> dict:
 def min_pulse(net, spec, cnd, slews, tag="", only=None) -> dict:
     """{'high'|'low': {slew: width}}: narrowest 50-50 clock pulse after which Q still captures
     (both data values; a pulse is never narrower than 1/0.6 slew, the kit tables' floor).
-    Bisection per point on one loaded circuit (_Prober)."""
+    Bisection per point on one loaded circuit per phase (_Prober, a run folder each)."""
     v = cnd.vdd
     phases = ("high",) if spec.kind == "latch" else ("high", "low")   # a latch: EN high width only
     pts = [(ph, s, val) for ph in phases for s in slews for val in (0, 1)]
@@ -373,19 +384,25 @@ def min_pulse(net, spec, cnd, slews, tag="", only=None) -> dict:
 
     progress(net.cell, cnd, "min_pulse_width", f"{len(pts)} points, bisection to {RES * 1e12:g} ps")
     done = {}
-    with _Prober(net, spec, cnd, "mpw", copy(pts[0], 1e-9)[0], tag) as pr:
-        for p in pts:
-            if only and p[0] not in only:
-                continue
-            lo, hi = p[1] * B.MIN_PULSE + 1e-13, p[1] * B.MIN_PULSE + 1.5e-9
-            good = lambda m, p=p: m.get("qe0") is not None and abs(m["qe0"] - p[2] * v) < 0.5 * v
+    body0 = copy(pts[0], 1e-9)[0]
+    for phase in phases:
+        if only and phase not in only:
+            continue
+        # a prober (run folder) per phase; one at a time, as in constraints()
+        with _Prober(net, spec, cnd, "mpw", body0, tag, phase) as pr:
+            for p in pts:
+                if p[0] != phase:
+                    continue
+                lo, hi = p[1] * B.MIN_PULSE + 1e-13, p[1] * B.MIN_PULSE + 1.5e-9
+                good = lambda m, p=p: m.get("qe0") is not None and abs(m["qe0"] - p[2] * v) < 0.5 * v
 
-            def first_ok(m, top, good=good):
-                if not good(m):
-                    raise KitError(f"bench mpw corner {cnd.corner}: {net.cell} fails with a {top * 1e12:.0f} ps pulse")
-                return None
-            done[p] = pr.point(p, lo, hi, lambda x, ctx, p=p: copy(p, x), first_ok,
-                               lambda m, ctx, good=good: good(m))
+                def first_ok(m, top, good=good):
+                    if not good(m):
+                        raise KitError(f"bench mpw corner {cnd.corner}: {net.cell} fails with a "
+                                       f"{top * 1e12:.0f} ps pulse")
+                    return None
+                done[p] = pr.point(p, lo, hi, lambda x, ctx, p=p: copy(p, x), first_ok,
+                                   lambda m, ctx, good=good: good(m))
     out = {ph: {} for ph in phases}
     for (ph, s, val), x in done.items():
         out[ph][s] = max(out[ph].get(s, 0), x)
