@@ -1,6 +1,6 @@
 # Two commands from a clean checkout: `make cells` and `make test` (each runs `make setup` first).
 PY      := .venv/bin/python
-# ngspice sessions at a time (each keeps two cores busy; the machine is shared): see ucfg/sim.py
+# ngspice sessions at a time (one thread each, one per core at most; the machine is shared): see ucfg/sim.py
 export UCFG_JOBS ?= 2
 STAMP   := .venv/.ucfg-installed
 
@@ -14,9 +14,9 @@ $(STAMP): pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $(STAMP)
 
-# ngspice hang guard per deck (s) for the full-grid runs: ucf_cfgchain_8's energy deck ran 1247 s on two
-# free cores and more than 1800 s (the ucfg default, kept for make test) on a loaded machine
-cells lib: export UCFG_SIM_TIMEOUT ?= 7200
+# ngspice hang guard per deck for the full-grid runs: spec/limits.toml [guard] ngspice_deck_long_s
+# (ucf_cfgchain_8's energy deck outlasts make test's ngspice_deck_s on a loaded machine)
+cells lib: export UCFG_SIM_GUARD ?= long
 
 # every cell with all views (sign-off, LEF library, Verilog, datasheets), characterized at CORNERS
 CORNERS ?= tt
@@ -33,7 +33,7 @@ test: setup
 unmet: setup
 	@.venv/bin/ucfg unmet --results $(RESULTS)
 
-# one ngspice session per corner, the three corners in parallel (ucfg caps sessions at nproc//2)
+# one ngspice session per corner, the three corners in parallel (ucfg caps sessions at one per core)
 LIB_JOBS ?= 3
 lib: setup
 	UCFG_JOBS=$(LIB_JOBS) .venv/bin/ucfg lib --corner tt,ss,ff

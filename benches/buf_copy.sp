@@ -1,4 +1,4 @@
-* copy ${i}: ${note} -- CLK and D through kit buffers on their own supplies (thesis 4.4)
+* copy ${i}: ${note} -- CLK and D through kit buffers on their own supplies ("A Radiation-Tolerant D Flip-Flop Designed for Low-Voltage Applications", section 4.4 Power Consumption)
 V${i}dd vdd${i} 0 ${vdd}
 V${i}bc vbc${i} 0 ${vdd}
 V${i}bd vbd${i} 0 ${vdd}

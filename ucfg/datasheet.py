@@ -18,11 +18,12 @@ import os
 import re
 from pathlib import Path
 
-from . import kit, paths, verilog
+from . import kit, paths, spec, verilog
 from .kit import KitError
 from .util import write_atomic
 
-CORNERS = ("tt", "ss", "ff")
+# the first release's corners (spec/corners.toml): a datasheet column each
+CORNERS = tuple(c.name for c in spec.corners("release"))
 
 # kit neighbour and how many of it the cell stands for (the chain is 8 flops)
 NEIGHBOUR = {

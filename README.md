@@ -108,7 +108,7 @@ units, templates and index values; no partial file on error). Given cell names (
 corner's file always holds the whole library. A group whose recorded inputs key equals the current one is
 kept without a simulation (to re-characterize it anyway, delete its `ucfg inputs` line). Each corner runs in one ngspice session
 (one `ngspice -p` process that sources the corner's decks one after the other; setup/hold and pulse-width
-bisections re-run one loaded circuit with `alter`ed sources), the corners in parallel, at most nproc//2
+bisections re-run one loaded circuit with `alter`ed sources), the corners in parallel, at most one per core
 sessions (`LIB_JOBS`, default 3). Wall time per cell and corner: `reports/lib_timing.md`. A corner's
 session runs its benches one after the other, so one slow cell (ucf_cfgchain_8: 64 setup/hold bisections on the
 whole 8-bit extraction) holds a many-core machine for hours; `python -m ucfg.char.warm CELL CORNER --list | xargs -P 6

@@ -52,7 +52,7 @@ orderings.
 - ngspice-45, **one ngspice session per corner** (`ucfg/sim.py::Session`: one `ngspice -p` process started in a
   folder with the kit's `.spiceinit`, `PDK=ihp-sg13g2`; each deck is written to its own folder under
   `build/CELL/sim/CORNER/` and run there by `cd`, `source deck.sp`, `run`, `remcirc`, `destroy all`; its output up
-  to a marker is its `ngspice.log`). At most nproc//2 sessions exist (UCFG_JOBS may lower it); threads of one
+  to a marker is its `ngspice.log`). At most one session per core exists (UCFG_JOBS may lower it); threads of one
   corner queue for its session. Start-up (kit OSDI models, ~1.3 s) is paid once per corner, not per deck.
   `.lib cornerMOSlv.lib mos_<corner>`, `.option method=gear reltol=1e-4`, `.tran 2p T 0 20p`.
 - Clock-to-Q, energy, passive power and combinational arcs: one deck holds many independent copies of the cell
@@ -81,9 +81,9 @@ orderings.
   beyond that it is a clear error naming bench and corner.
 - Setup/hold: bisection to 1 ps, Q switches on the tested edge; pass = Q reaches the right value,
   clk->Q <= 1.10 x settled, Q within 10 % of VDD after switching. These numbers go into the Liberty.
-- `setup-drift`: thesis 4.2 method (see `ucfg/char/drift.py` docstring); four copies offset by one step give
+- `setup-drift`: the method of "A Radiation-Tolerant D Flip-Flop Designed for Low-Voltage Applications", section 4.2 Setup Time (see `ucfg/char/drift.py` docstring); four copies offset by one step give
   one-step resolution per direction.
-- Energy: thesis 4.4; CLK and D through `sg13g2_buf_1` on their own supplies, the buffers alone in the same
+- Energy: as in the same thesis, section 4.4 Power Consumption; CLK and D through `sg13g2_buf_1` on their own supplies, the buffers alone in the same
   deck subtracted. Internal power (Liberty): supply energy minus C*V^2 on the rising output.
 - Cache: `build/CELL/sim/CORNER/<bench>-<sha(version, cell, corner, netlist hash, bench, deck)>/meas.json`
   (bisection points: `result.json`).
