@@ -15,6 +15,7 @@ import subprocess
 from pathlib import Path
 
 from . import kit, paths, sim, verilog
+from . import spec as S
 from .kit import KitError
 
 T_NS = 2.0            # step length (ns) in both simulators
@@ -217,12 +218,13 @@ def run_spice(cell: str, steps: list[dict], net: sim.Netlist, corner: str = "tt"
     # one folder per deck: two runs with other steps or another netlist never share a log
     rundir = rundir or paths.BUILD / cell / "modelcheck" / corner / hashlib.sha256(deck.encode()).hexdigest()[:16]
     meas = sim.run_deck(deck, rundir, "modelcheck", corner, want)
+    lo, hi = S.limit("wave.low_rel"), S.limit("wave.high_rel")
     out = []
     for k in range(len(steps)):
         r = {}
         for o in m.outputs:
             x = meas[f"s_{o.lower()}_{k}"]
-            r[o] = 0 if x < 0.1 * v else 1 if x > 0.9 * v else None
+            r[o] = 0 if x < lo * v else 1 if x > hi * v else None
         out.append(r)
     return out
 

@@ -15,6 +15,7 @@ from __future__ import annotations
 import hashlib
 
 from .. import paths, sim
+from .. import spec as S
 from ..kit import KitError
 from . import bench as B
 from . import timing as TM
@@ -143,7 +144,7 @@ def drift(cell, fclk=100e6, step=0.5e-12, corner="tt", vdd=None, kind=None, span
                         continue       # other direction's test in this copy
                     want = newv if mode == "setup" else 1 - newv
                     qe = _at(t, q[i], tc + 0.9 * Tc)
-                    ok = abs(qe - want * v) < 0.5 * v
+                    ok = abs(qe - want * v) < S.limit("wave.decide_rel") * v
                     tq = _cross(t, q[i], v / 2, tc, tc + 0.9 * Tc)
                     seg = [y for x, y in zip(t, q[i]) if tc <= x <= tc + 0.9 * Tc]
                     glitch = max(abs(y - want * v) for y in seg) if seg else v
@@ -170,9 +171,9 @@ def _summarize(rows, mode, v, step):
     if mode == "setup":
         settled = rows[-1][2]
         r["clkq_settled"] = settled
-        r["pushout10"] = boundary(lambda mm, ok, dl, g: ok and dl is not None and dl <= 1.1 * settled)
+        r["pushout10"] = boundary(lambda mm, ok, dl, g: ok and dl is not None and dl <= (1 + S.limit("setup.pushout_rel")) * settled)
     else:
-        r["glitch10"] = boundary(lambda mm, ok, dl, g: ok and g <= 0.1 * v)
+        r["glitch10"] = boundary(lambda mm, ok, dl, g: ok and g <= S.limit("setup.glitch_rel") * v)
     return r
 
 

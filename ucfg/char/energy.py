@@ -11,6 +11,7 @@ from __future__ import annotations
 from dataclasses import replace
 
 from .. import sim
+from .. import spec as S
 from ..sim import Netlist
 from . import bench as B
 from .spec import CellSpec, Cond
@@ -130,7 +131,7 @@ def energy(net: Netlist, spec: CellSpec, cnd: Cond, fclk=100e6, alphas=(0.1, 1.0
     leak = {}
     for (ck, dv, q), j in leak_idx.items():
         for k in range(1 + len(spec.outs)):
-            if abs(m[f"ql{j}_{k}"] - q * v) > 0.5 * v:
+            if abs(m[f"ql{j}_{k}"] - q * v) > S.limit("wave.decide_rel") * v:
                 raise RuntimeError(f"{net.cell}: leakage bench lost state CLK={ck} D={dv} Q={q} (output {k})")
         leak[(ck, dv, q)] = -v * m[f"il{j}"]
     out["leak"] = leak

@@ -15,7 +15,7 @@ from .. import kit, paths, sim
 from ..kit import KitError
 from . import energy as E
 from . import timing as TM
-from .spec import Arc, cond, grid, spec
+from .spec import Arc, cond, grid, kit_base, spec
 
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
 
@@ -287,8 +287,7 @@ def _provenance(corner, cnd, g, quick, cells) -> str:   # no wall time in the fi
 
 
 def header(corner: str, cnd, g: dict, quick: bool, cells=None) -> str:
-    base = corner if corner in ("tt", "ss", "ff") else "tt"
-    text = kit.stdcell_lib(base).read_text()
+    text = kit.stdcell_lib(kit_base(corner)).read_text()
     head = _provenance(corner, cnd, g, quick, cells) + text[text.index("library ("):text.index("  cell (")]
     old = re.search(r"library \((\w+)\)", head).group(1)
     name = kit.corner(corner).liberty

@@ -119,6 +119,9 @@ SPECS = {
                              arcs=(Arc("A", "negative_unate"),), function="!A"),
     "sg13g2_buf_1": CellSpec("sg13g2_buf_1", kind="comb", data="A", out="X", arcs=(Arc("A"),), function="A"),
     "sg13g2_buf_4": CellSpec("sg13g2_buf_4", kind="comb", data="A", out="X", arcs=(Arc("A"),), function="A"),
+    # the routing buffers' tristate neighbour, enabled (TE_B low): A -> Z
+    "sg13g2_ebufn_2": CellSpec("sg13g2_ebufn_2", kind="comb", data="A", out="Z", ties={"TE_B": "vss"},
+                               arcs=(Arc("A"),), function="A"),
     "sg13g2_mux2_1": _mux("sg13g2_mux2_1", 2, ("S",)),
     "sg13g2_mux4_1": _mux("sg13g2_mux4_1", 4, ("S0", "S1")),
     # kit composites (ucfg.sim builds their netlists from kit cells): two mux4 + one mux2 = mux8,
@@ -156,10 +159,17 @@ def cond(corner: str, vdd: float | None = None) -> Cond:
 
 
 # ---------------------------------------------------------------- kit table indices
+def kit_base(corner: str) -> str:
+    """The corner whose kit Liberty gives our table indices and header: the corner itself where the
+    kit ships one (spec/corners.toml kit_liberty), else tt (sf, fs)."""
+    from .. import spec as S
+    return corner if S.spec().corner(corner).kit_liberty else "tt"
+
+
 @functools.lru_cache(None)
 def kit_indices(corner: str = "tt") -> dict:
     """Index values of the kit Liberty's templates (ns, pF), so our tables line up with the kit's."""
-    base = corner if corner in ("tt", "ss", "ff") else "tt"   # sf/fs: the kit ships no Liberty
+    base = kit_base(corner)
     text = kit.stdcell_lib(base).read_text()
     out = {}
     for name, body in re.findall(r"(?:lu_table_template|power_lut_template)\s*\((\w+)\)\s*\{(.*?)\}",

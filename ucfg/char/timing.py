@@ -12,13 +12,15 @@ import hashlib
 import re
 
 from .. import paths, sim
+from .. import spec as S
 from ..kit import KitError
 from . import bench as B
 from .spec import CellSpec, Cond
 
-PUSHOUT = 1.10
-GLITCH = 0.10
-RES = 1e-12          # bisection resolution
+# the setup/hold criteria and the bisection's resolution are spec/limits.toml's
+PUSHOUT = 1 + S.limit("setup.pushout_rel")
+GLITCH = S.limit("setup.glitch_rel")
+RES = S.limit("char.bisection_res_ps") * 1e-12
 CLOAD = 1e-15        # load on Q in constraint benches (the kit's smallest load index)
 
 
@@ -182,7 +184,7 @@ def _judge(m, i, want, v, ref):
     dl, qe, qg = m.get(f"dl{i}"), m.get(f"qe{i}"), m.get(f"qg{i}")
     if dl is None or qe is None:
         return False
-    if abs(qe - want * v) > 0.5 * v:
+    if abs(qe - want * v) > S.limit("wave.decide_rel") * v:
         return False
     if ref is not None and dl > PUSHOUT * ref:
         return False
@@ -394,7 +396,7 @@ def min_pulse(net, spec, cnd, slews, tag="", only=None) -> dict:
                 if p[0] != phase:
                     continue
                 lo, hi = p[1] * B.MIN_PULSE + 1e-13, p[1] * B.MIN_PULSE + 1.5e-9
-                good = lambda m, p=p: m.get("qe0") is not None and abs(m["qe0"] - p[2] * v) < 0.5 * v
+                good = lambda m, p=p: m.get("qe0") is not None and abs(m["qe0"] - p[2] * v) < S.limit("wave.decide_rel") * v
 
                 def first_ok(m, top, good=good):
                     if not good(m):
