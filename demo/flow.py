@@ -4,7 +4,7 @@
 
 Steps, each writing under build/demo/:
   views   cell views for the flow: per-cell LEF (views/lef) and GDS (build/CELL, `ucfg build` is
-          run for a cell that has none), Liberty (views/lib/ucfg_typ_1p20V_25C.lib when it has
+          run for a cell that has none), Liberty (views/lib/ of the block's first corner in spec/block.toml, when it has
           every cell, else a function-only stand-in in build/demo/views/ and a warning)
   orfs    OpenROAD-flow-scripts (demo/orfs/config.mk) for ucfg_tile and ucfg_tile_kit;
           build/demo/ucfg_tile.gds, build/demo/ucfg_tile.v (and _kit)
@@ -35,7 +35,7 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
-from ucfg import bitstream as bs, kit, paths, sim, tilebench as tb  # noqa: E402
+from ucfg import bitstream as bs, kit, paths, sim, spec, tilebench as tb  # noqa: E402
 
 DEMO = REPO / "demo"
 OUT = paths.BUILD / "demo"
@@ -107,7 +107,8 @@ def views() -> dict:
             raise kit.KitError(f"{c} has no cells/{c}/{c}.cdl yet: the tile needs every cell")
         log(f"ucfg build {c}")
         sh([str(REPO / ".venv/bin/ucfg"), "build", c], REPO, VIEWS / f"build_{c}.log")
-    lib = paths.VIEWS / "lib" / "ucfg_typ_1p20V_25C.lib"
+    # the block's first corner (spec/block.toml) and its Liberty (spec/corners.toml)
+    lib = paths.VIEWS / "lib" / f"{kit.corner(spec.spec().block['corners'][0]).liberty}.lib"
     real = lib.is_file() and all(re.search(rf"cell\s*\(\s*\"?{c}\"?\s*\)", lib.read_text())
                                  for c in CELLS)
     if not real:
