@@ -1,7 +1,8 @@
 """Shared fixtures: the S2CFF layout is generated once per session and signed off by the kit decks.
 
 The tests call the kit's run_drc.py / run_lvs.py themselves and read their outputs directly, so a
-bug in ucfg.drc / ucfg.lvs cannot make them pass.
+bug in ucfg.drc / ucfg.lvs cannot make them pass. Limits come from spec/limits.toml (ucfg.spec.limit),
+committed test inputs from tests/cases/ (CASES; each file is described in tests/cases/README.md).
 """
 from __future__ import annotations
 
@@ -12,10 +13,23 @@ from pathlib import Path
 
 import pytest
 
-from ucfg import kit, paths
+from ucfg import kit, paths, spec
 
 CELL = "ucf_s2cff_1"
 TEST_BUILD = paths.BUILD / "test"
+CASES = paths.REPO / "tests" / "cases"
+
+
+def run_guarded(cmd: list[str], guard: str, **kw) -> subprocess.CompletedProcess:
+    """subprocess.run under the wall-clock hang guard spec.limit(guard), a key of [guard] in
+    spec/limits.toml. The guard only stops a hung process; when it fires the test fails saying so,
+    never with a verdict on what the process was checking."""
+    s = spec.limit(guard)
+    try:
+        return subprocess.run(cmd, timeout=s, **kw)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"hang guard {guard} = {s} s (spec/limits.toml) stopped a hung {Path(cmd[0]).name} "
+                    f"process: no verdict, the run did not finish", pytrace=False)
 
 
 def kit_run(args: list[str], run_dir: Path) -> subprocess.CompletedProcess:

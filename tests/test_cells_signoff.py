@@ -1,12 +1,13 @@
 """Every cell with layout data: kit DRC clean, kit LVS match, and clean in a block beside itself
-(mirrored), beside kit cells and in a flipped row sharing VDD. These are the sign-off tests the
+(mirrored), beside kit cells and in a flipped row sharing VDD. DRC passes with at most
+spec/limits.toml's drc.errors violations. These are the sign-off tests the
 unmet list reads per cell (ucfg.unmet_list.SIGNOFF_TESTS); ucf_s2cff_1 also has more detailed
-ones (test_drc's wrapper check, test_lvs, test_transistor_count, test_abutment)."""
+ones (test_drc's wrapper check, test_lvs, test_transistor_count)."""
 import klayout.db as db
 import pytest
 
 from conftest import TEST_BUILD, kit_run, lyrdb_violations, run_kit_drc
-from ucfg import kit, paths
+from ucfg import kit, paths, spec
 
 CELLS = paths.laid_out_cells()
 
@@ -21,7 +22,8 @@ def test_drc_clean(cell_gds):
     cell, gds = cell_gds
     p, dbs = run_kit_drc(gds, cell, TEST_BUILD / cell / "drc")
     assert dbs, p.stdout[-2000:]
-    assert lyrdb_violations(dbs) == {}
+    v = lyrdb_violations(dbs)
+    assert sum(v.values()) <= spec.limit("drc.errors"), v
     assert p.returncode == 0
 
 
@@ -62,4 +64,5 @@ def test_abutment_clean(cell_gds):
     ly.write(str(out / "abut_block.gds"), opts)
     p, dbs = run_kit_drc(out / "abut_block.gds", "abut_block", out / "drc")
     assert dbs, p.stdout[-2000:]
-    assert lyrdb_violations(dbs) == {}
+    v = lyrdb_violations(dbs)
+    assert sum(v.values()) <= spec.limit("drc.errors"), v

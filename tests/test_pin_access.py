@@ -8,12 +8,14 @@ views/lef (one OpenROAD run per cell) this test places the cell twice in a two-r
 R0, row 1 flipped MX, at two x offsets against the 0.42 um Metal2 tracks), connects every signal
 pin to a net of its own, runs OpenROAD's `pin_access` with the platform's tracks and routing
 layers (Metal2..Metal5) and asserts no DRT-0073 and at least one preferred access point on every
-signal pin of every instance.
+signal pin of every instance (spec/limits.toml pin_access.min_pref_points). The check's own test
+runs it on two committed LEFs (tests/cases/pin_access/): a pin walled in by Metal2 and the same pin free.
 
 `python tests/test_pin_access.py LEF...` runs the same check on the given LEFs (e.g. an old one).
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 import shutil
@@ -24,16 +26,23 @@ from pathlib import Path
 
 import pytest
 
-from ucfg import kit, leflib
+from conftest import CASES, run_guarded
+from ucfg import kit, leflib, spec
 
 PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/ihp-sg13g2"
 TECH = PLATFORM / "lef/sg13g2_tech.lef"
 STDCELL = PLATFORM / "lef/sg13g2_stdcell.lef"   # defines the site CoreSite
 TRACKS = PLATFORM / "make_tracks.tcl"
-SITE, ROW_H = 0.48, 3.78
-M2_PERIOD = 7          # 7 sites = 3.36 um = 8 Metal2 tracks of 0.42 um: x offsets repeat
+# OpenROAD's threads for pin_access: the machine is shared. Not a limit (the verdict does not depend on it)
 THREADS = 2
-TIMEOUT = 1800         # s per OpenROAD run (see test_every_signal_pin_has_an_access_point)
+
+
+def m2_period() -> int:
+    """Sites after which an instance's x offset against the platform's Metal2 tracks repeats:
+    lcm(site, Metal2 pitch) / site (0.48 and 0.42 um: 7 sites = 3.36 um = 8 tracks)."""
+    pitch = float(re.search(r"^make_tracks Metal2 .*-x_pitch (\S+)", TRACKS.read_text(), re.M).group(1))
+    site, m2 = round(kit.SITE_W / kit.DBU), round(pitch / kit.DBU)
+    return math.lcm(site, m2) // site
 
 
 def openroad_bin() -> str:
@@ -58,23 +67,23 @@ def design(lefs: list[Path]) -> tuple[str, str, dict[str, tuple[str, str]]]:
     """Verilog, Tcl and {instance: (macro, orientation)}: each macro once per row."""
     cells = {name: v for f in lefs for name, v in macros(f).items()}
     verilog, place, insts = ["module top ();"], [], {}
-    width = 0.0
+    width, period = 0.0, m2_period()
     for row, orient in ((0, "R0"), (1, "MX")):
-        x = SITE                                 # in sites of 0.48 um: x = k * SITE
+        x = kit.SITE_W                           # in sites: x = k * SITE_W
         for c, (name, (w, pins)) in enumerate(sorted(cells.items())):
-            k = round(x / SITE)
-            want = (c + 3 * row) % M2_PERIOD     # each instance at its own offset to the tracks
-            k += (want - k) % M2_PERIOD
+            k = round(x / kit.SITE_W)
+            want = (c + 3 * row) % period        # each instance at its own offset to the tracks
+            k += (want - k) % period
             inst = f"u_{name}_{orient}"
             insts[inst] = (name, orient)
             verilog += [f"  wire {inst}_{p};" for p in pins]
             verilog.append(f"  {name} {inst} (" + ", ".join(f".{p}({inst}_{p})" for p in pins) + ");")
-            place.append(f"place_inst -name {inst} -cell {name} -origin {{{k * SITE:.2f} {row * ROW_H:.2f}}} "
+            place.append(f"place_inst -name {inst} -cell {name} -origin {{{k * kit.SITE_W:.2f} {row * kit.ROW_H:.2f}}} "
                          f"-orientation {orient} -status FIRM")
-            x = (k + round(w / SITE) + 1) * SITE
-        width = max(width, x + SITE)
+            x = (k + round(w / kit.SITE_W) + 1) * kit.SITE_W
+        width = max(width, x + kit.SITE_W)
     verilog.append("endmodule")
-    die = f"{{0 0 {width:.2f} {2 * ROW_H:.2f}}}"
+    die = f"{{0 0 {width:.2f} {2 * kit.ROW_H:.2f}}}"
     tcl = [f"read_lef {TECH}", f"read_lef {STDCELL}", *(f"read_lef {f}" for f in lefs),
            "read_verilog top.v", "link_design top",
            f"initialize_floorplan -site CoreSite -die_area {die} -core_area {die}",
@@ -91,12 +100,13 @@ def design(lefs: list[Path]) -> tuple[str, str, dict[str, tuple[str, str]]]:
 
 
 def pin_access(lefs: list[Path], work: Path) -> tuple[list[str], subprocess.CompletedProcess]:
-    """Pins without an access point, as 'macro/PIN (orientation)'; empty when all have one."""
+    """Pins with fewer preferred access points than pin_access.min_pref_points (or a DRT-0073),
+    as 'macro/PIN (orientation)'; empty when every pin has enough."""
     v, tcl, insts = design(lefs)
     (work / "top.v").write_text(v)
     (work / "pin_access.tcl").write_text(tcl)
-    p = subprocess.run([openroad_bin(), "-no_init", "-exit", "pin_access.tcl"], cwd=work,
-                       capture_output=True, text=True, timeout=TIMEOUT)
+    p = run_guarded([openroad_bin(), "-no_init", "-exit", "pin_access.tcl"], "guard.openroad_pin_access_s",
+                    cwd=work, capture_output=True, text=True)
     out = p.stdout + p.stderr
     bad = set()
     for inst, pin in re.findall(r"DRT-0073\] No access point for (\S+)/(\S+) ", out):
@@ -105,7 +115,7 @@ def pin_access(lefs: list[Path], work: Path) -> tuple[list[str], subprocess.Comp
     seen = set()
     for inst, pin, n in re.findall(r"^AP (\S+) (\S+) (\d+)$", out, re.M):
         seen.add((inst, pin))
-        if int(n) == 0:
+        if int(n) < spec.limit("pin_access.min_pref_points"):
             bad.add(f"{insts[inst][0]}/{pin} ({insts[inst][1]})")
     if not bad:
         want = {(i, pin) for i, (name, _) in insts.items() for f in lefs
@@ -115,55 +125,23 @@ def pin_access(lefs: list[Path], work: Path) -> tuple[list[str], subprocess.Comp
     return sorted(bad), p
 
 
-BOXED = """VERSION 5.7 ;
-BUSBITCHARS "<>" ;
-DIVIDERCHAR "/" ;
-
-MACRO ucfg_test_boxed
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  SIZE 2.88 BY 3.78 ;
-  SYMMETRY X Y ;
-  SITE CoreSite ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.9 1.535 1.4 1.745 ;
-    END
-  END A
-  PIN B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.9 0.6 1.4 0.81 ;
-    END
-  END B
-  OBS
-    LAYER Metal2 ;
-      RECT 0 1.04 0.6 3.78 ;
-      RECT 1.7 1.04 2.88 3.78 ;
-      RECT 0 1.04 2.88 1.28 ;
-      RECT 0 {top} 2.88 3.78 ;
-  END
-END ucfg_test_boxed
-
-END LIBRARY
-"""
+WALLED = CASES / "pin_access" / "boxed_walled.lef"   # pin A walled in by Metal2, pin B free
+FREE = CASES / "pin_access" / "boxed_free.lef"       # the same cell, the top strap moved up: both free
 
 
 def test_check_finds_a_pin_boxed_in_by_metal2(tmp_path):
-    """The check itself: pin A is walled in by Metal2 on all four sides (0.3 um above it, the
+    """The check itself: pin A is walled in by Metal2 on all four sides (0.34 um above it, about the
     width of the gap the cell leaves between two straps), pin B below is free."""
-    lef = tmp_path / "boxed.lef"
-    lef.write_text(BOXED.replace("{top}", "2.085"))
-    bad, _ = pin_access([lef], tmp_path)
+    # the two committed LEFs differ only in the lower edge of the Metal2 strap above pin A
+    walled, free = ([ln for ln in f.read_text().splitlines() if not ln.startswith("#")] for f in (WALLED, FREE))
+    diff = [(a, b) for a, b in zip(walled, free) if a != b]
+    assert len(walled) == len(free) and diff == [("      RECT 0 2.085 2.88 3.78 ;", "      RECT 0 2.785 2.88 3.78 ;")]
+    (tmp_path / "walled").mkdir()
+    bad, _ = pin_access([WALLED], tmp_path / "walled")
     assert bad and all(b.startswith("ucfg_test_boxed/A ") for b in bad), bad
     # the same pin with the strap above it moved up by a Metal2 pitch or so: a stub fits
-    lef.write_text(BOXED.replace("{top}", "2.785"))
-    bad, _ = pin_access([lef], tmp_path)
+    (tmp_path / "free").mkdir()
+    bad, _ = pin_access([FREE], tmp_path / "free")
     assert bad == []
 
 
@@ -173,7 +151,8 @@ def test_every_signal_pin_has_an_access_point(lef, tmp_path):
     ports (a pin strapped along the whole cell) has hundreds of access points per pin and FlexPA's
     access-pattern step takes minutes on it (ucf_lut4_1 about 10 min for its two instances)."""
     bad, p = pin_access([lef], tmp_path)
-    assert bad == [], "pins without a detailed-route access point: " + ", ".join(bad)
+    assert bad == [], (f"pins with fewer than {spec.limit('pin_access.min_pref_points')} preferred access "
+                       "points (none: DRT-0073): " + ", ".join(bad))
     assert "[ERROR" not in p.stdout + p.stderr
 
 

@@ -6,6 +6,8 @@ from conftest import CELL
 from ucfg import paths
 
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+# the S2CFF's design (the thesis's counts), not limits: 24 transistors, 6 of them gated by CLK
+DEVICES, CLK_GATED = 24, 6
 
 
 def mos_lines(text: str, top: str) -> list[list[str]]:
@@ -16,11 +18,11 @@ def mos_lines(text: str, top: str) -> list[list[str]]:
 
 
 def check(devs: list[list[str]]) -> None:
-    assert len(devs) == 24, [d[0] for d in devs]
+    assert len(devs) == DEVICES, [d[0] for d in devs]
     assert {d[5] for d in devs} <= MODELS
     # M d g s b model: the gate is the 3rd field
     clk = [d[0] for d in devs if d[2] == "CLK"]
-    assert len(clk) == 6, clk
+    assert len(clk) == CLK_GATED, clk
 
 
 def test_cdl_count():
