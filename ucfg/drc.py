@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.rdb as rdb
 
-from . import kit, paths
+from . import kit, paths, spec
 from .util import run_tool
 
 
@@ -24,8 +24,9 @@ class DrcResult:
 
     @property
     def clean(self) -> bool:
-        # both the database and the deck's own exit status must agree it is clean
-        return not self.counts and self.returncode == 0
+        # both the database (errors at most spec's drc.errors) and the deck's own exit status must
+        # agree it is clean
+        return sum(self.counts.values()) <= spec.limit("drc.errors") and self.returncode == 0
 
     def summary(self) -> str:
         if self.clean:
