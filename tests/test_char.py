@@ -1,7 +1,8 @@
 """Short tt checks of each characterization command on ucf_s2cff_1 (its extracted netlist).
 
 Assertions are on waveforms ngspice produced in this test, or on physical ordering, never on a
-number the characterizer wrote into a file.
+number the characterizer wrote into a file. Limits and tolerances come from spec/limits.toml; the
+made-up inputs (an ngspice log, a deck body, a damage script) are committed in tests/cases/char/.
 """
 import re
 import shutil
@@ -11,6 +12,7 @@ import pytest
 from conftest import extracted
 
 from ucfg import kit, paths, sim
+from ucfg import spec as S
 from ucfg.char import bench as B
 from ucfg.char import drift, energy as E, liberty, timing as TM
 from ucfg.char.report import energy
@@ -19,6 +21,14 @@ from ucfg.char.timing_cmd import char
 
 CELL = "ucf_s2cff_1"
 SLEW, LOAD = 18.6e-12, 1e-15
+CASES = paths.REPO / "tests" / "cases" / "char"
+PS = 1e-12
+# a waveform read as logic values, delays taken at 50 % (spec/limits.toml [wave])
+HI, LO, MID, AT = (S.limit(f"wave.{k}_rel") for k in ("high", "low", "decide", "delay_at"))
+PUSHOUT = S.limit("setup.pushout_rel")      # setup: clock-to-Q (D->Q) pushed out by at most this fraction
+GLITCH = S.limit("setup.glitch_rel")        # hold: Q glitches by at most this fraction of VDD
+PASS, FAIL = (S.limit(f"char.constraint_{k}_ps") * PS for k in ("pass", "fail"))
+LEAK_MAX = S.limit("char.leakage_max_nw") * 1e-9      # W
 
 
 def _wave_run(tmp_path, name, clk, d, t_stop):
@@ -61,36 +71,38 @@ def test_function_and_clk_q_from_waveform(tmp_path):
          .edge(4.05e-9, 0, SLEW).edge(4.15e-9, v, SLEW).edge(4.25e-9, 0, SLEW))
     t, c, dd, q = _wave_run(tmp_path, "func", clk, d, 6.5e-9)
     at = lambda x: q[min(range(len(t)), key=lambda k: abs(t[k] - x))]
-    assert at(2.9e-9) < 0.1 * v                           # first edge captured 0
-    assert min(y for x, y in zip(t, q) if 3.4e-9 < x < 4.95e-9) > 0.9 * v   # holds 1 through toggles
-    assert at(6.4e-9) < 0.1 * v                           # captured 0
-    rise = _cross(t, q, v / 2, 3e-9, True) - _cross(t, c, v / 2, 2.9e-9, True)
-    fall = _cross(t, q, v / 2, 5e-9, False) - _cross(t, c, v / 2, 4.9e-9, True)
+    assert at(2.9e-9) < LO * v                            # first edge captured 0
+    assert min(y for x, y in zip(t, q) if 3.4e-9 < x < 4.95e-9) > HI * v    # holds 1 through toggles
+    assert at(6.4e-9) < LO * v                            # captured 0
+    rise = _cross(t, q, AT * v, 3e-9, True) - _cross(t, c, AT * v, 2.9e-9, True)
+    fall = _cross(t, q, AT * v, 5e-9, False) - _cross(t, c, AT * v, 4.9e-9, True)
     r = char(CELL, ["clk_q"], slew=SLEW, load=LOAD)["clk_q"]
-    assert abs(r["rise"] - rise) < 1e-12 and abs(r["fall"] - fall) < 1e-12
-    assert 20e-12 < rise < 400e-12 and 20e-12 < fall < 400e-12
+    tol = S.limit("char.clk_q_vs_wave_ps") * PS
+    assert abs(r["rise"] - rise) < tol and abs(r["fall"] - fall) < tol
+    lo, hi = S.limit("char.clk_q_min_ps") * PS, S.limit("char.clk_q_max_ps") * PS
+    assert lo < rise < hi and lo < fall < hi
 
 
 def test_setup_from_waveform(tmp_path):
     s = char(CELL, ["setup"], slew=SLEW, load=LOAD)
     v = 1.2
-    for name, margin, ok in (("pass", s["setup_rise"] + 3e-12, True), ("fail", s["setup_rise"] - 40e-12, False)):
+    for name, margin, ok in (("pass", s["setup_rise"] + PASS, True), ("fail", s["setup_rise"] - FAIL, False)):
         clk = B.Wave(0).edge(0.5e-9, v, SLEW).edge(2e-9, 0, SLEW).edge(3.5e-9, v, SLEW)
         d = B.Wave(0).edge(3.5e-9 - margin, v, SLEW)
         t, c, dd, q = _wave_run(tmp_path, "setup" + name, clk, d, 4.5e-9)
-        tq = _cross(t, q, v / 2, 3.4e-9, True)
-        if ok:   # Q switches, at most 10 % slower than with D early
-            assert tq is not None and q[-1] > 0.9 * v
-        else:
+        tq = _cross(t, q, AT * v, 3.4e-9, True)
+        if ok:   # Q switches
+            assert tq is not None and q[-1] > HI * v
+        else:    # Q lost, or pushed out past the setup criterion
             ref = char(CELL, ["clk_q"], slew=SLEW, load=LOAD)["clk_q"]["rise"]
-            assert tq is None or q[-1] < 0.5 * v or tq - 3.5e-9 > 1.1 * ref
+            assert tq is None or q[-1] < MID * v or tq - 3.5e-9 > (1 + PUSHOUT) * ref
 
 
 def test_energy_ordering():
     r = energy(CELL)     # 20 cycles: D changes twice, so 1 is stored for half the window (see below)
     assert r["a1"]["cell"] > r["a0.1"]["cell"] > 0
     assert r["idle0"]["clk"] > 0 and r["idle1"]["clk"] > 0      # the CLK pin costs the driver
-    assert 0 < r["leak_hold_per_bit"] < 1e-8
+    assert 0 < r["leak_hold_per_bit"] < LEAK_MAX
     # the S2CFF's clock energy depends on the stored value (net2 toggles every cycle with Q=0):
     # an alpha-0.1 pattern stores 1 for half its cycles, so it may lie below clock-only with D=0,
     # but never below the mean of the two clock-only cases
@@ -101,20 +113,25 @@ def test_energy_ordering():
 def test_setup_drift_short():
     """A coarse (12 ps) thesis drift: both runs see Q fail and then pass (the boundary is inside the
     sweep), Q is correct before it is fast, and setup and hold find one capture boundary from its two
-    sides (setup margin = -hold margin, within two steps)."""
+    sides (setup margin = -hold margin, within char.drift_agree_steps steps)."""
     step = 12e-12
     r = drift.drift(CELL, fclk=500e6, step=step)
     for d in ("rise", "fall"):
         s, h = r["setup"][d], r["hold"][d]
         assert "note" not in s and "note" not in h, (s, h)
         assert s["capture"] is not None and s["pushout10"] is not None
-        assert s["capture"] <= s["pushout10"] + step   # Q correct before it is also fast
-        assert abs(s["capture"] + h["capture"]) <= 2 * step, (s["capture"], h["capture"])
+        # Q correct before it is also fast
+        assert s["capture"] <= s["pushout10"] + S.limit("char.drift_order_steps") * step
+        assert abs(s["capture"] + h["capture"]) <= S.limit("char.drift_agree_steps") * step, \
+            (s["capture"], h["capture"])
 
 
 def test_bad_input():
-    with pytest.raises(kit.KitError, match="outside"):
-        cond("tt", 2.0)
+    vmin, vmax = S.limit("char.vdd_min_v"), S.limit("char.vdd_max_v")
+    for v in (2.0, vmax + 0.01, vmin - 0.01):
+        with pytest.raises(kit.KitError, match="outside"):
+            cond("tt", v)
+    assert cond("tt", vmin).vdd == vmin and cond("tt", vmax).vdd == vmax     # the range's ends are in it
     with pytest.raises(kit.KitError, match="unknown arc"):
         char(CELL, ["clk_z"])
     with pytest.raises(kit.KitError, match="unknown corner"):
@@ -141,7 +158,7 @@ def test_liberty_point_matches_fresh_run(quick_lib):
     # a fresh one-copy deck (different text, so not a cache hit)
     net, sp, cnd = sim.dut_netlist(CELL), spec(CELL), cond("tt")
     fresh = TM._clk_q_deck(net, sp, cnd, [(SLEW, LOAD)], 18.6e-12, "-fresh")[0]["rise"]
-    assert abs(lib_first - fresh) < 0.5e-12
+    assert abs(lib_first - fresh) < S.limit("char.lib_vs_fresh_ps") * PS
 
 
 def test_sta_reads_liberty_with_kit(quick_lib, tmp_path):
@@ -163,18 +180,21 @@ def test_comb_arcs_from_waveform_order():
     from ucfg.char.energy import comb_static
     net, sp, cnd = sim.dut_netlist(c), spec(c), cond("tt")
     arcs = TM.comb(net, sp, cnd, [(SLEW, LOAD)])
+    lo, hi = S.limit("char.comb_delay_min_ps") * PS, S.limit("char.comb_delay_max_ps") * PS
+    cmin = S.limit("char.pin_cap_min_ff") * 1e-15
     for a in sp.arcs:
         p = arcs[a.pin][0]
-        assert 10e-12 < p["rise"] < 1e-9 and 10e-12 < p["fall"] < 1e-9
-        assert p["c_in_rise"] > 0.1e-15
+        assert lo < p["rise"] < hi and lo < p["fall"] < hi
+        assert p["c_in_rise"] > cmin
     st = comb_static(net, sp, cnd)
-    assert all(st["caps"][s] > 0.1e-15 for s in sp.static)
-    assert all(0 < w < 1e-8 for w in st["leak"].values())
+    assert all(st["caps"][s] > cmin for s in sp.static)
+    assert all(0 < w < LEAK_MAX for w in st["leak"].values())
 
 
 def test_latch_setup_hold_short(tmp_path):
     """cfglat_1: the bisected setup (D rising) and hold (D falling) against EN falling, checked on
-    waveforms 3 ps on the passing side and 40 ps on the failing side. (setup_rise + hold_fall may be
+    waveforms char.constraint_pass_ps (3 ps) on the passing side and char.constraint_fail_ps (40 ps)
+    on the failing side. (setup_rise + hold_fall may be
     negative: the falling D->Q path is slow (192 ps), so D may fall a little before EN closes
     without Q moving by 10 %, while setup is judged by D->Q push-out; the criteria differ.)"""
     c = "ucf_cfglat_1"
@@ -193,22 +213,22 @@ def test_latch_setup_hold_short(tmp_path):
         return [list(x) for x in zip(*cols)]
 
     def dq(t, d, q):
-        return _cross(t, q, v / 2, 0.1e-9, True) - _cross(t, d, v / 2, 0.1e-9, True)
-    # setup, D rising: settled D->Q with D far before the edge; at setup + 3 ps Q ends 1 within 10 %
-    # push-out; 40 ps later than the setup, Q is lost or pushed out
+        return _cross(t, q, AT * v, 0.1e-9, True) - _cross(t, d, AT * v, 0.1e-9, True)
+    # setup, D rising: settled D->Q with D far before the edge; PASS before the setup Q ends 1 within
+    # the push-out; FAIL later than the setup, Q is lost or pushed out
     t, _, d, q = run("ref", B.Wave(0).edge(e1 - 1e-9, v, SLEW))
     ref = dq(t, d, q)
-    t, _, d, q = run("su_pass", B.Wave(0).edge(e1 - r["setup_rise"] - 3e-12, v, SLEW))
-    assert q[-1] > 0.9 * v and dq(t, d, q) <= 1.1 * ref
-    t, _, d, q = run("su_fail", B.Wave(0).edge(e1 - r["setup_rise"] + 40e-12, v, SLEW))
-    assert q[-1] < 0.5 * v or _cross(t, q, v / 2, 0.1e-9, True) is None or dq(t, d, q) > 1.1 * ref
-    # hold, D falling: 1 stored; D falls at hold + 3 ps: Q stays within 10 % of VDD after EN closes;
-    # D falls 40 ps earlier than the hold: Q lost or a glitch beyond 10 %
+    t, _, d, q = run("su_pass", B.Wave(0).edge(e1 - r["setup_rise"] - PASS, v, SLEW))
+    assert q[-1] > HI * v and dq(t, d, q) <= (1 + PUSHOUT) * ref
+    t, _, d, q = run("su_fail", B.Wave(0).edge(e1 - r["setup_rise"] + FAIL, v, SLEW))
+    assert q[-1] < MID * v or _cross(t, q, AT * v, 0.1e-9, True) is None or dq(t, d, q) > (1 + PUSHOUT) * ref
+    # hold, D falling: 1 stored; D falls PASS after the hold: Q stays within the glitch limit of VDD
+    # after EN closes; D falls FAIL earlier than the hold: Q lost or a glitch beyond it
     after = lambda t, q: min(y for x, y in zip(t, q) if x > e1)
-    t, _, d, q = run("ho_pass", B.Wave(v).edge(e1 + r["hold_fall"] + 3e-12, 0, SLEW))
-    assert after(t, q) > 0.9 * v
-    t, _, d, q = run("ho_fail", B.Wave(v).edge(e1 + r["hold_fall"] - 40e-12, 0, SLEW))
-    assert after(t, q) < 0.9 * v
+    t, _, d, q = run("ho_pass", B.Wave(v).edge(e1 + r["hold_fall"] + PASS, 0, SLEW))
+    assert after(t, q) > (1 - GLITCH) * v
+    t, _, d, q = run("ho_fail", B.Wave(v).edge(e1 + r["hold_fall"] - FAIL, 0, SLEW))
+    assert after(t, q) < (1 - GLITCH) * v
 
 
 def test_one_ngspice_session_per_corner(monkeypatch, tmp_path):
@@ -235,15 +255,15 @@ def test_one_ngspice_session_per_corner(monkeypatch, tmp_path):
         r2 = h.run([TM._alter(b2, "V0d")], m, tran=f"tran 2p {te + 0.06e-9:.6g} 0 20p")
         pids.append(h.s.proc.pid)
     assert made == ["tt"] and len(set(pids)) == 1
-    assert r1["qe0"] > 0.9 * cnd.vdd and r2["qe0"] < 0.1 * cnd.vdd   # D after the edge: not captured
+    assert r1["qe0"] > HI * cnd.vdd and r2["qe0"] < LO * cnd.vdd     # D after the edge: not captured
 
 
 def test_stall_only_at_the_stop_time_is_accepted():
     """A 'Timestep too small' exactly at a probe's stop time leaves every measured point simulated
-    (the measurement windows end before it); one before the stop time stays an error."""
-    log = ("No. of Data Rows : 3267\ndoAnalyses: TRAN:  Timestep too small; time = 5.9795e-08, "
-           "timestep = 2.5e-23: trouble with node \"v0d#branch\"\n\n\ntran simulation(s) aborted\n"
-           "qe0                 =  1.405346e-06\n")
+    (the measurement windows end before it); one before the stop time stays an error. The log is
+    tests/cases/char/ngspice_stall_at_stop.out (the stall at t = 5.9795e-08 s)."""
+    log = (CASES / "ngspice_stall_at_stop.out").read_text()
+    assert "Timestep too small; time = 5.9795e-08" in log
     assert sim._BAD.search(sim._reached_stop(log, 5.9795e-08)) is None
     assert sim.parse_meas(sim._reached_stop(log, 5.9795e-08))["qe0"] == pytest.approx(1.405346e-06)
     assert sim._BAD.search(sim._reached_stop(log, 6.5e-08)) is not None
@@ -252,11 +272,14 @@ def test_stall_only_at_the_stop_time_is_accepted():
 
 def test_a_deck_that_missed_a_measurement_is_not_run_again(monkeypatch, tmp_path):
     """A deterministic deck whose transition falls outside its window fails the same way every time:
-    the second call raises the recorded error at once (no ngspice run), so a stretched retry is quick."""
+    the second call raises the recorded error at once (no ngspice run), so a stretched retry is quick.
+    The deck's body and measurement: tests/cases/char/no_crossing.sp."""
     monkeypatch.setattr(paths, "BUILD", tmp_path)
     net, cnd = sim.dut_netlist(CELL), cond("tt")
-    deck = B.deck("no crossing", net, cnd, ["Vx x 0 DC 0.1\nRx x 0 1k"],
-                  [".meas tran tx WHEN v(x)=0.6 RISE=1"], 1e-10)
+    lines = (CASES / "no_crossing.sp").read_text().splitlines()
+    meas = [ln for ln in lines if ln.startswith(".meas")]
+    assert meas == [".meas tran tx WHEN v(x)=0.6 RISE=1"]
+    deck = B.deck("no crossing", net, cnd, ["\n".join(ln for ln in lines if ln not in meas)], meas, 1e-10)
     errors = []
     for _ in range(2):
         before = sum(sim.DECKS.values())
@@ -282,7 +305,12 @@ def test_liberty_group_is_kept_only_while_its_inputs_are_unchanged(monkeypatch, 
     monkeypatch.setattr(liberty, "characterize", no_sim)
     liberty.write("tt", [cell], tmp_path)
     assert open(dest).read() == first
-    open(dest, "w").write(first.replace(key, "0" * 16))
+    # the group's key damaged by a committed script; the check that it changed the key, and only the
+    # key, keeps a changed file format from making the damage a no-op
+    damaged = subprocess.run(["sed", "-f", str(CASES / "zero_inputs_key.sed"), str(dest)],
+                             capture_output=True, text=True, check=True).stdout
+    assert damaged != first and damaged == first.replace(key, "0" * 16), "zero_inputs_key.sed did not apply"
+    open(dest, "w").write(damaged)
     with pytest.raises(AssertionError, match="characterized although"):
         liberty.write("tt", [cell], tmp_path)
-    assert open(dest).read() == first.replace(key, "0" * 16)      # a failed run leaves the file as it was
+    assert open(dest).read() == damaged      # a failed run leaves the file as it was

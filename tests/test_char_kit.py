@@ -1,5 +1,6 @@
 """Trust the characterizer: our benches on the kit's own netlists against the kit Liberty
-(sg13g2_stdcell_typ_1p20V_25C.lib), same slew and load, 50 %-50 %, tolerance 5 ps.
+(sg13g2_stdcell_typ_1p20V_25C.lib), same slew and load, 50 %-50 %, tolerance trust.kit_tol_ps
+(spec/limits.toml).
 
 Issue 7: the clock-to-Q bench on the kit's sg13g2_dfrbp_1 schematic netlist
 (libs.ref/sg13g2_stdcell/spice) set beside the kit Liberty at the first table point. The
@@ -11,12 +12,12 @@ import re
 
 import pytest
 
-from ucfg import kit, sim
+from ucfg import kit, sim, spec as S
 from ucfg.char import timing as TM
 from ucfg.char.spec import cond, grid, spec
 
 CELL = "sg13g2_dfrbp_1"
-TOL = 5e-12
+TOL = S.limit("trust.kit_tol_ps") * 1e-12
 
 
 def _kit_table(cell, pin, name):
@@ -55,8 +56,9 @@ def test_kit_extraction_is_the_kit_cell():
     assert net.kind == "kitpex" and sch.kind == "kit"
     assert {p.upper() for p in net.ports} == {p.upper() for p in sch.ports}
     count = lambda t: sum(1 for ln in t.splitlines() if ln[:1] in "XxMm" and "sg13_lv_" in ln)
-    assert count(net.text) == count(sch.text) > 20
-    assert sum(1 for ln in net.text.splitlines() if ln.startswith("C")) > 20     # parasitic C present
+    assert count(net.text) == count(sch.text) > S.limit("trust.kit_devices_min")
+    caps = sum(1 for ln in net.text.splitlines() if ln.startswith("C"))
+    assert caps > S.limit("trust.kit_pex_caps_min")                                # parasitic C present
     assert not str(sim.kit_pex(CELL)).startswith(str(kit.pdk_root()))          # written to build/, not the kit
 
 
@@ -69,23 +71,25 @@ def test_clk_q_kit_liberty_lies_between_schematic_and_extraction(schematic, extr
     on QRC-extracted netlists, which the kit does not ship. Parasitic C only slows these arcs, so with a
     right bench the shipped schematic (no parasitics) is not slower than the kit Liberty, and our Magic
     extraction of the kit's own layout (all C, more than QRC's: reports/characterizer.md) is not faster;
-    each within the same 5 ps. The former form, |schematic - Liberty| < 5 ps at the first point, asked
-    the schematic for the parasitics it lacks: fall 7.3 ps fast, and still 5-6 ps fast with the kit's
-    buf_1 as an active driver (benches/trust_active_driver.sp). The bench itself is held to 5 ps on a
-    cell without internal wiring (test_inv_1_schematic_tracks_kit_liberty, whole 4x7 block)."""
+    each within the same tolerance, trust.kit_tol_ps (5 ps). The former form, |schematic - Liberty|
+    < 5 ps at the first point, asked the schematic for the parasitics it lacks: fall 7.3 ps fast, and
+    still 5-6 ps fast with the kit's buf_1 as an active driver (benches/trust_active_driver.sp). The
+    bench itself is held to that tolerance on a cell without internal wiring
+    (test_inv_1_schematic_tracks_kit_liberty, whole 4x7 block)."""
     _, loads, vals = _kit_table(CELL, "Q", table)
     rows = [(c * 1e15, s[arc] * 1e12, lib * 1e12, e[arc] * 1e12)
             for c, s, e, lib in zip(loads, schematic, extracted, vals[0])]
     for c, sch, lib, ext in rows:
         print(f"{arc} {c:5.1f} fF: schematic {sch:6.1f} ps, kit Liberty {lib:6.1f} ps, extracted {ext:6.1f} ps")
     bad = [r for r in rows if not (r[1] - r[2] < TOL * 1e12 and r[3] - r[2] > -TOL * 1e12)]
-    assert not bad, f"{arc} (load fF, schematic, kit Liberty, extracted ps) outside 5 ps of the bracket: {bad}"
+    assert not bad, (f"{arc} (load fF, schematic, kit Liberty, extracted ps) outside {TOL * 1e12:g} ps "
+                     f"of the bracket: {bad}")
 
 
 @pytest.mark.parametrize("table,arc", [("cell_rise", "rise"), ("cell_fall", "fall")])
 def test_inv_1_schematic_tracks_kit_liberty(table, arc):
     """The bench tracks the kit Liberty across slews and loads on the kit inv_1 (no internal node):
-    the first four slews (18.6-329 ps) x all seven loads within 5 ps."""
+    the first four slews (18.6-329 ps) x all seven loads within trust.kit_tol_ps."""
     cell = "sg13g2_inv_1"
     i1, i2, vals = _kit_table(cell, "Y", table)
     pts = [(s, c) for s in i1[:4] for c in i2]

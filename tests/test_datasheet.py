@@ -6,18 +6,20 @@ import shutil
 
 import pytest
 
-from ucfg import datasheet, kit, paths, pex, verilog
+from ucfg import datasheet, kit, paths, pex, spec, verilog
 
 CELL = "ucf_s2cff_1"
+CASES = paths.REPO / "tests" / "cases" / "datasheet"
 
 
 def test_reads_kit_liberty():
     r = datasheet.liberty_cell(kit.stdcell_lib("tt"), "sg13g2_dfrbp_1")
     assert r["area"] == pytest.approx(52.6176)
-    assert 0 < r["leakage"] < 10                     # nW (the kit file is in pW)
+    assert 0 < r["leakage"] < spec.limit("char.leakage_max_nw")      # nW (the kit file is in pW)
     arcs = {(a["from"], a["to"], a["type"]): a for a in r["arcs"]}
     ck = arcs[("CLK", "Q", "rising_edge")]
-    assert 0.05 < ck["rise"] < 1 and 0.05 < ck["fall"] < 1      # ns
+    lo, hi = (spec.limit(f"datasheet.kit_clk_q_{k}_ps") * 1e-3 for k in ("min", "max"))    # ns
+    assert lo < ck["rise"] < hi and lo < ck["fall"] < hi
     assert ("CLK", "D", "setup_rising") in arcs and ("CLK", "D", "hold_rising") in arcs
     assert r["pins"]["CLK"]["dir"] == "input" and r["pins"]["CLK"]["cap"] > 0
     mux = datasheet.liberty_cell(kit.stdcell_lib("tt"), "sg13g2_mux2_1")
@@ -36,18 +38,12 @@ def tree(tmp_path, monkeypatch, s2cff_gds):
     return tmp_path
 
 
-def _fake_liberty(corner: str):
-    """Our Liberty for one corner, made at run time from the kit's dfrbp_1 group renamed to the
-    cell (stands in for the characterizer's file; only the reading is under test here)."""
-    text = kit.stdcell_lib(corner).read_text()
-    head = text[:text.index("cell (")]
-    r = datasheet.liberty_cell(kit.stdcell_lib(corner), "sg13g2_dfrbp_1")
-    assert r
-    m = re.search(r"cell\s*\(\s*\"?sg13g2_dfrbp_1\"?\s*\)\s*\{", text)
-    body = datasheet._block(text, m.end() - 1)
+def _our_liberty(corner: str):
+    """Our Liberty for one corner: the hand-made tests/cases/datasheet/CELL_CORNER.lib (made-up
+    numbers; stands in for the characterizer's file, only the reading is under test here)."""
     out = datasheet.lib_path(corner)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(head + f"cell (\"{CELL}\") {{" + body + "}\n}\n")
+    shutil.copy(CASES / f"{CELL}_{corner}.lib", out)
 
 
 def test_markdown_without_liberty(tree):
@@ -64,26 +60,27 @@ def test_markdown_without_liberty(tree):
 
 def test_markdown_tables_from_liberty(tree):
     for c in ("tt", "ss"):
-        _fake_liberty(c)
+        _our_liberty(c)
     md = datasheet.markdown(CELL)
     assert "Not characterized yet" not in md
     assert "tt rise ps" in md and "ss rise ps" in md and "ff rise ps" not in md
-    kit_tt = datasheet.liberty_cell(kit.stdcell_lib("tt"), "sg13g2_dfrbp_1")
-    ck = next(a for a in kit_tt["arcs"] if a["type"] == "rising_edge" and a["to"] == "Q")
-    assert f"| CLK -> Q | rising_edge | {ck['rise'] * 1e3:.1f} | {ck['fall'] * 1e3:.1f} |" in md
-    assert "| leakage nW |" in md and "| tt leakage nW |" in md
+    # the numbers the two files state at the datasheet's point (their header comments)
+    assert "| CLK -> Q | rising_edge | 123.4 | 111.1 | 234.5 | 222.2 |" in md
+    assert "| leakage nW | 1.234 | 2.500 |" in md and "| tt leakage nW | 1.234 |" in md
 
 
 def test_pdf_one_page_with_waveform(tree):
     w = datasheet.waveform(CELL, paths.build_dir(CELL) / "wave")
     v = kit.corner("tt").vdd
     q = w["out"][1]
-    assert min(q) < 0.1 * v and max(q) > 0.9 * v, "Q does not switch in the waveform"
+    assert min(q) < spec.limit("wave.low_rel") * v and max(q) > spec.limit("wave.high_rel") * v, \
+        "Q does not switch in the waveform"
     md, pdf = datasheet.write(CELL)
     assert md == paths.VIEWS / "datasheet" / f"{CELL}.md" and md.is_file()
     data = pdf.read_bytes()
     assert data.startswith(b"%PDF") and len(re.findall(rb"/Type\s*/Page\b", data)) == 1
-    assert (paths.build_dir(CELL) / f"{CELL}_layout.png").stat().st_size > 10000
+    png = paths.build_dir(CELL) / f"{CELL}_layout.png"
+    assert png.stat().st_size > spec.limit("datasheet.layout_png_min_bytes")
     mtime = pdf.stat().st_mtime_ns
     datasheet.write(CELL)                               # nothing changed: cached
     assert pdf.stat().st_mtime_ns == mtime

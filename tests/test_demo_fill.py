@@ -1,12 +1,13 @@
 """`make demo` block fill (demo/flow.py filler_macro): the kit's filler macros with the block
 extent as fill region, and the Activ/GatPoly pattern kept in phase so that rule GFil.j (GatPoly
-fill extends >= 0.18 um over an Activ fill edge it covers) holds by construction."""
+fill extends >= 0.18 um over an Activ fill edge it covers) holds by construction. The kit's filler
+rule values are read from spec/limits.toml [fill]."""
 from __future__ import annotations
 
 import re
 import sys
 
-from ucfg import paths
+from ucfg import paths, spec
 
 sys.path.insert(0, str(paths.REPO / "demo"))
 import flow  # noqa: E402
@@ -28,7 +29,7 @@ def test_fill_region_is_block_extent():
 def test_metal_fill_distance_respects_mnfil_b():
     t = flow.filler_macro("Metal")
     d = [float(x) for x in re.findall(r"'distance_m\d' => ([\d.]+)", t)]
-    assert len(d) == 5 and all(x >= 0.42 for x in d)
+    assert len(d) == 5 and all(x >= spec.limit("fill.metal_space_um") for x in d)     # MnFil.b
 
 
 def test_activ_gatpoly_fill_in_phase():
@@ -37,9 +38,11 @@ def test_activ_gatpoly_fill_in_phase():
     pa = _num(t, "spacing_v")                      # Activ fill row pitch
     stagger = _num(t, "offset_v")                  # column-to-column shift of the Activ rows
     gl, pp = _num(t, "gp_length"), _num(t, "gp_spacing_v")
-    assert pa - h >= 0.42                          # AFil.b
-    assert pp - gl >= 0.8                          # GFil.c
-    assert w * h / (5.0 * pa) <= 0.55              # never above the global Activ maximum
+    assert pa - h >= spec.limit("fill.activ_space_um")                  # AFil.b
+    assert pp - gl >= spec.limit("fill.gatpoly_space_um")               # GFil.c
+    # never above the global Activ maximum (AFil.g1); 5.0 um is the kit pattern's column pitch
+    assert w * h / (5.0 * pa) <= spec.limit("fill.activ_density_max")
+    cap = spec.limit("fill.gatpoly_endcap_um")                          # GFil.j
     # GatPoly rows start 1.0 um above an Activ row (pattern origins (0,-1) and (-0.8,0))
     for col in (0.0, stagger):
         edges = []
@@ -51,7 +54,7 @@ def test_activ_gatpoly_fill_in_phase():
             p1 = p0 + gl
             for e in edges:
                 if p0 < e < p1:                   # an Activ edge under the GatPoly row
-                    assert e - p0 >= 0.18 - 1e-9 and p1 - e >= 0.18 - 1e-9, (col, r, e)
+                    assert e - p0 >= cap - 1e-9 and p1 - e >= cap - 1e-9, (col, r, e)
 
 
 def test_variant_follows_layouts():

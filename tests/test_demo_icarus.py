@@ -2,7 +2,8 @@
 configuration chain in Icarus on the cells' gate-level models (views/verilog/ucfg_cells.v), then
 the tile's outputs checked against the configuration's reference model. The kit-cell variant of
 the tile (sg13g2_dfrbp_1 / sg13g2_dlhq_1 configuration bits) takes the same bitstreams.
-The routed netlist is checked the same way by `make demo` (demo/flow.py)."""
+The routed netlist is checked the same way by `make demo` (demo/flow.py). A wrong bitstream
+(tests/cases/demo/) must make the bench fail."""
 from __future__ import annotations
 
 import shutil
@@ -10,12 +11,14 @@ from pathlib import Path
 
 import pytest
 
-from ucfg import bitstream as bs, kit, paths, tilebench as tb
+from ucfg import bitstream as bs, kit, paths, spec, tilebench as tb
 
 CASES = sorted((paths.REPO / "tests" / "cases").glob("*.json"))
 MODELS = paths.VIEWS / "verilog" / "ucfg_cells.v"
 TILE = paths.REPO / "demo" / "tile"
 WORK = paths.BUILD / "test" / "demo_icarus"
+WRONG = paths.REPO / "tests" / "cases" / "demo" / "and4_comb_lut_inverted.bits"
+CHECKS_MIN = spec.limit("demo.icarus_checks_min")      # checks one bench must make
 
 
 
@@ -30,7 +33,7 @@ def kit_verilog() -> list[Path]:
 
 
 def test_cases_exist_and_bits_are_current():
-    assert len(CASES) >= 3
+    assert len(CASES) >= spec.limit("demo.bitstream_cases_min")
     for c in CASES:
         bits = c.with_suffix(".bits")
         assert bits.is_file(), f"{bits} missing: run ucfg bitstream {c}"
@@ -42,7 +45,7 @@ def test_tile_bitstream(case):
     s = tb.Schedule(bs.TileConfig.load(case))
     checks, errors, log = tb.run_icarus(s, [MODELS, TILE / "ucfg_tile.v"], WORK)
     assert errors == 0, log
-    assert checks >= 40
+    assert checks >= CHECKS_MIN
 
 
 @pytest.mark.parametrize("case", CASES, ids=[c.stem for c in CASES])
@@ -51,17 +54,21 @@ def test_kit_tile_bitstream(case):
     checks, errors, log = tb.run_icarus(s, [MODELS, *kit_verilog(), TILE / "ucfg_tile_kit.v"],
                                         WORK, top="ucfg_tile_kit")
     assert errors == 0, log
-    assert checks >= 40
+    assert checks >= CHECKS_MIN
 
 
 def test_wrong_bitstream_is_caught():
-    # the bench must fail when the tile holds another configuration than the one checked
-    cfg = bs.TileConfig.load(CASES[0])
+    # the bench must fail when the tile holds another configuration than the one checked:
+    # the committed and4_comb stream with its LUT bits inverted, checked against and4_comb
+    cfg = bs.TileConfig.load(paths.REPO / "tests" / "cases" / "and4_comb.json")
     s = tb.Schedule(cfg)
     good = tb.icarus_tb(s)
-    wrong = bs.TileConfig(cfg.name + "_wrong", cfg.truth ^ 0xFFFF, cfg.route, cfg.out)
+    wrong = bs.read_bits(WRONG)
+    # the wrong stream differs from the right one in exactly the 16 LUT bits (shift order: p25 first)
+    lut = sorted(bs.N_BITS - 1 - p for p in bs.LUT_BITS)
+    assert [k for k, (a, b) in enumerate(zip(s.bits, wrong)) if a != b] == lut, f"{WRONG.name} is stale"
     # shift the wrong bits, check against the right expectations
-    bad_bits = "\n".join(f"    CSI = {b}; #{s.period};" for b in wrong.shift_order())
+    bad_bits = "\n".join(f"    CSI = {b}; #{s.period};" for b in wrong)
     good_bits = "\n".join(f"    CSI = {b}; #{s.period};" for b in s.bits)
     assert good_bits in good
     WORK.mkdir(parents=True, exist_ok=True)
@@ -86,4 +93,4 @@ def test_v0_tile_bitstream(case, top):
     src = [MODELS, *kit_verilog(), TILE / "ucfg_v0_parts.v", TILE / f"{top}.v"]
     checks, errors, log = tb.run_icarus(s, src, WORK / top, top=top)
     assert errors == 0, log
-    assert checks >= 40
+    assert checks >= CHECKS_MIN

@@ -1,7 +1,9 @@
 """The whole flow on a stand-in: the kit's sg13g2_inv_1 (GDS and CDL read from the kit at run time)
-in a temporary repository tree. The LEF pin shapes are checked against the kit's own LEF."""
+in a temporary repository tree. The LEF pin shapes are checked against the kit's own LEF. The
+damaged CDL copy is made by a committed script (tests/cases/flow/)."""
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -10,6 +12,7 @@ import pytest
 from ucfg import flow, kit, paths
 
 STAND_IN = "sg13g2_inv_1"
+CASES = paths.REPO / "tests" / "cases" / "flow"
 DIRS = {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
 
 
@@ -72,7 +75,14 @@ def test_flow_on_kit_inverter(tree):
 
 
 def test_flow_raises_on_lvs_mismatch(tree):
-    paths.cdl(STAND_IN).write_text(paths.cdl(STAND_IN).read_text().replace("w=740.00n", "w=700.00n"))
+    cdl = paths.cdl(STAND_IN)
+    before = cdl.read_text()
+    after = subprocess.run(["sed", "-f", str(CASES / "inv_1_mn0_w700.sed"), str(cdl)],
+                           capture_output=True, text=True, check=True).stdout
+    changed = [(a, b) for a, b in zip(before.splitlines(), after.splitlines()) if a != b]
+    assert len(changed) == 1 and changed[0][1] == changed[0][0].replace("w=740.00n", "w=700.00n"), \
+        f"inv_1_mn0_w700.sed did not apply: {changed}"
+    cdl.write_text(after)
     with pytest.raises(kit.KitError, match="LVS"):
         flow.build(STAND_IN, build_gds=kit_gds, pin_directions=lambda c: DIRS)
     assert not (paths.VIEWS / "lef" / f"{STAND_IN}.lef").exists()

@@ -6,7 +6,7 @@ Both are laid out (cells/CELL/layout.py) and run on their extraction.
 """
 from conftest import extracted
 
-from ucfg import sim
+from ucfg import sim, spec
 from ucfg.char import bench as B
 from ucfg.char.spec import cond
 
@@ -14,6 +14,8 @@ NETLIST = {"ucf_cfgchain_8": "pex", "ucf_lut4_1": "pex"}
 V = 1.2
 SLEW = 50e-12
 NS = 1e-9
+# a sample reads as a logic level only near a rail (spec/limits.toml [wave])
+HI, LO, MID = (spec.limit(f"wave.{k}_rel") for k in ("high", "low", "decide"))
 
 
 def _run(tmp_path, cell, copies, t_stop, probes):
@@ -59,8 +61,8 @@ def _at(t, y, x):
 
 def _level(t, y, x):
     v = _at(t, y, x)
-    assert v < 0.1 * V or v > 0.9 * V, f"not a logic level at {x * 1e9:.2f} ns: {v:.3f} V"
-    return int(v > V / 2)
+    assert v < LO * V or v > HI * V, f"not a logic level at {x * 1e9:.2f} ns: {v:.3f} V"
+    return int(v > MID * V)
 
 
 def test_chain_shifts_and_holds(tmp_path):
@@ -91,7 +93,7 @@ def test_chain_shifts_and_holds(tmp_path):
         assert _level(t, w[0, "SO"], x * NS) == full[7]
     for j in range(8):
         y = [v for tt, v in zip(t, w[0, f"Q{j}"]) if 16.5 * NS < tt < 24 * NS]
-        assert max(y) - min(y) < 0.1 * V, f"Q{j} glitched while holding"
+        assert max(y) - min(y) < spec.limit("func.hold_ripple_rel") * V, f"Q{j} glitched while holding"
 
 
 def test_lut4_all_inputs_two_configs(tmp_path):

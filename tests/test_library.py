@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import json
 
-from ucfg import cmd_build, library, paths
+from ucfg import cmd_build, library, paths, spec
 
 
 def test_failure_isolated_and_summarised(monkeypatch, capsys, tmp_path):
@@ -77,4 +77,5 @@ def test_characterize_a_combinational_cell():
     library.characterize(cell, ["tt"], st)
     assert not st.failed, st.notes
     rise, fall = st.clkq["tt"]
-    assert 5e-12 < rise < 1e-9 and 5e-12 < fall < 1e-9
+    lo, hi = spec.limit("char.buf_delay_min_ps") * 1e-12, spec.limit("char.comb_delay_max_ps") * 1e-12
+    assert lo < rise < hi and lo < fall < hi

@@ -3,6 +3,7 @@ library, implements each cell's function, and agrees with the extracted netlist 
 from __future__ import annotations
 
 import json
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -12,6 +13,7 @@ from ucfg import kit, modelcheck, paths, pex, verilog
 
 WORK = paths.BUILD / "test" / "verilog"
 VFILE = verilog.OUT
+CASES = paths.REPO / "tests" / "cases" / "verilog"
 
 
 def test_committed_file_is_generated_text():
@@ -133,10 +135,18 @@ def test_model_matches_extracted_netlist_tt(cell, extracted):
     assert modelcheck.compare(model, spice) == []
 
 
-def test_comparison_sees_a_wrong_model(extracted):
-    """The same bench flags a model whose function is wrong (an inverter in place of the buffer)."""
+def test_comparison_sees_a_wrong_model(extracted, tmp_path):
+    """The same bench flags a model whose function is wrong: ucf_rbuf_1 an inverter in place of the
+    buffer (tests/cases/verilog/rbuf_1_inverts.patch, applied to a copy of the committed models)."""
     cell = "ucf_rbuf_1"
+    wrong_v = tmp_path / "views" / "verilog" / "ucfg_cells.v"
+    wrong_v.parent.mkdir(parents=True)
+    shutil.copy(VFILE, wrong_v)
+    p = subprocess.run(["patch", "-p1", "--forward", "--no-backup-if-mismatch", "-i",
+                        str(CASES / "rbuf_1_inverts.patch")], cwd=tmp_path, capture_output=True, text=True)
+    assert p.returncode == 0, f"rbuf_1_inverts.patch no longer applies: {p.stdout}{p.stderr}"
     steps = modelcheck.stimulus(cell)
+    wrong = modelcheck.run_icarus(cell, steps, tmp_path / "icarus", vfile=wrong_v)
+    assert wrong == [{"X": 1 - s["A"]} for s in steps], "the patched model is not an inverter"
     spice = modelcheck.run_spice(cell, steps, extracted(cell), "tt", rundir=WORK / "spice" / "wrong")
-    wrong = [{"X": 1 - s["A"]} for s in steps]
     assert len(modelcheck.compare(wrong, spice)) == len(steps)

@@ -12,7 +12,7 @@ import subprocess
 
 import pytest
 
-from ucfg import datasheet, kit, paths, verilog
+from ucfg import datasheet, kit, paths, spec, verilog
 
 CORNERS = ("tt", "ss", "ff")
 
@@ -50,7 +50,9 @@ def test_sta_reads_committed_liberty(corner, tmp_path):
     cmds += [f"report_lib_cell {name}/{c}" for c in paths.laid_out_cells()]
     tcl = tmp_path / "r.tcl"
     tcl.write_text("\n".join(cmds) + "\nexit\n")
-    p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=300)
+    # a wall-clock guard against a hung sta, not a verdict (spec/limits.toml [guard])
+    p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                       timeout=spec.limit("guard.sta_read_liberty_s"))
     log = p.stdout + p.stderr
     assert p.returncode == 0 and "Warning" not in log and "Error" not in log, log
     for c in paths.laid_out_cells():
@@ -59,16 +61,15 @@ def test_sta_reads_committed_liberty(corner, tmp_path):
 
 def test_partial_run_keeps_the_other_cells(monkeypatch, tmp_path):
     """`ucfg build A B` / `ucfg lib A` rewrite a corner's file with A and B characterized anew;
-    every other existing cell keeps its group (the file stays the whole library's)."""
+    every other existing cell keeps its group (the file stays the whole library's). The existing
+    file is tests/cases/lib/partial_old_tt.lib."""
     from ucfg import sim
     from ucfg.char import liberty as L
     from ucfg.char.spec import cond, grid
     a, b, gone = "ucf_rbuf_1", "ucf_rmux2_1", "ucf_no_such_cell"
-    old = L.header("tt", cond("tt"), grid("tt"), False, [a, b]) + \
-        f"  cell ({a}) {{\n    area : 1;\n  }}\n  cell ({b}) {{\n    area : 2;\n    pin (X) {{\n    }}\n  }}\n" \
-        f"  cell ({gone}) {{\n    area : 3;\n  }}\n}}\n"
     dest = tmp_path / f"{kit.corner('tt').liberty}.lib"
-    dest.write_text(old)
+    shutil.copy(paths.REPO / "tests" / "cases" / "lib" / "partial_old_tt.lib", dest)
+    assert set(_cells(dest.read_text())) == {a, b, gone}
     monkeypatch.setattr(L, "characterize", lambda c, *a_, **k: {"cell": c, "cond": cond("tt"), "grid": grid("tt")})
     monkeypatch.setattr(L, "cell_text", lambda r: f"  cell ({r['cell']}) {{\n    area : 9;\n  }}\n")
     monkeypatch.setattr(sim, "close_sessions", lambda *a_: None)

@@ -15,3 +15,11 @@ file that klayout.db reads, written to GDS in the test's tmp_path.
 | `*.json`, `*.bits` | demonstrator-tile configurations (ucfg/bitstream.py) and the bitstreams `ucfg bitstream` writes from them | tests/test_demo_icarus.py, demo/flow.py |
 | `spec/*.patch` | malformed copies of spec/, one fault each | tests/test_spec.py |
 | `block/*.patch` | planted differences in the demonstrator block's SDC and config.mk | tests/test_block_constraints.py |
+| `char/ngspice_stall_at_stop.out` | ngspice output of a transient stopped by 'Timestep too small' at t = 5.9795e-08 s (its stop time), with one measurement | tests/test_char.py::test_stall_only_at_the_stop_time_is_accepted |
+| `char/no_crossing.sp` | deck body: a node held at 0.1 V and a `.meas` for a 0.6 V crossing that never comes | tests/test_char.py::test_a_deck_that_missed_a_measurement_is_not_run_again |
+| `char/zero_inputs_key.sed` | sed script on a written Liberty: each group's `ucfg inputs` key replaced by 16 zeros (a stale group) | tests/test_char.py::test_liberty_group_is_kept_only_while_its_inputs_are_unchanged |
+| `datasheet/ucf_s2cff_1_tt.lib`, `_ss.lib` | hand-made Liberty files of ucf_s2cff_1 (made-up 2x2 tables, tt quoted cell name, ss unquoted); the numbers the datasheet must show are in each header comment | tests/test_datasheet.py |
+| `lib/partial_old_tt.lib` | a tt Liberty as a partial `ucfg lib` finds it: ucf_rbuf_1, ucf_rmux2_1 and a vanished cell, made-up groups | tests/test_views_lib.py::test_partial_run_keeps_the_other_cells |
+| `verilog/rbuf_1_inverts.patch` | unified diff on views/verilog/ucfg_cells.v: ucf_rbuf_1's `buf` becomes `not`; the model-vs-netlist check must flag every step | tests/test_verilog.py::test_comparison_sees_a_wrong_model |
+| `demo/and4_comb_lut_inverted.bits` | and4_comb's bitstream with its 16 LUT bits inverted (not a `*.json` case: the bench checks and4_comb's expectations against it and must count errors) | tests/test_demo_icarus.py::test_wrong_bitstream_is_caught |
+| `flow/inv_1_mn0_w700.sed` | sed script on the stand-in's CDL copy (kit sg13g2_inv_1): MN0 w 740n -> 700n; LVS must fail | tests/test_flow.py::test_flow_raises_on_lvs_mismatch |
