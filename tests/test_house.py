@@ -73,7 +73,7 @@ def test_demo_deck_and_spiceinit_one_thread(tmp_path, monkeypatch):
 # ---------------------------------------------------------------- tracked text files
 RULES = {
     "an ngspice thread count other than 1": re.compile(r"num_threads\s*=\s*(?!1\b)\d+"),
-    "a citation by seed number": re.compile(r"\bseed 0\d*\b", re.I),
+    "a citation by seed number": re.compile(r"\bseed[ ]0\d*\b", re.I),   # [ ]: this line is no citation
     "a citation by the S2CFF notes' file name": re.compile(r"s2cff-notes"),
     "a citation by the kit recipes' file name": re.compile(r"kit-recipes"),
     "a citation by a reference's file name": re.compile(r"references/\S*\.txt"),
