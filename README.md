@@ -15,8 +15,8 @@ must provide the kit under `$PDK_ROOT/ihp-sg13g2`, magic, ngspice, klayout and `
 (a Python with the `klayout` module, used for the kit's `run_drc.py` / `run_lvs.py`).
 
 Time on a fresh checkout: `make test` builds what it needs itself (layouts, extractions, quick benches):
-29 min in the project's CI (two cores); 42 min pinned to two cores of a machine whose six other cores ran
-ngspice (`taskset -c 0,1 make test`, session 7). `make cells` signs off all 11 cells (kit DRC/LVS, Magic),
+`HOME=$(mktemp -d) bash .ci/run` on a clean clone took 37 min on an 8-core machine (208 tests; the tests
+run one after the other and each ngspice runs one thread, so a 2-core machine takes about as long). `make cells` signs off all 11 cells (kit DRC/LVS, Magic),
 runs each cell's summary benches at tt and writes the library views. It does not re-run the full-grid tt
 Liberty (hours of ngspice: the configuration chain alone has 64 setup/hold points of minutes each) for a
 cell whose committed group is current: every group in `views/lib` records the key of its inputs (`/* ucfg
