@@ -4,7 +4,7 @@ PY      := .venv/bin/python
 export UCFG_JOBS ?= 2
 STAMP   := .venv/.ucfg-installed
 
-.PHONY: setup cells test unmet lib reports demo clean
+.PHONY: setup cells test unmet lib bench-lib reports demo clean
 
 setup: $(STAMP)
 
@@ -37,6 +37,13 @@ unmet: setup
 LIB_JOBS ?= 3
 lib: setup
 	UCFG_JOBS=$(LIB_JOBS) .venv/bin/ucfg lib --corner tt,ss,ff
+
+# the characterization benchmark: these cells cold at tt, the kit's full grids (reports/lib_timing.md,
+# section "Benchmark": transients, simulated time, ngspice CPU and wall seconds per cell and bench)
+BENCH_CELLS ?= ucf_cfgff_1 ucf_rmux4_1
+bench-lib: export UCFG_SIM_GUARD ?= long
+bench-lib: setup
+	.venv/bin/ucfg lib --bench --corner tt $(BENCH_CELLS)
 
 # reports/CELL.md comparison sections: each cell against its kit neighbour(s) of spec/cells.toml,
 # measured in one run

@@ -190,7 +190,16 @@ class Session:
         self.users = 0             # threads holding or waiting for this session (pool bookkeeping)
         self.decks = 0
         self.last = 0.0
+        self.last_cpu = 0.0        # ngspice CPU seconds of the last exchange (the benchmark's figure)
         threading.Thread(target=self._read, daemon=True).start()
+
+    def cpu(self) -> float:
+        """CPU seconds the ngspice process has used so far (user + system, from /proc)."""
+        try:
+            f = open(f"/proc/{self.proc.pid}/stat").read().rsplit(")", 1)[1].split()
+            return (int(f[11]) + int(f[12])) / _TICK
+        except (OSError, IndexError, ValueError):
+            return 0.0
 
     def _read(self):
         for line in self.proc.stdout:
@@ -205,7 +214,7 @@ class Session:
         timeout is a hang guard (s): when it passes first, the process is killed and TimeoutError
         raised (the caller words it with util.hang_guard)."""
         import queue
-        t0 = time.monotonic()
+        t0, c0 = time.monotonic(), self.cpu()
         self.decks += 1
         tag = f"@@ucfg-end-{self.decks}@@"
         try:
@@ -227,6 +236,7 @@ class Session:
                 break
             out.append(line)
         self.last = time.monotonic()
+        self.last_cpu = max(0.0, self.cpu() - c0)
         return "".join(out), self.last - t0
 
     def run(self, rundir: Path, control: bool, timeout: float) -> tuple[str, float]:
@@ -356,6 +366,8 @@ def run_deck(deck: str, rundir: Path, bench: str, corner: str, want=(), guard: s
                          f"{rundir}; spec/limits.toml [guard] {key}") from None
     finally:
         _release(s)
+    tran = re.search(r"^\.tran\s+\S+\s+(\S+)", deck, re.M | re.I)
+    tally(rundir, corner, bench, 1, _value(tran.group(1)) if tran else 0.0, s.last_cpu, dt)
     with _LOCK:
         key = (rundir.parents[2].name if len(rundir.parents) > 2 else "?", corner)
         SPICE_SECONDS[key] = SPICE_SECONDS.get(key, 0.0) + dt
@@ -400,13 +412,14 @@ class Loaded:
         self.log = []
         self.runs = 0
 
-    def _ex(self, cmds, tstop=None):
+    def _ex(self, cmds, tstop=None, transients=0):
         try:
             out, dt = self.s.exchange(cmds, self.timeout)
         except TimeoutError:
             self.log.append(f"\n(hang guard: ngspice stopped after {self.timeout:g} s)\n")
             raise hang_guard(f"bench {self.bench} corner {self.corner}: ngspice run on a loaded circuit",
                              self.timeout, f"{self.rundir}; spec/limits.toml [guard] {self.guard}") from None
+        tally(self.rundir, self.corner, self.bench, transients, tstop or 0.0, self.s.last_cpu, dt)
         key = (self.rundir.parents[2].name if len(self.rundir.parents) > 2 else "?", self.corner)
         with _LOCK:
             SPICE_SECONDS[key] = SPICE_SECONDS.get(key, 0.0) + dt
@@ -424,7 +437,7 @@ class Loaded:
         self.runs += 1
         words = tran.split()
         tstop = float(words[2]) if words[0] == "tran" and len(words) > 2 else None
-        out = self._ex(list(alters) + [tran] + [m.lstrip(".") for m in meas] + ["destroy all"], tstop)
+        out = self._ex(list(alters) + [tran] + [m.lstrip(".") for m in meas] + ["destroy all"], tstop, 1)
         return parse_meas(out)
 
     def flush(self):
@@ -524,6 +537,13 @@ _LOCK = threading.Lock()
 # UCFG_CACHE_NS: a separate cache namespace (a cold timing run of `make lib` without touching the cache)
 _NS = re.sub(r"[^\w]", "", os.environ.get("UCFG_CACHE_NS", ""))
 _NS = f"{_NS}-" if _NS else ""
+
+
+def set_namespace(ns: str) -> None:
+    """Use another cache namespace from now on (ucfg lib --bench: a cold run in this process)."""
+    global _NS
+    ns = re.sub(r"[^\w]", "", ns)
+    _NS = f"{ns}-" if ns else ""
 COST: dict = {}              # (cell, corner) -> ngspice seconds of every bench used, cached ones as measured when run
 UNTIMED: dict = {}           # (cell, corner) -> benches used from a cache entry without a recorded time
 
@@ -537,6 +557,31 @@ def _cost(cell, corner, seconds):
 
 
 SPICE_SECONDS: dict = {}     # (cell, corner) -> ngspice seconds of its decks (cache hits excluded)
+_TICK = os.sysconf("SC_CLK_TCK") if hasattr(os, "sysconf") else 100
+
+# What the ngspice runs of this process cost, by cell, corner and bench (cache hits excluded): the
+# characterization benchmark's figures (`ucfg lib --bench`). Counts are the figures to compare:
+# transients and simulated seconds; CPU and wall seconds depend on the machine and its load.
+TALLY: dict = {}             # (cell, corner, bench) -> [transients, simulated s, CPU s, wall s]
+
+
+def tally(rundir: Path, corner: str, bench: str, transients: int, sim_s: float, cpu_s: float, wall_s: float):
+    cell = rundir.parents[2].name if len(rundir.parents) > 2 else "?"
+    with _LOCK:
+        t = TALLY.setdefault((cell, corner, bench), [0, 0.0, 0.0, 0.0])
+        t[0] += transients
+        t[1] += sim_s * transients if transients else 0.0
+        t[2] += cpu_s
+        t[3] += wall_s
+
+
+def _value(word: str) -> float:
+    """A SPICE number ('1.2e-08', '10n', '2p') in SI units."""
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", word.strip())
+    if not m:
+        return 0.0
+    mult = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    return float(m.group(1)) * mult.get(m.group(2).lower(), 1.0)
 DECKS: dict = {}             # (cell, corner) -> decks run
 
 

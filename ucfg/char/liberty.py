@@ -425,11 +425,22 @@ def add_arguments(p):
     p.add_argument("--quick", action="store_true", help="reduced grid (first and last index), for CI")
     p.add_argument("--netlist", choices=("pex", "sch"), default=None, help="default: pex if extracted")
     p.add_argument("--out", default=None, help="output folder (default views/lib)")
+    p.add_argument("--bench", action="store_true",
+                   help="benchmark: characterize the named cells cold at one corner into build/bench/ and "
+                        "record transients, simulated time, CPU and wall seconds (reports/lib_timing.md)")
 
 
 def run(args):
     from pathlib import Path
     corners = [kit.corner(c).name for c in args.corner.split(",")]
+    if args.bench:
+        from . import benchmark
+        if len(corners) != 1 or args.out or args.quick or args.netlist:
+            raise KitError("ucfg lib --bench: one corner, no --out, --quick or --netlist")
+        for c in args.cells:
+            spec(c)
+        benchmark.run(args.cells, corners[0])
+        return 0
     cells = args.cells or _every_cell()
     if not cells:
         raise KitError("no characterizable cell has an extraction yet (run 'ucfg build')")
@@ -484,7 +495,15 @@ def _timing_report(cells, corners, total, out=None):
         L.append(f"| {cell} | " + " | ".join(f"{sim.SPICE_SECONDS.get((cell, c), 0):.0f}" for c in corners) + " |")
     L.append("| sum | " + " | ".join(f"{sum(sim.SPICE_SECONDS.get((x, c), 0) for x in cells):.0f}" for c in corners) + " |")
     from ..util import write_atomic
-    write_atomic(_report_path(out), "\n".join(L) + "\n")
+    write_atomic(_report_path(out), _with_bench(_report_path(out), "\n".join(L) + "\n"))
+
+
+def _with_bench(path, text: str) -> str:
+    """The report's new text, keeping its benchmark section (ucfg lib --bench writes that one)."""
+    from .benchmark import SECTION
+    old = path.read_text() if path.is_file() else ""
+    i = old.find(SECTION)
+    return text if i < 0 else text.rstrip("\n") + "\n\n" + old[i:]
 
 
 def _report_path(out=None):
@@ -526,4 +545,4 @@ def _cost_report(cells, corners, out=None):
         L.append(f"| {cell} | " + " | ".join(f"{sim.COST.get((cell, c), 0):.0f}" for c in corners) + " |")
     L.append("| sum | " + " | ".join(f"{sum(sim.COST.get((x, c), 0) for x in cells):.0f}" for c in corners) + " |")
     from ..util import write_atomic
-    write_atomic(_report_path(out), "\n".join(L) + "\n")
+    write_atomic(_report_path(out), _with_bench(_report_path(out), "\n".join(L) + "\n"))
