@@ -108,9 +108,31 @@ def kit_pex(cell: str) -> Path:
     return out
 
 
+_EXTRACTING: dict = {}       # cell -> lock: one extraction of a cell at a time
+
+
+def extraction(cell: str) -> Path:
+    """The cell's extracted netlist; made from a freshly generated layout (ucfg.layout, ucfg.pex) when
+    missing, saying so in one line."""
+    f = paths.pex(cell)
+    with _LOCK:
+        lock = _EXTRACTING.setdefault(cell, threading.Lock())
+    with lock:
+        if not f.is_file():
+            from . import layout, pex
+            print(f"[sim] {cell}: no extraction in this checkout ({f}): generating the layout and extracting it first",
+                  flush=True)
+            pex.run(Path(layout.build_gds(cell)), cell)
+        if not f.is_file():
+            raise KitError(f"{cell}: extraction failed, no {f} (try 'ucfg build {cell}')")
+    return f
+
+
 def dut_netlist(cell: str, kind: str | None = None) -> Netlist:
-    """kind None: 'pex' when the extraction exists, else 'sch'; kit cells: the kit schematic
-    (kind 'kit'), or with kind='pex' the kit's own layout extracted by Magic (kind 'kitpex')."""
+    """Our cells: kind None or 'pex', the Magic extraction (made first, with a line saying so, where
+    this checkout has none: a bench never falls back to the schematic unasked); 'sch', the hand CDL.
+    Kit cells: the kit schematic (kind 'kit'), or with kind='pex' the kit's own layout extracted by
+    Magic (kind 'kitpex')."""
     if cell.startswith("kit_"):
         wrap, used = _composite(cell)
         text = "".join(_kit_subckt(u) for u in used) + wrap
@@ -122,12 +144,9 @@ def dut_netlist(cell: str, kind: str | None = None) -> Netlist:
         text = _kit_subckt(cell)
         return Netlist(cell, "kit", cell, _subckt_ports(text, cell), text)
     paths.check_cell(cell)
-    if kind is None:
-        kind = "pex" if paths.pex(cell).is_file() else "sch"
+    kind = kind or "pex"
     if kind == "pex":
-        f = paths.pex(cell)
-        if not f.is_file():
-            raise KitError(f"{cell}: no extraction {f} (run 'ucfg build {cell}')")
+        f = extraction(cell)
         text = f.read_text()
     elif kind == "sch":
         # CDL devices are M-prefixed; the kit models are subckts, so ngspice needs X
