@@ -228,7 +228,7 @@ class Session:
     def alive(self) -> bool:
         return self.proc.poll() is None
 
-    def exchange(self, cmds: list[str], timeout: float) -> tuple[str, float]:
+    def exchange(self, cmds: list[str], timeout: float, what: str = "") -> tuple[str, float]:
         """Send commands (the caller holds self.lock); their output up to a marker, and seconds.
         timeout is a hang guard (s): when it passes first, the process is killed and TimeoutError
         raised (the caller words it with util.hang_guard)."""
@@ -241,11 +241,17 @@ class Session:
             self.proc.stdin.flush()
         except (BrokenPipeError, OSError):
             raise KitError(f"ngspice session ({self.corner}) ended unexpectedly") from None
+        from .char import progress
         out, t_end = [], time.monotonic() + timeout
         while True:
             try:
-                line = self.lines.get(timeout=max(0.1, t_end - time.monotonic()))
+                line = self.lines.get(timeout=max(0.1, min(t_end - time.monotonic(), progress.heartbeat_s())))
             except queue.Empty:
+                if time.monotonic() < t_end:     # a long deck: say it still runs (never silent for a minute)
+                    if progress.silent_for() >= progress.heartbeat_s():
+                        progress.say(f"[sim] {self.corner}: ngspice still running {what or 'a deck'} "
+                                     f"({time.monotonic() - t0:.0f} s so far)")
+                    continue
                 self.kill()
                 raise TimeoutError from None
             if line is None:
@@ -258,12 +264,12 @@ class Session:
         self.last_cpu = max(0.0, self.cpu() - c0)
         return "".join(out), self.last - t0
 
-    def run(self, rundir: Path, control: bool, timeout: float) -> tuple[str, float]:
+    def run(self, rundir: Path, control: bool, timeout: float, what: str = "") -> tuple[str, float]:
         """Source rundir/deck.sp (a deck with its own .control block runs itself); its output and
         the seconds ngspice spent on it (not counting the wait for the session)."""
         with self.lock:
             return self.exchange([f"cd {rundir}", "source deck.sp"] + ([] if control else ["run"]) +
-                                 ["remcirc", "destroy all", f"cd {self.dir}"], timeout)
+                                 ["remcirc", "destroy all", f"cd {self.dir}"], timeout, what)
 
     def kill(self):
         """A hung session: killed at once (it cannot read a quit) and its folder removed."""
@@ -379,7 +385,7 @@ def run_deck(deck: str, rundir: Path, bench: str, corner: str, want=(), guard: s
     limit_s = guard_s(key)
     s = _acquire(corner)
     try:
-        log, dt = s.run(rundir, control, limit_s)
+        log, dt = s.run(rundir, control, limit_s, f"{bench} of {rundir.parents[2].name if len(rundir.parents) > 2 else rundir}")
     except TimeoutError:
         raise hang_guard(f"bench {bench} corner {corner}: ngspice deck", limit_s,
                          f"{rundir}; spec/limits.toml [guard] {key}") from None
@@ -433,7 +439,7 @@ class Loaded:
 
     def _ex(self, cmds, tstop=None, transients=0):
         try:
-            out, dt = self.s.exchange(cmds, self.timeout)
+            out, dt = self.s.exchange(cmds, self.timeout, f"{self.bench} probe in {self.rundir.name}")
         except TimeoutError:
             self.log.append(f"\n(hang guard: ngspice stopped after {self.timeout:g} s)\n")
             raise hang_guard(f"bench {self.bench} corner {self.corner}: ngspice run on a loaded circuit",
@@ -609,9 +615,11 @@ def pmap(fn, items, workers=None):
     threads of one corner queue for its session and at most max_parallel() sessions exist: nested
     pmaps (corners > cells > benches) never oversubscribe the cores. `workers` bounds the threads
     (liberty: corners at a time, so a corner keeps its session from start to end)."""
+    import contextvars
     from concurrent.futures import ThreadPoolExecutor
     items = list(items)
     if len(items) <= 1:
         return [fn(x) for x in items]
+    ctx = contextvars.copy_context()      # the caller's context (progress.CELL) in every worker
     with ThreadPoolExecutor(min(len(items), workers or len(items))) as ex:
-        return list(ex.map(fn, items))
+        return list(ex.map(lambda x: ctx.copy().run(fn, x), items))

@@ -14,6 +14,7 @@ from .. import sim
 from .. import spec as S
 from ..sim import Netlist
 from . import bench as B
+from . import progress
 from .spec import CellSpec, Cond
 
 BUF = "sg13g2_buf_1"
@@ -119,7 +120,7 @@ def energy(net: Netlist, spec: CellSpec, cnd: Cond, fclk=100e6, alphas=(0.1, 1.0
                 i += 1
     deck = B.deck(f"energy {net.cell} fclk {fclk:g}", net, cnd, body, meas, tl, tstep=10e-12,
                   extra=sim.dut_netlist(BUF).text)
-    print(f"[char] {net.cell} {cnd.corner} energy {i} copies", flush=True)
+    progress.line(net.cell, cnd.corner, "energy", f"{i} copies, {ncyc} cycles at {fclk / 1e6:g} MHz, one transient")
     m = sim.cached_run(net.cell, cnd.corner, net, "energy", deck, [x.split()[2] for x in meas], tag)
     out = {}
     for name, _, _ in cases:
@@ -158,7 +159,7 @@ def passive(net: Netlist, spec: CellSpec, cnd: Cond, slews, tag="") -> dict:
             meas.append(B.m_integ(f"e{nm}{i}", f"V{i}dd", t - P / 2, t + P / 2))
             meas.append(B.m_integ(f"c{nm}{i}", f"V{i}{src}", t - P / 2, t + P / 2))
     deck = B.deck(f"passive power {net.cell}", net, cnd, body, meas, 7 * P)
-    print(f"[char] {net.cell} {cnd.corner} passive {len(slews)} slews", flush=True)
+    progress.line(net.cell, cnd.corner, "pin caps, leakage", f"{len(slews)} slews, one transient")
     m = sim.cached_run(net.cell, cnd.corner, net, "passive", deck, [x.split()[2] for x in meas], tag)
     out = {}
     for i, s in enumerate(slews):
@@ -200,7 +201,7 @@ def comb_static(net: Netlist, spec: CellSpec, cnd: Cond, slew=18.6e-12, tag="") 
         cap_idx[pin] = i
         i += 1
     deck = B.deck(f"static {net.cell}", net, cnd, body, meas, tl, tstep=5e-12)
-    print(f"[char] {net.cell} {cnd.corner} leakage/static pins {i} copies", flush=True)
+    progress.line(net.cell, cnd.corner, "leakage, static pin caps", f"{i} copies, one transient")
     m = sim.cached_run(net.cell, cnd.corner, net, "static", deck, [x.split()[2] for x in meas], tag)
     leak = {st: -v * m[f"il{j}"] for st, j in leak_idx.items()}
     caps = {p: (abs(m[f"crise{j}"]) + abs(m[f"cfall{j}"])) / 2 / v for p, j in cap_idx.items()}

@@ -14,6 +14,7 @@ from dataclasses import replace
 from .. import kit, paths, sim
 from ..kit import KitError
 from . import energy as E
+from . import progress
 from . import timing as TM
 from .spec import Arc, cond, grid, kit_base, spec
 
@@ -393,7 +394,10 @@ def write(corner: str, cells: list[str], out_dir=None, quick=False, kind=None, v
     if current:
         print(f"[lib] {corner}: {', '.join(current)}: inputs unchanged, group kept from {dest}", flush=True)
     try:
-        res = sim.pmap(lambda c: _timed(c, corner, quick, kind, vdd, nets[c]), todo)
+        def one(c):
+            progress.CELL.set((todo.index(c) + 1, len(todo)))
+            return _timed(c, corner, quick, kind, vdd, nets[c])
+        res = sim.pmap(one, todo)
     finally:
         sim.close_sessions(kit.corner(corner).name)
     walls = time.time() - t0

@@ -15,6 +15,7 @@ from .. import paths, sim
 from .. import spec as S
 from ..kit import KitError
 from . import bench as B
+from . import progress as P
 from .spec import CellSpec, Cond
 
 # the setup/hold criteria and the bisection's resolution are spec/limits.toml's
@@ -25,7 +26,7 @@ CLOAD = 1e-15        # load on Q in constraint benches (the kit's smallest load 
 
 
 def progress(cell, cnd, arc, point):
-    print(f"[char] {cell} {cnd.corner} {arc} {point}", flush=True)
+    P.line(cell, cnd.corner, arc, point)
 
 
 # ---------------------------------------------------------------- clock to Q
@@ -101,7 +102,8 @@ def _clk_q_deck(net, spec, cnd, points, dslew, tag, stretch=1):
     tstop = e0 + 2 * T + half - rmax
     deck = B.deck(f"clk->Q {net.cell}", net, cnd, body, meas, tstop)
     want = [m.split()[2] for m in meas]
-    progress(net.cell, cnd, "clk_q", f"slew {points[0][0] * 1e9:.4g} ns, {len(points)} loads")
+    progress(net.cell, cnd, "clk->Q table", f"clock slew {P.ps(points[0][0])}, {len(points)} loads "
+             f"{P.ff(points[0][1])} to {P.ff(points[-1][1])}, one transient")
     m = sim.cached_run(net.cell, cnd.corner, net, "clk_q", deck, want, tag)
     out = []
     n = len(outs)
@@ -222,6 +224,7 @@ class _Prober:
         self.deck = B.deck(f"{bench} {net.cell} (probes alter V0ck/V0d)", net, cnd, [body0], [], 1e-9)
         self.stack = contextlib.ExitStack()
         self.h = None
+        self.step = part
 
     def __enter__(self):
         return self
@@ -263,6 +266,7 @@ class _Prober:
 
             def test(x, ctx):
                 n[0] += 1
+                P.heartbeat(self.net.cell, self.cnd.corner, self.step, f"probe {n[0]} at margin {P.ps(x)}")
                 return ok(self.run(*probe(x, ctx)), ctx)
             n[0] += 1
             # the far-passing end: a slow corner with a slow clock ramp may need a wider bracket
@@ -326,7 +330,8 @@ def constraints(net, spec, cnd, kinds, slews, tag="", only=None) -> dict:
     latch = spec.kind == "latch"
     copy = _latch_copy if latch else _constraint_copy
     v = cnd.vdd
-    progress(net.cell, cnd, "setup/hold", f"{len(pts)} points, bisection to {RES * 1e12:g} ps")
+    progress(net.cell, cnd, "setup/hold", f"{len([p for p in pts if not only or p[0] in only])} points, "
+             f"bisection to {P.ps(RES)}")
     body0 = copy(0, net, spec, cnd, *pts[0], _bracket(*pts[0], latch)[1], None)[0]
     done = {}
     for kind in kinds:
@@ -334,10 +339,12 @@ def constraints(net, spec, cnd, kinds, slews, tag="", only=None) -> dict:
             continue
         # one series at a time: sim.loaded holds the corner's session until the series ends
         with _Prober(net, spec, cnd, "constraint", body0, tag, kind) as pr:
-            for n, p in enumerate(pts, 1):
+            series = P.Series(net.cell, cnd.corner, kind, sum(1 for p in pts if p[0] == kind))
+            for p in pts:
                 if p[0] != kind:
                     continue
-                progress(net.cell, cnd, p[0], f"point {n}/{len(pts)} data slew {p[1]:.3g} s clock slew {p[2]:.3g} s")
+                series.point(f"data slew {P.ps(p[1])}, clock slew {P.ps(p[2])}")
+                pr.step = kind
                 lo, hi = _bracket(*p, latch)
                 want = KINDS[p[0]][0]
 
@@ -353,6 +360,7 @@ def constraints(net, spec, cnd, kinds, slews, tag="", only=None) -> dict:
                 prev = [x for q, x in done.items() if q[0] == p[0]]
                 done[p] = pr.point(p, lo, hi, probe, first_ok, lambda m, ref, want=want: _judge(m, 0, want, v, ref),
                                    guess=prev[-1] if prev else None)
+                series.finished()
     out = {k: {} for k in kinds}
     for p, x in done.items():
         out[p[0]][(p[1], p[2])] = x
@@ -384,7 +392,7 @@ def min_pulse(net, spec, cnd, slews, tag="", only=None) -> dict:
         b = B.ff_copy(0, net, spec, cnd, clk, d, CLOAD, f"mpw {ph} slew {s:.3g}")
         return b, [B.m_find("qe0", "q0", tend)], tend + 1e-11
 
-    progress(net.cell, cnd, "min_pulse_width", f"{len(pts)} points, bisection to {RES * 1e12:g} ps")
+    progress(net.cell, cnd, "min_pulse_width", f"{len(pts)} points, bisection to {P.ps(RES)}")
     done = {}
     body0 = copy(pts[0], 1e-9)[0]
     for phase in phases:
@@ -392,9 +400,12 @@ def min_pulse(net, spec, cnd, slews, tag="", only=None) -> dict:
             continue
         # a prober (run folder) per phase; one at a time, as in constraints()
         with _Prober(net, spec, cnd, "mpw", body0, tag, phase) as pr:
+            series = P.Series(net.cell, cnd.corner, f"min_pulse_width {phase}", sum(1 for p in pts if p[0] == phase))
+            pr.step = f"min_pulse_width {phase}"
             for p in pts:
                 if p[0] != phase:
                     continue
+                series.point(f"clock slew {P.ps(p[1])}, D {p[2]}")
                 lo, hi = p[1] * B.MIN_PULSE + 1e-13, p[1] * B.MIN_PULSE + 1.5e-9
                 good = lambda m, p=p: m.get("qe0") is not None and abs(m["qe0"] - p[2] * v) < S.limit("wave.decide_rel") * v
 
@@ -405,6 +416,7 @@ def min_pulse(net, spec, cnd, slews, tag="", only=None) -> dict:
                     return None
                 done[p] = pr.point(p, lo, hi, lambda x, ctx, p=p: copy(p, x), first_ok,
                                    lambda m, ctx, good=good: good(m))
+                series.finished()
     out = {ph: {} for ph in phases}
     for (ph, s, val), x in done.items():
         out[ph][s] = max(out[ph].get(s, 0), x)
@@ -454,7 +466,8 @@ def _comb_deck(net, spec, cnd, arc, points, tag, stretch=1):
             meas.append(B.m_integ(f"c_{nm}{i}", f"V{i}a", e - r / 2 - 1e-12, e + half - r / 2 - 20e-12))
     tstop = e2 + half - rmax / 2
     deck = B.deck(f"arc {arc.pin}->{spec.out} {net.cell}", net, cnd, body, meas, tstop)
-    progress(net.cell, cnd, f"arc {arc.pin}", f"slew {points[0][0] * 1e9:.4g} ns, {len(points)} loads")
+    progress(net.cell, cnd, f"arc {arc.pin}->{spec.out} table", f"input slew {P.ps(points[0][0])}, {len(points)} loads "
+             f"{P.ff(points[0][1])} to {P.ff(points[-1][1])}, one transient")
     m = sim.cached_run(net.cell, cnd.corner, net, f"comb_{arc.pin}", deck, [x.split()[2] for x in meas], tag)
     out = []
     for i, (s, c) in enumerate(points):

@@ -1,0 +1,39 @@
+"""Progress lines of long runs: the cell (k of N) carried into worker threads, the point (n of N)
+with an estimate of what is left, one set of units, and a heartbeat only after a silence."""
+from ucfg import sim
+from ucfg.char import progress as P
+
+
+def test_cell_index_reaches_worker_threads(capsys):
+    def one(c):
+        P.CELL.set((["a", "b", "c"].index(c) + 1, 3))
+        sim.pmap(lambda k: P.line(c, "tt", "step", f"part {k}"), [1, 2])   # nested, as corners > cells > parts
+    sim.pmap(one, ["a", "b", "c"])
+    out = capsys.readouterr().out.splitlines()
+    assert len(out) == 6
+    for c, k in (("a", 1), ("b", 2), ("c", 3)):
+        assert sum(f"[char] {c} (cell {k} of 3) tt step: part" in ln for ln in out) == 2
+
+
+def test_series_counts_points_and_estimates_what_is_left(capsys, monkeypatch):
+    now = [100.0]
+    monkeypatch.setattr(P.time, "monotonic", lambda: now[0])
+    s = P.Series("ucf_x", "ss", "setup_rise", 4)
+    s.point(f"data slew {P.ps(18.6e-12)}, clock slew {P.ps(2.5074e-9)}")
+    now[0] += 30
+    s.finished()
+    s.point("next")
+    out = capsys.readouterr().out.splitlines()
+    assert out[0] == ("[char] ucf_x ss setup_rise: point 1 of 4 (data slew 19 ps, clock slew 2507 ps); "
+                      "0 done, time left not known yet")
+    assert out[1].endswith("point 2 of 4 (next); 1 done, about 2 min left")     # 30 s a point, 3 to go
+
+
+def test_heartbeat_only_after_a_silence(capsys, monkeypatch):
+    hb = P.heartbeat_s()
+    monkeypatch.setattr(P, "silent_for", lambda: hb - 1)
+    P.heartbeat("ucf_x", "tt", "hold_fall", "probe 3 at margin 12 ps")
+    assert capsys.readouterr().out == ""
+    monkeypatch.setattr(P, "silent_for", lambda: hb)
+    P.heartbeat("ucf_x", "tt", "hold_fall", "probe 3 at margin 12 ps")
+    assert capsys.readouterr().out.strip() == "[char] ucf_x tt hold_fall: probe 3 at margin 12 ps (still running)"
