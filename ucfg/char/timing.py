@@ -193,6 +193,22 @@ def _judge(m, i, want, v, ref):
     return qg is not None and abs(qg - want * v) <= GLITCH * v
 
 
+def _score(m, i, want, v, ref):
+    """_judge as a number that passes exactly at or below 0: the log of the larger of the clock-to-Q
+    push-out over its limit (with a reference) and the glitch on Q over its limit. Near a setup or
+    hold boundary both grow about exponentially as the margin shrinks, so their log is nearly a
+    straight line in the margin and false position (_search) lands close to the boundary at once.
+    None where Q ends wrong or a measurement is missing (nothing to interpolate)."""
+    import math
+    dl, qe, qg = m.get(f"dl{i}"), m.get(f"qe{i}"), m.get(f"qg{i}")
+    if dl is None or qe is None or qg is None or abs(qe - want * v) > S.limit("wave.decide_rel") * v:
+        return None
+    r = abs(qg - want * v) / (GLITCH * v)
+    if ref is not None:
+        r = max(r, (dl - ref) / ((PUSHOUT - 1) * ref))
+    return math.log(max(r, 1e-6))
+
+
 def _bracket(kind, dslew, cslew, latch=False):
     r, rd = cslew * B.RAMP, dslew * B.RAMP
     if latch:
@@ -253,28 +269,35 @@ class _Prober:
                 print(f"[char] {self.net.cell} {self.cnd.corner} {self.bench}: {e}; retry with max step "
                       f"{tmax / 2 * 1e12:g} ps", flush=True)
 
-    def point(self, p, lo, hi, probe, first_ok, ok, guess=None):
+    def point(self, p, lo, hi, probe, first_ok, ok, guess=None, score=None):
         """Boundary of one table point to RES: probe(x, ctx) -> (body, meas, tstop) at margin x;
         first_ok(m) -> ctx judges the far-passing end (or raises); ok(m, ctx) judges a probe.
-        guess (a neighbouring point's boundary) only shortens the search: from it the step doubles
-        until a fail/pass pair brackets the boundary, then bisection to RES as from the full
-        bracket, so the cached value means the same either way (key unchanged)."""
-        key = "|".join(map(repr, (self.deck, probe(hi, None), p, lo, hi, RES, PUSHOUT, GLITCH)))
+        guess (a neighbouring point's boundary) only shortens the search. score(m, ctx), where a
+        probe's measurements give one, is a number that passes at or below 0 and grows through 0 at
+        the boundary (None: a failure with nothing to interpolate): the search then places its
+        probes by false position on it (_search) instead of halving the bracket. Either way the
+        value is a passing margin within RES of a failing one."""
+        key = "|".join(map(repr, (self.deck, probe(hi, None), p, lo, hi, RES, PUSHOUT, GLITCH,
+                                  "false-position" if score else "bisection")))
 
         def work(_rundir):
             n = [0]
 
-            def test(x, ctx):
+            def measure(x, ctx):
                 n[0] += 1
                 P.heartbeat(self.net.cell, self.cnd.corner, self.step, f"probe {n[0]} at margin {P.ps(x)}")
-                return ok(self.run(*probe(x, ctx)), ctx)
+                return self.run(*probe(x, ctx))
+
+            def test(x, ctx):
+                return ok(measure(x, ctx), ctx)
             n[0] += 1
             # the far-passing end: a slow corner with a slow clock ramp may need a wider bracket
             # (the flop samples D well before the clock's 50 % point): widen by 1 ns, up to 3 ns
             top = hi
             for k in range(4):
                 try:
-                    ctx = first_ok(self.run(*probe(top, None)), top)
+                    m_top = self.run(*probe(top, None))
+                    ctx = first_ok(m_top, top)
                     break
                 except sim.HangGuard:    # a hung ngspice says nothing about the margin
                     raise
@@ -283,6 +306,12 @@ class _Prober:
                         raise
                     top += 1e-9
                     n[0] += 1
+            if score is not None:
+                def judge(x):
+                    m = measure(x, ctx)
+                    return ok(m, ctx), score(m, ctx)
+                value = _search(judge, lo, top, score(m_top, ctx), guess)
+                return {"value": value, "runs": n[0]}
             b = top
             a = lo
             if guess is not None and lo < guess < top:
@@ -299,6 +328,73 @@ class _Prober:
                     a = mid
             return {"value": b, "runs": n[0]}
         return sim.cached_point(self.net.cell, self.cnd.corner, self.net, self.bench, key, work, self.tag)["value"]
+
+
+SEARCH_STEPS = 60     # a search ends by count: far more probes than a 3 ns bracket needs to reach RES
+
+
+def _search(judge, lo, top, s_top, guess=None):
+    """The smallest passing margin in [lo, top], within RES/2 of a failing one (top passes, with score
+    s_top; lo is only taken to fail until the bracket closes on it). judge(x) -> (passes, score).
+    RES/2, not RES: the value then lies within RES of the bisection's (which stops at RES) on the
+    same boundary, which ngspice's time steps blur by a fraction of a ps.
+    Each probe goes where the score, interpolated between the failing and the passing end (false
+    position), crosses 0, set RES/2 past that estimate on the side of the end that did not move
+    last, so that both ends close in. With no score on the failing side (Q lost), a probe that just
+    passed extends the line through the last two passing margins to 0; otherwise the bracket is
+    halved (so an estimate that fell among the lost margins is not repeated), as it is when one end
+    moved three times in a row (the estimate keeps missing on one side). From a guess (a
+    neighbouring point's boundary) the search first steps out from it, 8 RES and doubling, until a
+    failing and a passing margin bracket the boundary."""
+    a, sa, a_seen = lo, None, False       # failing end
+    b, sb, b2 = top, s_top, None          # passing end, and the passing end before it: (x, score)
+    last, same = "b", 0                   # the end the last probe moved, and how often in a row
+    near = guess is not None and lo < guess < top
+    step = 8 * RES                        # from a guess: steps out, doubling, until the bracket closes
+    x = guess if near else (lo + top) / 2
+    for _ in range(SEARCH_STEPS):
+        passes, s = judge(x)
+        moved = "b" if passes else "a"
+        same = same + 1 if moved == last else 1
+        if passes:
+            b2, (b, sb), last = (b, sb), (x, s), "b"
+        else:
+            a, sa, a_seen, last = x, s, True, "a"
+        if b - a <= RES / 2:
+            if a_seen:
+                return b
+            return lo if judge(lo)[0] else b   # closed on lo, never seen to fail: lo decides
+        est = None
+        if same >= 3:
+            pass                                         # one end keeps moving: halve instead
+        elif sa is not None and sb is not None and sa > sb:
+            est = a + sa * (b - a) / (sa - sb)
+        elif last == "b" and sb is not None and b2 is not None and b2[1] is not None and b2[1] < sb:
+            est = b - sb * (b2[0] - b) / (b2[1] - sb)     # the line through the two passing points
+        if (est is None or not a < est < b) and near and (not a_seen or b == top):
+            x = max(a, b - step) if not a_seen else min(b, a + step)   # out from the guess
+            step *= 2
+            if x in (a, b):
+                x = (a + b) / 2
+        elif est is None or not a < est < b:
+            x = (a + b) / 2
+        else:
+            x = min(max(est + (RES / 2 if last == "a" else -RES / 2), a + RES / 4), b - RES / 4)
+    raise KitError(f"constraint search did not close to {RES * 1e12:g} ps in {SEARCH_STEPS} probes")
+
+
+def _predict(done: dict, p: tuple, slews: list):
+    """A guess of point p = (kind, data slew, clock slew) from the points of its kind already done
+    (the grid is walked data slew by data slew, clock slews inside): the neighbours' plane where
+    three are known, else the line through the last two of its row or column, else the nearest one."""
+    kind, i, j = p[0], slews.index(p[1]), slews.index(p[2])
+    at = lambda a, b: done.get((kind, slews[a], slews[b])) if a >= 0 and b >= 0 else None
+    if None not in (at(i, j - 1), at(i - 1, j), at(i - 1, j - 1)):
+        return at(i, j - 1) + at(i - 1, j) - at(i - 1, j - 1)
+    for (a1, b1), (a2, b2) in (((i, j - 1), (i, j - 2)), ((i - 1, j), (i - 2, j))):
+        if at(a1, b1) is not None:
+            return 2 * at(a1, b1) - at(a2, b2) if at(a2, b2) is not None else at(a1, b1)
+    return None
 
 
 def _gallop(test, lo, top, guess, step=8 * RES):
@@ -357,9 +453,9 @@ def constraints(net, spec, cnd, kinds, slews, tag="", only=None) -> dict:
                         raise KitError(f"bench {p[0]} corner {cnd.corner}: {net.cell} fails even at margin "
                                        f"{top * 1e12:.0f} ps (slews {p[1]:.3g}/{p[2]:.3g} s)")
                     return m["dl0"]
-                prev = [x for q, x in done.items() if q[0] == p[0]]
                 done[p] = pr.point(p, lo, hi, probe, first_ok, lambda m, ref, want=want: _judge(m, 0, want, v, ref),
-                                   guess=prev[-1] if prev else None)
+                                   guess=_predict(done, p, slews),
+                                   score=lambda m, ref, want=want: _score(m, 0, want, v, ref))
                 series.finished()
     out = {k: {} for k in kinds}
     for p, x in done.items():
