@@ -88,6 +88,7 @@ def test_greatest_value_is_read_in_both_orders():
         assert U.read_table(t, rows, "sg13g2_buf_1 (kit)")[0] == pytest.approx(4.0)
     assert U.read_pattern("speed: 2500 MHz, 1500 MHz", r"speed: (\d+) MHz, (\d+) MHz")[0] == 2500
     assert U.read_pattern("speed: 1500 MHz, 2500 MHz", r"speed: (\d+) MHz, (\d+) MHz")[0] == 2500
+    assert U.read_pattern("speed: 1500 MHz, 2500 MHz", r"speed: (\d+) MHz, (\d+) MHz", reduce="sum")[0] == 4000
 
 
 def test_at_most_and_at_least_on_both_sides_of_the_target():

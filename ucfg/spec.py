@@ -203,13 +203,15 @@ def _rows(path: Path) -> tuple:
     return tuple(out)
 
 
-_READ_KEYS = {"rows", "column", "ref", "pattern", "divide"}
+_READ_KEYS = {"rows", "column", "ref", "pattern", "divide", "reduce"}
 
 
 def _read_table(path, where, read) -> tuple:
     read = _fields(path, f"{where} read", read, set(), _READ_KEYS)
     if ("pattern" in read) == ("rows" in read):
         raise SpecError(f"{path}: {where} read: give either 'pattern' or 'rows' (with 'column')")
+    if "reduce" in read:
+        _type(path, f"{where} read", "reduce", read["reduce"], str, ("max", "sum"))
     if "rows" in read:
         _str_list(path, f"{where} read", "rows", read["rows"])
         if "column" not in read:

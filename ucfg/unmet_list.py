@@ -147,14 +147,15 @@ def read_table(text: str, rows, column: str, ref: str = "") -> tuple[float | Non
     return None, f"no table with {what}rows {', '.join(rows)}"
 
 
-def read_pattern(text: str, pattern: str, divide: float = 1.0) -> tuple[float | None, str]:
-    """The greatest number captured by `pattern`'s groups over all matches, divided by `divide`."""
+def read_pattern(text: str, pattern: str, divide: float = 1.0, reduce: str = "max") -> tuple[float | None, str]:
+    """The greatest number (reduce 'sum': the sum) captured by `pattern`'s groups over all matches,
+    divided by `divide`."""
     vals = []
     for m in re.finditer(pattern, text, re.M):
         vals += [float(g) for g in (m.groups() or (m.group(0),)) if g is not None and _number(g) is not None]
     if not vals:
-        return None, f"no line matches {pattern!r}"
-    return max(vals) / divide, ""
+        return None, "no value yet"
+    return (sum(vals) if reduce == "sum" else max(vals)) / divide, ""
 
 
 def figure_value(f: S.Figure, repo: Path, res: Results | None) -> tuple[float | None, str]:
@@ -168,8 +169,10 @@ def figure_value(f: S.Figure, repo: Path, res: Results | None) -> tuple[float | 
     text = path.read_text()
     rd = f.reader()
     if "pattern" in rd:
-        return read_pattern(text, rd["pattern"], float(rd.get("divide", 1)))
-    return read_table(text, rd["rows"], rd["column"], rd.get("ref", ""))
+        v, why = read_pattern(text, rd["pattern"], float(rd.get("divide", 1)), rd.get("reduce", "max"))
+    else:
+        v, why = read_table(text, rd["rows"], rd["column"], rd.get("ref", ""))
+    return v, (f"{f.report}: {why}" if why else "")
 
 
 def meets(value: float, f: S.Figure) -> bool:
@@ -184,7 +187,7 @@ def figure_verdict(f: S.Figure, repo: Path, res: Results | None) -> str | None:
     v, why = figure_value(f, repo, res)
     where = f"{f.report}; {f.command}" if f.report else f.command
     if v is None:
-        return f"not measured: {why} ({where})"
+        return f"not measured: {why}" + (f" ({f.command})" if f.report and f.report in why else f" ({where})")
     if meets(v, f):
         return None
     return f"{_fmt(v)} {f.unit}, target {f.sense} {_fmt(f.target)} {f.unit} ({where})"
