@@ -79,7 +79,18 @@ orderings.
   'Timestep too small' (seen at the D source's PWL corner on hold probes of ucf_s2cff_1, ucf_cfgff_1 and the
   chain at ff) is rerun with a 10 ps, then 5 ps maximum step (the same stimulus ran standalone that way);
   beyond that it is a clear error naming bench and corner.
-- Setup/hold: bisection to 1 ps, Q switches on the tested edge; pass = Q reaches the right value,
+- Setup/hold search (session 8): false position on each probe's score, the log of the larger of the clk->Q
+  push-out over its 10 % limit and the glitch over its 10 % of VDD (near the boundary both grow about
+  exponentially as the margin shrinks, so the log is nearly a straight line in the margin), each probe set
+  half a resolution past the estimate on the side that did not move, to 0.5 ps; bisection where a probe gives
+  no score (Q lost) and when one end moves three times in a row; the first probe is a guess from the points
+  of the grid already done (the plane through three neighbours, else a line), stepping out from it until
+  the boundary is bracketed. The search ends by a count of probes (60). ucf_cfgff_1 at tt, 8 points cold:
+  68 transients against the bisection's 96, CPU 0.63x, every value within 0.45 ps
+  (`tests/test_char_search.py` holds ucf_s2cff_1 to the bisection within 1 ps). Pulse widths stay bisected:
+  their pass/fail has no score, and a guess only slowed them down (Q captures at the bracket's low end at
+  most slews). A cold timing of a fixed set of cells: `make bench-lib` (reports/lib_timing.md, "Benchmark").
+- Setup/hold: resolution 1 ps, Q switches on the tested edge; pass = Q reaches the right value,
   clk->Q <= 1.10 x settled, Q within 10 % of VDD after switching. These numbers go into the Liberty.
 - `setup-drift`: the method of "A Radiation-Tolerant D Flip-Flop Designed for Low-Voltage Applications", section 4.2 Setup Time (see `ucfg/char/drift.py` docstring); four copies offset by one step give
   one-step resolution per direction.
