@@ -16,3 +16,41 @@ Command: `ucfg lib --corner tt,ss,ff` (11 cells, the kit's full grids, bisection
 | ucf_s2cff_1 | 2057 | 659 | 592 |
 | ucf_s2cff_2 | 6665 | 1215 | 1019 |
 | sum | 42256 | 33741 | 48179 |
+
+## Benchmark (`make bench-lib`)
+
+Command: `ucfg lib --bench --corner tt ucf_cfgff_1 ucf_rmux4_1` (2026-12-17): the cells characterized cold (cache namespace bench20261217103453, nothing reused) at tt with the kit's full grids, one ngspice session, one thread. Wall time of the whole run **3210 s** on 8 cores (load average 6.0 at the start). Transients and simulated time are the figures to compare; CPU and wall seconds depend on the machine's load.
+
+| cell | bench | transients | simulated ns | ngspice CPU s | ngspice wall s |
+|---|---|---:|---:|---:|---:|
+| ucf_cfgff_1 | delay tables | 7 | 252 | 143.3 | 144.7 |
+| ucf_cfgff_1 | constraints | 1086 | 40298 | 2275.8 | 2513.7 |
+| ucf_cfgff_1 | min pulse width | 76 | 1116 | 96.0 | 102.3 |
+| ucf_cfgff_1 | energy | 1 | 122 | 156.4 | 157.4 |
+| ucf_cfgff_1 | pin caps, leakage | 3 | 278 | 147.3 | 152.8 |
+| ucf_rmux4_1 | delay tables | 28 | 355 | 127.7 | 129.4 |
+| ucf_rmux4_1 | pin caps, leakage | 1 | 12 | 6.2 | 6.2 |
+| total | | 1202 | 42434 | 2952.6 | 3206.5 |
+
+The constraint tables of this run and of the one below (the same cells cold, with the bisection) differ by at
+most 0.97 ps (128 setup/hold points of ucf_cfgff_1); every delay, transition and power table is identical.
+Constraint transients 1602 -> 1086 (0.68x), their ngspice CPU 3200 -> 2276 s (0.71x); the whole run's CPU
+3880 -> 2953 s (0.76x). ucf_cfgff_1 at tt costs 3.7k CPU s here, against the 16.2k ngspice s recorded above
+for it on a loaded machine.
+
+### Before: setup/hold by bisection (commit 67899a2)
+
+Command: `ucfg lib --bench --corner tt ucf_cfgff_1 ucf_rmux4_1` at commit 67899a2 (cache namespace
+bench20261217101755), the same machine a quarter of an hour earlier (load average 0.1 at the start, about 5
+later); wall time 4171 s.
+
+| cell | bench | transients | simulated ns | ngspice CPU s | ngspice wall s |
+|---|---|---:|---:|---:|---:|
+| ucf_cfgff_1 | delay tables | 7 | 252 | 142.5 | 146.5 |
+| ucf_cfgff_1 | constraints | 1602 | 63991 | 3200.2 | 3410.2 |
+| ucf_cfgff_1 | min pulse width | 76 | 1116 | 95.6 | 105.6 |
+| ucf_cfgff_1 | energy | 1 | 122 | 156.2 | 187.5 |
+| ucf_cfgff_1 | pin caps, leakage | 3 | 278 | 150.2 | 164.7 |
+| ucf_rmux4_1 | delay tables | 28 | 355 | 129.7 | 146.2 |
+| ucf_rmux4_1 | pin caps, leakage | 1 | 12 | 5.8 | 5.9 |
+| total | | 1718 | 66127 | 3880.2 | 4166.7 |
