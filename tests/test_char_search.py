@@ -67,3 +67,19 @@ def test_search_on_unequal_inputs_finds_the_boundary_from_either_side():
                 return s <= 0, s
             got = TM._search(judge, -0.5e-9, 2.5e-9, judge(2.5e-9)[1], guess)
             assert x0 <= got <= x0 + res, (x0, guess, got)
+
+
+def test_committed_liberty_gives_every_constraint_point_as_a_guess():
+    """prior_constraints reads the committed group's setup/hold tables on the grid: every point of
+    every kind, and the first entries as the datasheet's own Liberty reader gives them (ns)."""
+    from ucfg import datasheet
+    from ucfg.char import liberty
+    g = grid("tt")["cslew"]
+    p = liberty.prior_constraints(CELL, "tt", g)
+    assert set(p) == {"D"} and all(len(p["D"][k]) == 16 for k in TM.KINDS)
+    arcs = {a["type"]: a for a in datasheet.liberty_cell(datasheet.lib_path("tt"), CELL)["arcs"]}
+    for what in ("setup", "hold"):
+        for e in ("rise", "fall"):
+            assert p["D"][f"{what}_{e}"][(g[0], g[0])] == pytest.approx(arcs[f"{what}_rising"][e] * 1e-9, abs=1e-15)
+    # a grid the file was not made on gives no guess
+    assert liberty.prior_constraints(CELL, "tt", [x * 1.01 for x in g]) == {}

@@ -44,7 +44,11 @@ def jobs(cell: str, corner: str, quick=False, kind=None, vdd=None, net=None) -> 
                 J[f"arc:{a.pin}:{i}"] = (lambda a, i: lambda: TM.comb_arc(net, sp, cnd, a, at(i)))(a, i)
         J["static"] = lambda: E.comb_static(net, sp, cnd, g["slew"][0])
         return J
-    cons = lambda s, k: lambda: TM.constraints(net, s, cnd, list(TM.KINDS), g["cslew"], only=(k,))
+    # the committed Liberty's tables (full grid, same corner) are the searches' first guesses: a guess
+    # only shortens a search, the value is found to the same resolution either way
+    prior = {} if quick else prior_constraints(cell, corner, g["cslew"])
+    cons = lambda s, k: lambda: TM.constraints(net, s, cnd, list(TM.KINDS), g["cslew"], only=(k,),
+                                               guesses=prior.get(s.data, {}))
     J.update({f"cons:{k}": cons(sp, k) for k in TM.KINDS})
     J["energy"] = lambda: E.energy(net, sp, cnd, ncyc=10)
     J["passive"] = lambda: E.passive(net, sp, cnd, g["slew"])
@@ -367,6 +371,36 @@ def _groups(dest) -> dict:
     from ..datasheet import _block
     return {m.group(1): m.group(0) + _block(text, m.end() - 1) + "}\n"
             for m in re.finditer(r"^  cell \((\w+)\) \{$", text, re.M)}
+
+
+def prior_constraints(cell: str, corner: str, slews: list) -> dict:
+    """{data pin: {kind: {(data slew, clock slew): s}}} from the cell's group in views/lib (empty where
+    there is none or its tables are not on this grid): setup/hold tables, rows the data slews."""
+    from ..datasheet import _block
+    group = _groups(paths.VIEWS / "lib" / f"{kit.corner(corner).liberty}.lib").get(cell)
+    out: dict = {}
+    if not group:
+        return out
+    for m in re.finditer(r"^    pin \((\w+)\) \{$", group, re.M):
+        pin = m.group(1)
+        for t in re.finditer(r"timing \(\) \{", pin_text := _block(group, m.end() - 1)):
+            body = _block(pin_text, t.end() - 1)
+            kind = re.search(r"timing_type : (setup|hold)_(?:rising|falling);", body)
+            if not kind:
+                continue
+            for e in ("rise", "fall"):
+                tab = re.search(rf"{e}_constraint \(\w+\) \{{\s*index_1 \(\"([^\"]*)\"\);\s*"
+                                rf"index_2 \(\"([^\"]*)\"\);\s*values \((.*?)\);", body, re.S)
+                if not tab:
+                    continue
+                rows = [[float(x) * 1e-9 for x in r.split(",")] for r in re.findall(r'"([^"]+)"', tab.group(3))]
+                idx = [float(x) * 1e-9 for x in tab.group(1).split(",")]
+                if len(idx) != len(slews) or any(abs(a - b) > 1e-15 for a, b in zip(idx, slews)) \
+                        or len(rows) != len(slews) or any(len(r) != len(slews) for r in rows):
+                    continue
+                out.setdefault(pin, {})[f"{kind.group(1)}_{e}"] = {
+                    (ds, cs): rows[i][j] for i, ds in enumerate(slews) for j, cs in enumerate(slews)}
+    return out
 
 
 def _key_of(group: str) -> str | None:

@@ -417,11 +417,12 @@ def _gallop(test, lo, top, guess, step=8 * RES):
         a, step = x, 2 * step
 
 
-def constraints(net, spec, cnd, kinds, slews, tag="", only=None) -> dict:
-    """{kind: {(dslew, cslew): value}} by bisection to RES per table point, every probe of a kind on
-    one circuit loaded once in the corner's session (_Prober, a run folder per kind); points run one
-    after the other. only: measure just these kinds, on the same circuit text and with the same
-    guesses (liberty.jobs, ucfg.char.warm)."""
+def constraints(net, spec, cnd, kinds, slews, tag="", only=None, guesses=None) -> dict:
+    """{kind: {(dslew, cslew): value}} searched to RES per table point (_Prober.point, _search), every
+    probe of a kind on one circuit loaded once in the corner's session (_Prober, a run folder per
+    kind); points run one after the other. only: measure just these kinds, on the same circuit text
+    (liberty.jobs, ucfg.char.warm). guesses {kind: {(dslew, cslew): s}} (the committed Liberty's
+    values) start each search; without one, the guess is predicted from the points already done."""
     pts = [(k, ds, cs) for k in kinds for ds in slews for cs in slews]
     latch = spec.kind == "latch"
     copy = _latch_copy if latch else _constraint_copy
@@ -454,7 +455,7 @@ def constraints(net, spec, cnd, kinds, slews, tag="", only=None) -> dict:
                                        f"{top * 1e12:.0f} ps (slews {p[1]:.3g}/{p[2]:.3g} s)")
                     return m["dl0"]
                 done[p] = pr.point(p, lo, hi, probe, first_ok, lambda m, ref, want=want: _judge(m, 0, want, v, ref),
-                                   guess=_predict(done, p, slews),
+                                   guess=(guesses or {}).get(p[0], {}).get((p[1], p[2]), _predict(done, p, slews)),
                                    score=lambda m, ref, want=want: _score(m, 0, want, v, ref))
                 series.finished()
     out = {k: {} for k in kinds}
