@@ -4,6 +4,21 @@ from ucfg import sim
 from ucfg.char import progress as P
 
 
+def test_a_liberty_run_leaves_no_cell_index_behind(monkeypatch, tmp_path):
+    """liberty.write sets the cell index for its cells only: a one-cell run (no worker thread) must
+    not leave it in the caller's context, or every later line would name a cell k of N."""
+    from ucfg.char import liberty
+    monkeypatch.setattr(liberty, "_timed", lambda *a, **k: (_ for _ in ()).throw(RuntimeError("stop")))
+    monkeypatch.setattr(liberty, "inputs_key", lambda *a, **k: "0")
+    monkeypatch.setattr(sim, "dut_netlist", lambda *a, **k: None)
+    assert P.CELL.get() is None
+    try:
+        liberty.write("tt", ["ucf_rbuf_1"], tmp_path)
+    except RuntimeError:
+        pass
+    assert P.CELL.get() is None
+
+
 def test_cell_index_reaches_worker_threads(capsys):
     def one(c):
         P.CELL.set((["a", "b", "c"].index(c) + 1, 3))

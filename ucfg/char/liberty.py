@@ -429,8 +429,12 @@ def write(corner: str, cells: list[str], out_dir=None, quick=False, kind=None, v
         print(f"[lib] {corner}: {', '.join(current)}: inputs unchanged, group kept from {dest}", flush=True)
     try:
         def one(c):
-            progress.CELL.set((todo.index(c) + 1, len(todo)))
-            return _timed(c, corner, quick, kind, vdd, nets[c])
+            # reset after: with one cell, pmap runs it in the caller's own context
+            token = progress.CELL.set((todo.index(c) + 1, len(todo)))
+            try:
+                return _timed(c, corner, quick, kind, vdd, nets[c])
+            finally:
+                progress.CELL.reset(token)
         res = sim.pmap(one, todo)
     finally:
         sim.close_sessions(kit.corner(corner).name)
