@@ -2,6 +2,6 @@
 * generated from benches/header.sp: cell ${cell} (${kind} netlist ${digest}), corner ${corner}
 .lib cornerMOSlv.lib ${lib}
 .temp ${temp}
-.option method=gear reltol=1e-4
+.option ${options}
 ${dut}
 ${extra}

@@ -63,30 +63,3 @@ def test_wrong_kit():
         assert "PDK_ROOT" in lines[0] and str(NOKIT_ROOT) in lines[0] and "ihp-sg13g2" in lines[0], (args, lines)
         assert "Traceback" not in p.stderr
         assert snapshot() == before, args
-
-
-@pytest.mark.parametrize("args,word", [
-    (["ucf_s2cff_1", "zz", "--list"], "zz"),
-    (["ucf_s2cff_1", "tt", "cons:nonsense"], "cons:nonsense"),
-    (["ucf_rbuf_1", "tt", "arc:B:0"], "arc:B:0"),
-])
-def test_warm_bad_input(args, word):
-    """python -m ucfg.char.warm (cache warming for ucfg lib): one line, exit 2, no ngspice started."""
-    p = subprocess.run([sys.executable, "-m", "ucfg.char.warm", *args], capture_output=True, text=True,
-                       cwd=paths.REPO)
-    assert p.returncode == 2 and word in p.stderr and len(p.stderr.strip().splitlines()) == 1, p.stderr
-
-
-def test_warm_lists_every_part_of_a_scan_flop():
-    p = subprocess.run([sys.executable, "-m", "ucfg.char.warm", "ucf_cfgff_1", "ss", "--list"],
-                       capture_output=True, text=True, cwd=paths.REPO)
-    got = p.stdout.split()
-    assert p.returncode == 0
-    assert {"cons:setup_rise", "cons:hold_fall", "energy", "clkq:0", "clkq:6", "mpw:low",
-            "cons_SI:setup_fall", "passive_SI", "passive_SE"} <= set(got) and len(got) == len(set(got))
-
-
-def test_warm_lists_every_deck_of_a_mux():
-    p = subprocess.run([sys.executable, "-m", "ucfg.char.warm", "ucf_rmux2_1", "tt", "--list"],
-                       capture_output=True, text=True, cwd=paths.REPO)
-    assert p.returncode == 0 and p.stdout.split() == [f"arc:{a}:{i}" for a in ("A0", "A1") for i in range(7)] + ["static"]

@@ -133,17 +133,27 @@ def characterize(cell: str, corners: list[str], st: CellStatus) -> None:
         try:
             g = S.grid(c)
             pt = f"(slew {g['slew'][0] * 1e12:.1f} ps, load {g['load'][1] * 1e15:.1f} fF)"
+            if L.current(cell, c):
+                # the committed group is today's: its table holds the point (first slew, second load)
+                _summary_from_liberty(cell, c, sp, st, t, pt)
+                if sp.kind == "comb":
+                    continue
+                e = E.energy(sim.dut_netlist(cell, "pex"), sp, S.cond(c), alphas=(0.1,))
+                st.energy[c] = {"idle": e["idle0"]["total"] / sp.bits, "a0.1": e["a0.1"]["total"] / sp.bits}
+                flow._step(cell, f"char {c}", t, f"energy/bit idle {st.energy[c]['idle'] * 1e15:.2f} fJ, "
+                                                  f"a=0.1 {st.energy[c]['a0.1'] * 1e15:.2f} fJ")
+                continue
             J = L.jobs(cell, c)
             if sp.kind == "comb":
                 # no clock: the slowest data arc at the same point; energy is per transition (ucfg compare)
-                arcs = {a.pin: J[f"arc:{a.pin}:0"]()[1] for a in sp.arcs}
+                arcs = {a.pin: J[f"arc:{a.pin}:1"]()[0] for a in sp.arcs}     # second load, first slew
                 pin = max(arcs, key=lambda a: max(arcs[a]["rise"], arcs[a]["fall"]))
                 r = arcs[pin]
                 st.clkq[c] = (r["rise"], r["fall"])
                 flow._step(cell, f"char {c}", t, f"slowest arc {pin}->{sp.out} rise {r['rise'] * 1e12:.1f} ps "
                                                   f"fall {r['fall'] * 1e12:.1f} ps {pt}")
                 continue
-            r = J["clkq:0"]()[1]
+            r = J["clkq:1"]()[0]     # the second load's deck: its first point is the first slew
             st.clkq[c] = (r["rise"], r["fall"])
             e = E.energy(sim.dut_netlist(cell, "pex"), sp, S.cond(c), alphas=(0.1,))
             st.energy[c] = {"idle": e["idle0"]["total"] / sp.bits, "a0.1": e["a0.1"]["total"] / sp.bits}
@@ -154,6 +164,22 @@ def characterize(cell: str, corners: list[str], st: CellStatus) -> None:
             st.failed.append(f"char {c}")
             st.notes.append(f"char {c}: {e}")
             flow._step(cell, f"char {c}", t, f"FAILED: {e}")
+
+
+def _summary_from_liberty(cell, corner, sp, st, t, pt):
+    """The summary's delay from the committed, current Liberty group (ns tables, the point pt)."""
+    from . import datasheet
+    arcs = datasheet.liberty_cell(datasheet.lib_path(corner), cell)["arcs"]
+    if sp.kind == "comb":
+        comb = [a for a in arcs if a["type"] == "combinational" and a["to"] == sp.out]
+        a = max(comb, key=lambda a: max(a["rise"], a["fall"]))
+        what = f"slowest arc {a['from']}->{sp.out}"
+    else:
+        a = next(a for a in arcs if a["type"] in ("rising_edge", "falling_edge") and a["to"] == sp.out)
+        what = "clk->Q"
+    st.clkq[corner] = (a["rise"] * 1e-9, a["fall"] * 1e-9)
+    flow._step(cell, f"char {corner}", t, f"{what} rise {a['rise'] * 1e3:.1f} ps fall {a['fall'] * 1e3:.1f} ps "
+                                         f"{pt} (committed Liberty, inputs unchanged)")
 
 
 def liberty(cells: list[str], corners: list[str]) -> tuple[str, bool]:
@@ -196,18 +222,26 @@ def summary(rows: list[CellStatus], corners: list[str]) -> str:
 
 def build_all(cells: list[str], corners: list[str]) -> int:
     """Build every cell; returns the number of failed cells (the summary is printed)."""
+    from .sim import max_parallel, pmap
     t0 = time.monotonic()
-    rows = []
-    for cell in cells:
-        st = CellStatus(cell)
-        rows.append(st)
-        try:
-            if signoff(cell, st):
-                characterize(cell, corners, st)
-        except Exception as e:       # a bug in one cell's step must not stop the others
-            st.failed.append("internal")
-            st.notes.append(f"{type(e).__name__}: {e}")
-            traceback.print_exc()
+    rows = [CellStatus(cell) for cell in cells]
+
+    def guarded(step):
+        def run(st):
+            try:
+                return step(st)
+            except Exception as e:       # a bug in one cell's step must not stop the others
+                st.failed.append("internal")
+                st.notes.append(f"{type(e).__name__}: {e}")
+                traceback.print_exc()
+                return False
+        return run
+    # sign-off: the cells' kit DRC, LVS and Magic runs side by side (one process each, at most one per
+    # core as UCFG_JOBS allows); then the benches, which queue for their corner's one ngspice session
+    ok = pmap(guarded(lambda st: signoff(st.cell, st)), rows, workers=max_parallel())
+    for st, good in zip(rows, ok):
+        if good:
+            guarded(lambda st: characterize(st.cell, corners, st))(st)
     # library views
     t = time.monotonic()
     lib = leflib.write()

@@ -7,6 +7,7 @@ that compares a Liberty table point with a fresh one-copy run).
 """
 from __future__ import annotations
 
+import re
 from dataclasses import replace
 from string import Template
 
@@ -141,16 +142,42 @@ def comb_copy(i: int, net: Netlist, spec: CellSpec, cnd: Cond, a: Wave, load: fl
         dut_line=dut_line(net, spec, i, str(i)), load=f(load))
 
 
+# Numerics: trapezoidal integration at reltol 1e-4 (chgtol 1e-16 keeps charge-based truncation error
+# from loosening it) and a 200 ps bound on the time step. Measured against gear at reltol 1e-6 with a
+# 2 ps bound (reports/lib_timing.md, "Numerics"; tests/test_char_equal.py) on ucf_cfgff_1 at tt: setup
+# boundaries equal (the former gear at reltol 1e-4 and 20 ps was 1.5 ps off, gear at a 200 ps bound
+# 10 ps), clock-to-Q within 0.05 %, internal energy within 0.1 % (read from charge meters, m_integ),
+# transitions within 1 % with the truncation error tolerance trtol at 2 instead of ngspice's 7 (1.5 %
+# at 7, 1.1 % at 3, 0.4 % at 1; the former benches: 18 %; ucf_cfgchain_8's clock-to-Q deck at 300 fF
+# took 67 s at 3, 86 s at 2, 105 s at 1). The quiet stretches of a deck cost a tenth of the steps.
+# Searches' probes keep trtol at 7: their verdicts were the same (clock-to-Q within 0.02 ps) and a
+# probe of ucf_cfgchain_8 took 60 % more steps at 1.
+MAX_STEP = 200e-12
+OPTIONS = "method=trap reltol=1e-4 chgtol=1e-16 trtol=2"
+PROBE_OPTIONS = "method=trap reltol=1e-4 chgtol=1e-16"
+
+
 def deck(title: str, net: Netlist, cnd: Cond, body: list[str], meas: list[str], tstop: float,
-         tstep: float = 2e-12, extra: str = "", control: str = "", tmax: float = 20e-12) -> str:
-    # a bounded step (tmax) keeps the kit's PSP models from a 'timestep too small' at the end of
-    # long quiet stretches, and made decks faster, not slower
+         tstep: float = 2e-12, extra: str = "", control: str = "", tmax: float = MAX_STEP,
+         options: str = OPTIONS) -> str:
     head = template("header.sp").substitute(
         title=title, cell=net.cell, kind=net.kind, digest=net.digest, corner=cnd.corner,
-        lib=cnd.lib, temp=cnd.temp, dut=net.text, extra=extra)
+        lib=cnd.lib, temp=cnd.temp, dut=net.text, extra=extra, options=options)
+    # ngspice fails a measurement past its stop time: a window is never clipped silently (f() keeps
+    # 6 digits, so a time written as the stop time may read a few ppm past it)
+    late = [ln for m in meas for ln in m.splitlines()
+            if any(float(at) > tstop * (1 + 1e-5) for at in re.findall(r"\bAT=(\S+)", ln))]
+    if late:
+        raise KitError(f"bench {title}: a measurement reads past the stop time {tstop:.4g} s: {late[0]}")
+    meters = charge_meters(meas)
     tail = template("tran.sp").substitute(tstep=f(tstep), tstop=f(tstop), tmax=f(tmax), meas="\n".join(meas),
                                           control=control)
-    return head + "\n".join(body) + "\n" + tail
+    return head + "\n".join(body + ([meters] if meters else [])) + "\n" + tail
+
+
+def names(meas: list[str]) -> list[str]:
+    """The measurement each .meas entry yields (an entry of several lines yields its last line's)."""
+    return [m.strip().splitlines()[-1].split()[2] for m in meas]
 
 
 # ---------------------------------------------------------------- .meas lines
@@ -169,9 +196,31 @@ def m_ext(name, kind, node, t0, t1):
 
 
 def m_integ(name, src, t0, t1):
-    """Charge through a voltage source (negative when the source delivers)."""
-    return f".meas tran {name} INTEG i({src}) FROM={f(t0)} TO={f(t1)}"
+    """Charge through voltage source `src` from t0 to t1 (negative when the source delivers), read off
+    its charge meter (charge_meters): the meter's capacitor is integrated by ngspice's own method and
+    step control, so the charge is as exact as the circuit's; `.meas INTEG` of the sampled current
+    was 8-14 % off at a 200 ps step bound (reports/lib_timing.md, "Numerics")."""
+    return (f".meas tran {name}_a FIND v(qm_{src.lower()}) AT={f(t0)}\n"
+            f".meas tran {name}_b FIND v(qm_{src.lower()}) AT={f(t1)}\n"
+            f".meas tran {name} PARAM='({name}_b-{name}_a)*{f(METER_C)}'")
+
+
+METER_C = 1e-15     # a meter reads 1 V per fC
+
+
+def charge_meters(meas: list[str]) -> str:
+    """A meter per source that m_integ reads: a CCCS copies the source's current into a 1 fF capacitor
+    (held at 0 V in the operating point, a 1e15 ohm leak for the matrix), so v(qm_SRC) is the charge
+    in fC since t = 0."""
+    srcs = sorted(set(re.findall(r"v\(qm_(\w+)\)", "\n".join(meas))))
+    return "\n".join(f"Fqm_{s} 0 qm_{s} {s} 1\nCqm_{s} qm_{s} 0 {f(METER_C)}\nRqm_{s} qm_{s} 0 1e15\n"
+                     f".ic v(qm_{s})=0" for s in srcs)
 
 
 def m_avg(name, src, t0, t1):
-    return f".meas tran {name} AVG i({src}) FROM={f(t0)} TO={f(t1)}"
+    """Mean current through voltage source `src` from t0 to t1, from its charge meter (m_integ): the
+    mean of the sampled current (`.meas AVG`) follows trapezoidal integration's alternating current
+    samples after an edge and read held states' leakage 2 to 6 times too high at a 200 ps step bound."""
+    return (f".meas tran {name}_a FIND v(qm_{src.lower()}) AT={f(t0)}\n"
+            f".meas tran {name}_b FIND v(qm_{src.lower()}) AT={f(t1)}\n"
+            f".meas tran {name} PARAM='({name}_b-{name}_a)*{f(METER_C)}/{f(t1 - t0)}'")

@@ -20,8 +20,8 @@ from ..util import write_atomic
 
 # bench name (sim.run_deck / sim.loaded) -> the kind the report groups it under
 KINDS = (("clk_q", "delay tables"), ("comb_", "delay tables"), ("constraint", "constraints"),
-         ("mpw", "min pulse width"), ("energy", "energy"), ("passive", "pin caps, leakage"),
-         ("static", "pin caps, leakage"))
+         ("mpw", "min pulse width"), ("energy", "energy"), ("leakage", "leakage"),
+         ("passive", "pin caps"), ("static", "leakage, static pin caps"))
 SECTION = "## Benchmark"
 
 

@@ -91,37 +91,10 @@ def energy(net: Netlist, spec: CellSpec, cnd: Cond, fclk=100e6, alphas=(0.1, 1.0
                 meas.append(B.m_integ(f"q{s}{i}", f"V{i}{s}", t0, t1))
             idx[(name, with_dut)] = i
             i += 1
-    # leakage: ideal sources, state (CLK, D, Q) held after capturing edges (a chain: one per stage,
-    # so every bit holds q; then SE=0 as in its life)
-    leak_idx = {}
-    tl = t1 + T / 8
-    pre = max(spec.stages or (0,))
-    for ck in (0, 1):
-        for dv in (0, 1):
-            for q in (0, 1):
-                if spec.kind == "latch" and ck and dv != q:
-                    continue          # a transparent latch has Q = D
-                # capture q, then park CLK (a high CLK re-captures the same q) and move D
-                clk = B.Wave(0)
-                for k in range(pre + 1):
-                    clk.edge(k * T + T / 4, v, slew).edge(k * T + 3 * T / 4, 0, slew)
-                tp = (pre + 1) * T
-                if ck:
-                    clk.edge(tp + T / 4, v, slew)
-                d = B.Wave(q * v)
-                if dv != q:
-                    d.edge(tp + T / 2, dv * v, slew)
-                sp, extra = _idle_spec(spec, i, v, T, pre + 1)
-                body.append(B.ff_copy(i, net, sp, cnd, clk, d, load, f"leak CLK={ck} D={dv} Q={q}", extra))
-                meas.append(B.m_avg(f"il{i}", f"V{i}dd", tl - 5e-9, tl))
-                for j, (_, nd) in enumerate(B.out_nodes(spec, i)):
-                    meas.append(B.m_find(f"ql{i}_{j}", nd, tl))
-                leak_idx[(ck, dv, q)] = i
-                i += 1
-    deck = B.deck(f"energy {net.cell} fclk {fclk:g}", net, cnd, body, meas, tl, tstep=10e-12,
+    deck = B.deck(f"energy {net.cell} fclk {fclk:g}", net, cnd, body, meas, t1, tstep=10e-12,
                   extra=sim.dut_netlist(BUF).text)
     progress.line(net.cell, cnd.corner, "energy", f"{i} copies, {ncyc} cycles at {fclk / 1e6:g} MHz, one transient")
-    m = sim.cached_run(net.cell, cnd.corner, net, "energy", deck, [x.split()[2] for x in meas], tag)
+    m = sim.cached_run(net.cell, cnd.corner, net, "energy", deck, B.names(meas), tag)
     out = {}
     for name, _, _ in cases:
         a, b = idx[(name, True)], idx[(name, False)]
@@ -129,63 +102,119 @@ def energy(net: Netlist, spec: CellSpec, cnd: Cond, fclk=100e6, alphas=(0.1, 1.0
              for s in ("dd", "bc", "bd")}
         out[name] = {"cell": e["dd"], "clk": e["bc"], "d": e["bd"], "total": e["dd"] + e["bc"]}
         out[name + "_bit"] = {k: x / spec.bits for k, x in out[name].items()}
+    out.update(leakage(net, spec, cnd, tag=tag))
+    return out
+
+
+# leakage bench: the state is set by clock edges LEAK_T apart (Q at 1 fF settles in well under a
+# nanosecond at every corner; a chain shifts its idle value in with one edge per stage), then every
+# source is held for LEAK_SETTLE and the supply current averaged over its last LEAK_AVG. Held states
+# settle slowly: the nodes between stacked off transistors move by leakage alone, with time constants
+# of microseconds (ucf_cfglat_1 at tt, state CLK=0 D=0 Q=0: 815 pA 20 ns after the last edge, 261 pA
+# after 100 ns, 132 pA after 1.6 us, 126-128 pA from 5 to 200 us). LEAK_MAX_STEP lets the quiet hold
+# take large steps (the edges are resolved by their breakpoints and the truncation error control).
+LEAK_T = 4e-9
+LEAK_SETTLE = 20e-6
+LEAK_AVG = 4e-6
+LEAK_MAX_STEP = 50e-9
+
+
+def leakage(net: Netlist, spec: CellSpec, cnd: Cond, load=1e-15, slew=50e-12, tag="") -> dict:
+    """{'leak': {(CLK, D, Q): W}, 'leak_hold_per_bit': W}: the supply current of each held state, ideal
+    sources. Q is captured (a chain: one edge per stage, so every bit holds q; then SE=0 as in its
+    life), CLK is parked (a high CLK re-captures the same q) and D moved; one deck of its own, short,
+    so the Liberty's leakage does not wait for the energy bench's cycles."""
+    v, T = cnd.vdd, LEAK_T
+    pre = max(spec.stages or (0,))
+    tp = (pre + 1) * T
+    tl = tp + T / 2 + LEAK_SETTLE
+    body, meas, idx = [], [], {}
+    i = 0
+    for ck in (0, 1):
+        for dv in (0, 1):
+            for q in (0, 1):
+                if spec.kind == "latch" and ck and dv != q:
+                    continue          # a transparent latch has Q = D
+                clk = B.Wave(0)
+                for k in range(pre + 1):
+                    clk.edge(k * T + T / 4, v, slew).edge(k * T + 3 * T / 4, 0, slew)
+                if ck:
+                    clk.edge(tp + T / 4, v, slew)
+                d = B.Wave(q * v)
+                if dv != q:
+                    d.edge(tp + T / 2, dv * v, slew)
+                sp, extra = _idle_spec(spec, i, v, T, pre + 1)
+                body.append(B.ff_copy(i, net, sp, cnd, clk, d, load, f"leak CLK={ck} D={dv} Q={q}", extra))
+                meas.append(B.m_avg(f"il{i}", f"V{i}dd", tl - LEAK_AVG, tl))
+                for j, (_, nd) in enumerate(B.out_nodes(spec, i)):
+                    meas.append(B.m_find(f"ql{i}_{j}", nd, tl))
+                idx[(ck, dv, q)] = i
+                i += 1
+    deck = B.deck(f"leakage {net.cell}", net, cnd, body, meas, tl, tmax=LEAK_MAX_STEP)
+    progress.line(net.cell, cnd.corner, "leakage", f"{i} held states, one transient")
+    m = sim.cached_run(net.cell, cnd.corner, net, "leakage", deck, B.names(meas), tag)
     leak = {}
-    for (ck, dv, q), j in leak_idx.items():
+    for (ck, dv, q), j in idx.items():
         for k in range(1 + len(spec.outs)):
             if abs(m[f"ql{j}_{k}"] - q * v) > S.limit("wave.decide_rel") * v:
                 raise RuntimeError(f"{net.cell}: leakage bench lost state CLK={ck} D={dv} Q={q} (output {k})")
         leak[(ck, dv, q)] = -v * m[f"il{j}"]
-    out["leak"] = leak
     hold = [leak[(0, q, q)] for q in (0, 1)]     # configuration hold: CLK parked low, D = Q
-    out["leak_hold_per_bit"] = sum(hold) / len(hold) / spec.bits
-    return out
+    return {"leak": leak, "leak_hold_per_bit": sum(hold) / len(hold) / spec.bits}
 
 
 def passive(net: Netlist, spec: CellSpec, cnd: Cond, slews, tag="") -> dict:
     """Per slew, ideal ramps: CLK edges with D = Q (no output change) and D edges with CLK low.
-    Returns {slew: {'clk_rise','clk_fall','d_rise','d_fall' (J), 'c_clk_rise', ... (F)}}."""
+    Returns {slew: {'clk_rise','clk_fall','d_rise','d_fall' (J), 'c_clk_rise', ... (F)}}.
+    One deck per slew: copies in one deck share its time steps, so a copy would be stepped through
+    every breakpoint of every other slew's edges (ucf_cfgchain_8 at tt: 335 s for the 7 slews in
+    one deck)."""
+    P = 2 * max(slews) * B.RAMP + 3e-9   # spacing between events (the slowest edge's, as in one deck)
+    return {s: _passive_slew(net, spec, cnd, s, P, tag) for s in slews}
+
+
+def _passive_slew(net, spec, cnd, s, P, tag=""):
     v = cnd.vdd
-    rmax = max(slews) * B.RAMP
-    P = 2 * rmax + 3e-9            # spacing between events
-    body, meas = [], []
-    for i, s in enumerate(slews):
-        # t0: capture 1 (D=1 from the start); then CLK fall, CLK rise (D=Q=1: passive);
-        # then D falls and rises while CLK is low (master only)
-        clk = B.Wave(0).edge(P, v, s).edge(2 * P, 0, s).edge(3 * P, v, s).edge(4 * P, 0, s)
-        d = B.Wave(v).edge(5 * P, 0, s).edge(6 * P, v, s)
-        body.append(B.ff_copy(i, net, spec, cnd, clk, d, 1e-15, f"passive slew {s:.3g}"))
-        for nm, t, src in (("clk_fall", 2 * P, "ck"), ("clk_rise", 3 * P, "ck"),
-                           ("d_fall", 5 * P, "d"), ("d_rise", 6 * P, "d")):
-            meas.append(B.m_integ(f"e{nm}{i}", f"V{i}dd", t - P / 2, t + P / 2))
-            meas.append(B.m_integ(f"c{nm}{i}", f"V{i}{src}", t - P / 2, t + P / 2))
-    deck = B.deck(f"passive power {net.cell}", net, cnd, body, meas, 7 * P)
-    progress.line(net.cell, cnd.corner, "pin caps, leakage", f"{len(slews)} slews, one transient")
-    m = sim.cached_run(net.cell, cnd.corner, net, "passive", deck, [x.split()[2] for x in meas], tag)
-    out = {}
-    for i, s in enumerate(slews):
-        r = {}
-        for nm in ("clk_fall", "clk_rise", "d_fall", "d_rise"):
-            r[nm] = -v * m[f"e{nm}{i}"]
-            r["c_" + nm] = abs(m[f"c{nm}{i}"]) / v
-        out[s] = r
-    return out
+    # P: capture 1 (D=1 from the start); 2P CLK falls, 3P CLK rises (D=Q=1: passive), 4P CLK falls;
+    # then D falls and rises while CLK is low (master only). The falling CLK edge is measured at 4P,
+    # a whole cycle after the capture: at 2P its energy still depends on the state the operating
+    # point left (ucf_s2cff_1 at tt: 4.42 fJ alone in a deck, 4.16 fJ beside another copy; 4.15 fJ
+    # both at 4P)
+    clk = B.Wave(0).edge(P, v, s).edge(2 * P, 0, s).edge(3 * P, v, s).edge(4 * P, 0, s)
+    d = B.Wave(v).edge(5 * P, 0, s).edge(6 * P, v, s)
+    body = [B.ff_copy(0, net, spec, cnd, clk, d, 1e-15, f"passive slew {s:.3g}")]
+    meas = []
+    for nm, t, src in (("clk_fall", 4 * P, "ck"), ("clk_rise", 3 * P, "ck"),
+                       ("d_fall", 5 * P, "d"), ("d_rise", 6 * P, "d")):
+        meas.append(B.m_integ(f"e{nm}0", "V0dd", t - P / 2, t + P / 2))
+        meas.append(B.m_integ(f"c{nm}0", f"V0{src}", t - P / 2, t + P / 2))
+    deck = B.deck(f"passive power {net.cell} slew {s:.4g}", net, cnd, body, meas, 7 * P)
+    progress.line(net.cell, cnd.corner, "pin caps", f"slew {progress.ps(s)}, one transient")
+    m = sim.cached_run(net.cell, cnd.corner, net, "passive", deck, B.names(meas), tag)
+    r = {}
+    for nm in ("clk_fall", "clk_rise", "d_fall", "d_rise"):
+        r[nm] = -v * m[f"e{nm}0"]
+        r["c_" + nm] = abs(m[f"c{nm}0"]) / v
+    return r
 
 
 # ---------------------------------------------------------------- combinational cells
 def comb_static(net: Netlist, spec: CellSpec, cnd: Cond, slew=18.6e-12, tag="") -> dict:
     """Leakage per state (each arc's sensitizing state with its input at 0 and at 1) and the
     capacitance of every static (configuration) pin: it toggles with arc 0's state held, ideal
-    ramp, charge from its source / VDD. {'leak': {state tuple: W}, 'caps': {pin: F}, 'e_static': {pin: J}}."""
+    ramp, charge from its source / VDD. {'leak': {state tuple: W}, 'caps': {pin: F}, 'e_static': {pin: J}}.
+    The held states settle for LEAK_SETTLE (as in leakage()); the pin charges are read off charge
+    meters, exact whatever step the quiet hold takes."""
     v = cnd.vdd
     P = 2e-9 + slew * B.RAMP
     body, meas, i = [], [], 0
     leak_idx, cap_idx = {}, {}
-    tl = 6 * P
+    tl = 6 * P + LEAK_SETTLE
     for arc in spec.arcs:
         for lvl in (0, 1):
             sp = B.with_arc(spec, arc.pin, arc.state)
             body.append(B.comb_copy(i, net, sp, cnd, B.Wave(lvl * v), 1e-15, f"leak {arc.pin}={lvl}"))
-            meas.append(B.m_avg(f"il{i}", f"V{i}dd", tl - 2e-9, tl))
+            meas.append(B.m_avg(f"il{i}", f"V{i}dd", tl - LEAK_AVG, tl))
             state = tuple(sorted(dict(arc.state, **{arc.pin: lvl}).items()))
             leak_idx[state] = i
             i += 1
@@ -200,9 +229,9 @@ def comb_static(net: Netlist, spec: CellSpec, cnd: Cond, slew=18.6e-12, tag="") 
             meas.append(B.m_integ(f"e{nm}{i}", f"V{i}dd", t - P / 2, t + 1.5 * P))
         cap_idx[pin] = i
         i += 1
-    deck = B.deck(f"static {net.cell}", net, cnd, body, meas, tl, tstep=5e-12)
+    deck = B.deck(f"static {net.cell}", net, cnd, body, meas, tl, tstep=5e-12, tmax=LEAK_MAX_STEP)
     progress.line(net.cell, cnd.corner, "leakage, static pin caps", f"{i} copies, one transient")
-    m = sim.cached_run(net.cell, cnd.corner, net, "static", deck, [x.split()[2] for x in meas], tag)
+    m = sim.cached_run(net.cell, cnd.corner, net, "static", deck, B.names(meas), tag)
     leak = {st: -v * m[f"il{j}"] for st, j in leak_idx.items()}
     caps = {p: (abs(m[f"crise{j}"]) + abs(m[f"cfall{j}"])) / 2 / v for p, j in cap_idx.items()}
     est = {p: (-v * m[f"erise{j}"] - v * m[f"efall{j}"]) / 2 for p, j in cap_idx.items()}

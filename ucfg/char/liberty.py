@@ -31,16 +31,16 @@ def area(cell: str) -> float:
 
 def jobs(cell: str, corner: str, quick=False, kind=None, vdd=None, net=None) -> dict:
     """part -> zero-argument function: every bench a cell's Liberty group needs, one part per deck or
-    per bisection series (a constraint kind, a pulse phase), so that characterize() and
-    `python -m ucfg.char.warm` (one part per process) run the same decks with the same cache keys."""
+    per search series (a constraint kind, a pulse phase); characterize() runs them all in the corner's
+    one ngspice session."""
     net = net or sim.dut_netlist(cell, kind)
     sp, cnd, g = spec(cell), cond(corner, vdd), grid(corner, quick)
     pts = [(s, c) for s in g["slew"] for c in g["load"]]
-    at = lambda i: [p for p in pts if p[0] == g["slew"][i]]
+    at = lambda i: [p for p in pts if p[1] == g["load"][i]]      # a load's points: one deck
     J = {}
     if sp.kind == "comb":
         for a in sp.arcs:
-            for i in range(len(g["slew"])):
+            for i in range(len(g["load"])):
                 J[f"arc:{a.pin}:{i}"] = (lambda a, i: lambda: TM.comb_arc(net, sp, cnd, a, at(i)))(a, i)
         J["static"] = lambda: E.comb_static(net, sp, cnd, g["slew"][0])
         return J
@@ -50,11 +50,14 @@ def jobs(cell: str, corner: str, quick=False, kind=None, vdd=None, net=None) -> 
     cons = lambda s, k: lambda: TM.constraints(net, s, cnd, list(TM.KINDS), g["cslew"], only=(k,),
                                                guesses=prior.get(s.data, {}))
     J.update({f"cons:{k}": cons(sp, k) for k in TM.KINDS})
-    J["energy"] = lambda: E.energy(net, sp, cnd, ncyc=10)
+    J["leakage"] = lambda: E.leakage(net, sp, cnd)
     J["passive"] = lambda: E.passive(net, sp, cnd, g["slew"])
-    J.update({f"clkq:{i}": (lambda i: lambda: TM.clk_q(net, sp, cnd, at(i)))(i) for i in range(len(g["slew"]))})
+    J.update({f"clkq:{i}": (lambda c: lambda: TM.clk_q(net, sp, cnd, [p for p in pts if p[1] == c]))(c)
+              for i, c in enumerate(g["load"])})
     phases = ("high",) if sp.kind == "latch" else ("high", "low")
-    J.update({f"mpw:{ph}": (lambda ph: lambda: TM.min_pulse(net, sp, cnd, g["cslew"], only=(ph,)))(ph)
+    prior_mpw = {} if quick else prior_pulse_widths(cell, corner, g["cslew"])
+    J.update({f"mpw:{ph}": (lambda ph: lambda: TM.min_pulse(net, sp, cnd, g["cslew"], only=(ph,),
+                                                            guesses=prior_mpw))(ph)
               for ph in phases})
     for pin, _ in sp.alt:           # further constrained data pins (scan-in)
         alt = alt_spec(sp, pin)
@@ -73,7 +76,7 @@ def _merge(parts: dict) -> dict:
     out = {}
     for name, r in parts.items():
         what, _, arg = name.partition(":")
-        if what == "clkq":
+        if what == "clkq":       # a load's points: the table is put in (slew, load) order below
             out.setdefault("clkq", []).extend(r)
         elif what == "arc":
             out.setdefault("arcs", {}).setdefault(arg.split(":")[0], []).extend(r)
@@ -208,7 +211,7 @@ def cell_text(r: dict) -> str:
     latch = sp.kind == "latch"
     s_, l_, cs = g["slew"], g["load"], g["cslew"]
     q7, p7, c4, m4, ps = _templates(g)
-    leak = r["energy"]["leak"]
+    leak = r["leakage"]["leak"]
     L = [f"  cell ({r['cell']}) {{", f"    area : {area(r['cell'])};",
          f"    cell_leakage_power : {sum(leak.values()) / len(leak) * PW:.6g};"]
     for (ck, dv, q), w in sorted(leak.items()):
@@ -354,6 +357,13 @@ def inputs_key(cell: str, corner: str, quick=False, kind=None, vdd=None, net=Non
 _KEY_RE = re.compile(r"^    /\* ucfg inputs (\w+)")
 
 
+def current(cell: str, corner: str) -> bool:
+    """The cell's group in the committed Liberty of `corner` records today's inputs key: its tables
+    are what characterizing it now would give (ucfg build's summary reads them instead of simulating)."""
+    group = _groups(paths.VIEWS / "lib" / f"{kit.corner(corner).liberty}.lib").get(cell)
+    return bool(group) and _key_of(group) == inputs_key(cell, corner)
+
+
 def _stamped(text: str, key: str, net) -> str:
     """The group with its inputs key as the first line inside `cell (X) {` (a Liberty comment)."""
     head, _, rest = text.partition("\n")
@@ -400,6 +410,27 @@ def prior_constraints(cell: str, corner: str, slews: list) -> dict:
                     continue
                 out.setdefault(pin, {})[f"{kind.group(1)}_{e}"] = {
                     (ds, cs): rows[i][j] for i, ds in enumerate(slews) for j, cs in enumerate(slews)}
+    return out
+
+
+def prior_pulse_widths(cell: str, corner: str, slews: list) -> dict:
+    """{'high'|'low': {clock slew: s}} from the cell's min_pulse_width tables in views/lib (rise_constraint:
+    the high phase, fall_constraint: the low one); empty where there is none or not on this grid."""
+    from ..datasheet import _block
+    group = _groups(paths.VIEWS / "lib" / f"{kit.corner(corner).liberty}.lib").get(cell)
+    out: dict = {}
+    for t in re.finditer(r"timing \(\) \{", group or ""):
+        body = _block(group, t.end() - 1)
+        if "timing_type : min_pulse_width;" not in body:
+            continue
+        for e, phase in (("rise", "high"), ("fall", "low")):
+            tab = re.search(rf"{e}_constraint \(\w+\) \{{\s*index_1 \(\"([^\"]*)\"\);\s*values \(\s*\\?\s*\"([^\"]*)\"", body)
+            if not tab:
+                continue
+            idx = [float(x) * 1e-9 for x in tab.group(1).split(",")]
+            vals = [float(x) * 1e-9 for x in tab.group(2).split(",")]
+            if len(idx) == len(slews) == len(vals) and all(abs(a - b) <= 1e-15 for a, b in zip(idx, slews)):
+                out[phase] = dict(zip(slews, vals))
     return out
 
 

@@ -32,11 +32,14 @@ def progress(cell, cnd, arc, point):
 # ---------------------------------------------------------------- clock to Q
 def clk_q(net, spec: CellSpec, cnd: Cond, points, dslew=18.6e-12, tag="") -> list[dict]:
     """points: [(clock slew, load)]. Per point: delay/transition rise/fall, internal energy rise/fall.
-    One deck per clock slew: a slow-ramp copy would stretch every fast copy's simulation."""
-    slews = sorted({s for s, _ in points})
-    res = sim.pmap(lambda s: _stretched(_clk_q_deck, net, spec, cnd, [p for p in points if p[0] == s], dslew, tag),
-                   slews)
-    by = {(r["slew"], r["load"]): r for group in res for r in group}
+    One deck per load (_clk_q_deck), its clock slews one after another: copies in one deck share its
+    time steps, so a copy at one load is stepped through every other load's output edges
+    (ucf_cfgchain_8 at tt, the whole 7x7 table: 946 s with the seven loads as copies of one deck,
+    about 450 s as seven decks)."""
+    loads = list(dict.fromkeys(c for _, c in points))
+    res = [r for c in loads
+           for r in _stretched(_clk_q_deck, net, spec, cnd, [p for p in points if p[1] == c], dslew, tag)]
+    by = {(r["slew"], r["load"]): r for r in res}
     return [by[p] for p in points]
 
 
@@ -58,69 +61,83 @@ def _stretched(fn, *args):
 
 
 def _clk_q_deck(net, spec, cnd, points, dslew, tag, stretch=1):
-    """D is captured 0, 1, 0 on edges 0, 1, 2 (edges 1 and 2 are measured). A chain gets as many
-    alternating edges before edge 0 as it has stages, so every output switches on edges 1 and 2.
-    D changes a quarter period after the falling clock edge (a latch is then closed)."""
+    """One transient for the points: a copy of the cell per load (clk_q gives one), all on one
+    clock whose rising edges come in pairs, a pair per clock slew (slowest last), D captured
+    alternately 1 and 0, so every output switches on every edge: the first edge of a pair raises
+    `out`, the second lowers it. Each edge is preceded by a falling clock edge of its own slew and a
+    settled half period; D changes halfway through the low phase (a latch is then closed). A chain
+    first gets as many fill edges as it has stages (at the first slew), so that its outputs alternate.
+    One deck instead of one per slew: the fill and every deck's own first edge are paid once (a
+    chain's fill was 8 of each deck's 10 edges)."""
     v = cnd.vdd
-    rmax = max(s for s, _ in points) * B.RAMP
-    lmax = max(c for _, c in points)
-    # long enough for Q to settle at the largest load; D changes half/2 before the next edge, so
-    # half/2 >= 1 ns stays outside any setup window here (ucf_cfgff_1 at tt: > 320 ps, which the
-    # former 0.6 ns term left inside: Q never switched)
-    half = rmax + 2.0e-9 + lmax * 10e3 * stretch
-    T = 2 * half
-    pre = max([st for _, st in _outs(spec)])
-    e0 = 0.1e-9 + rmax + pre * T
+    slews = sorted({s for s, _ in points})
+    loads = list(dict.fromkeys(c for _, c in points))
+    lmax = max(loads)
     outs = _outs(spec)
+    pre = max([st for _, st in outs])
+    # half period at a slew: Q settles at the largest load; D changes half/2 before the next edge,
+    # so half/2 >= 1 ns stays outside any setup window here (ucf_cfgff_1 at tt: > 320 ps)
+    half = lambda s: s * B.RAMP + 2.0e-9 + lmax * 10e3 * stretch
+    # rising edges: fill and store (-pre..0) at the first slew, then a measured pair per slew
+    edge_slews = [slews[0]] * (pre + 1) + [s for s in slews for _ in (0, 1)]
+    t, times = 0.1e-9 + slews[0] * B.RAMP, []
+    for k, sk in enumerate(edge_slews):
+        if k:
+            t += 2 * max(half(edge_slews[k - 1]), half(sk))
+        times.append(t)
+    first = pre + 1                      # index of the first measured edge
+    tstop = times[-1] + half(edge_slews[-1])     # a whole half period after the last edge
     body, meas = [], []
-    for i, (s, c) in enumerate(points):
-        r = s * B.RAMP
-        clk = B.Wave(0)
-        for k in range(-pre, 3):   # no fall after the last rise: ngspice chokes on a breakpoint at tstop
-            clk.edge(e0 + k * T, v, s)
-            if k < 2:
-                clk.edge(e0 + k * T + half, 0, s)
-        d = B.Wave(pre % 2 * v)           # D captured on edge m is m mod 2
-        for k in range(-pre, 2):
-            d.edge(e0 + k * T + 1.5 * half, (k + 1) % 2 * v, dslew)
-        body.append(B.ff_copy(i, net, spec, cnd, clk, d, c, f"clk slew {s:.4g} load {c:.4g}"))
+    for i, c in enumerate(loads):
+        clk, d = B.Wave(0), B.Wave(pre % 2 * v)      # D captured on edge m is (m - pre) mod 2
+        for k, (tk, sk) in enumerate(zip(times, edge_slews)):
+            if k:
+                hk = max(half(edge_slews[k - 1]), half(sk))
+                clk.edge(tk - hk, 0, sk)           # the fall before edge k, at edge k's slew
+                d.edge(tk - hk / 2, (k - pre) % 2 * v, dslew)
+            clk.edge(tk, v, sk)
+        body.append(B.ff_copy(i, net, spec, cnd, clk, d, c, f"load {c:.4g}, clock slews {', '.join(f'{x:.4g}' for x in slews)}"))
         nodes = B.nodes(spec, i)
-        for j, (pin, st) in enumerate(outs):
-            q = nodes[pin]
-            sfx = f"{i}" if j == 0 else f"{i}_{j}"
+        for j, s in enumerate(slews):
+            r = s * B.RAMP
             for k in (1, 2):
-                e = e0 + k * T
+                e = times[first + 2 * j + k - 1]
                 td = e - r
-                dirn = "RISE" if (k - st) % 2 else "FALL"
-                nm = dirn.lower()
-                meas.append(B.m_delay(f"dl_{nm}{sfx}", f"clk{i}", "RISE", q, dirn, td, v / 2))
-                lo, hi = (0.2 * v, 0.8 * v) if dirn == "RISE" else (0.8 * v, 0.2 * v)
-                meas.append(B.m_delay(f"tr_{nm}{sfx}", q, dirn, q, dirn, td, lo, hi))
-        for k in (1, 2):
-            e = e0 + k * T
-            meas.append(B.m_integ(f"q_{k}_{i}", f"V{i}dd", e - r / 2 - 1e-12, e + half - r / 2 - 20e-12))
-    tstop = e0 + 2 * T + half - rmax
+                for o, (pin, st) in enumerate(outs):
+                    q = nodes[pin]
+                    sfx = f"{j}_{i}" if o == 0 else f"{j}_{i}_{o}"
+                    dirn = "RISE" if (k - st) % 2 else "FALL"
+                    nm = dirn.lower()
+                    meas.append(B.m_delay(f"dl_{nm}{sfx}", f"clk{i}", "RISE", q, dirn, td, v / 2))
+                    lo, hi = (0.2 * v, 0.8 * v) if dirn == "RISE" else (0.8 * v, 0.2 * v)
+                    meas.append(B.m_delay(f"tr_{nm}{sfx}", q, dirn, q, dirn, td, lo, hi))
+                # the edge's charge: from its start to the next clock fall's start (or the deck's end)
+                nxt = first + 2 * j + k
+                end = (times[nxt] - max(half(edge_slews[nxt - 1]), half(edge_slews[nxt]))
+                       - edge_slews[nxt] * B.RAMP / 2 - 20e-12) if nxt < len(times) else tstop - r / 2 - 20e-12
+                meas.append(B.m_integ(f"q_{k}_{j}_{i}", f"V{i}dd", e - r / 2 - 1e-12, end))
     deck = B.deck(f"clk->Q {net.cell}", net, cnd, body, meas, tstop)
-    want = [m.split()[2] for m in meas]
-    progress(net.cell, cnd, "clk->Q table", f"clock slew {P.ps(points[0][0])}, {len(points)} loads "
-             f"{P.ff(points[0][1])} to {P.ff(points[-1][1])}, one transient")
-    m = sim.cached_run(net.cell, cnd.corner, net, "clk_q", deck, want, tag)
+    progress(net.cell, cnd, "clk->Q table", f"{len(slews)} clock slews {P.ps(slews[0])} to {P.ps(slews[-1])} "
+             f"in turn, {len(loads)} loads {P.ff(loads[0])} to {P.ff(loads[-1])}, one transient")
+    m = sim.cached_run(net.cell, cnd.corner, net, "clk_q", deck, B.names(meas), tag)
     out = []
     n = len(outs)
-    for i, (s, c) in enumerate(points):
-        r = {"slew": s, "load": c, "outs": {}}
-        for j, (pin, st) in enumerate(outs):
-            sfx = f"{i}" if j == 0 else f"{i}_{j}"
-            r["outs"][pin] = {k: m[f"{k}{sfx}"] if k.startswith("dl") else abs(m[f"{k}{sfx}"])
-                              for k in ("dl_rise", "dl_fall", "tr_rise", "tr_fall")}
-        r.update(rise=r["outs"][spec.out]["dl_rise"], fall=r["outs"][spec.out]["dl_fall"],
-                 tr_rise=r["outs"][spec.out]["tr_rise"], tr_fall=r["outs"][spec.out]["tr_fall"])
-        # internal energy = supply energy minus C V^2 per rising output; edge 1 raises `out`, so
-        # it is `out`'s rise event (a chain: the edge's whole energy, shared by its n outputs)
-        rising = {k: sum(1 for _, st in outs if (k - st) % 2) for k in (1, 2)}
-        ek = {k: (-v * m[f"q_{k}_{i}"] - rising[k] * c * v * v) / n for k in (1, 2)}
-        r.update(e_rise=ek[1], e_fall=ek[2])
-        out.append(r)
+    for j, s in enumerate(slews):
+        for i, c in enumerate(loads):
+            r = {"slew": s, "load": c, "outs": {}}
+            for o, (pin, st) in enumerate(outs):
+                sfx = f"{j}_{i}" if o == 0 else f"{j}_{i}_{o}"
+                r["outs"][pin] = {k: m[f"{k}{sfx}"] if k.startswith("dl") else abs(m[f"{k}{sfx}"])
+                                  for k in ("dl_rise", "dl_fall", "tr_rise", "tr_fall")}
+            r.update(rise=r["outs"][spec.out]["dl_rise"], fall=r["outs"][spec.out]["dl_fall"],
+                     tr_rise=r["outs"][spec.out]["tr_rise"], tr_fall=r["outs"][spec.out]["tr_fall"])
+            # internal energy = supply energy minus C V^2 per rising output; the first edge of a pair
+            # raises `out`, so it is `out`'s rise event (a chain: the edge's whole energy, shared by its
+            # n outputs)
+            rising = {k: sum(1 for _, st in outs if (k - st) % 2) for k in (1, 2)}
+            ek = {k: (-v * m[f"q_{k}_{j}_{i}"] - rising[k] * c * v * v) / n for k in (1, 2)}
+            r.update(e_rise=ek[1], e_fall=ek[2])
+            out.append(r)
     return out
 
 
@@ -232,12 +249,13 @@ class _Prober:
     D sources are `alter`ed per probe, with its own `tran` stop time and control-mode `meas` lines.
     The circuit is loaded on the first probe that is not cached; results are cached per table point.
     Each part has its own run folder (deck.sp, ngspice.log), since the parts of one cell run in
-    separate workers (threads of liberty.characterize, processes of ucfg.char.warm); the deck text,
+    separate workers (threads of liberty.characterize); the deck text,
     and so every cache key, is the same for all parts."""
 
     def __init__(self, net, spec, cnd, bench, body0, tag, part):
         self.net, self.cnd, self.bench, self.tag, self.part = net, cnd, bench, tag, part
-        self.deck = B.deck(f"{bench} {net.cell} (probes alter V0ck/V0d)", net, cnd, [body0], [], 1e-9)
+        self.deck = B.deck(f"{bench} {net.cell} (probes alter V0ck/V0d)", net, cnd, [body0], [], 1e-9,
+                           options=B.PROBE_OPTIONS)
         self.stack = contextlib.ExitStack()
         self.h = None
         self.step = part
@@ -259,7 +277,7 @@ class _Prober:
         # smaller maximum step runs (checked standalone), so retry at 10 ps then 5 ps, else raise.
         # A stall at the stop time itself (ucf_cfgchain_8 tt setup_fall, a breakpoint on tstop) is
         # not an error: every measured point was simulated (sim._reached_stop).
-        for k, tmax in enumerate((20e-12, 10e-12, 5e-12)):
+        for k, tmax in enumerate((B.MAX_STEP, 10e-12, 5e-12)):
             try:
                 return self.h.run([_alter(body, "V0ck"), _alter(body, "V0d")], meas,
                                   tran=f"tran {B.f(2e-12)} {B.f(tstop)} 0 {B.f(tmax)}")
@@ -421,7 +439,7 @@ def constraints(net, spec, cnd, kinds, slews, tag="", only=None, guesses=None) -
     """{kind: {(dslew, cslew): value}} searched to RES per table point (_Prober.point, _search), every
     probe of a kind on one circuit loaded once in the corner's session (_Prober, a run folder per
     kind); points run one after the other. only: measure just these kinds, on the same circuit text
-    (liberty.jobs, ucfg.char.warm). guesses {kind: {(dslew, cslew): s}} (the committed Liberty's
+    (liberty.jobs). guesses {kind: {(dslew, cslew): s}} (the committed Liberty's
     values) start each search; without one, the guess is predicted from the points already done."""
     pts = [(k, ds, cs) for k in kinds for ds in slews for cs in slews]
     latch = spec.kind == "latch"
@@ -465,10 +483,12 @@ def constraints(net, spec, cnd, kinds, slews, tag="", only=None, guesses=None) -
 
 
 # ---------------------------------------------------------------- minimum pulse width
-def min_pulse(net, spec, cnd, slews, tag="", only=None) -> dict:
+def min_pulse(net, spec, cnd, slews, tag="", only=None, guesses=None) -> dict:
     """{'high'|'low': {slew: width}}: narrowest 50-50 clock pulse after which Q still captures
     (both data values; a pulse is never narrower than 1/0.6 slew, the kit tables' floor).
-    Bisection per point on one loaded circuit per phase (_Prober, a run folder each)."""
+    Bisection per point on one loaded circuit per phase (_Prober, a run folder each). guesses
+    {phase: {slew: s}} (the committed Liberty's) start a point's search where they lie above the
+    bracket's low end (most points pass there, which two probes settle: the far end and the low end)."""
     v = cnd.vdd
     phases = ("high",) if spec.kind == "latch" else ("high", "low")   # a latch: EN high width only
     pts = [(ph, s, val) for ph in phases for s in slews for val in (0, 1)]
@@ -511,8 +531,9 @@ def min_pulse(net, spec, cnd, slews, tag="", only=None) -> dict:
                         raise KitError(f"bench mpw corner {cnd.corner}: {net.cell} fails with a "
                                        f"{top * 1e12:.0f} ps pulse")
                     return None
+                g = (guesses or {}).get(p[0], {}).get(p[1])
                 done[p] = pr.point(p, lo, hi, lambda x, ctx, p=p: copy(p, x), first_ok,
-                                   lambda m, ctx, good=good: good(m))
+                                   lambda m, ctx, good=good: good(m), guess=g if g and g > lo + RES else None)
                 series.finished()
     out = {ph: {} for ph in phases}
     for (ph, s, val), x in done.items():
@@ -523,9 +544,10 @@ def min_pulse(net, spec, cnd, slews, tag="", only=None) -> dict:
 # ---------------------------------------------------------------- combinational arcs
 def comb(net, spec, cnd, points, tag="") -> dict:
     """{arc pin: [per point dict like clk_q's]} for every Arc of a 'comb' cell (one deck per arc and
-    input slew); internal energy per output rise/fall = supply energy minus C V^2 on the rise."""
-    jobs = [(a, s) for a in spec.arcs for s in sorted({s for s, _ in points})]
-    res = sim.pmap(lambda j: comb_arc(net, spec, cnd, j[0], [p for p in points if p[0] == j[1]], tag), jobs)
+    load, its input slews in turn); internal energy per output rise/fall = supply energy minus C V^2
+    on the rise."""
+    jobs = [(a, c) for a in spec.arcs for c in dict.fromkeys(c for _, c in points)]
+    res = sim.pmap(lambda j: comb_arc(net, spec, cnd, j[0], [p for p in points if p[1] == j[1]], tag), jobs)
     out = {}
     for (a, _), group in zip(jobs, res):
         out.setdefault(a.pin, []).extend(group)
@@ -536,41 +558,64 @@ def comb(net, spec, cnd, points, tag="") -> dict:
 
 
 def comb_arc(net, spec, cnd, arc, points, tag="") -> list[dict]:
-    """One arc's deck at one input slew (points share it): what comb() runs per arc and slew."""
-    return _stretched(_comb_deck, net, spec, cnd, arc, points, tag)
+    """One arc's points in one deck per load (points of one load: one deck), its input slews in turn:
+    what comb() runs per arc and load. Copies in one deck share its time steps (see clk_q)."""
+    loads = list(dict.fromkeys(c for _, c in points))
+    res = [r for c in loads
+           for r in _stretched(_comb_deck, net, spec, cnd, arc, [p for p in points if p[1] == c], tag)]
+    by = {(r["slew"], r["load"]): r for r in res}
+    return [by[p] for p in points]
 
 
 def _comb_deck(net, spec, cnd, arc, points, tag, stretch=1):
+    """A copy per load (comb_arc gives one), the arc's input rising and falling once per input slew,
+    slowest last, each edge a settled half period after the one before."""
     v = cnd.vdd
     sp = B.with_arc(spec, arc.pin, arc.state)
-    rmax = max(s for s, _ in points) * B.RAMP
-    lmax = max(c for _, c in points)
-    half = (rmax + 0.5e-9 + lmax * 10e3) * stretch
-    e1 = 0.2e-9 + rmax
-    e2 = e1 + half
+    slews = sorted({s for s, _ in points})
+    loads = list(dict.fromkeys(c for _, c in points))
+    lmax = max(loads)
+    half = lambda s: (s * B.RAMP + 0.5e-9 + lmax * 10e3) * stretch
+    # input edges: rise and fall per slew; edge k at times[k], its slew edge_slews[k]
+    edge_slews = [s for s in slews for _ in (0, 1)]
+    t, times = 0.2e-9 + slews[0] * B.RAMP, []
+    for k, sk in enumerate(edge_slews):
+        if k:
+            t += max(half(edge_slews[k - 1]), half(sk))
+        times.append(t)
+    tstop = times[-1] + half(edge_slews[-1]) - edge_slews[-1] * B.RAMP / 2
     body, meas = [], []
-    for i, (s, c) in enumerate(points):
-        r = s * B.RAMP
-        a = B.Wave(0).edge(e1, v, s).edge(e2, 0, s)
-        body.append(B.comb_copy(i, net, sp, cnd, a, c, f"arc {arc.pin} slew {s:.4g} load {c:.4g}"))
-        for e, idir in ((e1, "RISE"), (e2, "FALL")):
-            odir = idir if arc.sense != "negative_unate" else {"RISE": "FALL", "FALL": "RISE"}[idir]
-            nm = odir.lower()
-            meas.append(B.m_delay(f"dl_{nm}{i}", f"d{i}", idir, f"q{i}", odir, e - r, v / 2))
-            lo, hi = (0.2 * v, 0.8 * v) if odir == "RISE" else (0.8 * v, 0.2 * v)
-            meas.append(B.m_delay(f"tr_{nm}{i}", f"q{i}", odir, f"q{i}", odir, e - r, lo, hi))
-            meas.append(B.m_integ(f"q_{nm}{i}", f"V{i}dd", e - r / 2 - 1e-12, e + half - r / 2 - 20e-12))
-            meas.append(B.m_integ(f"c_{nm}{i}", f"V{i}a", e - r / 2 - 1e-12, e + half - r / 2 - 20e-12))
-    tstop = e2 + half - rmax / 2
+    for i, c in enumerate(loads):
+        a = B.Wave(0)
+        for k, (tk, sk) in enumerate(zip(times, edge_slews)):
+            a.edge(tk, v if k % 2 == 0 else 0, sk)
+        body.append(B.comb_copy(i, net, sp, cnd, a, c, f"arc {arc.pin} load {c:.4g}, input slews in turn"))
+        for j, s in enumerate(slews):
+            r = s * B.RAMP
+            for k, idir in ((2 * j, "RISE"), (2 * j + 1, "FALL")):
+                e = times[k]
+                odir = idir if arc.sense != "negative_unate" else {"RISE": "FALL", "FALL": "RISE"}[idir]
+                nm = odir.lower()
+                sfx = f"{j}_{i}"
+                meas.append(B.m_delay(f"dl_{nm}{sfx}", f"d{i}", idir, f"q{i}", odir, e - r, v / 2))
+                lo, hi = (0.2 * v, 0.8 * v) if odir == "RISE" else (0.8 * v, 0.2 * v)
+                meas.append(B.m_delay(f"tr_{nm}{sfx}", f"q{i}", odir, f"q{i}", odir, e - r, lo, hi))
+                # the charge windows run to the next edge's start, or to the deck's end
+                end = (times[k + 1] - edge_slews[k + 1] * B.RAMP / 2 if k + 1 < len(times) else tstop) - 20e-12
+                meas.append(B.m_integ(f"q_{nm}{sfx}", f"V{i}dd", e - r / 2 - 1e-12, end))
+                meas.append(B.m_integ(f"c_{nm}{sfx}", f"V{i}a", e - r / 2 - 1e-12, end))
     deck = B.deck(f"arc {arc.pin}->{spec.out} {net.cell}", net, cnd, body, meas, tstop)
-    progress(net.cell, cnd, f"arc {arc.pin}->{spec.out} table", f"input slew {P.ps(points[0][0])}, {len(points)} loads "
-             f"{P.ff(points[0][1])} to {P.ff(points[-1][1])}, one transient")
-    m = sim.cached_run(net.cell, cnd.corner, net, f"comb_{arc.pin}", deck, [x.split()[2] for x in meas], tag)
+    progress(net.cell, cnd, f"arc {arc.pin}->{spec.out} table", f"{len(slews)} input slews {P.ps(slews[0])} to "
+             f"{P.ps(slews[-1])} in turn, {len(loads)} load{'s' if len(loads) > 1 else ''} {P.ff(loads[0])}"
+             + (f" to {P.ff(loads[-1])}" if len(loads) > 1 else "") + ", one transient")
+    m = sim.cached_run(net.cell, cnd.corner, net, f"comb_{arc.pin}", deck, B.names(meas), tag)
     out = []
-    for i, (s, c) in enumerate(points):
-        out.append({"slew": s, "load": c, "rise": m[f"dl_rise{i}"], "fall": m[f"dl_fall{i}"],
-                    "tr_rise": abs(m[f"tr_rise{i}"]), "tr_fall": abs(m[f"tr_fall{i}"]),
-                    "e_rise": -v * m[f"q_rise{i}"] - c * v * v, "e_fall": -v * m[f"q_fall{i}"],
-                    # input pin: charge the source gives on the input rise (pin cap incl. Miller)
-                    "c_in_rise": abs(m[f"c_rise{i}"]) / v, "c_in_fall": abs(m[f"c_fall{i}"]) / v})
+    for j, s in enumerate(slews):
+        for i, c in enumerate(loads):
+            x = f"{j}_{i}"
+            out.append({"slew": s, "load": c, "rise": m[f"dl_rise{x}"], "fall": m[f"dl_fall{x}"],
+                        "tr_rise": abs(m[f"tr_rise{x}"]), "tr_fall": abs(m[f"tr_fall{x}"]),
+                        "e_rise": -v * m[f"q_rise{x}"] - c * v * v, "e_fall": -v * m[f"q_fall{x}"],
+                        # input pin: charge the source gives on the input rise (pin cap incl. Miller)
+                        "c_in_rise": abs(m[f"c_rise{x}"]) / v, "c_in_fall": abs(m[f"c_fall{x}"]) / v})
     return out
