@@ -543,30 +543,34 @@ def run(args):
 
 
 def _timing_report(cells, corners, total, out=None):
+    """reports/lib_timing.md after a run that simulated: per corner its wall time, per cell and corner
+    the ngspice CPU seconds of its benches (sim.TALLY: the session's /proc CPU time per exchange), and
+    the totals that spec/figures.toml reads (fig.lib-cold: the slowest corner's wall; fig.lib-cpu: the
+    sum row)."""
     ns = sim._NS.rstrip("-")
-    L = ["# `make lib` wall time", "",
+    cpu = lambda cell, corner: sum(v[2] for k, v in sim.TALLY.items() if k[0] == cell and k[1] == corner)
+    runs = lambda cell, corner: sum(v[0] for k, v in sim.TALLY.items() if k[0] == cell and k[1] == corner)
+    slowest = max(WALL.get(("*", k), 0) for k in corners)
+    L = ["# `make lib` cost", "",
          f"Command: `{'UCFG_CACHE_NS=' + ns + ' ' if ns else ''}ucfg lib --corner {','.join(corners)}"
-         f"{' --out ' + str(out) if out else ''}` ({len(cells)} cells, the kit's full "
-         f"grids: 7x7 delay/transition/power, 4x4 setup/hold, 4 min_pulse_width, bisection to {TM.RES * 1e12:g} ps). "
-         f"One ngspice session (one `ngspice -p` process) per corner, {min(len(corners), sim.max_parallel())} "
-         f"corners at a time (UCFG_JOBS={sim.max_parallel()}; at most one single-thread session per core), "
-         f"{os.cpu_count()} cores, shared machine. Total wall time **{total:.0f} s**"
-         + (f" (cache namespace '{ns}': nothing was cached, every bench ran)." if ns else "."), "",
-         "Inside a corner's session the decks of all its cells run one after the other (the cells' Python "
-         "threads queue for it), so a corner's wall time is about the sum of its cells' ngspice times. "
-         "Constraint and pulse-width bisections load their one-copy circuit once per cell, corner and "
-         "constraint kind or pulse phase, and "
-         "`alter` the CLK/D sources per probe (no parse or model set-up per probe).", "",
-         "| corner | wall s |", "|---|---:|"]
-    L += [f"| {k} | {WALL.get(('*', k), 0):.0f} |" for k in corners]
-    L += ["", "Per cell and corner: ngspice seconds of its benches in this run (its share of the corner's "
-          "session" + ("; every bench ran, none came from the cache)." if ns else
-                       "; benches cached from earlier runs are not counted)."), "",
-          "| cell | " + " | ".join(f"{c} ngspice s" for c in corners) + " |",
+         f"{_named(cells)}{' --out ' + str(out) if out else ''}` ({len(cells)} cells, the kit's full "
+         f"grids: 7x7 delay/transition/power, 4x4 setup/hold, 4 min_pulse_width, searches to {TM.RES * 1e12:g} ps). "
+         f"One ngspice session (one `ngspice -p` process, one thread) per corner, {min(len(corners), sim.max_parallel())} "
+         f"corners at a time (UCFG_JOBS={sim.max_parallel()}), {os.cpu_count()} cores, "
+         f"load average {os.getloadavg()[0]:.1f} at the end. Whole run **{total:.0f} s**"
+         + (f" (cache namespace '{ns}': every bench ran)." if ns else
+            "; benches cached from earlier runs are not counted below."), "",
+         "Inside a corner's session the decks of all its cells run one after the other, so a corner's wall "
+         "time is about the sum of its cells' ngspice times.", "",
+         f"Slowest corner wall time: **{slowest / 60:.1f} min**", "",
+         "| corner | wall s | transients |", "|---|---:|---:|"]
+    L += [f"| {k} | {WALL.get(('*', k), 0):.0f} | {sum(runs(c, k) for c in cells)} |" for k in corners]
+    L += ["", "Per cell and corner: ngspice CPU seconds of its benches in this run.", "",
+          "| cell | " + " | ".join(f"{c} CPU s" for c in corners) + " |",
           "|---|" + "---:|" * len(corners)]
     for cell in cells:
-        L.append(f"| {cell} | " + " | ".join(f"{sim.SPICE_SECONDS.get((cell, c), 0):.0f}" for c in corners) + " |")
-    L.append("| sum | " + " | ".join(f"{sum(sim.SPICE_SECONDS.get((x, c), 0) for x in cells):.0f}" for c in corners) + " |")
+        L.append(f"| {cell} | " + " | ".join(f"{cpu(cell, c):.0f}" for c in corners) + " |")
+    L.append("| sum | " + " | ".join(f"{sum(cpu(x, c) for x in cells):.0f}" for c in corners) + " |")
     from ..util import write_atomic
     write_atomic(_report_path(out), _with_bench(_report_path(out), "\n".join(L) + "\n"))
 
