@@ -4,7 +4,7 @@ PY      := .venv/bin/python
 export UCFG_JOBS ?= 2
 STAMP   := .venv/.ucfg-installed
 
-.PHONY: setup cells test unmet lib bench-lib reports demo clean
+.PHONY: setup cells test unmet lib bench-lib time-commands reports demo clean
 
 setup: $(STAMP)
 
@@ -44,6 +44,11 @@ BENCH_CELLS ?= ucf_cfgff_1 ucf_rmux4_1
 bench-lib: export UCFG_SIM_GUARD ?= long
 bench-lib: setup
 	.venv/bin/ucfg lib --bench --corner tt $(BENCH_CELLS)
+
+# the user's commands timed on a fresh clone of HEAD (reports/lib_timing.md "User commands", and
+# reports/make_cells.md): spec/figures.toml fig.cmd-* and fig.make-cells
+time-commands: setup
+	$(PY) -m ucfg.char.usertime --make-cells
 
 # reports/CELL.md comparison sections: each cell against its kit neighbour(s) of spec/cells.toml,
 # measured in one run

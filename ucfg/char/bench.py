@@ -144,7 +144,7 @@ def comb_copy(i: int, net: Netlist, spec: CellSpec, cnd: Cond, a: Wave, load: fl
 
 # Numerics: trapezoidal integration at reltol 1e-4 (chgtol 1e-16 keeps charge-based truncation error
 # from loosening it) and a 200 ps bound on the time step. Measured against gear at reltol 1e-6 with a
-# 2 ps bound (reports/lib_timing.md, "Numerics"; tests/test_char_equal.py) on ucf_cfgff_1 at tt: setup
+# 2 ps bound (reports/characterizer.md, "Numerics"; tests/test_char_equal.py) on ucf_cfgff_1 at tt: setup
 # boundaries equal (the former gear at reltol 1e-4 and 20 ps was 1.5 ps off, gear at a 200 ps bound
 # 10 ps), clock-to-Q within 0.05 %, internal energy within 0.1 % (read from charge meters, m_integ),
 # transitions within 1 % with the truncation error tolerance trtol at 2 instead of ngspice's 7 (1.5 %
@@ -199,7 +199,7 @@ def m_integ(name, src, t0, t1):
     """Charge through voltage source `src` from t0 to t1 (negative when the source delivers), read off
     its charge meter (charge_meters): the meter's capacitor is integrated by ngspice's own method and
     step control, so the charge is as exact as the circuit's; `.meas INTEG` of the sampled current
-    was 8-14 % off at a 200 ps step bound (reports/lib_timing.md, "Numerics")."""
+    was 8-14 % off at a 200 ps step bound (reports/characterizer.md, "Numerics")."""
     return (f".meas tran {name}_a FIND v(qm_{src.lower()}) AT={f(t0)}\n"
             f".meas tran {name}_b FIND v(qm_{src.lower()}) AT={f(t1)}\n"
             f".meas tran {name} PARAM='({name}_b-{name}_a)*{f(METER_C)}'")

@@ -1,0 +1,98 @@
+"""`python -m ucfg.char.usertime [--make-cells]` (`make time-commands`): the user's commands timed on a
+fresh clone of this checkout's HEAD.
+
+A clone in a scratch folder (`git clone`, `make setup`), then, in order, as a new user would type them:
+COMMANDS (the first, `ucfg build`, signs off and extracts the two cells the others use). Each one's wall
+time goes to reports/lib_timing.md, section "User commands" (`CMD`: N min, read by spec/figures.toml
+fig.cmd-*). With --make-cells, `make cells` in a second fresh clone, timed into reports/make_cells.md
+(fig.make-cells). The clone is removed afterwards. A command that fails stops the run with its last lines.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+from .. import paths
+from ..util import write_atomic
+from .benchmark import replace_section
+
+COMMANDS = ["ucfg build ucf_cfgff_1 ucf_rmux4_1",
+            "ucfg char ucf_cfgff_1 --arcs clk_q,setup,hold --vdd 1.2",
+            "ucfg setup-drift ucf_cfgff_1 --fclk 100e6 --step 0.5p",
+            "ucfg compare ucf_cfgff_1 sg13g2_dfrbp_1",
+            "ucfg energy ucf_cfgchain_8 --alpha 0.1,1 --idle"]
+SECTION = "## User commands"
+
+
+def _clone(where: Path) -> Path:
+    repo = where / "repo"
+    subprocess.run(["git", "clone", "-q", str(paths.REPO), str(repo)], check=True)
+    subprocess.run(["make", "-s", "setup"], cwd=repo, check=True, stdout=subprocess.DEVNULL)
+    return repo
+
+
+def _timed(cmd: str, cwd: Path, env: dict) -> float:
+    print(f"[usertime] {cmd} (in {cwd})", flush=True)
+    t0 = time.monotonic()
+    p = subprocess.run(cmd, shell=True, cwd=cwd, env=env, capture_output=True, text=True)
+    dt = time.monotonic() - t0
+    if p.returncode:
+        tail = "\n".join((p.stdout + p.stderr).strip().splitlines()[-5:])
+        raise SystemExit(f"usertime: `{cmd}` failed (exit {p.returncode}) after {dt:.0f} s:\n{tail}")
+    print(f"[usertime] {cmd}: {dt / 60:.1f} min", flush=True)
+    return dt
+
+
+def commands() -> list[str]:
+    with tempfile.TemporaryDirectory(prefix="ucfg-usertime-") as d:
+        repo = _clone(Path(d))
+        env = {**os.environ, "PATH": f"{repo / '.venv' / 'bin'}:{os.environ['PATH']}"}
+        times = [(c, _timed(c, repo, env)) for c in COMMANDS]
+    load = os.getloadavg()[0]
+    L = [SECTION, "",
+         f"Command: `python -m ucfg.char.usertime` (`make time-commands`), {time.strftime('%Y-%m-%d')}: a fresh clone "
+         f"of HEAD, `make setup`, then the commands in this order in it (the first signs off and extracts the cells "
+         f"the others use), wall time each; {os.cpu_count()} cores, load average {load:.1f} at the end.", ""]
+    L += [f"- `{c}`: {t / 60:.1f} min" for c, t in times]
+    return L
+
+
+def make_cells() -> list[str]:
+    with tempfile.TemporaryDirectory(prefix="ucfg-usertime-") as d:
+        repo = _clone(Path(d))
+        dt = _timed("make cells", repo, dict(os.environ))
+    return ["# `make cells` on a fresh clone", "",
+            f"Command: `python -m ucfg.char.usertime --make-cells` (`make time-commands`), {time.strftime('%Y-%m-%d')}: "
+            f"a fresh clone of HEAD, `make setup`, then `make cells` (sign-off of every cell, the summary benches, "
+            f"the library views; Liberty groups whose inputs key is unchanged are kept), {os.cpu_count()} cores, "
+            f"load average {os.getloadavg()[0]:.1f} at the end.", "",
+            f"make cells wall time: {dt / 60:.1f} min", ""]
+
+
+def main(argv=None) -> int:
+    p = argparse.ArgumentParser(prog="python -m ucfg.char.usertime", description=__doc__.splitlines()[0])
+    p.add_argument("--make-cells", action="store_true", help="also time `make cells` in a second fresh clone")
+    a = p.parse_args(argv)
+    if not shutil.which("git"):
+        print("usertime: git not found", file=sys.stderr)
+        return 2
+    report = paths.REPORTS / "lib_timing.md"
+    section = "\n".join(commands()) + "\n"
+    old = report.read_text() if report.is_file() else ""
+    write_atomic(report, replace_section(old, SECTION, section))
+    print(f"[usertime] {report}", flush=True)
+    if a.make_cells:
+        out = paths.REPORTS / "make_cells.md"
+        write_atomic(out, "\n".join(make_cells()))
+        print(f"[usertime] {out}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -109,21 +109,21 @@ corner's file always holds the whole library. A group whose recorded inputs key 
 kept without a simulation (to re-characterize it anyway, delete its `ucfg inputs` line). Each corner runs in one ngspice session
 (one `ngspice -p` process, one thread, that sources the corner's decks one after the other; setup/hold and
 pulse-width searches re-run one loaded circuit with `alter`ed sources), the corners in parallel, at most one
-session per core (`LIB_JOBS`, default 3). A setup/hold point is searched by false position on each probe's
-push-out or glitch over its limit (its log is nearly linear in the margin near the boundary), starting from a
-guess predicted from the grid's points already done, to half the 1 ps resolution: about 0.7x the transients
-of the former bisection with the same values within 1 ps (`tests/test_char_search.py`). Benches run on the
+session per core (`LIB_JOBS`, default 3). The benches (`reports/characterizer.md`, "Method"): trapezoidal
+integration with a 200 ps step bound and every energy read off a charge meter (measured against gear at
+reltol 1e-6 with a 2 ps bound: `tests/test_char_equal.py`); one clock-to-Q or arc deck per load with the input
+slews in turn (copies of one deck share its time steps, so each copy paid for the others' edges); leakage
+after a 20 us hold (held states settle in microseconds). A setup/hold point is searched by false position on
+each probe's push-out or glitch over its limit (its log is nearly linear in the margin near the boundary),
+starting from the committed Liberty's value (else a guess from the grid's points already done), to half the
+1 ps resolution; pulse widths likewise start from the committed table. The former benches' values within
+1 ps, 1 % and 2 %: `tests/test_char_equal.py`, `tests/test_char_search.py`. Benches run on the
 cell's extraction, made first (one line says so) where the checkout has none; the hand schematic only with
 `--netlist sch`. Long runs print a line per point (`point 13 of 64 (data slew 2507 ps, clock slew 19 ps); 12
 done, about 4 min left`, the cell as `cell 2 of 11` when several run) and at least one line a minute.
-Wall time per cell and corner: `reports/lib_timing.md`. `make bench-lib` (`ucfg lib --bench --corner tt
+CPU time per cell and corner: `reports/lib_timing.md`. `make bench-lib` (`ucfg lib --bench --corner tt
 CELL...`) characterizes a fixed set of cells cold (a fresh cache namespace, into `build/bench/`) and records in
-the same report, per cell and bench kind, the ngspice transients, simulated time, CPU and wall seconds. A corner's
-session runs its benches one after the other, so one slow cell (ucf_cfgchain_8: 64 setup/hold bisections on the
-whole 8-bit extraction) holds a many-core machine for hours; `python -m ucfg.char.warm CELL CORNER --list | xargs -P 6
--n 1 .venv/bin/python -m ucfg.char.warm CELL CORNER` first runs that cell's parts (constraint kinds, clock slews,
-pulse phases, energy, pin capacitances) in separate processes, with the same decks, point order and cache keys,
-and `ucfg lib` then writes the same Liberty from the cache. Other
+the same report, per cell and bench kind, the ngspice transients, simulated time, CPU and wall seconds. Other
 characterizer commands: `ucfg char`, `ucfg setup-drift`, `ucfg energy`, `ucfg compare` (method and the
 trust check against the kit: `reports/characterizer.md`).
 

@@ -54,9 +54,32 @@ orderings.
   `build/CELL/sim/CORNER/` and run there by `cd`, `source deck.sp`, `run`, `remcirc`, `destroy all`; its output up
   to a marker is its `ngspice.log`). At most one session per core exists (UCFG_JOBS may lower it); threads of one
   corner queue for its session. Start-up (kit OSDI models, ~1.3 s) is paid once per corner, not per deck.
-  `.lib cornerMOSlv.lib mos_<corner>`, `.option method=gear reltol=1e-4`, `.tran 2p T 0 20p`.
-- Clock-to-Q, energy, passive power and combinational arcs: one deck holds many independent copies of the cell
-  (one per table point), each with its own ideal sources and VDD source; clock-to-Q runs one deck per clock slew.
+  `.lib cornerMOSlv.lib mos_<corner>`.
+- Numerics (issue 12, `SIM_VERSION` 3; `ucfg/char/bench.py`): `.option method=trap reltol=1e-4 chgtol=1e-16`,
+  `trtol=2` in decks that read waveforms (ngspice's 7 in search probes), a 200 ps bound on the time step (the
+  former 20 ps bound made every quiet stretch cost fine steps), and every energy and pin charge read off a
+  **charge meter** (a CCCS copying the source's current into a 1 fF capacitor: `m_integ`, `m_avg`) instead of
+  `.meas INTEG`/`AVG`, which integrate the sampled current and were 8-14 % off at a 200 ps bound (trapezoidal
+  current samples alternate after an edge). Against gear at reltol 1e-6 with a 2 ps bound (ucf_cfgff_1 and
+  ucf_s2cff_1 at tt): setup boundaries equal where the former gear at reltol 1e-4 and 20 ps was 1.5 ps off,
+  clock-to-Q within 0.1 %, transitions within 1 % (the former benches: up to 18 % at 1 fF), internal energies
+  within 0.2 %. Gear at a 200 ps bound was 10 ps off on a setup boundary and is not used. Checked in CI:
+  `tests/test_char_equal.py` (numerics tests).
+- Clock-to-Q and combinational arcs: one deck **per load**, the input slews one after another in it (a pair of
+  clock edges, or an input rise and fall, per slew, each a settled half period after the last; a chain's fill
+  edges once, at the first slew). Copies in one deck share its time steps, so a copy is stepped through every
+  other copy's edges: ucf_cfgchain_8's table took 946 s with the seven loads as copies of one deck and about
+  450 s as seven decks; the former deck per clock slew paid a chain's eight fill edges in each of seven decks.
+  Passive (pin) energy: a deck per slew, the falling clock edge measured a whole cycle after the capture (the
+  first fall's energy depended on the state the operating point left: ucf_s2cff_1 4.42 fJ alone in a deck, 4.16
+  fJ beside another copy, 4.15 fJ both a cycle later). Energy per cycle (`ucfg energy`, the thesis's bench):
+  one deck with a copy per case.
+- Leakage: a deck of its own (`energy.leakage`; Liberty leakage, `ucfg energy`'s hold leakage per bit): each
+  state set by clock edges 4 ns apart, then held **20 us** and the supply current averaged over the last 4 us
+  (a 50 ns step bound). The nodes between stacked off transistors move by leakage alone, with time constants
+  of microseconds: ucf_cfglat_1 (CLK=0, D=0, Q=0) draws 815 pA 20 ns after the last edge, 261 pA after 100 ns
+  (about where the former energy deck read it), 132 pA after 1.6 us, 126-128 pA from 5 to 200 us. The former
+  groups' leakage was therefore 2-6x high.
 - Setup/hold and min pulse width: **one circuit per cell and corner** (a single copy) is loaded once in the
   session; every bisection probe of every table point `alter`s its CLK and D PWL sources, runs `tran` with its
   own stop time and issues control-mode `meas` lines (`timing.py::_Prober`). A probe costs 0.1-0.5 s (the
@@ -98,6 +121,31 @@ orderings.
   deck subtracted. Internal power (Liberty): supply energy minus C*V^2 on the rising output.
 - Cache: `build/CELL/sim/CORNER/<bench>-<sha(version, cell, corner, netlist hash, bench, deck)>/meas.json`
   (bisection points: `result.json`).
+
+### Numerics (issue 12)
+
+Command: `python -m ucfg.char.numerics ucf_cfgff_1` (2026-12-17): the same decks run with the library's
+numerics (product), the former ones (gear, reltol 1e-4, 20 ps bound; energies here also from charge meters)
+and a reference (gear, reltol 1e-6, 2 ps bound).
+
+ucf_cfgff_1 at tt: clock-to-Q table at clock slew 18.6 ps, loads 1-300 fF: largest deviation from the reference, %
+| numerics | rise | fall | tr_rise | tr_fall | e_rise | e_fall | setup_rise ps | hold_fall ps |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| product | 0.27 | 0.21 | 0.82 | 0.49 | 0.06 | 0.05 | 446.00 | -141.83 |
+| former | 1.12 | 0.59 | 22.29 | 19.89 | 0.39 | 0.54 | 444.24 | -141.84 |
+| reference | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 446.12 | -141.84 |
+
+Leakage per held state (pA) after each settle (bench: 20 us):
+| settle | CLK=0 D=0 Q=0 | CLK=0 D=0 Q=1 | CLK=0 D=1 Q=0 | CLK=0 D=1 Q=1 | CLK=1 D=0 Q=0 | CLK=1 D=0 Q=1 | CLK=1 D=1 Q=0 | CLK=1 D=1 Q=1 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| 0.02 us | 944.2 | 4092.5 | 5729.6 | 1194.6 | 2060.3 | 1858.8 | 4151.8 | 1439.4 |
+| 0.1 us | 465.9 | 1065.6 | 1362.3 | 490.4 | 687.9 | 598.7 | 1108.5 | 534.2 |
+| 1.6 us | 342.7 | 317.2 | 387.0 | 300.4 | 331.3 | 297.8 | 381.1 | 299.7 |
+| 20 us | 339.1 | 276.9 | 341.5 | 268.3 | 312.6 | 279.9 | 348.5 | 287.8 |
+| 100 us | 342.0 | 275.9 | 342.5 | 269.0 | 318.2 | 281.2 | 351.3 | 289.0 |
+
+The setup/hold columns are boundaries found to 0.5-1 ps; product and reference agree, the former numerics were
+1.9 ps early on setup. Leakage: the former deck read the held states about 100 ns after their last edge.
 
 ## Trust check (issue 7): kit schematics vs kit Liberty, tt 1.2 V 25 C
 
