@@ -44,7 +44,9 @@ def template(name: str) -> Template:
 
 
 def f(t: float) -> str:
-    return f"{t:.6g}"
+    # 10 digits: a time of 300 ns keeps 0.1 fs, finer than the closest points of a driver-shaped edge
+    # (0.2 ps apart at 18.6 ps slew); 6 digits merged them after 100 ns ('non-increasing PWL time points')
+    return f"{t:.10g}"
 
 
 class Wave:
@@ -163,12 +165,12 @@ def deck(title: str, net: Netlist, cnd: Cond, body: list[str], meas: list[str], 
     head = template("header.sp").substitute(
         title=title, cell=net.cell, kind=net.kind, digest=net.digest, corner=cnd.corner,
         lib=cnd.lib, temp=cnd.temp, dut=net.text, extra=extra, options=options)
-    # ngspice fails a measurement past its stop time: a window is never clipped silently (f() keeps
-    # 6 digits, so a time written as the stop time may read a few ppm past it)
+    # ngspice fails a measurement at or past its stop time (the last step may end a rounding short of
+    # it): a window is never clipped silently; read before the stop time
     late = [ln for m in meas for ln in m.splitlines()
-            if any(float(at) > tstop * (1 + 1e-5) for at in re.findall(r"\bAT=(\S+)", ln))]
+            if any(float(at) > tstop * (1 - 1e-7) for at in re.findall(r"\bAT=(\S+)", ln))]
     if late:
-        raise KitError(f"bench {title}: a measurement reads past the stop time {tstop:.4g} s: {late[0]}")
+        raise KitError(f"bench {title}: a measurement reads at or past the stop time {tstop:.4g} s: {late[0]}")
     meters = charge_meters(meas)
     tail = template("tran.sp").substitute(tstep=f(tstep), tstop=f(tstop), tmax=f(tmax), meas="\n".join(meas),
                                           control=control)

@@ -78,28 +78,23 @@ def energy(net: Netlist, spec: CellSpec, cnd: Cond, fclk=100e6, alphas=(0.1, 1.0
     v, T = cnd.vdd, 1 / fclk
     warm = spec.warm
     cases = [(f"a{a:g}", a, 0) for a in alphas] + [("idle0", None, 0), ("idle1", None, 1)]
-    body, meas, idx = [], [], {}
     t0, t1 = warm * T + T / 8, (warm + ncyc) * T + T / 8
-    i = 0
+    out = {}
     for name, a, iv in cases:
+        # a deck per case, the cell and its buffers alone side by side on the same stimulus: copies
+        # share a deck's time steps, so a held case would be stepped through an active one's edges
         vals = _d_pattern(a, ncyc, iv, warm)
-        for with_dut in (True, False):
+        body, meas = [], []
+        for i, with_dut in enumerate((True, False)):
             clk, d = _waves(vals, T, v, slew)
             sp, extra = _idle_spec(spec, i, v, T, warm) if a is None else (spec, "")
             body.append(_buf_copy(i, net, sp, cnd, clk, d, load, with_dut, f"{name} dut={with_dut}", extra))
-            for s in ("dd", "bc", "bd"):
-                meas.append(B.m_integ(f"q{s}{i}", f"V{i}{s}", t0, t1))
-            idx[(name, with_dut)] = i
-            i += 1
-    deck = B.deck(f"energy {net.cell} fclk {fclk:g}", net, cnd, body, meas, t1, tstep=10e-12,
-                  extra=sim.dut_netlist(BUF).text)
-    progress.line(net.cell, cnd.corner, "energy", f"{i} copies, {ncyc} cycles at {fclk / 1e6:g} MHz, one transient")
-    m = sim.cached_run(net.cell, cnd.corner, net, "energy", deck, B.names(meas), tag)
-    out = {}
-    for name, _, _ in cases:
-        a, b = idx[(name, True)], idx[(name, False)]
-        e = {s: -v * (m[f"q{s}{a}"] - (m[f"q{s}{b}"] if s != "dd" else 0)) / ncyc
-             for s in ("dd", "bc", "bd")}
+            meas += [B.m_integ(f"q{s}{i}", f"V{i}{s}", t0, t1) for s in ("dd", "bc", "bd")]
+        deck = B.deck(f"energy {net.cell} {name} fclk {fclk:g}", net, cnd, body, meas, t1 + T / 8, tstep=10e-12,
+                      extra=sim.dut_netlist(BUF).text)
+        progress.line(net.cell, cnd.corner, "energy", f"case {name}, {ncyc} cycles at {fclk / 1e6:g} MHz, one transient")
+        m = sim.cached_run(net.cell, cnd.corner, net, "energy", deck, B.names(meas), tag)
+        e = {s: -v * (m[f"q{s}0"] - (m[f"q{s}1"] if s != "dd" else 0)) / ncyc for s in ("dd", "bc", "bd")}
         out[name] = {"cell": e["dd"], "clk": e["bc"], "d": e["bd"], "total": e["dd"] + e["bc"]}
         out[name + "_bit"] = {k: x / spec.bits for k, x in out[name].items()}
     out.update(leakage(net, spec, cnd, tag=tag))
@@ -150,7 +145,7 @@ def leakage(net: Netlist, spec: CellSpec, cnd: Cond, load=1e-15, slew=50e-12, ta
                     meas.append(B.m_find(f"ql{i}_{j}", nd, tl))
                 idx[(ck, dv, q)] = i
                 i += 1
-    deck = B.deck(f"leakage {net.cell}", net, cnd, body, meas, tl, tmax=LEAK_MAX_STEP)
+    deck = B.deck(f"leakage {net.cell}", net, cnd, body, meas, tl + T, tmax=LEAK_MAX_STEP)
     progress.line(net.cell, cnd.corner, "leakage", f"{i} held states, one transient")
     m = sim.cached_run(net.cell, cnd.corner, net, "leakage", deck, B.names(meas), tag)
     leak = {}
@@ -229,7 +224,7 @@ def comb_static(net: Netlist, spec: CellSpec, cnd: Cond, slew=18.6e-12, tag="") 
             meas.append(B.m_integ(f"e{nm}{i}", f"V{i}dd", t - P / 2, t + 1.5 * P))
         cap_idx[pin] = i
         i += 1
-    deck = B.deck(f"static {net.cell}", net, cnd, body, meas, tl, tstep=5e-12, tmax=LEAK_MAX_STEP)
+    deck = B.deck(f"static {net.cell}", net, cnd, body, meas, tl + P, tstep=5e-12, tmax=LEAK_MAX_STEP)
     progress.line(net.cell, cnd.corner, "leakage, static pin caps", f"{i} copies, one transient")
     m = sim.cached_run(net.cell, cnd.corner, net, "static", deck, B.names(meas), tag)
     leak = {st: -v * m[f"il{j}"] for st, j in leak_idx.items()}
