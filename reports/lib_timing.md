@@ -19,6 +19,29 @@ Command: `ucfg lib --corner tt,ss,ff` (11 cells, the kit's full grids, bisection
 
 ## Benchmark (`make bench-lib`)
 
+Command: `ucfg lib --bench --corner tt ucf_cfgff_1 ucf_rmux4_1` (2026-12-17): the cells characterized cold (cache namespace bench20261217154009, nothing reused) at tt with the kit's full grids, one ngspice session, one thread. Wall time of the whole run **484 s** on 8 cores (load average 3.6 at the start). Transients and simulated time are the figures to compare; CPU and wall seconds depend on the machine's load.
+
+| cell | bench | transients | simulated ns | ngspice CPU s | ngspice wall s |
+|---|---|---:|---:|---:|---:|
+| ucf_cfgff_1 | delay tables | 7 | 1098 | 30.9 | 30.9 |
+| ucf_cfgff_1 | constraints | 821 | 33216 | 367.5 | 367.7 |
+| ucf_cfgff_1 | min pulse width | 57 | 966 | 24.0 | 24.0 |
+| ucf_cfgff_1 | leakage | 1 | 20010 | 6.1 | 6.1 |
+| ucf_cfgff_1 | pin caps | 15 | 1815 | 19.5 | 19.5 |
+| ucf_rmux4_1 | delay tables | 28 | 1569 | 31.2 | 31.2 |
+| ucf_rmux4_1 | leakage, static pin caps | 1 | 20014 | 2.3 | 2.3 |
+| total | | 930 | 78688 | 481.6 | 481.9 |
+
+Against the session-8 benches (below, the same command): ngspice CPU 2953 -> 482 s (0.16x; 0.12x of the
+bisection's 3880 s). Constraints 1086 -> 821 transients and 2276 -> 368 CPU s: a probe costs 0.45 s instead of
+2.1 s (trapezoidal integration, a 200 ps step bound instead of 20 ps); delay tables 143 -> 31 s (a deck per load,
+the slews in turn); the energy deck (156 s), which the Liberty used only for its leakage, became a leakage deck
+(6 s); pin caps 147 -> 20 s (a deck per slew). Simulated time grew (the leakage deck holds each state 20 us, at
+steps of up to 50 ns). Values: the numerics moved the tables (reports/characterizer.md, "Numerics"); the new
+decks against the former ones at the same numerics: `tests/test_char_equal.py`.
+
+### Before: the session-8 benches (commit 5ba9d04, false-position search, gear numerics)
+
 Command: `ucfg lib --bench --corner tt ucf_cfgff_1 ucf_rmux4_1` (2026-12-17): the cells characterized cold (cache namespace bench20261217103453, nothing reused) at tt with the kit's full grids, one ngspice session, one thread. Wall time of the whole run **3210 s** on 8 cores (load average 6.0 at the start). Transients and simulated time are the figures to compare; CPU and wall seconds depend on the machine's load.
 
 | cell | bench | transients | simulated ns | ngspice CPU s | ngspice wall s |
@@ -32,13 +55,7 @@ Command: `ucfg lib --bench --corner tt ucf_cfgff_1 ucf_rmux4_1` (2026-12-17): th
 | ucf_rmux4_1 | pin caps, leakage | 1 | 12 | 6.2 | 6.2 |
 | total | | 1202 | 42434 | 2952.6 | 3206.5 |
 
-The constraint tables of this run and of the one below (the same cells cold, with the bisection) differ by at
-most 0.97 ps (128 setup/hold points of ucf_cfgff_1); every delay, transition and power table is identical.
-Constraint transients 1602 -> 1086 (0.68x), their ngspice CPU 3200 -> 2276 s (0.71x); the whole run's CPU
-3880 -> 2953 s (0.76x). ucf_cfgff_1 at tt costs 3.7k CPU s here, against the 16.2k ngspice s recorded above
-for it on a loaded machine.
-
-### Before: setup/hold by bisection (commit 67899a2)
+### Before that: setup/hold by bisection (commit 67899a2)
 
 Command: `ucfg lib --bench --corner tt ucf_cfgff_1 ucf_rmux4_1` at commit 67899a2 (cache namespace
 bench20261217101755), the same machine a quarter of an hour earlier (load average 0.1 at the start, about 5
