@@ -33,15 +33,19 @@ def test_cell_index_reaches_worker_threads(capsys):
 def test_series_counts_points_and_estimates_what_is_left(capsys, monkeypatch):
     now = [100.0]
     monkeypatch.setattr(P.time, "monotonic", lambda: now[0])
-    s = P.Series("ucf_x", "ss", "setup_rise", 4)
+    s = P.Series("ucf_x", "ss", "setup_rise", 5)
     s.point(f"data slew {P.ps(18.6e-12)}, clock slew {P.ps(2.5074e-9)}")
-    now[0] += 30
+    now[0] += 600            # the first point waited for the corner's session: not a rate
     s.finished()
     s.point("next")
+    now[0] += 30
+    s.finished()
+    s.point("third")
     out = capsys.readouterr().out.splitlines()
-    assert out[0] == ("[char] ucf_x ss setup_rise: point 1 of 4 (data slew 19 ps, clock slew 2507 ps); "
+    assert out[0] == ("[char] ucf_x ss setup_rise: point 1 of 5 (data slew 19 ps, clock slew 2507 ps); "
                       "0 done, time left not known yet")
-    assert out[1].endswith("point 2 of 4 (next); 1 done, about 2 min left")     # 30 s a point, 3 to go
+    assert out[1].endswith("point 2 of 5 (next); 1 done, time left not known yet")
+    assert out[2].endswith("point 3 of 5 (third); 2 done, about 2 min left")     # 30 s a point, 3 to go
 
 
 def test_heartbeat_only_after_a_silence(capsys, monkeypatch):

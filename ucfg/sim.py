@@ -397,6 +397,7 @@ def run_deck(deck: str, rundir: Path, bench: str, corner: str, want=(), guard: s
         key = (rundir.parents[2].name if len(rundir.parents) > 2 else "?", corner)
         SPICE_SECONDS[key] = SPICE_SECONDS.get(key, 0.0) + dt
         DECKS[key] = DECKS.get(key, 0) + 1
+    _MINE.seconds = getattr(_MINE, "seconds", 0.0) + dt
     (rundir / "ngspice.log").write_text(log)
     bad = _BAD.search(log)
     if bad:
@@ -448,6 +449,7 @@ class Loaded:
         key = (self.rundir.parents[2].name if len(self.rundir.parents) > 2 else "?", self.corner)
         with _LOCK:
             SPICE_SECONDS[key] = SPICE_SECONDS.get(key, 0.0) + dt
+        _MINE.seconds = getattr(_MINE, "seconds", 0.0) + dt
         self.log.append(out)
         bad = _BAD.search(_reached_stop(out, tstop))
         if bad:
@@ -518,11 +520,12 @@ def cached_point(cell: str, corner: str, net: Netlist, bench: str, keytext: str,
         res = json.loads(done.read_text())
         _cost(cell, corner, res.get("seconds"))
         return res
-    with _LOCK:
-        s0 = SPICE_SECONDS.get((cell, corner), 0.0)
+    # ngspice time of this point's own runs: they run in this thread (a thread-local sum), while the
+    # cell's other benches of the corner, run by other threads while this one waited for the session,
+    # do not count (they did, through SPICE_SECONDS: a series' first point showed up to 1900 s)
+    s0 = getattr(_MINE, "seconds", 0.0)
     res = work(rundir)
-    with _LOCK:    # ngspice time of this point's runs (the corner's session is held while they run)
-        res["seconds"] = SPICE_SECONDS.get((cell, corner), 0.0) - s0
+    res["seconds"] = getattr(_MINE, "seconds", 0.0) - s0
     _cost(cell, corner, res["seconds"])
     write_atomic(done, json.dumps(res))
     return res
@@ -582,6 +585,7 @@ def _cost(cell, corner, seconds):
 
 
 SPICE_SECONDS: dict = {}     # (cell, corner) -> ngspice seconds of its decks (cache hits excluded)
+_MINE = threading.local()    # .seconds: ngspice seconds of this thread's decks and probes
 _TICK = os.sysconf("SC_CLK_TCK") if hasattr(os, "sysconf") else 100
 
 # What the ngspice runs of this process cost, by cell, corner and bench (cache hits excluded): the

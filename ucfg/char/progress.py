@@ -64,9 +64,11 @@ class Series:
         self.t0, self.done = time.monotonic(), 0
 
     def eta(self) -> str:
-        if not self.done:
+        # the rate from the second point on: the first one's time includes the wait for the corner's
+        # ngspice session, which other benches may hold for a long time
+        if self.done < 2:
             return "time left not known yet"
-        left = (time.monotonic() - self.t0) / self.done * (self.total - self.done)
+        left = (time.monotonic() - self.t1) / (self.done - 1) * (self.total - self.done)
         return f"about {left / 60:.0f} min left" if left >= 90 else f"about {left:.0f} s left"
 
     def point(self, what: str) -> None:
@@ -75,3 +77,5 @@ class Series:
 
     def finished(self) -> None:
         self.done += 1
+        if self.done == 1:
+            self.t1 = time.monotonic()
