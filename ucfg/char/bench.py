@@ -152,11 +152,12 @@ def comb_copy(i: int, net: Netlist, spec: CellSpec, cnd: Cond, a: Wave, load: fl
 # transitions within 1 % with the truncation error tolerance trtol at 2 instead of ngspice's 7 (1.5 %
 # at 7, 1.1 % at 3, 0.4 % at 1; the former benches: 18 %; ucf_cfgchain_8's clock-to-Q deck at 300 fF
 # took 67 s at 3, 86 s at 2, 105 s at 1). The quiet stretches of a deck cost a tenth of the steps.
-# Searches' probes keep trtol at 7: their verdicts were the same (clock-to-Q within 0.02 ps) and a
-# probe of ucf_cfgchain_8 took 60 % more steps at 1.
+# trtol 2 only where a deck reads transition times (EDGE_OPTIONS: clock-to-Q and arc tables); search
+# probes (their verdicts were the same, clock-to-Q within 0.02 ps, and a probe of ucf_cfgchain_8 took
+# 60 % more steps at 1) and charge decks (energies within 0.15 % at 7) keep ngspice's 7.
 MAX_STEP = 200e-12
-OPTIONS = "method=trap reltol=1e-4 chgtol=1e-16 trtol=2"
-PROBE_OPTIONS = "method=trap reltol=1e-4 chgtol=1e-16"
+OPTIONS = "method=trap reltol=1e-4 chgtol=1e-16"
+EDGE_OPTIONS = OPTIONS + " trtol=2"
 
 
 def deck(title: str, net: Netlist, cnd: Cond, body: list[str], meas: list[str], tstop: float,

@@ -116,44 +116,50 @@ LEAK_MAX_STEP = 50e-9
 
 def leakage(net: Netlist, spec: CellSpec, cnd: Cond, load=1e-15, slew=50e-12, tag="") -> dict:
     """{'leak': {(CLK, D, Q): W}, 'leak_hold_per_bit': W}: the supply current of each held state, ideal
-    sources. Q is captured (a chain: one edge per stage, so every bit holds q; then SE=0 as in its
-    life), CLK is parked (a high CLK re-captures the same q) and D moved; one deck of its own, short,
-    so the Liberty's leakage does not wait for the energy bench's cycles."""
+    sources; one deck of its own. A copy per stored value q: q is captured (a chain: one edge per stage,
+    so every bit holds q; then SE=0 as in its life), then the copy goes through the states one after
+    the other, each held LEAK_SETTLE: CLK low with D = q, D moved, D back and CLK raised (it re-captures
+    q), D moved (not for a latch: EN high makes it transparent). After the settle a state's current
+    does not depend on the way it was reached (tests/test_char_equal.py holds it to five times the
+    settle); a chain fills two copies instead of one per state."""
     v, T = cnd.vdd, LEAK_T
     pre = max(spec.stages or (0,))
     tp = (pre + 1) * T
-    tl = tp + T / 2 + LEAK_SETTLE
-    body, meas, idx = [], [], {}
-    i = 0
-    for ck in (0, 1):
-        for dv in (0, 1):
-            for q in (0, 1):
-                if spec.kind == "latch" and ck and dv != q:
-                    continue          # a transparent latch has Q = D
-                clk = B.Wave(0)
-                for k in range(pre + 1):
-                    clk.edge(k * T + T / 4, v, slew).edge(k * T + 3 * T / 4, 0, slew)
-                if ck:
-                    clk.edge(tp + T / 4, v, slew)
-                d = B.Wave(q * v)
-                if dv != q:
-                    d.edge(tp + T / 2, dv * v, slew)
-                sp, extra = _idle_spec(spec, i, v, T, pre + 1)
-                body.append(B.ff_copy(i, net, sp, cnd, clk, d, load, f"leak CLK={ck} D={dv} Q={q}", extra))
-                meas.append(B.m_avg(f"il{i}", f"V{i}dd", tl - LEAK_AVG, tl))
-                for j, (_, nd) in enumerate(B.out_nodes(spec, i)):
-                    meas.append(B.m_find(f"ql{i}_{j}", nd, tl))
-                idx[(ck, dv, q)] = i
-                i += 1
-    deck = B.deck(f"leakage {net.cell}", net, cnd, body, meas, tl + T, tmax=LEAK_MAX_STEP)
-    progress.line(net.cell, cnd.corner, "leakage", f"{i} held states, one transient")
+    body, meas, idx, tend = [], [], {}, 0.0
+    for i, q in enumerate((0, 1)):
+        clk = B.Wave(0)
+        for k in range(pre + 1):
+            clk.edge(k * T + T / 4, v, slew).edge(k * T + 3 * T / 4, 0, slew)
+        d = B.Wave(q * v)
+        t = tp                                   # the state (0, q, q) starts here
+        states = [(0, q, q), (0, 1 - q, q), (1, q, q)] + ([] if spec.kind == "latch" else [(1, 1 - q, q)])
+        for n, (ck, dv, _) in enumerate(states):
+            if n == 1:
+                d.edge(t, dv * v, slew)
+            elif n == 2:                         # D back to q, then CLK up
+                d.edge(t, q * v, slew)
+                clk.edge(t + T / 2, v, slew)
+                t += T
+            elif n == 3:
+                d.edge(t, dv * v, slew)
+            t += LEAK_SETTLE
+            meas.append(B.m_avg(f"il{i}_{n}", f"V{i}dd", t - LEAK_AVG, t))
+            for j, (_, nd) in enumerate(B.out_nodes(spec, i)):
+                meas.append(B.m_find(f"ql{i}_{n}_{j}", nd, t))
+            idx[(ck, dv, q)] = (i, n)
+            t += T / 2                           # the next state's first edge
+        sp, extra = _idle_spec(spec, i, v, T, pre + 1)
+        body.append(B.ff_copy(i, net, sp, cnd, clk, d, load, f"leak Q={q}: states {states} in turn", extra))
+        tend = max(tend, t)
+    deck = B.deck(f"leakage {net.cell}", net, cnd, body, meas, tend + T, tmax=LEAK_MAX_STEP)
+    progress.line(net.cell, cnd.corner, "leakage", f"{len(idx)} held states on 2 copies, one transient")
     m = sim.cached_run(net.cell, cnd.corner, net, "leakage", deck, B.names(meas), tag)
     leak = {}
-    for (ck, dv, q), j in idx.items():
+    for (ck, dv, q), (i, n) in sorted(idx.items()):
         for k in range(1 + len(spec.outs)):
-            if abs(m[f"ql{j}_{k}"] - q * v) > S.limit("wave.decide_rel") * v:
+            if abs(m[f"ql{i}_{n}_{k}"] - q * v) > S.limit("wave.decide_rel") * v:
                 raise RuntimeError(f"{net.cell}: leakage bench lost state CLK={ck} D={dv} Q={q} (output {k})")
-        leak[(ck, dv, q)] = -v * m[f"il{j}"]
+        leak[(ck, dv, q)] = -v * m[f"il{i}_{n}"]
     hold = [leak[(0, q, q)] for q in (0, 1)]     # configuration hold: CLK parked low, D = Q
     return {"leak": leak, "leak_hold_per_bit": sum(hold) / len(hold) / spec.bits}
 

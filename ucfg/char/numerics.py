@@ -1,7 +1,7 @@
 """`python -m ucfg.char.numerics [CELL] [--corner C]`: the benches' numerics against a converged reference.
 
 The same decks (bench.deck) run three ways, each cold in its own cache namespace: as the library runs
-them (bench.OPTIONS, bench.PROBE_OPTIONS, bench.MAX_STEP), with the former numerics (gear at reltol 1e-4,
+them (bench.OPTIONS, bench.EDGE_OPTIONS, bench.MAX_STEP), with the former numerics (gear at reltol 1e-4,
 a 20 ps step bound) and with the reference (gear at reltol 1e-6, a 2 ps step bound). Printed: per
 quantity of the clock-to-Q table at the first clock slew (seven loads) the largest deviation from the
 reference, a setup_rise and a hold_fall boundary at the first grid point, and the held states' leakage

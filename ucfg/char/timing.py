@@ -116,7 +116,7 @@ def _clk_q_deck(net, spec, cnd, points, dslew, tag, stretch=1):
                 end = (times[nxt] - max(half(edge_slews[nxt - 1]), half(edge_slews[nxt]))
                        - edge_slews[nxt] * B.RAMP / 2 - 20e-12) if nxt < len(times) else tstop - r / 2 - 20e-12
                 meas.append(B.m_integ(f"q_{k}_{j}_{i}", f"V{i}dd", e - r / 2 - 1e-12, end))
-    deck = B.deck(f"clk->Q {net.cell}", net, cnd, body, meas, tstop)
+    deck = B.deck(f"clk->Q {net.cell}", net, cnd, body, meas, tstop, options=B.EDGE_OPTIONS)
     progress(net.cell, cnd, "clk->Q table", f"{len(slews)} clock slews {P.ps(slews[0])} to {P.ps(slews[-1])} "
              f"in turn, {len(loads)} loads {P.ff(loads[0])} to {P.ff(loads[-1])}, one transient")
     m = sim.cached_run(net.cell, cnd.corner, net, "clk_q", deck, B.names(meas), tag)
@@ -254,8 +254,7 @@ class _Prober:
 
     def __init__(self, net, spec, cnd, bench, body0, tag, part):
         self.net, self.cnd, self.bench, self.tag, self.part = net, cnd, bench, tag, part
-        self.deck = B.deck(f"{bench} {net.cell} (probes alter V0ck/V0d)", net, cnd, [body0], [], 1e-9,
-                           options=B.PROBE_OPTIONS)
+        self.deck = B.deck(f"{bench} {net.cell} (probes alter V0ck/V0d)", net, cnd, [body0], [], 1e-9)
         self.stack = contextlib.ExitStack()
         self.h = None
         self.step = part
@@ -604,7 +603,7 @@ def _comb_deck(net, spec, cnd, arc, points, tag, stretch=1):
                 end = (times[k + 1] - edge_slews[k + 1] * B.RAMP / 2 if k + 1 < len(times) else tstop) - 20e-12
                 meas.append(B.m_integ(f"q_{nm}{sfx}", f"V{i}dd", e - r / 2 - 1e-12, end))
                 meas.append(B.m_integ(f"c_{nm}{sfx}", f"V{i}a", e - r / 2 - 1e-12, end))
-    deck = B.deck(f"arc {arc.pin}->{spec.out} {net.cell}", net, cnd, body, meas, tstop)
+    deck = B.deck(f"arc {arc.pin}->{spec.out} {net.cell}", net, cnd, body, meas, tstop, options=B.EDGE_OPTIONS)
     progress(net.cell, cnd, f"arc {arc.pin}->{spec.out} table", f"{len(slews)} input slews {P.ps(slews[0])} to "
              f"{P.ps(slews[-1])} in turn, {len(loads)} load{'s' if len(loads) > 1 else ''} {P.ff(loads[0])}"
              + (f" to {P.ff(loads[-1])}" if len(loads) > 1 else "") + ", one transient")

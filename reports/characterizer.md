@@ -56,7 +56,7 @@ orderings.
   corner queue for its session. Start-up (kit OSDI models, ~1.3 s) is paid once per corner, not per deck.
   `.lib cornerMOSlv.lib mos_<corner>`.
 - Numerics (issue 12, `SIM_VERSION` 3; `ucfg/char/bench.py`): `.option method=trap reltol=1e-4 chgtol=1e-16`,
-  `trtol=2` in decks that read waveforms (ngspice's 7 in search probes), a 200 ps bound on the time step (the
+  `trtol=2` in decks that read transition times (ngspice's 7 elsewhere), a 200 ps bound on the time step (the
   former 20 ps bound made every quiet stretch cost fine steps), and every energy and pin charge read off a
   **charge meter** (a CCCS copying the source's current into a 1 fF capacitor: `m_integ`, `m_avg`) instead of
   `.meas INTEG`/`AVG`, which integrate the sampled current and were 8-14 % off at a 200 ps bound (trapezoidal
@@ -74,9 +74,10 @@ orderings.
   first fall's energy depended on the state the operating point left: ucf_s2cff_1 4.42 fJ alone in a deck, 4.16
   fJ beside another copy, 4.15 fJ both a cycle later). Energy per cycle (`ucfg energy`, the thesis's bench):
   one deck with a copy per case.
-- Leakage: a deck of its own (`energy.leakage`; Liberty leakage, `ucfg energy`'s hold leakage per bit): each
-  state set by clock edges 4 ns apart, then held **20 us** and the supply current averaged over the last 4 us
-  (a 50 ns step bound). The nodes between stacked off transistors move by leakage alone, with time constants
+- Leakage: a deck of its own (`energy.leakage`; Liberty leakage, `ucfg energy`'s hold leakage per bit): a copy
+  per stored value, set by clock edges 4 ns apart (a chain: one per stage), then taken through the held states
+  one after the other, each held **20 us** and its supply current averaged over the last 4 us (a 50 ns step
+  bound); ucf_cfgchain_8 at tt: 100 s, against 281 s for a filled copy per state. The nodes between stacked off transistors move by leakage alone, with time constants
   of microseconds: ucf_cfglat_1 (CLK=0, D=0, Q=0) draws 815 pA 20 ns after the last edge, 261 pA after 100 ns
   (about where the former energy deck read it), 132 pA after 1.6 us, 126-128 pA from 5 to 200 us. The former
   groups' leakage was therefore 2-6x high.
