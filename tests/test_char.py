@@ -246,7 +246,7 @@ def test_one_ngspice_session_per_corner(monkeypatch, tmp_path):
     pids = []
     for k, margin in enumerate((300e-12, 150e-12)):
         b, m, _, te = TM._constraint_copy(0, net, sp, cnd, "setup_rise", SLEW, SLEW, margin, None)
-        sim.run_deck(B.deck(f"session {k}", net, cnd, [b], m, te), tmp_path / f"d{k}", "session", "tt", ["dl0"])
+        sim.run_deck(B.deck(f"session {k}", net, cnd, [b], m, te + 0.06e-9), tmp_path / f"d{k}", "session", "tt", ["dl0"])
         pids.append(sim._SESSIONS["tt"].proc.pid)
     b, m, _, te = TM._constraint_copy(0, net, sp, cnd, "setup_rise", SLEW, SLEW, 300e-12, None)
     with sim.loaded(B.deck("loaded", net, cnd, [b], [], te), tmp_path / "l", "session", "tt") as h:

@@ -117,14 +117,15 @@ def test_pulse_width_from_the_committed_table_equals_the_search_without(flop):
 
 def _comb_deck_per_slew(net, spec, cnd, arc, points):
     """The former combinational bench: one deck per input slew, a copy per load (tests' copy of the
-    former code, charge windows clipped to the deck's end as `.meas INTEG` did)."""
+    former code, charge windows clipped to the deck's end as `.meas INTEG` did; its settling time is
+    today's, timing.SETTLE_OHM, so that the decks' arrangement alone is compared)."""
     v = cnd.vdd
     sp = B.with_arc(spec, arc.pin, arc.state)
     out = []
     for s in sorted({s for s, _ in points}):
         pts = [p for p in points if p[0] == s]
         r, lmax = s * B.RAMP, max(c for _, c in pts)
-        half = r + 0.5e-9 + lmax * 10e3
+        half = r + 0.5e-9 + lmax * TM.SETTLE_OHM
         e1 = 0.2e-9 + r
         e2 = e1 + half
         tstop = e2 + half - r / 2

@@ -158,6 +158,10 @@ def comb_copy(i: int, net: Netlist, spec: CellSpec, cnd: Cond, a: Wave, load: fl
 MAX_STEP = 200e-12
 OPTIONS = "method=trap reltol=1e-4 chgtol=1e-16"
 EDGE_OPTIONS = OPTIONS + " trtol=2"
+# ... and in those decks a 50 ps bound: a slow output edge is otherwise crossed in steps of up to 200 ps
+# and its 50 % point read between them (kit sg13g2_inv_1, 96.6 ps, 300 fF fall: 731.5 ps at 200 ps,
+# 729.75 ps at 50 ps, 729.70 ps with the reference)
+EDGE_MAX_STEP = 50e-12
 
 
 def deck(title: str, net: Netlist, cnd: Cond, body: list[str], meas: list[str], tstop: float,

@@ -23,6 +23,10 @@ PUSHOUT = 1 + S.limit("setup.pushout_rel")
 GLITCH = S.limit("setup.glitch_rel")
 RES = S.limit("char.bisection_res_ps") * 1e-12
 CLOAD = 1e-15        # load on Q in constraint benches (the kit's smallest load index)
+# a table deck's half period holds SETTLE_OHM x its load for the output to settle before the next edge:
+# an edge that comes while the last transition still settles starts from a few mV off the rail (kit
+# sg13g2_inv_1 at 300 fF, 96.6 ps: a fall 3.0 ns after the rise 725.7 ps, 10.5 ns after it 729.x ps)
+SETTLE_OHM = 30e3
 
 
 def progress(cell, cnd, arc, point):
@@ -77,7 +81,7 @@ def _clk_q_deck(net, spec, cnd, points, dslew, tag, stretch=1):
     pre = max([st for _, st in outs])
     # half period at a slew: Q settles at the largest load; D changes half/2 before the next edge,
     # so half/2 >= 1 ns stays outside any setup window here (ucf_cfgff_1 at tt: > 320 ps)
-    half = lambda s: s * B.RAMP + 2.0e-9 + lmax * 10e3 * stretch
+    half = lambda s: s * B.RAMP + 2.0e-9 + lmax * SETTLE_OHM * stretch
     # rising edges: fill and store (-pre..0) at the first slew, then a measured pair per slew
     edge_slews = [slews[0]] * (pre + 1) + [s for s in slews for _ in (0, 1)]
     t, times = 0.1e-9 + slews[0] * B.RAMP, []
@@ -116,7 +120,7 @@ def _clk_q_deck(net, spec, cnd, points, dslew, tag, stretch=1):
                 end = (times[nxt] - max(half(edge_slews[nxt - 1]), half(edge_slews[nxt]))
                        - edge_slews[nxt] * B.RAMP / 2 - 20e-12) if nxt < len(times) else tstop - r / 2 - 20e-12
                 meas.append(B.m_integ(f"q_{k}_{j}_{i}", f"V{i}dd", e - r / 2 - 1e-12, end))
-    deck = B.deck(f"clk->Q {net.cell}", net, cnd, body, meas, tstop, options=B.EDGE_OPTIONS)
+    deck = B.deck(f"clk->Q {net.cell}", net, cnd, body, meas, tstop, options=B.EDGE_OPTIONS, tmax=B.EDGE_MAX_STEP)
     progress(net.cell, cnd, "clk->Q table", f"{len(slews)} clock slews {P.ps(slews[0])} to {P.ps(slews[-1])} "
              f"in turn, {len(loads)} loads {P.ff(loads[0])} to {P.ff(loads[-1])}, one transient")
     m = sim.cached_run(net.cell, cnd.corner, net, "clk_q", deck, B.names(meas), tag)
@@ -574,7 +578,7 @@ def _comb_deck(net, spec, cnd, arc, points, tag, stretch=1):
     slews = sorted({s for s, _ in points})
     loads = list(dict.fromkeys(c for _, c in points))
     lmax = max(loads)
-    half = lambda s: (s * B.RAMP + 0.5e-9 + lmax * 10e3) * stretch
+    half = lambda s: (s * B.RAMP + 0.5e-9 + lmax * SETTLE_OHM) * stretch
     # input edges: rise and fall per slew; edge k at times[k], its slew edge_slews[k]
     edge_slews = [s for s in slews for _ in (0, 1)]
     t, times = 0.2e-9 + slews[0] * B.RAMP, []
@@ -603,7 +607,8 @@ def _comb_deck(net, spec, cnd, arc, points, tag, stretch=1):
                 end = (times[k + 1] - edge_slews[k + 1] * B.RAMP / 2 if k + 1 < len(times) else tstop) - 20e-12
                 meas.append(B.m_integ(f"q_{nm}{sfx}", f"V{i}dd", e - r / 2 - 1e-12, end))
                 meas.append(B.m_integ(f"c_{nm}{sfx}", f"V{i}a", e - r / 2 - 1e-12, end))
-    deck = B.deck(f"arc {arc.pin}->{spec.out} {net.cell}", net, cnd, body, meas, tstop, options=B.EDGE_OPTIONS)
+    deck = B.deck(f"arc {arc.pin}->{spec.out} {net.cell}", net, cnd, body, meas, tstop, options=B.EDGE_OPTIONS,
+                  tmax=B.EDGE_MAX_STEP)
     progress(net.cell, cnd, f"arc {arc.pin}->{spec.out} table", f"{len(slews)} input slews {P.ps(slews[0])} to "
              f"{P.ps(slews[-1])} in turn, {len(loads)} load{'s' if len(loads) > 1 else ''} {P.ff(loads[0])}"
              + (f" to {P.ff(loads[-1])}" if len(loads) > 1 else "") + ", one transient")

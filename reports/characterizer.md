@@ -67,7 +67,11 @@ orderings.
   `tests/test_char_equal.py` (numerics tests).
 - Clock-to-Q and combinational arcs: one deck **per load**, the input slews one after another in it (a pair of
   clock edges, or an input rise and fall, per slew, each a settled half period after the last; a chain's fill
-  edges once, at the first slew). Copies in one deck share its time steps, so a copy is stepped through every
+  edges once, at the first slew), with a 50 ps step bound (a slow output edge crossed in 200 ps steps had its
+  50 % point read 2 ps late at 300 fF). A half period holds 30 kOhm x the load for the output to settle
+  (`timing.SETTLE_OHM`; the former 10 kOhm left a 300 fF edge a few mV off the rail when the next one came:
+  kit sg13g2_inv_1's fall at 96.6 ps, 300 fF read 725.7 ps 3 ns after the rise and 729.7 ps settled, and
+  an arc's internal energy at 300 fF missed the last of the load's charge: ucf_rmux2_1 0.96 fJ, settled 3.78 fJ). Copies in one deck share its time steps, so a copy is stepped through every
   other copy's edges: ucf_cfgchain_8's table took 946 s with the seven loads as copies of one deck and about
   450 s as seven decks; the former deck per clock slew paid a chain's eight fill edges in each of seven decks.
   Passive (pin) energy: a deck per slew, the falling clock edge measured a whole cycle after the capture (the
