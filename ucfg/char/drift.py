@@ -18,6 +18,7 @@ from .. import paths, sim
 from .. import spec as S
 from ..kit import KitError
 from . import bench as B
+from . import progress
 from . import timing as TM
 from .spec import cond, spec
 
@@ -125,19 +126,24 @@ def drift(cell, fclk=100e6, step=0.5e-12, corner="tt", vdd=None, kind=None, span
         nedges = int(max(hi - lo for lo, hi in rng.values()) / (2 * step)) + 2
         body, plan = _copies(net, sp, cnd, mode, fclk, step, starts, nedges)
         tstop = max(tc for _, tests, _ in plan for _, tc, _, _ in tests) + 0.8 / fclk
-        ctl = ".control\nset wr_singlescale\nrun\nwrdata q.txt " + " ".join(
-            f"v(q{i})" for i in range(len(plan))) + "\n.endc"
-        deck = B.deck(f"{mode} drift {cell}", net, cnd, body, [], tstop, control=ctl)
-        print(f"[char] {cell} {cnd.corner} {mode}-drift {len(plan)} copies x {nedges} data edges", flush=True)
-        rundir = _rundir(cell, cnd, mode, fclk, step, span, net, deck)
-        sim.run_deck(deck, rundir, f"{mode}-drift", cnd.corner)
-        t, q = _read(rundir / "q.txt", len(plan))
+        # a deck per copy: each copy's clock runs one step off the others', so in one deck every copy
+        # would be stepped through every other copy's edges (8 copies: 8x the time steps)
+        waves = []
+        for i, b in enumerate(body):
+            ctl = f".control\nset wr_singlescale\nrun\nwrdata q.txt v(q{i})\n.endc"
+            deck = B.deck(f"{mode} drift {cell} copy {i}", net, cnd, [b], [], tstop, control=ctl)
+            progress.line(cell, cnd.corner, f"{mode}-drift", f"copy {i + 1} of {len(plan)}, {nedges} data edges, "
+                          f"one transient")
+            rundir = _rundir(cell, cnd, mode, fclk, step, span, net, deck)
+            sim.run_deck(deck, rundir, f"{mode}-drift", cnd.corner)
+            waves.append(_read(rundir / "q.txt", 1))
         res = {}
         for d in ("rise", "fall"):
             rows = []
             for i, (dirn, tests, Tc) in enumerate(plan):
                 if dirn != d:
                     continue
+                t, q = waves[i][0], {i: waves[i][1][0]}
                 for mm, tc, val, k in tests:
                     newv = val if (val == 1) == (d == "rise") else None
                     if newv is None:

@@ -15,20 +15,16 @@ must provide the kit under `$PDK_ROOT/ihp-sg13g2`, magic, ngspice, klayout and `
 (a Python with the `klayout` module, used for the kit's `run_drc.py` / `run_lvs.py`).
 
 Time on a fresh checkout: `make test` builds what it needs itself (layouts, extractions, quick benches):
-`HOME=$(mktemp -d) bash .ci/run` on a clean clone took 37 min on an 8-core machine (208 tests; the tests
-run one after the other and each ngspice runs one thread, so a 2-core machine takes about as long). `make cells` signs off all 11 cells (kit DRC/LVS, Magic),
-runs each cell's summary benches at tt and writes the library views. It does not re-run the full-grid tt
-Liberty (hours of ngspice: the configuration chain alone has 64 setup/hold points of minutes each) for a
-cell whose committed group is current: every group in `views/lib` records the key of its inputs (`/* ucfg
-inputs KEY: pex netlist DIGEST, benches vN */`: the extraction's digest, the bench version, the cell's bench
-description, corner and grid), Magic's netlists are made canonical, so an unchanged layout gives the same key
-on any machine, and only a cell whose layout, bench description or benches changed is characterized again.
-State (session 7): the tt groups of ucf_cfgchain_8, ucf_rbuf_1, ucf_rbuf_4, ucf_rmux2_1 and ucf_rmux4_1 carry their key
-(re-characterized from the canonical extractions: the four combinational groups came out byte-identical, the
-chain's differs in one setup entry by 2 ps); the others, and
-every ss/ff group, were made before keys existed and are characterized once more by the next `make cells` /
-`make lib` (for the chain, warm its cache first with `python -m ucfg.char.warm`, below). A fresh checkout's
-`make cells` has not yet been timed end to end.
+`HOME=$(mktemp -d) bash .ci/run` on a clean clone took about 35 min on an 8-core machine (the tests run one
+after the other and each ngspice runs one thread, so a 2-core machine takes about as long). `make cells`
+signs off all 11 cells (kit DRC/LVS, Magic; the cells side by side, one process per core at most), runs each
+cell's summary at tt (clock-to-Q read from the committed Liberty where its group is current, else
+simulated; energy per cycle) and writes the library views. A Liberty group is characterized again only when
+its inputs changed: every group in `views/lib` records the key of its inputs (`/* ucfg inputs KEY: pex
+netlist DIGEST, benches vN */`: the extraction's digest, the bench version `sim.SIM_VERSION`, the cell's
+bench description, corner and grid), and Magic's netlists are made canonical, so an unchanged layout gives
+the same key on any machine. Timings of `make lib`, `make cells` and the user's commands on a fresh clone:
+`reports/lib_timing.md`, `reports/make_cells.md` (`make time-commands`).
 
 ## The specification and what is unmet
 
