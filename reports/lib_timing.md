@@ -1,21 +1,33 @@
 # `make lib` cost
 
-Command: `ucfg lib --corner tt,ss,ff` (11 cells, the kit's full grids, bisection to 1 ps). This run took some results from the cache (build/CELL/sim), so its wall time says nothing; the table gives, per cell and corner, the ngspice seconds of every bench the Liberty uses, as measured when that bench ran (one corner's session runs its benches one after the other, so a cold corner's wall time is about its column's sum). The runs shared a 8-core machine with other ngspice processes, which stretches these seconds.
+Command: `ucfg lib --corner tt,ss,ff` (11 cells, the kit's full grids: 7x7 delay/transition/power, 4x4 setup/hold, 4 min_pulse_width, searches to 1 ps). One ngspice session (one `ngspice -p` process, one thread) per corner, 3 corners at a time (UCFG_JOBS=3), 8 cores, load average 1.5 at the end. Whole run **4442 s**; benches cached from earlier runs are not counted below.
 
-| cell | tt ngspice s | ss ngspice s | ff ngspice s |
+Inside a corner's session the decks of all its cells run one after the other, so a corner's wall time is about the sum of its cells' ngspice times.
+
+Slowest corner wall time: **74.0 min**
+
+| corner | wall s | transients |
+|---|---:|---:|
+| tt | 4442 | 3029 |
+| ss | 4024 | 2919 |
+| ff | 4397 | 3073 |
+
+Per cell and corner: ngspice CPU seconds of its benches in this run.
+
+| cell | tt CPU s | ss CPU s | ff CPU s |
 |---|---:|---:|---:|
-| ucf_cfgchain_8 | 15118 | 26587 | 42898 |
-| ucf_cfgff_1 | 16225 | 2995 | 2637 |
-| ucf_cfglat_1 | 247 | 314 | 291 |
-| ucf_lut4_1 | 782 | 626 | 269 |
-| ucf_rbuf_1 | 4 | 4 | 4 |
-| ucf_rbuf_4 | 10 | 11 | 11 |
-| ucf_rmux2_1 | 15 | 61 | 41 |
-| ucf_rmux4_1 | 59 | 282 | 64 |
-| ucf_rmux8_1 | 1073 | 987 | 352 |
-| ucf_s2cff_1 | 2057 | 659 | 592 |
-| ucf_s2cff_2 | 6665 | 1215 | 1019 |
-| sum | 42256 | 33741 | 48179 |
+| ucf_cfgchain_8 | 2908 | 2692 | 2978 |
+| ucf_cfgff_1 | 577 | 472 | 486 |
+| ucf_cfglat_1 | 70 | 74 | 80 |
+| ucf_lut4_1 | 172 | 176 | 193 |
+| ucf_rbuf_1 | 4 | 5 | 4 |
+| ucf_rbuf_4 | 7 | 6 | 8 |
+| ucf_rmux2_1 | 13 | 13 | 13 |
+| ucf_rmux4_1 | 41 | 41 | 47 |
+| ucf_rmux8_1 | 262 | 236 | 252 |
+| ucf_s2cff_1 | 166 | 151 | 149 |
+| ucf_s2cff_2 | 213 | 149 | 180 |
+| sum | 4433 | 4015 | 4390 |
 
 ## Benchmark (`make bench-lib`)
 
@@ -71,3 +83,53 @@ later); wall time 4171 s.
 | ucf_rmux4_1 | delay tables | 28 | 355 | 129.7 | 146.2 |
 | ucf_rmux4_1 | pin caps, leakage | 1 | 12 | 5.8 | 5.9 |
 | total | | 1718 | 66127 | 3880.2 | 4166.7 |
+
+## Changes in the committed Liberty
+
+Command: `python -m ucfg.char.libdiff 347d1d1:views/lib/FILE.lib views/lib/FILE.lib` per corner: the groups of the former benches (commit 347d1d1) against these, the largest difference of each table kind over all cells (ps for times, fJ for internal power, % of the former value otherwise), with the cell and table where it is, and why. Every group now records its inputs key (SIM_VERSION 3).
+
+tt:
+
+| table | largest difference | where | why |
+|---|---:|---|---|
+| capacitance | 1.79 % | ucf_rmux8_1 A4 capacitance | pin charge from charge meters; the falling clock edge measured a cycle after the capture |
+| cell_fall | 187.65 ps | ucf_cfglat_1 Q<-D combinational cell_fall | settled edges: the former 10 kOhm windows cut off slow edges (ucf_cfglat_1 D->Q at 300 fF was not monotonic in slew); numerics |
+| cell_leakage_power | 66.71 % | ucf_cfgchain_8 cell cell_leakage_power | leakage held 20 us (the former read ~100 ns after the last edge: 1.4-4x high) |
+| cell_rise | 15.26 ps | ucf_rmux8_1 X<-A0 combinational cell_rise | numerics (the former gear benches: ~1 % on delays) and settled edges at large loads |
+| fall_constraint | 4.24 ps | ucf_cfglat_1 D<-EN hold_falling fall_constraint | as rise_constraint |
+| fall_power | 15.43 fJ | ucf_cfgchain_8 Q7<-CLK internal_power fall_power | as rise_power |
+| fall_transition | 7.01 ps | ucf_s2cff_1 Q<-CLK rising_edge fall_transition | numerics: as rise_transition |
+| rise_constraint | 5.02 ps | ucf_cfgchain_8 SI<-CLK setup_rising rise_constraint | numerics (the former setup ~2 ps early at fast slews, up to 1 % at the slowest) and each search's 0.5-1 ps resolution |
+| rise_power | 40.96 fJ | ucf_cfglat_1 Q<-D internal_power rise_power | settled edges (a 300 fF edge's last charge was cut off), charge meters |
+| rise_transition | 8.17 ps | ucf_cfgchain_8 SO<-CLK rising_edge rise_transition | numerics: the former gear benches read fast edges up to 22 % off (1 fF) |
+
+ss:
+
+| table | largest difference | where | why |
+|---|---:|---|---|
+| capacitance | 1.87 % | ucf_rmux8_1 A2 capacitance | pin charge from charge meters; the falling clock edge measured a cycle after the capture |
+| cell_fall | 644.81 ps | ucf_cfglat_1 Q<-D combinational cell_fall | settled edges: the former 10 kOhm windows cut off slow edges (ucf_cfglat_1 D->Q at 300 fF was not monotonic in slew); numerics |
+| cell_leakage_power | 26.69 % | ucf_cfgchain_8 cell cell_leakage_power | leakage held 20 us (the former read ~100 ns after the last edge: 1.4-4x high) |
+| cell_rise | 28.74 ps | ucf_rmux8_1 X<-A0 combinational cell_rise | numerics (the former gear benches: ~1 % on delays) and settled edges at large loads |
+| fall_constraint | 3.72 ps | ucf_cfglat_1 D<-EN setup_falling fall_constraint | as rise_constraint |
+| fall_power | 40.67 fJ | ucf_cfglat_1 Q<-D internal_power fall_power | as rise_power |
+| fall_transition | 13.53 ps | ucf_lut4_1 X<-I1 combinational fall_transition | numerics: as rise_transition |
+| rise_constraint | 2.95 ps | ucf_cfgff_1 SI<-CLK setup_rising rise_constraint | numerics (the former setup ~2 ps early at fast slews, up to 1 % at the slowest) and each search's 0.5-1 ps resolution |
+| rise_power | 90.15 fJ | ucf_cfglat_1 Q<-D internal_power rise_power | settled edges (a 300 fF edge's last charge was cut off), charge meters |
+| rise_transition | 32.29 ps | ucf_lut4_1 X<-I1 combinational rise_transition | numerics: the former gear benches read fast edges up to 22 % off (1 fF) |
+
+ff:
+
+| table | largest difference | where | why |
+|---|---:|---|---|
+| capacitance | 2.07 % | ucf_lut4_1 C2 capacitance | pin charge from charge meters; the falling clock edge measured a cycle after the capture |
+| cell_fall | 14.60 ps | ucf_cfglat_1 Q<-D combinational cell_fall | settled edges: the former 10 kOhm windows cut off slow edges (ucf_cfglat_1 D->Q at 300 fF was not monotonic in slew); numerics |
+| cell_leakage_power | 44.22 % | ucf_cfgchain_8 cell cell_leakage_power | leakage held 20 us (the former read ~100 ns after the last edge: 1.4-4x high) |
+| cell_rise | 8.78 ps | ucf_rmux8_1 X<-A0 combinational cell_rise | numerics (the former gear benches: ~1 % on delays) and settled edges at large loads |
+| fall_constraint | 6.60 ps | ucf_cfgff_1 SI<-CLK setup_rising fall_constraint | as rise_constraint |
+| fall_power | 19.69 fJ | ucf_cfgchain_8 CLK<-- internal_power fall_power | as rise_power |
+| fall_transition | 5.63 ps | ucf_cfglat_1 Q<-EN rising_edge fall_transition | numerics: as rise_transition |
+| rise_constraint | 10.93 ps | ucf_cfglat_1 D<-EN setup_falling rise_constraint | numerics (the former setup ~2 ps early at fast slews, up to 1 % at the slowest) and each search's 0.5-1 ps resolution |
+| rise_power | 6.12 fJ | ucf_cfglat_1 Q<-D internal_power rise_power | settled edges (a 300 fF edge's last charge was cut off), charge meters |
+| rise_transition | 5.04 ps | ucf_cfgchain_8 SO<-CLK rising_edge rise_transition | numerics: the former gear benches read fast edges up to 22 % off (1 fF) |
+
