@@ -48,6 +48,7 @@ bench-lib: setup
 # the user's commands timed on a fresh clone of HEAD (reports/lib_timing.md "User commands", and
 # reports/make_cells.md): spec/figures.toml fig.cmd-* and fig.make-cells
 time-commands: setup
+	$(PY) -m ucfg.char.usertime
 	$(PY) -m ucfg.char.usertime --make-cells
 
 # reports/CELL.md comparison sections: each cell against its kit neighbour(s) of spec/cells.toml,

@@ -4,7 +4,7 @@ fresh clone of this checkout's HEAD.
 A clone in a scratch folder (`git clone`, `make setup`), then, in order, as a new user would type them:
 COMMANDS (the first, `ucfg build`, signs off and extracts the two cells the others use). Each one's wall
 time goes to reports/lib_timing.md, section "User commands" (`CMD`: N min, read by spec/figures.toml
-fig.cmd-*). With --make-cells, `make cells` in a second fresh clone, timed into reports/make_cells.md
+fig.cmd-*). With --make-cells instead: `make cells` in a fresh clone, timed into reports/make_cells.md
 (fig.make-cells). The clone is removed afterwards. A command that fails stops the run with its last lines.
 """
 from __future__ import annotations
@@ -77,20 +77,20 @@ def make_cells() -> list[str]:
 
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="python -m ucfg.char.usertime", description=__doc__.splitlines()[0])
-    p.add_argument("--make-cells", action="store_true", help="also time `make cells` in a second fresh clone")
+    p.add_argument("--make-cells", action="store_true", help="time `make cells` in a fresh clone instead")
     a = p.parse_args(argv)
     if not shutil.which("git"):
         print("usertime: git not found", file=sys.stderr)
         return 2
-    report = paths.REPORTS / "lib_timing.md"
-    section = "\n".join(commands()) + "\n"
-    old = report.read_text() if report.is_file() else ""
-    write_atomic(report, replace_section(old, SECTION, section))
-    print(f"[usertime] {report}", flush=True)
     if a.make_cells:
         out = paths.REPORTS / "make_cells.md"
         write_atomic(out, "\n".join(make_cells()))
-        print(f"[usertime] {out}", flush=True)
+    else:
+        out = paths.REPORTS / "lib_timing.md"
+        section = "\n".join(commands()) + "\n"
+        old = out.read_text() if out.is_file() else ""
+        write_atomic(out, replace_section(old, SECTION, section))
+    print(f"[usertime] {out}", flush=True)
     return 0
 
 
