@@ -26,46 +26,46 @@
 
 | arc | type | tt rise ps | tt fall ps | ss rise ps | ss fall ps | ff rise ps | ff fall ps |
 |---|---|---|---|---|---|---|---|
-| CLK -> Q0 | rising_edge | 391.0 | 355.5 | 618.8 | 580.7 | 257.6 | 236.1 |
-| CLK -> Q1 | rising_edge | 392.5 | 356.4 | 620.2 | 582.7 | 258.2 | 236.8 |
-| CLK -> Q2 | rising_edge | 392.3 | 356.4 | 620.7 | 582.3 | 258.4 | 236.7 |
-| CLK -> Q3 | rising_edge | 392.5 | 356.4 | 620.2 | 582.7 | 258.2 | 236.8 |
-| CLK -> Q4 | rising_edge | 392.3 | 356.4 | 620.7 | 582.3 | 258.4 | 236.7 |
-| CLK -> Q5 | rising_edge | 392.5 | 356.4 | 620.2 | 582.7 | 258.2 | 236.8 |
-| CLK -> Q6 | rising_edge | 392.3 | 356.4 | 620.7 | 582.3 | 258.4 | 236.7 |
-| CLK -> Q7 | rising_edge | 390.1 | 354.9 | 616.4 | 579.9 | 256.6 | 235.9 |
-| CLK -> SO | rising_edge | 636.1 | 577.8 | 1018.6 | 955.9 | 408.2 | 377.0 |
-| CLK -> CLK | min_pulse_width | 107.3 | 216.4 | 172.4 | 335.8 | 75.0 | 140.2 |
-| CLK -> SI | hold_rising | -254.1 | -116.0 | -398.6 | -181.4 | -168.5 | -75.5 |
-| CLK -> SI | setup_rising | 366.3 | 340.0 | 583.1 | 553.6 | 236.3 | 216.2 |
+| CLK -> Q0 | rising_edge | 388.5 | 354.6 | 616.8 | 579.5 | 255.9 | 235.5 |
+| CLK -> Q1 | rising_edge | 389.8 | 355.5 | 618.4 | 581.1 | 256.6 | 236.1 |
+| CLK -> Q2 | rising_edge | 389.8 | 355.5 | 618.4 | 581.1 | 256.6 | 236.1 |
+| CLK -> Q3 | rising_edge | 389.8 | 355.5 | 618.4 | 581.1 | 256.6 | 236.1 |
+| CLK -> Q4 | rising_edge | 389.8 | 355.5 | 618.4 | 581.1 | 256.6 | 236.1 |
+| CLK -> Q5 | rising_edge | 389.8 | 355.5 | 618.4 | 581.1 | 256.6 | 236.1 |
+| CLK -> Q6 | rising_edge | 389.8 | 355.5 | 618.5 | 581.1 | 256.6 | 236.1 |
+| CLK -> Q7 | rising_edge | 387.3 | 354.0 | 614.5 | 578.3 | 255.0 | 235.2 |
+| CLK -> SO | rising_edge | 632.7 | 575.4 | 1016.1 | 953.6 | 406.3 | 375.1 |
+| CLK -> CLK | min_pulse_width | 108.3 | 216.4 | 172.4 | 335.3 | 75.0 | 140.2 |
+| CLK -> SI | hold_rising | -252.8 | -116.5 | -398.6 | -182.5 | -167.2 | -75.8 |
+| CLK -> SI | setup_rising | 367.8 | 339.1 | 584.5 | 552.4 | 234.5 | 214.9 |
 
 ## Energy and leakage (Liberty)
 
 | item | tt | ss | ff |
 |---|---|---|---|
-| internal energy CLK->Q0 rise/fall fJ | 19.54/19.58 | 15.60/15.66 | 24.11/24.19 |
-| internal energy CLK->Q1 rise/fall fJ | 19.54/19.58 | 15.60/15.66 | 24.11/24.19 |
-| internal energy CLK->Q2 rise/fall fJ | 19.54/19.58 | 15.60/15.66 | 24.11/24.19 |
-| internal energy CLK->Q3 rise/fall fJ | 19.54/19.58 | 15.60/15.66 | 24.11/24.19 |
-| internal energy CLK->Q4 rise/fall fJ | 19.54/19.58 | 15.60/15.66 | 24.11/24.19 |
-| internal energy CLK->Q5 rise/fall fJ | 19.54/19.58 | 15.60/15.66 | 24.11/24.19 |
-| internal energy CLK->Q6 rise/fall fJ | 19.54/19.58 | 15.60/15.66 | 24.11/24.19 |
-| internal energy CLK->Q7 rise/fall fJ | 19.54/19.58 | 15.60/15.66 | 24.11/24.19 |
-| internal energy CLK->SO rise/fall fJ | 19.54/19.58 | 15.60/15.66 | 24.11/24.19 |
-| internal energy CLK rise/fall fJ | 159.60/176.27 | -17.66/66.45 | -27.24/100.74 |
-| internal energy SI rise/fall fJ | 15.54/18.24 | 12.51/14.46 | 19.10/22.23 |
-| leakage nW | 6.741 | 13.974 | 8.956 |
+| internal energy CLK->Q0 rise/fall fJ | 19.46/19.50 | 15.54/15.58 | 24.07/24.12 |
+| internal energy CLK->Q1 rise/fall fJ | 19.46/19.50 | 15.54/15.58 | 24.07/24.12 |
+| internal energy CLK->Q2 rise/fall fJ | 19.46/19.50 | 15.54/15.58 | 24.07/24.12 |
+| internal energy CLK->Q3 rise/fall fJ | 19.46/19.50 | 15.54/15.58 | 24.07/24.12 |
+| internal energy CLK->Q4 rise/fall fJ | 19.46/19.50 | 15.54/15.58 | 24.07/24.12 |
+| internal energy CLK->Q5 rise/fall fJ | 19.46/19.50 | 15.54/15.58 | 24.07/24.12 |
+| internal energy CLK->Q6 rise/fall fJ | 19.46/19.50 | 15.54/15.58 | 24.07/24.12 |
+| internal energy CLK->Q7 rise/fall fJ | 19.46/19.50 | 15.54/15.58 | 24.07/24.12 |
+| internal energy CLK->SO rise/fall fJ | 19.46/19.50 | 15.54/15.58 | 24.07/24.12 |
+| internal energy CLK rise/fall fJ | 159.74/170.51 | -17.63/71.51 | -27.18/108.41 |
+| internal energy SI rise/fall fJ | 15.55/18.23 | 12.51/14.45 | 19.08/22.23 |
+| leakage nW | 2.244 | 10.245 | 4.996 |
 
 ## Against the kit neighbour sg13g2_dfrbp_1 (x8)
 
 | item | ours | kit | ours/kit |
 |---|---|---|---|
 | area um^2 | 466.30 | 420.94 | 1.11 |
-| tt CLK->Q0 rise ps | 391.0 | 218.3 | 1.79 |
-| tt leakage nW | 6.741 | 4.536 | 1.49 |
-| ss CLK->Q0 rise ps | 618.8 | 340.7 | 1.82 |
-| ss leakage nW | 13.974 | 21.070 | 0.66 |
-| ff CLK->Q0 rise ps | 257.6 | 149.3 | 1.73 |
-| ff leakage nW | 8.956 | 9.285 | 0.96 |
+| tt CLK->Q0 rise ps | 388.5 | 218.3 | 1.78 |
+| tt leakage nW | 2.244 | 4.536 | 0.49 |
+| ss CLK->Q0 rise ps | 616.8 | 340.7 | 1.81 |
+| ss leakage nW | 10.245 | 21.070 | 0.49 |
+| ff CLK->Q0 rise ps | 255.9 | 149.3 | 1.71 |
+| ff leakage nW | 4.996 | 9.285 | 0.54 |
 
 The PDF (`ucfg datasheet ucf_cfgchain_8`, build/ucf_cfgchain_8/ucf_cfgchain_8_datasheet.pdf) adds the layout and a waveform from the extracted netlist at tt.

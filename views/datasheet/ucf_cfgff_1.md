@@ -19,33 +19,33 @@
 
 | arc | type | tt rise ps | tt fall ps | ss rise ps | ss fall ps | ff rise ps | ff fall ps |
 |---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 289.8 | 281.4 | 458.4 | 451.2 | 193.1 | 188.2 |
-| CLK -> CLK | min_pulse_width | 106.5 | 255.9 | 172.4 | 400.9 | 75.8 | 163.7 |
-| CLK -> D | hold_rising | -291.8 | -141.8 | -460.3 | -221.0 | -192.4 | -93.0 |
-| CLK -> D | setup_rising | 444.5 | 342.4 | 709.2 | 557.5 | 286.6 | 220.1 |
-| CLK -> SI | hold_rising | -276.2 | -124.3 | -434.5 | -194.3 | -180.5 | -82.0 |
-| CLK -> SI | setup_rising | 428.3 | 320.7 | 682.9 | 522.7 | 275.0 | 206.9 |
+| CLK -> Q | rising_edge | 286.7 | 279.9 | 456.5 | 450.2 | 191.1 | 186.9 |
+| CLK -> CLK | min_pulse_width | 106.0 | 255.9 | 172.4 | 400.9 | 75.3 | 163.7 |
+| CLK -> D | hold_rising | -290.1 | -142.0 | -459.8 | -221.2 | -190.6 | -93.5 |
+| CLK -> D | setup_rising | 445.9 | 340.9 | 709.9 | 555.9 | 283.7 | 217.8 |
+| CLK -> SI | hold_rising | -274.2 | -124.6 | -433.7 | -194.5 | -179.4 | -82.5 |
+| CLK -> SI | setup_rising | 429.3 | 318.3 | 683.9 | 521.3 | 272.4 | 203.8 |
 
 ## Energy and leakage (Liberty)
 
 | item | tt | ss | ff |
 |---|---|---|---|
-| internal energy CLK->Q rise/fall fJ | 17.77/9.60 | 14.29/7.70 | 20.43/11.81 |
-| internal energy CLK rise/fall fJ | 1.08/10.53 | 1.03/8.28 | 1.18/12.94 |
-| internal energy D rise/fall fJ | 15.60/21.57 | 12.58/17.15 | 19.36/26.75 |
-| internal energy SI rise/fall fJ | 15.51/19.47 | 12.47/15.59 | 19.26/24.14 |
-| leakage nW | 0.710 | 1.818 | 1.014 |
+| internal energy CLK->Q rise/fall fJ | 17.70/9.53 | 14.30/7.66 | 21.65/11.70 |
+| internal energy CLK rise/fall fJ | 1.08/10.21 | 1.03/8.27 | 1.17/12.57 |
+| internal energy D rise/fall fJ | 15.62/21.56 | 12.58/17.15 | 19.37/26.75 |
+| internal energy SI rise/fall fJ | 15.52/19.47 | 12.47/15.58 | 19.24/24.14 |
+| leakage nW | 0.307 | 1.452 | 0.640 |
 
 ## Against the kit neighbour sg13g2_sdfbbp_1
 
 | item | ours | kit | ours/kit |
 |---|---|---|---|
 | area um^2 | 59.88 | 63.50 | 0.94 |
-| tt CLK->Q rise ps | 289.8 | 285.1 | 1.02 |
-| tt leakage nW | 0.710 | 0.816 | 0.87 |
-| ss CLK->Q rise ps | 458.4 | 445.1 | 1.03 |
-| ss leakage nW | 1.818 | 3.658 | 0.50 |
-| ff CLK->Q rise ps | 193.1 | 193.6 | 1.00 |
-| ff leakage nW | 1.014 | 1.677 | 0.60 |
+| tt CLK->Q rise ps | 286.7 | 285.1 | 1.01 |
+| tt leakage nW | 0.307 | 0.816 | 0.38 |
+| ss CLK->Q rise ps | 456.5 | 445.1 | 1.03 |
+| ss leakage nW | 1.452 | 3.658 | 0.40 |
+| ff CLK->Q rise ps | 191.1 | 193.6 | 0.99 |
+| ff leakage nW | 0.640 | 1.677 | 0.38 |
 
 The PDF (`ucfg datasheet ucf_cfgff_1`, build/ucf_cfgff_1/ucf_cfgff_1_datasheet.pdf) adds the layout and a waveform from the extracted netlist at tt.

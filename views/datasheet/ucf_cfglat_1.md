@@ -17,32 +17,32 @@
 
 | arc | type | tt rise ps | tt fall ps | ss rise ps | ss fall ps | ff rise ps | ff fall ps |
 |---|---|---|---|---|---|---|---|
-| D -> Q | combinational | 243.7 | 341.2 | 386.4 | 544.3 | 163.6 | 220.3 |
-| EN -> Q | rising_edge | 232.6 | 358.2 | 368.3 | 573.7 | 155.9 | 231.7 |
-| EN -> EN | min_pulse_width | 178.3 | - | 284.5 | - | 113.9 | - |
-| EN -> D | hold_falling | -72.8 | -116.0 | -112.3 | -184.1 | -52.5 | -71.8 |
-| EN -> D | setup_falling | 107.1 | 161.2 | 168.2 | 255.7 | 76.9 | 100.9 |
+| D -> Q | combinational | 242.8 | 340.5 | 386.0 | 543.1 | 162.7 | 219.5 |
+| EN -> Q | rising_edge | 231.6 | 357.8 | 368.3 | 572.1 | 155.0 | 231.2 |
+| EN -> EN | min_pulse_width | 179.3 | - | 283.5 | - | 113.9 | - |
+| EN -> D | hold_falling | -72.8 | -115.2 | -112.6 | -182.9 | -52.5 | -71.8 |
+| EN -> D | setup_falling | 106.8 | 160.2 | 168.5 | 254.8 | 76.4 | 100.5 |
 
 ## Energy and leakage (Liberty)
 
 | item | tt | ss | ff |
 |---|---|---|---|
-| internal energy EN->Q rise/fall fJ | 8.52/11.67 | 6.80/9.29 | 10.31/14.37 |
-| internal energy D->Q rise/fall fJ | 9.35/11.84 | 7.42/9.61 | 11.56/14.86 |
-| internal energy EN rise/fall fJ | -0.39/5.45 | -0.21/4.36 | -0.51/6.86 |
+| internal energy EN->Q rise/fall fJ | 8.48/11.63 | 6.91/9.30 | 10.25/14.37 |
+| internal energy D->Q rise/fall fJ | 9.29/11.76 | 7.39/9.32 | 11.51/14.74 |
+| internal energy EN rise/fall fJ | -0.39/5.20 | -0.21/4.15 | -0.51/6.57 |
 | internal energy D rise/fall fJ | -1.22/1.40 | -0.93/1.11 | -1.55/1.77 |
-| leakage nW | 0.188 | 0.672 | 0.315 |
+| leakage nW | 0.118 | 0.588 | 0.220 |
 
 ## Against the kit neighbour sg13g2_dlhq_1
 
 | item | ours | kit | ours/kit |
 |---|---|---|---|
 | area um^2 | 25.40 | 30.84 | 0.82 |
-| tt D->Q rise ps | 243.7 | 243.3 | 1.00 |
-| tt leakage nW | 0.188 | 0.369 | 0.51 |
-| ss D->Q rise ps | 386.4 | 376.3 | 1.03 |
-| ss leakage nW | 0.672 | 1.701 | 0.40 |
-| ff D->Q rise ps | 163.6 | 161.8 | 1.01 |
-| ff leakage nW | 0.315 | 0.748 | 0.42 |
+| tt D->Q rise ps | 242.8 | 243.3 | 1.00 |
+| tt leakage nW | 0.118 | 0.369 | 0.32 |
+| ss D->Q rise ps | 386.0 | 376.3 | 1.03 |
+| ss leakage nW | 0.588 | 1.701 | 0.35 |
+| ff D->Q rise ps | 162.7 | 161.8 | 1.01 |
+| ff leakage nW | 0.220 | 0.748 | 0.29 |
 
 The PDF (`ucfg datasheet ucf_cfglat_1`, build/ucf_cfglat_1/ucf_cfglat_1_datasheet.pdf) adds the layout and a waveform from the extracted netlist at tt.

@@ -35,19 +35,19 @@
 
 | arc | type | tt rise ps | tt fall ps | ss rise ps | ss fall ps | ff rise ps | ff fall ps |
 |---|---|---|---|---|---|---|---|
-| I0 -> X | combinational | 532.3 | 578.7 | 873.6 | 940.6 | 343.9 | 365.0 |
-| I1 -> X | combinational | 486.8 | 514.6 | 796.0 | 836.0 | 316.6 | 325.1 |
-| I2 -> X | combinational | 285.4 | 389.6 | 467.0 | 628.6 | 190.3 | 244.1 |
-| I3 -> X | combinational | 230.9 | 320.5 | 374.6 | 516.0 | 154.2 | 201.4 |
+| I0 -> X | combinational | 532.0 | 577.3 | 873.0 | 939.3 | 343.3 | 364.1 |
+| I1 -> X | combinational | 486.6 | 513.4 | 795.9 | 834.6 | 314.7 | 324.6 |
+| I2 -> X | combinational | 285.5 | 389.9 | 467.1 | 628.8 | 190.1 | 244.8 |
+| I3 -> X | combinational | 230.7 | 320.6 | 374.6 | 515.9 | 153.7 | 202.2 |
 
 ## Energy and leakage (Liberty)
 
 | item | tt | ss | ff |
 |---|---|---|---|
-| internal energy I0->X rise/fall fJ | 88.37/134.69 | 71.03/107.82 | 108.03/169.99 |
-| internal energy I1->X rise/fall fJ | 39.20/86.47 | 31.27/69.82 | 48.61/106.32 |
-| internal energy I2->X rise/fall fJ | 10.21/31.74 | 8.53/25.64 | 12.27/38.55 |
-| internal energy I3->X rise/fall fJ | 6.73/15.78 | 5.36/13.02 | 8.12/19.53 |
+| internal energy I0->X rise/fall fJ | 89.00/134.46 | 70.51/107.71 | 109.59/166.10 |
+| internal energy I1->X rise/fall fJ | 39.37/86.85 | 31.31/69.73 | 48.43/106.97 |
+| internal energy I2->X rise/fall fJ | 10.38/30.98 | 8.51/24.92 | 12.53/37.91 |
+| internal energy I3->X rise/fall fJ | 6.66/15.93 | 5.41/12.74 | 8.11/19.66 |
 | leakage nW | 0.630 | 3.725 | 1.246 |
 
 ## Against the kit neighbour sg13g2_mux4_1 (x5)
@@ -55,11 +55,11 @@
 | item | ours | kit | ours/kit |
 |---|---|---|---|
 | area um^2 | 257.64 | 190.51 | 1.35 |
-| tt I0->X rise ps | 532.3 | 173.7 | 3.06 |
+| tt I0->X rise ps | 532.0 | 173.7 | 3.06 |
 | tt leakage nW | 0.630 | 2.325 | 0.27 |
-| ss I0->X rise ps | 873.6 | 272.0 | 3.21 |
+| ss I0->X rise ps | 873.0 | 272.0 | 3.21 |
 | ss leakage nW | 3.725 | 11.768 | 0.32 |
-| ff I0->X rise ps | 343.9 | 118.1 | 2.91 |
+| ff I0->X rise ps | 343.3 | 118.1 | 2.91 |
 | ff leakage nW | 1.246 | 4.921 | 0.25 |
 
 The PDF (`ucfg datasheet ucf_lut4_1`, build/ucf_lut4_1/ucf_lut4_1_datasheet.pdf) adds the layout and a waveform from the extracted netlist at tt.

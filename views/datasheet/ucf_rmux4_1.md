@@ -21,19 +21,19 @@
 
 | arc | type | tt rise ps | tt fall ps | ss rise ps | ss fall ps | ff rise ps | ff fall ps |
 |---|---|---|---|---|---|---|---|
-| A0 -> X | combinational | 271.9 | 235.4 | 440.8 | 382.3 | 172.6 | 155.1 |
-| A1 -> X | combinational | 280.3 | 223.4 | 454.8 | 361.1 | 177.5 | 148.7 |
-| A2 -> X | combinational | 261.6 | 216.2 | 422.2 | 348.8 | 166.6 | 143.5 |
-| A3 -> X | combinational | 266.0 | 209.5 | 429.7 | 337.6 | 169.5 | 139.9 |
+| A0 -> X | combinational | 272.1 | 233.8 | 441.0 | 381.0 | 172.1 | 153.9 |
+| A1 -> X | combinational | 280.3 | 221.8 | 454.9 | 359.8 | 177.2 | 147.4 |
+| A2 -> X | combinational | 261.3 | 214.2 | 422.1 | 347.4 | 166.1 | 142.2 |
+| A3 -> X | combinational | 265.9 | 207.7 | 429.6 | 336.1 | 168.9 | 138.7 |
 
 ## Energy and leakage (Liberty)
 
 | item | tt | ss | ff |
 |---|---|---|---|
-| internal energy A0->X rise/fall fJ | -1.28/16.08 | -0.91/12.84 | -1.63/19.85 |
-| internal energy A1->X rise/fall fJ | -0.45/15.27 | -0.31/12.22 | -0.73/18.90 |
-| internal energy A2->X rise/fall fJ | 0.34/14.60 | 0.36/11.64 | 0.17/18.06 |
-| internal energy A3->X rise/fall fJ | 0.38/14.80 | 0.41/11.59 | 0.23/18.31 |
+| internal energy A0->X rise/fall fJ | -1.14/16.07 | -0.94/12.85 | -1.28/19.81 |
+| internal energy A1->X rise/fall fJ | -0.36/15.30 | -0.31/12.23 | -0.33/18.87 |
+| internal energy A2->X rise/fall fJ | 0.40/14.58 | 0.31/11.64 | 0.56/17.99 |
+| internal energy A3->X rise/fall fJ | 0.44/14.55 | 0.35/11.62 | 0.62/17.94 |
 | leakage nW | 0.163 | 1.093 | 0.356 |
 
 ## Against the kit neighbour sg13g2_mux4_1
@@ -41,11 +41,11 @@
 | item | ours | kit | ours/kit |
 |---|---|---|---|
 | area um^2 | 52.62 | 38.10 | 1.38 |
-| tt A0->X rise ps | 271.9 | 173.7 | 1.57 |
+| tt A0->X rise ps | 272.1 | 173.7 | 1.57 |
 | tt leakage nW | 0.163 | 0.465 | 0.35 |
-| ss A0->X rise ps | 440.8 | 272.0 | 1.62 |
+| ss A0->X rise ps | 441.0 | 272.0 | 1.62 |
 | ss leakage nW | 1.093 | 2.353 | 0.46 |
-| ff A0->X rise ps | 172.6 | 118.1 | 1.46 |
+| ff A0->X rise ps | 172.1 | 118.1 | 1.46 |
 | ff leakage nW | 0.356 | 0.984 | 0.36 |
 
 The PDF (`ucfg datasheet ucf_rmux4_1`, build/ucf_rmux4_1/ucf_rmux4_1_datasheet.pdf) adds the layout and a waveform from the extracted netlist at tt.

@@ -17,30 +17,30 @@
 
 | arc | type | tt rise ps | tt fall ps | ss rise ps | ss fall ps | ff rise ps | ff fall ps |
 |---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 232.7 | 248.7 | 374.9 | 391.8 | 157.3 | 167.2 |
-| CLK -> CLK | min_pulse_width | 141.0 | 232.5 | 225.9 | 362.9 | 99.9 | 149.7 |
-| CLK -> D | hold_rising | -19.4 | -178.6 | -25.8 | -276.2 | -15.7 | -116.0 |
-| CLK -> D | setup_rising | 222.4 | 331.5 | 360.2 | 525.8 | 145.8 | 211.6 |
+| CLK -> Q | rising_edge | 232.2 | 246.7 | 374.8 | 390.9 | 156.8 | 166.0 |
+| CLK -> CLK | min_pulse_width | 141.0 | 232.5 | 225.9 | 362.4 | 99.4 | 149.7 |
+| CLK -> D | hold_rising | -19.4 | -179.1 | -26.1 | -276.9 | -16.5 | -116.5 |
+| CLK -> D | setup_rising | 220.2 | 333.4 | 359.5 | 526.7 | 143.6 | 209.9 |
 
 ## Energy and leakage (Liberty)
 
 | item | tt | ss | ff |
 |---|---|---|---|
-| internal energy CLK->Q rise/fall fJ | 10.65/18.50 | 8.43/14.77 | 11.91/22.67 |
-| internal energy CLK rise/fall fJ | -4.12/4.16 | -3.27/3.35 | -5.06/5.11 |
-| internal energy D rise/fall fJ | 11.56/13.64 | 9.28/10.90 | 14.29/16.98 |
-| leakage nW | 0.485 | 1.344 | 0.708 |
+| internal energy CLK->Q rise/fall fJ | 10.52/18.35 | 8.40/14.74 | 13.07/22.47 |
+| internal energy CLK rise/fall fJ | -4.11/4.16 | -3.27/3.33 | -5.06/5.10 |
+| internal energy D rise/fall fJ | 11.56/13.67 | 9.28/10.90 | 14.28/16.99 |
+| leakage nW | 0.244 | 1.131 | 0.512 |
 
 ## Against the kit neighbour sg13g2_dfrbp_1
 
 | item | ours | kit | ours/kit |
 |---|---|---|---|
 | area um^2 | 43.55 | 52.62 | 0.83 |
-| tt CLK->Q rise ps | 232.7 | 218.3 | 1.07 |
-| tt leakage nW | 0.485 | 0.567 | 0.86 |
-| ss CLK->Q rise ps | 374.9 | 340.7 | 1.10 |
-| ss leakage nW | 1.344 | 2.634 | 0.51 |
-| ff CLK->Q rise ps | 157.3 | 149.3 | 1.05 |
-| ff leakage nW | 0.708 | 1.161 | 0.61 |
+| tt CLK->Q rise ps | 232.2 | 218.3 | 1.06 |
+| tt leakage nW | 0.244 | 0.567 | 0.43 |
+| ss CLK->Q rise ps | 374.8 | 340.7 | 1.10 |
+| ss leakage nW | 1.131 | 2.634 | 0.43 |
+| ff CLK->Q rise ps | 156.8 | 149.3 | 1.05 |
+| ff leakage nW | 0.512 | 1.161 | 0.44 |
 
 The PDF (`ucfg datasheet ucf_s2cff_1`, build/ucf_s2cff_1/ucf_s2cff_1_datasheet.pdf) adds the layout and a waveform from the extracted netlist at tt.
