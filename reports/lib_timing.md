@@ -133,3 +133,12 @@ ff:
 | rise_power | 6.12 fJ | ucf_cfglat_1 Q<-D internal_power rise_power | settled edges (a 300 fF edge's last charge was cut off), charge meters |
 | rise_transition | 5.04 ps | ucf_cfgchain_8 SO<-CLK rising_edge rise_transition | numerics: the former gear benches read fast edges up to 22 % off (1 fF) |
 
+## User commands
+
+Command: `python -m ucfg.char.usertime` (`make time-commands`), 2026-12-17: a fresh clone of HEAD, `make setup`, then the commands in this order in it (the first signs off and extracts the cells the others use), wall time each; 8 cores, load average 2.0 at the end.
+
+- `ucfg build ucf_cfgff_1 ucf_rmux4_1`: 0.8 min
+- `ucfg char ucf_cfgff_1 --arcs clk_q,setup,hold --vdd 1.2`: 0.3 min
+- `ucfg setup-drift ucf_cfgff_1 --fclk 100e6 --step 0.5p`: 21.6 min
+- `ucfg compare ucf_cfgff_1 sg13g2_dfrbp_1`: 0.8 min
+- `ucfg energy ucf_cfgchain_8 --alpha 0.1,1 --idle`: 4.6 min
