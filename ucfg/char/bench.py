@@ -207,9 +207,14 @@ def m_integ(name, src, t0, t1):
     its charge meter (charge_meters): the meter's capacitor is integrated by ngspice's own method and
     step control, so the charge is as exact as the circuit's; `.meas INTEG` of the sampled current
     was 8-14 % off at a 200 ps step bound (reports/characterizer.md, "Numerics")."""
+    return _metered(name, src, t0, t1, f"*{f(METER_C)}")
+
+
+def _metered(name, src, t0, t1, scale):
+    """Two readings of src's charge meter and their difference times `scale` (an expression tail)."""
     return (f".meas tran {name}_a FIND v(qm_{src.lower()}) AT={f(t0)}\n"
             f".meas tran {name}_b FIND v(qm_{src.lower()}) AT={f(t1)}\n"
-            f".meas tran {name} PARAM='({name}_b-{name}_a)*{f(METER_C)}'")
+            f".meas tran {name} PARAM='({name}_b-{name}_a){scale}'")
 
 
 METER_C = 1e-15     # a meter reads 1 V per fC
@@ -225,9 +230,7 @@ def charge_meters(meas: list[str]) -> str:
 
 
 def m_avg(name, src, t0, t1):
-    """Mean current through voltage source `src` from t0 to t1, from its charge meter (m_integ): the
-    mean of the sampled current (`.meas AVG`) follows trapezoidal integration's alternating current
-    samples after an edge and read held states' leakage 2 to 6 times too high at a 200 ps step bound."""
-    return (f".meas tran {name}_a FIND v(qm_{src.lower()}) AT={f(t0)}\n"
-            f".meas tran {name}_b FIND v(qm_{src.lower()}) AT={f(t1)}\n"
-            f".meas tran {name} PARAM='({name}_b-{name}_a)*{f(METER_C)}/{f(t1 - t0)}'")
+    """Mean current through voltage source `src` from t0 to t1, from its charge meter (m_integ), as
+    every charge here is read (the mean of sampled currents, `.meas AVG`, follows trapezoidal
+    integration's alternating current samples after an edge)."""
+    return _metered(name, src, t0, t1, f"*{f(METER_C)}/{f(t1 - t0)}")
