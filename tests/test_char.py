@@ -126,6 +126,38 @@ def test_setup_drift_short():
             (s["capture"], h["capture"])
 
 
+def test_setup_drift_coarse_then_fine_equals_one_sweep():
+    """The drift swept coarsely and then finely around the boundaries it found gives the boundaries of
+    one fine sweep over the whole range (200 MHz, 3 ps fine, 9 ps coarse), within the drift's own
+    agreement (char.drift_agree_steps): a test's outcome near a boundary depends on the tests before it
+    by about a ps (ucf_s2cff_1 hold, D rise: -42.3 ps passes a window's fourth test and -41.3 ps fails
+    the whole sweep's fortieth). ucf_cfgff_1 at 100 MHz and 0.5 ps: all ten figures equal."""
+    step = 3e-12
+    two = drift.drift(CELL, fclk=200e6, step=step, coarse=9e-12)
+    one = drift.drift(CELL, fclk=200e6, step=step, coarse=None)
+    assert two["coarse"] == 9e-12 and one["coarse"] is None
+    for mode, keys in (("setup", ("capture", "pushout10")), ("hold", ("capture", "glitch10"))):
+        for d in ("rise", "fall"):
+            for k in keys:
+                a, b = two[mode][d][k], one[mode][d][k]
+                assert a is not None and b is not None
+                assert abs(a - b) <= S.limit("char.drift_agree_steps") * step * (1 + 1e-6), (mode, d, k, a, b)
+
+
+def test_drift_windows_join_overlaps_in_either_order():
+    """A fine window reaches one coarse step and a guard below each boundary and a guard above it;
+    a direction's overlapping windows are one window, whichever boundary is the larger."""
+    ps = 1e-12
+    g = drift.GUARD
+    for cap, push in ((100 * ps, 102 * ps), (102 * ps, 100 * ps)):
+        w = drift._windows({"rise": {"capture": cap, "pushout10": push, "first_margin": 0, "tests": 9}}, 4 * ps)
+        assert len(w) == 1 and w[0][0] == "rise"
+        assert abs(w[0][1] - (100 * ps - 4 * ps - g)) < 1e-18 and abs(w[0][2] - (102 * ps + g)) < 1e-18
+    w = drift._windows({"fall": {"capture": 100 * ps, "glitch10": 200 * ps}}, 4 * ps)
+    assert sorted(x[1] for x in w) == [100 * ps - 4 * ps - g, 200 * ps - 4 * ps - g]
+    assert drift._windows({"rise": {"capture": None, "pushout10": None}}, 4 * ps) == []
+
+
 def test_bad_input():
     vmin, vmax = S.limit("char.vdd_min_v"), S.limit("char.vdd_max_v")
     for v in (2.0, vmax + 0.01, vmin - 0.01):

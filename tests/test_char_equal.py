@@ -2,8 +2,10 @@
 agree with a converged reference.
 
 Former method, same numerics: a clock-to-Q deck per clock slew (now one deck for the table, the slews
-in turn), every slew's passive copy in one deck (now a deck per slew), pulse-width searches without a
-guess (now from the committed table): the same values within spec/limits.toml [char] equal_* (the
+in turn), every slew's passive copy in one deck (now a deck per slew), pulse-width and setup/hold
+searches without a guess (now from the committed table), probes whose first edge switches the cell
+(now the operating point holds the stored value and the storing edges are linear ramps), a chain's
+outputs clocked into place (now held by the operating point): the same values within spec/limits.toml [char] equal_* (the
 issue's 1 ps, 1 % and 2 %; a transition within 1 % or [char] transition_floor_ps, whichever is larger:
 a fast edge is read between time steps). Numerics (trapezoidal integration, 200 ps step bound, charge
 meters) against gear integration at reltol 1e-6 with a 2 ps step bound on the same decks: the same
@@ -113,6 +115,68 @@ def test_pulse_width_from_the_committed_table_equals_the_search_without(flop):
     old = _cold(lambda: TM.min_pulse(net, sp, cnd, slews, only=("high",)), "mpw0")
     for s in slews:
         assert abs(new["high"][s] - old["high"][s]) <= CONSTRAINT_S, (s, new["high"][s], old["high"][s])
+
+
+def _former_probes(monkeypatch):
+    """The former probes: the edges that store a state shaped like the tested ones (no linear ramps)
+    and no operating point holding the stored value (bench.storage_ics finds nothing), so the first
+    edge switches the cell and a chain's outputs are clocked into place by fill edges."""
+    monkeypatch.setattr(B.Wave, "ramp", B.Wave.edge)
+    monkeypatch.setattr(B, "storage_ics", lambda *a, **k: None)
+
+
+def test_probes_from_the_held_state_equal_the_former_probes(flop, monkeypatch):
+    net, sp, cnd, g = flop
+    slews = g["cslew"][:1]
+    kinds = ("setup_fall", "hold_rise")
+    run = lambda: (TM.constraints(net, sp, cnd, list(TM.KINDS), slews, only=kinds),
+                   TM.min_pulse(net, sp, cnd, slews, only=("high", "low")))
+    new = _cold(run, "held")
+    _former_probes(monkeypatch)
+    old = _cold(run, "former")
+    monkeypatch.undo()
+    for k in kinds:
+        for p, x in new[0][k].items():
+            assert abs(x - old[0][k][p]) <= CONSTRAINT_S, (k, p, x, old[0][k][p])
+    for ph in ("high", "low"):
+        for s, x in new[1][ph].items():
+            assert abs(x - old[1][ph][s]) <= CONSTRAINT_S, (ph, s, x, old[1][ph][s])
+
+
+def test_constraint_from_the_committed_table_equals_the_search_without(flop):
+    net, sp, cnd, g = flop
+    from ucfg.char import liberty
+    slews = g["cslew"][1:2]
+    kinds = ("setup_rise", "hold_fall")
+    prior = liberty.prior_constraints(FLOP, "tt", g["cslew"]).get(sp.data, {})
+    assert set(kinds) <= set(prior)
+    new = _cold(lambda: TM.constraints(net, sp, cnd, list(TM.KINDS), slews, only=kinds, guesses=prior), "consg")
+    old = _cold(lambda: TM.constraints(net, sp, cnd, list(TM.KINDS), slews, only=kinds), "cons0")
+    for k in kinds:
+        for p, x in new[k].items():
+            assert abs(x - old[k][p]) <= CONSTRAINT_S, (k, p, x, old[k][p])
+
+
+def test_chain_clk_q_from_the_held_state_equals_the_filled_chain(monkeypatch):
+    """ucf_cfgchain_8's clock-to-Q deck: outputs held one shift before the pattern by the operating
+    point and one store edge, against the former fill edge per stage; every output's delays,
+    transitions and the edges' energies."""
+    cell = "ucf_cfgchain_8"
+    extracted(cell)
+    net, sp, cnd, g = sim.dut_netlist(cell), spec(cell), cond("tt"), grid("tt")
+    assert B.storage_ics(net, sp, 0, TM.held_levels(sp, 1, alternate=True), VDD)
+    pts = [(g["slew"][0], g["load"][0]), (g["slew"][3], g["load"][0])]
+    new = _cold(lambda: TM.clk_q(net, sp, cnd, pts), "chainic")
+    _former_probes(monkeypatch)
+    old = _cold(lambda: TM.clk_q(net, sp, cnd, pts), "chainfill")
+    monkeypatch.undo()
+    _same_points(new, old, REL, REL, FLOORS)
+    for x, y in zip(new, old):
+        for pin, r in x["outs"].items():
+            for k in ("dl_rise", "dl_fall"):
+                assert _close(r[k], y["outs"][pin][k], DELAY_REL), (pin, k, r[k], y["outs"][pin][k])
+            for k in ("tr_rise", "tr_fall"):
+                assert _close(r[k], y["outs"][pin][k], DELAY_REL, TR_FLOOR_S), (pin, k, r[k], y["outs"][pin][k])
 
 
 def _comb_deck_per_slew(net, spec, cnd, arc, points):

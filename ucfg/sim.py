@@ -26,7 +26,7 @@ from . import kit, paths, spec
 from .kit import KitError
 from .util import HangGuard, hang_guard, write_atomic  # noqa: F401 (HangGuard: sim.HangGuard for callers)
 
-SIM_VERSION = "3"   # bump when bench semantics or numerics change: part of every cache key
+SIM_VERSION = "4"   # bump when bench semantics or numerics change: part of every cache key
 
 
 class MeasurementMissing(KitError):
@@ -370,9 +370,12 @@ _BAD = re.compile(r"(timestep too small|simulation\(s\) aborted|doAnalyses: [^\n
                   r"|Error: (?!measure)[^\n]*|error on line[^\n]*|ngspice session ended[^\n]*)", re.I)
 
 
-def run_deck(deck: str, rundir: Path, bench: str, corner: str, want=(), guard: str | None = None) -> dict:
+def run_deck(deck: str, rundir: Path, bench: str, corner: str, want=(), guard: str | None = None,
+             lane: int | None = None) -> dict:
     """Run one deck in rundir in the corner's ngspice session; return {measure: value}. Every name in
-    `want` must be measured. guard: the [guard] key of its hang guard (default: guard_key())."""
+    `want` must be measured. guard: the [guard] key of its hang guard (default: guard_key()). lane:
+    a further session of the corner (independent decks run side by side, e.g. the setup drift's
+    sweeps; the Liberty keeps one session per corner)."""
     rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     if re.search(r"\s", str(rundir)):
@@ -383,7 +386,7 @@ def run_deck(deck: str, rundir: Path, bench: str, corner: str, want=(), guard: s
     control = bool(re.search(r"^\.control\b", deck, re.M | re.I))
     key = guard_key(guard)
     limit_s = guard_s(key)
-    s = _acquire(corner)
+    s = _acquire(corner if lane is None else f"{corner}.{lane}")
     try:
         log, dt = s.run(rundir, control, limit_s, f"{bench} of {rundir.parents[2].name if len(rundir.parents) > 2 else rundir}")
     except TimeoutError:

@@ -11,7 +11,7 @@ import re
 from dataclasses import replace
 from string import Template
 
-from .. import paths
+from .. import kit, paths
 from ..kit import KitError
 from ..sim import Netlist
 from .spec import CellSpec, Cond
@@ -77,6 +77,17 @@ class Wave:
         self.t80 = t50 + next(x for x, y in shape if y == 0.8) * slew
         return self
 
+    def ramp(self, t50: float, v: float, slew: float) -> "Wave":
+        """A linear edge of the same 20-80 % slew (0-100 % in slew / 0.6), for edges that only set a
+        cell's state: two PWL points instead of the driver shape's twenty, each a breakpoint that
+        ngspice steps through finely (ucf_cfgff_1 setup/hold probes: 16 % less CPU, values equal)."""
+        h = slew / 0.6 / 2
+        if t50 - h <= max(self.t80, self.pts[-1][0], 0):
+            raise KitError(f"bench stimulus edges overlap at {t50:.4g} s (slew {slew:.4g} s)")
+        self.pts += [(t50 - h, self.level), (t50 + h, v)]
+        self.level, self.t80 = v, t50 + 0.3 * slew / 0.6
+        return self
+
     def pwl(self) -> str:
         return " ".join(f"{f(t)} {f(v)}" for t, v in self.pts)
 
@@ -125,6 +136,61 @@ def dut_line(net: Netlist, spec: CellSpec, i: int, name: str) -> str:
     except KeyError as e:
         raise KitError(f"{net.cell}: port {e} of the netlist is not in its bench description") from None
     return f"X{name} {pins} {net.subckt}"
+
+
+def _devices(net: Netlist):
+    """(drain, gate, source, model) of every transistor of the netlist's top subcircuit, and the nodes
+    that a subcircuit instance touches (whose drivers are not visible here)."""
+    body = re.search(rf"^\.subckt\s+{re.escape(net.subckt)}\s.*?^\.ends", re.sub(r"\n\+", " ", net.text),
+                     re.I | re.M | re.S)
+    devs, opaque = [], set()
+    for ln in (body.group(0).splitlines()[1:] if body else []):
+        p = [t for t in ln.split() if "=" not in t]
+        if not p or p[0][0] not in "xXmM":
+            continue
+        if len(p) >= 6 and p[5].lower() in kit.DEVICES:
+            devs.append((p[1], p[2], p[3], p[5].lower()))
+        else:
+            opaque.update(p[1:-1])
+    return devs, opaque
+
+
+def storage_ics(net: Netlist, spec: CellSpec, i: int, levels: dict, vdd: float) -> list[str] | None:
+    """`.ic` lines that make copy i's operating point hold its outputs at `levels` ({pin: 0 or 1}), so
+    a bench starts from the stored state instead of clocking it in (reports/characterizer.md,
+    "Initial state"). From each output the driving inverters are followed back (a node driven by a
+    p group to VDD and an n group to VSS on one gate) to the first node driven otherwise: a node of the
+    storage loop, whose `.ic` the loop keeps once the operating point is released. None where that
+    cannot be told (a driver inside a subcircuit instance, a walk that ends on an input): the caller
+    then clocks the state in."""
+    nmos, pmos = kit.DEVICES
+    devs, opaque = _devices(net)
+    ports = {p.upper() for p in net.ports}
+    top = {k.upper(): v for k, v in nodes(spec, i).items()}
+    rail = {(pmos, spec.power.upper()), (nmos, spec.ground.upper())}
+    found = {}
+    for pin, lvl in levels.items():
+        node, seen = next((p for p in net.ports if p.upper() == pin.upper()), None), set()
+        if node is None:
+            return None
+        while True:
+            if node in opaque:
+                return None
+            drv = [d for d in devs if node in (d[0], d[2])]
+            gates = {d[1] for d in drv}
+            ends = {(d[3], (d[2] if d[0] == node else d[0]).upper()) for d in drv}
+            gate = next(iter(gates)) if len(gates) == 1 and ends == rail else None
+            if gate is None or gate in seen or gate.upper() in ports:
+                break
+            seen.add(node)
+            node, lvl = gate, 1 - lvl
+        if not drv:
+            return None
+        name = top.get(node.upper()) if node.upper() in ports else f"x{i}.{node}"
+        if name is None or found.get(name, lvl) != lvl:
+            return None
+        found[name] = lvl
+    return [f".ic v({n})={f(lv * vdd)}" for n, lv in found.items()]
 
 
 def ff_copy(i: int, net: Netlist, spec: CellSpec, cnd: Cond, clk: Wave, d: Wave, load: float,

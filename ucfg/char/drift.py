@@ -5,10 +5,14 @@ D changes every other cycle on an exact 1/fclk time base; the clock period is 1/
 (setup) or 1/fclk - step (hold), so the clock edge moves one step per cycle against the data edges.
 Each data edge is a test at its own margin. Same-direction tests are four cycles (4 steps) apart, so
 four copies offset by one step each run side by side: the result has one-step resolution per
-direction. Copies start a little before the failure region (from a bisection at the same slew) so a
-run stays short: the sweep runs from the capture boundary's far side (minus the other check's library
-value) to just past the library value, so it holds the boundary and the +10 % point. Q is read from the waveform (wrdata in build/), not from .meas.
-Each run has its own folder, named by every parameter its deck depends on (_rundir).
+direction. The range comes from a bisection at the same slew: from the capture boundary's far side
+(minus the other check's library value) to just past the library value, so it holds the boundary and
+the +10 % point; the clock-to-Q the +10 % is taken against is read with D 1 ns beyond the range's
+top (the sweep's top itself is not settled: ucf_cfgff_1 D rise at tt, 229 ps there, 223 ps 58 ps
+further). The range is swept at a coarse step (4 ps) first, then at the asked step from one coarse
+step below each boundary found to just past it (drift(), _windows). Q is read from the waveform
+(wrdata in build/), not from .meas. Each run has its own folder, named by every parameter its deck
+depends on (_rundir).
 """
 from __future__ import annotations
 
@@ -110,7 +114,78 @@ def _rundir(cell, cnd, mode, fclk, step, span, net, deck):
     return paths.BUILD / cell / "sim" / cnd.corner / "-".join(parts)
 
 
-def drift(cell, fclk=100e6, step=0.5e-12, corner="tt", vdd=None, kind=None, span=None) -> dict:
+COARSE = 4e-12       # the first sweep's step over the whole range; then `step` around its boundaries
+GUARD = 1e-12        # a fine window reaches this far past the coarse bracket on each side
+SETTLED = 1e-9       # the settled clock-to-Q: D this far beyond the range's top, as the bisection's far end
+
+
+def _sweep(net, sp, cnd, mode, fclk, step, span, windows) -> dict:
+    """{direction: [(margin, Q correct, clk->Q or None, largest excursion of Q from its value)]} of
+    copies sweeping `windows` [(direction, first margin, last margin)] at `step`: four copies per
+    window, a deck each (each copy's clock runs one step off the others', so in one deck every copy
+    would be stepped through every other copy's edges). The decks are independent sweeps and run side
+    by side, one ngspice session each (sim.run_deck lanes); the Liberty's one session per corner is
+    not concerned."""
+    v = cnd.vdd
+    tasks = []
+    for dirn, lo, hi in windows:
+        nedges = int((hi - lo) / (2 * step)) + 2
+        body, plan = _copies(net, sp, cnd, mode, fclk, step, {dirn: lo}, nedges)
+        tstop = max(tc for _, tests, _ in plan for _, tc, _, _ in tests) + 0.8 / fclk
+        tasks += [(i, b, pl, tstop, nedges) for i, (b, pl) in enumerate(zip(body, plan))]
+
+    def run(job):
+        k, (i, b, pl, tstop, nedges) = job
+        ctl = f".control\nset wr_singlescale\nrun\nwrdata q.txt v(q{i})\n.endc"
+        deck = B.deck(f"{mode} drift {net.cell} copy {i}", net, cnd, [b], [], tstop, control=ctl)
+        progress.line(net.cell, cnd.corner, f"{mode}-drift", f"sweep {k + 1} of {len(tasks)}, D {pl[0]} from "
+                      f"{pl[1][0][0] * 1e12:.1f} ps, {nedges} data edges at {step * 1e12:g} ps, one transient")
+        rundir = _rundir(net.cell, cnd, mode, fclk, step, span, net, deck)
+        sim.run_deck(deck, rundir, f"{mode}-drift", cnd.corner, lane=k % sim.max_parallel())
+        return _read(rundir / "q.txt", 1)
+    waves = sim.pmap(run, list(enumerate(tasks)), workers=sim.max_parallel())
+    rows = {"rise": [], "fall": []}
+    for (i, _, (d, tests, Tc), _, _), (t, q) in zip(tasks, waves):
+        q = q[0]
+        for mm, tc, val, k in tests:
+            if (val == 1) != (d == "rise"):
+                continue           # the other direction's test in this copy
+            want = val if mode == "setup" else 1 - val
+            qe = _at(t, q, tc + 0.9 * Tc)
+            ok = abs(qe - want * v) < S.limit("wave.decide_rel") * v
+            tq = _cross(t, q, v / 2, tc, tc + 0.9 * Tc)
+            seg = [y for x, y in zip(t, q) if tc <= x <= tc + 0.9 * Tc]
+            glitch = max(abs(y - want * v) for y in seg) if seg else v
+            rows[d].append((mm, ok, (tq - tc) if (tq and mode == "setup") else None, glitch))
+    return rows
+
+
+def _margin(row):
+    return row[0]
+
+
+def _windows(res, step_c):
+    """[(direction, first, last margin)]: a fine window around each boundary the coarse sweep found
+    (it lies within one coarse step below it), overlapping windows of a direction joined."""
+    out = []
+    for d, r in res.items():
+        ws = sorted((b - step_c - GUARD, b + GUARD) for k, b in r.items()
+                    if k in ("capture", "pushout10", "glitch10") and b is not None)
+        joined = []
+        for lo, hi in ws:
+            if joined and lo <= joined[-1][1]:
+                joined[-1] = (joined[-1][0], max(hi, joined[-1][1]))
+            else:
+                joined.append((lo, hi))
+        out += [(d, lo, hi) for lo, hi in joined]
+    return out
+
+
+def drift(cell, fclk=100e6, step=0.5e-12, corner="tt", vdd=None, kind=None, span=None, coarse=COARSE) -> dict:
+    """The thesis's drift at `step`. Unless `span` is given or `step` is no finer than `coarse`, the
+    whole range is swept at `coarse` first and then at `step` only around each boundary that sweep
+    found (its rows kept): the same tests at the same margins where it matters, a fraction of the
+    edges (ucf_cfgff_1 at 100 MHz, 0.5 ps: 784 data edges instead of 4016). coarse=None: one sweep."""
     if step <= 0 or step >= 1 / fclk:
         raise KitError(f"bench setup-drift corner {corner}: step {step:g} s must be > 0 and below the period")
     net, sp, cnd = sim.dut_netlist(cell, kind), spec(cell), cond(corner, vdd)
@@ -118,46 +193,21 @@ def drift(cell, fclk=100e6, step=0.5e-12, corner="tt", vdd=None, kind=None, span
     # where to start: the library-criterion bisection at the same slew (cached)
     lib = TM.constraints(net, sp, cnd, list(TM.KINDS), [SLEW])
     lib = {k: lib[k][(SLEW, SLEW)] for k in lib}
+    two = not span and coarse and step < coarse
     out = {"cell": cell, "corner": cnd.corner, "fclk": fclk, "step": step, "netlist": net.kind,
-           "library": lib}
+           "library": lib, "coarse": coarse if two else None}
     for mode in ("setup", "hold"):
-        rng = _ranges(lib, mode, span)
-        starts = {d: lo for d, (lo, _) in rng.items()}
-        nedges = int(max(hi - lo for lo, hi in rng.values()) / (2 * step)) + 2
-        body, plan = _copies(net, sp, cnd, mode, fclk, step, starts, nedges)
-        tstop = max(tc for _, tests, _ in plan for _, tc, _, _ in tests) + 0.8 / fclk
-        # a deck per copy: each copy's clock runs one step off the others', so in one deck every copy
-        # would be stepped through every other copy's edges (8 copies: 8x the time steps)
-        waves = []
-        for i, b in enumerate(body):
-            ctl = f".control\nset wr_singlescale\nrun\nwrdata q.txt v(q{i})\n.endc"
-            deck = B.deck(f"{mode} drift {cell} copy {i}", net, cnd, [b], [], tstop, control=ctl)
-            progress.line(cell, cnd.corner, f"{mode}-drift", f"copy {i + 1} of {len(plan)}, {nedges} data edges, "
-                          f"one transient")
-            rundir = _rundir(cell, cnd, mode, fclk, step, span, net, deck)
-            sim.run_deck(deck, rundir, f"{mode}-drift", cnd.corner)
-            waves.append(_read(rundir / "q.txt", 1))
-        res = {}
-        for d in ("rise", "fall"):
-            rows = []
-            for i, (dirn, tests, Tc) in enumerate(plan):
-                if dirn != d:
-                    continue
-                t, q = waves[i][0], {i: waves[i][1][0]}
-                for mm, tc, val, k in tests:
-                    newv = val if (val == 1) == (d == "rise") else None
-                    if newv is None:
-                        continue       # other direction's test in this copy
-                    want = newv if mode == "setup" else 1 - newv
-                    qe = _at(t, q[i], tc + 0.9 * Tc)
-                    ok = abs(qe - want * v) < S.limit("wave.decide_rel") * v
-                    tq = _cross(t, q[i], v / 2, tc, tc + 0.9 * Tc)
-                    seg = [y for x, y in zip(t, q[i]) if tc <= x <= tc + 0.9 * Tc]
-                    glitch = max(abs(y - want * v) for y in seg) if seg else v
-                    rows.append((mm, ok, (tq - tc) if (tq and mode == "setup") else None, glitch))
-            rows.sort()
-            res[d] = _summarize(rows, mode, v, step)
-        out[mode] = res
+        full = [(d, lo, hi) for d, (lo, hi) in _ranges(lib, mode, span).items()]
+        if mode == "setup":      # the clock-to-Q that the +10 % is taken against (the rows' last)
+            full += [(d, hi + SETTLED, hi + SETTLED) for d, _, hi in full]
+        if two:
+            rows = _sweep(net, sp, cnd, mode, fclk, coarse, span, full)
+            first = {d: _summarize(sorted(rows[d], key=_margin), mode, v, coarse) for d in rows}
+            for d, r in _sweep(net, sp, cnd, mode, fclk, step, span, _windows(first, coarse)).items():
+                rows[d] += r
+        else:
+            rows = _sweep(net, sp, cnd, mode, fclk, step, span, full)
+        out[mode] = {d: _summarize(sorted(rows[d], key=_margin), mode, v, step) for d in ("rise", "fall")}
     return out
 
 
@@ -188,6 +238,9 @@ def table(r) -> str:
     L = [f"{r['cell']} ({r['netlist']}) corner {r['corner']}: thesis drift, fclk {r['fclk'] / 1e6:g} MHz, "
          f"step {r['step'] * 1e12:g} ps (resolution one step), D slew {SLEW * 1e12:g} ps",
          f"{'':<34}{'D rise':>8}{'D fall':>8}"]
+    if r.get("coarse"):
+        L.insert(1, f"(the whole range at {r['coarse'] * 1e12:g} ps first, then {r['step'] * 1e12:g} ps from one "
+                    f"coarse step below each boundary it found)")
     s, h, lib = r["setup"], r["hold"], r["library"]
     L.append(f"{'setup, Q eventually correct':<34}{ps(s['rise']['capture'])} {ps(s['fall']['capture'])}")
     L.append(f"{'setup, clk->Q +10 %':<34}{ps(s['rise']['pushout10'])} {ps(s['fall']['pushout10'])}")

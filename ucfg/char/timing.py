@@ -69,16 +69,25 @@ def _clk_q_deck(net, spec, cnd, points, dslew, tag, stretch=1):
     clock whose rising edges come in pairs, a pair per clock slew (slowest last), D captured
     alternately 1 and 0, so every output switches on every edge: the first edge of a pair raises
     `out`, the second lowers it. Each edge is preceded by a falling clock edge of its own slew and a
-    settled half period; D changes halfway through the low phase (a latch is then closed). A chain
-    first gets as many fill edges as it has stages (at the first slew), so that its outputs alternate.
-    One deck instead of one per slew: the fill and every deck's own first edge are paid once (a
-    chain's fill was 8 of each deck's 10 edges)."""
+    settled half period; D changes halfway through the low phase (a latch is then closed). A store
+    edge at the first slew comes first; a chain's operating point holds its outputs one shift before
+    the alternating pattern, so that edge switches them all and the pattern is there without a fill
+    edge per stage (where the storage nodes cannot be found, the fill edges are clocked). One deck
+    instead of one per slew: the store edge is paid once."""
     v = cnd.vdd
     slews = sorted({s for s, _ in points})
     loads = list(dict.fromkeys(c for _, c in points))
     lmax = max(loads)
     outs = _outs(spec)
     pre = max([st for _, st in outs])
+    # a chain's operating point holds the outputs one shift before the measured pattern (bench.
+    # storage_ics), so one store edge, which switches every output, replaces the fill edges
+    ics = [B.storage_ics(net, spec, i, held_levels(spec, 1, alternate=True), v) for i in range(len(loads))] \
+        if pre else []
+    if ics and None not in ics:
+        pre = 0
+    else:
+        ics = []
     # half period at a slew: Q settles at the largest load; D changes half/2 before the next edge,
     # so half/2 >= 1 ns stays outside any setup window here (ucf_cfgff_1 at tt: > 320 ps)
     half = lambda s: s * B.RAMP + 2.0e-9 + lmax * SETTLE_OHM * stretch
@@ -100,7 +109,8 @@ def _clk_q_deck(net, spec, cnd, points, dslew, tag, stretch=1):
                 clk.edge(tk - hk, 0, sk)           # the fall before edge k, at edge k's slew
                 d.edge(tk - hk / 2, (k - pre) % 2 * v, dslew)
             clk.edge(tk, v, sk)
-        body.append(B.ff_copy(i, net, spec, cnd, clk, d, c, f"load {c:.4g}, clock slews {', '.join(f'{x:.4g}' for x in slews)}"))
+        body.append(B.ff_copy(i, net, spec, cnd, clk, d, c, f"load {c:.4g}, clock slews {', '.join(f'{x:.4g}' for x in slews)}",
+                              extra="\n".join(ics[i] if ics else [])))
         nodes = B.nodes(spec, i)
         for j, s in enumerate(slews):
             r = s * B.RAMP
@@ -178,8 +188,12 @@ def _latch_copy(i, net, spec, cnd, kind, dslew, cslew, x, ref):
     return body, meas, want, tend
 
 
-def _constraint_copy(i, net, spec, cnd, kind, dslew, cslew, x, ref):
-    """One probe. Q always switches on the tested edge e1 (the edge e0 stores the opposite value).
+def _constraint_copy(i, net, spec, cnd, kind, dslew, cslew, x, ref, ic=None):
+    """One probe. Q always switches on the tested edge e1: a clock edge e0 a cycle earlier stores the
+    opposite value. `ic` (bench.storage_ics) makes the operating point hold that value already, so e0
+    switches nothing but conditions the cell as a stored value does (the nodes between off
+    transistors hold what the last edge left them: reports/characterizer.md, "Initial state"); e0 and
+    the clock's fall are linear ramps of the same slew (the tested edges keep the driver's shape).
     Setup: D reaches `want` at e1 - x.  Hold: D = want before e1 and leaves it at e1 + x."""
     v = cnd.vdd
     want, what = KINDS[kind]
@@ -187,13 +201,14 @@ def _constraint_copy(i, net, spec, cnd, kind, dslew, cslew, x, ref):
     half = r + 2 * rd + 2.5e-9       # room for the hold probe's early D edge after the mid-cycle one
     e0 = 0.1e-9 + r
     e1 = e0 + 2 * half
-    clk = B.Wave(0).edge(e0, v, cslew).edge(e0 + half, 0, cslew).edge(e1, v, cslew)
+    clk = B.Wave(0).ramp(e0, v, cslew).ramp(e0 + half, 0, cslew).edge(e1, v, cslew)
     d = B.Wave((1 - want) * v)
     if what == "setup":
         d.edge(e1 - x, want * v, dslew)
     else:
-        d.edge(e0 + half, want * v, dslew).edge(e1 + x, (1 - want) * v, dslew)
-    body = B.ff_copy(i, net, spec, cnd, clk, d, CLOAD, f"{kind} dslew {dslew:.3g} cslew {cslew:.3g} x {x:.4g}")
+        d.ramp(e0 + half, want * v, dslew).edge(e1 + x, (1 - want) * v, dslew)
+    body = B.ff_copy(i, net, spec, cnd, clk, d, CLOAD, f"{kind} dslew {dslew:.3g} cslew {cslew:.3g} x {x:.4g}",
+                     extra="\n".join(ic or []))
     qdir = "RISE" if want == 1 else "FALL"
     tend = e1 + half - 0.05e-9
     tg = e1 + (PUSHOUT * ref + 0.3e-9 if ref else half / 2)
@@ -201,6 +216,18 @@ def _constraint_copy(i, net, spec, cnd, kind, dslew, cslew, x, ref):
             B.m_find(f"qe{i}", f"q{i}", tend),
             B.m_ext(f"qg{i}", "MIN" if want == 1 else "MAX", f"q{i}", min(tg, tend - 1e-12), tend)]
     return body, meas, want, tend
+
+
+def held_levels(spec, q, alternate=False):
+    """{output pin: level} of a cell holding `q` on `out`: a chain's further outputs the same (a probe:
+    only the first stage switches on the tested edge) or, with `alternate`, alternating stage by stage
+    (a delay table: every output switches on every edge); a complementary output the opposite."""
+    lv = {spec.out: q}
+    for pin, st in zip(spec.outs, spec.stages or [0] * len(spec.outs)):
+        lv[pin] = (q + st) % 2 if alternate else q
+    if spec.outn:
+        lv[spec.outn] = 1 - q
+    return lv
 
 
 def _judge(m, i, want, v, ref):
@@ -290,10 +317,11 @@ class _Prober:
                 print(f"[char] {self.net.cell} {self.cnd.corner} {self.bench}: {e}; retry with max step "
                       f"{tmax / 2 * 1e12:g} ps", flush=True)
 
-    def point(self, p, lo, hi, probe, first_ok, ok, guess=None, score=None):
+    def point(self, p, lo, hi, probe, first_ok, ok, guess=None, score=None, exact=False):
         """Boundary of one table point to RES: probe(x, ctx) -> (body, meas, tstop) at margin x;
         first_ok(m) -> ctx judges the far-passing end (or raises); ok(m, ctx) judges a probe.
-        guess (a neighbouring point's boundary) only shortens the search. score(m, ctx), where a
+        guess (a neighbouring point's boundary, or with `exact` the committed Liberty's value of this
+        very point, whose second probe is then a resolution past it) only shortens the search. score(m, ctx), where a
         probe's measurements give one, is a number that passes at or below 0 and grows through 0 at
         the boundary (None: a failure with nothing to interpolate): the search then places its
         probes by false position on it (_search) instead of halving the bracket. Either way the
@@ -331,12 +359,12 @@ class _Prober:
                 def judge(x):
                     m = measure(x, ctx)
                     return ok(m, ctx), score(m, ctx)
-                value = _search(judge, lo, top, score(m_top, ctx), guess)
+                value = _search(judge, lo, top, score(m_top, ctx), guess, exact)
                 return {"value": value, "runs": n[0]}
             b = top
             a = lo
             if guess is not None and lo < guess < top:
-                a, b = _gallop(lambda x: test(x, ctx), lo, top, guess)
+                a, b = _gallop(lambda x: test(x, ctx), lo, top, guess, RES if exact else 8 * RES)
                 if a is None:          # passes across the whole bracket: report its edge
                     return {"value": lo, "runs": n[0]}
             elif test(lo, ctx):          # passes across the whole bracket: report its edge
@@ -354,7 +382,7 @@ class _Prober:
 SEARCH_STEPS = 60     # a search ends by count: far more probes than a 3 ns bracket needs to reach RES
 
 
-def _search(judge, lo, top, s_top, guess=None):
+def _search(judge, lo, top, s_top, guess=None, exact=False):
     """The smallest passing margin in [lo, top], within RES/2 of a failing one (top passes, with score
     s_top; lo is only taken to fail until the bracket closes on it). judge(x) -> (passes, score).
     RES/2, not RES: the value then lies within RES of the bisection's (which stops at RES) on the
@@ -366,14 +394,16 @@ def _search(judge, lo, top, s_top, guess=None):
     halved (so an estimate that fell among the lost margins is not repeated), as it is when one end
     moved three times in a row (the estimate keeps missing on one side). From a guess (a
     neighbouring point's boundary) the search first steps out from it, 8 RES and doubling, until a
-    failing and a passing margin bracket the boundary."""
+    failing and a passing margin bracket the boundary. An `exact` guess (the committed Liberty's value
+    of this point) is followed by a probe RES/2 past it, which closes the search at once when the
+    boundary has not moved."""
     a, sa, a_seen = lo, None, False       # failing end
     b, sb, b2 = top, s_top, None          # passing end, and the passing end before it: (x, score)
     last, same = "b", 0                   # the end the last probe moved, and how often in a row
     near = guess is not None and lo < guess < top
     step = 8 * RES                        # from a guess: steps out, doubling, until the bracket closes
     x = guess if near else (lo + top) / 2
-    for _ in range(SEARCH_STEPS):
+    for n in range(SEARCH_STEPS):
         passes, s = judge(x)
         moved = "b" if passes else "a"
         same = same + 1 if moved == last else 1
@@ -385,6 +415,9 @@ def _search(judge, lo, top, s_top, guess=None):
             if a_seen:
                 return b
             return lo if judge(lo)[0] else b   # closed on lo, never seen to fail: lo decides
+        if exact and near and n == 0:
+            x = b - RES / 2 if passes else a + RES / 2
+            continue
         est = None
         if same >= 3:
             pass                                         # one end keeps moving: halve instead
@@ -450,11 +483,16 @@ def constraints(net, spec, cnd, kinds, slews, tag="", only=None, guesses=None) -
     v = cnd.vdd
     progress(net.cell, cnd, "setup/hold", f"{len([p for p in pts if not only or p[0] in only])} points, "
              f"bisection to {P.ps(RES)}")
-    body0 = copy(0, net, spec, cnd, *pts[0], _bracket(*pts[0], latch)[1], None)[0]
     done = {}
     for kind in kinds:
         if only and kind not in only:
             continue
+        # a flop's operating point holds the value e0 stores (where its storage node is found), so e0
+        # switches nothing; a latch follows D from the start
+        ic = None if latch else B.storage_ics(net, spec, 0, held_levels(spec, 1 - KINDS[kind][0]), v)
+        extra = {} if latch else {"ic": ic}
+        p0 = next(p for p in pts if p[0] == kind)
+        body0 = copy(0, net, spec, cnd, *p0, _bracket(*p0, latch)[1], None, **extra)[0]
         # one series at a time: sim.loaded holds the corner's session until the series ends
         with _Prober(net, spec, cnd, "constraint", body0, tag, kind) as pr:
             series = P.Series(net.cell, cnd.corner, kind, sum(1 for p in pts if p[0] == kind))
@@ -467,7 +505,7 @@ def constraints(net, spec, cnd, kinds, slews, tag="", only=None, guesses=None) -
                 want = KINDS[p[0]][0]
 
                 def probe(x, ref, p=p):
-                    body, meas, _, te = copy(0, net, spec, cnd, p[0], p[1], p[2], x, ref)
+                    body, meas, _, te = copy(0, net, spec, cnd, p[0], p[1], p[2], x, ref, **extra)
                     return body, meas, te + 0.06e-9
 
                 def first_ok(m, top, p=p, want=want):
@@ -475,8 +513,9 @@ def constraints(net, spec, cnd, kinds, slews, tag="", only=None, guesses=None) -
                         raise KitError(f"bench {p[0]} corner {cnd.corner}: {net.cell} fails even at margin "
                                        f"{top * 1e12:.0f} ps (slews {p[1]:.3g}/{p[2]:.3g} s)")
                     return m["dl0"]
+                known = (guesses or {}).get(p[0], {}).get((p[1], p[2]))
                 done[p] = pr.point(p, lo, hi, probe, first_ok, lambda m, ref, want=want: _judge(m, 0, want, v, ref),
-                                   guess=(guesses or {}).get(p[0], {}).get((p[1], p[2]), _predict(done, p, slews)),
+                                   guess=_predict(done, p, slews) if known is None else known, exact=known is not None,
                                    score=lambda m, ref, want=want: _score(m, 0, want, v, ref))
                 series.finished()
     out = {k: {} for k in kinds}
@@ -489,12 +528,16 @@ def constraints(net, spec, cnd, kinds, slews, tag="", only=None, guesses=None) -
 def min_pulse(net, spec, cnd, slews, tag="", only=None, guesses=None) -> dict:
     """{'high'|'low': {slew: width}}: narrowest 50-50 clock pulse after which Q still captures
     (both data values; a pulse is never narrower than 1/0.6 slew, the kit tables' floor).
-    Bisection per point on one loaded circuit per phase (_Prober, a run folder each). guesses
+    Bisection per point on one loaded circuit per phase and data value (_Prober, a run folder each).
+    As in the setup/hold probes, the operating point holds the value the first edge stores (where the
+    storage node is found) and the edges before the tested pulse are linear ramps. guesses
     {phase: {slew: s}} (the committed Liberty's) start a point's search where they lie above the
     bracket's low end (most points pass there, which two probes settle: the far end and the low end)."""
     v = cnd.vdd
     phases = ("high",) if spec.kind == "latch" else ("high", "low")   # a latch: EN high width only
     pts = [(ph, s, val) for ph in phases for s in slews for val in (0, 1)]
+    ics = {val: None if spec.kind == "latch" else B.storage_ics(net, spec, 0, held_levels(spec, 1 - val), v)
+           for val in (0, 1)}
 
     def copy(p, x):
         ph, s, val = p
@@ -502,42 +545,42 @@ def min_pulse(net, spec, cnd, slews, tag="", only=None, guesses=None) -> dict:
         half = r + 2.5e-9
         e0 = 0.1e-9 + r
         e1 = e0 + 2 * half
-        d = B.Wave((1 - val) * v).edge(e0 + 1.5 * half, val * v, 18.6e-12)
-        clk = B.Wave(0).edge(e0, v, s)
+        d = B.Wave((1 - val) * v).ramp(e0 + 1.5 * half, val * v, 18.6e-12)
+        clk = B.Wave(0).ramp(e0, v, s)
         if ph == "high":       # the tested edge's high phase is x wide
-            clk.edge(e0 + half, 0, s).edge(e1, v, s).edge(e1 + x, 0, s)
+            clk.ramp(e0 + half, 0, s).edge(e1, v, s).edge(e1 + x, 0, s)
         else:                  # the low phase before the tested edge is x wide
             clk.edge(e1 - x, 0, s).edge(e1, v, s)
         tend = e1 + half + r
-        b = B.ff_copy(0, net, spec, cnd, clk, d, CLOAD, f"mpw {ph} slew {s:.3g}")
+        b = B.ff_copy(0, net, spec, cnd, clk, d, CLOAD, f"mpw {ph} slew {s:.3g}", extra="\n".join(ics[val] or []))
         return b, [B.m_find("qe0", "q0", tend)], tend + 1e-11
 
     progress(net.cell, cnd, "min_pulse_width", f"{len(pts)} points, bisection to {P.ps(RES)}")
     done = {}
-    body0 = copy(pts[0], 1e-9)[0]
     for phase in phases:
         if only and phase not in only:
             continue
-        # a prober (run folder) per phase; one at a time, as in constraints()
-        with _Prober(net, spec, cnd, "mpw", body0, tag, phase) as pr:
-            series = P.Series(net.cell, cnd.corner, f"min_pulse_width {phase}", sum(1 for p in pts if p[0] == phase))
-            pr.step = f"min_pulse_width {phase}"
-            for p in pts:
-                if p[0] != phase:
-                    continue
-                series.point(f"clock slew {P.ps(p[1])}, D {p[2]}")
-                lo, hi = p[1] * B.MIN_PULSE + 1e-13, p[1] * B.MIN_PULSE + 1.5e-9
-                good = lambda m, p=p: m.get("qe0") is not None and abs(m["qe0"] - p[2] * v) < S.limit("wave.decide_rel") * v
+        series = P.Series(net.cell, cnd.corner, f"min_pulse_width {phase}", sum(1 for p in pts if p[0] == phase))
+        for val in (0, 1):
+            # a prober (run folder) per phase and data value (its .ic), one at a time as in constraints()
+            mine = [p for p in pts if p[0] == phase and p[2] == val]
+            with _Prober(net, spec, cnd, "mpw", copy(mine[0], 1e-9)[0], tag, f"{phase}-d{val}") as pr:
+                pr.step = f"min_pulse_width {phase}"
+                for p in mine:
+                    series.point(f"clock slew {P.ps(p[1])}, D {p[2]}")
+                    lo, hi = p[1] * B.MIN_PULSE + 1e-13, p[1] * B.MIN_PULSE + 1.5e-9
+                    good = lambda m, p=p: m.get("qe0") is not None and abs(m["qe0"] - p[2] * v) < S.limit("wave.decide_rel") * v
 
-                def first_ok(m, top, good=good):
-                    if not good(m):
-                        raise KitError(f"bench mpw corner {cnd.corner}: {net.cell} fails with a "
-                                       f"{top * 1e12:.0f} ps pulse")
-                    return None
-                g = (guesses or {}).get(p[0], {}).get(p[1])
-                done[p] = pr.point(p, lo, hi, lambda x, ctx, p=p: copy(p, x), first_ok,
-                                   lambda m, ctx, good=good: good(m), guess=g if g and g > lo + RES else None)
-                series.finished()
+                    def first_ok(m, top, good=good):
+                        if not good(m):
+                            raise KitError(f"bench mpw corner {cnd.corner}: {net.cell} fails with a "
+                                           f"{top * 1e12:.0f} ps pulse")
+                        return None
+                    g = (guesses or {}).get(p[0], {}).get(p[1])
+                    done[p] = pr.point(p, lo, hi, lambda x, ctx, p=p: copy(p, x), first_ok,
+                                       lambda m, ctx, good=good: good(m), guess=g if g and g > lo + RES else None,
+                                       exact=True)
+                    series.finished()
     out = {ph: {} for ph in phases}
     for (ph, s, val), x in done.items():
         out[ph][s] = max(out[ph].get(s, 0), x)
