@@ -164,7 +164,7 @@ def test_chain_clk_q_from_the_held_state_equals_the_filled_chain(monkeypatch):
     cell = "ucf_cfgchain_8"
     extracted(cell)
     net, sp, cnd, g = sim.dut_netlist(cell), spec(cell), cond("tt"), grid("tt")
-    assert B.storage_ics(net, sp, 0, TM.held_levels(sp, 1, alternate=True), VDD)
+    assert B.storage_ics(net, sp, 0, B.held_levels(sp, 1, alternate=True), VDD)
     pts = [(g["slew"][0], g["load"][0]), (g["slew"][3], g["load"][0])]
     new = _cold(lambda: TM.clk_q(net, sp, cnd, pts), "chainic")
     _former_probes(monkeypatch)

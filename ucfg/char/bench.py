@@ -193,6 +193,18 @@ def storage_ics(net: Netlist, spec: CellSpec, i: int, levels: dict, vdd: float) 
     return [f".ic v({n})={f(lv * vdd)}" for n, lv in found.items()]
 
 
+def held_levels(spec, q, alternate=False):
+    """{output pin: level} of a cell holding `q` on `out`: a chain's further outputs the same (a probe:
+    only the first stage switches on the tested edge) or, with `alternate`, alternating stage by stage
+    (a delay table: every output switches on every edge); a complementary output the opposite."""
+    lv = {spec.out: q}
+    for pin, st in zip(spec.outs, spec.stages or [0] * len(spec.outs)):
+        lv[pin] = (q + st) % 2 if alternate else q
+    if spec.outn:
+        lv[spec.outn] = 1 - q
+    return lv
+
+
 def ff_copy(i: int, net: Netlist, spec: CellSpec, cnd: Cond, clk: Wave, d: Wave, load: float,
             note: str = "", extra: str = "") -> str:
     n = nodes(spec, i)
@@ -224,10 +236,14 @@ def comb_copy(i: int, net: Netlist, spec: CellSpec, cnd: Cond, a: Wave, load: fl
 MAX_STEP = 200e-12
 OPTIONS = "method=trap reltol=1e-4 chgtol=1e-16"
 EDGE_OPTIONS = OPTIONS + " trtol=2"
-# ... and in those decks a 50 ps bound: a slow output edge is otherwise crossed in steps of up to 200 ps
-# and its 50 % point read between them (kit sg13g2_inv_1, 96.6 ps, 300 fF fall: 731.5 ps at 200 ps,
-# 729.75 ps at 50 ps, 729.70 ps with the reference)
-EDGE_MAX_STEP = 50e-12
+# ... and in those decks a 100 ps bound: a slow output edge is otherwise crossed in steps of up to
+# 200 ps and its 50 % point read between them (kit sg13g2_inv_1, 96.6 ps, 300 fF fall: 731.5 ps at
+# 200 ps, 729.75 ps at 50 ps, 729.70 ps with the reference). ucf_cfgff_1's clock-to-Q at tt, 18.6 and
+# 2507 ps clock slews, 1-300 fF, against the reference: delays within 0.11 % at 50 ps, 0.20 % at 100 ps
+# (0.9 ps), 0.15 % at 200 ps (1.6 ps); transitions within 0.76, 0.73, 0.71 %. A 50 ps bound made the
+# quiet stretches of these decks a quarter of their steps (ucf_cfgchain_8, 300 fF: 22657 steps at
+# 50 ps, 18292 at 100 ps).
+EDGE_MAX_STEP = 100e-12
 
 
 def deck(title: str, net: Netlist, cnd: Cond, body: list[str], meas: list[str], tstop: float,

@@ -185,7 +185,7 @@ def drift(cell, fclk=100e6, step=0.5e-12, corner="tt", vdd=None, kind=None, span
     """The thesis's drift at `step`. Unless `span` is given or `step` is no finer than `coarse`, the
     whole range is swept at `coarse` first and then at `step` only around each boundary that sweep
     found (its rows kept): the same tests at the same margins where it matters, a fraction of the
-    edges (ucf_cfgff_1 at 100 MHz, 0.5 ps: 784 data edges instead of 4016). coarse=None: one sweep."""
+    edges (ucf_cfgff_1 at 100 MHz, 0.5 ps: 672 data edges instead of 3672). coarse=None: one sweep."""
     if step <= 0 or step >= 1 / fclk:
         raise KitError(f"bench setup-drift corner {corner}: step {step:g} s must be > 0 and below the period")
     net, sp, cnd = sim.dut_netlist(cell, kind), spec(cell), cond(corner, vdd)

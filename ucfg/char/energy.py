@@ -107,23 +107,28 @@ def energy(net: Netlist, spec: CellSpec, cnd: Cond, fclk=100e6, alphas=(0.1, 1.0
 # settle slowly: the nodes between stacked off transistors move by leakage alone, with time constants
 # of microseconds (ucf_cfglat_1 at tt, state CLK=0 D=0 Q=0: 815 pA 20 ns after the last edge, 261 pA
 # after 100 ns, 132 pA after 1.6 us, 126-128 pA from 5 to 200 us). LEAK_MAX_STEP lets the quiet hold
-# take large steps (the edges are resolved by their breakpoints and the truncation error control).
+# take large steps (the edges are resolved by their breakpoints and the truncation error control;
+# ucf_cfgchain_8's deck at ss: every held current the same to six digits at 50 and 200 ns, 53 -> 42 s).
 LEAK_T = 4e-9
 LEAK_SETTLE = 20e-6
 LEAK_AVG = 4e-6
-LEAK_MAX_STEP = 50e-9
+LEAK_MAX_STEP = 200e-9
 
 
 def leakage(net: Netlist, spec: CellSpec, cnd: Cond, load=1e-15, slew=50e-12, tag="") -> dict:
     """{'leak': {(CLK, D, Q): W}, 'leak_hold_per_bit': W}: the supply current of each held state, ideal
-    sources; one deck of its own. A copy per stored value q: q is captured (a chain: one edge per stage,
-    so every bit holds q; then SE=0 as in its life), then the copy goes through the states one after
+    sources; one deck of its own. A copy per stored value q: the operating point holds q (every bit of
+    a chain, bench.storage_ics) and one clock edge captures it (where the storage nodes cannot be found,
+    a chain gets one edge per stage; then SE=0 as in its life), then the copy goes through the states one after
     the other, each held LEAK_SETTLE: CLK low with D = q, D moved, D back and CLK raised (it re-captures
     q), D moved (not for a latch: EN high makes it transparent). After the settle a state's current
     does not depend on the way it was reached (tests/test_char_equal.py holds it to five times the
     settle); a chain fills two copies instead of one per state."""
     v, T = cnd.vdd, LEAK_T
-    pre = max(spec.stages or (0,))
+    # a chain whose operating point holds q in every bit (bench.storage_ics) needs one capture edge,
+    # not one per stage
+    ics = [B.storage_ics(net, spec, i, B.held_levels(spec, q), v) for i, q in enumerate((0, 1))]
+    pre = 0 if None not in ics else max(spec.stages or (0,))
     tp = (pre + 1) * T
     body, meas, idx, tend = [], [], {}, 0.0
     for i, q in enumerate((0, 1)):
@@ -149,6 +154,7 @@ def leakage(net: Netlist, spec: CellSpec, cnd: Cond, load=1e-15, slew=50e-12, ta
             idx[(ck, dv, q)] = (i, n)
             t += T / 2                           # the next state's first edge
         sp, extra = _idle_spec(spec, i, v, T, pre + 1)
+        extra = "\n".join([extra] + (ics[i] or []) if extra else ics[i] or [])
         body.append(B.ff_copy(i, net, sp, cnd, clk, d, load, f"leak Q={q}: states {states} in turn", extra))
         tend = max(tend, t)
     deck = B.deck(f"leakage {net.cell}", net, cnd, body, meas, tend + T, tmax=LEAK_MAX_STEP)
@@ -181,9 +187,13 @@ def _passive_slew(net, spec, cnd, s, P, tag=""):
     # a whole cycle after the capture: at 2P its energy still depends on the state the operating
     # point left (ucf_s2cff_1 at tt: 4.42 fJ alone in a deck, 4.16 fJ beside another copy; 4.15 fJ
     # both at 4P)
+    # (a chain: every bit holds 1 from the operating point, bench.storage_ics, so the clock edges
+    # shift 1 into 1 and no output switches; left to the operating point, its bits held a mix and the
+    # edges at P and 3P shifted it on)
     clk = B.Wave(0).edge(P, v, s).edge(2 * P, 0, s).edge(3 * P, v, s).edge(4 * P, 0, s)
     d = B.Wave(v).edge(5 * P, 0, s).edge(6 * P, v, s)
-    body = [B.ff_copy(0, net, spec, cnd, clk, d, 1e-15, f"passive slew {s:.3g}")]
+    ics = B.storage_ics(net, spec, 0, B.held_levels(spec, 1), v) or []
+    body = [B.ff_copy(0, net, spec, cnd, clk, d, 1e-15, f"passive slew {s:.3g}", "\n".join(ics))]
     meas = []
     for nm, t, src in (("clk_fall", 4 * P, "ck"), ("clk_rise", 3 * P, "ck"),
                        ("d_fall", 5 * P, "d"), ("d_rise", 6 * P, "d")):

@@ -561,7 +561,9 @@ def _timing_report(cells, corners, total, out=None):
          + (f" (cache namespace '{ns}': every bench ran)." if ns else
             "; benches cached from earlier runs are not counted below."), "",
          "Inside a corner's session the decks of all its cells run one after the other, so a corner's wall "
-         "time is about the sum of its cells' ngspice times.", "",
+         "time is about the sum of its cells' ngspice times. Setup/hold and pulse-width searches start from "
+         "the committed Liberty's values where it has the cell's tables (liberty.prior_constraints, "
+         "prior_pulse_widths): a boundary that did not move costs its far end and two probes.", "",
          f"Slowest corner wall time: **{slowest / 60:.1f} min**", "",
          "| corner | wall s | transients |", "|---|---:|---:|"]
     L += [f"| {k} | {WALL.get(('*', k), 0):.0f} | {sum(runs(c, k) for c in cells)} |" for k in corners]

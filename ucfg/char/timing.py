@@ -82,7 +82,7 @@ def _clk_q_deck(net, spec, cnd, points, dslew, tag, stretch=1):
     pre = max([st for _, st in outs])
     # a chain's operating point holds the outputs one shift before the measured pattern (bench.
     # storage_ics), so one store edge, which switches every output, replaces the fill edges
-    ics = [B.storage_ics(net, spec, i, held_levels(spec, 1, alternate=True), v) for i in range(len(loads))] \
+    ics = [B.storage_ics(net, spec, i, B.held_levels(spec, 1, alternate=True), v) for i in range(len(loads))] \
         if pre else []
     if ics and None not in ics:
         pre = 0
@@ -218,18 +218,6 @@ def _constraint_copy(i, net, spec, cnd, kind, dslew, cslew, x, ref, ic=None):
     return body, meas, want, tend
 
 
-def held_levels(spec, q, alternate=False):
-    """{output pin: level} of a cell holding `q` on `out`: a chain's further outputs the same (a probe:
-    only the first stage switches on the tested edge) or, with `alternate`, alternating stage by stage
-    (a delay table: every output switches on every edge); a complementary output the opposite."""
-    lv = {spec.out: q}
-    for pin, st in zip(spec.outs, spec.stages or [0] * len(spec.outs)):
-        lv[pin] = (q + st) % 2 if alternate else q
-    if spec.outn:
-        lv[spec.outn] = 1 - q
-    return lv
-
-
 def _judge(m, i, want, v, ref):
     dl, qe, qg = m.get(f"dl{i}"), m.get(f"qe{i}"), m.get(f"qg{i}")
     if dl is None or qe is None:
@@ -339,22 +327,24 @@ class _Prober:
 
             def test(x, ctx):
                 return ok(measure(x, ctx), ctx)
-            n[0] += 1
-            # the far-passing end: a slow corner with a slow clock ramp may need a wider bracket
-            # (the flop samples D well before the clock's 50 % point): widen by 1 ns, up to 3 ns
-            top = hi
-            for k in range(4):
-                try:
-                    m_top = self.run(*probe(top, None))
-                    ctx = first_ok(m_top, top)
-                    break
-                except sim.HangGuard:    # a hung ngspice says nothing about the margin
-                    raise
-                except KitError:
-                    if k == 3:
-                        raise
-                    top += 1e-9
+
+            def far_end():
+                """(top, its measurements, context): the far-passing end. A slow corner with a slow
+                clock ramp may need a wider bracket (the flop samples D well before the clock's 50 %
+                point): widen by 1 ns, up to 3 ns."""
+                top = hi
+                for k in range(4):
                     n[0] += 1
+                    try:
+                        m_top = self.run(*probe(top, None))
+                        return top, m_top, first_ok(m_top, top)
+                    except sim.HangGuard:    # a hung ngspice says nothing about the margin
+                        raise
+                    except KitError:
+                        if k == 3:
+                            raise
+                        top += 1e-9
+            top, m_top, ctx = far_end()
             if score is not None:
                 def judge(x):
                     m = measure(x, ctx)
@@ -489,7 +479,7 @@ def constraints(net, spec, cnd, kinds, slews, tag="", only=None, guesses=None) -
             continue
         # a flop's operating point holds the value e0 stores (where its storage node is found), so e0
         # switches nothing; a latch follows D from the start
-        ic = None if latch else B.storage_ics(net, spec, 0, held_levels(spec, 1 - KINDS[kind][0]), v)
+        ic = None if latch else B.storage_ics(net, spec, 0, B.held_levels(spec, 1 - KINDS[kind][0]), v)
         extra = {} if latch else {"ic": ic}
         p0 = next(p for p in pts if p[0] == kind)
         body0 = copy(0, net, spec, cnd, *p0, _bracket(*p0, latch)[1], None, **extra)[0]
@@ -514,6 +504,9 @@ def constraints(net, spec, cnd, kinds, slews, tag="", only=None, guesses=None) -
                                        f"{top * 1e12:.0f} ps (slews {p[1]:.3g}/{p[2]:.3g} s)")
                     return m["dl0"]
                 known = (guesses or {}).get(p[0], {}).get((p[1], p[2]))
+                # every point probes its own far end: the probe's half period grows with the data slew,
+                # and the clock-to-Q with it (ucf_s2cff_1 at tt, 2507 ps slews: setup_fall 1361.7 ps
+                # against 1394.3 ps with the 18.6 ps data slew's far end)
                 done[p] = pr.point(p, lo, hi, probe, first_ok, lambda m, ref, want=want: _judge(m, 0, want, v, ref),
                                    guess=_predict(done, p, slews) if known is None else known, exact=known is not None,
                                    score=lambda m, ref, want=want: _score(m, 0, want, v, ref))
@@ -536,7 +529,7 @@ def min_pulse(net, spec, cnd, slews, tag="", only=None, guesses=None) -> dict:
     v = cnd.vdd
     phases = ("high",) if spec.kind == "latch" else ("high", "low")   # a latch: EN high width only
     pts = [(ph, s, val) for ph in phases for s in slews for val in (0, 1)]
-    ics = {val: None if spec.kind == "latch" else B.storage_ics(net, spec, 0, held_levels(spec, 1 - val), v)
+    ics = {val: None if spec.kind == "latch" else B.storage_ics(net, spec, 0, B.held_levels(spec, 1 - val), v)
            for val in (0, 1)}
 
     def copy(p, x):

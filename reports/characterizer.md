@@ -66,9 +66,10 @@ orderings.
   within 0.2 %. Gear at a 200 ps bound was 10 ps off on a setup boundary and is not used. Checked in CI:
   `tests/test_char_equal.py` (numerics tests).
 - Clock-to-Q and combinational arcs: one deck **per load**, the input slews one after another in it (a pair of
-  clock edges, or an input rise and fall, per slew, each a settled half period after the last; a chain's fill
-  edges once, at the first slew), with a 50 ps step bound (a slow output edge crossed in 200 ps steps had its
-  50 % point read 2 ps late at 300 fF). A half period holds 30 kOhm x the load for the output to settle
+  clock edges, or an input rise and fall, per slew, each a settled half period after the last; a store edge
+  first), with a 100 ps step bound (`SIM_VERSION` 4; a slow output edge crossed in 200 ps steps had its 50 %
+  point read 2 ps late at 300 fF; ucf_cfgff_1 against the reference: delays within 0.11 % at 50 ps, 0.20 % at
+  100 ps, transitions within 0.76 and 0.73 %; at 50 ps the quiet stretches were a quarter of the steps). A half period holds 30 kOhm x the load for the output to settle
   (`timing.SETTLE_OHM`; the former 10 kOhm left a 300 fF edge a few mV off the rail when the next one came:
   kit sg13g2_inv_1's fall at 96.6 ps, 300 fF read 725.7 ps 3 ns after the rise and 729.7 ps settled, and
   an arc's internal energy at 300 fF missed the last of the load's charge: ucf_rmux2_1 0.96 fJ, settled 3.78 fJ). Copies in one deck share its time steps, so a copy is stepped through every
@@ -118,10 +119,36 @@ orderings.
   (`tests/test_char_search.py` holds ucf_s2cff_1 to the bisection within 1 ps). Pulse widths stay bisected:
   their pass/fail has no score, and a guess only slowed them down (Q captures at the bracket's low end at
   most slews). A cold timing of a fixed set of cells: `make bench-lib` (reports/lib_timing.md, "Benchmark").
+- Initial state (issue 12, `SIM_VERSION` 4; `bench.storage_ics`, `timing._constraint_copy`, `timing.min_pulse`,
+  `timing._clk_q_deck`): a flop's probe keeps its storing clock edge e0 a cycle before the tested edge, but the
+  operating point already holds the value e0 stores (an `.ic` on the storage node, found by following the
+  output's inverters back to the first node driven otherwise), so e0 switches nothing, and e0, the clock's fall
+  and the hold probe's mid-cycle D edge are linear ramps (2 PWL points instead of the driver shape's 20, each
+  a breakpoint that ngspice steps through finely). The tested edges keep the driver's shape. ucf_cfgff_1 at
+  tt, its four kinds at 18.6 ps: 20.1 -> 12.6 CPU s, every value within 0.04 ps; ucf_cfgchain_8: 4.8 -> 2.8 s a
+  probe (its other bits hold the same value, so only the first switches on the tested edge).
+  Why e0 stays: the nodes between off transistors keep what the last edge left them for microseconds, and
+  the boundary depends on how long ago that was. Measured on ucf_cfgff_1 at tt (18.6 ps slews), with e0 a
+  half period of 2.6 ns before the tested edge as in the benches, then 20 and 200 ns: hold_fall -141.8, -144.9,
+  -147.8 ps, hold_rise -290.2, -292.1, -293.7 ps, setup_rise 446.0, 446.6, 447.2 ps; starting from the operating
+  point alone (no e0): hold_fall -151.0, hold_rise -295.8, setup_rise 442.7, setup_fall 339.3 ps (against 340.9).
+  The operating point alone is the long-held bit; e0 a cycle before is a bit written the cycle before, the
+  pessimistic case for all four (larger setup, later hold), and it is what the Liberty keeps.
+  A chain's clock-to-Q deck: the operating point holds the outputs one shift before the alternating pattern,
+  and one store edge switches them all (the former deck clocked a fill edge per stage: 8 of its 22 edges).
+  Checked in CI against the former probes and the former fill (`tests/test_char_equal.py`).
+- Searches from the committed Liberty: a table point's committed value is probed first and then half a
+  resolution past it on the failing side, so an unchanged boundary costs two probes after the far end
+  (pulse widths: the committed value and one resolution below it).
 - Setup/hold: resolution 1 ps, Q switches on the tested edge; pass = Q reaches the right value,
   clk->Q <= 1.10 x settled, Q within 10 % of VDD after switching. These numbers go into the Liberty.
 - `setup-drift`: the method of "A Radiation-Tolerant D Flip-Flop Designed for Low-Voltage Applications", section 4.2 Setup Time (see `ucfg/char/drift.py` docstring); four copies offset by one step give
-  one-step resolution per direction.
+  one-step resolution per direction. The range is swept at 4 ps first and then at the asked step from one
+  coarse step below each boundary found to just past it; the clock-to-Q that the +10 % is taken against is
+  read with D 1 ns beyond the range (the range's top, 25 ps past the Liberty setup, is not settled:
+  ucf_cfgff_1 D rise 229 ps there, 223 ps 58 ps further, 217.7 ps at 1 ns). The sweeps run side by side, a
+  session each. ucf_cfgff_1 at 100 MHz, 0.5 ps: all ten figures equal to one 0.5 ps sweep over the whole
+  range (182 s wall on 8 cores) in 38 s wall, 672 data edges in 48 transients instead of 3672.
 - Energy: as in the same thesis, section 4.4 Power Consumption; CLK and D through `sg13g2_buf_1` on their own supplies, the buffers alone in the same
   deck subtracted. Internal power (Liberty): supply energy minus C*V^2 on the rising output.
 - Cache: `build/CELL/sim/CORNER/<bench>-<sha(version, cell, corner, netlist hash, bench, deck)>/meas.json`
