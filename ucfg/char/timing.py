@@ -305,7 +305,7 @@ class _Prober:
                 print(f"[char] {self.net.cell} {self.cnd.corner} {self.bench}: {e}; retry with max step "
                       f"{tmax / 2 * 1e12:g} ps", flush=True)
 
-    def point(self, p, lo, hi, probe, first_ok, ok, guess=None, score=None, exact=False):
+    def point(self, p, lo, hi, probe, first_ok, ok, guess=None, score=None, exact=False, far_first=True):
         """Boundary of one table point to RES: probe(x, ctx) -> (body, meas, tstop) at margin x;
         first_ok(m) -> ctx judges the far-passing end (or raises); ok(m, ctx) judges a probe.
         guess (a neighbouring point's boundary, or with `exact` the committed Liberty's value of this
@@ -313,7 +313,8 @@ class _Prober:
         probe's measurements give one, is a number that passes at or below 0 and grows through 0 at
         the boundary (None: a failure with nothing to interpolate): the search then places its
         probes by false position on it (_search) instead of halving the bracket. Either way the
-        value is a passing margin within RES of a failing one."""
+        value is a passing margin within RES of a failing one. far_first=False: ok() needs no context
+        from the far end (pulse widths), which is then probed only when nothing below it passed."""
         key = "|".join(map(repr, (self.deck, probe(hi, None), p, lo, hi, RES, PUSHOUT, GLITCH,
                                   "false-position" if score else "bisection")))
 
@@ -344,21 +345,36 @@ class _Prober:
                         if k == 3:
                             raise
                         top += 1e-9
-            top, m_top, ctx = far_end()
+            if score is not None or far_first:
+                top, m_top, ctx = far_end()
             if score is not None:
                 def judge(x):
                     m = measure(x, ctx)
                     return ok(m, ctx), score(m, ctx)
                 value = _search(judge, lo, top, score(m_top, ctx), guess, exact)
                 return {"value": value, "runs": n[0]}
-            b = top
-            a = lo
-            if guess is not None and lo < guess < top:
-                a, b = _gallop(lambda x: test(x, ctx), lo, top, guess, RES if exact else 8 * RES)
-                if a is None:          # passes across the whole bracket: report its edge
+            if not far_first:
+                # a judge without the far end's context (pulse widths): the far end is probed only
+                # when neither the guess nor the bracket's low end passes
+                ctx = None
+                if guess is not None and lo < guess < hi and test(guess, ctx):
+                    a, b = _gallop(lambda x: test(x, ctx), lo, hi, guess, RES if exact else 8 * RES, True)
+                    if a is None:
+                        return {"value": lo, "runs": n[0]}
+                elif guess is None and test(lo, ctx):
                     return {"value": lo, "runs": n[0]}
-            elif test(lo, ctx):          # passes across the whole bracket: report its edge
-                return {"value": lo, "runs": n[0]}
+                else:
+                    top, _, ctx = far_end()
+                    a, b = (lo, top) if guess is None or not lo < guess < top else \
+                        _gallop(lambda x: test(x, ctx), lo, top, guess, RES if exact else 8 * RES, False)
+            else:
+                b, a = top, lo
+                if guess is not None and lo < guess < top:
+                    a, b = _gallop(lambda x: test(x, ctx), lo, top, guess, RES if exact else 8 * RES)
+                    if a is None:          # passes across the whole bracket: report its edge
+                        return {"value": lo, "runs": n[0]}
+                elif test(lo, ctx):          # passes across the whole bracket: report its edge
+                    return {"value": lo, "runs": n[0]}
             while b - a > RES:
                 mid = (a + b) / 2
                 if test(mid, ctx):
@@ -441,10 +457,11 @@ def _predict(done: dict, p: tuple, slews: list):
     return None
 
 
-def _gallop(test, lo, top, guess, step=8 * RES):
+def _gallop(test, lo, top, guess, step=8 * RES, passed=None):
     """(fail, pass) margins around the boundary, searched outward from guess with a doubling step
-    and clipped to [lo, top] (top is known to pass); (None, lo) if lo itself passes."""
-    if test(guess):
+    and clipped to [lo, top] (top is known to pass); (None, lo) if lo itself passes. passed: the
+    guess's verdict where it was probed already."""
+    if passed if passed is not None else test(guess):
         b = guess
         while True:
             x = max(lo, b - step)
@@ -572,7 +589,7 @@ def min_pulse(net, spec, cnd, slews, tag="", only=None, guesses=None) -> dict:
                     g = (guesses or {}).get(p[0], {}).get(p[1])
                     done[p] = pr.point(p, lo, hi, lambda x, ctx, p=p: copy(p, x), first_ok,
                                        lambda m, ctx, good=good: good(m), guess=g if g and g > lo + RES else None,
-                                       exact=True)
+                                       exact=True, far_first=False)
                     series.finished()
     out = {ph: {} for ph in phases}
     for (ph, s, val), x in done.items():
