@@ -375,7 +375,7 @@ class _Prober:
                         return {"value": lo, "runs": n[0]}
                 elif test(lo, ctx):          # passes across the whole bracket: report its edge
                     return {"value": lo, "runs": n[0]}
-            while b - a > RES:
+            while b - a > RES * (1 + 1e-6):     # (1 + 1e-6): margins are sums of ps in floating point
                 mid = (a + b) / 2
                 if test(mid, ctx):
                     b = mid
@@ -417,7 +417,7 @@ def _search(judge, lo, top, s_top, guess=None, exact=False):
             b2, (b, sb), last = (b, sb), (x, s), "b"
         else:
             a, sa, a_seen, last = x, s, True, "a"
-        if b - a <= RES / 2:
+        if b - a <= RES / 2 * (1 + 1e-6):    # (1 + 1e-6): b - RES/2 is not exactly RES/2 below b
             if a_seen:
                 return b
             return lo if judge(lo)[0] else b   # closed on lo, never seen to fail: lo decides

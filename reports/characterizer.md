@@ -134,6 +134,14 @@ orderings.
   point alone (no e0): hold_fall -151.0, hold_rise -295.8, setup_rise 442.7, setup_fall 339.3 ps (against 340.9).
   The operating point alone is the long-held bit; e0 a cycle before is a bit written the cycle before, the
   pessimistic case for all four (larger setup, later hold), and it is what the Liberty keeps.
+  What e0 switches matters too, at slow clock slews: the former probes left the value before e0 to the
+  operating point, which chose it per cell and kind. ucf_cfgff_1 D setup_fall at 18.6 ps data and 2507 ps
+  clock slews: 317.0 ps with e0 storing the value already held, about 319.8 ps (the former table) where
+  e0 switched Q; at 18.6 ps clock slews the two agree within 0.04 ps. The probes now always start from
+  the held value (the configuration bit's life), the same for every cell and kind; the Liberty's setup_fall
+  moved by up to 3 ps at 1.3-2.5 ns clock slews (reports/lib_timing.md, "Changes in the committed
+  Liberty"). The linear storing edges themselves move a boundary by at most 0.6 ps (the same probes with
+  the driver shape: 317.0 against 317.6 ps at that point).
   A chain's clock-to-Q deck: the operating point holds the outputs one shift before the alternating pattern,
   and one store edge switches them all (the former deck clocked a fill edge per stage: 8 of its 22 edges).
   Checked in CI against the former probes and the former fill (`tests/test_char_equal.py`).
