@@ -37,7 +37,7 @@
 | CLK -> SO | rising_edge | 632.7 | 575.4 | 1016.1 | 953.6 | 406.3 | 375.1 |
 | CLK -> CLK | min_pulse_width | 108.3 | 216.4 | 172.4 | 335.3 | 75.0 | 140.2 |
 | CLK -> SI | hold_rising | -252.8 | -116.5 | -398.6 | -182.5 | -167.2 | -75.8 |
-| CLK -> SI | setup_rising | 367.8 | 339.1 | 584.5 | 552.4 | 234.5 | 214.9 |
+| CLK -> SI | setup_rising | 367.8 | 338.4 | 584.5 | 551.2 | 234.5 | 214.4 |
 
 ## Energy and leakage (Liberty)
 
@@ -52,9 +52,9 @@
 | internal energy CLK->Q6 rise/fall fJ | 19.46/19.50 | 15.54/15.58 | 24.07/24.12 |
 | internal energy CLK->Q7 rise/fall fJ | 19.46/19.50 | 15.54/15.58 | 24.07/24.12 |
 | internal energy CLK->SO rise/fall fJ | 19.46/19.50 | 15.54/15.58 | 24.07/24.12 |
-| internal energy CLK rise/fall fJ | 159.74/170.51 | -17.63/71.51 | -27.18/108.41 |
-| internal energy SI rise/fall fJ | 15.55/18.23 | 12.51/14.45 | 19.08/22.23 |
-| leakage nW | 2.244 | 10.245 | 4.996 |
+| internal energy CLK rise/fall fJ | -9.70/114.21 | -6.65/92.54 | -12.79/139.88 |
+| internal energy SI rise/fall fJ | 15.33/17.77 | 12.43/14.31 | 19.04/22.13 |
+| leakage nW | 2.245 | 10.245 | 4.996 |
 
 ## Against the kit neighbour sg13g2_dfrbp_1 (x8)
 
@@ -62,7 +62,7 @@
 |---|---|---|---|
 | area um^2 | 466.30 | 420.94 | 1.11 |
 | tt CLK->Q0 rise ps | 388.5 | 218.3 | 1.78 |
-| tt leakage nW | 2.244 | 4.536 | 0.49 |
+| tt leakage nW | 2.245 | 4.536 | 0.49 |
 | ss CLK->Q0 rise ps | 616.8 | 340.7 | 1.81 |
 | ss leakage nW | 10.245 | 21.070 | 0.49 |
 | ff CLK->Q0 rise ps | 255.9 | 149.3 | 1.71 |

@@ -36,15 +36,15 @@
 | arc | type | tt rise ps | tt fall ps | ss rise ps | ss fall ps | ff rise ps | ff fall ps |
 |---|---|---|---|---|---|---|---|
 | I0 -> X | combinational | 532.0 | 577.3 | 873.0 | 939.3 | 343.3 | 364.1 |
-| I1 -> X | combinational | 486.6 | 513.4 | 795.9 | 834.6 | 314.7 | 324.6 |
-| I2 -> X | combinational | 285.5 | 389.9 | 467.1 | 628.8 | 190.1 | 244.8 |
-| I3 -> X | combinational | 230.7 | 320.6 | 374.6 | 515.9 | 153.7 | 202.2 |
+| I1 -> X | combinational | 486.6 | 513.3 | 795.9 | 834.6 | 314.7 | 324.6 |
+| I2 -> X | combinational | 285.5 | 389.9 | 467.1 | 628.7 | 190.1 | 244.8 |
+| I3 -> X | combinational | 230.7 | 320.7 | 374.6 | 515.9 | 153.7 | 202.1 |
 
 ## Energy and leakage (Liberty)
 
 | item | tt | ss | ff |
 |---|---|---|---|
-| internal energy I0->X rise/fall fJ | 89.00/134.46 | 70.51/107.71 | 109.59/166.10 |
+| internal energy I0->X rise/fall fJ | 88.99/134.46 | 70.51/107.71 | 109.59/166.10 |
 | internal energy I1->X rise/fall fJ | 39.37/86.85 | 31.31/69.73 | 48.43/106.97 |
 | internal energy I2->X rise/fall fJ | 10.38/30.98 | 8.51/24.92 | 12.53/37.91 |
 | internal energy I3->X rise/fall fJ | 6.66/15.93 | 5.41/12.74 | 8.11/19.66 |

@@ -26,10 +26,10 @@
 
 | item | tt | ss | ff |
 |---|---|---|---|
-| internal energy CLK->Q rise/fall fJ | 10.52/18.35 | 8.40/14.74 | 13.07/22.47 |
-| internal energy CLK rise/fall fJ | -4.11/4.16 | -3.27/3.33 | -5.06/5.10 |
-| internal energy D rise/fall fJ | 11.56/13.67 | 9.28/10.90 | 14.28/16.99 |
-| leakage nW | 0.244 | 1.131 | 0.512 |
+| internal energy CLK->Q rise/fall fJ | 10.52/18.35 | 8.41/14.74 | 13.07/22.47 |
+| internal energy CLK rise/fall fJ | -4.11/4.15 | -3.27/3.33 | -5.06/5.10 |
+| internal energy D rise/fall fJ | 11.56/13.66 | 9.28/10.90 | 14.28/16.99 |
+| leakage nW | 0.244 | 1.132 | 0.512 |
 
 ## Against the kit neighbour sg13g2_dfrbp_1
 
@@ -39,7 +39,7 @@
 | tt CLK->Q rise ps | 232.2 | 218.3 | 1.06 |
 | tt leakage nW | 0.244 | 0.567 | 0.43 |
 | ss CLK->Q rise ps | 374.8 | 340.7 | 1.10 |
-| ss leakage nW | 1.131 | 2.634 | 0.43 |
+| ss leakage nW | 1.132 | 2.634 | 0.43 |
 | ff CLK->Q rise ps | 156.8 | 149.3 | 1.05 |
 | ff leakage nW | 0.512 | 1.161 | 0.44 |
 

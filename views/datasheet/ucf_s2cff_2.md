@@ -20,13 +20,13 @@
 | CLK -> Q | rising_edge | 232.1 | 244.3 | 376.8 | 384.4 | 157.7 | 163.9 |
 | CLK -> CLK | min_pulse_width | 188.6 | 232.5 | 303.5 | 362.9 | 132.9 | 149.7 |
 | CLK -> D | hold_rising | -20.0 | -177.7 | -27.2 | -274.6 | -16.8 | -115.7 |
-| CLK -> D | setup_rising | 214.8 | 328.1 | 351.0 | 519.1 | 140.0 | 207.0 |
+| CLK -> D | setup_rising | 214.8 | 328.1 | 351.0 | 518.8 | 140.0 | 207.0 |
 
 ## Energy and leakage (Liberty)
 
 | item | tt | ss | ff |
 |---|---|---|---|
-| internal energy CLK->Q rise/fall fJ | 16.13/23.79 | 12.82/19.06 | 20.41/29.28 |
+| internal energy CLK->Q rise/fall fJ | 16.13/23.79 | 12.82/19.06 | 20.41/29.29 |
 | internal energy CLK rise/fall fJ | -4.11/4.15 | -3.26/3.33 | -5.06/5.10 |
 | internal energy D rise/fall fJ | 11.56/13.66 | 9.29/10.90 | 14.29/16.99 |
 | leakage nW | 0.305 | 1.436 | 0.627 |
