@@ -1,33 +1,35 @@
 # `make lib` cost
 
-Command: `ucfg lib --corner tt,ss,ff` (11 cells, the kit's full grids: 7x7 delay/transition/power, 4x4 setup/hold, 4 min_pulse_width, searches to 1 ps). One ngspice session (one `ngspice -p` process, one thread) per corner, 3 corners at a time (UCFG_JOBS=3), 8 cores, load average 1.5 at the end. Whole run **4442 s**; benches cached from earlier runs are not counted below.
+Command: `ucfg lib --corner tt,ss,ff` (11 cells, the kit's full grids: 7x7 delay/transition/power, 4x4 setup/hold, 4 min_pulse_width, searches to 1 ps). One ngspice session (one `ngspice -p` process, one thread) per corner, 3 corners at a time (UCFG_JOBS=3), 8 cores, load average 3.3 at the end. Whole run **2214 s**; benches cached from earlier runs are not counted below.
 
-Inside a corner's session the decks of all its cells run one after the other, so a corner's wall time is about the sum of its cells' ngspice times.
+Inside a corner's session the decks of all its cells run one after the other, so a corner's wall time is about the sum of its cells' ngspice times. Setup/hold and pulse-width searches start from the committed Liberty's values where it has the cell's tables (liberty.prior_constraints, prior_pulse_widths): a boundary that did not move costs its far end and two probes.
 
-Slowest corner wall time: **74.0 min**
+This run (a fresh clone of commit 44c8cac, 2026-12-17): its views/lib held the Liberty of the SIM_VERSION 4 run below, whose setup/hold and pulse-width probes are SIM_VERSION 5's, so its boundaries had not moved.
+
+Slowest corner wall time: **36.9 min**
 
 | corner | wall s | transients |
 |---|---:|---:|
-| tt | 4442 | 3029 |
-| ss | 4024 | 2919 |
-| ff | 4397 | 3073 |
+| tt | 2212 | 1569 |
+| ss | 2184 | 1584 |
+| ff | 2189 | 1555 |
 
 Per cell and corner: ngspice CPU seconds of its benches in this run.
 
 | cell | tt CPU s | ss CPU s | ff CPU s |
 |---|---:|---:|---:|
-| ucf_cfgchain_8 | 2908 | 2692 | 2978 |
-| ucf_cfgff_1 | 577 | 472 | 486 |
-| ucf_cfglat_1 | 70 | 74 | 80 |
-| ucf_lut4_1 | 172 | 176 | 193 |
-| ucf_rbuf_1 | 4 | 5 | 4 |
-| ucf_rbuf_4 | 7 | 6 | 8 |
-| ucf_rmux2_1 | 13 | 13 | 13 |
-| ucf_rmux4_1 | 41 | 41 | 47 |
-| ucf_rmux8_1 | 262 | 236 | 252 |
-| ucf_s2cff_1 | 166 | 151 | 149 |
-| ucf_s2cff_2 | 213 | 149 | 180 |
-| sum | 4433 | 4015 | 4390 |
+| ucf_cfgchain_8 | 1099 | 1139 | 1039 |
+| ucf_cfgff_1 | 200 | 201 | 246 |
+| ucf_cfglat_1 | 52 | 56 | 81 |
+| ucf_lut4_1 | 161 | 205 | 199 |
+| ucf_rbuf_1 | 11 | 2 | 2 |
+| ucf_rbuf_4 | 8 | 7 | 8 |
+| ucf_rmux2_1 | 22 | 8 | 11 |
+| ucf_rmux4_1 | 67 | 44 | 38 |
+| ucf_rmux8_1 | 336 | 307 | 333 |
+| ucf_s2cff_1 | 104 | 106 | 103 |
+| ucf_s2cff_2 | 147 | 102 | 122 |
+| sum | 2207 | 2177 | 2183 |
 
 ## Benchmark (`make bench-lib`)
 
@@ -51,6 +53,41 @@ the slews in turn); the energy deck (156 s), which the Liberty used only for its
 (6 s); pin caps 147 -> 20 s (a deck per slew). Simulated time grew (the leakage deck holds each state 20 us, at
 steps of up to 50 ns). Values: the numerics moved the tables (reports/characterizer.md, "Numerics"); the new
 decks against the former ones at the same numerics: `tests/test_char_equal.py`.
+
+### A full run after a bench change (SIM_VERSION 4, commit b97bb15)
+
+The same command on a fresh clone of commit b97bb15 (probes from the held state with linear storing edges,
+the chain's clock-to-Q from held outputs), 2026-12-17, 8 cores, load average 1.8 at the end, whole run 2363 s:
+its searches started from the SIM_VERSION 3 Liberty, whose setup/hold values the new probes move by up to
+3 ps (reports/characterizer.md, "Initial state"), so most boundaries took a probe or two more than the two
+that an unchanged one costs (ucf_cfgchain_8 at tt: 4.4 probes a point against 3.0 in the run above), and
+its delay decks still had a 50 ps step bound. Between this run and the one above the machine's speed moved
+by about 10 % (the same probes of ucf_s2cff_1 and ucf_cfgchain_8 took 9-11 % more CPU in the run above).
+
+Slowest corner: 39.4 min wall.
+
+| corner | wall s | transients |
+|---|---:|---:|
+| tt | 2340 | 1963 |
+| ss | 2178 | 1873 |
+| ff | 2362 | 1898 |
+
+Per cell and corner: ngspice CPU seconds of its benches in this run.
+
+| cell | tt CPU s | ss CPU s | ff CPU s |
+|---|---:|---:|---:|
+| ucf_cfgchain_8 | 1316 | 1306 | 1341 |
+| ucf_cfgff_1 | 261 | 199 | 266 |
+| ucf_cfglat_1 | 53 | 43 | 52 |
+| ucf_lut4_1 | 177 | 149 | 178 |
+| ucf_rbuf_1 | 3 | 3 | 5 |
+| ucf_rbuf_4 | 7 | 5 | 9 |
+| ucf_rmux2_1 | 11 | 13 | 12 |
+| ucf_rmux4_1 | 38 | 39 | 39 |
+| ucf_rmux8_1 | 263 | 235 | 251 |
+| ucf_s2cff_1 | 95 | 90 | 105 |
+| ucf_s2cff_2 | 110 | 91 | 100 |
+| all cells | 2334 | 2173 | 2358 |
 
 ### Before: the session-8 benches (commit 5ba9d04, false-position search, gear numerics)
 
@@ -86,52 +123,58 @@ later); wall time 4171 s.
 
 ## Changes in the committed Liberty
 
-Command: `python -m ucfg.char.libdiff 347d1d1:views/lib/FILE.lib views/lib/FILE.lib` per corner: the groups of the former benches (commit 347d1d1) against these, the largest difference of each table kind over all cells (ps for times, fJ for internal power, % of the former value otherwise), with the cell and table where it is, and why. Every group now records its inputs key (SIM_VERSION 3).
+Command: `.venv/bin/python -m ucfg.char.libdiff ddb6df2:views/lib/FILE.lib views/lib/FILE.lib` per corner, and
+the largest difference of each table kind over all cells (ps for times, % of the former value otherwise),
+with the cell and table where it is, and why: the SIM_VERSION 3 groups (commit ddb6df2) against the
+SIM_VERSION 5 ones above.
 
 tt:
 
 | table | largest difference | where | why |
 |---|---:|---|---|
-| capacitance | 1.79 % | ucf_rmux8_1 A4 capacitance | pin charge from charge meters; the falling clock edge measured a cycle after the capture |
-| cell_fall | 187.65 ps | ucf_cfglat_1 Q<-D combinational cell_fall | settled edges: the former 10 kOhm windows cut off slow edges (ucf_cfglat_1 D->Q at 300 fF was not monotonic in slew); numerics |
-| cell_leakage_power | 66.71 % | ucf_cfgchain_8 cell cell_leakage_power | leakage held 20 us (the former read ~100 ns after the last edge: 1.4-4x high) |
-| cell_rise | 15.26 ps | ucf_rmux8_1 X<-A0 combinational cell_rise | numerics (the former gear benches: ~1 % on delays) and settled edges at large loads |
-| fall_constraint | 4.24 ps | ucf_cfglat_1 D<-EN hold_falling fall_constraint | as rise_constraint |
-| fall_power | 15.43 fJ | ucf_cfgchain_8 Q7<-CLK internal_power fall_power | as rise_power |
-| fall_transition | 7.01 ps | ucf_s2cff_1 Q<-CLK rising_edge fall_transition | numerics: as rise_transition |
-| rise_constraint | 5.02 ps | ucf_cfgchain_8 SI<-CLK setup_rising rise_constraint | numerics (the former setup ~2 ps early at fast slews, up to 1 % at the slowest) and each search's 0.5-1 ps resolution |
-| rise_power | 40.96 fJ | ucf_cfglat_1 Q<-D internal_power rise_power | settled edges (a 300 fF edge's last charge was cut off), charge meters |
-| rise_transition | 8.17 ps | ucf_cfgchain_8 SO<-CLK rising_edge rise_transition | numerics: the former gear benches read fast edges up to 22 % off (1 fF) |
+| capacitance | 7.51 % | ucf_cfgchain_8 CLK capacitance | the chain's passive bench: every bit holds 1 from the operating point; before, the clock edges shifted the mixed state the operating point left (its Miller charge on CLK) |
+| cell_fall | 0.70 ps | ucf_rbuf_1 X<-A combinational cell_fall | the 100 ps step bound in delay decks (was 50 ps): within 0.4 % |
+| cell_leakage_power | 0.06 % | ucf_cfgchain_8 cell cell_leakage_power | held states from the operating point, 200 ns steps in the hold |
+| cell_rise | 1.45 ps | ucf_rmux2_1 X<-A1 combinational cell_rise | the 100 ps step bound: 0.31 % (465.0 against 466.4 ps at 300 fF) |
+| fall_constraint | 3.36 ps | ucf_cfgff_1 SI<-CLK setup_rising fall_constraint | probes from the held value: the former probes' first edge switched Q where the operating point held the other value (setup_fall at 1.3-2.5 ns clock slews; reports/characterizer.md, "Initial state") |
+| fall_power | 33.02 % | ucf_cfgchain_8 CLK<-- internal_power fall_power | as capacitance: the clock edges no longer shift bits |
+| fall_transition | 2.98 ps | ucf_rmux8_1 X<-A0 combinational fall_transition | the 100 ps step bound: 0.54 % |
+| rise_constraint | 2.00 ps | ucf_cfgff_1 CLK<-CLK min_pulse_width rise_constraint | probes from the held value (a 1 ps bisection: one resolution step each way) |
+| rise_power | 106.56 % | ucf_cfgchain_8 CLK<-- internal_power rise_power | as capacitance |
+| rise_transition | 3.24 ps | ucf_cfglat_1 Q<-D combinational rise_transition | the 100 ps step bound: under 0.71 % |
 
 ss:
 
 | table | largest difference | where | why |
 |---|---:|---|---|
-| capacitance | 1.87 % | ucf_rmux8_1 A2 capacitance | pin charge from charge meters; the falling clock edge measured a cycle after the capture |
-| cell_fall | 644.81 ps | ucf_cfglat_1 Q<-D combinational cell_fall | settled edges: the former 10 kOhm windows cut off slow edges (ucf_cfglat_1 D->Q at 300 fF was not monotonic in slew); numerics |
-| cell_leakage_power | 26.69 % | ucf_cfgchain_8 cell cell_leakage_power | leakage held 20 us (the former read ~100 ns after the last edge: 1.4-4x high) |
-| cell_rise | 28.74 ps | ucf_rmux8_1 X<-A0 combinational cell_rise | numerics (the former gear benches: ~1 % on delays) and settled edges at large loads |
-| fall_constraint | 3.72 ps | ucf_cfglat_1 D<-EN setup_falling fall_constraint | as rise_constraint |
-| fall_power | 40.67 fJ | ucf_cfglat_1 Q<-D internal_power fall_power | as rise_power |
-| fall_transition | 13.53 ps | ucf_lut4_1 X<-I1 combinational fall_transition | numerics: as rise_transition |
-| rise_constraint | 2.95 ps | ucf_cfgff_1 SI<-CLK setup_rising rise_constraint | numerics (the former setup ~2 ps early at fast slews, up to 1 % at the slowest) and each search's 0.5-1 ps resolution |
-| rise_power | 90.15 fJ | ucf_cfglat_1 Q<-D internal_power rise_power | settled edges (a 300 fF edge's last charge was cut off), charge meters |
-| rise_transition | 32.29 ps | ucf_lut4_1 X<-I1 combinational rise_transition | numerics: the former gear benches read fast edges up to 22 % off (1 fF) |
+| capacitance | 11.66 % | ucf_cfgchain_8 CLK capacitance | as at tt |
+| cell_fall | 0.63 ps | ucf_rmux2_1 X<-A0 combinational cell_fall | as at tt |
+| cell_leakage_power | 0.00 % | ucf_cfgchain_8 cell cell_leakage_power | as at tt |
+| cell_rise | 1.02 ps | ucf_cfgff_1 Q<-CLK rising_edge cell_rise | the 100 ps step bound: 0.09 % |
+| fall_constraint | 3.79 ps | ucf_cfgchain_8 SI<-CLK setup_rising fall_constraint | as at tt |
+| fall_power | 34.37 % | ucf_cfgchain_8 CLK<-- internal_power fall_power | as at tt |
+| fall_transition | 2.95 ps | ucf_rmux8_1 X<-A7 combinational fall_transition | the 100 ps step bound: 0.52 % |
+| rise_constraint | 0.50 ps | ucf_cfgchain_8 SI<-CLK hold_rising rise_constraint | the search's resolution |
+| rise_power | 96.31 % | ucf_cfgchain_8 CLK<-- internal_power rise_power | as at tt |
+| rise_transition | 3.00 ps | ucf_cfglat_1 Q<-EN rising_edge rise_transition | the 100 ps step bound: under 0.76 % |
 
 ff:
 
 | table | largest difference | where | why |
 |---|---:|---|---|
-| capacitance | 2.07 % | ucf_lut4_1 C2 capacitance | pin charge from charge meters; the falling clock edge measured a cycle after the capture |
-| cell_fall | 14.60 ps | ucf_cfglat_1 Q<-D combinational cell_fall | settled edges: the former 10 kOhm windows cut off slow edges (ucf_cfglat_1 D->Q at 300 fF was not monotonic in slew); numerics |
-| cell_leakage_power | 44.22 % | ucf_cfgchain_8 cell cell_leakage_power | leakage held 20 us (the former read ~100 ns after the last edge: 1.4-4x high) |
-| cell_rise | 8.78 ps | ucf_rmux8_1 X<-A0 combinational cell_rise | numerics (the former gear benches: ~1 % on delays) and settled edges at large loads |
-| fall_constraint | 6.60 ps | ucf_cfgff_1 SI<-CLK setup_rising fall_constraint | as rise_constraint |
-| fall_power | 19.69 fJ | ucf_cfgchain_8 CLK<-- internal_power fall_power | as rise_power |
-| fall_transition | 5.63 ps | ucf_cfglat_1 Q<-EN rising_edge fall_transition | numerics: as rise_transition |
-| rise_constraint | 10.93 ps | ucf_cfglat_1 D<-EN setup_falling rise_constraint | numerics (the former setup ~2 ps early at fast slews, up to 1 % at the slowest) and each search's 0.5-1 ps resolution |
-| rise_power | 6.12 fJ | ucf_cfglat_1 Q<-D internal_power rise_power | settled edges (a 300 fF edge's last charge was cut off), charge meters |
-| rise_transition | 5.04 ps | ucf_cfgchain_8 SO<-CLK rising_edge rise_transition | numerics: the former gear benches read fast edges up to 22 % off (1 fF) |
+| capacitance | 12.56 % | ucf_cfgchain_8 CLK capacitance | as at tt |
+| cell_fall | 0.98 ps | ucf_rmux2_1 X<-A1 combinational cell_fall | as at tt |
+| cell_leakage_power | 0.01 % | ucf_cfglat_1 cell cell_leakage_power | as at tt |
+| cell_rise | 1.36 ps | ucf_rmux2_1 X<-A1 combinational cell_rise | the 100 ps step bound: 0.32 % |
+| fall_constraint | 3.51 ps | ucf_cfgff_1 SI<-CLK setup_rising fall_constraint | as at tt |
+| fall_power | 66.06 % | ucf_cfgchain_8 CLK<-- internal_power fall_power | as at tt |
+| fall_transition | 3.33 ps | ucf_cfgff_1 Q<-CLK rising_edge fall_transition | the 100 ps step bound: under 0.55 % |
+| rise_constraint | 1.00 ps | ucf_cfgff_1 CLK<-CLK min_pulse_width rise_constraint | the bisection's resolution |
+| rise_power | 2520.99 % | ucf_cfgchain_8 CLK<-- internal_power rise_power | as at tt (a value near zero: the rising clock edge's own energy, without the bits' shifting) |
+| rise_transition | 4.11 ps | ucf_cfglat_1 Q<-EN rising_edge rise_transition | the 100 ps step bound: 0.85 % |
+
+Delays and transitions that moved by more than 1 ps moved by at most 0.85 % of their value. The SIM_VERSION 3
+groups' changes against the benches before them: commit ddb6df2's reports/lib_timing.md.
 
 ## User commands
 

@@ -24,24 +24,24 @@ Produced by `ucfg compare ucf_cfglat_1 sg13g2_dlhq_1 --report` (all netlists mea
 | tt | ucf_cfglat_1 (pex) | sg13g2_dlhq_1 (kit) | ours/sg13g2_dlhq_1 |
 |---|---:|---:|---:|
 | area um2 | 25.40 | 30.84 | 0.82 |
-| CLK pin cap fF | 4.28 | 3.21 | 1.33 |
-| clk->Q rise ps | 105.58 | 149.11 | 0.71 |
-| clk->Q fall ps | 213.61 | 155.67 | 1.37 |
-| D->Q rise ps | 115.98 | 170.43 | 0.68 |
-| D->Q fall ps | 195.70 | 147.90 | 1.32 |
-| setup D rise ps | 107.07 | 97.78 | 1.09 |
-| setup D fall ps | 161.24 | 43.60 | 3.70 |
-| hold D rise ps | -72.76 | -91.17 | 0.80 |
-| hold D fall ps | -116.02 | -35.94 | 3.23 |
-| E alpha 0.1 total fJ | 12.60 | 21.15 | 0.60 |
-| E alpha 1 total fJ | 22.55 | 36.37 | 0.62 |
-| E clock-only D=0 cell fJ | 4.81 | 14.60 | 0.33 |
-| E clock-only D=0 CLK pin fJ | 6.54 | 4.94 | 1.32 |
-| E clock-only D=0 total fJ | 11.35 | 19.54 | 0.58 |
-| E clock-only D=1 cell fJ | 4.88 | 14.56 | 0.34 |
-| E clock-only D=1 CLK pin fJ | 6.61 | 4.94 | 1.34 |
-| E clock-only D=1 total fJ | 11.49 | 19.50 | 0.59 |
-| hold leakage pW | 143.85 | 354.48 | 0.41 |
+| CLK pin cap fF | 4.35 | 3.22 | 1.35 |
+| clk->Q rise ps | 104.66 | 148.49 | 0.70 |
+| clk->Q fall ps | 213.40 | 153.31 | 1.39 |
+| D->Q rise ps | 115.88 | 169.97 | 0.68 |
+| D->Q fall ps | 195.50 | 145.87 | 1.34 |
+| setup D rise ps | 107.07 | 97.36 | 1.10 |
+| setup D fall ps | 160.37 | 44.18 | 3.63 |
+| hold D rise ps | -72.76 | -92.09 | 0.79 |
+| hold D fall ps | -115.38 | -36.86 | 3.13 |
+| E alpha 0.1 total fJ | 12.89 | 21.39 | 0.60 |
+| E alpha 1 total fJ | 22.78 | 36.60 | 0.62 |
+| E clock-only D=0 cell fJ | 5.00 | 14.78 | 0.34 |
+| E clock-only D=0 CLK pin fJ | 6.66 | 4.97 | 1.34 |
+| E clock-only D=0 total fJ | 11.66 | 19.75 | 0.59 |
+| E clock-only D=1 cell fJ | 5.06 | 14.80 | 0.34 |
+| E clock-only D=1 CLK pin fJ | 6.72 | 4.97 | 1.35 |
+| E clock-only D=1 total fJ | 11.78 | 19.77 | 0.60 |
+| hold leakage pW | 112.86 | 313.69 | 0.36 |
 
 Input slew 18.6 ps (20-80 %, driver-shaped edge), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.
 
@@ -52,9 +52,9 @@ Produced by `ucfg energy ucf_cfglat_1 --alpha 0.1,1 --idle --report`.
 ```
 ucf_cfglat_1 (pex) corner tt VDD 1.2 V, fclk 100 MHz; CLK and D through sg13g2_buf_1 on own supplies, buffer alone subtracted (fJ per cycle)
 case         cell VDD  CLK pin      sum    D pin
-alpha 0.1        6.04     6.56    12.60     0.01
-alpha 1         16.14     6.40    22.55     1.43
-clock D=0        4.81     6.54    11.35     0.00
-clock D=1        4.88     6.61    11.49    -0.01
-hold leakage per bit (CLK low, D = Q): 143.9 pW
+alpha 0.1        6.22     6.67    12.89     0.02
+alpha 1         16.25     6.53    22.78     1.45
+clock D=0        5.00     6.66    11.66    -0.00
+clock D=1        5.06     6.72    11.78     0.00
+hold leakage per bit (CLK low, D = Q): 112.9 pW
 ```

@@ -24,20 +24,20 @@ Produced by `ucfg compare ucf_lut4_1 kit_lut4 --report` (all netlists measured i
 | tt | ucf_lut4_1 (pex) | kit_lut4 (kit) | ours/kit_lut4 |
 |---|---:|---:|---:|
 | area um2 | 257.64 | 190.51 | 1.35 |
-| I0->X rise ps | 430.96 | 278.65 | 1.55 |
-| I0->X fall ps | 459.07 | 314.27 | 1.46 |
-| I1->X rise ps | 385.36 | 233.43 | 1.65 |
-| I1->X fall ps | 394.91 | 267.87 | 1.47 |
-| I2->X rise ps | 186.33 | 118.96 | 1.57 |
-| I2->X fall ps | 272.15 | 133.97 | 2.03 |
-| I3->X rise ps | 130.09 | 73.96 | 1.76 |
-| I3->X fall ps | 203.35 | 88.79 | 2.29 |
-| worst arc delay ps | 459.07 | 314.27 | 1.46 |
-| data input cap fF (mean) | 24.85 | 20.57 | 1.21 |
-| config input cap fF (mean) | 6.07 | 2.75 | 2.21 |
-| E per output transition, cell fJ | 51.73 | 42.93 | 1.20 |
-| E per transition, input driver fJ | 17.89 | 14.81 | 1.21 |
-| E per transition total fJ | 69.62 | 57.74 | 1.21 |
-| leakage pW (mean of states) | 629.92 | 1830.62 | 0.34 |
+| I0->X rise ps | 431.47 | 278.21 | 1.55 |
+| I0->X fall ps | 458.47 | 315.27 | 1.45 |
+| I1->X rise ps | 386.09 | 232.78 | 1.66 |
+| I1->X fall ps | 394.34 | 268.36 | 1.47 |
+| I2->X rise ps | 187.06 | 118.94 | 1.57 |
+| I2->X fall ps | 272.90 | 135.59 | 2.01 |
+| I3->X rise ps | 131.05 | 73.56 | 1.78 |
+| I3->X fall ps | 204.27 | 88.97 | 2.30 |
+| worst arc delay ps | 458.47 | 315.27 | 1.45 |
+| data input cap fF (mean) | 23.99 | 20.62 | 1.16 |
+| config input cap fF (mean) | 6.12 | 2.75 | 2.23 |
+| E per output transition, cell fJ | 51.62 | 43.33 | 1.19 |
+| E per transition, input driver fJ | 17.27 | 14.85 | 1.16 |
+| E per transition total fJ | 68.89 | 58.18 | 1.18 |
+| leakage pW (mean of states) | 629.91 | 1830.27 | 0.34 |
 
 Input slew 18.6 ps (20-80 %, driver-shaped edge), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.

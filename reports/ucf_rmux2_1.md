@@ -24,16 +24,16 @@ Produced by `ucfg compare ucf_rmux2_1 sg13g2_mux2_1 --report` (all netlists meas
 | tt | ucf_rmux2_1 (pex) | sg13g2_mux2_1 (kit) | ours/sg13g2_mux2_1 |
 |---|---:|---:|---:|
 | area um2 | 21.77 | 18.14 | 1.20 |
-| A0->X rise ps | 116.09 | 78.47 | 1.48 |
-| A0->X fall ps | 110.60 | 95.26 | 1.16 |
-| A1->X rise ps | 122.31 | 78.27 | 1.56 |
-| A1->X fall ps | 106.47 | 95.19 | 1.12 |
-| worst arc delay ps | 122.31 | 95.26 | 1.28 |
-| data input cap fF (mean) | 6.64 | 3.52 | 1.89 |
-| config input cap fF (mean) | 4.25 | 5.43 | 0.78 |
-| E per output transition, cell fJ | 8.39 | 8.70 | 0.96 |
-| E per transition, input driver fJ | 4.78 | 2.53 | 1.89 |
-| E per transition total fJ | 13.17 | 11.24 | 1.17 |
+| A0->X rise ps | 114.82 | 78.04 | 1.47 |
+| A0->X fall ps | 109.39 | 95.47 | 1.15 |
+| A1->X rise ps | 120.89 | 77.84 | 1.55 |
+| A1->X fall ps | 105.30 | 95.40 | 1.10 |
+| worst arc delay ps | 120.89 | 95.47 | 1.27 |
+| data input cap fF (mean) | 6.71 | 3.52 | 1.90 |
+| config input cap fF (mean) | 4.29 | 5.45 | 0.79 |
+| E per output transition, cell fJ | 8.41 | 8.77 | 0.96 |
+| E per transition, input driver fJ | 4.83 | 2.54 | 1.90 |
+| E per transition total fJ | 13.24 | 11.31 | 1.17 |
 | leakage pW (mean of states) | 119.55 | 224.16 | 0.53 |
 
 Input slew 18.6 ps (20-80 %, driver-shaped edge), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.

@@ -24,28 +24,28 @@ Produced by `ucfg compare ucf_rmux8_1 kit_mux8 --report` (all netlists measured 
 | tt | ucf_rmux8_1 (pex) | kit_mux8 (kit) | ours/kit_mux8 |
 |---|---:|---:|---:|
 | area um2 | 141.52 | 94.35 | 1.50 |
-| A0->X rise ps | 457.85 | 234.15 | 1.96 |
-| A0->X fall ps | 472.56 | 274.86 | 1.72 |
-| A1->X rise ps | 438.29 | 231.12 | 1.90 |
-| A1->X fall ps | 452.79 | 276.58 | 1.64 |
-| A2->X rise ps | 428.83 | 233.09 | 1.84 |
-| A2->X fall ps | 444.69 | 275.93 | 1.61 |
-| A3->X rise ps | 407.47 | 229.76 | 1.77 |
-| A3->X fall ps | 425.60 | 277.75 | 1.53 |
-| A4->X rise ps | 470.75 | 233.99 | 2.01 |
-| A4->X fall ps | 453.52 | 274.81 | 1.65 |
-| A5->X rise ps | 447.49 | 230.95 | 1.94 |
-| A5->X fall ps | 429.25 | 276.53 | 1.55 |
-| A6->X rise ps | 421.66 | 232.93 | 1.81 |
-| A6->X fall ps | 406.31 | 275.88 | 1.47 |
-| A7->X rise ps | 403.68 | 229.60 | 1.76 |
-| A7->X fall ps | 385.82 | 277.70 | 1.39 |
-| worst arc delay ps | 472.56 | 277.75 | 1.70 |
-| data input cap fF (mean) | 2.30 | 3.13 | 0.74 |
-| config input cap fF (mean) | 9.17 | 10.37 | 0.88 |
-| E per output transition, cell fJ | 22.06 | 23.36 | 0.94 |
-| E per transition, input driver fJ | 1.65 | 2.25 | 0.74 |
-| E per transition total fJ | 23.71 | 25.61 | 0.93 |
-| leakage pW (mean of states) | 470.40 | 987.14 | 0.48 |
+| A0->X rise ps | 456.85 | 233.46 | 1.96 |
+| A0->X fall ps | 471.38 | 273.77 | 1.72 |
+| A1->X rise ps | 437.31 | 230.18 | 1.90 |
+| A1->X fall ps | 451.65 | 275.63 | 1.64 |
+| A2->X rise ps | 427.83 | 231.98 | 1.84 |
+| A2->X fall ps | 443.73 | 274.96 | 1.61 |
+| A3->X rise ps | 406.46 | 228.69 | 1.78 |
+| A3->X fall ps | 424.55 | 276.82 | 1.53 |
+| A4->X rise ps | 469.67 | 233.25 | 2.01 |
+| A4->X fall ps | 452.58 | 273.71 | 1.65 |
+| A5->X rise ps | 446.18 | 229.97 | 1.94 |
+| A5->X fall ps | 428.23 | 275.57 | 1.55 |
+| A6->X rise ps | 421.09 | 231.78 | 1.82 |
+| A6->X fall ps | 405.15 | 274.91 | 1.47 |
+| A7->X rise ps | 402.81 | 228.48 | 1.76 |
+| A7->X fall ps | 384.66 | 276.75 | 1.39 |
+| worst arc delay ps | 471.38 | 276.82 | 1.70 |
+| data input cap fF (mean) | 2.30 | 3.07 | 0.75 |
+| config input cap fF (mean) | 9.21 | 10.41 | 0.88 |
+| E per output transition, cell fJ | 22.11 | 23.32 | 0.95 |
+| E per transition, input driver fJ | 1.65 | 2.21 | 0.75 |
+| E per transition total fJ | 23.76 | 25.52 | 0.93 |
+| leakage pW (mean of states) | 470.39 | 987.02 | 0.48 |
 
 Input slew 18.6 ps (20-80 %, driver-shaped edge), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.

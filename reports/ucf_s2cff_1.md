@@ -24,22 +24,22 @@ Produced by `ucfg compare ucf_s2cff_1 sg13g2_dfrbp_1 --report` (all netlists mea
 | tt | ucf_s2cff_1 (pex) | sg13g2_dfrbp_1 (kit) | ours/sg13g2_dfrbp_1 |
 |---|---:|---:|---:|
 | area um2 | 43.55 | 52.62 | 0.83 |
-| CLK pin cap fF | 6.47 | 3.73 | 1.74 |
-| clk->Q rise ps | 137.85 | 184.68 | 0.75 |
-| clk->Q fall ps | 175.61 | 165.10 | 1.06 |
-| setup D rise ps | 222.39 | 118.68 | 1.87 |
-| setup D fall ps | 331.52 | 116.35 | 2.85 |
-| hold D rise ps | -19.38 | -43.31 | 0.45 |
-| hold D fall ps | -178.61 | -20.30 | 8.80 |
-| E alpha 0.1 total fJ | 18.61 | 27.74 | 0.67 |
-| E alpha 1 total fJ | 44.25 | 53.46 | 0.83 |
-| E clock-only D=0 cell fJ | 10.79 | 19.52 | 0.55 |
-| E clock-only D=0 CLK pin fJ | 12.10 | 5.72 | 2.12 |
-| E clock-only D=0 total fJ | 22.90 | 25.24 | 0.91 |
-| E clock-only D=1 cell fJ | -0.11 | 19.65 | -0.01 |
-| E clock-only D=1 CLK pin fJ | 9.78 | 5.72 | 1.71 |
-| E clock-only D=1 total fJ | 9.67 | 25.37 | 0.38 |
-| hold leakage pW | 298.50 | 600.31 | 0.50 |
+| CLK pin cap fF | 6.51 | 3.75 | 1.74 |
+| clk->Q rise ps | 138.12 | 184.85 | 0.75 |
+| clk->Q fall ps | 174.26 | 163.99 | 1.06 |
+| setup D rise ps | 220.33 | 120.44 | 1.83 |
+| setup D fall ps | 333.34 | 118.60 | 2.81 |
+| hold D rise ps | -19.24 | -43.55 | 0.44 |
+| hold D fall ps | -178.93 | -20.74 | 8.63 |
+| E alpha 0.1 total fJ | 18.96 | 27.97 | 0.68 |
+| E alpha 1 total fJ | 44.57 | 53.65 | 0.83 |
+| E clock-only D=0 cell fJ | 10.92 | 19.71 | 0.55 |
+| E clock-only D=0 CLK pin fJ | 12.32 | 5.76 | 2.14 |
+| E clock-only D=0 total fJ | 23.24 | 25.47 | 0.91 |
+| E clock-only D=1 cell fJ | 0.01 | 19.85 | 0.00 |
+| E clock-only D=1 CLK pin fJ | 10.02 | 5.76 | 1.74 |
+| E clock-only D=1 total fJ | 10.03 | 25.61 | 0.39 |
+| hold leakage pW | 240.78 | 524.05 | 0.46 |
 
 Input slew 18.6 ps (20-80 %, driver-shaped edge), load 1 fF, delays 50 %-50 %; flop/latch energy at 100 MHz with CLK/D through sg13g2_buf_1, buffer alone subtracted; combinational energy per output transition from the cell supply (incl. the 1 fF load's C V^2/2) plus the input driver's C V^2/2. Comparisons, not pass marks.
 
@@ -50,9 +50,9 @@ Produced by `ucfg energy ucf_s2cff_1 --alpha 0.1,1 --idle --report`.
 ```
 ucf_s2cff_1 (pex) corner tt VDD 1.2 V, fclk 100 MHz; CLK and D through sg13g2_buf_1 on own supplies, buffer alone subtracted (fJ per cycle)
 case         cell VDD  CLK pin      sum    D pin
-alpha 0.1        7.69    10.92    18.61     0.01
-alpha 1         33.55    10.70    44.25     1.46
-clock D=0       10.79    12.10    22.90     0.00
-clock D=1       -0.11     9.78     9.67    -0.01
-hold leakage per bit (CLK low, D = Q): 298.5 pW
+alpha 0.1        7.81    11.15    18.96     0.01
+alpha 1         33.63    10.94    44.57     1.47
+clock D=0       10.92    12.32    23.24    -0.00
+clock D=1        0.01    10.02    10.03     0.00
+hold leakage per bit (CLK low, D = Q): 240.8 pW
 ```
