@@ -33,26 +33,24 @@ Per cell and corner: ngspice CPU seconds of its benches in this run.
 
 ## Benchmark (`make bench-lib`)
 
-Command: `ucfg lib --bench --corner tt ucf_cfgff_1 ucf_rmux4_1` (2026-12-17): the cells characterized cold (cache namespace bench20261217154009, nothing reused) at tt with the kit's full grids, one ngspice session, one thread. Wall time of the whole run **484 s** on 8 cores (load average 3.6 at the start). Transients and simulated time are the figures to compare; CPU and wall seconds depend on the machine's load.
+Command: `ucfg lib --bench --corner tt ucf_cfgff_1 ucf_rmux4_1` (2026-12-17): the cells characterized cold (cache namespace bench20261217220457, nothing reused) at tt with the kit's full grids, one ngspice session, one thread. Wall time of the whole run **287 s** on 8 cores (load average 0.1 at the start). Transients and simulated time are the figures to compare; CPU and wall seconds depend on the machine's load.
 
 | cell | bench | transients | simulated ns | ngspice CPU s | ngspice wall s |
 |---|---|---:|---:|---:|---:|
-| ucf_cfgff_1 | delay tables | 7 | 1098 | 30.9 | 30.9 |
-| ucf_cfgff_1 | constraints | 821 | 33216 | 367.5 | 367.7 |
-| ucf_cfgff_1 | min pulse width | 57 | 966 | 24.0 | 24.0 |
-| ucf_cfgff_1 | leakage | 1 | 20010 | 6.1 | 6.1 |
-| ucf_cfgff_1 | pin caps | 15 | 1815 | 19.5 | 19.5 |
-| ucf_rmux4_1 | delay tables | 28 | 1569 | 31.2 | 31.2 |
+| ucf_cfgff_1 | delay tables | 7 | 1513 | 43.3 | 43.3 |
+| ucf_cfgff_1 | constraints | 384 | 15528 | 170.3 | 170.5 |
+| ucf_cfgff_1 | min pulse width | 38 | 558 | 13.1 | 13.1 |
+| ucf_cfgff_1 | leakage | 1 | 80020 | 2.4 | 2.4 |
+| ucf_cfgff_1 | pin caps | 15 | 1815 | 17.4 | 17.4 |
+| ucf_rmux4_1 | delay tables | 28 | 2371 | 37.2 | 37.3 |
 | ucf_rmux4_1 | leakage, static pin caps | 1 | 20014 | 2.3 | 2.3 |
-| total | | 930 | 78688 | 481.6 | 481.9 |
+| total | | 474 | 121820 | 286.1 | 286.4 |
 
-Against the session-8 benches (below, the same command): ngspice CPU 2953 -> 482 s (0.16x; 0.12x of the
-bisection's 3880 s). Constraints 1086 -> 821 transients and 2276 -> 368 CPU s: a probe costs 0.45 s instead of
-2.1 s (trapezoidal integration, a 200 ps step bound instead of 20 ps); delay tables 143 -> 31 s (a deck per load,
-the slews in turn); the energy deck (156 s), which the Liberty used only for its leakage, became a leakage deck
-(6 s); pin caps 147 -> 20 s (a deck per slew). Simulated time grew (the leakage deck holds each state 20 us, at
-steps of up to 50 ns). Values: the numerics moved the tables (reports/characterizer.md, "Numerics"); the new
-decks against the former ones at the same numerics: `tests/test_char_equal.py`.
+Against the session-9 benches (the same command, SIM_VERSION 3, 482 CPU s, 930 transients, kept in commit
+ddb6df2's report): 474 transients; constraints 821 -> 384 transients (three a table point: the far end, the
+committed value and half a resolution below it), pulse widths 57 -> 38, the leakage deck's hold at 200 ns
+steps. CPU seconds moved with the machine as much as with the benches: the same constraint probes of
+ucf_cfgff_1 took 0.33 s each in the full run above and 0.44 s here.
 
 ### A full run after a bench change (SIM_VERSION 4, commit b97bb15)
 
