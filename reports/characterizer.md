@@ -4,6 +4,14 @@ Code: `ucfg/sim.py` (ngspice runner, netlist provider, cache), `ucfg/char/` (ben
 `benches/*.sp` (deck templates). Commands (`ucfg/cli.py` SUBCOMMANDS): `char`, `setup-drift`, `energy`,
 `compare`, `lib`.
 
+## State of the committed views (issue 12, SIM_VERSION 5)
+- Every group of the three corners is from one cold `ucfg lib --corner tt,ss,ff` of the SIM_VERSION 5 benches
+  (reports/lib_timing.md: 36.9 min for the slowest corner, 6567 ngspice CPU s) and carries its inputs key;
+  a fresh checkout keeps them all (`make cells`). What moved against the SIM_VERSION 3 groups, and why:
+  reports/lib_timing.md, "Changes in the committed Liberty". `python -m ucfg.char.warm` is gone (session 9).
+- Known: the internal-power tables hold the leakage of their measurement windows (spec/conditions.toml
+  view.lib-power-no-leakage; the unmet list).
+
 ## State of the committed views (session 7)
 - Every cell group now records the key of its inputs on its first line: `/* ucfg inputs KEY: pex netlist
   DIGEST, benches vN */` (`liberty.inputs_key`: the canonical extraction's digest, `sim.SIM_VERSION`, the cell's
