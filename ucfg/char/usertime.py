@@ -52,13 +52,17 @@ def _timed(cmd: str, cwd: Path, env: dict) -> float:
 def commands() -> list[str]:
     with tempfile.TemporaryDirectory(prefix="ucfg-usertime-") as d:
         repo = _clone(Path(d))
-        env = {**os.environ, "PATH": f"{repo / '.venv' / 'bin'}:{os.environ['PATH']}"}
+        # as typed in a shell: make's own UCFG_JOBS (the Makefile's default for its targets) is not
+        # passed on, so a command runs as many ngspice sessions as it would for the user
+        env = {k: v for k, v in os.environ.items() if k != "UCFG_JOBS"}
+        env["PATH"] = f"{repo / '.venv' / 'bin'}:{os.environ['PATH']}"
         times = [(c, _timed(c, repo, env)) for c in COMMANDS]
     load = os.getloadavg()[0]
     L = [SECTION, "",
          f"Command: `python -m ucfg.char.usertime` (`make time-commands`), {time.strftime('%Y-%m-%d')}: a fresh clone "
-         f"of HEAD, `make setup`, then the commands in this order in it (the first signs off and extracts the cells "
-         f"the others use), wall time each; {os.cpu_count()} cores, load average {load:.1f} at the end.", ""]
+         f"of HEAD, `make setup`, then the commands in this order in it, as typed in a shell (make's UCFG_JOBS not "
+         f"passed on; the first signs off and extracts the cells the others use), wall time each; {os.cpu_count()} "
+         f"cores, load average {load:.1f} at the end.", ""]
     L += [f"- `{c}`: {t / 60:.1f} min" for c, t in times]
     return L
 
