@@ -176,10 +176,10 @@ groups' changes against the benches before them: commit ddb6df2's reports/lib_ti
 
 ## User commands
 
-Command: `python -m ucfg.char.usertime` (`make time-commands`), 2026-12-17: a fresh clone of HEAD, `make setup`, then the commands in this order in it (the first signs off and extracts the cells the others use), wall time each; 8 cores, load average 2.0 at the end.
+Command: `python -m ucfg.char.usertime` (`make time-commands`), 2026-12-17: a fresh clone of HEAD, `make setup`, then the commands in this order in it, as typed in a shell (make's UCFG_JOBS not passed on; the first signs off and extracts the cells the others use), wall time each; 8 cores, load average 1.0 at the end.
 
 - `ucfg build ucf_cfgff_1 ucf_rmux4_1`: 0.8 min
-- `ucfg char ucf_cfgff_1 --arcs clk_q,setup,hold --vdd 1.2`: 0.3 min
-- `ucfg setup-drift ucf_cfgff_1 --fclk 100e6 --step 0.5p`: 21.6 min
-- `ucfg compare ucf_cfgff_1 sg13g2_dfrbp_1`: 0.8 min
+- `ucfg char ucf_cfgff_1 --arcs clk_q,setup,hold --vdd 1.2`: 0.2 min
+- `ucfg setup-drift ucf_cfgff_1 --fclk 100e6 --step 0.5p`: 0.9 min
+- `ucfg compare ucf_cfgff_1 sg13g2_dfrbp_1`: 0.9 min
 - `ucfg energy ucf_cfgchain_8 --alpha 0.1,1 --idle`: 4.6 min
