@@ -158,6 +158,32 @@ def test_drift_windows_join_overlaps_in_either_order():
     assert drift._windows({"rise": {"capture": None, "pushout10": None}}, 4 * ps) == []
 
 
+def test_storage_node_is_found_through_the_output_inverters_or_not_at_all():
+    """bench.storage_ics on hand netlists: Q behind two inverters of a latch loop gets its .ic on the
+    loop node (inverted twice: the same level); Q driven by the loop itself on Q's own node; a driver
+    inside a subcircuit instance, or a walk that ends on an input, gives None (the bench then clocks
+    the state in); two outputs that ask for opposite levels of one node give None."""
+    nmos, pmos = kit.DEVICES
+    inv = lambda n, a, y: (f"XP{n} {y} {a} VDD VDD {pmos} w=0.42u l=0.13u\n"
+                           f"XN{n} {y} {a} VSS VSS {nmos} w=0.42u l=0.13u\n")
+    nand_like = (f"XP9 S CLK VDD VDD {pmos} w=0.42u l=0.13u\nXP8 S R VDD VDD {pmos} w=0.42u l=0.13u\n"
+                 f"XN9 S CLK m VSS {nmos} w=0.42u l=0.13u\nXN8 m R VSS VSS {nmos} w=0.42u l=0.13u\n")
+    sp = spec("ucf_s2cff_1")
+
+    def net(body, ports="D CLK Q VDD VSS"):
+        return sim.Netlist("t", "sch", "t", tuple(ports.split()), f".subckt t {ports}\n{body}.ends t\n")
+    two = net(nand_like + inv(1, "S", "R") + inv(2, "S", "QF") + inv(3, "QF", "Q"))
+    assert B.storage_ics(two, sp, 0, {"Q": 1}, 1.2) == [".ic v(x0.S)=1.2"]
+    assert B.storage_ics(two, sp, 3, {"Q": 0}, 1.2) == [".ic v(x3.S)=0"]
+    own = net(f"XP9 Q CLK VDD VDD {pmos} w=0.42u l=0.13u\nXN9 Q D VSS VSS {nmos} w=0.42u l=0.13u\n")
+    assert B.storage_ics(own, sp, 0, {"Q": 1}, 1.2) == [".ic v(q0)=1.2"]
+    assert B.storage_ics(net("XB1 S CLK QF VDD VSS sub\n" + inv(3, "QF", "Q")), sp, 0, {"Q": 1}, 1.2) is None
+    assert B.storage_ics(net(inv(3, "D", "Q")), sp, 0, {"Q": 1}, 1.2) is None
+    both = net(nand_like + inv(1, "S", "R") + inv(3, "S", "Q") + inv(4, "S", "QF"), "D CLK Q QF VDD VSS")
+    assert B.storage_ics(both, sp, 0, {"Q": 1, "QF": 1}, 1.2) == [".ic v(x0.S)=0"]
+    assert B.storage_ics(both, sp, 0, {"Q": 1, "QF": 0}, 1.2) is None
+
+
 def test_bad_input():
     vmin, vmax = S.limit("char.vdd_min_v"), S.limit("char.vdd_max_v")
     for v in (2.0, vmax + 0.01, vmin - 0.01):

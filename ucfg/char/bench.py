@@ -161,11 +161,12 @@ def storage_ics(net: Netlist, spec: CellSpec, i: int, levels: dict, vdd: float) 
     "Initial state"). From each output the driving inverters are followed back (a node driven by a
     p group to VDD and an n group to VSS on one gate) to the first node driven otherwise: a node of the
     storage loop, whose `.ic` the loop keeps once the operating point is released. None where that
-    cannot be told (a driver inside a subcircuit instance, a walk that ends on an input): the caller
-    then clocks the state in."""
+    cannot be told (a driver inside a subcircuit instance, an inverter from an input; the walk goes on
+    through another output): the caller then clocks the state in."""
     nmos, pmos = kit.DEVICES
     devs, opaque = _devices(net)
     ports = {p.upper() for p in net.ports}
+    outputs = {p.upper() for p in (spec.out, *spec.outs, spec.outn) if p}
     top = {k.upper(): v for k, v in nodes(spec, i).items()}
     rail = {(pmos, spec.power.upper()), (nmos, spec.ground.upper())}
     found = {}
@@ -180,8 +181,10 @@ def storage_ics(net: Netlist, spec: CellSpec, i: int, levels: dict, vdd: float) 
             gates = {d[1] for d in drv}
             ends = {(d[3], (d[2] if d[0] == node else d[0]).upper()) for d in drv}
             gate = next(iter(gates)) if len(gates) == 1 and ends == rail else None
-            if gate is None or gate in seen or gate.upper() in ports:
+            if gate is None or gate in seen:
                 break
+            if gate.upper() in ports and gate.upper() not in outputs:
+                return None          # an inverter from an input: nothing here holds a state
             seen.add(node)
             node, lvl = gate, 1 - lvl
         if not drv:
