@@ -154,7 +154,7 @@ def leakage(net: Netlist, spec: CellSpec, cnd: Cond, load=1e-15, slew=50e-12, ta
             idx[(ck, dv, q)] = (i, n)
             t += T / 2                           # the next state's first edge
         sp, extra = _idle_spec(spec, i, v, T, pre + 1)
-        extra = "\n".join([extra] + (ics[i] or []) if extra else ics[i] or [])
+        extra = "\n".join(x for x in (extra, *(ics[i] or [])) if x)
         body.append(B.ff_copy(i, net, sp, cnd, clk, d, load, f"leak Q={q}: states {states} in turn", extra))
         tend = max(tend, t)
     deck = B.deck(f"leakage {net.cell}", net, cnd, body, meas, tend + T, tmax=LEAK_MAX_STEP)
