@@ -347,34 +347,26 @@ class _Prober:
                         top += 1e-9
             if score is not None or far_first:
                 top, m_top, ctx = far_end()
+            else:        # a judge without the far end's context (pulse widths): probed only if needed
+                top, ctx = hi, None
             if score is not None:
                 def judge(x):
                     m = measure(x, ctx)
                     return ok(m, ctx), score(m, ctx)
                 value = _search(judge, lo, top, score(m_top, ctx), guess, exact)
                 return {"value": value, "runs": n[0]}
-            if not far_first:
-                # a judge without the far end's context (pulse widths): the far end is probed only
-                # when neither the guess nor the bracket's low end passes
-                ctx = None
-                if guess is not None and lo < guess < hi and test(guess, ctx):
-                    a, b = _gallop(lambda x: test(x, ctx), lo, hi, guess, RES if exact else 8 * RES, True)
-                    if a is None:
-                        return {"value": lo, "runs": n[0]}
-                elif guess is None and test(lo, ctx):
+            step = RES if exact else 8 * RES
+            near = guess is not None and lo < guess < top
+            if near and test(guess, ctx):
+                a, b = _gallop(lambda x: test(x, ctx), lo, top, guess, step, True)
+                if a is None:          # passes across the whole bracket: report its edge
                     return {"value": lo, "runs": n[0]}
-                else:
-                    top, _, ctx = far_end()
-                    a, b = (lo, top) if guess is None or not lo < guess < top else \
-                        _gallop(lambda x: test(x, ctx), lo, top, guess, RES if exact else 8 * RES, False)
+            elif not near and test(lo, ctx):     # passes across the whole bracket: report its edge
+                return {"value": lo, "runs": n[0]}
             else:
-                b, a = top, lo
-                if guess is not None and lo < guess < top:
-                    a, b = _gallop(lambda x: test(x, ctx), lo, top, guess, RES if exact else 8 * RES)
-                    if a is None:          # passes across the whole bracket: report its edge
-                        return {"value": lo, "runs": n[0]}
-                elif test(lo, ctx):          # passes across the whole bracket: report its edge
-                    return {"value": lo, "runs": n[0]}
+                if not far_first:      # nothing below the far end passed: now it is needed
+                    top, _, ctx = far_end()
+                a, b = _gallop(lambda x: test(x, ctx), lo, top, guess, step, False) if near else (lo, top)
             while b - a > RES * (1 + 1e-6):     # (1 + 1e-6): margins are sums of ps in floating point
                 mid = (a + b) / 2
                 if test(mid, ctx):
