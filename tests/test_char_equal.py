@@ -5,11 +5,14 @@ Former method, same numerics: a clock-to-Q deck per clock slew (now one deck for
 in turn), every slew's passive copy in one deck (now a deck per slew), pulse-width and setup/hold
 searches without a guess (now from the committed table), probes whose first edge switches the cell
 (now the operating point holds the stored value and the storing edges are linear ramps), a chain's
-outputs clocked into place (now held by the operating point): the same values within spec/limits.toml [char] equal_* (the
-issue's 1 ps, 1 % and 2 %; a transition within 1 % or [char] transition_floor_ps, whichever is larger:
-a fast edge is read between time steps). Numerics (trapezoidal integration, 200 ps step bound, charge
-meters) against gear integration at reltol 1e-6 with a 2 ps step bound on the same decks: the same
-limits, setup and hold within the search's resolution. On ucf_s2cff_1 (a flop)
+outputs clocked into place (now held by the operating point), clock-to-Q and passive decks whose
+state-setting edges (clock falls, D) have the driver's shape (now linear ramps), search probes and
+passive decks at a 200 ps step bound (now 1 ns): the same values within spec/limits.toml [char] equal_*
+(the issue's 1 ps, 1 % and 2 %; a transition within 1 % or [char] transition_floor_ps, whichever is
+larger: a fast edge is read between time steps). Numerics (trapezoidal integration, step bounds of
+100 ps where transitions are read, 1 ns in search probes, charge meters) against gear integration at
+reltol 1e-6 with a 2 ps step bound on the same decks: the same limits, setup and hold within the
+search's resolution. On ucf_s2cff_1 (a flop)
 and ucf_rmux2_1 (a mux), a few table points, each run cold in its own cache namespace."""
 import time
 
@@ -179,6 +182,48 @@ def test_chain_clk_q_from_the_held_state_equals_the_filled_chain(monkeypatch):
                 assert _close(r[k], y["outs"][pin][k], DELAY_REL, TR_FLOOR_S), (pin, k, r[k], y["outs"][pin][k])
 
 
+def _driver_shaped_state_edges(monkeypatch):
+    """The former clock-to-Q and passive decks: the edges that only set a state (clock falls, D, the
+    store edge) shaped like the measured ones instead of linear ramps; the operating point still holds
+    the stored value."""
+    monkeypatch.setattr(B.Wave, "ramp", B.Wave.edge)
+
+
+def test_clk_q_with_ramped_state_edges_equals_driver_shaped_ones(flop, monkeypatch):
+    """A flop's clock-to-Q deck with linear ramps for the clock falls and the D edges against the same
+    deck with every edge driver-shaped: delays, transitions and the edges' internal energies, at the
+    fastest and a slow clock slew, the smallest and the largest load."""
+    net, sp, cnd, g = flop
+    pts = [(s, c) for s in (g["slew"][0], g["slew"][5]) for c in (g["load"][0], g["load"][6])]
+    new = _cold(lambda: TM.clk_q(net, sp, cnd, pts), "clkqramp")
+    _driver_shaped_state_edges(monkeypatch)
+    old = _cold(lambda: TM.clk_q(net, sp, cnd, pts), "clkqshaped")
+    monkeypatch.undo()
+    _same_points(new, old, REL, REL, FLOORS)
+
+
+def test_search_probes_at_a_1ns_step_bound_equal_the_former_200ps(flop, monkeypatch):
+    """Setup/hold and pulse-width searches with the probes' 1 ns step bound (bench.SEARCH_MAX_STEP)
+    against the same searches at the former 200 ps (bench.MAX_STEP): at the slowest clock and data
+    slews, where the probes' quiet stretches are longest, and at the fastest; no committed guess."""
+    net, sp, cnd, g = flop
+    assert B.SEARCH_MAX_STEP > B.MAX_STEP
+    slews = [g["cslew"][0], g["cslew"][3]]
+    kinds = ("setup_fall", "hold_rise")
+    run = lambda: (TM.constraints(net, sp, cnd, list(TM.KINDS), slews, only=kinds),
+                   TM.min_pulse(net, sp, cnd, slews, only=("low",)))
+    new = _cold(run, "step1n")
+    monkeypatch.setattr(B, "SEARCH_MAX_STEP", B.MAX_STEP)
+    old = _cold(run, "step200p")
+    monkeypatch.undo()
+    for k in kinds:
+        assert len(new[0][k]) == len(slews) ** 2
+        for p, x in new[0][k].items():
+            assert abs(x - old[0][k][p]) <= CONSTRAINT_S, (k, p, x, old[0][k][p])
+    for s, x in new[1]["low"].items():
+        assert abs(x - old[1]["low"][s]) <= CONSTRAINT_S, ("low", s, x, old[1]["low"][s])
+
+
 def _comb_deck_per_slew(net, spec, cnd, arc, points):
     """The former combinational bench: one deck per input slew, a copy per load (tests' copy of the
     former code, charge windows clipped to the deck's end as `.meas INTEG` did; its settling time is
@@ -236,6 +281,7 @@ def _converged(monkeypatch):
         return orig(*a, **k)
     monkeypatch.setattr(B, "deck", deck)
     monkeypatch.setattr(B, "MAX_STEP", 2e-12)
+    monkeypatch.setattr(B, "SEARCH_MAX_STEP", 2e-12)
 
 
 def test_flop_numerics_against_a_converged_reference(flop, monkeypatch):

@@ -26,7 +26,7 @@ from . import kit, paths, spec
 from .kit import KitError
 from .util import HangGuard, hang_guard, write_atomic  # noqa: F401 (HangGuard: sim.HangGuard for callers)
 
-SIM_VERSION = "5"   # bump when bench semantics or numerics change: part of every cache key
+SIM_VERSION = "6"   # bump when bench semantics or numerics change: part of every cache key
 
 
 class MeasurementMissing(KitError):

@@ -247,6 +247,13 @@ EDGE_OPTIONS = OPTIONS + " trtol=2"
 # quiet stretches of these decks a quarter of their steps (ucf_cfgchain_8, 300 fF: 22657 steps at
 # 50 ps, 18292 at 100 ps).
 EDGE_MAX_STEP = 100e-12
+# Decks that read no time off an output edge, only a verdict or a charge, take a 1 ns bound: setup/hold
+# and pulse-width probes (Q's final level, its glitch, clock-to-Q against the far end's) and the passive
+# pin-charge decks (charge meters). Their quiet stretches (the probes' half periods grow with the slews,
+# to 25 ns at 2.5 ns; a passive deck's events are 18 ns apart) then cost a few steps instead of one per
+# 200 ps; the edges are resolved by their breakpoints and the truncation error control, as in the
+# leakage hold (measured: reports/characterizer.md, "Step bound of the search probes").
+SEARCH_MAX_STEP = 1e-9
 
 
 def deck(title: str, net: Netlist, cnd: Cond, body: list[str], meas: list[str], tstop: float,

@@ -190,7 +190,9 @@ def _passive_slew(net, spec, cnd, s, P, tag=""):
     # (a chain: every bit holds 1 from the operating point, bench.storage_ics, so the clock edges
     # shift 1 into 1 and no output switches; left to the operating point, its bits held a mix and the
     # edges at P and 3P shifted it on)
-    clk = B.Wave(0).edge(P, v, s).edge(2 * P, 0, s).edge(3 * P, v, s).edge(4 * P, 0, s)
+    # the edges at P and 2P only set the state: linear ramps (two breakpoints instead of the driver
+    # shape's twenty); the measured edges at 3P..6P keep the driver's shape
+    clk = B.Wave(0).ramp(P, v, s).ramp(2 * P, 0, s).edge(3 * P, v, s).edge(4 * P, 0, s)
     d = B.Wave(v).edge(5 * P, 0, s).edge(6 * P, v, s)
     ics = B.storage_ics(net, spec, 0, B.held_levels(spec, 1), v) or []
     body = [B.ff_copy(0, net, spec, cnd, clk, d, 1e-15, f"passive slew {s:.3g}", "\n".join(ics))]
@@ -199,7 +201,7 @@ def _passive_slew(net, spec, cnd, s, P, tag=""):
                        ("d_fall", 5 * P, "d"), ("d_rise", 6 * P, "d")):
         meas.append(B.m_integ(f"e{nm}0", "V0dd", t - P / 2, t + P / 2))
         meas.append(B.m_integ(f"c{nm}0", f"V0{src}", t - P / 2, t + P / 2))
-    deck = B.deck(f"passive power {net.cell} slew {s:.4g}", net, cnd, body, meas, 7 * P)
+    deck = B.deck(f"passive power {net.cell} slew {s:.4g}", net, cnd, body, meas, 7 * P, tmax=B.SEARCH_MAX_STEP)
     progress.line(net.cell, cnd.corner, "pin caps", f"slew {progress.ps(s)}, one transient")
     m = sim.cached_run(net.cell, cnd.corner, net, "passive", deck, B.names(meas), tag)
     r = {}

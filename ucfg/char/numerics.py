@@ -1,7 +1,7 @@
 """`python -m ucfg.char.numerics [CELL] [--corner C]`: the benches' numerics against a converged reference.
 
 The same decks (bench.deck) run three ways, each cold in its own cache namespace: as the library runs
-them (bench.OPTIONS, bench.EDGE_OPTIONS, bench.MAX_STEP), with the former numerics (gear at reltol 1e-4,
+them (bench.OPTIONS, bench.EDGE_OPTIONS, bench.MAX_STEP, bench.SEARCH_MAX_STEP), with the former numerics (gear at reltol 1e-4,
 a 20 ps step bound) and with the reference (gear at reltol 1e-6, a 2 ps step bound). Printed: per
 quantity of the clock-to-Q table at the first clock slew (seven loads) the largest deviation from the
 reference, a setup_rise and a hold_fall boundary at the first grid point, and the held states' leakage
@@ -28,16 +28,16 @@ KEYS = ("rise", "fall", "tr_rise", "tr_fall", "e_rise", "e_fall")
 
 
 def _run(way, fn):
-    orig, step = B.deck, B.MAX_STEP
+    orig, step, search = B.deck, B.MAX_STEP, B.SEARCH_MAX_STEP
     if WAYS[way]:
         opts, tmax = WAYS[way]
         B.deck = lambda *a, **k: orig(*a, **{**k, "options": opts, "tmax": tmax})
-        B.MAX_STEP = tmax
+        B.MAX_STEP = B.SEARCH_MAX_STEP = tmax
     sim.set_namespace(f"num{way}{time.time_ns()}")
     try:
         return fn()
     finally:
-        B.deck, B.MAX_STEP = orig, step
+        B.deck, B.MAX_STEP, B.SEARCH_MAX_STEP = orig, step, search
         sim.set_namespace("")
 
 

@@ -73,7 +73,10 @@ def _clk_q_deck(net, spec, cnd, points, dslew, tag, stretch=1):
     edge at the first slew comes first; a chain's operating point holds its outputs one shift before
     the alternating pattern, so that edge switches them all and the pattern is there without a fill
     edge per stage (where the storage nodes cannot be found, the fill edges are clocked). One deck
-    instead of one per slew: the store edge is paid once."""
+    instead of one per slew: the store edge is paid once. Only the measured rising edges have the
+    driver's shape; the edges that only set the state (the clock falls, D, the fill and store edges)
+    are linear ramps of the same slew, two breakpoints instead of twenty (ucf_cfgchain_8 at tt, 1 fF:
+    11845 -> 9940 time steps, every delay, transition and energy within 0.2 %)."""
     v = cnd.vdd
     slews = sorted({s for s, _ in points})
     loads = list(dict.fromkeys(c for _, c in points))
@@ -93,12 +96,12 @@ def _clk_q_deck(net, spec, cnd, points, dslew, tag, stretch=1):
     half = lambda s: s * B.RAMP + 2.0e-9 + lmax * SETTLE_OHM * stretch
     # rising edges: fill and store (-pre..0) at the first slew, then a measured pair per slew
     edge_slews = [slews[0]] * (pre + 1) + [s for s in slews for _ in (0, 1)]
+    first = pre + 1                      # index of the first measured edge
     t, times = 0.1e-9 + slews[0] * B.RAMP, []
     for k, sk in enumerate(edge_slews):
         if k:
             t += 2 * max(half(edge_slews[k - 1]), half(sk))
         times.append(t)
-    first = pre + 1                      # index of the first measured edge
     tstop = times[-1] + half(edge_slews[-1])     # a whole half period after the last edge
     body, meas = [], []
     for i, c in enumerate(loads):
@@ -106,9 +109,9 @@ def _clk_q_deck(net, spec, cnd, points, dslew, tag, stretch=1):
         for k, (tk, sk) in enumerate(zip(times, edge_slews)):
             if k:
                 hk = max(half(edge_slews[k - 1]), half(sk))
-                clk.edge(tk - hk, 0, sk)           # the fall before edge k, at edge k's slew
-                d.edge(tk - hk / 2, (k - pre) % 2 * v, dslew)
-            clk.edge(tk, v, sk)
+                clk.ramp(tk - hk, 0, sk)           # the fall before edge k, at edge k's slew
+                d.ramp(tk - hk / 2, (k - pre) % 2 * v, dslew)
+            (clk.edge if k >= first else clk.ramp)(tk, v, sk)    # measured edges: the driver's shape
         body.append(B.ff_copy(i, net, spec, cnd, clk, d, c, f"load {c:.4g}, clock slews {', '.join(f'{x:.4g}' for x in slews)}",
                               extra="\n".join(ics[i] if ics else [])))
         nodes = B.nodes(spec, i)
@@ -295,7 +298,7 @@ class _Prober:
         # smaller maximum step runs (checked standalone), so retry at 10 ps then 5 ps, else raise.
         # A stall at the stop time itself (ucf_cfgchain_8 tt setup_fall, a breakpoint on tstop) is
         # not an error: every measured point was simulated (sim._reached_stop).
-        for k, tmax in enumerate((B.MAX_STEP, 10e-12, 5e-12)):
+        for k, tmax in enumerate((B.SEARCH_MAX_STEP, 10e-12, 5e-12)):
             try:
                 return self.h.run([_alter(body, "V0ck"), _alter(body, "V0d")], meas,
                                   tran=f"tran {B.f(2e-12)} {B.f(tstop)} 0 {B.f(tmax)}")
