@@ -106,9 +106,11 @@ kept without a simulation (to re-characterize it anyway, delete its `ucfg inputs
 (one `ngspice -p` process, one thread, that sources the corner's decks one after the other; setup/hold and
 pulse-width searches re-run one loaded circuit with `alter`ed sources), the corners in parallel, at most one
 session per core (`LIB_JOBS`, default 3). The benches (`reports/characterizer.md`, "Method"): trapezoidal
-integration with a 200 ps step bound and every energy read off a charge meter (measured against gear at
-reltol 1e-6 with a 2 ps bound: `tests/test_char_equal.py`); one clock-to-Q or arc deck per load with the input
-slews in turn (copies of one deck share its time steps, so each copy paid for the others' edges); leakage
+integration with a step bound of 100 ps where transition times are read, 1 ns in search probes and pin-charge
+decks, 200 ps elsewhere, and every energy read off a charge meter (measured against gear at reltol 1e-6 with a
+2 ps bound: `tests/test_char_equal.py`); one clock-to-Q or arc deck per load with the input slews in turn
+(copies of one deck share its time steps, so each copy paid for the others' edges), its measured edges
+driver-shaped and the edges that only set a state linear ramps (fewer breakpoints to step through); leakage
 after a 20 us hold (held states settle in microseconds). A setup/hold point is searched by false position on
 each probe's push-out or glitch over its limit (its log is nearly linear in the margin near the boundary),
 starting from the committed Liberty's value (else a guess from the grid's points already done), to half the

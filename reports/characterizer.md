@@ -65,7 +65,8 @@ orderings.
   `.lib cornerMOSlv.lib mos_<corner>`.
 - Numerics (issue 12, `SIM_VERSION` 3; `ucfg/char/bench.py`): `.option method=trap reltol=1e-4 chgtol=1e-16`,
   `trtol=2` in decks that read transition times (ngspice's 7 elsewhere), a 200 ps bound on the time step (the
-  former 20 ps bound made every quiet stretch cost fine steps), and every energy and pin charge read off a
+  former 20 ps bound made every quiet stretch cost fine steps; since `SIM_VERSION` 6, 1 ns in search probes
+  and passive decks, below), and every energy and pin charge read off a
   **charge meter** (a CCCS copying the source's current into a 1 fF capacitor: `m_integ`, `m_avg`) instead of
   `.meas INTEG`/`AVG`, which integrate the sampled current and were 8-14 % off at a 200 ps bound (trapezoidal
   current samples alternate after an edge). Against gear at reltol 1e-6 with a 2 ps bound (ucf_cfgff_1 and
@@ -153,6 +154,32 @@ orderings.
   A chain's clock-to-Q deck: the operating point holds the outputs one shift before the alternating pattern,
   and one store edge switches them all (the former deck clocked a fill edge per stage: 8 of its 22 edges).
   Checked in CI against the former probes and the former fill (`tests/test_char_equal.py`).
+- Step bounds and ramps (issue 12, `SIM_VERSION` 6; `bench.SEARCH_MAX_STEP`, `timing._clk_q_deck`,
+  `energy._passive_slew`). Counted with ngspice's `rusage` on decks written by the benches and run alone
+  (/tmp copies, one thread; 2026-12-18, tt):
+  - A clock-to-Q deck's edges that only set the state (the clock falls, the D edges, a chain's store edge) are
+    linear ramps; the measured rising edges keep the driver's shape. ucf_cfgchain_8, 1 fF: 34413 -> 29798
+    Newton iterations (11845 -> 9940 time steps); 300 fF: 41532 -> 36627. Every delay of its 9 outputs within
+    0.003 %, transitions within 0.15 %, the edges' energies within 0.06 %.
+  - Search probes (setup/hold, pulse widths) take a 1 ns step bound (was 200 ps): a probe's quiet stretches
+    grow with the slews. ucf_cfgchain_8 setup_rise probes: 18.6 ps slews 1147 -> 1130 iterations; 516 ps data,
+    1263 ps clock 1159 -> 969; 2507 ps both 1732 -> 1178.
+  - Passive pin-charge decks: the capture edge and the fall after it are linear ramps, and the step bound is
+    1 ns. ucf_cfgchain_8: 3859 -> 2569 iterations at 18.6 ps, 3537 -> 2612 at 2507 ps; every charge within
+    0.05 %.
+  - Checked in CI (`tests/test_char_equal.py`): ucf_s2cff_1's clock-to-Q table with driver-shaped state edges
+    against the ramps (2 slews x 2 loads), its setup_fall, hold_rise (2 x 2 slews) and low pulse widths at
+    200 ps against 1 ns, the passive decks against the former one-deck bench, within the issue's limits.
+  - Tried and not taken: probes at reltol 3e-4 (ucf_s2cff_1, 16 points cold: 27 instead of 40 CPU s, but a
+    setup_rise boundary 2.5 ps off reltol 1e-4, which the equality limit of 1 ps does not allow; at 1e-3
+    10 ps); the input PWL sources as B-sources with `pwl(time, ...)`, whose corners are no breakpoints
+    (ucf_rmux8_1 A0 at 300 fF: 4463 -> 3762 time steps, but an input charge 7 % off the reference, and
+    ucf_cfgchain_8's energy of a clock edge at 2.5 ns 33 % from the PWL deck's); one far end shared by setup_rise and hold_fall
+    (and setup_fall and hold_rise), whose settled clock-to-Q differs by up to 13 ps at 2.5 ns clock slews
+    (ucf_s2cff_1, 18.6 ps data: 496.8 against 483.8 ps); for the chain's probes, whose operating point
+    takes 171 of about 1300 iterations (gmin stepping), a `.nodeset` of every node from a first operating
+    point (43 iterations, but it needs a second deck load per series) and `option noopiter` (70 iterations;
+    in three alternating runs each its CPU time was not consistently lower).
 - Searches from the committed Liberty: a table point's committed value is probed first and then half a
   resolution past it on the failing side, so an unchanged boundary costs two probes after the far end
   (pulse widths: the committed value and one resolution below it).
