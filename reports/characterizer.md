@@ -178,8 +178,11 @@ orderings.
     (and setup_fall and hold_rise), whose settled clock-to-Q differs by up to 13 ps at 2.5 ns clock slews
     (ucf_s2cff_1, 18.6 ps data: 496.8 against 483.8 ps); for the chain's probes, whose operating point
     takes 171 of about 1300 iterations (gmin stepping), a `.nodeset` of every node from a first operating
-    point (43 iterations, but it needs a second deck load per series) and `option noopiter` (70 iterations;
-    in three alternating runs each its CPU time was not consistently lower).
+    point (43 iterations, but it needs a second deck load per series) and `option noopiter` (gmin stepping
+    at once: 70 iterations, 0.10 instead of 0.21 s a probe, the chain's probe equal to 7 digits; but
+    ucf_s2cff_1's high pulse width at 18.6 ps moved from 138.8 to 141.0 ps, since gmin stepping leaves the
+    nodes between off transistors at other values than Newton does, and those nodes carry the cell's
+    history: `tests/test_char_equal.py::test_probes_from_the_held_state_equal_the_former_probes` failed).
 - Searches from the committed Liberty: a table point's committed value is probed first and then half a
   resolution past it on the failing side, so an unchanged boundary costs two probes after the far end
   (pulse widths: the committed value and one resolution below it).

@@ -27,13 +27,13 @@
 | arc | type | tt rise ps | tt fall ps | ss rise ps | ss fall ps | ff rise ps | ff fall ps |
 |---|---|---|---|---|---|---|---|
 | CLK -> Q0 | rising_edge | 388.5 | 354.6 | 616.8 | 579.5 | 255.9 | 235.5 |
-| CLK -> Q1 | rising_edge | 389.8 | 355.5 | 618.4 | 581.1 | 256.6 | 236.1 |
+| CLK -> Q1 | rising_edge | 389.8 | 355.5 | 618.5 | 581.1 | 256.6 | 236.1 |
 | CLK -> Q2 | rising_edge | 389.8 | 355.5 | 618.4 | 581.1 | 256.6 | 236.1 |
 | CLK -> Q3 | rising_edge | 389.8 | 355.5 | 618.4 | 581.1 | 256.6 | 236.1 |
 | CLK -> Q4 | rising_edge | 389.8 | 355.5 | 618.4 | 581.1 | 256.6 | 236.1 |
 | CLK -> Q5 | rising_edge | 389.8 | 355.5 | 618.4 | 581.1 | 256.6 | 236.1 |
-| CLK -> Q6 | rising_edge | 389.8 | 355.5 | 618.5 | 581.1 | 256.6 | 236.1 |
-| CLK -> Q7 | rising_edge | 387.3 | 354.0 | 614.5 | 578.3 | 255.0 | 235.2 |
+| CLK -> Q6 | rising_edge | 389.8 | 355.5 | 618.4 | 581.1 | 256.6 | 236.1 |
+| CLK -> Q7 | rising_edge | 387.3 | 354.0 | 614.6 | 578.3 | 255.0 | 235.2 |
 | CLK -> SO | rising_edge | 632.7 | 575.4 | 1016.1 | 953.6 | 406.3 | 375.1 |
 | CLK -> CLK | min_pulse_width | 108.3 | 216.4 | 172.4 | 335.3 | 75.0 | 140.2 |
 | CLK -> SI | hold_rising | -252.8 | -116.5 | -398.6 | -182.5 | -167.2 | -75.8 |
@@ -52,7 +52,7 @@
 | internal energy CLK->Q6 rise/fall fJ | 19.46/19.50 | 15.54/15.58 | 24.07/24.12 |
 | internal energy CLK->Q7 rise/fall fJ | 19.46/19.50 | 15.54/15.58 | 24.07/24.12 |
 | internal energy CLK->SO rise/fall fJ | 19.46/19.50 | 15.54/15.58 | 24.07/24.12 |
-| internal energy CLK rise/fall fJ | -9.70/114.21 | -6.65/92.54 | -12.79/139.88 |
+| internal energy CLK rise/fall fJ | -9.70/114.21 | -6.66/92.54 | -12.79/139.88 |
 | internal energy SI rise/fall fJ | 15.33/17.77 | 12.43/14.31 | 19.04/22.13 |
 | leakage nW | 2.245 | 10.245 | 4.996 |
 

@@ -22,7 +22,7 @@
 | CLK -> Q | rising_edge | 286.7 | 279.9 | 456.5 | 450.2 | 191.1 | 186.9 |
 | CLK -> CLK | min_pulse_width | 108.0 | 255.9 | 172.4 | 400.9 | 76.3 | 163.7 |
 | CLK -> D | hold_rising | -290.1 | -142.0 | -459.8 | -221.2 | -190.6 | -93.5 |
-| CLK -> D | setup_rising | 445.9 | 340.9 | 709.9 | 555.9 | 283.7 | 217.8 |
+| CLK -> D | setup_rising | 445.9 | 340.9 | 709.9 | 555.9 | 284.2 | 217.8 |
 | CLK -> SI | hold_rising | -274.2 | -124.6 | -433.7 | -194.5 | -179.4 | -82.5 |
 | CLK -> SI | setup_rising | 429.3 | 318.8 | 683.9 | 521.3 | 272.4 | 203.8 |
 
@@ -32,7 +32,7 @@
 |---|---|---|---|
 | internal energy CLK->Q rise/fall fJ | 17.70/9.53 | 14.30/7.66 | 21.65/11.70 |
 | internal energy CLK rise/fall fJ | 1.07/10.20 | 1.03/8.27 | 1.16/12.56 |
-| internal energy D rise/fall fJ | 15.62/21.56 | 12.58/17.15 | 19.36/26.75 |
+| internal energy D rise/fall fJ | 15.62/21.56 | 12.59/17.15 | 19.36/26.75 |
 | internal energy SI rise/fall fJ | 15.52/19.47 | 12.47/15.58 | 19.24/24.14 |
 | leakage nW | 0.307 | 1.452 | 0.640 |
 

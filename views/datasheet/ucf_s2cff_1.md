@@ -17,7 +17,7 @@
 
 | arc | type | tt rise ps | tt fall ps | ss rise ps | ss fall ps | ff rise ps | ff fall ps |
 |---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 232.2 | 246.7 | 374.8 | 390.9 | 156.8 | 166.0 |
+| CLK -> Q | rising_edge | 232.2 | 246.7 | 374.8 | 391.0 | 156.8 | 166.0 |
 | CLK -> CLK | min_pulse_width | 141.0 | 232.5 | 225.9 | 362.4 | 99.4 | 149.7 |
 | CLK -> D | hold_rising | -19.4 | -179.1 | -26.1 | -276.9 | -16.5 | -116.5 |
 | CLK -> D | setup_rising | 220.2 | 333.4 | 359.5 | 526.7 | 143.6 | 209.9 |

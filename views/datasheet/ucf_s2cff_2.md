@@ -26,9 +26,9 @@
 
 | item | tt | ss | ff |
 |---|---|---|---|
-| internal energy CLK->Q rise/fall fJ | 16.13/23.79 | 12.82/19.06 | 20.41/29.29 |
+| internal energy CLK->Q rise/fall fJ | 16.13/23.79 | 12.82/19.06 | 20.41/29.28 |
 | internal energy CLK rise/fall fJ | -4.11/4.15 | -3.26/3.33 | -5.06/5.10 |
-| internal energy D rise/fall fJ | 11.56/13.66 | 9.29/10.90 | 14.29/16.99 |
+| internal energy D rise/fall fJ | 11.56/13.66 | 9.29/10.91 | 14.29/16.99 |
 | leakage nW | 0.305 | 1.436 | 0.627 |
 
 ## Against the kit neighbour sg13g2_dfrbp_2
