@@ -252,7 +252,8 @@ EDGE_MAX_STEP = 100e-12
 # pin-charge decks (charge meters). Their quiet stretches (the probes' half periods grow with the slews,
 # to 25 ns at 2.5 ns; a passive deck's events are 18 ns apart) then cost a few steps instead of one per
 # 200 ps; the edges are resolved by their breakpoints and the truncation error control, as in the
-# leakage hold (measured: reports/characterizer.md, "Step bound of the search probes").
+# leakage hold (ucf_cfgchain_8 setup_rise probes at 2507 ps slews: 1732 -> 1178 Newton iterations, at
+# 18.6 ps 1147 -> 1130; reports/characterizer.md, "Method", step bounds and ramps).
 SEARCH_MAX_STEP = 1e-9
 
 
