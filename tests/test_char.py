@@ -372,3 +372,30 @@ def test_liberty_group_is_kept_only_while_its_inputs_are_unchanged(monkeypatch, 
     with pytest.raises(AssertionError, match="characterized although"):
         liberty.write("tt", [cell], tmp_path)
     assert open(dest).read() == damaged      # a failed run leaves the file as it was
+
+
+def _lib(cells):
+    """A minimal Liberty text that ucfg.char.libdiff.tables reads: {cell: (cell_rise values ns, D cap pF)}."""
+    out = []
+    for c, (rise, cap) in cells.items():
+        out += [f"  cell ({c}) {{", "    pin (D) {", f"      capacitance : {cap};", "    }",
+                "    pin (Q) {", "      timing () {", '        related_pin : "CLK";', "        timing_type : rising_edge;",
+                "        cell_rise (T) {", f'          values ("{", ".join(str(x) for x in rise)}");', "        }",
+                "      }", "    }", "  }"]
+    return "library (x) {\n" + "\n".join(out) + "\n}\n"
+
+
+def test_libdiff_by_kind_takes_the_largest_over_cells_in_either_order():
+    """libdiff --by-kind's largest difference per table kind (and its largest relative one) over cells of
+    unequal differences, with the cells in both orders and the files swapped: the same values and places."""
+    from ucfg.char import libdiff
+    old = {"a": ([0.100, 0.500], 0.0020), "b": ([0.100, 0.500], 0.0020)}
+    new = {"a": ([0.101, 0.5005], 0.0020), "b": ([0.1002, 0.503], 0.0021)}   # a: 1 ps, 1 %; b: 3 ps, 5 %
+    for order in (("a", "b"), ("b", "a")):
+        o = _lib({c: old[c] for c in order})
+        n = _lib({c: new[c] for c in order})
+        rows = {r.split(" | ")[0].strip("| "): r for r in libdiff.by_kind(o, n)[2:]}
+        assert re.search(r"\| 3\.00 ps \| b Q<-CLK rising_edge cell_rise \| 1\.00 % \| a Q<-CLK", rows["cell_rise"]), rows
+        assert re.search(r"\| 5\.00 % \| b D capacitance", rows["capacitance"]), rows
+        back = {r.split(" | ")[0].strip("| "): r for r in libdiff.by_kind(n, o)[2:]}
+        assert "| 3.00 ps | b Q<-CLK" in back["cell_rise"], back

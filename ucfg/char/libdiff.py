@@ -1,6 +1,8 @@
-"""`python -m ucfg.char.libdiff OLD.lib NEW.lib`: where two Liberty files of one corner differ, per cell
-and table kind: the largest difference (ps for delays, transitions and constraints; % for power tables,
-capacitances and leakage) and where. OLD may be a git revision's file: `REV:views/lib/FILE.lib`."""
+"""`python -m ucfg.char.libdiff [--by-kind] OLD.lib NEW.lib`: where two Liberty files of one corner differ,
+per cell and table kind: the largest difference (ps for delays, transitions and constraints; % for power
+tables, capacitances and leakage) and where. With --by-kind, per table kind over all cells; for delays and
+transitions also the largest relative difference among values over 10 ps (a report's summary). OLD may be
+a git revision's file: `REV:views/lib/FILE.lib`."""
 from __future__ import annotations
 
 import re
@@ -70,13 +72,46 @@ def diff(old: str, new: str) -> list[str]:
     return L
 
 
+def by_kind(old: str, new: str) -> list[str]:
+    """The largest difference of each table kind over all cells and where: ps for times, and for delays and
+    transitions also the largest relative one among values over 10 ps (it may lie elsewhere); % of the
+    former value otherwise."""
+    a, b = tables(old), tables(new)
+    best: dict = {}
+    for key in sorted(set(a) & set(b)):
+        cell, what = key
+        kind = what.split()[-1].split("#")[0]
+        if len(a[key]) != len(b[key]):
+            continue
+        where = f"{cell} {what.rsplit('#', 1)[0]}"
+        for x, y in zip(a[key], b[key]):
+            r = best.setdefault(kind, {"d": (-1.0, ""), "rel": (-1.0, "")})
+            if kind in TIME:
+                d = abs(x - y) * 1e3
+                if not kind.endswith("constraint") and abs(x) >= 0.01 and abs(x - y) / abs(x) * 100 > r["rel"][0]:
+                    r["rel"] = (abs(x - y) / abs(x) * 100, where)
+            else:
+                d = abs(x - y) / abs(x) * 100 if x else abs(y) * 100
+            if d > r["d"][0]:
+                r["d"] = (d, where)
+    L = ["| table | largest difference | where | largest relative (times over 10 ps) | where |",
+         "|---|---:|---|---:|---|"]
+    for kind, r in sorted(best.items()):
+        unit = "ps" if kind in TIME else "%"
+        rel = f"{r['rel'][0]:.2f} % | {r['rel'][1]}" if r["rel"][0] >= 0 else "| "
+        L.append(f"| {kind} | {r['d'][0]:.2f} {unit} | {r['d'][1]} | {rel} |")
+    return L
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
+    kinds = "--by-kind" in argv
+    argv = [x for x in argv if x != "--by-kind"]
     if len(argv) != 2:
-        print("usage: python -m ucfg.char.libdiff OLD.lib NEW.lib (OLD may be REV:path)", file=sys.stderr)
+        print("usage: python -m ucfg.char.libdiff [--by-kind] OLD.lib NEW.lib (OLD may be REV:path)", file=sys.stderr)
         return 2
     try:
-        print("\n".join(diff(_text(argv[0]), _text(argv[1]))))
+        print("\n".join((by_kind if kinds else diff)(_text(argv[0]), _text(argv[1]))))
     except (OSError, subprocess.CalledProcessError) as e:
         print(f"libdiff: {e}", file=sys.stderr)
         return 2

@@ -4,13 +4,16 @@ Code: `ucfg/sim.py` (ngspice runner, netlist provider, cache), `ucfg/char/` (ben
 `benches/*.sp` (deck templates). Commands (`ucfg/cli.py` SUBCOMMANDS): `char`, `setup-drift`, `energy`,
 `compare`, `lib`.
 
-## State of the committed views (issue 12, SIM_VERSION 5)
-- Every group of the three corners is from one cold `ucfg lib --corner tt,ss,ff` of the SIM_VERSION 5 benches
-  (reports/lib_timing.md: 36.9 min for the slowest corner, 6567 ngspice CPU s) and carries its inputs key;
-  a fresh checkout keeps them all (`make cells`). What moved against the SIM_VERSION 3 groups, and why:
-  reports/lib_timing.md, "Changes in the committed Liberty". `python -m ucfg.char.warm` is gone (session 9).
+## State of the committed views (issue 12, SIM_VERSION 6)
+- Every group of the three corners is from `ucfg lib --corner tt,ss,ff` with the SIM_VERSION 6 benches, run
+  twice on 2026-12-18 with the same result: once from the SIM_VERSION 5 values, then cold in a fresh cache
+  namespace with every group's inputs line removed (reports/lib_timing.md: 33.7 min for the slowest corner,
+  5896 ngspice CPU s). Every group carries its inputs key; a fresh checkout keeps them all (`make cells`).
+  What moved against the SIM_VERSION 5 groups, and why: reports/lib_timing.md, "Changes in the committed
+  Liberty" (delays and transitions within 0.41 %, constraints within 0.5 ps).
 - Known: the internal-power tables hold the leakage of their measurement windows (spec/conditions.toml
-  view.lib-power-no-leakage; the unmet list).
+  view.lib-power-no-leakage); four setup/hold boundaries of ucf_s2cff_1 at 2.5 ns slews lie 1.2-1.8 ps from
+  the converged reference (house.char-reference-slow-slews). Both are on the unmet list.
 
 ## State of the committed views (session 7)
 - Every cell group now records the key of its inputs on its first line: `/* ucfg inputs KEY: pex netlist
