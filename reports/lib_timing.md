@@ -1,12 +1,80 @@
 # `make lib` cost
 
-Command: `ucfg lib --corner tt,ss,ff` (11 cells, the kit's full grids: 7x7 delay/transition/power, 4x4 setup/hold, 4 min_pulse_width, searches to 1 ps). One ngspice session (one `ngspice -p` process, one thread) per corner, 3 corners at a time (UCFG_JOBS=3), 8 cores, load average 3.3 at the end. Whole run **2214 s**; benches cached from earlier runs are not counted below.
+Command: `UCFG_CACHE_NS=cold20261218024107 ucfg lib --corner tt,ss,ff` (11 cells, the kit's full grids: 7x7 delay/transition/power, 4x4 setup/hold, 4 min_pulse_width, searches to 1 ps). One ngspice session (one `ngspice -p` process, one thread) per corner, 3 corners at a time (UCFG_JOBS=3), 8 cores, load average 1.6 at the end. Whole run **2025 s** (cache namespace 'cold20261218024107': every bench ran).
 
 Inside a corner's session the decks of all its cells run one after the other, so a corner's wall time is about the sum of its cells' ngspice times. Setup/hold and pulse-width searches start from the committed Liberty's values where it has the cell's tables (liberty.prior_constraints, prior_pulse_widths): a boundary that did not move costs its far end and two probes.
 
-This run (a fresh clone of commit 44c8cac, 2026-12-17): its views/lib held the Liberty of the SIM_VERSION 4 run below, whose setup/hold and pulse-width probes are SIM_VERSION 5's, so its boundaries had not moved.
+This run (2026-12-18, this checkout at commit 8701072, the SIM_VERSION 6 benches): the `ucfg inputs` lines were first removed from views/lib, so every group ran, and its searches started from the values of the SIM_VERSION 6 run below (the committed Liberty), so a boundary that had not moved cost three probes. While it ran, one other process of this session used one core for about a minute and a half (cold constraint searches of ucf_s2cff_1 at nice 10, for spec/conditions.toml house.char-reference-slow-slews). Its Liberty files came out identical to that run's (the same values and inputs keys). The wall time is **33.7 min, over the 30 min of spec/figures.toml fig.lib-cold**; the ngspice CPU time, 5896 s for the three corners, is within fig.lib-cpu's 6209 s.
 
-Slowest corner wall time: **36.9 min**
+Slowest corner wall time: **33.7 min**
+
+| corner | wall s | transients |
+|---|---:|---:|
+| tt | 1977 | 1565 |
+| ss | 1910 | 1584 |
+| ff | 2024 | 1555 |
+
+Per cell and corner: ngspice CPU seconds of its benches in this run.
+
+| cell | tt CPU s | ss CPU s | ff CPU s |
+|---|---:|---:|---:|
+| ucf_cfgchain_8 | 1054 | 980 | 1113 |
+| ucf_cfgff_1 | 198 | 208 | 188 |
+| ucf_cfglat_1 | 45 | 47 | 47 |
+| ucf_lut4_1 | 181 | 170 | 165 |
+| ucf_rbuf_1 | 3 | 3 | 4 |
+| ucf_rbuf_4 | 8 | 5 | 6 |
+| ucf_rmux2_1 | 12 | 9 | 13 |
+| ucf_rmux4_1 | 48 | 45 | 38 |
+| ucf_rmux8_1 | 259 | 260 | 271 |
+| ucf_s2cff_1 | 80 | 84 | 82 |
+| ucf_s2cff_2 | 84 | 93 | 92 |
+| sum | 1972 | 1904 | 2020 |
+
+### The run before it: SIM_VERSION 6, searches from the SIM_VERSION 5 values (commit 30730cd)
+
+`make lib` (`ucfg lib --corner tt,ss,ff`) in this checkout, 2026-12-18, after `make cells`: every group's
+inputs key had changed with the bench version, so every group ran; its searches started from the committed
+SIM_VERSION 5 values. 8 cores, load average 2.3 at the end; while it ran, other runs of this session shared
+the machine (two `ucfg lib --bench` runs of ucf_cfgchain_8 until 2026-12-18 02:13, and single ngspice decks
+of the measurements in reports/characterizer.md). Whole run 1935 s.
+
+Slowest corner: 32.2 min wall.
+
+| corner | wall s | transients |
+|---|---:|---:|
+| tt | 1878 | 1575 |
+| ss | 1934 | 1602 |
+| ff | 1934 | 1557 |
+
+| cell | tt CPU s | ss CPU s | ff CPU s |
+|---|---:|---:|---:|
+| ucf_cfgchain_8 | 1000 | 1015 | 1007 |
+| ucf_cfgff_1 | 180 | 192 | 181 |
+| ucf_cfglat_1 | 45 | 41 | 46 |
+| ucf_lut4_1 | 161 | 175 | 180 |
+| ucf_rbuf_1 | 3 | 3 | 4 |
+| ucf_rbuf_4 | 5 | 8 | 6 |
+| ucf_rmux2_1 | 19 | 16 | 13 |
+| ucf_rmux4_1 | 37 | 43 | 38 |
+| ucf_rmux8_1 | 264 | 251 | 276 |
+| ucf_s2cff_1 | 80 | 84 | 91 |
+| ucf_s2cff_2 | 82 | 102 | 84 |
+| all cells | 1874 | 1929 | 1927 |
+
+ucf_cfgchain_8 by bench in that run (the ngspice seconds each result recorded, build/ucf_cfgchain_8/sim):
+constraints 509/484/534 s (tt/ss/ff, 64 points each), clock-to-Q 345/376/322 s (7 decks), pulse widths
+89/96/96 s, pin charges 41/41/39 s, leakage 17/19/17 s.
+
+### Before: the SIM_VERSION 5 benches (a fresh clone of commit 44c8cac, 2026-12-17)
+
+Command: `ucfg lib --corner tt,ss,ff` (11 cells, the kit's full grids: 7x7 delay/transition/power, 4x4 setup/hold, 4 min_pulse_width, searches to 1 ps). One ngspice session (one `ngspice -p` process, one thread) per corner, 3 corners at a time (UCFG_JOBS=3), 8 cores, load average 3.3 at the end. Whole run 2214 s; benches cached from earlier runs are not counted below.
+
+Inside a corner's session the decks of all its cells run one after the other, so a corner's wall time is about the sum of its cells' ngspice times. Setup/hold and pulse-width searches start from the committed Liberty's values where it has the cell's tables (liberty.prior_constraints, prior_pulse_widths): a boundary that did not move costs its far end and two probes.
+
+Its views/lib held the Liberty of the SIM_VERSION 4 run below, whose setup/hold and pulse-width probes are SIM_VERSION 5's, so its boundaries had not moved.
+
+Slowest corner: 36.9 min wall.
 
 | corner | wall s | transients |
 |---|---:|---:|
@@ -29,9 +97,38 @@ Per cell and corner: ngspice CPU seconds of its benches in this run.
 | ucf_rmux8_1 | 336 | 307 | 333 |
 | ucf_s2cff_1 | 104 | 106 | 103 |
 | ucf_s2cff_2 | 147 | 102 | 122 |
-| sum | 2207 | 2177 | 2183 |
+| all cells | 2207 | 2177 | 2183 |
+
+### What SIM_VERSION 6 changed in the cost
+
+Against the SIM_VERSION 5 run above (per corner, ngspice CPU s, tt/ss/ff): all cells 2207/2177/2183 ->
+1972/1904/2020 (this run) and 1874/1929/1927 (the run before it); ucf_cfgchain_8 1099/1139/1039 ->
+1054/980/1113 and 1000/1015/1007; ucf_rmux8_1 336/307/333 -> 259/260/271; ucf_cfgff_1 200/201/246 ->
+198/208/188. The transients are about the same (1565/1584/1555 against 1569/1584/1555): the savings are in
+the steps of each transient (reports/characterizer.md, "Method", step bounds and ramps). `make bench-lib`
+below (one session on a quiet machine) took 0.76x the SIM_VERSION 5 benchmark's CPU seconds for the same
+transients, the full runs (three sessions at a time) 0.87-0.90x the SIM_VERSION 5 run's; the two
+SIM_VERSION 6 runs (1575 and 1565 transients at tt) differed by up to 5 % per corner. Sessions slow each
+other here: one ucf_cfgchain_8 probe deck (ngspice -b, one thread, 2026-12-18) took 1.43-1.50 s of
+transient analysis alone and 1.50-2.57 s with two more copies running. What is left over the 30 min: about
+11 % of the slowest corner's time; ucf_cfgchain_8 is still about half of every corner.
 
 ## Benchmark (`make bench-lib`)
+
+Command: `ucfg lib --bench --corner tt ucf_cfgff_1 ucf_rmux4_1` (2026-12-18): the cells characterized cold (cache namespace bench20261218031659, nothing reused) at tt with the kit's full grids, one ngspice session, one thread. Wall time of the whole run **218 s** on 8 cores (load average 0.2 at the start). Transients and simulated time are the figures to compare; CPU and wall seconds depend on the machine's load.
+
+| cell | bench | transients | simulated ns | ngspice CPU s | ngspice wall s |
+|---|---|---:|---:|---:|---:|
+| ucf_cfgff_1 | delay tables | 7 | 1513 | 26.1 | 26.2 |
+| ucf_cfgff_1 | constraints | 384 | 15528 | 125.6 | 125.7 |
+| ucf_cfgff_1 | min pulse width | 38 | 558 | 12.8 | 12.8 |
+| ucf_cfgff_1 | leakage | 1 | 80020 | 2.9 | 2.9 |
+| ucf_cfgff_1 | pin caps | 15 | 1815 | 10.9 | 10.9 |
+| ucf_rmux4_1 | delay tables | 28 | 2371 | 37.0 | 37.0 |
+| ucf_rmux4_1 | leakage, static pin caps | 1 | 20014 | 1.4 | 1.4 |
+| total | | 474 | 121820 | 216.8 | 216.9 |
+
+### Before: the SIM_VERSION 5 benches (2026-12-17)
 
 Command: `ucfg lib --bench --corner tt ucf_cfgff_1 ucf_rmux4_1` (2026-12-17): the cells characterized cold (cache namespace bench20261217220457, nothing reused) at tt with the kit's full grids, one ngspice session, one thread. Wall time of the whole run **287 s** on 8 cores (load average 0.1 at the start). Transients and simulated time are the figures to compare; CPU and wall seconds depend on the machine's load.
 
@@ -121,6 +218,31 @@ later); wall time 4171 s.
 
 ## Changes in the committed Liberty
 
+### SIM_VERSION 6 against SIM_VERSION 5
+
+Command: `.venv/bin/python -m ucfg.char.libdiff --by-kind 2937830:views/lib/FILE.lib views/lib/FILE.lib` per
+corner: the committed groups (commit 8701072, the runs above) against the SIM_VERSION 5 ones (commit
+2937830), every value compared, the largest difference of each table kind over all cells (ps and % for
+times, % of the former value otherwise). Capacitances and leakage
+are unchanged to the printed digits at every corner (their decks, but for the passive ramps and step bound,
+are the same).
+
+| table | tt | ss | ff | why |
+|---|---:|---:|---:|---|
+| cell_rise | 0.50 ps; 0.09 % | 0.85 ps; 0.13 % | 0.62 ps; 0.11 % | clock-to-Q decks: the clock falls and D edges are linear ramps (ucf_cfgff_1, ucf_s2cff_1/_2) |
+| cell_fall | 0.35 ps; 0.05 % | 0.32 ps; 0.04 % | 0.36 ps; 0.07 % | as cell_rise (ucf_cfglat_1, ucf_cfgff_1, ucf_s2cff_2) |
+| rise_transition | 2.12 ps; 0.41 % | 2.41 ps; 0.41 % | 2.07 ps; 0.28 % | as cell_rise; the largest in ps on 584-779 ps edges at 300 fF |
+| fall_transition | 1.02 ps; 0.36 % | 1.88 ps; 0.26 % | 2.45 ps; 0.40 % | as cell_rise |
+| rise_constraint, fall_constraint | 0.50 ps | 0.50 ps | 0.50 ps | searches closing at half the 1 ps resolution on probes with the 1 ns step bound (ucf_s2cff_1, 16 points cold: within 0.30 ps of the 200 ps bound) |
+| rise_power | 0.84 % | 2.11 % | 0.47 % | passive decks (ramps, 1 ns bound); the 2.11 % is ucf_cfgchain_8's CLK rise at ss, -0.612 -> -0.599 fJ, a value near zero; elsewhere ucf_cfglat_1's EN |
+| fall_power | 0.05 % | 0.04 % | 0.09 % | as rise_power (ucf_cfglat_1 EN) |
+
+Delays and transitions: the largest difference in ps, then the largest relative one among values over 10 ps
+(not always at the same point); each within the issue's 1 %, the energies within its 2 % but for the value
+near zero.
+
+### SIM_VERSION 5 against SIM_VERSION 3
+
 Command: `.venv/bin/python -m ucfg.char.libdiff ddb6df2:views/lib/FILE.lib views/lib/FILE.lib` per corner, and
 the largest difference of each table kind over all cells (ps for times, % of the former value otherwise),
 with the cell and table where it is, and why: the SIM_VERSION 3 groups (commit ddb6df2) against the
@@ -176,10 +298,10 @@ groups' changes against the benches before them: commit ddb6df2's reports/lib_ti
 
 ## User commands
 
-Command: `python -m ucfg.char.usertime` (`make time-commands`), 2026-12-17: a fresh clone of HEAD, `make setup`, then the commands in this order in it, as typed in a shell (make's UCFG_JOBS not passed on; the first signs off and extracts the cells the others use), wall time each; 8 cores, load average 1.0 at the end.
+Command: `python -m ucfg.char.usertime` (`make time-commands`), 2026-12-18: a fresh clone of HEAD, `make setup`, then the commands in this order in it, as typed in a shell (make's UCFG_JOBS not passed on; the first signs off and extracts the cells the others use), wall time each; 8 cores, load average 1.1 at the end.
 
-- `ucfg build ucf_cfgff_1 ucf_rmux4_1`: 0.8 min
+- `ucfg build ucf_cfgff_1 ucf_rmux4_1`: 0.6 min
 - `ucfg char ucf_cfgff_1 --arcs clk_q,setup,hold --vdd 1.2`: 0.2 min
-- `ucfg setup-drift ucf_cfgff_1 --fclk 100e6 --step 0.5p`: 0.9 min
-- `ucfg compare ucf_cfgff_1 sg13g2_dfrbp_1`: 0.9 min
-- `ucfg energy ucf_cfgchain_8 --alpha 0.1,1 --idle`: 4.6 min
+- `ucfg setup-drift ucf_cfgff_1 --fclk 100e6 --step 0.5p`: 0.6 min
+- `ucfg compare ucf_cfgff_1 sg13g2_dfrbp_1`: 0.7 min
+- `ucfg energy ucf_cfgchain_8 --alpha 0.1,1 --idle`: 4.0 min
