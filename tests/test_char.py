@@ -399,3 +399,60 @@ def test_libdiff_by_kind_takes_the_largest_over_cells_in_either_order():
         assert re.search(r"\| 5\.00 % \| b D capacitance", rows["capacitance"]), rows
         back = {r.split(" | ")[0].strip("| "): r for r in libdiff.by_kind(n, o)[2:]}
         assert "| 3.00 ps | b Q<-CLK" in back["cell_rise"], back
+
+
+def _standalone_iterations(deck: str, folder):
+    """Newton iterations of a deck run on its own (`ngspice -b`, one thread, its own .spiceinit), read off
+    ngspice's `rusage` in a control block: not through the session, its `rusage totiter` or the tally."""
+    folder.mkdir(parents=True, exist_ok=True)
+    sim.write_spiceinit(folder)
+    body = re.sub(r"^\.end\s*$", ".control\nrun\nrusage totiter\n.endc\n.end", deck, flags=re.M)
+    (folder / "deck.sp").write_text(body)
+    out = subprocess.run([kit.tool("ngspice"), "-b", "deck.sp"], cwd=folder, env=sim.one_thread_env(),
+                         capture_output=True, text=True).stdout
+    found = re.findall(r"Total iterations = (\d+)", out)
+    assert found, out[-2000:]
+    return int(found[-1])
+
+
+def test_tallied_newton_iterations_equal_a_standalone_ngspice(tmp_path):
+    """The benchmark's Newton iterations (sim.TALLY, `rusage totiter` in the corner's session): a deck run
+    through run_deck, and two probes of unequal margins on one loaded circuit (each probe's own count, the
+    difference of the circuit's running total), against the same decks run alone with ngspice -b."""
+    net, sp, cnd = sim.dut_netlist(CELL), spec(CELL), cond("tt")
+    decks = []
+    for k, margin in enumerate((300e-12, 60e-12)):
+        b, m, _, te = TM._constraint_copy(0, net, sp, cnd, "setup_rise", SLEW, SLEW, margin, None)
+        decks.append((b, m, te + 0.06e-9))
+    alone = [_standalone_iterations(B.deck(f"alone {k}", net, cnd, [b], m, t), tmp_path / f"alone{k}")
+             for k, (b, m, t) in enumerate(decks)]
+    assert alone[0] != alone[1]          # unequal counts, so a swapped or summed one is seen
+    tally = lambda: {k: v[4:] for k, v in sim.TALLY.items() if k[2] in ("itdeck", "itloaded")}
+    before = tally()
+    b, m, t = decks[0]
+    sim.run_deck(B.deck("alone 0", net, cnd, [b], m, t), tmp_path / "x" / "y" / "deck", "itdeck", "tt", ["dl0"])
+    got = {k: [v[0] - before.get(k, [0, 0])[0], v[1] - before.get(k, [0, 0])[1]] for k, v in tally().items()}
+    assert [v for k, v in got.items() if k[2] == "itdeck"] == [[alone[0], 0]]
+    per_run = []
+    with sim.loaded(B.deck("loaded", net, cnd, [decks[0][0]], [], 1e-9), tmp_path / "x" / "y" / "l", "itloaded", "tt") as h:
+        for b, m, t in reversed(decks):          # the smaller margin first: order must not matter
+            n0 = sum(v[4] for k, v in sim.TALLY.items() if k[2] == "itloaded")
+            h.run([TM._alter(b, "V0ck"), TM._alter(b, "V0d")], m, tran=f"tran {B.f(2e-12)} {B.f(t)} 0 {B.f(B.MAX_STEP)}")
+            per_run.append(sum(v[4] for k, v in sim.TALLY.items() if k[2] == "itloaded") - n0)
+    assert per_run == alone[::-1]
+    assert sim.iterations("no count here") is None
+
+
+def test_a_run_without_an_iteration_count_is_reported_not_added_as_zero(tmp_path):
+    """A transient whose ngspice output holds no `rusage totiter` line (garbled or cut output) is tallied as
+    not counted, and the benchmark table says so instead of a total that looks complete."""
+    from ucfg.char import benchmark
+    key = ("cellz", "tt", "clk_q_itcheck")
+    sim.TALLY.pop(key, None)
+    rd = tmp_path / "cellz" / "sim" / "tt" / "run"
+    sim.tally(rd, "tt", "clk_q_itcheck", 1, 1e-9, 0.1, 0.1, sim.iterations("Total iterations = 120\n"))
+    sim.tally(rd, "tt", "clk_q_itcheck", 1, 1e-9, 0.1, 0.1, sim.iterations("(output cut)\n"))
+    lines = benchmark.table(benchmark.rows(sim.TALLY, "tt", ["cellz"]))
+    sim.TALLY.pop(key, None)
+    assert "| cellz | delay tables | 2 | 120 + 1 runs not counted |" in "\n".join(lines), lines
+    assert "| total | | 2 | 120 + 1 runs not counted |" in "\n".join(lines), lines

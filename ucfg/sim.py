@@ -269,7 +269,7 @@ class Session:
         the seconds ngspice spent on it (not counting the wait for the session)."""
         with self.lock:
             return self.exchange([f"cd {rundir}", "source deck.sp"] + ([] if control else ["run"]) +
-                                 ["remcirc", "destroy all", f"cd {self.dir}"], timeout, what)
+                                 [COUNT, "remcirc", "destroy all", f"cd {self.dir}"], timeout, what)
 
     def kill(self):
         """A hung session: killed at once (it cannot read a quit) and its folder removed."""
@@ -395,7 +395,7 @@ def run_deck(deck: str, rundir: Path, bench: str, corner: str, want=(), guard: s
     finally:
         _release(s)
     tran = re.search(r"^\.tran\s+\S+\s+(\S+)", deck, re.M | re.I)
-    tally(rundir, corner, bench, 1, _value(tran.group(1)) if tran else 0.0, s.last_cpu, dt)
+    tally(rundir, corner, bench, 1, _value(tran.group(1)) if tran else 0.0, s.last_cpu, dt, iterations(log))
     with _LOCK:
         key = (rundir.parents[2].name if len(rundir.parents) > 2 else "?", corner)
         SPICE_SECONDS[key] = SPICE_SECONDS.get(key, 0.0) + dt
@@ -440,6 +440,7 @@ class Loaded:
         self.guard, self.timeout = guard, guard_s(guard)
         self.log = []
         self.runs = 0
+        self.iters = 0             # the loaded circuit's Newton iterations so far (`rusage totiter`)
 
     def _ex(self, cmds, tstop=None, transients=0):
         try:
@@ -448,7 +449,10 @@ class Loaded:
             self.log.append(f"\n(hang guard: ngspice stopped after {self.timeout:g} s)\n")
             raise hang_guard(f"bench {self.bench} corner {self.corner}: ngspice run on a loaded circuit",
                              self.timeout, f"{self.rundir}; spec/limits.toml [guard] {self.guard}") from None
-        tally(self.rundir, self.corner, self.bench, transients, tstop or 0.0, self.s.last_cpu, dt)
+        n = iterations(out) if transients else 0
+        if n is not None and transients:      # the circuit's running total: this run's is the increase
+            n, self.iters = n - self.iters, n
+        tally(self.rundir, self.corner, self.bench, transients, tstop or 0.0, self.s.last_cpu, dt, n)
         key = (self.rundir.parents[2].name if len(self.rundir.parents) > 2 else "?", self.corner)
         with _LOCK:
             SPICE_SECONDS[key] = SPICE_SECONDS.get(key, 0.0) + dt
@@ -467,7 +471,7 @@ class Loaded:
         self.runs += 1
         words = tran.split()
         tstop = float(words[2]) if words[0] == "tran" and len(words) > 2 else None
-        out = self._ex(list(alters) + [tran] + [m.lstrip(".") for m in meas] + ["destroy all"], tstop, 1)
+        out = self._ex(list(alters) + [tran, COUNT] + [m.lstrip(".") for m in meas] + ["destroy all"], tstop, 1)
         return parse_meas(out)
 
     def flush(self):
@@ -594,17 +598,36 @@ _TICK = os.sysconf("SC_CLK_TCK") if hasattr(os, "sysconf") else 100
 # What the ngspice runs of this process cost, by cell, corner and bench (cache hits excluded): the
 # characterization benchmark's figures (`ucfg lib --bench`). Counts are the figures to compare:
 # transients and simulated seconds; CPU and wall seconds depend on the machine and its load.
-TALLY: dict = {}             # (cell, corner, bench) -> [transients, simulated s, CPU s, wall s]
+# Newton iterations (ngspice's own count, `rusage totiter`) are the count that does not depend on the machine:
+# the same deck takes the same iterations on any run, while its CPU seconds moved by 10-40 % with the load.
+TALLY: dict = {}             # (cell, corner, bench) -> [transients, simulated s, CPU s, wall s, iterations, uncounted]
+
+COUNT = "rusage totiter"     # sent after every transient: ngspice prints the circuit's iterations so far
+_ITER = re.compile(r"^\s*Total iterations = (\d+)\s*$", re.M)
 
 
-def tally(rundir: Path, corner: str, bench: str, transients: int, sim_s: float, cpu_s: float, wall_s: float):
+def iterations(out: str) -> int | None:
+    """The current circuit's Newton iterations so far (operating points and transients), from the last
+    `rusage totiter` in ngspice's output; None where the output holds none."""
+    found = _ITER.findall(out)
+    return int(found[-1]) if found else None
+
+
+def tally(rundir: Path, corner: str, bench: str, transients: int, sim_s: float, cpu_s: float, wall_s: float,
+          iters: int | None = 0):
+    """iters: Newton iterations of these transients; None where ngspice gave no count (then counted as a
+    run without one, so a report says how many it lacks instead of adding a zero)."""
     cell = rundir.parents[2].name if len(rundir.parents) > 2 else "?"
     with _LOCK:
-        t = TALLY.setdefault((cell, corner, bench), [0, 0.0, 0.0, 0.0])
+        t = TALLY.setdefault((cell, corner, bench), [0, 0.0, 0.0, 0.0, 0, 0])
         t[0] += transients
         t[1] += sim_s * transients if transients else 0.0
         t[2] += cpu_s
         t[3] += wall_s
+        if iters is None:
+            t[5] += transients or 1
+        else:
+            t[4] += iters
 
 
 def _value(word: str) -> float:

@@ -3,8 +3,9 @@
 The named cells are characterized at one corner with the kit's full grids in a fresh cache namespace
 (nothing comes from build/CELL/sim), into build/bench/NS/ (views/lib is not touched). Per cell and
 bench kind it prints and records (reports/lib_timing.md, section "Benchmark") the ngspice transients,
-the simulated time, the ngspice CPU seconds and the wall seconds ngspice spent on them (sim.TALLY),
-and the totals. Transients and simulated time are the figures to compare between versions; CPU and
+their Newton iterations (ngspice's `rusage totiter`), the simulated time, the ngspice CPU seconds and the
+wall seconds ngspice spent on them (sim.TALLY), and the totals. Transients, iterations and simulated time
+are the figures to compare between versions (the same decks give the same counts on any run); CPU and
 wall seconds depend on the machine and its load, which the report states.
 """
 from __future__ import annotations
@@ -33,26 +34,32 @@ def kind(bench: str) -> str:
 
 
 def rows(tally: dict, corner: str, cells: list[str]) -> list[tuple]:
-    """[(cell, kind, transients, simulated s, CPU s, wall s)] in cell order, kinds in KINDS order."""
+    """[(cell, kind, transients, simulated s, CPU s, wall s, Newton iterations, runs without a count)] in
+    cell order, kinds in KINDS order."""
     order = list(dict.fromkeys(name for _, name in KINDS))
     agg: dict = {}
-    for (cell, k, bench), (n, t, cpu, wall) in tally.items():
+    for (cell, k, bench), v in tally.items():
         if k != corner or cell not in cells:
             continue
-        a = agg.setdefault((cell, kind(bench)), [0, 0.0, 0.0, 0.0])
-        for i, x in enumerate((n, t, cpu, wall)):
+        a = agg.setdefault((cell, kind(bench)), [0, 0.0, 0.0, 0.0, 0, 0])
+        for i, x in enumerate(v):
             a[i] += x
     key = lambda ck: (cells.index(ck[0]), order.index(ck[1]) if ck[1] in order else len(order), ck[1])
     return [(c, k, *agg[(c, k)]) for c, k in sorted(agg, key=key)]
 
 
+def _iters(n: int, missing: int) -> str:
+    """An iteration count, or how many runs gave none (never a silent zero)."""
+    return f"{n}" if not missing else f"{n} + {missing} runs not counted"
+
+
 def table(rs: list[tuple]) -> list[str]:
-    L = ["| cell | bench | transients | simulated ns | ngspice CPU s | ngspice wall s |",
-         "|---|---|---:|---:|---:|---:|"]
-    for c, k, n, t, cpu, wall in rs:
-        L.append(f"| {c} | {k} | {n} | {t * 1e9:.0f} | {cpu:.1f} | {wall:.1f} |")
-    tot = [sum(r[i] for r in rs) for i in range(2, 6)]
-    L.append(f"| total | | {tot[0]} | {tot[1] * 1e9:.0f} | {tot[2]:.1f} | {tot[3]:.1f} |")
+    L = ["| cell | bench | transients | Newton iterations | simulated ns | ngspice CPU s | ngspice wall s |",
+         "|---|---|---:|---:|---:|---:|---:|"]
+    for c, k, n, t, cpu, wall, it, miss in rs:
+        L.append(f"| {c} | {k} | {n} | {_iters(it, miss)} | {t * 1e9:.0f} | {cpu:.1f} | {wall:.1f} |")
+    tot = [sum(r[i] for r in rs) for i in range(2, 8)]
+    L.append(f"| total | | {tot[0]} | {_iters(tot[4], tot[5])} | {tot[1] * 1e9:.0f} | {tot[2]:.1f} | {tot[3]:.1f} |")
     return L
 
 
@@ -89,8 +96,8 @@ def run(cells: list[str], corner: str, report: Path | None = None) -> list[tuple
         f"Command: `ucfg lib --bench --corner {corner} {' '.join(cells)}` ({time.strftime('%Y-%m-%d')}): the cells "
         f"characterized cold (cache namespace {ns}, nothing reused) at {corner} with the kit's full grids, one "
         f"ngspice session, one thread. Wall time of the whole run **{wall:.0f} s** on {os.cpu_count()} cores "
-        f"(load average {load0:.1f} at the start). Transients and simulated time are the figures to compare; "
-        "CPU and wall seconds depend on the machine's load.", "", *lines, ""])
+        f"(load average {load0:.1f} at the start). Transients, Newton iterations and simulated time are the "
+        "figures to compare; CPU and wall seconds depend on the machine's load.", "", *lines, ""])
     report = report or paths.REPORTS / "lib_timing.md"
     old = report.read_text() if report.is_file() else ""
     write_atomic(report, replace_section(old, SECTION, body + "\n"))

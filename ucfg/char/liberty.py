@@ -573,6 +573,17 @@ def _timing_report(cells, corners, total, out=None):
     for cell in cells:
         L.append(f"| {cell} | " + " | ".join(f"{cpu(cell, c):.0f}" for c in corners) + " |")
     L.append("| sum | " + " | ".join(f"{sum(cpu(x, c) for x in cells):.0f}" for c in corners) + " |")
+    # Newton iterations: the count that does not move with the machine's load (sim.TALLY, `rusage totiter`)
+    its = lambda cell, corner: [sum(v[i] for k, v in sim.TALLY.items() if k[0] == cell and k[1] == corner)
+                                for i in (4, 5)]
+    show = lambda n, miss: f"{n}" if not miss else f"{n} + {miss} runs not counted"
+    L += ["", "Per cell and corner: Newton iterations of its benches (ngspice's own count, `rusage totiter` after "
+          "every transient; the same decks give the same count on any run, whatever the load).", "",
+          "| cell | " + " | ".join(f"{c} iterations" for c in corners) + " |", "|---|" + "---:|" * len(corners)]
+    for cell in cells:
+        L.append(f"| {cell} | " + " | ".join(show(*its(cell, c)) for c in corners) + " |")
+    L.append("| all cells | " + " | ".join(show(*[sum(its(x, c)[i] for x in cells) for i in (0, 1)])
+                                          for c in corners) + " |")
     from ..util import write_atomic
     write_atomic(_report_path(out), _with_bench(_report_path(out), "\n".join(L) + "\n"))
 

@@ -119,9 +119,11 @@ starting from the committed Liberty's value (else a guess from the grid's points
 cell's extraction, made first (one line says so) where the checkout has none; the hand schematic only with
 `--netlist sch`. Long runs print a line per point (`point 13 of 64 (data slew 2507 ps, clock slew 19 ps); 12
 done, about 4 min left`, the cell as `cell 2 of 11` when several run) and at least one line a minute.
-CPU time per cell and corner: `reports/lib_timing.md`. `make bench-lib` (`ucfg lib --bench --corner tt
-CELL...`) characterizes a fixed set of cells cold (a fresh cache namespace, into `build/bench/`) and records in
-the same report, per cell and bench kind, the ngspice transients, simulated time, CPU and wall seconds. Other
+CPU time and Newton iterations per cell and corner: `reports/lib_timing.md`. `make bench-lib` (`ucfg lib
+--bench --corner tt CELL...`) characterizes a fixed set of cells cold (a fresh cache namespace, into
+`build/bench/`) and records in the same report, per cell and bench kind, the ngspice transients, their Newton
+iterations (ngspice's `rusage totiter` after every transient: the same decks give the same count on any run,
+while CPU seconds move with the machine's load), simulated time, CPU and wall seconds. Other
 characterizer commands: `ucfg char`, `ucfg setup-drift`, `ucfg energy`, `ucfg compare` (method and the
 trust check against the kit: `reports/characterizer.md`).
 
