@@ -6,9 +6,11 @@ Code: `ucfg/sim.py` (ngspice runner, netlist provider, cache), `ucfg/char/` (ben
 
 ## State of the committed views (issue 12, SIM_VERSION 6)
 - Every group of the three corners is from `ucfg lib --corner tt,ss,ff` with the SIM_VERSION 6 benches, run
-  twice on 2026-12-18 with the same result: once from the SIM_VERSION 5 values, then cold in a fresh cache
-  namespace with every group's inputs line removed (reports/lib_timing.md: 33.7 min for the slowest corner,
-  5896 ngspice CPU s). Every group carries its inputs key; a fresh checkout keeps them all (`make cells`).
+  four times on 2026-12-18 with the same result: once from the SIM_VERSION 5 values, then three times cold
+  in a fresh cache namespace with every group's inputs line removed (reports/lib_timing.md: the slowest
+  corner 33.7, 27.1 and 26.5 min on the same decks, 4638-5896 ngspice CPU s; the last two counted the same
+  Newton iterations for every cell and corner). Every group carries its inputs key; a fresh checkout keeps
+  them all (`make cells`).
   What moved against the SIM_VERSION 5 groups, and why: reports/lib_timing.md, "Changes in the committed
   Liberty" (delays and transitions within 0.41 %, constraints within 0.5 ps).
 - Known: the internal-power tables hold the leakage of their measurement windows (spec/conditions.toml

@@ -1,20 +1,71 @@
 # `make lib` cost
 
-Command: `UCFG_CACHE_NS=cold20261218024107 ucfg lib --corner tt,ss,ff` (11 cells, the kit's full grids: 7x7 delay/transition/power, 4x4 setup/hold, 4 min_pulse_width, searches to 1 ps). One ngspice session (one `ngspice -p` process, one thread) per corner, 3 corners at a time (UCFG_JOBS=3), 8 cores, load average 1.6 at the end. Whole run **2025 s** (cache namespace 'cold20261218024107': every bench ran).
+Command: `UCFG_CACHE_NS=cold20261218042001 ucfg lib --corner tt,ss,ff` (11 cells, the kit's full grids: 7x7 delay/transition/power, 4x4 setup/hold, 4 min_pulse_width, searches to 1 ps). One ngspice session (one `ngspice -p` process, one thread) per corner, 3 corners at a time (UCFG_JOBS=3), 8 cores, load average 1.8 at the end. Whole run **1591 s** (cache namespace 'cold20261218042001': every bench ran).
 
 Inside a corner's session the decks of all its cells run one after the other, so a corner's wall time is about the sum of its cells' ngspice times. Setup/hold and pulse-width searches start from the committed Liberty's values where it has the cell's tables (liberty.prior_constraints, prior_pulse_widths): a boundary that did not move costs its far end and two probes.
 
-This run (2026-12-18, this checkout at commit 8701072, the SIM_VERSION 6 benches): the `ucfg inputs` lines were first removed from views/lib, so every group ran, and its searches started from the values of the SIM_VERSION 6 run below (the committed Liberty), so a boundary that had not moved cost three probes. While it ran, one other process of this session used one core for about a minute and a half (cold constraint searches of ucf_s2cff_1 at nice 10, for spec/conditions.toml house.char-reference-slow-slews). Its Liberty files came out identical to that run's (the same values and inputs keys). The wall time is **33.7 min, over the 30 min of spec/figures.toml fig.lib-cold**; the ngspice CPU time, 5896 s for the three corners, is within fig.lib-cpu's 6209 s.
+This run (2026-12-18 04:20, commit a398792, the SIM_VERSION 6 benches): the `ucfg inputs` lines were first removed from views/lib, so every group ran, and its searches started from the committed values (a boundary that had not moved cost three probes); nothing else of this session ran on the machine. Its Liberty files came out identical to the committed ones (values and inputs keys). The slowest corner, 26.5 min, is within the 30 min of spec/figures.toml fig.lib-cold, and the 4638 ngspice CPU s of the three corners within fig.lib-cpu's 6209 s. The same work has taken up to 33.7 min: every run of these benches is in the next section.
 
-Slowest corner wall time: **33.7 min**
+Slowest corner wall time: **26.5 min**
 
 | corner | wall s | transients |
 |---|---:|---:|
-| tt | 1977 | 1565 |
-| ss | 1910 | 1584 |
-| ff | 2024 | 1555 |
+| tt | 1546 | 1565 |
+| ss | 1515 | 1584 |
+| ff | 1590 | 1555 |
 
 Per cell and corner: ngspice CPU seconds of its benches in this run.
+
+| cell | tt CPU s | ss CPU s | ff CPU s |
+|---|---:|---:|---:|
+| ucf_cfgchain_8 | 813 | 803 | 833 |
+| ucf_cfgff_1 | 155 | 148 | 163 |
+| ucf_cfglat_1 | 39 | 39 | 39 |
+| ucf_lut4_1 | 137 | 139 | 142 |
+| ucf_rbuf_1 | 3 | 2 | 4 |
+| ucf_rbuf_4 | 5 | 6 | 6 |
+| ucf_rmux2_1 | 12 | 9 | 11 |
+| ucf_rmux4_1 | 32 | 35 | 28 |
+| ucf_rmux8_1 | 205 | 200 | 213 |
+| ucf_s2cff_1 | 64 | 63 | 71 |
+| ucf_s2cff_2 | 77 | 68 | 75 |
+| sum | 1541 | 1512 | 1585 |
+
+Per cell and corner: Newton iterations of its benches (ngspice's own count, `rusage totiter` after every transient; the same decks give the same count on any run, whatever the load).
+
+| cell | tt iterations | ss iterations | ff iterations |
+|---|---:|---:|---:|
+| ucf_cfgchain_8 | 665004 | 642174 | 681713 |
+| ucf_cfgff_1 | 874656 | 846977 | 885578 |
+| ucf_cfglat_1 | 376283 | 367053 | 381822 |
+| ucf_lut4_1 | 254468 | 249795 | 258154 |
+| ucf_rbuf_1 | 54974 | 53204 | 57151 |
+| ucf_rbuf_4 | 57270 | 55907 | 60127 |
+| ucf_rmux2_1 | 113883 | 111225 | 117013 |
+| ucf_rmux4_1 | 234142 | 229201 | 236410 |
+| ucf_rmux8_1 | 580609 | 562577 | 605876 |
+| ucf_s2cff_1 | 484578 | 473739 | 498157 |
+| ucf_s2cff_2 | 490632 | 480060 | 503284 |
+| all cells | 4186499 | 4071912 | 4285285 |
+
+### Every run of the SIM_VERSION 6 benches
+
+All four ran `make lib` (`UCFG_JOBS=3 ucfg lib --corner tt,ss,ff`) in this checkout on 2026-12-18, 8 cores,
+and wrote identical Liberty files. Runs 2-4 are cold (a fresh cache namespace, the `ucfg inputs` lines
+removed first); run 1 is the first run of these benches, its searches from the SIM_VERSION 5 values. Runs
+3 and 4 counted the Newton iterations (the count came with commit a398792): the same for every cell and
+corner in both (all cells 4186499/4071912/4285285 at tt/ss/ff). Runs 2-4 ran the same decks (the same
+transients, the same Liberty), so the same work took from 1515 to 2024 s of wall time per corner: the
+machine's speed, not the benches, moved it by up to 28 %.
+
+| run | started | commit | what else ran on the machine | slowest corner | wall s tt/ss/ff | ngspice CPU s, 3 corners | transients tt/ss/ff |
+|---|---|---|---|---:|---|---:|---|
+| 1 | 02:01 | 3c8e5fd | two `ucfg lib --bench` runs of ucf_cfgchain_8 until 02:13, single ngspice decks | 32.2 min | 1878/1934/1934 | 5730 | 1575/1602/1557 |
+| 2 | 02:41 | 8701072 | a cold constraint search of ucf_s2cff_1 (nice 10) for about 1.5 min | 33.7 min | 1977/1910/2024 | 5896 | 1565/1584/1555 |
+| 3 | 03:49 | a398792 | `HOME=$(mktemp -d) bash .ci/run` on a clean clone for its first 10 min | 27.1 min | 1602/1556/1628 | 4772 | 1565/1584/1555 |
+| 4 | 04:20 | a398792 | nothing | 26.5 min | 1546/1515/1590 | 4638 | 1565/1584/1555 |
+
+Run 2, per cell and corner: ngspice CPU seconds.
 
 | cell | tt CPU s | ss CPU s | ff CPU s |
 |---|---:|---:|---:|
@@ -29,9 +80,9 @@ Per cell and corner: ngspice CPU seconds of its benches in this run.
 | ucf_rmux8_1 | 259 | 260 | 271 |
 | ucf_s2cff_1 | 80 | 84 | 82 |
 | ucf_s2cff_2 | 84 | 93 | 92 |
-| sum | 1972 | 1904 | 2020 |
+| all cells | 1972 | 1904 | 2020 |
 
-### The run before it: SIM_VERSION 6, searches from the SIM_VERSION 5 values (commit 30730cd)
+### Run 1: SIM_VERSION 6, searches from the SIM_VERSION 5 values (commit 3c8e5fd)
 
 `make lib` (`ucfg lib --corner tt,ss,ff`) in this checkout, 2026-12-18, after `make cells`: every group's
 inputs key had changed with the bench version, so every group ran; its searches started from the committed
@@ -101,19 +152,34 @@ Per cell and corner: ngspice CPU seconds of its benches in this run.
 
 ### What SIM_VERSION 6 changed in the cost
 
-Against the SIM_VERSION 5 run above (per corner, ngspice CPU s, tt/ss/ff): all cells 2207/2177/2183 ->
-1972/1904/2020 (this run) and 1874/1929/1927 (the run before it); ucf_cfgchain_8 1099/1139/1039 ->
-1054/980/1113 and 1000/1015/1007; ucf_rmux8_1 336/307/333 -> 259/260/271; ucf_cfgff_1 200/201/246 ->
-198/208/188. The transients are about the same (1565/1584/1555 against 1569/1584/1555): the savings are in
-the steps of each transient (reports/characterizer.md, "Method", step bounds and ramps). `make bench-lib`
-below (one session on a quiet machine) took 0.76x the SIM_VERSION 5 benchmark's CPU seconds for the same
-transients, the full runs (three sessions at a time) 0.87-0.90x the SIM_VERSION 5 run's; the two
-SIM_VERSION 6 runs (1575 and 1565 transients at tt) differed by up to 5 % per corner. Sessions slow each
-other here: one ucf_cfgchain_8 probe deck (ngspice -b, one thread, 2026-12-18) took 1.43-1.50 s of
-transient analysis alone and 1.50-2.57 s with two more copies running. What is left over the 30 min: about
-11 % of the slowest corner's time; ucf_cfgchain_8 is still about half of every corner.
+Per corner, ngspice CPU s at tt/ss/ff, against the SIM_VERSION 5 run above (2207/2177/2183 for all cells):
+run 4 1541/1512/1585, run 3 1597/1551/1624, run 2 1972/1904/2020, run 1 1874/1929/1927. ucf_cfgchain_8
+1099/1139/1039 -> 813/803/833 (run 4) and 1054/980/1113 (run 2); ucf_rmux8_1 336/307/333 -> 205/200/213
+and 259/260/271; ucf_cfgff_1 200/201/246 -> 155/148/163 and 198/208/188. The transients are about the same
+(1565/1584/1555 against 1569/1584/1555): the savings are in the steps of each transient (reports/
+characterizer.md, "Method", step bounds and ramps). Since the machine's speed moves CPU seconds by a quarter
+on the same decks (above), the counts are what to compare: `make bench-lib` below holds the same 474
+transients at SIM_VERSION 5 and 6 and, from now on, their Newton iterations (1108798); its CPU seconds went
+286.1 (SIM_VERSION 5) -> 216.8 and 161.0 (SIM_VERSION 6, 03:16 and 04:47). Sessions slow each other too:
+one ucf_cfgchain_8 probe deck (ngspice -b, one thread, 2026-12-18) took 1.43-1.50 s of transient analysis
+alone and 1.50-2.57 s with two more copies running. ucf_cfgchain_8 is still about half of every corner.
 
 ## Benchmark (`make bench-lib`)
+
+Command: `ucfg lib --bench --corner tt ucf_cfgff_1 ucf_rmux4_1` (2026-12-18): the cells characterized cold (cache namespace bench20261218044703, nothing reused) at tt with the kit's full grids, one ngspice session, one thread. Wall time of the whole run **162 s** on 8 cores (load average 1.1 at the start). Transients, Newton iterations and simulated time are the figures to compare; CPU and wall seconds depend on the machine's load.
+
+| cell | bench | transients | Newton iterations | simulated ns | ngspice CPU s | ngspice wall s |
+|---|---|---:|---:|---:|---:|---:|
+| ucf_cfgff_1 | delay tables | 7 | 155718 | 1513 | 23.6 | 23.6 |
+| ucf_cfgff_1 | constraints | 384 | 621069 | 15528 | 92.3 | 92.3 |
+| ucf_cfgff_1 | min pulse width | 38 | 56420 | 558 | 9.1 | 9.1 |
+| ucf_cfgff_1 | leakage | 1 | 4667 | 80020 | 1.5 | 1.5 |
+| ucf_cfgff_1 | pin caps | 15 | 36782 | 1815 | 9.1 | 9.1 |
+| ucf_rmux4_1 | delay tables | 28 | 233156 | 2371 | 24.1 | 24.1 |
+| ucf_rmux4_1 | leakage, static pin caps | 1 | 986 | 20014 | 1.3 | 1.3 |
+| total | | 474 | 1108798 | 121820 | 161.0 | 161.1 |
+
+### The same benchmark before Newton iterations were counted (SIM_VERSION 6, 03:16)
 
 Command: `ucfg lib --bench --corner tt ucf_cfgff_1 ucf_rmux4_1` (2026-12-18): the cells characterized cold (cache namespace bench20261218031659, nothing reused) at tt with the kit's full grids, one ngspice session, one thread. Wall time of the whole run **218 s** on 8 cores (load average 0.2 at the start). Transients and simulated time are the figures to compare; CPU and wall seconds depend on the machine's load.
 
