@@ -2,7 +2,8 @@
 
 Every input a test feeds to the code under test is a committed file here (inputs taken from
 elsewhere go to tests/fixtures/, each with where it came from). A damaged copy is a patch applied
-to a copy at run time; the test checks that it applied. No GDS is committed: a layout is a text
+to a copy at run time; its first lines say it is a deliberate test bug and what it breaks, and the test
+checks that it applied. No GDS is committed: a layout is a text
 file that klayout.db reads, written to GDS in the test's tmp_path.
 
 | file | what | used by |
