@@ -5,13 +5,13 @@
 * the CLK pin's own (Miller) current; its 20-80 % slew at the pin is measured (about 19 ps).
 * Two independent copies: 1 fF and 23.4 fF on Q (the kit Liberty's first two load indices), Q_N open.
 * Two more: the kit sg13g2_inv_1 as the cell under test, driven the same way (A rises at 2 ns, falls at 4 ns).
-* Two more (session 7): dfrbp_1 with CLK from a kit sg13g2_buf_1, the driver the kit's ReleaseNotes name for
+* Two more (added at commit 59d1d06): dfrbp_1 with CLK from a kit sg13g2_buf_1, the driver the kit's ReleaseNotes name for
 * its own characterization (Rev0.1.0: "'buf_1' active driver setting for all input pins"); a buf_1 cannot
 * drive this pin faster than about 23 ps (20-80 %) whatever its input edge, so the kit Liberty is read at the
 * measured slew (linear between its first two slew indices, as STA does).
 * Rising CLK edges at 2, 6 and 10 ns capture D = 0, 1, 0: Q rises on edge 2 and falls on edge 3.
 * D changes 1.5 ns after an edge and settles 2.5 ns before the next: far outside setup and hold.
-* Two more (session 7): our ucf_s2cff_1 (its Magic extraction, build/ucf_s2cff_1/ucf_s2cff_1.pex.spice, from
+* Two more (added at commit 59d1d06): our ucf_s2cff_1 (its Magic extraction, build/ucf_s2cff_1/ucf_s2cff_1.pex.spice, from
 * 'ucfg build ucf_s2cff_1') driven by the same buf_1, to set beside the characterizer's ideal driver-shaped
 * edge at the measured pin slew (reports/characterizer.md).
 * Run (one ngspice thread, as every ngspice of the project):

@@ -515,8 +515,8 @@ def icarus_routed() -> dict:
 # ==================================================================== PEX
 def pex(top: str) -> Path:
     from ucfg import pex as upex
-    # the routed block before fill: the fill shapes are floating (no net), and the first session
-    # measured ngspice at about 5 s per simulated ns with them extracted as nodes
+    # the routed block before fill: the fill shapes are floating (no net), and a first
+    # run measured ngspice at about 5 s per simulated ns with them extracted as nodes
     p = upex.run(OUT / f"{top}_nofill.gds", top, out=OUT / "pex" / f"{top}.pex.spice",
                  work=OUT / "pex" / f"work_{top}")
     log(f"PEX {top}: {p}")

@@ -17,7 +17,7 @@ Code: `ucfg/sim.py` (ngspice runner, netlist provider, cache), `ucfg/char/` (ben
   view.lib-power-no-leakage); four setup/hold boundaries of ucf_s2cff_1 at 2.5 ns slews lie 1.2-1.8 ps from
   the converged reference (house.char-reference-slow-slews). Both are on the unmet list.
 
-## State of the committed views (session 7)
+## State of the committed views (2026-12-17, commit eca9743)
 - Every cell group now records the key of its inputs on its first line: `/* ucfg inputs KEY: pex netlist
   DIGEST, benches vN */` (`liberty.inputs_key`: the canonical extraction's digest, `sim.SIM_VERSION`, the cell's
   bench description, corner, grid). `ucfg lib` and `ucfg build` keep a group whose key is unchanged without a
@@ -26,21 +26,21 @@ Code: `ucfg/sim.py` (ngspice runner, netlist provider, cache), `ucfg/char/` (ben
   ucf_cfgchain_8, ucf_rbuf_1, ucf_rbuf_4, ucf_rmux2_1 and ucf_rmux4_1 (`ucfg lib --corner tt` on the canonical
   extractions, every bench from `python -m ucfg.char.warm` parts run in parallel, about 2 h 35 min wall for the
   chain on a shared 8-core machine; the combinational groups byte-identical to the committed ones, the chain's
-  one setup entry 2 ps different). The other cells' tt warm-up did not finish inside session 7; their groups and every ss/ff group have no key yet, so the next `make cells` / `make lib`
+  one setup entry 2 ps different). The other cells' tt warm-up did not finish in that run; their groups and every ss/ff group have no key yet, so the next `make cells` / `make lib`
   characterizes them once more.
 - `liberty.jobs` is the one table of a cell's benches (a part per deck or bisection series): `characterize` runs
   all parts, `python -m ucfg.char.warm` one part per process; before, warm kept a second table in step by hand.
 
-## State of the committed views (session 6)
-- `ucfg_typ_1p20V_25C.lib`: all 11 cells, driver-shaped edges, current extractions (session 4's `make lib` at tt;
-  session 5 re-characterized ucf_rbuf_1 and ucf_rmux2_1 and got byte-identical groups).
-- `ucfg_slow_1p08V_125C.lib` and `ucfg_fast_1p32V_m40C.lib`: all 11 cells. Ten were re-characterized in session 5;
-  **ucf_cfgchain_8 was added in session 6** (`ucfg lib --corner ss,ff ucf_cfgchain_8`, which keeps the other
+## State of the committed views (2026-12-16, commit 8a00fe0)
+- `ucfg_typ_1p20V_25C.lib`: all 11 cells, driver-shaped edges, current extractions (a `make lib` at tt of 2026-12-16;
+  a later run that day re-characterized ucf_rbuf_1 and ucf_rmux2_1 and got byte-identical groups).
+- `ucfg_slow_1p08V_125C.lib` and `ucfg_fast_1p32V_m40C.lib`: all 11 cells. Ten were re-characterized on 2026-12-16;
+  **ucf_cfgchain_8 was added at commit 8a00fe0** (`ucfg lib --corner ss,ff ucf_cfgchain_8`, which keeps the other
   cells' groups), after its benches had been run in parallel processes by `python -m ucfg.char.warm` (below).
 - `tests/test_views_lib.py` checks that each corner's file holds every laid-out cell with its Verilog pins and
   reads in OpenSTA beside the kit's Liberty of the same corner.
 
-How the chain's ss/ff tables were made (session 6): its 64 setup/hold points per corner cost 2-10 min each on the
+How the chain's ss/ff tables were made (2026-12-16): its 64 setup/hold points per corner cost 2-10 min each on the
 8-bit extraction (every probe simulates the whole chain over about 60 ns) and run one after the other in a
 corner's session. `python -m ucfg.char.warm ucf_cfgchain_8 CORNER PART` runs one part of `ucfg lib`'s work (a
 constraint kind, a clock slew's clk->Q deck, a pulse phase, energy, pin capacitance) with the same decks, the same
@@ -52,7 +52,7 @@ kept only the successful deck, so every later `ucfg lib` re-ran the seven failin
 reaching the cached result. `sim.cached_run` now records a deck that ran and missed a measurement
 (`failed.json`, with the same error), so a rerun goes straight to the stretched deck.
 
-Found at the end of session 6, when a clean clone's `make cells` was given this machine's result cache: it missed
+Found on 2026-12-17 (commit afe2de4), when a clean clone's `make cells` was given this machine's result cache: it missed
 every entry. Magic's ext2spice writes the parasitic capacitors of the same GDS in a different order (and with
 node pairs swapped) on every run: two extractions of ucf_s2cff_1 in a row differed, although they hold the same
 capacitors. The cache key holds the netlist text, so every re-extraction (a clean checkout, or a sign-off re-run
@@ -115,14 +115,14 @@ orderings.
   before its 50 % point and settles 2.0-2.3 slew after it). Until this issue it was a linear ramp (0-100 % =
   slew/0.6); see the trust check for why that was wrong. Delays 50 %-50 %; transitions 20-80 % (the kit Liberty's
   thresholds). Table indices are the kit Liberty's own (`TIMING_DELAY_7x7ds1`, `CONSTRAINT_4x4`, ...).
-- Setup/hold search (session 4): the first point of each kind is bisected over its whole bracket; every further
+- Setup/hold search (2026-12-16, commit 8af5e8b): the first point of each kind is bisected over its whole bracket; every further
   point starts from its neighbour's boundary and doubles an 8 ps step until a fail/pass pair brackets the boundary,
   then bisects to 1 ps (same criteria, same cache key). ucf_s2cff_1 tt, 64 points, cold: 82 s, every value within
   1.5 ps of the full bisection (two 1 ps searches on different grids). A probe that stalls in ngspice with
   'Timestep too small' (seen at the D source's PWL corner on hold probes of ucf_s2cff_1, ucf_cfgff_1 and the
   chain at ff) is rerun with a 10 ps, then 5 ps maximum step (the same stimulus ran standalone that way);
   beyond that it is a clear error naming bench and corner.
-- Setup/hold search (session 8): false position on each probe's score, the log of the larger of the clk->Q
+- Setup/hold search (2026-12-17, commit 21982e6): false position on each probe's score, the log of the larger of the clk->Q
   push-out over its 10 % limit and the glitch over its 10 % of VDD (near the boundary both grow about
   exponentially as the margin shrinks, so the log is nearly a straight line in the margin), each probe set
   half a resolution past the estimate on the side that did not move, to 0.5 ps; bisection where a probe gives
@@ -262,7 +262,7 @@ on the same deck (180.8 vs 181.3 ps rise, 160.8 vs 160.9 fall: different D timin
 options (its option and ngbehavior lines are comments). RESET_B is tied to the copy's VDD; the schematic netlist
 carries AS/AD/PS/PD (w x 0.34 um); the supply is an ideal 1.2 V per copy.
 
-### kit sg13g2_dfrbp_1 clk->Q after the fix (session 6 form of the test: one point, |schematic - Liberty| < 5 ps)
+### kit sg13g2_dfrbp_1 clk->Q after the fix (the test's form at commit 59d1d06: one point, |schematic - Liberty| < 5 ps)
 Schematic netlist (libs.ref/sg13g2_stdcell/spice) at the first table point (18.6 ps, 1 fF):
 
 | | rise | fall |
@@ -298,7 +298,7 @@ faster the more internal wiring a cell has: inv_1 within 1.6 ps at small slews, 
 its C-to-supply-only variant was near the Liberty at 1 fF but +8.8/+4.4 ps at 23.4 fF (ramp bench, see the
 table below), so no extraction we can make reproduces it either, and tuning one to hit it would be fitting.
 
-### Active driver (session 5): a real driver's edge on the input pin
+### Active driver (2026-12-16): a real driver's edge on the input pin
 Our benches drive every input from an ideal source with a driver-shaped edge. A real driver also feels the
 pin's own current (a flop's CLK inverter and its Miller charge), which an ideal source hides. Hand deck
 `benches/trust_active_driver.sp` uses none of the characterizer's code: each input is the output of a kit
@@ -329,11 +329,11 @@ the Liberty includes parasitics: "we cannot answer this question"; PR #785: the 
 re-characterized with newer versions of the characterizer and simulator). The active driver is not adopted:
 it does not make the comparison hold, and the benches keep the kit's slew definition at an ideal source.
 
-**Result (session 6): blocked.** The bench was wrong (linear ramp) and is fixed; with it the kit schematic
+**Result (commit 59d1d06): blocked.** The bench was wrong (linear ramp) and is fixed; with it the kit schematic
 reproduces the kit Liberty on inv_1 within 5 ps over slews <= 329 ps and the dfrbp_1 clk->Q rise within 4.9 ps at
 the test point, but the dfrbp_1 clk->Q fall stays 7.3 ps fast (3-14 ps over the table).
 
-### Session 7: what the kit says its Liberty was made from, and the check that follows
+### What the kit says its Liberty was made from, and the check that follows (2026-12-17)
 The kit's own release notes (`libs.ref/sg13g2_stdcell/doc/ReleaseNotes.txt`) state it. Rev0.1.0: "standard cells
 were re-characterized with updated QRC tech file and 'buf_1' active driver setting for all input pins"; Rev0.1.4:
 re-characterized again, "values of timing/power can be different due to using of new versions of characterizer and
@@ -454,18 +454,18 @@ not the Liberty's definition of a slew), D settled > 1 ns before the edge, outpu
   rmux4_1 36-46, rmux2_1 11-16, rbuf_4 4-7, rbuf_1 4-5 (`reports/lib_timing.md`). A fully cached `make lib`: 5 s.
 - Before the session rework: one ngspice process per deck, 64-copy constraint decks per bisection step
   (11-12 steps of 60-145 s each): ~25-30 min for the setup/hold tables of one flop at one corner alone.
-- `make test` on 2 cores from a clean checkout (session 5: `taskset -c 6,7 make test`, UCFG_JOBS=2, while
+- `make test` on 2 cores from a clean checkout (2026-12-16: `taskset -c 6,7 make test`, UCFG_JOBS=2, while
   `make lib` kept the other six cores busy; every layout, extraction and bench built fresh): 22 min 16 s,
   140 passed, 2 failed (the dfrbp_1 fall trust check above, and the datasheets that the running `make lib`
   had not refreshed yet). Slowest: setup-drift 227 s, the quick Liberty fixture 213 s, OpenROAD pin access
-  on ucf_cfgchain_8 158 s. (Session 2, 106 tests: 7 min 27 s warm, 10 min 35 s cold.)
-- `make test` from a clean clone at commit 01c05e8 (session 6: `taskset -c 6,7 make test`, UCFG_JOBS=2; for its
+  on ucf_cfgchain_8 158 s. (Before commit 255db8b, 106 tests: 7 min 27 s warm, 10 min 35 s cold.)
+- `make test` from a clean clone at commit 01c05e8 (2026-12-16: `taskset -c 6,7 make test`, UCFG_JOBS=2; for its
   first 30 min the other processes of the machine were not pinned away and shared those two cores): 50 min,
   156 passed, 1 failed (the dfrbp_1 fall trust check). The project's CI ran the previous submission in 23 min.
-- The chain's Liberty at one corner, split over processes by `python -m ucfg.char.warm` (session 6, 8-10
+- The chain's Liberty at one corner, split over processes by `python -m ucfg.char.warm` (2026-12-16, 8-10
   processes on 8 cores): ss and ff in about 2 h 10 min wall together; the recorded ngspice seconds in
   `reports/lib_timing.md` are stretched by that load (ucf_cfgff_1 tt 16225 s against 2637-2995 s at ss/ff, which ran
-  in session 5 with fewer processes).
+  earlier that day with fewer processes).
 - `setup-drift` at 100 MHz, 0.5 ps step, 150 ps span: about 6-9 min (2 x 1.9 us transients); tests use 500 MHz / 2 ps.
 
 ## Slow-corner bench robustness (found by the full ss run)

@@ -4,7 +4,7 @@ Command: `UCFG_CACHE_NS=cold20261218042001 ucfg lib --corner tt,ss,ff` (11 cells
 
 Inside a corner's session the decks of all its cells run one after the other, so a corner's wall time is about the sum of its cells' ngspice times. Setup/hold and pulse-width searches start from the committed Liberty's values where it has the cell's tables (liberty.prior_constraints, prior_pulse_widths): a boundary that did not move costs its far end and two probes.
 
-This run (2026-12-18 04:20, commit a398792, the SIM_VERSION 6 benches): the `ucfg inputs` lines were first removed from views/lib, so every group ran, and its searches started from the committed values (a boundary that had not moved cost three probes); nothing else of this session ran on the machine. Its Liberty files came out identical to the committed ones (values and inputs keys). The slowest corner, 26.5 min, is within the 30 min of spec/figures.toml fig.lib-cold, and the 4638 ngspice CPU s of the three corners within fig.lib-cpu's 6209 s. The same work has taken up to 33.7 min: every run of these benches is in the next section.
+This run (2026-12-18 04:20, commit a398792, the SIM_VERSION 6 benches): the `ucfg inputs` lines were first removed from views/lib, so every group ran, and its searches started from the committed values (a boundary that had not moved cost three probes); no other run was started on the machine while it ran. Its Liberty files came out identical to the committed ones (values and inputs keys). The slowest corner, 26.5 min, is within the 30 min of spec/figures.toml fig.lib-cold, and the 4638 ngspice CPU s of the three corners within fig.lib-cpu's 6209 s. The same work has taken up to 33.7 min: every run of these benches is in the next section.
 
 Slowest corner wall time: **26.5 min**
 
@@ -86,7 +86,7 @@ Run 2, per cell and corner: ngspice CPU seconds.
 
 `make lib` (`ucfg lib --corner tt,ss,ff`) in this checkout, 2026-12-18, after `make cells`: every group's
 inputs key had changed with the bench version, so every group ran; its searches started from the committed
-SIM_VERSION 5 values. 8 cores, load average 2.3 at the end; while it ran, other runs of this session shared
+SIM_VERSION 5 values. 8 cores, load average 2.3 at the end; while it ran, other runs shared
 the machine (two `ucfg lib --bench` runs of ucf_cfgchain_8 until 2026-12-18 02:13, and single ngspice decks
 of the measurements in reports/characterizer.md). Whole run 1935 s.
 
@@ -209,7 +209,7 @@ Command: `ucfg lib --bench --corner tt ucf_cfgff_1 ucf_rmux4_1` (2026-12-17): th
 | ucf_rmux4_1 | leakage, static pin caps | 1 | 20014 | 2.3 | 2.3 |
 | total | | 474 | 121820 | 286.1 | 286.4 |
 
-Against the session-9 benches (the same command, SIM_VERSION 3, 482 CPU s, 930 transients, kept in commit
+Against the SIM_VERSION 3 benches (the same command, 482 CPU s, 930 transients, kept in commit
 ddb6df2's report): 474 transients; constraints 821 -> 384 transients (three a table point: the far end, the
 committed value and half a resolution below it), pulse widths 57 -> 38, the leakage deck's hold at 200 ns
 steps. CPU seconds moved with the machine as much as with the benches: the same constraint probes of
@@ -250,7 +250,7 @@ Per cell and corner: ngspice CPU seconds of its benches in this run.
 | ucf_s2cff_2 | 110 | 91 | 100 |
 | all cells | 2334 | 2173 | 2358 |
 
-### Before: the session-8 benches (commit 5ba9d04, false-position search, gear numerics)
+### Before: the benches of commit 5ba9d04 (false-position search, gear numerics)
 
 Command: `ucfg lib --bench --corner tt ucf_cfgff_1 ucf_rmux4_1` (2026-12-17): the cells characterized cold (cache namespace bench20261217103453, nothing reused) at tt with the kit's full grids, one ngspice session, one thread. Wall time of the whole run **3210 s** on 8 cores (load average 6.0 at the start). Transients and simulated time are the figures to compare; CPU and wall seconds depend on the machine's load.
 

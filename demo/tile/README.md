@@ -91,7 +91,7 @@ is the v0 tile (`ucfg_tile_v0.v`, below): same ports, bit order and bitstreams. 
 files exist, `make demo` routes `ucfg_tile.v` / `ucfg_tile_kit.v` instead (`DEMO_TILE=v0|full`
 forces one) and `views` runs `ucfg build` for any cell without LEF/GDS.
 
-## Status (first session)
+## Status at commit 12d4e9f (2026-12-16)
 
 What runs today, measured on 8 cores:
 
@@ -128,7 +128,7 @@ Open problems, in order:
    Nothing has been simplified yet.
 6. No Liberty in views/lib yet: the flow uses a function-only stand-in in build/demo/views.
 
-## Status (second session)
+## Status at commit 3ebddcf (2026-12-16)
 
 * Die sized to the tile: `demo/orfs/config.mk` uses CORE_UTILIZATION 55 and CORE_MARGIN 4 with
   `demo/orfs/pdn.tcl` (the platform's pdn.tcl without the ring: Metal1 follow-pins, TopMetal1/2
@@ -155,10 +155,10 @@ Open problems, in order:
   15,474 of 40,000 um2), so a seal ring around a small tile cannot meet the global minimums
   either. Not solved: next try is a die with a wide cell-free margin (fill only there), tuned so
   cell area + fill reaches 35 %.
-* Not yet done this session: extraction without fill, the shortened ngspice bench, the energy
+* Not yet done at that commit: extraction without fill, the shortened ngspice bench, the energy
   comparison and reports/demo.md (they need a DRC/LVS-clean routed tile first).
 
-## Status (third session)
+## Status at commit 71675ff (2026-12-16)
 
 * The v0 tile and its kit-cell variant route, fill, pass the kit DRC with **zero** violations
   (density rules included) and LVS **match** (`run_lvs.py --run_mode=deep`, top ports compared);
@@ -179,14 +179,14 @@ Open problems, in order:
   CORE_UTILIZATION 70 (detailed routing stalled with 5 Metal2 spacing violations on the CCLK
   leaves at ucf_cfgff_1/CLK) and a 45 um margin at 55 % (the same stall, 6 violations): the
   router's result depends on placement; 55 % with a 25 um margin routes with 0.
-* LVS: the mismatch seen by the last session did not come back once every cell's GDS was rebuilt
-  from the committed layouts (`ucfg build CELL`; build/ held only two cells' GDS at the start of
-  this session, so the old mismatch could not be looked at again).
+* LVS: the mismatch seen at commit 3ebddcf did not come back once every cell's GDS was rebuilt
+  from the committed layouts (`ucfg build CELL`; build/ held only two cells' GDS before this
+  run, so the old mismatch could not be looked at again).
 * ngspice: the extracted block before fill (the fill is floating metal), KLU solver and a 250 ps
   maximum step: about 1.5 s per simulated ns on a loaded machine. The bitstream bench is
   shortened to the whole shift + CLOAD + CSO check + the 16 vectors that walk the whole LUT
   truth table, at a 5 ns clock (222 ns).
-* Results of this session's run (all in `reports/demo.md` with their commands): both tiles DRC
+* Results of the run at that commit (all in `reports/demo.md` with their commands): both tiles DRC
   clean and LVS match; all four bitstreams pass in Icarus on both routed netlists and in ngspice
   on the extracted v0 tile (32-33 checks each, 222 ns simulated in 278-366 s of wall time per
   case, two cases at a time); configuration clock energy 28.35 fJ per bit per cycle (ucfg) against
