@@ -449,9 +449,11 @@ class Loaded:
             self.log.append(f"\n(hang guard: ngspice stopped after {self.timeout:g} s)\n")
             raise hang_guard(f"bench {self.bench} corner {self.corner}: ngspice run on a loaded circuit",
                              self.timeout, f"{self.rundir}; spec/limits.toml [guard] {self.guard}") from None
-        n = iterations(out) if transients else 0
-        if n is not None and transients:      # the circuit's running total: this run's is the increase
-            n, self.iters = n - self.iters, n
+        n = 0
+        if transients:
+            n = iterations(out)
+            if n is not None:                 # the circuit's running total: this run's is the increase
+                n, self.iters = n - self.iters, n
         tally(self.rundir, self.corner, self.bench, transients, tstop or 0.0, self.s.last_cpu, dt, n)
         key = (self.rundir.parents[2].name if len(self.rundir.parents) > 2 else "?", self.corner)
         with _LOCK:
@@ -597,9 +599,9 @@ _TICK = os.sysconf("SC_CLK_TCK") if hasattr(os, "sysconf") else 100
 
 # What the ngspice runs of this process cost, by cell, corner and bench (cache hits excluded): the
 # characterization benchmark's figures (`ucfg lib --bench`). Counts are the figures to compare:
-# transients and simulated seconds; CPU and wall seconds depend on the machine and its load.
-# Newton iterations (ngspice's own count, `rusage totiter`) are the count that does not depend on the machine:
-# the same deck takes the same iterations on any run, while its CPU seconds moved by 10-40 % with the load.
+# transients, their Newton iterations (ngspice's own `rusage totiter`: the same decks gave the same count in
+# two full runs) and simulated seconds; CPU and wall seconds depend on the machine and its load (the same
+# decks' wall time per corner moved by up to 28 % between runs: reports/lib_timing.md).
 TALLY: dict = {}             # (cell, corner, bench) -> [transients, simulated s, CPU s, wall s, iterations, uncounted]
 
 COUNT = "rusage totiter"     # sent after every transient: ngspice prints the circuit's iterations so far

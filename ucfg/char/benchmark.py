@@ -5,7 +5,7 @@ The named cells are characterized at one corner with the kit's full grids in a f
 bench kind it prints and records (reports/lib_timing.md, section "Benchmark") the ngspice transients,
 their Newton iterations (ngspice's `rusage totiter`), the simulated time, the ngspice CPU seconds and the
 wall seconds ngspice spent on them (sim.TALLY), and the totals. Transients, iterations and simulated time
-are the figures to compare between versions (the same decks give the same counts on any run); CPU and
+are the figures to compare between versions (two full runs of the same decks gave the same counts); CPU and
 wall seconds depend on the machine and its load, which the report states.
 """
 from __future__ import annotations
@@ -48,7 +48,7 @@ def rows(tally: dict, corner: str, cells: list[str]) -> list[tuple]:
     return [(c, k, *agg[(c, k)]) for c, k in sorted(agg, key=key)]
 
 
-def _iters(n: int, missing: int) -> str:
+def iterations_text(n: int, missing: int) -> str:
     """An iteration count, or how many runs gave none (never a silent zero)."""
     return f"{n}" if not missing else f"{n} + {missing} runs not counted"
 
@@ -57,9 +57,9 @@ def table(rs: list[tuple]) -> list[str]:
     L = ["| cell | bench | transients | Newton iterations | simulated ns | ngspice CPU s | ngspice wall s |",
          "|---|---|---:|---:|---:|---:|---:|"]
     for c, k, n, t, cpu, wall, it, miss in rs:
-        L.append(f"| {c} | {k} | {n} | {_iters(it, miss)} | {t * 1e9:.0f} | {cpu:.1f} | {wall:.1f} |")
+        L.append(f"| {c} | {k} | {n} | {iterations_text(it, miss)} | {t * 1e9:.0f} | {cpu:.1f} | {wall:.1f} |")
     tot = [sum(r[i] for r in rs) for i in range(2, 8)]
-    L.append(f"| total | | {tot[0]} | {_iters(tot[4], tot[5])} | {tot[1] * 1e9:.0f} | {tot[2]:.1f} | {tot[3]:.1f} |")
+    L.append(f"| total | | {tot[0]} | {iterations_text(tot[4], tot[5])} | {tot[1] * 1e9:.0f} | {tot[2]:.1f} | {tot[3]:.1f} |")
     return L
 
 

@@ -548,8 +548,11 @@ def _timing_report(cells, corners, total, out=None):
     the totals that spec/figures.toml reads (fig.lib-cold: the slowest corner's wall; fig.lib-cpu: the
     sum row)."""
     ns = sim._NS.rstrip("-")
-    cpu = lambda cell, corner: sum(v[2] for k, v in sim.TALLY.items() if k[0] == cell and k[1] == corner)
-    runs = lambda cell, corner: sum(v[0] for k, v in sim.TALLY.items() if k[0] == cell and k[1] == corner)
+    # one column of sim.TALLY summed over a cell's benches at a corner (0 transients, 2 CPU s, 4 iterations,
+    # 5 runs without an iteration count)
+    col = lambda i, cell, corner: sum(v[i] for k, v in sim.TALLY.items() if k[0] == cell and k[1] == corner)
+    cpu = lambda cell, corner: col(2, cell, corner)
+    runs = lambda cell, corner: col(0, cell, corner)
     slowest = max(WALL.get(("*", k), 0) for k in corners)
     L = ["# `make lib` cost", "",
          f"Command: `{'UCFG_CACHE_NS=' + ns + ' ' if ns else ''}ucfg lib --corner {','.join(corners)}"
@@ -574,16 +577,14 @@ def _timing_report(cells, corners, total, out=None):
         L.append(f"| {cell} | " + " | ".join(f"{cpu(cell, c):.0f}" for c in corners) + " |")
     L.append("| sum | " + " | ".join(f"{sum(cpu(x, c) for x in cells):.0f}" for c in corners) + " |")
     # Newton iterations: the count that does not move with the machine's load (sim.TALLY, `rusage totiter`)
-    its = lambda cell, corner: [sum(v[i] for k, v in sim.TALLY.items() if k[0] == cell and k[1] == corner)
-                                for i in (4, 5)]
-    show = lambda n, miss: f"{n}" if not miss else f"{n} + {miss} runs not counted"
+    from .benchmark import iterations_text
+    its = lambda cells_, corner: iterations_text(*(sum(col(i, c, corner) for c in cells_) for i in (4, 5)))
     L += ["", "Per cell and corner: Newton iterations of its benches (ngspice's own count, `rusage totiter` after "
-          "every transient; the same decks give the same count on any run, whatever the load).", "",
+          "every transient; two full runs of the same decks gave the same count for every cell and corner).", "",
           "| cell | " + " | ".join(f"{c} iterations" for c in corners) + " |", "|---|" + "---:|" * len(corners)]
     for cell in cells:
-        L.append(f"| {cell} | " + " | ".join(show(*its(cell, c)) for c in corners) + " |")
-    L.append("| all cells | " + " | ".join(show(*[sum(its(x, c)[i] for x in cells) for i in (0, 1)])
-                                          for c in corners) + " |")
+        L.append(f"| {cell} | " + " | ".join(its([cell], c) for c in corners) + " |")
+    L.append("| all cells | " + " | ".join(its(cells, c) for c in corners) + " |")
     from ..util import write_atomic
     write_atomic(_report_path(out), _with_bench(_report_path(out), "\n".join(L) + "\n"))
 

@@ -122,7 +122,7 @@ done, about 4 min left`, the cell as `cell 2 of 11` when several run) and at lea
 CPU time and Newton iterations per cell and corner: `reports/lib_timing.md`. `make bench-lib` (`ucfg lib
 --bench --corner tt CELL...`) characterizes a fixed set of cells cold (a fresh cache namespace, into
 `build/bench/`) and records in the same report, per cell and bench kind, the ngspice transients, their Newton
-iterations (ngspice's `rusage totiter` after every transient: the same decks give the same count on any run,
+iterations (ngspice's `rusage totiter` after every transient: two full runs of the same decks gave the same count,
 while CPU seconds move with the machine's load), simulated time, CPU and wall seconds. Other
 characterizer commands: `ucfg char`, `ucfg setup-drift`, `ucfg energy`, `ucfg compare` (method and the
 trust check against the kit: `reports/characterizer.md`).

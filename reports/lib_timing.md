@@ -31,7 +31,7 @@ Per cell and corner: ngspice CPU seconds of its benches in this run.
 | ucf_s2cff_2 | 77 | 68 | 75 |
 | sum | 1541 | 1512 | 1585 |
 
-Per cell and corner: Newton iterations of its benches (ngspice's own count, `rusage totiter` after every transient; the same decks give the same count on any run, whatever the load).
+Per cell and corner: Newton iterations of its benches (ngspice's own count, `rusage totiter` after every transient; two full runs of the same decks gave the same count for every cell and corner).
 
 | cell | tt iterations | ss iterations | ff iterations |
 |---|---:|---:|---:|
